@@ -1,0 +1,37 @@
+# Stiloop: build, benches and tests. `make test` is what CI runs (after .ci/run's installs).
+PYTHON ?= python3
+CORNER ?= tt_1p20V_27C
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup test pytest signoff pending demo sim clean
+
+all: test
+
+# Python packages that the benches, tests and plots import
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# the measurement code's tests, then the whole sign-off on every configuration
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# signoff run, whole, on each configuration; the open list is printed first and after
+signoff: pending
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (rows not met yet, and parts not built yet)"; cat signoff/pending
+
+# the main job: the modulator at typical on a 0 -> 60 nA step, its reading and a plot
+demo: setup
+	signoff sim signoff/stiloop.toml step --corner $(CORNER)
+	$(PYTHON) benches/plot_step.py build/signoff/stiloop.sim.step/spec/step/$(CORNER) build/step_$(CORNER).png
+
+# one bench at one corner while designing: make sim BENCH=pm1 CORNER=ss_1p08V_85C
+sim:
+	signoff sim signoff/stiloop.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build/signoff build/step_*.png

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Plot of a step run (benches/loop.py step): INT1's and INT2's differential outputs and the
+bitstream's running mean over 16 cycles, in amps of input, with the two 200-cycle windows.
+
+    plot_step.py RUN_FOLDER OUT.png
+"""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import measure as m  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop  # noqa: E402
+
+
+def main(run, out):
+    wave = os.path.join(run, "loop.wave")
+    if os.path.exists(wave + ".data"):
+        wave += ".data"
+    t, v = m.read_wrdata(wave, ["bs", "x1p", "x1n", "x2p", "x2n", "vcmo", "capa"])
+    vdd = float(np.max(v["vcmo"])) * 2
+    k = np.arange(4, 412)
+    ts = np.array([loop.t_sample(i) for i in k])
+    bits = m.bits_from_levels(m.sample(t, v["bs"], ts), vdd)
+    run_mean = np.convolve(2 * bits - 1, np.ones(16) / 16, mode="same") * m.I_FS * 1e9
+    fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    ms = t * 1e3
+    ax[0].plot(ms, (v["x1p"] - v["x1n"]) * 1e3, lw=0.6, label="x1 (INT1)")
+    ax[0].plot(ms, (v["x2p"] - v["x2n"]) * 1e3, lw=0.6, label="x2 (INT2)")
+    ax[0].set_ylabel("differential output, mV")
+    ax[0].legend(loc="upper left", fontsize=8)
+    ax[1].step(ts * 1e3, run_mean, lw=0.8, where="mid", label="bitstream, 16-cycle mean")
+    for k0, lab in ((12, "window 1: 0 nA"), (212, "window 2: 60 nA")):
+        ax[1].axvspan(loop.t_sample(k0) * 1e3, loop.t_sample(k0 + 200) * 1e3, alpha=0.1)
+        ax[1].text(loop.t_sample(k0 + 10) * 1e3, 80, lab, fontsize=8)
+    ax[1].set_ylabel("I_FS x mean(y), nA")
+    ax[1].set_xlabel("time, ms")
+    ax[1].set_ylim(-100, 100)
+    fig.suptitle(f"Stiloop 0 -> 60 nA step, transistors, {os.path.basename(run.rstrip('/'))}",
+                 fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    i0, _ = loop.window(t, v, vdd, 12, 200)
+    i1, _ = loop.window(t, v, vdd, 212, 200)
+    print(f"window 1 reads {i0 * 1e9:.2f} nA, window 2 {i1 * 1e9:.2f} nA: step {(i1 - i0) * 1e9:.2f} nA")
+    print(f"plot: {out}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    main(sys.argv[1], sys.argv[2])

@@ -1,0 +1,51 @@
+* comp: StrongARM latch comparator with a NAND SR latch, Stiloop's quantiser after INT2.
+* Ports: inp inn   INT2 outputs x2p, x2n (common mode vcmo = vdd/2, 0.54-0.66 V)
+*        phic      strobe from clkgen: evaluate while high, precharge while low
+*        q qb      latched decision: q = 1 when inp > inn at the rising edge of phic; q and qb
+*                  hold through the precharge (the SR latch sees both StrongARM outputs high)
+*        vdd vss
+* No static current: the tail is off while phic is low, and after the decision the regenerated
+* StrongARM has no path from vdd to vss. Main figures (benches/comp_char.sp, schematic): decision
+* of 1 mV within the 10 ns budget at ss_1p08V_85C, kickback under 5 mV onto 1 kOhm and 1 pF,
+* offset 3 sigma about 17 mV from the input pair's area (A_vt = 3.9 mV um for sg13_lv_nmos).
+.subckt comp inp inn phic q qb vdd vss
+* tail switch: 2 um so that it does not starve the pair at ss_1p08V_85C (gate at vdd, source at vss)
+XMT tail phic vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* input pair: W*L = 4u x 0.25u = 1 um^2 for sigma(dVth) = 3.9 mV * sqrt(2) = 5.5 mV (3 sigma
+* 16.5 mV with the latch's share, under 30 mV); two fingers keep the drain (kickback) small
+XM1 dn inp tail vss sg13_lv_nmos w=4u l=0.25u ng=2
+XM2 dp inn tail vss sg13_lv_nmos w=4u l=0.25u ng=2
+* cross-coupled NMOS: 1 um, minimum length for regeneration speed; their mismatch is divided by
+* the pair's gain during the integration phase
+XM3 on op dn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM4 op on dp vss sg13_lv_nmos w=1u l=0.13u ng=1
+* cross-coupled PMOS: 1 um, completes the latch to vdd so the outputs reach full rails
+XM5 on op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM6 op on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* precharge of the outputs and of the pair's drains to vdd while phic is low: 0.5 um each
+* charges a few fF in well under a nanosecond; resetting dn and dp too removes the memory of
+* the last decision (no hysteresis)
+XM7 on phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM8 op phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM9 dn phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM10 dp phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* output buffers: one kit inverter on each StrongARM output, so that both outputs see the same
+* load whatever the latch holds (the NAND inputs' capacitance depends on the latch state, and
+* loaded directly they gave the comparator a hysteresis of more than 1 mV toward its last
+* decision: docs/design-notes/comp-clkgen.md); the second inverter restores active-low drive
+XBN1 on son vdd vss inv
+XBP1 op sop vdd vss inv
+XBN2 son onb vdd vss inv
+XBP2 sop opb vdd vss inv
+* NAND SR latch: onb falls when inp > inn and sets q; opb falls otherwise and resets it.
+* Kit-sized nand2 cells: q drives the rst gate of the top level and two dacdrv instances
+* (about 20 fF) in well under 1 ns.
+XNQ onb qb q vdd vss nand2
+XNQB opb q qb vdd vss nand2
+* estimated wire loads: the latch nodes are local (about 5 um of Metal1/Metal2 each)
+Cwon on vss 0.5f
+Cwop op vss 0.5f
+Cwdn dn vss 0.3f
+Cwdp dp vss 0.3f
+Cwtail tail vss 0.3f
+.ends comp

@@ -1,0 +1,32 @@
+* stiloop: the top level of the modulator.
+* Ports: vdd vss | inp inn: detector current in (positive into inp) | clk: 256 kHz | rst: active
+* high, 4 cycles at power-up | t4..t0: trim code, two's complement (1 nA a step, t4 = -16) |
+* vrefp vrefn: DAC references (vcmo +/- 0.3 V) | vtrimp vtrimn: trim references (0.3 V apart) |
+* vcmi: INT1 input common mode (0.3 V) | vcmo: output common mode (vdd/2) | ib1 ib2: 5 uA bias
+* currents into the pins (OTA1, OTA2; each OTA mirrors its own) | bs: the bitstream (1 = a packet
+* removed from the p side).
+* Blocks: clkgen (phases), int1 (OTA1, C_int1, DAC1, trim), int2 (OTA2, C_int2, C_s2, DAC2),
+* comp (StrongARM and SR latch), and the gate that holds bs at 0 during rst.
+.subckt stiloop vdd vss inp inn clk rst t4 t3 t2 t1 t0 vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ib2 bs
+XCLK clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd vss clkgen
+XI1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 bs bsb t4 t3 t2 t1 t0
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int1
+XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 bs bsb
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int2
+XCMP x2p x2n phic q qb vdd vss comp
+* bs held at 0 while rst is high: bsb = NAND(q, rstb), bs = NOT bsb. qb is left unloaded but for
+* its wire, so that the latch powers up to a defined side instead of a numerical balance.
+XIR rst rstb vdd vss inv
+XNB q rstb bsb vdd vss nand2
+XIB bsb bs vdd vss inv
+* estimated wire loads: bs and bsb run to both DACs' drivers across the core (about 150 um of
+* Metal2 at 0.1 fF/um), x1 runs from INT1 to INT2 (about 60 um), x2 to the comparator (20 um)
+Cwbs bs vss 15f
+Cwbsb bsb vss 15f
+Cwx1p x1p vss 6f
+Cwx1n x1n vss 6f
+Cwx2p x2p vss 2f
+Cwx2n x2n vss 2f
+Cwq q vss 2f
+Cwqb qb vss 2f
+.ends stiloop

@@ -1,0 +1,1 @@
+"""Stiloop's Python side: the loop equations (ideal), and the measurement code of its benches."""

@@ -1,0 +1,136 @@
+"""Tests of the measurement code (model/measure.py) against known answers.
+
+Known answers typed in from the specification's "Measurement code" section and from the ideal
+loop equations; the waveform cases are files in tests/cases/ written for these tests.
+"""
+import os
+
+import numpy as np
+import pytest
+
+from model import ideal
+from model import measure as m
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+FS = 256e3
+F0 = 984.375          # bin 63 of 16,384 at 256 kHz: coherent
+N = 16384
+
+
+def test_first_order_loop_known_states():
+    # input 1/3 from state 0.1: -0.5667 then 0.7667 (first-order DC table of the specification)
+    y, x = ideal.first_order_loop([1 / 3, 1 / 3], x0=0.1)
+    assert x == pytest.approx([-0.5667, 0.7667], abs=1e-4)
+    assert list(y) == [1.0, -1.0]
+
+
+def test_second_order_gains_15_db_per_octave_of_osr():
+    n = 65536
+    f0 = 17 * FS / n
+    u = ideal.sine(0.5, f0, FS, n)
+    y2, _, _ = ideal.second_order_loop(u)
+    y1, _ = ideal.first_order_loop(u)
+    def gain(y):
+        s = [m.sndr_db(y, FS, f0, 0, FS / (2 * osr)) for osr in (64, 128, 256)]
+        return np.diff(s).mean()
+    g2, g1 = gain(y2), gain(y1)
+    assert 13.5 <= g2 <= 16.5          # 15 dB an octave for (1 - z^-1)^2
+    assert 7.5 <= g1 <= 10.5           # 9 dB for a first-order loop: told apart
+    assert g2 - g1 > 4
+
+
+def test_ideal_loop_sndr_at_minus_6_dbfs():
+    y, x1, x2 = ideal.second_order_loop(ideal.sine(0.5, F0, FS, N))
+    s = m.sndr_db(y, FS, F0, 800, 1200)
+    assert 78 <= s <= 90                # about 80 dB in the plan's numeric run
+    assert np.abs(x1).max() < 3.3 and np.abs(x2).max() < 3.1
+
+
+def test_halving_the_tone_costs_6_db():
+    # catches a factor of 2 in the signal or noise sum: -6 dBFS and -12 dBFS differ by 6 dB
+    s6 = m.sndr_db(ideal.second_order_loop(ideal.sine(0.5, F0, FS, N))[0], FS, F0, 800, 1200)
+    s12 = m.sndr_db(ideal.second_order_loop(ideal.sine(0.25, F0, FS, N))[0], FS, F0, 800, 1200)
+    assert 4 <= s6 - s12 <= 11
+
+
+def test_rectangular_window_leaks():
+    # the plan's numeric check: -12 dBFS, a record that starts after 1,000 cycles of the loop
+    skip = 1000
+    y = ideal.second_order_loop(ideal.sine(0.25, F0, FS, N + skip))[0][skip:]
+    hann = m.sndr_db(y, FS, F0, 800, 1200)
+    rect = m.sndr_db(y, FS, F0, 800, 1200, window="rect")
+    assert hann > 72
+    assert rect < hann - 20
+
+
+def test_incoherent_tone_refused():
+    y = ideal.second_order_loop(ideal.sine(0.5, 1001.0, FS, N))[0]
+    with pytest.raises(m.StreamError):
+        m.sndr_db(y, FS, 1001.0, 800, 1200)
+
+
+def test_window_reading_is_charge_balance():
+    # A loop's packets plus the charge left on C_int1 balance the input exactly: read a DC input
+    # of 0.3 FS over a short window, where the correction term is large, to the last digit.
+    u = 0.3
+    n = 16
+    y, x1, _ = ideal.second_order_loop(np.full(200, u))
+    # a window whose first bit differs from the one after its end, so that a shift shows
+    n0 = next(k for k in range(40, 150) if y[k] != y[k + n])
+    bits = (y[n0:n0 + n] > 0).astype(int)
+    k1 = m.I_FS * m.T_S / m.C_INT1            # volts a packet on C_int1
+    got = m.window_reading(bits, x1[n0] * k1, x1[n0 + n] * k1)
+    assert got == pytest.approx(u * m.I_FS, rel=1e-9)
+    # a swapped correction sign, or a window shifted by one cycle, misses by far more than 1 nA
+    wrong_sign = m.window_reading(bits, x1[n0 + n] * k1, x1[n0] * k1)
+    assert abs(wrong_sign - u * m.I_FS) > 2e-9
+    shifted = (y[n0 + 1:n0 + n + 1] > 0).astype(int)
+    assert abs(m.window_reading(shifted, x1[n0] * k1, x1[n0 + n] * k1) - u * m.I_FS) > 2e-9
+
+
+def test_window_reading_sign():
+    # a negative input reads negative
+    y, x1, _ = ideal.second_order_loop(np.full(300, -0.2))
+    k1 = m.I_FS * m.T_S / m.C_INT1
+    bits = (y[50:250] > 0).astype(int)
+    assert m.window_reading(bits, x1[50] * k1, x1[250] * k1) == pytest.approx(-0.2 * m.I_FS)
+
+
+def test_swapped_feedback_sign_refused():
+    y, x1, _ = ideal.second_order_loop(np.full(200, 0.1), feedback=-1.0)
+    bits = (y > 0).astype(int)
+    with pytest.raises(m.StreamError):
+        m.check_feedback(bits)
+    with pytest.raises(m.StreamError):
+        m.window_reading(bits[:32], 0.0, 0.0)
+
+
+def test_larger_magnitude_both_orders():
+    assert m.larger_magnitude(14.5e-9, 16.0e-9) == 16.0e-9
+    assert m.larger_magnitude(16.0e-9, 14.5e-9) == 16.0e-9
+    assert m.larger_magnitude(-16.0e-9, 14.5e-9) == -16.0e-9
+    assert m.larger_magnitude(14.5e-9, -16.0e-9) == -16.0e-9
+
+
+def test_read_wrdata_case():
+    t, v = m.read_wrdata(os.path.join(CASES, "wrdata_ok.txt"), ["bs", "x1p"])
+    assert len(t) == 5
+    assert m.sample(t, v["x1p"], [1.5e-6])[0] == pytest.approx(0.65)
+    assert list(m.bits_from_levels(v["bs"], 1.2)) == [0, 1, 1, 0, 1]
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_ragged.txt", "wrdata_nan.txt",
+                                  "wrdata_missing.txt", "wrdata_time.txt"])
+def test_bad_files_refused(name):
+    with pytest.raises(m.StreamError):
+        m.read_wrdata(os.path.join(CASES, name), ["bs", "x1p"])
+
+
+def test_mid_level_bit_refused():
+    with pytest.raises(m.StreamError):
+        m.bits_from_levels([0.0, 0.6, 1.2], 1.2)
+
+
+def test_sample_outside_refused():
+    with pytest.raises(m.StreamError):
+        m.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
