@@ -8,7 +8,9 @@ stiloop cm: output common modes of both integrators after power-up
 .include cells/stiloop.spice
 .param idark=5n istep=0 tstep=1 code4=0 code3=0 code2=0 code1=0 code0=0
 .include benches/harness.spice
-.option method=gear reltol=1e-4
+* trapezoidal integration at reltol 1e-3 with KLU: twice as fast as gear at 1e-4 on the whole
+* circuit (build/dev runs), and gear stalled at the supply node more often
+.option method=trap reltol=1e-3 klu
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo) v(bs)
 .control
 let t_start = 2e-6
@@ -27,8 +29,18 @@ while k < 32
   meas tran e1b find cm1 at=$&tb
   meas tran e2a find cm2 at=$&ta
   meas tran e2b find cm2 at=$&tb
-  let worst1 = max(worst1, max(abs(e1a), abs(e1b)))
-  let worst2 = max(worst2, max(abs(e2a), abs(e2b)))
+  if abs(e1a) > worst1
+    let worst1 = abs(e1a)
+  end
+  if abs(e1b) > worst1
+    let worst1 = abs(e1b)
+  end
+  if abs(e2a) > worst2
+    let worst2 = abs(e2a)
+  end
+  if abs(e2b) > worst2
+    let worst2 = abs(e2b)
+  end
   let nread = nread + 1
   let k = k + 1
 end

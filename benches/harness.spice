@@ -8,9 +8,11 @@
 .param tclk0 = 2u
 .param trst = {tclk0 + 3.75 * tsamp}
 
-* supply: 1 Ohm of package and wiring, ramped from zero (no operating point to guess)
+* supply: 1 Ohm of package and wiring and 1 nF of board decoupling, ramped from zero (no
+* operating point to guess)
 Vsup vsup 0 PWL(0 0 {tramp} {vdd})
 Rsup vsup vdd 1
+Cdec vdd 0 1n
 
 * references and common-mode levels, each through 100 Ohm, ramped with the supply
 Vrefp_s vrefp_s 0 PWL(0 0 {tramp} {vdd / 2 + 0.3})

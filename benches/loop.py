@@ -56,7 +56,8 @@ def run_deck(params, tstop, workdir):
               f".include {os.path.join(ROOT, 'benches/harness.spice')}",
               "* probe of the corner's MIM capacitance per area (not connected to the circuit)",
               "Vcap_probe cap_probe 0 {cap_carea}",
-              ".option method=gear reltol=1e-4",
+              "* trapezoidal at reltol 1e-3 with KLU: twice as fast as gear at 1e-4 here",
+              ".option method=trap reltol=1e-3 klu",
               ".save " + " ".join(nodes),
               ".control",
               f"tran 2n {tstop:.9e} 0 40n",
@@ -71,7 +72,7 @@ def run_deck(params, tstop, workdir):
         r = subprocess.run(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT,
                            cwd=workdir)
     text = open(log).read()
-    if r.returncode != 0 or "rror" in text and "simulation(s) aborted" in text:
+    if r.returncode != 0 or "aborted" in text or "Timestep too small" in text:
         sys.exit(f"loop.py: ngspice failed (exit {r.returncode}); see {log}")
     if not os.path.exists(wave):
         sys.exit(f"loop.py: ngspice wrote no waveform; see {log}")

@@ -4,10 +4,12 @@
 *        q qb      latched decision: q = 1 when inp > inn at the rising edge of phic; q and qb
 *                  hold through the precharge (the SR latch sees both StrongARM outputs high)
 *        vdd vss
-* No static current: the tail is off while phic is low, and after the decision the regenerated
-* StrongARM has no path from vdd to vss. Main figures (benches/comp_char.sp, schematic): decision
-* of 1 mV within the 10 ns budget at ss_1p08V_85C, kickback under 5 mV onto 1 kOhm and 1 pF,
-* offset 3 sigma about 17 mV from the input pair's area (A_vt = 3.9 mV um for sg13_lv_nmos).
+* No static current: the tail is off while phic is low, and once the StrongARM has regenerated
+* there is no path from vdd to vss. Main figures (benches/comp_char.sp, schematic, signoff sim
+* build/dev/cc.toml comp_char): 1 mV decided in 1.51 ns at ss_1p08V_85C (budget 10 ns), kickback
+* at most 3.9 mV per input onto 1 kOhm and 1 pF (ff_1p32V_m40C; 1.3 mV differential), offset sigma
+* 5.1 mV over 8 mismatch samples at ss_1p08V_85C (3 sigma 15 mV, budget 30 mV), 0.01-0.03 uA of
+* supply current at 256 kHz.
 .subckt comp inp inn phic q qb vdd vss
 * tail switch: 2 um so that it does not starve the pair at ss_1p08V_85C (gate at vdd, source at vss)
 XMT tail phic vss vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -1,0 +1,185 @@
+int2_step: INT2 alone, per-cycle step of x2 for x1 = +/-0.1 V and bs alternating
+* 4 cycles of rst, then 16 cycles. Clocks and bs from PULSE sources through 200 Ohm with 5 ns
+* edges: phi1 from 20 ns to T/2 - 20 ns, phi2 from T/2 + 20 ns to T - 20 ns (a 35 ns gap from the
+* end of one fall to the start of the next rise), phi1d/phi2d rise and fall 5 ns after them, bs
+* changes 8 ns before each cycle (in the gap where the comparator would decide). bs = 0 in rst and
+* in cycle 5, then alternates (bs = 1 in even cycles). x1 = x1p - x1n = +0.1 V in cycles 1-8 and
+* 13-16, -0.1 V in 9-12 and 17-20 (changed in mid phi2, as OTA1's output would), from sources
+* through 1 kOhm standing in for OTA1; references through 100 Ohm; ib2 5 uA with 10 MOhm. x2 is
+* loaded by a comparator stand-in (two sg13_lv_nmos gates W = 4u L = 0.13u, source and drain at
+* vss, until cells/comp.spice exists). Cycle k spans (k-1)T..kT.
+* Figures (x2 = x2p - x2n, differential; step d_k = x2 at the end of phi2 of cycle k less that
+* of cycle k-1, cycles 5-20):
+*   gain_s2      least-squares coefficient of x1 in d_k (ideal C_s2/C_int2 = 0.5)
+*   g_mv         DAC2 step a side: -(1/2) mean(d_k y_k), y = +1 for bs = 1 (ideal 54 mV)
+*   step_bs0_mv, step_bs1_mv   mean d_k for x1 = +0.1 V with bs = 0 and bs = 1 (ideal 158, -58)
+*   settle_err_mv  largest |x2(end of the next phi1) - x2(end of phi2)|, cycles 8-19: what x2
+*                still moves after phi2 opens (incomplete settling plus switch charge)
+*   cm_err_mv    largest |(x2p + x2n)/2 - vcmo| from cycle 8 on, over the whole waveform (its
+*                peak is a glitch of about 30 ns at the phi2d edge, when C_s2 and C_r2 dump)
+*   cm_err_end_mv  the same at the ends of phi2 only (where the comparator reads x2)
+*   x2_peak_mv   largest |x2p - vcmo| or |x2n - vcmo| at the ends of phi2 (a side)
+.include cells/int2.spice
+.option method=gear reltol=1e-4
+.param T=3.90625u
+
+Vdd vdd 0 {vdd}
+Vcm vcms 0 {vdd/2}
+Rcm vcms vcmo 100
+Vrp vrps 0 {vdd/2+0.3}
+Rrp vrps vrefp 100
+Vrn vrns 0 {vdd/2-0.3}
+Rrn vrns vrefn 100
+Ib vdd ib2 5u
+Rb vdd ib2 10Meg
+* clock phases (PULSE: V1 V2 TD TR TF PW PER), through 200 Ohm
+Vp1 p1s 0 PULSE(0 {vdd} 20n 5n 5n {T/2-45n} {T})
+Rp1 p1s phi1 200
+Vp1b p1bs 0 PULSE({vdd} 0 20n 5n 5n {T/2-45n} {T})
+Rp1b p1bs phi1b 200
+Vp1d p1ds 0 PULSE(0 {vdd} 25n 5n 5n {T/2-45n} {T})
+Rp1d p1ds phi1d 200
+Vp1db p1dbs 0 PULSE({vdd} 0 25n 5n 5n {T/2-45n} {T})
+Rp1db p1dbs phi1db 200
+Vp2 p2s 0 PULSE(0 {vdd} {T/2+20n} 5n 5n {T/2-45n} {T})
+Rp2 p2s phi2 200
+Vp2b p2bs 0 PULSE({vdd} 0 {T/2+20n} 5n 5n {T/2-45n} {T})
+Rp2b p2bs phi2b 200
+Vp2d p2ds 0 PULSE(0 {vdd} {T/2+25n} 5n 5n {T/2-45n} {T})
+Rp2d p2ds phi2d 200
+Vp2db p2dbs 0 PULSE({vdd} 0 {T/2+25n} 5n 5n {T/2-45n} {T})
+Rp2db p2dbs phi2db 200
+* rst high for cycles 1-4, released 8 ns before cycle 5
+Vrst rsts 0 PWL(0 {vdd} {4*T-8n} {vdd} {4*T-3n} 0)
+Rrst rsts rst 200
+* bs: 0 until cycle 6, then 1 in even cycles
+Vbs bss 0 PULSE(0 {vdd} {5*T-8n} 5n 5n {T-5n} {2*T})
+Rbs bss bs 200
+Vbsb bsbs 0 PULSE({vdd} 0 {5*T-8n} 5n 5n {T-5n} {2*T})
+Rbsb bsbs bsb 200
+* x1 = +/-0.1 V, sign changed in mid phi2 of cycles 8, 12, 16
+Vx1p x1ps 0 PULSE({vdd/2+0.05} {vdd/2-0.05} {7.75*T} 5n 5n {4*T-5n} {8*T})
+Rx1p x1ps x1p 1k
+Vx1n x1ns 0 PULSE({vdd/2-0.05} {vdd/2+0.05} {7.75*T} 5n 5n {4*T-5n} {8*T})
+Rx1n x1ns x1n 1k
+
+XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 bs bsb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
++ rst vdd 0 int2
+* comparator stand-in
+XKP 0 x2p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XKN 0 x2n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+
+.control
+save v(x2p) v(x2n) v(vcmo)
+tran 2n 78.125u 0 10n
+* uniform 2 ns samples, so that a time is an index (no measure lines in the log)
+linearize v(x2p) v(x2n) v(vcmo)
+let tp = 3.90625e-6
+let dt = 2e-9
+let vx2 = v(x2p) - v(x2n)
+let vcme = (v(x2p) + v(x2n))/2 - v(vcmo)
+let vpa = abs(v(x2p) - v(vcmo))
+let vna = abs(v(x2n) - v(vcmo))
+let npts = length(vx2)
+* x2 at the end of phi2 of cycles 4..20 (index k-4), and at the end of the phi1 after it
+let x2e = vector(17)
+let x2h = vector(17)
+let cme = 0
+let pke = 0
+let k = 4
+while k <= 20
+  let ie = floor((k*tp - 25e-9)/dt + 0.5)
+  let ih = floor((k*tp + tp/2 - 25e-9)/dt + 0.5)
+  if ih > npts - 1
+    let ih = ie
+  end
+  let x2e[k-4] = vx2[ie]
+  let x2h[k-4] = vx2[ih]
+  if k >= 8
+    if abs(vcme[ie]) > cme
+      let cme = abs(vcme[ie])
+    end
+    if vpa[ie] > pke
+      let pke = vpa[ie]
+    end
+    if vna[ie] > pke
+      let pke = vna[ie]
+    end
+  end
+  let k = k + 1
+end
+* steps of cycles 5..20; x1 and y of each cycle
+let sxd = 0
+let sxx = 0
+let syd = 0
+let s0 = 0
+let s1 = 0
+let n0 = 0
+let n1 = 0
+let serr = 0
+let k = 5
+while k <= 20
+  let d = x2e[k-4] - x2e[k-5]
+  let grp = floor((k-1)/4)
+  let x1k = 0.1
+  if grp = 2
+    let x1k = -0.1
+  end
+  if grp = 4
+    let x1k = -0.1
+  end
+  let yk = -1
+  if k - 2*floor(k/2) = 0
+    let yk = 1
+  end
+  let sxd = sxd + d*x1k
+  let sxx = sxx + x1k*x1k
+  let syd = syd + d*yk
+  if x1k > 0
+    if yk < 0
+      let s0 = s0 + d
+      let n0 = n0 + 1
+    else
+      let s1 = s1 + d
+      let n1 = n1 + 1
+    end
+  end
+  if k >= 8 & k <= 19
+    let e = abs(x2h[k-4] - x2e[k-4])
+    if e > serr
+      let serr = e
+    end
+  end
+  let k = k + 1
+end
+let i8 = floor(7*tp/dt)
+let iend = npts - 1
+let cmw = vcme[i8,iend]
+let cmx = vecmax(cmw)
+let cmn = vecmin(cmw)
+let cm_err_mv = 1000*cmx
+if -cmn > cmx
+  let cm_err_mv = -1000*cmn
+end
+let cm_err_end_mv = 1000*cme
+let x2_peak_mv = 1000*pke
+let gain_s2 = sxd/sxx
+let g_mv = -syd/16/2*1000
+let step_bs0_mv = s0/n0*1000
+let step_bs1_mv = s1/n1*1000
+let settle_err_mv = serr*1000
+* a run that stopped early leaves too few samples
+if npts > floor(20*tp/dt) - 2
+  echo "gain_s2 = $&gain_s2"
+  echo "g_mv = $&g_mv"
+  echo "step_bs0_mv = $&step_bs0_mv"
+  echo "step_bs1_mv = $&step_bs1_mv"
+  echo "settle_err_mv = $&settle_err_mv"
+  echo "cm_err_mv = $&cm_err_mv"
+  echo "cm_err_end_mv = $&cm_err_end_mv"
+  echo "x2_peak_mv = $&x2_peak_mv"
+else
+  echo "int2_step: the transient stopped early"
+end
+.endc
+.end

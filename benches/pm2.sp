@@ -1,0 +1,155 @@
+pm2: OTA2 differential and common-mode loop gains in INT2's phi2 network
+* Two copies of INT2's network (int2net: C_int2, C_s2, DAC2, their switches, reset switches, wire
+* loads) held statically in phi2 (phi2 = phi2d = vdd, phi1 = phi1d = 0, bs = 0, rst = 0), each
+* loaded by a comparator stand-in (two sg13_lv_nmos gates W = 4u L = 0.13u, source and drain at
+* vss, until cells/comp.spice exists):
+*  A: ota2 with its DM loop broken at its inputs: each summing node reaches its OTA input through
+*     1 GH (DC closed), and the OTA inputs are driven through 1 F by +/-0.5 V AC.
+*     T_dm = -(v(sump) - v(sumn)) / (v(ip) - v(in)). The OTA's input gates (about 20 fF) are
+*     left off the network side, 1-2 % of the 1.6 pF on each summing node.
+*  B: ota2_core with its CM loop broken between the output CM sense (cms) and the error
+*     amplifier's gate (cmi) the same way; T_cm = -v(cms) / v(cmi). The DM loop is closed.
+* Both: analysis aids give the summing nodes a DC level: 100 MOhm across each C_int2 closes the
+* DC loop, and 10 MOhm to vcmo holds the OTA's input common mode, as rst does in INT2 (without it
+* ngspice may settle in the all-off state of an OTA whose inputs follow its outputs). Their corner
+* is near 10 kHz; at the crossover they move the loop gain by under 0.2 % and 0.1 deg.
+* idd_ua: current of copy A's OTA (its supply pin and the 5 uA bias pin, with
+* the 10 MOhm shunt). a0_db: OTA2 differential gain at 1 Hz in copy A. ugb_mhz: DM loop gain
+* crossover.
+.include cells/int2.spice
+.option method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+* references through 100 Ohm
+Vcm vcms 0 {vdd/2}
+Rcm vcms vcmo 100
+Vrp vrps 0 {vdd/2+0.3}
+Rrp vrps vrefp 100
+Vrn vrns 0 {vdd/2-0.3}
+Rrn vrns vrefn 100
+* static phi2 levels through 200 Ohm, as the clock drivers would hold them
+Vp1 p1s 0 0
+Rp1 p1s phi1 200
+Vp1b p1bs 0 {vdd}
+Rp1b p1bs phi1b 200
+Vp1d p1ds 0 0
+Rp1d p1ds phi1d 200
+Vp1db p1dbs 0 {vdd}
+Rp1db p1dbs phi1db 200
+Vp2 p2s 0 {vdd}
+Rp2 p2s phi2 200
+Vp2b p2bs 0 0
+Rp2b p2bs phi2b 200
+Vp2d p2ds 0 {vdd}
+Rp2d p2ds phi2d 200
+Vp2db p2dbs 0 0
+Rp2db p2dbs phi2db 200
+Vbs bss 0 0
+Rbs bss bs 200
+Vbsb bsbs 0 {vdd}
+Rbsb bsbs bsb 200
+Vrst rsts 0 0
+Rrst rsts rst 200
+* x1 held at vcmo through 1 kOhm, standing in for OTA1's outputs
+Rx1pa vcmo x1pa 1k
+Rx1na vcmo x1na 1k
+Rx1pb vcmo x1pb 1k
+Rx1nb vcmo x1nb 1k
+
+* ---- copy A: DM loop broken at the OTA inputs
+XNA x1pa x1na sumpa sumna x2pa x2na vrefp vrefn vcmo bs bsb phi1 phi1b phi1d phi1db phi2 phi2b
++ phi2d phi2db rst vdd 0 int2net
+Iba vdda iba 5u
+Rba vdda iba 10Meg
+XOA ipa ina x2pa x2na vcmo iba vdda 0 ota2
+Lbpa sumpa ipa 1G
+Lbna sumna ina 1G
+Cjpa ipa injpa 1
+Cjna ina injna 1
+Vjpa injpa 0 dc 0 ac 0.5
+Vjna injna 0 dc 0 ac 0.5 180
+Rdpa sumpa x2na 100Meg
+Rdna sumna x2pa 100Meg
+Rcpa sumpa vcmo 10Meg
+Rcna sumna vcmo 10Meg
+* comparator stand-in
+XKPA 0 x2pa 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XKNA 0 x2na 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+
+* ---- copy B: CM loop broken at the CMFB error amplifier's input
+XNB x1pb x1nb sumpb sumnb x2pb x2nb vrefp vrefn vcmo bs bsb phi1 phi1b phi1d phi1db phi2 phi2b
++ phi2d phi2db rst vdd 0 int2net
+Ibb vddb ibb 5u
+Rbb vddb ibb 10Meg
+XOB sumpb sumnb x2pb x2nb vcmo ibb cmsb cmib vddb 0 ota2_core
+Lbcm cmsb cmib 1G
+Cjcm cmib injcm 1
+Vjcm injcm 0 dc 0 ac 1
+Rdpb sumpb x2nb 100Meg
+Rdnb sumnb x2pb 100Meg
+Rcpb sumpb vcmo 10Meg
+Rcnb sumnb vcmo 10Meg
+XKPB 0 x2pb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XKNB 0 x2nb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+
+* a start for the operating point: every loop node at the common mode (Newton alone may miss it)
+.nodeset v(sumpa)={vdd/2} v(sumna)={vdd/2} v(ipa)={vdd/2} v(ina)={vdd/2} v(x2pa)={vdd/2} v(x2na)={vdd/2}
+.nodeset v(sumpb)={vdd/2} v(sumnb)={vdd/2} v(x2pb)={vdd/2} v(x2nb)={vdd/2} v(cmsb)={vdd/2} v(cmib)={vdd/2}
+
+.control
+op
+let idd = -i(vdda)*1e6
+echo "idd_ua = $&idd"
+let vop = v(x2pa)
+let von = v(x2na)
+let vcmb = v(cmsb)
+echo "op_x2p = $&vop"
+echo "op_x2n = $&von"
+echo "op_cms_b = $&vcmb"
+ac dec 40 1 1G
+let tdm = -(v(sumpa)-v(sumna))/(v(ipa)-v(ina))
+let adm = (v(x2pa)-v(x2na))/(v(ipa)-v(ina))
+let tcm = -v(cmsb)/v(cmib)
+let tdmdb = db(tdm)
+let tdmph = 180/pi*ph(tdm)
+let tcmdb = db(tcm)
+let tcmph = 180/pi*ph(tcm)
+let admdb = db(adm)
+* each measure starts from a sentinel: a failed measure leaves it in place
+let m_a0 = -999
+let m_fdm = -1
+let m_phdm = -999
+let m_fcm = -1
+let m_phcm = -999
+let m_tcm0 = -999
+meas ac m_a0 find admdb at=1
+meas ac m_fdm when tdmdb=0 fall=1
+meas ac m_phdm find tdmph when tdmdb=0 fall=1
+meas ac m_fcm when tcmdb=0 fall=1
+meas ac m_phcm find tcmph when tcmdb=0 fall=1
+meas ac m_tcm0 find tcmdb at=1
+if m_a0 > -999 & m_fdm > 0 & m_phdm > -999 & m_fcm > 0 & m_phcm > -999 & m_tcm0 > -999
+* phase margin from the wrapped phase at the crossover, in (-180, 180]
+  let pmdm = 180 + m_phdm
+  let pmcm = 180 + m_phcm
+  if pmdm > 180
+    let pmdm = pmdm - 360
+  end
+  if pmcm > 180
+    let pmcm = pmcm - 360
+  end
+  let ugb = m_fdm/1e6
+  let ugbcm = m_fcm/1e6
+  echo "pm_dm_deg = $&pmdm"
+  echo "pm_cm_deg = $&pmcm"
+  echo "ugb_mhz = $&ugb"
+  echo "cm_ugb_mhz = $&ugbcm"
+  echo "a0_db = $&m_a0"
+  echo "cm_loop_dc_db = $&m_tcm0"
+else
+  echo "pm2: a measure failed"
+end
+.endc
+.end

@@ -1,0 +1,87 @@
+* int2: second integrator of Stiloop, a fully differential, non-inverting, delaying
+* switched-capacitor integrator around ota2, with a double-swap DAC2 and reset switches.
+* Ports: x1p x1n x2p x2n vrefp vrefn vcmo ib2 bs bsb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
+*        phi2db rst vdd vss
+* Per cycle (per side, volts about vcmo):  x2[n+1] = x2[n] + (C_s2/C_int2) x1[n] - y[n] C_r2 V_ref/C_int2
+*   C_s2/C_int2 = 0.5, C_r2 V_ref / C_int2 = 90 fF x 0.6 V / 1 pF = 54 mV (g, one state unit),
+*   y = +1 for bs = 1 (bs = 1 lowers x2). In differential terms (x = xp - xn): dx2 = 0.5 x1 -/+ 108 mV.
+* phi1: C_s2 bottom plates sample x1 (crossed: the cap that dumps into sump samples x1n), top
+*       plates at vcmo; DAC2 bottom plates at the reference that ea/eb choose, top plates at vcmo.
+* phi2: C_s2 bottom plates to vcmo, DAC2 bottom plates swap reference, top plates to the summing
+*       nodes. Bottom-plate sampling: top-plate switches on phi1/phi2 open 3-10 ns before the
+*       bottom-plate switches on phi1d/phi2d.
+* C_int2 from sump to x2n and from sumn to x2p (top plates, Metal3, on the summing nodes).
+* rst: summing nodes to vcmo and each C_int2 shorted (sump-x2n, sumn-x2p), so that OTA2 holds
+*      its outputs at its input level (vcmo) in unity feedback instead of fighting a switch.
+* Figures (schematic; signoff sim build/dev/int2.toml int2_step, four corners): C_s2/C_int2
+* 0.498-0.499, g 53.7-53.9 mV a side, x2 settled to within 6 uV at the end of phi2, output CM
+* within 1.9-4.1 mV of vcmo at the ends of phi2 (a glitch of up to 25 mV for about 30 ns at the
+* phi2d edge). See docs/design-notes/int2.md.
+*
+* int2 = int2net (the switched-capacitor network, reset switches and DAC drive) + ota2. int2net
+* has the summing nodes as ports only so that the pm2 bench can break OTA2's loop in this very
+* network.
+.subckt int2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 bs bsb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
++ phi2db rst vdd vss
+XNET x1p x1n sump sumn x2p x2n vrefp vrefn vcmo bs bsb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
++ phi2db rst vdd vss int2net
+XOTA sump sumn x2p x2n vcmo ib2 vdd vss ota2
+.ends int2
+
+.subckt int2net x1p x1n sump sumn x2p x2n vrefp vrefn vcmo bs bsb phi1 phi1b phi1d phi1db phi2
++ phi2b phi2d phi2db rst vdd vss
+* ---- integrating capacitors, 1 pF a side (25.77u square: 1.5 fF/um^2 x 664 + 0.04 x 103)
+XCIA sump x2n cap_cmim w=25.77u l=25.77u
+XCIB sumn x2p cap_cmim w=25.77u l=25.77u
+* ---- C_s2, 0.5 pF a side (18.2u square: 497 + 2.9 fF); a = into sump (samples x1n), b = into sumn
+XCSA tsa bsa cap_cmim w=18.2u l=18.2u
+XCSB tsb bsb2 cap_cmim w=18.2u l=18.2u
+* bottom plates: x1 in phi1d (settles 0.5 pF through two kit tgates, at most 2 x 50 kOhm in the
+* mid-rail dead zone: 50 ns, far under a phase), vcmo in phi2d; minimum tgates suffice
+XS1A x1n bsa phi1d phi1db vdd vss tgate
+XS1B x1p bsb2 phi1d phi1db vdd vss tgate
+XS2A vcmo bsa phi2d phi2db vdd vss tgate
+XS2B vcmo bsb2 phi2d phi2db vdd vss tgate
+* top plates: vcmo in phi1, the summing node in phi2 (opened first: bottom-plate sampling)
+XS3A vcmo tsa phi1 phi1b vdd vss tgate
+XS3B vcmo tsb phi1 phi1b vdd vss tgate
+XS4A tsa sump phi2 phi2b vdd vss tgate
+XS4B tsb sumn phi2 phi2b vdd vss tgate
+* ---- DAC2: C_r2 = 90 fF a side (7.69u square: 88.7 + 1.2 fF); double swap by one dacdrv
+* a side (into sump): vrefp on ea, vrefn on eb -> bs = 1 (ea in phi1d, eb in phi2d) drops its
+* bottom plate by V_ref and takes 54 fC from sump: x2 falls. b side (into sumn) the other way.
+XCRA tra bra cap_cmim w=7.69u l=7.69u
+XCRB trb brb cap_cmim w=7.69u l=7.69u
+XDRV bs bsb phi1d phi2d ea eab eb ebb vdd vss dacdrv
+XR1A vrefp bra ea eab vdd vss tgate
+XR2A vrefn bra eb ebb vdd vss tgate
+XR1B vrefn brb ea eab vdd vss tgate
+XR2B vrefp brb eb ebb vdd vss tgate
+XR3A vcmo tra phi1 phi1b vdd vss tgate
+XR3B vcmo trb phi1 phi1b vdd vss tgate
+XR4A tra sump phi2 phi2b vdd vss tgate
+XR4B trb sumn phi2 phi2b vdd vss tgate
+* ---- reset: an inverter of its own for rstb; summing nodes to vcmo, C_int2 shorted
+XIRST rst rstb vdd vss inv
+XT1A sump vcmo rst rstb vdd vss tgate
+XT1B sumn vcmo rst rstb vdd vss tgate
+XT2A sump x2n rst rstb vdd vss tgate
+XT2B sumn x2p rst rstb vdd vss tgate
+* ---- estimated wire loads
+* summing nodes: about 60 um of Metal3 each from the OTA input to five switches and two caps
+Cwsump sump vss 6f
+Cwsumn sumn vss 6f
+* MIM bottom plates (Metal2 under the cap, a fraction of the plate area to substrate) and their runs
+Cwbsa bsa vss 8f
+Cwbsb bsb2 vss 8f
+Cwbra bra vss 3f
+Cwbrb brb vss 3f
+* top-plate nodes between their two switches, about 20 um each
+Cwtsa tsa vss 2f
+Cwtsb tsb vss 2f
+Cwtra tra vss 2f
+Cwtrb trb vss 2f
+* outputs: about 100 um to the comparator, plus C_int2's bottom plate parasitic
+Cwx2p x2p vss 15f
+Cwx2n x2n vss 15f
+.ends int2net

@@ -1,0 +1,65 @@
+# Design notes: comparator, clock generator, switch cells
+
+Failures met while designing cells/comp.spice, cells/clkgen.spice and their benches, each with
+its cause and fix. Every figure is from the schematic, with the command named beside it
+(configuration build/dev/cc.toml).
+
+## comp: hysteresis from the SR latch's load
+
+The first comp had its NAND SR latch straight on the StrongARM outputs. With 1 mV either side of
+the threshold, q stayed where it was. Its nominal offset read 3.65 mV, and it should be zero
+for a symmetric circuit (ngspice on a copy of the comp_char deck with the old wiring,
+tt_1p20V_27C, 10 ps step). Cause: a NAND input's capacitance depends on the other input,
+which is the latch's state, so the two StrongARM outputs had different loads, and the
+difference always favoured the last decision. Fix: one kit inverter on each StrongARM output
+(equal loads whatever the latch holds), and a second inverter before the NAND latch. The
+nominal offset is now 0.011 mV, and all four strobes decide correctly at +/-1 mV
+(`signoff sim build/dev/cc.toml comp_char --corner tt_1p20V_27C`).
+
+## comp_char: the time step decided the sign
+
+At first the bench strobed at 256 kHz with a 1 ns maximum time step. There, +/-1 mV gave the
+wrong sign while 5 mV and 20 mV gave the right one (tt_1p20V_27C). On a 50 ps step the same
+circuit decided correctly. Cause: the solver's error over the first hundred picoseconds of
+regeneration is larger than a 1 mV imbalance. Fix: the decision strobes run on their own
+400 ns transient with a 10 ps maximum step. The 256 kHz run only measures the supply current.
+
+## comp_char: under mismatch, 1 mV is not an overdrive
+
+With `--samples 8`, 6 of 8 runs failed, because q did not follow +/-1 mV. Cause: the sampled
+offset is several mV (8 samples at tt: -8.7 to +6.3 mV). Fix: the bench first finds the
+threshold (a 12-step binary search, one strobe a step), then applies 1 mV either side of it.
+At ss_1p08V_85C with 8 samples: offset sigma 5.1 mV (3 sigma 15 mV, budget 30 mV) and t_decide
+1.42-1.57 ns (budget 10 ns)
+(`signoff sim build/dev/cc.toml comp_char --corner ss_1p08V_85C --samples 8`). Eight samples
+give only a rough sigma. The Pelgrom estimate agrees: A_vt = 3.9 mV um on a 1 um^2 pair gives
+5.5 mV.
+
+## clkgen: the strobe rose while phi2d was still falling
+
+In the first cut, phic rose 0.35 ns after phi2d crossed vdd/2, and phi2d's 10-90% edge takes
+about 1 ns (clkgen_char, tt_1p20V_27C). Cause: phic rose one NAND and one inverter after n1,
+and n1 falls as soon as phi2db crosses the NAND's threshold. Fix: n1's falling edge is delayed
+about 2 ns (a PMOS of 0.3u x 2u into 14 fF) before the strobe's NAND. Its rising edge, and so
+phic's fall, is not delayed. phic now rises 1.97 ns (ff_1p32V_m40C) to 5.31 ns
+(ss_1p08V_85C) after phi2d, and 14.5-41 ns before phi1.
+
+## clkgen: phiXd delay close to its 3 ns floor at the fast corner
+
+With the phiXd delay set by rppd 0.5u x 100u into 97 fF, d1_ns read 3.54 at ff_1p32V_m40C
+(limit 3-10 ns), with 6.79 at ss_1p08V_m40C. Cause: the RC was centred on typical, not on
+the middle of the window. Fix: rppd lengthened to 110u, giving 3.86 ns at ff_1p32V_m40C,
+5.02 at tt_1p20V_27C, 6.70 at ss_1p08V_85C and 7.36 at ss_1p08V_m40C (clkgen_char at each
+corner).
+
+## tgate: checked, no size changed
+
+Results of benches/tgate_char.sp at the four corners
+(`signoff sim build/dev/cc.toml tgate_char --corner ...`, schematic). R_on over 0.15-1.0 V:
+worst 4.1 kOhm (tt_1p20V_27C, at 0.55 V), 12.6 kOhm (ss_1p08V_85C, 0.5 V), 91 kOhm
+(ss_1p08V_m40C, 0.55 V, the dead zone where Vth_n + Vth_p nears vdd) and 1.9 kOhm
+(ff_1p32V_m40C). At 0.3 V (vcmi) R_on is 0.9-3.1 kOhm. Only the switches at vcmo meet the
+dead zone (0.54 V at 1.08 V): C_s2 at 0.5 pF gives 46 ns, settled to 0.1% in 0.32 us of a
+1.9 us phase. The DAC and trim switches work at 0.24/0.84 V and 0.15/0.45 V. Opening onto 1 pF
+at 0.3 V, a tgate injects +0.75 to +0.85 fC (the PMOS part dominates; budget 1 fC). dacdrv's
+ea/eb, driven by clkgen, never overlap: the highest min(ea, eb) is 0.45 mV.

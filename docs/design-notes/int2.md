@@ -1,0 +1,95 @@
+# INT2 and OTA2: design notes
+
+Files: `cells/ota2.spice` (ota2, and ota2_core with the CM loop open at two ports),
+`cells/int2.spice` (int2 = int2net + ota2), benches `benches/pm2.sp` and `benches/int2_step.sp`,
+development configuration `build/dev/int2.toml`. Every figure below is from the schematic
+(cells as listed in `build/dev/int2.toml`), run from /work/main with
+`signoff sim build/dev/int2.toml BENCH --corner CORNER`.
+
+## Figures
+
+pm2 (OTA2 in INT2's phi2 network, comparator stand-in of two NMOS gates W = 4u L = 0.13u):
+
+| corner | pm_dm_deg | pm_cm_deg | ugb_mhz | cm_ugb_mhz | a0_db | idd_ua |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 76.9 | 72.3 | 5.63 | 2.84 | 56.6 | 30.5 |
+| ss_1p08V_85C | 81.6 | 73.0 | 4.20 | 2.13 | 53.9 | 29.5 |
+| ss_1p08V_m40C | 86.3 | 76.6 | 8.14 | 2.90 | 57.6 | 28.5 |
+| ff_1p32V_m40C | 74.8 | 71.4 | 8.24 | 4.01 | 59.8 | 31.7 |
+
+ugb_mhz and cm_ugb_mhz are the loop-gain crossovers (DM loop with feedback factor about 0.6).
+idd_ua counts OTA2's supply pin and its 5 uA bias pin (with the bench's 10 MOhm shunt).
+
+int2_step (4 cycles of rst, 16 cycles, x1 = +/-0.1 V differential, bs alternating):
+
+| corner | gain_s2 | g_mv | step_bs0_mv | step_bs1_mv | settle_err_mv | cm_err_end_mv | cm_err_mv | x2_peak_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.4984 | 53.82 | 157.35 | -57.95 | 0.0032 | 2.91 | 16.3 | 131.1 |
+| ss_1p08V_85C | 0.4979 | 53.73 | 157.09 | -57.88 | 0.0014 | 4.14 | 18.4 | 132.0 |
+| ss_1p08V_m40C | 0.4985 | 53.78 | 157.31 | -57.86 | 0.0006 | 3.07 | 24.9 | 131.3 |
+| ff_1p32V_m40C | 0.4988 | 53.91 | 157.61 | -58.05 | 0.0061 | 1.93 | 15.7 | 130.4 |
+
+The ideal values are 0.5, 54 mV, +158 and -58 mV. The steps are differential (x2 = x2p - x2n).
+g is a side's value: bs = 1 lowers x2 by 2g = 108 mV (one state unit a side). cm_err_end_mv is
+read at the ends of phi2, where the comparator reads x2. cm_err_mv is the worst point of the
+whole waveform: a CM glitch of about 30 ns at the phi2d edge, when C_s2 and C_r2 dump into the
+summing nodes. It is gone long before the end of phi2 (see Open items).
+
+Output swing: in a scratch DC sweep of OTA2 alone (build/dev/int2/sw.sp, not a bench), the gain
+stays within 6 dB of its peak for outp between -0.36 V and +0.37 V around vcmo at ss_1p08V_85C,
+and between -0.40 V and +0.40 V at ss_1p08V_m40C. The budget asks for +/-0.17 V.
+
+## Design failures met and fixed
+
+1. **Output CM 19-25 mV low (first topology).** Stage 1 had a resistive local CMFB (loads' gates
+   on the mid-point of two resistors across its outputs), and the output CMFB set only the
+   second stage's NMOS sinks through a diode-loaded error amplifier. Scratch DC run of OTA2 in
+   unity feedback (build/dev/int2/ota_dc.sp): outputs at 0.575 V against 0.600 (tt), 0.521
+   against 0.540 (ss_1p08V_m40C), 0.640 against 0.660 (ff_1p32V_m40C). Cause: that CM loop had
+   the gain of the second stage alone (about 30 dB), against a systematic current mismatch of
+   about 10 % between the PMOS and NMOS mirrors. Fix: the error amplifier's diode now sets the
+   stage-1 PMOS loads, so the CM loop runs through both stages (DC loop gain 47-50 dB in pm2)
+   and the Miller caps compensate it. The second stage's sinks are fixed mirrors.
+
+2. **CM offset of 4-10 mV from unequal finger widths.** With a 4u-wide load against the 2u
+   diode that sets it, the 1:2 ratio was off by tens of percent (sg13_lv PMOS threshold depends
+   on the finger width). Same scratch run: outputs 9.7 mV high at tt. Fix: every ratio is a count
+   of equal 2u fingers, and the second stage's PMOS runs at the loads' current density, so that
+   stage 1's outputs sit at the loads' own Vsg. Left: 1.9-4.1 mV (int2_step cm_err_end_mv).
+
+3. **pm2 found no operating point at ss_1p08V_m40C.** Newton and both stepping methods failed,
+   and ngspice's transient operating point left the CM-break copy in a wrong state (outputs
+   near 0.33 V, sense node at vdd), so the CM crossover measure failed
+   (`signoff sim build/dev/int2.toml pm2 --corner ss_1p08V_m40C`). Cause: an OTA whose inputs
+   follow its outputs at DC (through the bench's DC path across C_int2) also has an all-off
+   state, and the 1 GH loop-break inductor hid the right one from the solver. In INT2 itself
+   rst holds the summing nodes at vcmo, which rules that state out. Fix (bench only): 10 MOhm
+   from each summing node to vcmo holds the OTA's input CM as rst does, 100 MOhm across each
+   C_int2 closes the DC loop, and a .nodeset puts the loop nodes at vdd/2. These move the loop
+   gain at the crossover by under 0.2 %.
+
+4. **A0 50.0 dB at ss_1p08V_85C (limit of the budget).** sg13_lv NMOS at L = 1u have an early
+   voltage near 1 V (gm/gds about 24 at 2.5 uA, 85 C), while the PMOS reach about 150. Fix: every
+   NMOS in the signal path at L = 2u (pair and sinks, with the bias mirrors to match) and the CM
+   sense resistors at 2 MOhm: 53.9 dB at ss_1p08V_85C, 56.6-59.8 elsewhere. Longer PMOS did not
+   help (with less W/L they leave weak inversion and lose gm).
+
+5. **CM phase margin 64 deg at tt.** It came with a wide error-amplifier pair (8u/0.5u) and
+   50 fF sense caps, after the PMOS were lengthened. About 9 deg was lost at the g3 diode pole,
+   8 deg in the sense network (the rhigh's own capacitance against 50 fF) and 14 deg in stage 1.
+   Fix: the error-amplifier pair at 2u/1u (CM crossover near half the DM one), smaller load and
+   diode devices, and 100 fF across each sense resistor: 71.4-76.6 deg.
+
+## Open items
+
+- Output CM glitch at the phi2d edge: up to 24.9 mV for about 30 ns (ss_1p08V_m40C). It has
+  decayed to 2-4 mV within about 70 ns and is at the static level long before the comparator
+  strobe. The locked row cm.int2_cm_err_mv (<= 20 mV, cycles 16-32) passes if it is read at the
+  strobe, or with a 50 ns filter on the glitch. It fails if the worst point of the raw waveform
+  counts. Options, if needed: a wider CM loop, or staggering the two sides' DAC2 edges less.
+- The comparator stand-in (two NMOS gates, source and drain at vss) is to be replaced by
+  cells/comp.spice once it exists.
+- pm2 leaves the OTA's input gates (about 20 fF) off the network side of the DM break (1-2 % of
+  the 1.6 pF on each summing node), and the error amplifier's gate off the sense node of the CM
+  break (a few fF against 2 x 100 fF).
+- Run time: pm2 about 10 s and int2_step about 24 s a corner (on one thread).
