@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest signoff pending demo sim clean
+.PHONY: all setup test pytest signoff pending demo sim clean blocks records
 
 all: test
 
@@ -35,3 +35,12 @@ sim:
 
 clean:
 	rm -rf build/signoff build/step_*.png
+
+# each block's own characterisation deck at the four corners (outside CI)
+blocks:
+	signoff sim benches/blocks.toml comp_char clkgen_char tgate_char int2_step --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
+	signoff sim benches/blocks.toml int1_packet --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
+
+# recorded runs of the design review (outside CI): R3, 17 nA of dark current must fail the row
+records:
+	signoff sim benches/blocks.toml offset --corner ss_1p08V_m40C --samples 2

@@ -8,9 +8,10 @@ stiloop cm: output common modes of both integrators after power-up
 .include cells/stiloop.spice
 .param idark=5n istep=0 tstep=1 code4=0 code3=0 code2=0 code1=0 code0=0
 .include benches/harness.spice
-* trapezoidal integration at reltol 1e-3 with KLU: twice as fast as gear at 1e-4 on the whole
-* circuit (build/dev runs), and gear stalled at the supply node more often
-.option method=trap reltol=1e-3 klu
+* gear at reltol 1e-4 with KLU: looser settings (trapezoidal, or reltol 1e-3) stopped the whole
+* circuit with 'timestep too small' at internal clock edges or in the supply ramp
+* (docs/design-notes/benches.md)
+.option method=gear reltol=1e-4 klu
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo) v(bs)
 .control
 let t_start = 2e-6

@@ -2,11 +2,13 @@
 * The including deck sets .param idark (dark current, A), istep (signal step, A), tstep (its
 * time), code4..code0 (trim pins, 0 or 1). Times: tclk0 is the first rising clock edge, after the
 * supply ramp; cycle k runs from tclk0 + k*tsamp, phi1 in its first half. rst is high from
-* power-up to the middle of phi2 of cycle 3, so the loop runs from cycle 4 on.
+* power-up to the middle of phi1 of cycle 3, so the loop runs from cycle 3's phi2 on: the first
+* packets then move x2 off zero before the first strobe, which a perfectly balanced comparator
+* would otherwise meet in a simulation without mismatch (the trapezoidal solver stalled there).
 .param tsamp = 3.90625u
 .param tramp = 1u
 .param tclk0 = 2u
-.param trst = {tclk0 + 3.75 * tsamp}
+.param trst = {tclk0 + 3.25 * tsamp}
 
 * supply: 1 Ohm of package and wiring and 1 nF of board decoupling, ramped from zero (no
 * operating point to guess)

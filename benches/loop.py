@@ -6,7 +6,8 @@ $SIGNOFF_NETLIST).
     loop.py step     0 -> +60 nA with the trim code held at 00000: two 200-cycle windows, each
                      read as I_FS mean(y) + C_int1 dv1 / (N T_s); prints step_na, the two window
                      readings, and INT1's peak swing a side (design review R8).
-    loop.py offset   5 nA of dark current, trim 00000, 4 cycles of rst, 8 of settling, 32
+    loop.py offset [IDARK]
+                     5 nA of dark current (or IDARK, such as 17n, for a recorded run outside CI), trim 00000, 4 cycles of rst, 8 of settling, 32
                      measured, read alike; prints offset_na, the reading further from zero of
                      two: one with the nominal I_FS and C_int1, one with both scaled by the
                      corner's MIM capacitance per area (a slow corner's 1.1 x would otherwise
@@ -42,7 +43,16 @@ def env(name):
     return v
 
 
-def run_deck(params, tstop, workdir):
+SOLVERS = {
+    # gear at reltol 1e-4 with KLU: the setting of every whole-circuit deck
+    "gear": "method=gear reltol=1e-4 klu",
+    # backward Euler (gear of order 1) at reltol 1e-3 with KLU: passed the two cases that
+    # stopped every other setting, at about twice the run time (docs/design-notes/benches.md)
+    "euler": "method=gear maxord=1 reltol=1e-3 klu",
+}
+
+
+def run_deck(params, tstop, workdir, solver="gear"):
     """Write and run the deck; return the waveform file's (t, vectors)."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     names = ["bs", "x1p", "x1n", "x2p", "x2n", "vcmo", "capa"]
@@ -56,8 +66,8 @@ def run_deck(params, tstop, workdir):
               f".include {os.path.join(ROOT, 'benches/harness.spice')}",
               "* probe of the corner's MIM capacitance per area (not connected to the circuit)",
               "Vcap_probe cap_probe 0 {cap_carea}",
-              "* trapezoidal at reltol 1e-3 with KLU: twice as fast as gear at 1e-4 here",
-              ".option method=trap reltol=1e-3 klu",
+              f"* solver setting '{solver}' (benches/loop.py SOLVERS; docs/design-notes/benches.md)",
+              ".option " + SOLVERS[solver],
               ".save " + " ".join(nodes),
               ".control",
               f"tran 2n {tstop:.9e} 0 40n",
@@ -91,8 +101,13 @@ def window(t, v, vdd, k0, n):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("step", "offset"):
-        sys.exit("usage: loop.py step|offset")
+    solver = "gear"
+    if len(argv) >= 3 and argv[1] == "--solver":
+        solver = argv[2]
+        argv = argv[:1] + argv[3:]
+    if solver not in SOLVERS or not (len(argv) == 2 and argv[1] in ("step", "offset")
+                                     or len(argv) == 3 and argv[1] == "offset"):
+        sys.exit("usage: loop.py [--solver gear|euler] step | offset [IDARK]")
     what = argv[1]
     start = time.time()
     vdd = float(env("SIGNOFF_VDD"))
@@ -104,9 +119,10 @@ def main(argv):
         tstop = t_sample(k1 + 2 * n) + 0.2e-6
     else:
         k1, n = 12, 32
-        params = dict(idark="5n", istep="0", tstep="1", **code)
+        idark = argv[2] if len(argv) == 3 else "5n"
+        params = dict(idark=idark, istep="0", tstep="1", **code)
         tstop = t_sample(k1 + n) + 0.2e-6
-    t, v = run_deck(params, tstop, workdir)
+    t, v = run_deck(params, tstop, workdir, solver)
     after_rst = t >= TCLK0 + 4 * T_S
     swing = max(abs(v["x1p"] - v["vcmo"])[after_rst].max(), abs(v["x1n"] - v["vcmo"])[after_rst].max())
     if what == "step":

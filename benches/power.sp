@@ -8,9 +8,10 @@ stiloop power: average power drawn from every input of the modulator
 .include cells/stiloop.spice
 .param idark=5n istep=0 tstep=1 code4=0 code3=0 code2=0 code1=0 code0=0
 .include benches/harness.spice
-* trapezoidal integration at reltol 1e-3 with KLU: twice as fast as gear at 1e-4 on the whole
-* circuit (build/dev runs), and gear stalled at the supply node more often
-.option method=trap reltol=1e-3 klu
+* gear at reltol 1e-4 with KLU: looser settings (trapezoidal, or reltol 1e-3) stopped the whole
+* circuit with 'timestep too small' at internal clock edges or in the supply ramp
+* (docs/design-notes/benches.md)
+.option method=gear reltol=1e-4 klu
 .save v(vsup) i(Vsup) v(vrefp_s) i(Vrefp_s) v(vrefn_s) i(Vrefn_s) v(vcmo_s) i(Vcmo_s) v(vcmi_s) i(Vcmi_s)
 + v(vtrimp_s) i(Vtrimp_s) v(vtrimn_s) i(Vtrimn_s) v(clk_s) i(Vclk_s) v(rst_s) i(Vrst_s)
 + v(t4_s) i(Vt4_s) v(t3_s) i(Vt3_s) v(t2_s) i(Vt2_s) v(t1_s) i(Vt1_s) v(t0_s) i(Vt0_s)

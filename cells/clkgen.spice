@@ -12,7 +12,7 @@
 * non-overlap gap on the rising edge only; an rppd-MIM RC sets phiXd's delay (rppd and MIM
 * move +/-10% over the corners, far less than a MOS delay); a buffer per output drives its
 * 150 fF of switch gates (phic: 20 fF). No static current. Main figures (benches/clkgen_char.sp,
-* schematic, signoff sim build/dev/cc.toml clkgen_char): non-overlap gap 20.3 / 32.2 / 53.1 /
+* schematic, signoff sim benches/blocks.toml clkgen_char): non-overlap gap 20.3 / 32.2 / 53.1 /
 * 43.6 ns and phiXd delay 3.86 / 5.02 / 6.70 / 7.36 ns at ff_1p32V_m40C / tt_1p20V_27C /
 * ss_1p08V_85C / ss_1p08V_m40C; loaded edges at most 2.0 ns; 0.59-0.79 uA average.
 .subckt clkgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd vss

@@ -6,7 +6,7 @@
 *        vdd vss
 * No static current: the tail is off while phic is low, and once the StrongARM has regenerated
 * there is no path from vdd to vss. Main figures (benches/comp_char.sp, schematic, signoff sim
-* build/dev/cc.toml comp_char): 1 mV decided in 1.51 ns at ss_1p08V_85C (budget 10 ns), kickback
+* benches/blocks.toml comp_char): 1 mV decided in 1.51 ns at ss_1p08V_85C (budget 10 ns), kickback
 * at most 3.9 mV per input onto 1 kOhm and 1 pF (ff_1p32V_m40C; 1.3 mV differential), offset sigma
 * 5.1 mV over 8 mismatch samples at ss_1p08V_85C (3 sigma 15 mV, budget 30 mV), 0.01-0.03 uA of
 * supply current at 256 kHz.

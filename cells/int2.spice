@@ -13,7 +13,7 @@
 * C_int2 from sump to x2n and from sumn to x2p (top plates, Metal3, on the summing nodes).
 * rst: summing nodes to vcmo and each C_int2 shorted (sump-x2n, sumn-x2p), so that OTA2 holds
 *      its outputs at its input level (vcmo) in unity feedback instead of fighting a switch.
-* Figures (schematic; signoff sim build/dev/int2.toml int2_step, four corners): C_s2/C_int2
+* Figures (schematic; signoff sim benches/blocks.toml int2_step, four corners): C_s2/C_int2
 * 0.498-0.499, g 53.7-53.9 mV a side, x2 settled to within 6 uV at the end of phi2, output CM
 * within 1.9-4.1 mV of vcmo at the ends of phi2 (a glitch of up to 25 mV for about 30 ns at the
 * phi2d edge). See docs/design-notes/int2.md.

@@ -7,7 +7,7 @@
 * of outp/outn (rhigh with a cap across), NMOS-pair error amplifier against vcmo whose diode sets
 * the stage-1 loads, so the CM loop runs through both stages and the Miller caps compensate it.
 * Miller caps cap_cmim 1 pF a side with rppd nulling resistors.
-* Figures (schematic; signoff sim build/dev/int2.toml pm2 at the four corners, in INT2's phi2
+* Figures (schematic; signoff sim signoff/stiloop.toml pm2 at the four corners, in INT2's phi2
 * network with a comparator stand-in): 28.5-31.7 uA in all, A0 53.9-59.8 dB, DM loop crossover
 * 4.2-8.2 MHz with 74.8-86.3 deg, CM loop crossover 2.1-4.0 MHz with 71.4-76.6 deg; gain within
 * 6 dB of its peak over +/-0.36 V a side or more (scratch DC sweep, ss corners). Details:

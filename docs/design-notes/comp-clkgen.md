@@ -2,7 +2,7 @@
 
 Failures met while designing cells/comp.spice, cells/clkgen.spice and their benches, each with
 its cause and fix. Every figure is from the schematic, with the command named beside it
-(configuration build/dev/cc.toml).
+(configuration benches/blocks.toml).
 
 ## comp: hysteresis from the SR latch's load
 
@@ -14,7 +14,7 @@ which is the latch's state, so the two StrongARM outputs had different loads, an
 difference always favoured the last decision. Fix: one kit inverter on each StrongARM output
 (equal loads whatever the latch holds), and a second inverter before the NAND latch. The
 nominal offset is now 0.011 mV, and all four strobes decide correctly at +/-1 mV
-(`signoff sim build/dev/cc.toml comp_char --corner tt_1p20V_27C`).
+(`signoff sim benches/blocks.toml comp_char --corner tt_1p20V_27C`).
 
 ## comp_char: the time step decided the sign
 
@@ -31,7 +31,7 @@ offset is several mV (8 samples at tt: -8.7 to +6.3 mV). Fix: the bench first fi
 threshold (a 12-step binary search, one strobe a step), then applies 1 mV either side of it.
 At ss_1p08V_85C with 8 samples: offset sigma 5.1 mV (3 sigma 15 mV, budget 30 mV) and t_decide
 1.42-1.57 ns (budget 10 ns)
-(`signoff sim build/dev/cc.toml comp_char --corner ss_1p08V_85C --samples 8`). Eight samples
+(`signoff sim benches/blocks.toml comp_char --corner ss_1p08V_85C --samples 8`). Eight samples
 give only a rough sigma. The Pelgrom estimate agrees: A_vt = 3.9 mV um on a 1 um^2 pair gives
 5.5 mV.
 
@@ -55,7 +55,7 @@ corner).
 ## tgate: checked, no size changed
 
 Results of benches/tgate_char.sp at the four corners
-(`signoff sim build/dev/cc.toml tgate_char --corner ...`, schematic). R_on over 0.15-1.0 V:
+(`signoff sim benches/blocks.toml tgate_char --corner ...`, schematic). R_on over 0.15-1.0 V:
 worst 4.1 kOhm (tt_1p20V_27C, at 0.55 V), 12.6 kOhm (ss_1p08V_85C, 0.5 V), 91 kOhm
 (ss_1p08V_m40C, 0.55 V, the dead zone where Vth_n + Vth_p nears vdd) and 1.9 kOhm
 (ff_1p32V_m40C). At 0.3 V (vcmi) R_on is 0.9-3.1 kOhm. Only the switches at vcmo meet the

@@ -2,9 +2,9 @@
 
 Files: `cells/ota2.spice` (ota2, and ota2_core with the CM loop open at two ports),
 `cells/int2.spice` (int2 = int2net + ota2), benches `benches/pm2.sp` and `benches/int2_step.sp`,
-development configuration `build/dev/int2.toml`. Every figure below is from the schematic
-(cells as listed in `build/dev/int2.toml`), run from /work/main with
-`signoff sim build/dev/int2.toml BENCH --corner CORNER`.
+configurations signoff/stiloop.toml (pm2) and benches/blocks.toml (int2_step). Every figure below is from the schematic
+(the cells of those configurations), run from the project root with
+`signoff sim signoff/stiloop.toml BENCH (pm2) or benches/blocks.toml BENCH (int2_step) --corner CORNER`.
 
 ## Figures
 
@@ -35,7 +35,7 @@ read at the ends of phi2, where the comparator reads x2. cm_err_mv is the worst 
 whole waveform: a CM glitch of about 30 ns at the phi2d edge, when C_s2 and C_r2 dump into the
 summing nodes. It is gone long before the end of phi2 (see Open items).
 
-Output swing: in a scratch DC sweep of OTA2 alone (build/dev/int2/sw.sp, not a bench), the gain
+Output swing: in a scratch DC sweep of OTA2 alone (a scratch deck, not committed), the gain
 stays within 6 dB of its peak for outp between -0.36 V and +0.37 V around vcmo at ss_1p08V_85C,
 and between -0.40 V and +0.40 V at ss_1p08V_m40C. The budget asks for +/-0.17 V.
 
@@ -44,7 +44,7 @@ and between -0.40 V and +0.40 V at ss_1p08V_m40C. The budget asks for +/-0.17 V.
 1. **Output CM 19-25 mV low (first topology).** Stage 1 had a resistive local CMFB (loads' gates
    on the mid-point of two resistors across its outputs), and the output CMFB set only the
    second stage's NMOS sinks through a diode-loaded error amplifier. Scratch DC run of OTA2 in
-   unity feedback (build/dev/int2/ota_dc.sp): outputs at 0.575 V against 0.600 (tt), 0.521
+   unity feedback (a scratch deck, not committed): outputs at 0.575 V against 0.600 (tt), 0.521
    against 0.540 (ss_1p08V_m40C), 0.640 against 0.660 (ff_1p32V_m40C). Cause: that CM loop had
    the gain of the second stage alone (about 30 dB), against a systematic current mismatch of
    about 10 % between the PMOS and NMOS mirrors. Fix: the error amplifier's diode now sets the
@@ -60,7 +60,7 @@ and between -0.40 V and +0.40 V at ss_1p08V_m40C. The budget asks for +/-0.17 V.
 3. **pm2 found no operating point at ss_1p08V_m40C.** Newton and both stepping methods failed,
    and ngspice's transient operating point left the CM-break copy in a wrong state (outputs
    near 0.33 V, sense node at vdd), so the CM crossover measure failed
-   (`signoff sim build/dev/int2.toml pm2 --corner ss_1p08V_m40C`). Cause: an OTA whose inputs
+   (`signoff sim signoff/stiloop.toml pm2 --corner ss_1p08V_m40C`). Cause: an OTA whose inputs
    follow its outputs at DC (through the bench's DC path across C_int2) also has an all-off
    state, and the 1 GH loop-break inductor hid the right one from the solver. In INT2 itself
    rst holds the summing nodes at vcmo, which rules that state out. Fix (bench only): 10 MOhm

@@ -1,0 +1,83 @@
+# Stiloop
+
+Stiloop is a current-input, second-order, single-bit delta-sigma modulator for the photodiode
+channel of an optical position sensor, in IHP SG13G2 (sg13_lv devices, kit MIM capacitors) at
+1.08-1.32 V and -40 to 85 C. It turns up to +/-60 nA of detector current, against a +/-90 nA
+feedback full scale, into a 256 kHz bitstream, aiming at 66 dB SNDR from 0.8 to 1.2 kHz. A
+signed 5-bit charge-packet trim (1 nA a step, -16 to +15 nA) on the first integrator's summing
+nodes nulls the modulator's own offset and the detector's dark current; a controller that
+searches its code at power-up comes later.
+
+```
+ detector 10 pF     DAC1 586 fF/side    TRIM 31 x 13 fF/side, t4..t0     DAC2 90 fF/side
+ inp >----+-----------(sum)-----------------+                                 |
+ inn >----+   +----------------------+          +--------------------+        |     +-----------+   +----+
+              | INT1: OTA1 folded    |-- x1 --->| INT2: SC, OTA2     |-- x2 ------->| StrongARM |-->| SR |--> bs
+              | cascode, C_int1      |          | two-stage Miller,  |              | comparator|   |    |
+              | 6.5 pF/side, SC CMFB |          | C_int2 1 pF, CT CMFB|             +-----^-----+   +----+
+              +----------------------+          +--------------------+                    | phic
+ clk > CLKGEN > phi1 phi1d phi2 phi2d (+ complements), phic         bs, bsb back to DAC1 and DAC2
+```
+
+Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x2[n] +
+0.5 (x1[n] - 2 y[n]); y = sgn(x2); NTF = (1 - z^-1)^2.
+
+## Results
+
+Schematic figures of the transistor benches, from `signoff sim signoff/stiloop.toml BENCH
+--corner CORNER` (run this session on the cells as committed; the limits are the
+specification's). "open" marks a row that is not met yet or not run yet; every such row stands
+in `signoff/pending` with its reason.
+
+| row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
+|---|---|---|---|---|---|---|
+| pm1.pm_deg (OTA1 phase margin) | >= 55 deg | 85.4 | 86.0 | 87.6 | 84.9 | schematic (the row asks for extracted: open until int1 is drawn) |
+| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 76.9 | 81.6 | 86.3 | 74.8 | schematic |
+| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 72.3 | 73.0 | 76.6 | 71.4 | schematic |
+| noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
+| cm.int1_cm_err_mv (cycles 16-32 from a supply ramp) | <= 20 mV | 2.9 | 5.7 | open (transient stops) | 1.1 | schematic, whole circuit |
+| cm.int2_cm_err_mv | <= 20 mV | 3.1 | 4.5 | open (transient stops) | 2.1 | schematic, whole circuit |
+| power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
+| step.step_na (0 -> 60 nA, trim held) | 60 +/- 3 nA at tt; 60 +/- 8 nA | open | open | open | open | bench written (benches/loop.py step); its transient stops, see below |
+| offset.offset_na (5 nA dark current, trim 0) | +/-15 nA, 8 samples | open | open | open | open | bench written (benches/loop.py offset); its transient stops, see below |
+| cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
+
+Block figures (schematic, the blocks' own benches; docs/design-notes/ has the tables and runs):
+INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
+at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); OTA1 A0
+57.3-62.6 dB (pm1; the 60 dB budget is missed at tt and ss_1p08V_85C); comparator decision of
+1 mV in 0.5-2.1 ns against a 10 ns budget (comp_char); clock non-overlap 20-53 ns (clkgen_char).
+
+## What it needs
+
+- `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with the
+  packages of `requirements.txt`, GNU make.
+
+## Two commands
+
+    make demo    # installs the Python packages, runs the modulator at typical on a 0 -> 60 nA step,
+                 # prints the two window readings and the step, and writes build/step_tt_1p20V_27C.png
+    make test    # the measurement code's tests (pytest), then `signoff run` on every
+                 # configuration in signoff/ (what .ci/run calls)
+
+`make demo` is a transistor-level transient of 412 cycles, about an hour of one core. In this
+first cut it does not reach its reading: the whole-circuit transient stops where the kit's PSP
+model returns a NaN at a Newton iterate on a fast internal edge (at 25.4 us at typical), which is
+why the step and offset rows stand open (docs/design-notes/benches.md has the runs and what was
+found of the cause). The cm and power decks, of the same whole circuit, run through at the
+corners listed above.
+`make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing.
+
+## Layout of the repository
+
+- `cells/`: one block a file, hand-written SPICE subcircuits (tgate, inv, nand2, dacdrv, ota1,
+  trim, int1, ota2, int2, comp, clkgen, and the top level stiloop).
+- `benches/`: plain ngspice decks (pm1, pm2, noise, cm, power, and each block's own
+  characterisation deck), the whole-circuit harness, and `loop.py`, the step and offset benches.
+- `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR).
+- `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files.
+- `signoff/`: the configuration (`stiloop.toml`), the locked limits (`stiloop.limits.toml`, an
+  exact copy of the specification's), and `pending`, the list of what is not met or not built.
+- `docs/`: the datasheet, the review table (`review.md`), design notes of the failures met.

@@ -1,0 +1,79 @@
+# Stiloop datasheet (first cut, schematic)
+
+Current-input, second-order, single-bit delta-sigma modulator with a power-up charge-packet trim,
+IHP SG13G2, sg13_lv devices, 1.08-1.32 V, -40 to 85 C. Every figure below is from a schematic
+simulation (ngspice 45, the kit's corner models) run this session with the command named beside
+it; none is from a layout, since nothing is drawn yet, and none is from the model, which is not
+built yet. Rows not met or not run are marked open and stand in signoff/pending.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08-1.32 V | supply and ground |
+| inp, inn | analog in | vcmi | detector current, positive into inp; the summing nodes of INT1 |
+| clk | digital in | 0/vdd | 256 kHz, 50% duty; phi1 while high, phi2 while low |
+| rst | digital in | 0/vdd | active high, 4 cycles at power-up: integrators reset, bs held at 0 |
+| t4..t0 | digital in | 0/vdd | trim code, two's complement: t x 1 nA of positive input current (t4 = -16) |
+| vrefp, vrefn | reference | vcmo +/- 0.3 V | DAC references (V_ref = 0.6 V: I_FS = 586 fF x 0.6 V x 256 kHz = 90 nA) |
+| vtrimp, vtrimn | reference | 0.45 V, 0.15 V | trim references (0.3 V apart: 1 nA = 13.02 fF x 0.3 V x 256 kHz) |
+| vcmi | reference | 0.30 V | INT1 input common mode (PMOS input pair) |
+| vcmo | reference | vdd/2 | output common mode of both integrators |
+| ib1, ib2 | bias in | 5 uA into the pin | OTA1 and OTA2 bias currents |
+| bs | digital out | 0/vdd | bitstream: 1 = one full-scale packet removed from the p side |
+
+## Operation
+
+Each cycle, the detector current integrates continuously on C_int1 (6.5 pF a side) while DAC1
+removes one packet of +/-351.6 fC (the sign set by bs) and the trim adds t x 3.9 fC in phi2.
+INT2 samples x1 on C_s2 (0.5 pF) in phi1 and integrates it with DAC2's packet in phi2; the
+StrongARM comparator decides the sign of x2 in the non-overlap gap after phi2, and its SR latch
+holds bs for the next cycle. Input current over a window of N cycles:
+I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
+
+## Figures
+
+| figure | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | run |
+|---|---|---|---|---|---|---|
+| OTA1 phase margin in INT1, deg | >= 55 | 85.4 | 86.0 | 87.6 | 84.9 | pm1 |
+| OTA1 unity-gain frequency, MHz | | 2.57 | 2.13 | 3.25 | 3.26 | pm1 |
+| OTA1 DC gain, dB (budget 60) | | 59.7 | 57.3 | 61.2 | 62.6 | pm1 |
+| OTA2 differential phase margin, deg | >= 55 | 76.9 | 81.6 | 86.3 | 74.8 | pm2 |
+| OTA2 common-mode phase margin, deg | >= 55 | 72.3 | 73.0 | 76.6 | 71.4 | pm2 |
+| OTA2 DC gain, dB (budget 50) | | 56.6 | 53.9 | 57.6 | 59.8 | pm2 |
+| input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | noise |
+| of which DAC1 kT/C | | 0.035 | 0.040 | 0.033 | 0.029 | noise |
+| of which trim kT/C | | 0.029 | 0.033 | 0.027 | 0.025 | noise |
+| of which OTA1 noise sampled by C_sw | | 0.022 | 0.028 | 0.021 | 0.017 | noise |
+| of which OTA1 noise on the input capacitance | | 0.015 | 0.018 | 0.013 | 0.013 | noise |
+| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.9 | 5.7 | open (transient stops) | 1.1 | cm |
+| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.1 | 4.5 | open (transient stops) | 2.1 | cm |
+| power from all inputs, mW | <= 0.4 | 0.126 | | | | power |
+| 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | open | open | open | open | step |
+| offset before trim, nA | +/-15 | open | open | open | open | offset (not in CI yet) |
+
+The runs are `signoff sim signoff/stiloop.toml BENCH --corner CORNER`. The noise figure is an
+estimate: ngspice's .noise of the phi2 network with the detector, plus the switched-capacitor
+terms computed from the .noise OTA input noise and the measured switched capacitance at the
+corner's temperature (architecture, section 3); ngspice has no periodic noise analysis.
+
+Block figures (schematic, the blocks' own benches, docs/design-notes/):
+
+| block | figure | result | run |
+|---|---|---|---|
+| INT1 | packet per side (nominal 351.6 fC) | 349.5-350.6 fC | int1_packet, four corners |
+| trim | steps t0..t3 (nominal 1, 2, 4, 8 nA) | 0.990-0.999 nA a unit | int1_packet |
+| trim | t4 (nominal -16 nA) | -15.83 to -15.99 nA | int1_packet |
+| trim | code 0 | -0.003 to -0.010 nA | int1_packet |
+| trim | DNL at the -16/+15 carry | 0.004 LSB (tt) | int1_packet |
+| comparator | decision time at 1 mV (budget 10 ns) | 0.53-2.09 ns | comp_char |
+| comparator | offset sigma, 8 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 5.1 mV | comp_char --samples 8 |
+| clkgen | non-overlap gap (15-100 ns) | 20.3-53.1 ns | clkgen_char |
+| clkgen | phiXd delay (3-10 ns) | 3.86-7.36 ns | clkgen_char |
+| tgate | on-resistance, worst over 0.15-1.0 V | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
+| tgate | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
+
+Known limits of this cut: OTA1's DC gain misses its 60 dB budget at tt and ss_1p08V_85C (a gain
+boost of the NMOS cascodes is the planned fix; the leak it leaves puts the noise-shaping zero near
+8 Hz); the whole-circuit transient needs a tight solver setting and runs at about an hour a corner
+for the step (docs/design-notes/benches.md).

@@ -1,0 +1,115 @@
+# INT1 design notes (OTA1, trim, INT1)
+
+Failures met while the block was designed, each with the run that showed it, its cause and its
+fix. Every figure is from the schematic (cells/ota1.spice, cells/trim.spice, cells/int1.spice),
+simulated with `signoff sim signoff/stiloop.toml BENCH (pm1, noise) or benches/blocks.toml BENCH (int1_packet) --corner CORNER` from the project root.
+
+## 1. PMOS currents 46% high: bias mirror at the wrong Vds
+
+- Run: `signoff sim signoff/stiloop.toml pm1 --corner tt_1p20V_27C`, first cut, schematic.
+- Seen: tail 58 uA against 40 uA designed, top sources 13.9 uA against 10 uA; the DC stand-in
+  at the outputs carried 9.3 uA a side of common-mode current (cascode branch 4.6 uA against
+  the top source's 13.9 uA), more than the CMFB's whole share of the sinks.
+- Cause: the NMOS mirror that feeds the PMOS reference diode sat at Vds = 0.78 V against its
+  diode's 0.26 V. The sg13_lv NMOS has a low output resistance (gm/gds of 17-40 for L from 0.5
+  to 4 um), so its current rose by about 46%.
+- Fix: wide-swing cascoded mirrors. ib is sunk in a cascoded diode (XMBC0/XMB0), so the diode
+  works at the folding sinks' Vds; the NMOS mirror that feeds the PMOS reference is cascoded in
+  the same way; the PMOS reference diode is cascoded so that it works at the top sources' Vds.
+  The NMOS cascode bias vcn comes from a resistor-fed stack (two rhigh resistors and a diode)
+  that needs no other bias to start, so the cascoded loop cannot stay at zero current. The tail
+  (Vds about 0.5 V) then still ran about 7% high: it has 15 units, not 16. Result: the stand-in's
+  common-mode current is -0.27 uA (tt_1p20V_27C), -0.59 uA (ss_1p08V_85C and ss_1p08V_m40C) and
+  +0.22 uA (ff_1p32V_m40C) a side, against the 5 uA cascode branch (pm1, cm_standin_ua).
+
+## 2. A0 51 dB against 60 dB: NMOS output resistance
+
+- Run: pm1 at tt_1p20V_27C, after fix 1, schematic: a0_db = 51.1 (L = 1u sinks, L = 0.5u
+  cascodes, 10 uA cascode branch).
+- Cause: the folding node's conductance is set by the NMOS sinks (gds 16 uS at 20 uA for L = 2u
+  near Vds 0.2 V), and the NMOS cascode's gm/gds is only 20-40; the NMOS side's output resistance
+  (gm4 ro4 ro_fold) is about 50 times lower than the PMOS side's. A folded cascode's gain here is
+  (gm1/I1) (I1/I_sink) V_A,sink (gm4 ro4), independent of the current level.
+- Fix: sinks L = 2u (same Vdsat, wider), NMOS cascodes L = 4u, cascode branch 5 uA (so that
+  I1/I_sink = 0.8). Result (pm1): a0_db 59.7 / a0_swing_db 59.1 at tt_1p20V_27C; 61.2 / 60.6 at
+  ss_1p08V_m40C (the corner the budget names); 62.6 / 62.7 at ff_1p32V_m40C; 57.3 / 51.4 at
+  ss_1p08V_85C. Still open: 60 dB at every corner and at the swing edge when hot needs a gain
+  boost of the NMOS cascodes (a PMOS-input auxiliary amplifier a side); the leak it leaves,
+  C_sw/(A0 C_int1) = 0.99/(740 x 6.5) = 2e-4 a cycle at 57 dB, puts the NTF zero near 8 Hz,
+  far below the 0.8-1.2 kHz band.
+
+## 3. pm1 operating point: the CMFB control node rested on leakage
+
+- Run: pm1 at ss_1p08V_m40C with rst low, schematic.
+- Seen: cmc 51 mV below vbn, so the CMFB half of the sinks carried 2 uA instead of 10 uA and the
+  stand-in carried 7.8 uA a side: the small-signal loop was taken at the wrong currents.
+- Cause: the SC CMFB's control node has no DC path; in a static .op it sits where the off preset
+  switch's leakage meets the gate leakage of the XM3c devices, which moves with temperature.
+- Fix: the pm1 and noise benches hold rst high for the analysis, so that the preset switch sets
+  cmc = vbn, the state that the preset and the refresh give it in operation. The preset switch
+  only loads the common-mode node, so the differential loop is unchanged; cmc_minus_vbn_mv is
+  printed. A common-mode loop test at the output break was tried and removed: the CMFB's sense
+  caps sit on the OTA side of the break, so that test did not break the CMFB loop (it read 0.01).
+
+## 4. Output common mode 45 mV off during rst at ss_1p08V_m40C
+
+- Run: `signoff sim benches/blocks.toml int1_packet --corner ss_1p08V_m40C` (code 00000), with
+  one kit tgate a side from x1p/x1n to vcmo, schematic.
+- Seen: during rst the outputs' common mode sat 45 mV below vcmo; after release it took 12 cycles
+  to come within 12 mV and ended 10 mV low (cm_err_mv 41 over cycles 5-22).
+- Cause: vcmo = 0.54 V is in the tgate's dead zone at that corner (about 50 kOhm), and OTA1's
+  common-mode current during rst (-0.6 uA, fix 1's residue) flows through it; the CMFB's sense
+  caps were then preset to the wrong charge. The remaining 10 mV came from the refresh switches'
+  charge (about 0.5 fC) on a 100 fF refresh cap and from a CMFB gain set by 5 uA of sink.
+- Fix: eight tgates in parallel a side on the outputs' reset (about 6 kOhm at the dead zone);
+  Cs 400 fF and Cr 200 fF; the CMFB half of the sinks 10 uA (2 units of 5). Result: see the
+  int1_packet table below.
+
+## Figures (schematic)
+
+Commands, from the project root:
+
+    signoff sim signoff/stiloop.toml pm1 --corner CORNER
+    signoff sim signoff/stiloop.toml noise --corner CORNER
+    signoff sim benches/blocks.toml int1_packet -j 2 --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
+
+pm1 (locked row pm1.pm_deg >= 55):
+
+| corner | pm_deg | ugb_mhz | a0_db | a0_swing_db | cm_standin_ua | supply_ua |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 85.4 | 2.57 | 59.7 | 59.1 | -0.27 | 73.7 |
+| ss_1p08V_85C | 86.0 | 2.13 | 57.3 | 51.4 | -0.59 | 71.1 |
+| ss_1p08V_m40C | 87.6 | 3.25 | 61.2 | 60.6 | -0.59 | 68.9 |
+| ff_1p32V_m40C | 84.9 | 3.26 | 62.6 | 62.7 | +0.22 | 77.4 |
+
+supply_ua is the bench's whole vdd current: OTA1 plus the 5 uA of ib from the bench source.
+
+noise (locked row noise.in_pa_rthz <= 0.3; an estimate, see the bench's header):
+
+| corner | in_pa_rthz | ota_capacitive | ota_sampled | ktc_dac | ktc_trim | vn_ota_uv_rthz | C_sw (fF) |
+|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.053 | 0.015 | 0.022 | 0.035 | 0.029 | 0.173 | 989 |
+| ss_1p08V_85C | 0.062 | 0.018 | 0.028 | 0.040 | 0.033 | 0.199 | 1087 |
+| ss_1p08V_m40C | 0.049 | 0.013 | 0.021 | 0.033 | 0.027 | 0.150 | 1086 |
+| ff_1p32V_m40C | 0.044 | 0.013 | 0.017 | 0.029 | 0.025 | 0.151 | 892 |
+
+Terms in pA/rtHz at 1 kHz, differential input current. OTA1's 0.15-0.20 uV/rtHz is well inside
+the 0.5 uV/rtHz budget (input pair 100u/0.5u, sinks 2u long).
+
+int1_packet:
+
+| corner | packet_p_fc | packet_n_fc | code0_na | t0 | t1 | t2 | t3 | t4 | cm_err_mv | sum_cm_err_mv | ota1_idd_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 349.9 | 350.0 | -0.006 | 0.994 | 1.988 | 3.976 | 7.953 | -15.907 | 4.9 | 4.2 | 68.7 |
+| ss_1p08V_85C | 349.5 | 349.6 | -0.010 | 0.990 | 1.979 | 3.959 | 7.918 | -15.834 | 8.6 | 6.6 | 66.0 |
+| ss_1p08V_m40C | 350.5 | 350.0 | -0.006 | 0.992 | 1.985 | 3.969 | 7.939 | -15.876 | 11.0 | 3.1 | 63.8 |
+| ff_1p32V_m40C | 350.1 | 350.6 | -0.003 | 0.999 | 1.998 | 3.995 | 7.992 | -15.986 | 3.5 | 4.6 | 72.3 |
+
+Steps (t0..t4) in nA. Packets and steps are read with the nominal C_int1 (6.5 pF), so they are
+the ratios to C_int1 that the loop sees; in absolute charge they move with the cap corner
+(0.9x / 1.1x) as I_FS does. The packet is 0.4% under 351.6 fC and the steps 0.6% under their
+weights (finite A0 and the summing nodes' parasitics); the -1 code (11111) reads -0.996 nA at
+tt_1p20V_27C, so the DNL at the -16/+15 carry is 0.004 LSB. cm_err_mv is the largest error over
+cycles 5-22, the first just after rst release; at ss_1p08V_m40C the output common mode is
+-7.3 mV during rst, -14.0 mV at the first phi1 after release (the reset switches' charge), and
+-4.9 mV from cycle 16 on (cycle 16 from the first edge in the whole-circuit cm row).
