@@ -12,11 +12,13 @@ stiloop cm: output common modes of both integrators after power-up
 * circuit with 'timestep too small' at internal clock edges or in the supply ramp
 * (docs/design-notes/benches.md)
 .option method=gear reltol=1e-4 klu
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo) v(bs)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo) v(bs) v(inp) v(inn) v(vcmi)
 .control
 let t_start = 2e-6
 let tsamp = 3.90625e-6
 tran 2n 128e-6 0 40n
+* the waveforms for benches/plot_cm.py (the start-up plot of the datasheet; design review R6)
+wrdata cm.wave v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo) v(inp) v(inn) v(vcmi)
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(vcmo)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(vcmo)
 let worst1 = 0

@@ -68,7 +68,9 @@ model returns a NaN at a Newton iterate on a fast internal edge (at 25.4 us at t
 why the step and offset rows stand open (docs/design-notes/benches.md has the runs and what was
 found of the cause). The cm and power decks, of the same whole circuit, run through at the
 corners listed above.
-`make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing.
+`make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
+runs each block's own characterisation deck at the four corners, and `make records` the design
+review's recorded runs (both outside CI, configuration benches/blocks.toml).
 
 ## Layout of the repository
 

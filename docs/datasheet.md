@@ -57,6 +57,14 @@ estimate: ngspice's .noise of the phi2 network with the detector, plus the switc
 terms computed from the .noise OTA input noise and the measured switched capacitance at the
 corner's temperature (architecture, section 3); ngspice has no periodic noise analysis.
 
+![start-up](plots/startup_tt.png)
+
+Start-up at tt_1p20V_27C (schematic, `signoff sim signoff/stiloop.toml cm --corner
+tt_1p20V_27C`, plotted by benches/plot_cm.py): the output common modes of both integrators and
+the summing nodes' common mode from the supply ramp through rst release (dashed) to cycle 32.
+The spikes are the switched-capacitor transfers at the clock edges (INT2's up to about 25 mV
+for some 30 ns at the phi2d edge); the cm rows read the settled value at the end of each phase.
+
 Block figures (schematic, the blocks' own benches, docs/design-notes/):
 
 | block | figure | result | run |
