@@ -25,7 +25,7 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 ## Results
 
 Schematic figures of the transistor benches, from `signoff sim signoff/stiloop.toml BENCH
---corner CORNER` (run this session on the cells as committed; the limits are the
+--corner CORNER` (run on 2026-12-23 on the cells as committed; the limits are the
 specification's). "open" marks a row that is not met yet or not run yet; every such row stands
 in `signoff/pending` with its reason.
 

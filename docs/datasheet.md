@@ -2,7 +2,7 @@
 
 Current-input, second-order, single-bit delta-sigma modulator with a power-up charge-packet trim,
 IHP SG13G2, sg13_lv devices, 1.08-1.32 V, -40 to 85 C. Every figure below is from a schematic
-simulation (ngspice 45, the kit's corner models) run this session with the command named beside
+simulation (ngspice 45, the kit's corner models) run on 2026-12-23 with the command named beside
 it; none is from a layout, since nothing is drawn yet, and none is from the model, which is not
 built yet. Rows not met or not run are marked open and stand in signoff/pending.
 
