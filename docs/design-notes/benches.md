@@ -46,9 +46,14 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   junctions, and the t = 0 operating point holds a NaN that ngspice repairs by stepping;
   ramping the dark current with the supply removes it (a harness change tried on a copy: it
   moved the sample 2 failure from 27.4 to 15.7 us, so it is not the fix on its own).
-- Tried and dropped: plain resistors in place of the kit's rppd/rhigh, a cap_cmim without its
-  series resistor, and a clock generator with a starved-inverter delay in place of its rppd RC
-  (that one made the cm deck stop at all four corners at 35-45 us, and was reverted).
+- Tried and dropped (each on a copy of a failing deck): plain resistors in place of the kit's
+  rppd/rhigh; a cap_cmim without its series resistor; 1 MOhm from every DAC, trim and C_s2 plate
+  to its DC level (floating islands in the non-overlap gap); 2 pF on every reference and
+  common-mode pin; nine breakpoint sources 3-65 ns after each clock edge, to hold the time step
+  small where the internal edges fall; a clock generator with a starved-inverter delay in place
+  of its rppd RC (that one made the cm deck stop at all four corners at 35-45 us, and was
+  reverted). A single PMOS with its drain junction driven 9 V into forward bias in a transient
+  gave no NaN, so the square root is not the junction's alone.
 - Next: print the failing PMOS's terminal voltages at that iterate; keep the floating top plates
   of the DACs from floating in the gap (or bound their excursion) if that is the node; ramp the
   dark current with the supply.
