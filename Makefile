@@ -11,8 +11,8 @@ all: test
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-# the measurement code's tests, then the whole sign-off on every configuration
-test: pytest signoff
+# the Python packages, the measurement code's tests, then the whole sign-off on every configuration
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
