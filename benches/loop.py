@@ -36,6 +36,11 @@ def t_sample(k):
     return TCLK0 + k * T_S + T_S / 4
 
 
+def wave_file(path):
+    """The file that ngspice's wrdata wrote for path (some builds add a .data suffix)."""
+    return path + ".data" if os.path.exists(path + ".data") else path
+
+
 def env(name):
     v = os.environ.get(name)
     if not v:
@@ -84,10 +89,9 @@ def run_deck(params, tstop, workdir, solver="gear"):
     text = open(log).read()
     if r.returncode != 0 or "aborted" in text or "Timestep too small" in text:
         sys.exit(f"loop.py: ngspice failed (exit {r.returncode}); see {log}")
+    wave = wave_file(wave)
     if not os.path.exists(wave):
         sys.exit(f"loop.py: ngspice wrote no waveform; see {log}")
-    if os.path.exists(wave + ".data"):
-        wave = wave + ".data"
     return m.read_wrdata(wave, names)
 
 

@@ -15,14 +15,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import measure as m  # noqa: E402
 
-TCLK0, T_S = 2e-6, m.T_S
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from loop import T_S, TCLK0, wave_file  # noqa: E402
+
 NAMES = ["x1p", "x1n", "x2p", "x2n", "vcmo", "inp", "inn", "vcmi"]
 
 
 def main(run, out):
-    wave = os.path.join(run, "cm.wave")
-    if os.path.exists(wave + ".data"):
-        wave += ".data"
+    wave = wave_file(os.path.join(run, "cm.wave"))
     t, v = m.read_wrdata(wave, NAMES)
     us = t * 1e6
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)

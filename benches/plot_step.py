@@ -20,9 +20,7 @@ import loop  # noqa: E402
 
 
 def main(run, out):
-    wave = os.path.join(run, "loop.wave")
-    if os.path.exists(wave + ".data"):
-        wave += ".data"
+    wave = loop.wave_file(os.path.join(run, "loop.wave"))
     t, v = m.read_wrdata(wave, ["bs", "x1p", "x1n", "x2p", "x2n", "vcmo", "capa"])
     vdd = float(np.max(v["vcmo"])) * 2
     k = np.arange(4, 412)
