@@ -1,44 +1,71 @@
 #!/usr/bin/env python3
 """Whole-modulator transient benches, run by signoff as command benches (one run a corner and
 sample, in $SIGNOFF_DIR, with the kit's models in $SIGNOFF_HEADER and the leaf cells in
-$SIGNOFF_NETLIST).
+$SIGNOFF_NETLIST). Each runs the whole circuit from a supply ramp as a chain of pieces restarted
+from the last accepted state (benches/chain.py), and prints its piece and restart counts and its
+run and CPU seconds; a chain that cannot be completed exits non-zero with no figure.
 
-    loop.py step     0 -> +60 nA with the trim code held at 00000: two 200-cycle windows, each
-                     read as I_FS mean(y) + C_int1 dv1 / (N T_s); prints step_na, the two window
-                     readings, and INT1's peak swing a side (design review R8).
+    loop.py step     0 -> +60 nA with the trim code held at 00000. Window 1, at zero input, is
+                     cycles 12-44 (32 cycles, the offset row's window); the step comes at the end
+                     of window 1 and window 2 is the row's 200 cycles after it, 44-244. Each is
+                     read as I_FS mean(y) + C_int1 dv1 / (N T_s): with the charge left on C_int1
+                     counted, the zero-input reading errs only by the reading of v1 over N T_s
+                     (about 0.01 nA over 32 cycles for kT/C on C_int1, 0.05 nA for 1 mV), so the
+                     short first window costs no accuracy that the row can see.
+                     Prints step_na, both readings and INT1's peak swing a side (review R8).
     loop.py offset [IDARK]
-                     5 nA of dark current (or IDARK, such as 17n, for a recorded run outside CI), trim 00000, 4 cycles of rst, 8 of settling, 32
-                     measured, read alike; prints offset_na, the reading further from zero of
-                     two: one with the nominal I_FS and C_int1, one with both scaled by the
-                     corner's MIM capacitance per area (a slow corner's 1.1 x would otherwise
-                     read a 16 nA part as 14.5 nA).
-
-Each prints its run time. Any failed simulation or unreadable waveform exits non-zero.
+                     5 nA of dark current (or IDARK, such as 17n, for a recorded run outside CI),
+                     trim 00000, 4 cycles of rst, 8 of settling, 32 measured, read alike; prints
+                     offset_na, the reading further from zero of two: one with the nominal I_FS
+                     and C_int1, one with both scaled by the corner's MIM capacitance per area.
+    loop.py cm       32 cycles from the supply ramp with 5 nA of dark current: each integrator's
+                     output common mode against vcmo at the end of each phase (30 ns before the
+                     clock edge) of cycles 16-32, the largest printed; the largest over every
+                     time point of those cycles is printed beside it. Writes cm.wave for
+                     benches/plot_cm.py.
+    loop.py power    the same 32 cycles: the power of the supply (which feeds both bias
+                     currents), references, levels, clock, reset and code pins, averaged over
+                     cycles 16-32 (the detector's currents are the signal and are left out).
+    loop.py restart  the restart check of the chain (design review L1), outside CI: the same 12
+                     cycles in pieces of up to 40 us and broken every 3.3 us; prints the largest
+                     difference of x1 and x2 a side (state_diff_mv) and the differing bits.
 """
 import os
-import subprocess
 import sys
 import time
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
+import numpy as np
 
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, ROOT)
+sys.path.insert(0, HERE)
+
+import chain  # noqa: E402
+import harness  # noqa: E402
 from model import measure as m  # noqa: E402
 
-T_S = m.T_S
-TCLK0 = 2e-6                     # first rising clock edge (benches/harness.spice)
+T_S = harness.T_S
+TCLK0 = harness.TCLK0
 PARENTS = ["cells/int1.spice", "cells/int2.spice", "cells/stiloop.spice"]
 CAP_AREA_TYP = 1.5e-15           # the kit's typical cap_cmim capacitance per um^2
+wave_file = chain.wave_file
+
+LOOP_PROBES = [("bs", "v(bs)"), ("x1p", "v(xdut.x1p)"), ("x1n", "v(xdut.x1n)"),
+               ("x2p", "v(xdut.x2p)"), ("x2n", "v(xdut.x2n)"), ("vcmo", "v(vcmo)"),
+               ("capa", "v(cap_probe)")]
+CM_PROBES = LOOP_PROBES[1:6] + [("inp", "v(inp)"), ("inn", "v(inn)"), ("vcmi", "v(vcmi)")]
+# every source of the harness but the detector's: (name, its positive node)
+POWER_SOURCES = [("vsup", "vsup")] + [(f"v{n}_s", f"{n}_s") for n in
+                                      ("refp", "refn", "cmo", "cmi", "trimp", "trimn", "clk",
+                                       "rst", "t4", "t3", "t2", "t1", "t0")]
+POWER_PROBES = [p for s, n in POWER_SOURCES for p in ((f"v_{s}", f"v({n})"),
+                                                       (f"i_{s}", f"i({s})"))]
 
 
 def t_sample(k):
     """Mid-phi1 of cycle k: the point of the cycle where bits and v1 are read."""
     return TCLK0 + k * T_S + T_S / 4
-
-
-def wave_file(path):
-    """The file that ngspice's wrdata wrote for path (some builds add a .data suffix)."""
-    return path + ".data" if os.path.exists(path + ".data") else path
 
 
 def env(name):
@@ -48,110 +75,153 @@ def env(name):
     return v
 
 
-SOLVERS = {
-    # gear at reltol 1e-4 with KLU: the setting of every whole-circuit deck
-    "gear": "method=gear reltol=1e-4 klu",
-    # backward Euler (gear of order 1) at reltol 1e-3 with KLU: passed the two cases that
-    # stopped every other setting, at about twice the run time (docs/design-notes/benches.md)
-    "euler": "method=gear maxord=1 reltol=1e-3 klu",
-}
-
-
-def run_deck(params, tstop, workdir, solver="gear"):
-    """Write and run the deck; return the waveform file's (t, vectors)."""
+def run_loop(params, tstop, probes, label="", **kw):
+    """The whole circuit under the harness, chained from 0 to tstop; prints the chain's counts."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    names = ["bs", "x1p", "x1n", "x2p", "x2n", "vcmo", "capa"]
-    nodes = ["v(bs)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(vcmo)",
-             "v(cap_probe)"]
-    wave = os.path.join(workdir, "loop.wave")
-    lines = ["* stiloop whole-loop transient (benches/loop.py)",
-             f".include {header}", f".include {netlist}"]
-    lines += [f".include {os.path.join(ROOT, p)}" for p in PARENTS]
-    lines += [".param " + " ".join(f"{k}={v}" for k, v in params.items()),
-              f".include {os.path.join(ROOT, 'benches/harness.spice')}",
-              "* probe of the corner's MIM capacitance per area (not connected to the circuit)",
-              "Vcap_probe cap_probe 0 {cap_carea}",
-              f"* solver setting '{solver}' (benches/loop.py SOLVERS; docs/design-notes/benches.md)",
-              ".option " + SOLVERS[solver],
-              ".save " + " ".join(nodes),
-              ".control",
-              f"tran 2n {tstop:.9e} 0 40n",
-              f"wrdata {wave} " + " ".join(nodes),
-              "quit",
-              ".endc", ".end"]
-    deck = os.path.join(workdir, "loop.sp")
-    with open(deck, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    log = os.path.join(workdir, "loop.log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT,
-                           cwd=workdir)
-    text = open(log).read()
-    if r.returncode != 0 or "aborted" in text or "Timestep too small" in text:
-        sys.exit(f"loop.py: ngspice failed (exit {r.returncode}); see {log}")
-    wave = wave_file(wave)
-    if not os.path.exists(wave):
-        sys.exit(f"loop.py: ngspice wrote no waveform; see {log}")
-    return m.read_wrdata(wave, names)
+    head = ["* stiloop whole-loop transient (benches/loop.py, benches/chain.py)",
+            f".include {header}", f".include {netlist}"]
+    head += [f".include {os.path.join(ROOT, p)}" for p in PARENTS]
+    t, v, stats = chain.run(head, params, tstop, env("SIGNOFF_DIR"), probes, tag=label, **kw)
+    print(f"{label}pieces = {stats['pieces']}")
+    print(f"{label}restarts = {stats['restarts']}")
+    print(f"{label}cpu_seconds = {stats['cpu_seconds']:.1f}")
+    return t, v
+
+
+def write_wave(name, t, v, names):
+    """The joined waveforms, as ngspice's wrdata writes them (a time, value pair a vector), in
+    the run folder: for the plots (benches/plot_step.py, benches/plot_cm.py)."""
+    with open(os.path.join(env("SIGNOFF_DIR"), name), "w") as f:
+        for row in zip(t, *(v[n] for n in names)):
+            f.write(" ".join(f"{row[0]:.12e} {x:.9e}" for x in row[1:]) + "\n")
 
 
 def window(t, v, vdd, k0, n):
-    """Read cycles k0 .. k0+n-1: (current in A, bits)."""
-    bits = m.bits_from_levels(m.sample(t, v["bs"], [t_sample(k) for k in range(k0, k0 + n)]),
+    """Read cycles k0 .. k0+n-1: (current in A, bits). A window with a cycle whose decision no
+    working comparator makes (model/measure.py decision_errors) is refused."""
+    ks = range(k0, k0 + n)
+    bits = m.bits_from_levels(m.sample(t, v["bs"], [t_sample(k) for k in ks]), vdd)
+    late = m.bits_from_levels(m.sample(t, v["bs"], [TCLK0 + (k + 1) * T_S - 50e-9 for k in ks]),
                               vdd)
+    x2 = m.sample(t, v["x2p"] - v["x2n"], [TCLK0 + k * T_S for k in ks])
+    bad = m.decision_errors(x2, bits, late)
+    if bad:
+        raise m.StreamError(f"{bad} of {n} cycles from cycle {k0} with a decision that no working "
+                            "comparator makes: the simulation did not resolve the strobe")
     v1 = (v["x1p"] - v["x1n"]) / 2.0          # one side's share of x1, positive input rises
     a, b = m.sample(t, v1, [t_sample(k0), t_sample(k0 + n)])
     return m.window_reading(bits, a, b), bits
 
 
+def peak_swing(t, v):
+    """INT1's largest excursion a side from vcmo after rst, V."""
+    after = t >= TCLK0 + 4 * T_S
+    return max(np.abs(v["x1p"] - v["vcmo"])[after].max(),
+               np.abs(v["x1n"] - v["vcmo"])[after].max())
+
+
+STEP_WINDOWS = ((12, 32), (44, 200))   # (first cycle, cycles): zero input, then the 60 nA step
+
+
+def step(p):
+    (k1, n0), (k2, n) = STEP_WINDOWS
+    p.update(idark=0.0, istep=60e-9, tstep=t_sample(k2))
+    t, v = run_loop(p, t_sample(k2 + n) + 0.2e-6, LOOP_PROBES)
+    write_wave("loop.wave", t, v, [n for n, _ in LOOP_PROBES])
+    i0, b0 = window(t, v, p["vdd"], k1, n0)
+    i1, b1 = window(t, v, p["vdd"], k2, n)
+    print(f"i_zero_na = {i0 * 1e9:.4f}")
+    print(f"i_step_na = {i1 * 1e9:.4f}")
+    print(f"ones_zero = {int(b0.sum())}")
+    print(f"ones_step = {int(b1.sum())}")
+    print(f"step_na = {(i1 - i0) * 1e9:.4f}")
+    print(f"x1_peak_mv = {peak_swing(t, v) * 1e3:.1f}")
+
+
+def offset(p, idark):
+    k1, n = 12, 32
+    p.update(idark=idark, istep=0.0, tstep=1.0)
+    t, v = run_loop(p, t_sample(k1 + n) + 0.2e-6, LOOP_PROBES)
+    i_nom, bits = window(t, v, p["vdd"], k1, n)
+    scale = float(v["capa"][-1]) / CAP_AREA_TYP
+    i_act = i_nom * scale
+    print(f"offset_nominal_na = {i_nom * 1e9:.4f}")
+    print(f"offset_actual_na = {i_act * 1e9:.4f}")
+    print(f"cap_scale = {scale:.4f}")
+    print(f"ones = {int(bits.sum())}")
+    print(f"offset_na = {m.larger_magnitude(i_nom, i_act) * 1e9:.4f}")
+    print(f"x1_peak_mv = {peak_swing(t, v) * 1e3:.1f}")
+
+
+def phase_ends(k0, k1):
+    """The end of each phase (30 ns before each clock edge) of cycles k0 .. k1-1."""
+    return [TCLK0 + k * T_S + h * T_S / 2 - 30e-9 for k in range(k0, k1) for h in (1, 2)]
+
+
+def cm(p):
+    p.update(idark=5e-9, istep=0.0, tstep=1.0)
+    t, v = run_loop(p, TCLK0 + 32 * T_S + 0.1e-6, CM_PROBES)
+    ends = phase_ends(16, 32)
+    inside = (t >= TCLK0 + 16 * T_S) & (t <= TCLK0 + 32 * T_S)
+    for k, (a, b) in enumerate((("x1p", "x1n"), ("x2p", "x2n")), 1):
+        err = (v[a] + v[b]) / 2 - v["vcmo"]
+        print(f"int{k}_cm_err_mv = {np.abs(m.sample(t, err, ends)).max() * 1e3:.2f}")
+        print(f"int{k}_cm_peak_mv = {np.abs(err[inside]).max() * 1e3:.2f}")
+    print(f"cm_reads = {len(ends)}")
+    write_wave("cm.wave", t, v, [n for n, _ in CM_PROBES])
+
+
+def power(p):
+    p.update(idark=5e-9, istep=0.0, tstep=1.0)
+    ta, tb = TCLK0 + 16 * T_S, TCLK0 + 32 * T_S
+    t, v = run_loop(p, tb + 0.1e-6, POWER_PROBES)
+    groups = {"supply_uw": ["vsup"], "references_uw": [s for s, _ in POWER_SOURCES[1:7]],
+              "pins_uw": [s for s, _ in POWER_SOURCES[7:]]}
+    total = 0.0
+    for label, sources in groups.items():
+        pw = -sum(v[f"v_{s}"] * v[f"i_{s}"] for s in sources)
+        avg = m.average(t, pw, ta, tb)
+        total += avg
+        print(f"{label} = {avg * 1e6:.2f}")
+    print(f"power_mw = {total * 1e3:.4f}")
+
+
+def restart(p):
+    """The restart check (design review L1): cycles 0-12 with 5 nA of dark current, once in
+    pieces of up to 40 us and once broken every 3.3 us (off the clock's grid, so that restarts
+    fall at every point of the cycle); x1 and x2 a side compared at every time point of cycles
+    4-12 (after rst), and the bits at each cycle's sampling point."""
+    p.update(idark=5e-9, istep=0.0, tstep=1.0)
+    tstop = t_sample(12) + 0.2e-6
+    ta, va = run_loop(dict(p), tstop, LOOP_PROBES, label="long_")
+    tb, vb = run_loop(dict(p), tstop, LOOP_PROBES, label="short_", piece=3.3e-6)
+    grid = np.linspace(TCLK0 + 4 * T_S, t_sample(12), 4001)
+    worst = max(np.abs(m.sample(ta, va[n], grid) - m.sample(tb, vb[n], grid)).max()
+                for n in ("x1p", "x1n", "x2p", "x2n"))
+    ks = [t_sample(k) for k in range(4, 12)]
+    bits_a = m.bits_from_levels(m.sample(ta, va["bs"], ks), p["vdd"])
+    bits_b = m.bits_from_levels(m.sample(tb, vb["bs"], ks), p["vdd"])
+    print(f"state_diff_mv = {worst * 1e3:.4f}")
+    print(f"bit_differences = {int(np.sum(bits_a != bits_b))}")
+
+
 def main(argv):
-    solver = "gear"
-    if len(argv) >= 3 and argv[1] == "--solver":
-        solver = argv[2]
-        argv = argv[:1] + argv[3:]
-    if solver not in SOLVERS or not (len(argv) == 2 and argv[1] in ("step", "offset")
-                                     or len(argv) == 3 and argv[1] == "offset"):
-        sys.exit("usage: loop.py [--solver gear|euler] step | offset [IDARK]")
-    what = argv[1]
+    what = argv[1] if len(argv) >= 2 else ""
+    if not (len(argv) == 2 and what in ("step", "offset", "cm", "power", "restart")
+            or len(argv) == 3 and what == "offset"):
+        sys.exit("usage: loop.py step | offset [IDARK] | cm | power | restart")
     start = time.time()
-    vdd = float(env("SIGNOFF_VDD"))
-    workdir = env("SIGNOFF_DIR")
-    code = {f"code{k}": 0 for k in range(5)}
-    if what == "step":
-        k1, n = 12, 200
-        params = dict(idark="0", istep="60n", tstep=f"{t_sample(k1 + n):.9e}", **code)
-        tstop = t_sample(k1 + 2 * n) + 0.2e-6
+    p = dict(vdd=float(env("SIGNOFF_VDD")), code=0)
+    if what == "offset":
+        idark = float(argv[2].replace("n", "e-9")) if len(argv) == 3 else 5e-9
+        offset(p, idark)
     else:
-        k1, n = 12, 32
-        idark = argv[2] if len(argv) == 3 else "5n"
-        params = dict(idark=idark, istep="0", tstep="1", **code)
-        tstop = t_sample(k1 + n) + 0.2e-6
-    t, v = run_deck(params, tstop, workdir, solver)
-    after_rst = t >= TCLK0 + 4 * T_S
-    swing = max(abs(v["x1p"] - v["vcmo"])[after_rst].max(), abs(v["x1n"] - v["vcmo"])[after_rst].max())
-    if what == "step":
-        i0, b0 = window(t, v, vdd, k1, n)
-        i1, b1 = window(t, v, vdd, k1 + n, n)
-        print(f"i_zero_na = {i0 * 1e9:.4f}")
-        print(f"i_step_na = {i1 * 1e9:.4f}")
-        print(f"ones_zero = {int(b0.sum())}")
-        print(f"ones_step = {int(b1.sum())}")
-        print(f"step_na = {(i1 - i0) * 1e9:.4f}")
-    else:
-        i_nom, bits = window(t, v, vdd, k1, n)
-        scale = float(v["capa"][-1]) / CAP_AREA_TYP
-        i_act = i_nom * scale
-        print(f"offset_nominal_na = {i_nom * 1e9:.4f}")
-        print(f"offset_actual_na = {i_act * 1e9:.4f}")
-        print(f"cap_scale = {scale:.4f}")
-        print(f"ones = {int(bits.sum())}")
-        print(f"offset_na = {m.larger_magnitude(i_nom, i_act) * 1e9:.4f}")
-    print(f"x1_peak_mv = {swing * 1e3:.1f}")
+        {"step": step, "cm": cm, "power": power, "restart": restart}[what](p)
     print(f"run_seconds = {time.time() - start:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except m.StreamError as e:
+    except (m.StreamError, chain.ChainError) as e:
         sys.exit(f"loop.py: {e}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up plot of the cm bench (benches/cm.sp): both integrators' output common mode against
+"""Start-up plot of the cm bench (benches/loop.py cm): both integrators' output common mode against
 vcmo, and INT1's summing-node common mode against vcmi, from the supply ramp through rst
 release, with the window of the cm rows (cycles 16 to 32).
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Plot of a step run (benches/loop.py step): INT1's and INT2's differential outputs and the
-bitstream's running mean over 16 cycles, in amps of input, with the two 200-cycle windows.
+bitstream's running mean over 16 cycles, in amps of input, with the two windows (32 cycles at zero input, the row's 200 after the step).
 
     plot_step.py RUN_FOLDER OUT.png
 """
@@ -21,9 +21,10 @@ import loop  # noqa: E402
 
 def main(run, out):
     wave = loop.wave_file(os.path.join(run, "loop.wave"))
-    t, v = m.read_wrdata(wave, ["bs", "x1p", "x1n", "x2p", "x2n", "vcmo", "capa"])
+    t, v = m.read_wrdata(wave, [n for n, _ in loop.LOOP_PROBES])
     vdd = float(np.max(v["vcmo"])) * 2
-    k = np.arange(4, 412)
+    (k1, n0), (k2, n) = loop.STEP_WINDOWS
+    k = np.arange(4, k2 + n)
     ts = np.array([loop.t_sample(i) for i in k])
     bits = m.bits_from_levels(m.sample(t, v["bs"], ts), vdd)
     run_mean = np.convolve(2 * bits - 1, np.ones(16) / 16, mode="same") * m.I_FS * 1e9
@@ -34,8 +35,8 @@ def main(run, out):
     ax[0].set_ylabel("differential output, mV")
     ax[0].legend(loc="upper left", fontsize=8)
     ax[1].step(ts * 1e3, run_mean, lw=0.8, where="mid", label="bitstream, 16-cycle mean")
-    for k0, lab in ((12, "window 1: 0 nA"), (212, "window 2: 60 nA")):
-        ax[1].axvspan(loop.t_sample(k0) * 1e3, loop.t_sample(k0 + 200) * 1e3, alpha=0.1)
+    for (k0, nk), lab in zip(loop.STEP_WINDOWS, ("window 1: 0 nA", "window 2: 60 nA")):
+        ax[1].axvspan(loop.t_sample(k0) * 1e3, loop.t_sample(k0 + nk) * 1e3, alpha=0.1)
         ax[1].text(loop.t_sample(k0 + 10) * 1e3, 80, lab, fontsize=8)
     ax[1].set_ylabel("I_FS x mean(y), nA")
     ax[1].set_xlabel("time, ms")
@@ -44,8 +45,8 @@ def main(run, out):
                  fontsize=10)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
-    i0, _ = loop.window(t, v, vdd, 12, 200)
-    i1, _ = loop.window(t, v, vdd, 212, 200)
+    i0, _ = loop.window(t, v, vdd, k1, n0)
+    i1, _ = loop.window(t, v, vdd, k2, n)
     print(f"window 1 reads {i0 * 1e9:.2f} nA, window 2 {i1 * 1e9:.2f} nA: step {(i1 - i0) * 1e9:.2f} nA")
     print(f"plot: {out}")
 

@@ -50,25 +50,13 @@ XTRIM inp inn vtrimp vtrimn vcmi t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi
 XIR rst rstb vdd vss inv
 XTRSp inp vcmi rst rstb vdd vss tgate
 XTRSn inn vcmi rst rstb vdd vss tgate
-* outputs: eight kit tgates in parallel a side (about 6 kOhm where vcmo sits in the tgate's
-* dead zone, 0.54 V at ss_1p08V_m40C, against 50 kOhm for one): OTA1's common-mode current
-* during rst (up to 0.6 uA) then moves the held outputs by a few mV, not by 45 mV
-XTROp1 x1p vcmo rst rstb vdd vss tgate
-XTROp2 x1p vcmo rst rstb vdd vss tgate
-XTROp3 x1p vcmo rst rstb vdd vss tgate
-XTROp4 x1p vcmo rst rstb vdd vss tgate
-XTROp5 x1p vcmo rst rstb vdd vss tgate
-XTROp6 x1p vcmo rst rstb vdd vss tgate
-XTROp7 x1p vcmo rst rstb vdd vss tgate
-XTROp8 x1p vcmo rst rstb vdd vss tgate
-XTROn1 x1n vcmo rst rstb vdd vss tgate
-XTROn2 x1n vcmo rst rstb vdd vss tgate
-XTROn3 x1n vcmo rst rstb vdd vss tgate
-XTROn4 x1n vcmo rst rstb vdd vss tgate
-XTROn5 x1n vcmo rst rstb vdd vss tgate
-XTROn6 x1n vcmo rst rstb vdd vss tgate
-XTROn7 x1n vcmo rst rstb vdd vss tgate
-XTROn8 x1n vcmo rst rstb vdd vss tgate
+* outputs: a switch of eight unit tgates' width a side, in eight fingers (about 6 kOhm where
+* vcmo sits in the tgate's dead zone, 0.54 V at ss_1p08V_m40C, against 50 kOhm for one unit):
+* OTA1's common-mode current during rst (up to 0.6 uA) then moves the held outputs by a few mV,
+* not by 45 mV. One eight-finger device, not eight instances: the same silicon, an eighth of the
+* model evaluations in every whole-circuit transient.
+XTROp x1p vcmo rst rstb vdd vss tgate wn=8u wp=24u nf=8
+XTROn x1n vcmo rst rstb vdd vss tgate wn=8u wp=24u nf=8
 
 * ---- estimated wire loads ----
 * summing nodes: the critical ones; pair gate, C_int1, DAC1 and trim top-plate switches and the

@@ -74,6 +74,17 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
+def average(t, v, ta, tb):
+    """Time average of the waveform (t, v) from ta to tb (trapezoidal, ends interpolated)."""
+    if not tb > ta:
+        raise StreamError(f"empty averaging interval {ta:.4g}..{tb:.4g} s")
+    va, vb = sample(t, v, [ta, tb])
+    inside = (t > ta) & (t < tb)
+    ts = np.concatenate(([ta], t[inside], [tb]))
+    vs = np.concatenate(([va], np.asarray(v)[inside], [vb]))
+    return float(np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2.0 / (tb - ta))
+
+
 def bits_from_levels(v, vdd):
     """Logic levels to bits (1 above vdd/2); a level stuck between the rails is refused."""
     v = np.asarray(v, dtype=float)
@@ -104,6 +115,20 @@ def check_feedback(bits, max_run=MAX_RUN):
     if run > max_run or (len(bits) >= 8 and run == len(bits)):
         raise StreamError(f"{run} equal bits in a row (at most {max_run} in a working loop): "
                           "the loop is not in feedback")
+
+
+def decision_errors(x2, bits, bits_late, margin=0.05):
+    """Cycles whose bit no working quantiser gives: the decision differs from the sign of x2
+    (INT2's differential output just before the strobe) by more than margin volts, or the bit
+    read late in the cycle (before the next strobe) differs from the one read at mid-phi1, so that
+    the DACs saw two decisions in one cycle. A simulation that makes such cycles has not resolved
+    the comparator's regeneration, and its reading is refused by the benches.
+    bits: 1 = x2 was positive (bs = 1 removes a packet)."""
+    x2, bits, bits_late = (np.asarray(a) for a in (x2, bits, bits_late))
+    if not len(x2) == len(bits) == len(bits_late) or len(bits) == 0:
+        raise StreamError("decision check: unequal or empty inputs")
+    wrong = (np.abs(x2) > margin) & (bits != (x2 > 0))
+    return int(np.sum(wrong | (bits != bits_late)))
 
 
 def window_reading(bits, v1_start, v1_end, i_fs=I_FS, c_int1=C_INT1, t_s=T_S):

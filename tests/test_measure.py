@@ -134,3 +134,22 @@ def test_mid_level_bit_refused():
 def test_sample_outside_refused():
     with pytest.raises(m.StreamError):
         m.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [2.0])
+
+
+def test_decision_errors_known_answer():
+    x2 = [0.2, -0.2, 0.01, -0.01, 0.3]
+    good = [1, 0, 0, 1, 1]             # the two small inputs may go either way
+    assert m.decision_errors(x2, good, good) == 0
+    # a decision against a 0.2 V input, in either direction, counts once
+    assert m.decision_errors(x2, [0, 0, 0, 1, 1], [0, 0, 0, 1, 1]) == 1
+    assert m.decision_errors(x2, [1, 1, 0, 1, 1], [1, 1, 0, 1, 1]) == 1
+    # a bit that changes within its cycle counts, whichever way it turns
+    assert m.decision_errors(x2, good, [1, 0, 0, 1, 0]) == 1
+    assert m.decision_errors(x2, good, [1, 1, 0, 1, 1]) == 1
+
+
+def test_decision_errors_refuse_bad_input():
+    with pytest.raises(m.StreamError):
+        m.decision_errors([0.1, 0.2], [1], [1])
+    with pytest.raises(m.StreamError):
+        m.decision_errors([], [], [])

@@ -1,0 +1,217 @@
+"""A long whole-circuit transient as a chain of pieces, each started from the last accepted state
+of the one before (design review L1).
+
+Why: when a Newton solve fails, ngspice 45 cuts the step and retries from the failed iterate, not
+from the last accepted solution; the kit's compiled PSP model reads that wild iterate as it is,
+so every retry fails and a long switched-capacitor run ends with 'timestep too small'. A fresh
+ngspice started from the last accepted node voltages does not carry the wild iterate.
+
+Each piece saves every node and writes a raw file; the next piece sets .ic on every circuit node
+(without uic, so the operating point solves the model-internal nodes, which .ic cannot address),
+with the sources re-timed to its start (benches/harness.py). A piece that stops (or reaches its
+count of time points) is restarted from its own last accepted point: on the main setting again
+when it got at least a cycle further, else on the next setting of the rotation, for a short
+stretch. A run fails, with no figure, after STALLS restarts in a row that advance less than
+MIN_ADVANCE each, or after more restarts than its length allows. Only the probe waveforms of each piece are kept; its raw file is deleted once its
+last row is read.
+"""
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
+
+import harness  # noqa: E402
+from model import measure as m  # noqa: E402
+
+# Solver settings: (tag, options, largest time step). The chain runs on the first; a piece that
+# stops is restarted from its last accepted point on the first again (a fresh start does not carry
+# the wild iterate, and usually passes), and a restart that stops again within a cycle moves on to
+# the next setting, for a short piece. Every setting has trtol=1: at the default (7), and at 2 or
+# 3, the trapezoidal solver crossed the comparator's regeneration (a few hundred ps, on nodes of
+# a few fF, far under the default charge tolerance) in one step of about 0.7 ns and took, or
+# flipped at the precharge, decisions that no working StrongARM takes (37 of 264 cycles of a
+# step run at tt_1p20V_27C); at trtol=1 none in 35 cycles at each of the four corners
+# (docs/design-notes/benches.md). Backward Euler (gear of order 1) crawled for minutes on two
+# restart states that trapezoidal passed in 4 s, so it is not in the rotation.
+SOLVERS = [
+    ("trap", "method=trap klu trtol=1", 200e-9),
+    ("trap_fine", "method=trap klu trtol=1", 20e-9),
+    ("trap_tight", "method=trap klu trtol=1 reltol=3e-4", 200e-9),
+    ("gear", "method=gear trtol=1 reltol=1e-4 sparse", 200e-9),
+]
+PIECE = 40e-6          # longest piece (about 60 MB of raw file for the whole circuit)
+RESTART_PIECE = 2 * harness.T_S   # a restart on another setting runs two cycles
+# A piece is also bounded by its count of accepted time points (ngspice's 'stop after'): a
+# normal 40 us piece takes about 2,000-4,000 at trtol=1, while a restart that crawled (about 22
+# Newton iterations a point, a 2-cycle piece still running after 10 minutes) took 3,000 points
+# for 5.5 us. A piece that reaches its count ends there and the chain goes on from its last
+# point, as after a stop.
+POINTS = 10000
+RESTART_POINTS = 3000
+MIN_ADVANCE = 0.1e-6   # a piece that advances less than this is a stall
+STALLS = 8             # stalls in a row (twice round the rotation) end the run
+RESTARTS_PER_US = 0.2  # at most one restart for each 5 us of the run, plus 8
+TSTEP = 2e-9
+
+
+class ChainError(RuntimeError):
+    """A chained transient that could not be completed: the bench prints no figure."""
+
+
+def read_raw_last(path):
+    """The names and last row of an ngspice binary raw file (real data): ({name: value}, t_last).
+
+    A file with no data, a truncated header or a non-finite last row is refused.
+    """
+    try:
+        with open(path, "rb") as f:
+            blob = f.read()
+    except OSError as e:
+        raise ChainError(f"{path}: cannot read: {e}") from e
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise ChainError(f"{path}: no binary section: not an ngspice raw file")
+    head = blob[:mark].decode("latin-1")
+    mv = re.search(r"No\. Variables:\s*(\d+)", head)
+    if not mv or "Variables:\n" not in head:
+        raise ChainError(f"{path}: no variable count in the header")
+    nvar = int(mv.group(1))
+    names = []
+    for line in head.split("Variables:\n", 1)[1].splitlines():
+        f = line.split()
+        if len(f) >= 3 and f[0].isdigit():
+            names.append(f[1])
+    if len(names) != nvar or names[0] != "time":
+        raise ChainError(f"{path}: {len(names)} variable names for {nvar} variables")
+    data = blob[mark + len(b"Binary:\n"):]
+    npts = len(data) // (8 * nvar)
+    if npts < 1:
+        raise ChainError(f"{path}: no time point")
+    last = np.frombuffer(data, dtype="<f8", count=nvar, offset=(npts - 1) * 8 * nvar)
+    if not np.all(np.isfinite(last)):
+        raise ChainError(f"{path}: the last row is not finite")
+    return dict(zip(names, last.tolist())), float(last[0])
+
+
+def ic_lines(state, driven):
+    """.ic lines for every circuit node of a raw file's row: voltages only, no model-internal
+    node (a name with '#'), no node that an ideal source holds alone."""
+    skip = set(driven) | {"0", "gnd"}
+    pairs = []
+    for name, val in state.items():
+        if name == "time" or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node in skip or "(" in node:
+            continue
+        pairs.append(f"v({node})={val:.9g}")
+    if not pairs:
+        raise ChainError("no node voltage in the saved state")
+    return [".ic " + " ".join(pairs[k:k + 16]) for k in range(0, len(pairs), 16)]
+
+
+def join(pieces):
+    """Join the probe waveforms of the pieces, [(t0, t, {name: v})], in absolute time; a point
+    at or before the last one kept (the start of a piece repeats the end of the one before) is
+    dropped."""
+    ts, vs = [], {}
+    t_end = -np.inf
+    for t0, t, v in pieces:
+        ta = t + t0
+        keep = ta > t_end + 1e-15
+        if not keep.any():
+            continue
+        ts.append(ta[keep])
+        for k, x in v.items():
+            vs.setdefault(k, []).append(x[keep])
+        t_end = ta[keep][-1]
+    if not ts:
+        raise ChainError("no waveform in any piece")
+    return np.concatenate(ts), {k: np.concatenate(x) for k, x in vs.items()}
+
+
+def wave_file(path):
+    """The file that ngspice's wrdata wrote for path (some builds add a .data suffix)."""
+    return path + ".data" if os.path.exists(path + ".data") else path
+
+
+def cpu_seconds():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag=""):
+    """Run the whole circuit from 0 to tstop as a chain of pieces.
+
+    head: deck lines before the sources (title, models, cells, parameters); params: the
+    harness's (benches/harness.py); probes: [(name, ngspice expression)] kept for the bench.
+    piece: the longest piece (shorter ones force restarts at fixed points, for the restart
+    check); tag: a prefix of the piece files, so that two chains can share a folder.
+    Returns (t, {name: values}, stats) with stats = pieces, restarts, cpu_seconds.
+    """
+    names = [n for n, _ in probes]
+    exprs = [e for _, e in probes]
+    pieces, state = [], None
+    t0, k, restarts, stalls, solver = 0.0, 0, 0, 0, 0
+    max_restarts = 8 + int(tstop * 1e6 * RESTARTS_PER_US)
+    cpu0 = cpu_seconds()
+    while t0 < tstop - 1e-12:
+        span = min(piece if solver == 0 else RESTART_PIECE, tstop - t0)
+        sname, opts, tmax = SOLVERS[solver]
+        stem = os.path.join(workdir, f"{tag}piece_{k:03d}")
+        deck = list(head)
+        deck += harness.lines(params, t0, t0 + span)
+        deck += [f"* piece {k}: {t0 * 1e6:.4f} to {(t0 + span) * 1e6:.4f} us, solver {sname}",
+                 ".option " + opts,
+                 ".save all"]
+        if state is not None:
+            deck += ic_lines(state, harness.DRIVEN)
+        deck += [".control",
+                 f"stop after {POINTS if solver == 0 else RESTART_POINTS}",
+                 f"tran {TSTEP:.3g} {span:.12g} 0 {tmax:.3g}",
+                 f"write {stem}.raw",
+                 f"wrdata {stem}.wave " + " ".join(exprs),
+                 "quit", ".endc", ".end"]
+        with open(stem + ".sp", "w") as f:
+            f.write("\n".join(deck) + "\n")
+        with open(stem + ".log", "w") as f:
+            subprocess.run(["ngspice", "-b", stem + ".sp"], stdout=f, stderr=subprocess.STDOUT,
+                           cwd=workdir)
+        text = open(stem + ".log", errors="replace").read()
+        if not os.path.exists(stem + ".raw"):
+            raise ChainError(f"piece {k} wrote no raw file; see {stem}.log")
+        state, t_last = read_raw_last(stem + ".raw")
+        os.remove(stem + ".raw")
+        wave = wave_file(stem + ".wave")
+        if not os.path.exists(wave):
+            raise ChainError(f"piece {k} wrote no waveform; see {stem}.log")
+        t, v = m.read_wrdata(wave, names)
+        pieces.append((t0, t, v))
+        done = t_last >= span * (1 - 1e-9) - 1e-12
+        if done and ("Timestep too small" in text or "aborted" in text):
+            raise ChainError(f"piece {k} reached its end but reported an error; see {stem}.log")
+        advance = t_last
+        why = "" if done else " capped" if "interrupted" in text else " stopped"
+        print(f"chain: {tag}piece {k} ({sname}) {t0 * 1e6:.2f} -> {(t0 + advance) * 1e6:.2f} us"
+              f"{why}, cycle {(t0 + advance - harness.TCLK0) / harness.T_S:.1f}"
+              f" of {(tstop - harness.TCLK0) / harness.T_S:.0f}", file=log, flush=True)
+        t0 += advance
+        k += 1
+        if done:
+            solver, stalls = 0, 0
+            continue
+        restarts += 1
+        stalls = stalls + 1 if advance < MIN_ADVANCE else 0
+        if stalls >= STALLS or restarts > max_restarts:
+            raise ChainError(f"stopped at {t0 * 1e6:.3f} us after {restarts} restarts "
+                             f"({stalls} without progress); see {stem}.log")
+        solver = 0 if advance >= harness.T_S else (solver + 1) % len(SOLVERS)
+    t, v = join(pieces)
+    return t, v, {"pieces": k, "restarts": restarts, "cpu_seconds": cpu_seconds() - cpu0}

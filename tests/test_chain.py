@@ -1,0 +1,127 @@
+"""Tests of the chained transient's own code (benches/chain.py, benches/harness.py) and of the
+time average of model/measure.py: known answers, unequal values in both orders, and missing or
+garbled inputs, which must fail. The raw files are written by the tests themselves, in ngspice's
+binary raw layout."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches"))
+import chain  # noqa: E402
+import harness  # noqa: E402
+from model import measure as m  # noqa: E402
+
+
+def write_raw(path, names, rows, nvar=None, binary=True):
+    nvar = len(names) if nvar is None else nvar
+    head = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {nvar}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{k}\t{n}\t{'time' if k == 0 else 'voltage'}" for k, n in enumerate(names)]
+    blob = ("\n".join(head) + "\n" + ("Binary:\n" if binary else "Values:\n")).encode()
+    blob += np.asarray(rows, dtype="<f8").tobytes()
+    with open(path, "wb") as f:
+        f.write(blob)
+
+
+def test_raw_last_row(tmp_path):
+    p = tmp_path / "a.raw"
+    write_raw(p, ["time", "v(a)", "v(xdut.b)", "i(vsup)"], [[0, 1, 2, 3], [1e-6, 0.6, -0.25, 4]])
+    state, t = chain.read_raw_last(str(p))
+    assert t == 1e-6
+    assert state["v(a)"] == 0.6 and state["v(xdut.b)"] == -0.25
+
+
+def test_raw_cut_short_keeps_whole_rows(tmp_path):
+    # a run that stopped mid-write: the part row is dropped, the last whole row is the state
+    p = tmp_path / "a.raw"
+    write_raw(p, ["time", "v(a)"], [[0, 1], [2e-6, 0.5]])
+    with open(p, "ab") as f:
+        f.write(b"\x00\x01\x02")
+    state, t = chain.read_raw_last(str(p))
+    assert t == 2e-6 and state["v(a)"] == 0.5
+
+
+@pytest.mark.parametrize("kind", ["missing", "ascii", "count", "nan", "empty"])
+def test_raw_refused(tmp_path, kind):
+    p = tmp_path / "a.raw"
+    if kind == "ascii":
+        write_raw(p, ["time", "v(a)"], [[0, 1]], binary=False)
+    elif kind == "count":
+        write_raw(p, ["time", "v(a)"], [[0, 1]], nvar=3)
+    elif kind == "nan":
+        write_raw(p, ["time", "v(a)"], [[0, 1], [1e-6, np.nan]])
+    elif kind == "empty":
+        write_raw(p, ["time", "v(a)"], [])
+    with pytest.raises(chain.ChainError):
+        chain.read_raw_last(str(p))
+
+
+def test_ic_lines_keep_circuit_nodes_only():
+    state = {"time": 1e-6, "v(xdut.x1p)": 0.61, "v(vsup)": 1.2, "vsup#branch": -1e-4,
+             "v(xdut.xi1.xm1.n#di)": 0.3, "x2": 0.5}
+    text = " ".join(chain.ic_lines(state, harness.DRIVEN))
+    assert "v(xdut.x1p)=0.61" in text and "v(x2)=0.5" in text
+    assert "vsup" not in text and "#" not in text
+
+
+def test_ic_lines_refuse_an_empty_state():
+    with pytest.raises(chain.ChainError):
+        chain.ic_lines({"time": 0.0, "vsup#branch": 1.0}, harness.DRIVEN)
+
+
+def test_join_drops_the_repeated_start():
+    a = (0.0, np.array([0.0, 1e-6, 2e-6]), {"x": np.array([0.0, 1.0, 2.0])})
+    b = (2e-6, np.array([0.0, 1e-6]), {"x": np.array([2.0, 3.0])})
+    t, v = chain.join([a, b])
+    assert np.allclose(t, [0, 1e-6, 2e-6, 3e-6]) and np.allclose(v["x"], [0, 1, 2, 3])
+
+
+def test_pwl_retimed_to_the_piece():
+    pts = [(0.0, 0.0), (1e-6, 1.2)]
+    assert harness.pwl_from(pts, 0.0) == "PWL(0 0 1e-06 1.2)"
+    # half-way up the ramp: starts at 0.6 and reaches 1.2 after the remaining 0.5 us
+    assert harness.pwl_from(pts, 0.5e-6) == "PWL(0 0.6 5e-07 1.2)"
+    assert harness.pwl_from(pts, 3e-6) == "DC 1.2"
+
+
+def test_clock_edges_cover_the_piece():
+    t0, t1 = 30e-6, 50e-6
+    pts = harness.clock_points(1.2, t0, t1)
+    rises = [t for (t, v), (_, v0) in zip(pts[1:], pts[:-1]) if v == 1.2 and v0 == 0.0]
+    assert rises[0] <= t0 and rises[-1] >= t1
+    assert np.allclose(np.diff(rises), harness.T_S)
+    # a rising edge ends 5 ns after it starts, at cycle k's start
+    k = round((rises[3] - harness.T_EDGE - harness.TCLK0) / harness.T_S)
+    assert rises[3] == pytest.approx(harness.TCLK0 + k * harness.T_S + harness.T_EDGE)
+
+
+@pytest.mark.parametrize("code,bits", [(0, [0, 0, 0, 0, 0]), (-16, [1, 0, 0, 0, 0]),
+                                       (15, [0, 1, 1, 1, 1]), (-1, [1, 1, 1, 1, 1]),
+                                       (5, [0, 0, 1, 0, 1])])
+def test_code_bits_twos_complement(code, bits):
+    assert harness.code_bits(code) == bits
+
+
+def test_code_out_of_range():
+    with pytest.raises(ValueError):
+        harness.code_bits(16)
+
+
+def test_average_known_answer():
+    t = np.linspace(0, 4e-6, 401)
+    v = np.where(t < 2e-6, 1.0, 3.0)
+    assert m.average(t, v, 0, 4e-6) == pytest.approx(2.0, abs=0.01)
+    assert m.average(t, v, 2.5e-6, 4e-6) == pytest.approx(3.0)
+    assert m.average(t, t, 1e-6, 3e-6) == pytest.approx(2e-6)
+
+
+def test_average_refuses_a_bad_interval():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(m.StreamError):
+        m.average(t, t, 0.5e-6, 0.5e-6)
+    with pytest.raises(m.StreamError):
+        m.average(t, t, 0, 2e-6)
+
