@@ -62,22 +62,27 @@ at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_pack
     make test    # the measurement code's tests (pytest), then `signoff run` on every
                  # configuration in signoff/ (what .ci/run calls)
 
-`make demo` is a transistor-level transient of 412 cycles, about an hour of one core. In this
-first cut it does not reach its reading: the whole-circuit transient stops where the kit's PSP
-model returns a NaN at a Newton iterate on a fast internal edge (at 25.4 us at typical), which is
-why the step and offset rows stand open (docs/design-notes/benches.md has the runs and what was
-found of the cause). The cm and power decks, of the same whole circuit, run through at the
-corners listed above.
+`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 20 minutes of one
+core at typical. Every whole-circuit bench (step, offset, cm, power) runs as a chain of ngspice
+pieces, each restarted from the last accepted state of the one before (benches/chain.py): with
+this kit, ngspice cannot finish a long switched-capacitor run in one piece (a failed Newton step
+is retried from its wild iterate, which the compiled PSP model cannot recover from). The chain
+prints the cycle it has reached after each piece, and the bench prints its piece and restart
+counts and CPU seconds; a chain that cannot be completed, or a window in which a comparator
+decision disagrees with its input (a sign that the solver did not resolve the strobe), gives no
+figure. docs/design-notes/benches.md has the runs behind these choices.
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
-review's recorded runs (both outside CI, configuration benches/blocks.toml).
+review's recorded runs, and `make restart-check` the comparison of a chain against itself broken
+every 3.3 us (all outside CI, configuration benches/blocks.toml).
 
 ## Layout of the repository
 
 - `cells/`: one block a file, hand-written SPICE subcircuits (tgate, inv, nand2, dacdrv, ota1,
   trim, int1, ota2, int2, comp, clkgen, and the top level stiloop).
-- `benches/`: plain ngspice decks (pm1, pm2, noise, cm, power, and each block's own
-  characterisation deck), the whole-circuit harness, and `loop.py`, the step and offset benches.
+- `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
+  `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
+  transient) and `harness.py` (sources, detector and loads, re-timed for each piece).
 - `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR).
 - `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files.
 - `signoff/`: the configuration (`stiloop.toml`), the locked limits (`stiloop.limits.toml`, an
