@@ -57,8 +57,8 @@ LOOP_PROBES = [("bs", "v(bs)"), ("x1p", "v(xdut.x1p)"), ("x1n", "v(xdut.x1n)"),
 CM_PROBES = LOOP_PROBES[1:6] + [("inp", "v(inp)"), ("inn", "v(inn)"), ("vcmi", "v(vcmi)")]
 # every source of the harness but the detector's: (name, its positive node)
 POWER_SOURCES = [("vsup", "vsup")] + [(f"v{n}_s", f"{n}_s") for n in
-                                      ("refp", "refn", "cmo", "cmi", "trimp", "trimn", "clk",
-                                       "rst", "t4", "t3", "t2", "t1", "t0")]
+                                      ("vrefp", "vrefn", "vcmo", "vcmi", "vtrimp", "vtrimn",
+                                       "clk", "rst", "t4", "t3", "t2", "t1", "t0")]
 POWER_PROBES = [p for s, n in POWER_SOURCES for p in ((f"v_{s}", f"v({n})"),
                                                        (f"i_{s}", f"i({s})"))]
 

@@ -24,9 +24,10 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 
 ## Results
 
-Schematic figures of the transistor benches, from `signoff sim signoff/stiloop.toml BENCH
---corner CORNER` (run on 2026-12-23 on the cells as committed; the limits are the
-specification's). "open" marks a row that is not met yet or not run yet; every such row stands
+Schematic figures of the transistor benches (run on 2026-12-23 on the cells as committed; the
+limits are the specification's): pm1, pm2 and noise from `signoff sim signoff/stiloop.toml
+BENCH --corner CORNER`; cm, power and offset from `.ci/run` in a clean clone, with the offset
+bench then still in the configuration (the chained whole-circuit transient at trtol=1). "open" marks a row that is not met yet or not run yet; every such row stands
 in `signoff/pending` with its reason.
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
@@ -35,11 +36,12 @@ in `signoff/pending` with its reason.
 | pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 76.9 | 81.6 | 86.3 | 74.8 | schematic |
 | pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 72.3 | 73.0 | 76.6 | 71.4 | schematic |
 | noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
-| cm.int1_cm_err_mv (cycles 16-32 from a supply ramp) | <= 20 mV | 2.9 | 5.7 | open (transient stops) | 1.1 | schematic, whole circuit |
-| cm.int2_cm_err_mv | <= 20 mV | 3.1 | 4.5 | open (transient stops) | 2.1 | schematic, whole circuit |
-| power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
-| step.step_na (0 -> 60 nA, trim held) | 60 +/- 3 nA at tt; 60 +/- 8 nA | open | open | open | open | bench written (benches/loop.py step); its transient stops, see below |
-| offset.offset_na (5 nA dark current, trim 0) | +/-15 nA, 8 samples | open | open | open | open | bench written (benches/loop.py offset); its transient stops, see below |
+| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.66 | 5.98 | 4.53 | 1.40 | schematic, whole circuit |
+| cm.int2_cm_err_mv | <= 20 mV | 3.11 | 4.50 | 3.32 | 2.08 | schematic, whole circuit |
+| (every time point of cycles 16-32: int1 / int2 peak, mV; design review L4, open) | | 19.3 / 28.8 | 23.5 / 24.0 | 27.2 / 22.4 | 20.3 / 35.0 | schematic, whole circuit |
+| power.power_mw | <= 0.4 mW | see signoff/pending and CI | - | - | - | schematic, whole circuit |
+| step.step_na (0 -> 60 nA, trim held) | 60 +/- 3 nA at tt; 60 +/- 8 nA | open | open | open | open | bench out of CI for its cost; no valid run finished yet (docs/design-notes/benches.md) |
+| offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.86-5.15 | 4.81-5.16 (7 of 8; sample 1 refused) | 4.84-5.16 | 5.42-5.70 | schematic, whole circuit; bench out of CI for its cost |
 | cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
 
 Block figures (schematic, the blocks' own benches; docs/design-notes/ has the tables and runs):

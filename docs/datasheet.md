@@ -46,11 +46,11 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | of which trim kT/C | | 0.029 | 0.033 | 0.027 | 0.025 | noise |
 | of which OTA1 noise sampled by C_sw | | 0.022 | 0.028 | 0.021 | 0.017 | noise |
 | of which OTA1 noise on the input capacitance | | 0.015 | 0.018 | 0.013 | 0.013 | noise |
-| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.9 | 5.7 | open (transient stops) | 1.1 | cm |
-| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.1 | 4.5 | open (transient stops) | 2.1 | cm |
+| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.66 | 5.98 | 4.53 | 1.40 | cm (.ci/run, clean clone) |
+| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.11 | 4.50 | 3.32 | 2.08 | cm (.ci/run, clean clone) |
 | power from all inputs, mW | <= 0.4 | 0.126 | | | | power |
-| 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | open | open | open | open | step |
-| offset before trim, nA | +/-15 | open | open | open | open | offset (not in CI yet) |
+| 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | open | open | open | open | step (no valid run finished yet) |
+| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86-5.15 | 4.81-5.16 (7 of 8) | 4.84-5.16 | 5.42-5.70 | offset (.ci/run, clean clone, with the bench then in the configuration) |
 
 The runs are `signoff sim signoff/stiloop.toml BENCH --corner CORNER`. The noise figure is an
 estimate: ngspice's .noise of the phi2 network with the detector, plus the switched-capacitor
