@@ -125,3 +125,12 @@ def test_average_refuses_a_bad_interval():
     with pytest.raises(m.StreamError):
         m.average(t, t, 0, 2e-6)
 
+
+
+def test_power_bench_names_the_harness_sources():
+    # every source the power bench reads is a source of the harness, on the node it names
+    import loop
+    text = "\n".join(harness.lines(dict(vdd=1.2, code=0, idark=5e-9, istep=0.0, tstep=1.0),
+                                   0.0, 10e-6)).lower()
+    for source, node in loop.POWER_SOURCES:
+        assert f"{source} {node} 0 " in text
