@@ -39,7 +39,7 @@ in `signoff/pending` with its reason.
 | cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.66 | 5.98 | 4.53 | 1.40 | schematic, whole circuit |
 | cm.int2_cm_err_mv | <= 20 mV | 3.11 | 4.50 | 3.32 | 2.08 | schematic, whole circuit |
 | (every time point of cycles 16-32: int1 / int2 peak, mV; design review L4, open) | | 19.3 / 28.8 | 23.5 / 24.0 | 27.2 / 22.4 | 20.3 / 35.0 | schematic, whole circuit |
-| power.power_mw | <= 0.4 mW | see signoff/pending and CI | - | - | - | schematic, whole circuit |
+| power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit (.ci/run, clean clone) |
 | step.step_na (0 -> 60 nA, trim held) | 60 +/- 3 nA at tt; 60 +/- 8 nA | open | open | open | open | bench out of CI for its cost; no valid run finished yet (docs/design-notes/benches.md) |
 | offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.86-5.15 | 4.81-5.16 (7 of 8; sample 1 refused) | 4.84-5.16 | 5.42-5.70 | schematic, whole circuit; bench out of CI for its cost |
 | cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |

@@ -48,7 +48,7 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | of which OTA1 noise on the input capacitance | | 0.015 | 0.018 | 0.013 | 0.013 | noise |
 | INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.66 | 5.98 | 4.53 | 1.40 | cm (.ci/run, clean clone) |
 | INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.11 | 4.50 | 3.32 | 2.08 | cm (.ci/run, clean clone) |
-| power from all inputs, mW | <= 0.4 | 0.126 | | | | power |
+| power from all inputs, mW | <= 0.4 | 0.126 | | | | power (.ci/run, clean clone) |
 | 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | open | open | open | open | step (no valid run finished yet) |
 | offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86-5.15 | 4.81-5.16 (7 of 8) | 4.84-5.16 | 5.42-5.70 | offset (.ci/run, clean clone, with the bench then in the configuration) |
 

@@ -38,7 +38,8 @@ All from the project root, schematic, on 2026-12-23:
   configuration: cm (four corners) and offset (32 samples) completed, the step runs did not
   finish before the run was stopped; the figures above come from its logs;
 - `.ci/run` in a clean clone of the configuration as committed (pm1, pm2, noise, cm, power and
-  the pm2 fault): see the closing lines of signoff/pending's ci_budget row and the README;
+  the pm2 fault), empty HOME: 41 tests passed, SIGNOFF OPEN, 11.5 minutes on 8 cores (28
+  CPU-minutes); power 0.126 mW at tt_1p20V_27C;
 - `signoff sim benches/blocks.toml restart --corner tt_1p20V_27C` (L1), and the solver trials of
   docs/design-notes/benches.md sections 3 and 4 on scratch copies of piece decks (not kept);
 - block benches (int1_packet, comp_char, clkgen_char, tgate_char, int2_step) from the first
