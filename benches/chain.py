@@ -12,8 +12,8 @@ with the sources re-timed to its start (benches/harness.py). A piece that stops 
 count of time points) is restarted from its own last accepted point: on the main setting again
 when it got at least a cycle further, else on the next setting of the rotation, for a short
 stretch. A run fails, with no figure, after STALLS restarts in a row that advance less than
-MIN_ADVANCE each, or after more restarts than its length allows. Only the probe waveforms of each piece are kept; its raw file is deleted once its
-last row is read.
+MIN_ADVANCE each, or after more restarts than its length allows. Only the probe waveforms of
+each piece are kept; its raw file is deleted once its last row is read.
 """
 import os
 import re
