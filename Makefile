@@ -26,8 +26,8 @@ pending:
 
 # the main job: the modulator at typical on a 0 -> 60 nA step, its reading and a plot
 demo: setup
-	signoff sim benches/blocks.toml step --corner $(CORNER)
-	$(PYTHON) benches/plot_step.py build/signoff/stiloop-blocks.sim.step/spec/step/$(CORNER) build/step_$(CORNER).png
+	signoff sim signoff/stiloop.toml step --corner $(CORNER)
+	$(PYTHON) benches/plot_step.py build/signoff/stiloop.sim.step/spec/step/$(CORNER) build/step_$(CORNER).png
 
 # one bench at one corner while designing: make sim BENCH=pm1 CORNER=ss_1p08V_85C
 sim:
@@ -41,12 +41,10 @@ blocks:
 	signoff sim benches/blocks.toml comp_char clkgen_char tgate_char int2_step --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
 	signoff sim benches/blocks.toml int1_packet --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
 
-# recorded runs (outside CI): R3, 17 nA of dark current must fail the row; the offset and step rows'
-# benches at every corner, out of CI while they cost more than its time
+# recorded runs (outside CI): design review R3, 17 nA of dark current must read about 17 nA and
+# fail the offset row
 records:
 	signoff sim benches/blocks.toml offset17 --corner ss_1p08V_m40C --samples 2
-	signoff sim benches/blocks.toml offset --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C --samples 8
-	signoff sim benches/blocks.toml step --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
 
 # design review L1: a chained transient against itself broken every 3.3 us (outside CI)
 restart-check:

@@ -40,11 +40,25 @@ from model import measure as m  # noqa: E402
 # step run at tt_1p20V_27C); at trtol=1 none in 35 cycles at each of the four corners
 # (docs/design-notes/benches.md). Backward Euler (gear of order 1) crawled for minutes on two
 # restart states that trapezoidal passed in 4 s, so it is not in the rotation.
+# abstol=1e-10 (100 pA, against the default 1 pA) on every setting: the branch currents of the
+# reference and level sources settle at tens of pA with a few pA of step-to-step noise from the
+# PSP evaluations, so at 1 pA their Newton test failed for whole phases (29 iterations a point,
+# 1.4 ns steps: 3.9 s of CPU a simulated us at ss_1p08V_85C and ff_1p32V_m40C, against 1.1-1.2
+# with it). Node voltages keep their own tests (vntol, reltol); the power bench's source currents
+# are tens of uA, far above it (docs/design-notes/benches.md section 6).
 SOLVERS = [
-    ("trap", "method=trap klu trtol=1", 200e-9),
-    ("trap_fine", "method=trap klu trtol=1", 20e-9),
-    ("trap_tight", "method=trap klu trtol=1 reltol=3e-4", 200e-9),
-    ("gear", "method=gear trtol=1 reltol=1e-4 sparse", 200e-9),
+    ("trap", "method=trap klu trtol=1 abstol=1e-10", 200e-9),
+    ("trap_fine", "method=trap klu trtol=1 abstol=1e-10", 20e-9),
+    ("trap_tight", "method=trap klu trtol=1 abstol=1e-10 reltol=3e-4", 200e-9),
+    ("gear", "method=gear trtol=1 abstol=1e-10 reltol=1e-4 sparse", 200e-9),
+]
+# Settings for going back over a strobe that the main setting resolved wrongly (a decision
+# against INT2's output, or a latch that flipped after deciding: section 8 of
+# docs/design-notes/benches.md): the charge tolerance at 1 fC, so that the truncation error of
+# the comparator's few-fF nodes bounds the step, then gear at reltol 1e-4. Each runs two cycles.
+GUARDS = [
+    ("trap_chg", "method=trap klu trtol=1 abstol=1e-10 chgtol=1e-15", 200e-9),
+    ("gear", "method=gear trtol=1 abstol=1e-10 reltol=1e-4 sparse", 200e-9),
 ]
 PIECE = 40e-6          # longest piece (about 60 MB of raw file for the whole circuit)
 RESTART_PIECE = 2 * harness.T_S   # a restart on another setting runs two cycles
@@ -65,11 +79,9 @@ class ChainError(RuntimeError):
     """A chained transient that could not be completed: the bench prints no figure."""
 
 
-def read_raw_last(path):
-    """The names and last row of an ngspice binary raw file (real data): ({name: value}, t_last).
-
-    A file with no data, a truncated header or a non-finite last row is refused.
-    """
+def _read_raw(path):
+    """The variable names and the rows of an ngspice binary raw file (real data), [names], array
+    (rows x variables). A file with no data or a truncated header is refused."""
     try:
         with open(path, "rb") as f:
             blob = f.read()
@@ -94,10 +106,32 @@ def read_raw_last(path):
     npts = len(data) // (8 * nvar)
     if npts < 1:
         raise ChainError(f"{path}: no time point")
-    last = np.frombuffer(data, dtype="<f8", count=nvar, offset=(npts - 1) * 8 * nvar)
-    if not np.all(np.isfinite(last)):
-        raise ChainError(f"{path}: the last row is not finite")
-    return dict(zip(names, last.tolist())), float(last[0])
+    rows = np.frombuffer(data, dtype="<f8", count=npts * nvar).reshape(npts, nvar)
+    return names, rows
+
+
+def _row(names, row, path):
+    if not np.all(np.isfinite(row)):
+        raise ChainError(f"{path}: a non-finite row")
+    return dict(zip(names, row.tolist())), float(row[0])
+
+
+def read_raw_last(path):
+    """The names and last row of an ngspice binary raw file (real data): ({name: value}, t_last).
+
+    A file with no data, a truncated header or a non-finite last row is refused.
+    """
+    names, rows = _read_raw(path)
+    return _row(names, rows[-1], path)
+
+
+def read_raw_at(path, t_at):
+    """The last row of a raw file at or before t_at (the file's own time): ({name: value}, t)."""
+    names, rows = _read_raw(path)
+    k = int(np.searchsorted(rows[:, 0], t_at, side="right")) - 1
+    if k < 0:
+        raise ChainError(f"{path}: no time point at or before {t_at:.6g} s")
+    return _row(names, rows[k], path)
 
 
 def ic_lines(state, driven):
@@ -147,40 +181,68 @@ def cpu_seconds():
     return r.ru_utime + r.ru_stime
 
 
-def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag=""):
+def _write_piece(stem, k, head, params, t0, span, setting, state, probes, points):
+    sname, opts, tmax = setting
+    deck = list(head)
+    deck += harness.lines(params, t0, t0 + span)
+    deck += [f"* piece {k}: {t0 * 1e6:.4f} to {(t0 + span) * 1e6:.4f} us, solver {sname}",
+             ".option " + opts,
+             ".save all"]
+    if state is not None:
+        deck += ic_lines(state, harness.DRIVEN)
+    deck += [".control",
+             f"stop after {points}",
+             f"tran {TSTEP:.3g} {span:.12g} 0 {tmax:.3g}",
+             f"write {stem}.raw",
+             f"wrdata {stem}.wave " + " ".join(e for _, e in probes),
+             "quit", ".endc", ".end"]
+    with open(stem + ".sp", "w") as f:
+        f.write("\n".join(deck) + "\n")
+
+
+def _trim(pieces, t_end):
+    """The pieces' waveforms up to and including absolute time t_end."""
+    out = []
+    for t0, t, v in pieces:
+        keep = t + t0 <= t_end + 1e-15
+        if keep.any():
+            out.append((t0, t[keep], {k: x[keep] for k, x in v.items()}))
+    return out
+
+
+def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="", check=None):
     """Run the whole circuit from 0 to tstop as a chain of pieces.
 
     head: deck lines before the sources (title, models, cells, parameters); params: the
     harness's (benches/harness.py); probes: [(name, ngspice expression)] kept for the bench.
     piece: the longest piece (shorter ones force restarts at fixed points, for the restart
     check); tag: a prefix of the piece files, so that two chains can share a folder.
-    Returns (t, {name: values}, stats) with stats = pieces, restarts, cpu_seconds.
+    check(t, v, t_from): the bench's decision check on the joined probe waveforms; it returns the
+    time of a state before the first strobe that went wrong among the cycles that end at or
+    after t_from, or None. The chain then goes back to the last accepted point at or before it
+    (the raw files of the last two pieces are kept for this) and runs two cycles on each setting
+    of GUARDS in turn until the check passes; if none passes, it goes on with the last, and the
+    bench's window reading refuses the cycle.
+    Returns (t, {name: values}, stats) with stats = pieces, restarts, retries, cpu_seconds.
     """
     names = [n for n, _ in probes]
-    exprs = [e for _, e in probes]
     pieces, state = [], None
-    t0, k, restarts, stalls, solver = 0.0, 0, 0, 0, 0
+    kept = []          # (t0, raw file) of the last two pieces, for a step back
+    t0, k, restarts, stalls, solver, retries = 0.0, 0, 0, 0, 0, 0
+    guard, guard_at = None, None    # the GUARDS setting in use, and the state it went back to
     max_restarts = 8 + int(tstop * 1e6 * RESTARTS_PER_US)
     cpu0 = cpu_seconds()
     while t0 < tstop - 1e-12:
-        span = min(piece if solver == 0 else RESTART_PIECE, tstop - t0)
-        sname, opts, tmax = SOLVERS[solver]
+        if guard is not None:
+            setting, span, points = GUARDS[guard], RESTART_PIECE, RESTART_POINTS
+        elif solver == 0:
+            setting, span, points = SOLVERS[0], piece, POINTS
+        else:
+            setting, span, points = SOLVERS[solver], RESTART_PIECE, RESTART_POINTS
+        span = min(span, tstop - t0)
+        sname = setting[0]
         stem = os.path.join(workdir, f"{tag}piece_{k:03d}")
-        deck = list(head)
-        deck += harness.lines(params, t0, t0 + span)
-        deck += [f"* piece {k}: {t0 * 1e6:.4f} to {(t0 + span) * 1e6:.4f} us, solver {sname}",
-                 ".option " + opts,
-                 ".save all"]
-        if state is not None:
-            deck += ic_lines(state, harness.DRIVEN)
-        deck += [".control",
-                 f"stop after {POINTS if solver == 0 else RESTART_POINTS}",
-                 f"tran {TSTEP:.3g} {span:.12g} 0 {tmax:.3g}",
-                 f"write {stem}.raw",
-                 f"wrdata {stem}.wave " + " ".join(exprs),
-                 "quit", ".endc", ".end"]
-        with open(stem + ".sp", "w") as f:
-            f.write("\n".join(deck) + "\n")
+        _write_piece(stem, k, head, params, t0, span, setting, state, probes, points)
         with open(stem + ".log", "w") as f:
             subprocess.run(["ngspice", "-b", stem + ".sp"], stdout=f, stderr=subprocess.STDOUT,
                            cwd=workdir)
@@ -188,7 +250,9 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
         if not os.path.exists(stem + ".raw"):
             raise ChainError(f"piece {k} wrote no raw file; see {stem}.log")
         state, t_last = read_raw_last(stem + ".raw")
-        os.remove(stem + ".raw")
+        kept.append((t0, stem + ".raw"))
+        while len(kept) > 2:
+            os.remove(kept.pop(0)[1])
         wave = wave_file(stem + ".wave")
         if not os.path.exists(wave):
             raise ChainError(f"piece {k} wrote no waveform; see {stem}.log")
@@ -202,16 +266,43 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
         print(f"chain: {tag}piece {k} ({sname}) {t0 * 1e6:.2f} -> {(t0 + advance) * 1e6:.2f} us"
               f"{why}, cycle {(t0 + advance - harness.TCLK0) / harness.T_S:.1f}"
               f" of {(tstop - harness.TCLK0) / harness.T_S:.0f}", file=log, flush=True)
-        t0 += advance
+        t_from, t0 = t0, t0 + advance
         k += 1
+        back = None
+        if check is not None:
+            tj, vj = join(pieces)
+            back = check(tj, vj, t_from)
+        if back is not None and back >= kept[0][0]:
+            nxt = 0 if guard is None or back != guard_at else guard + 1
+            if nxt < len(GUARDS):
+                p0, raw = max((e for e in kept if e[0] <= back), key=lambda e: e[0])
+                state, tb = read_raw_at(raw, back - p0)
+                t0 = p0 + tb
+                pieces = _trim(pieces, t0)
+                for e in [e for e in kept if e[0] > t0]:
+                    os.remove(e[1])
+                    kept.remove(e)
+                guard, guard_at, retries = nxt, back, retries + 1
+                print(f"chain: {tag}a decision against INT2's output after {back * 1e6:.3f} us: "
+                      f"back to {t0 * 1e6:.3f} us on {GUARDS[guard][0]}", file=log, flush=True)
+                continue
+            print(f"chain: {tag}the decision after {back * 1e6:.3f} us is wrong on every "
+                  "setting; going on", file=log, flush=True)
+        elif back is not None:
+            print(f"chain: {tag}a decision against INT2's output after {back * 1e6:.3f} us, "
+                  "before the pieces kept; going on", file=log, flush=True)
         if done:
-            solver, stalls = 0, 0
+            solver, stalls, guard = 0, 0, None
             continue
         restarts += 1
         stalls = stalls + 1 if advance < MIN_ADVANCE else 0
         if stalls >= STALLS or restarts > max_restarts:
             raise ChainError(f"stopped at {t0 * 1e6:.3f} us after {restarts} restarts "
                              f"({stalls} without progress); see {stem}.log")
-        solver = 0 if advance >= harness.T_S else (solver + 1) % len(SOLVERS)
+        if guard is None:
+            solver = 0 if advance >= harness.T_S else (solver + 1) % len(SOLVERS)
+    for _, raw in kept:
+        os.remove(raw)
     t, v = join(pieces)
-    return t, v, {"pieces": k, "restarts": restarts, "cpu_seconds": cpu_seconds() - cpu0}
+    return t, v, {"pieces": k, "restarts": restarts, "retries": retries,
+                  "cpu_seconds": cpu_seconds() - cpu0}

@@ -4,6 +4,8 @@ clkgen_char: clock generator gaps, delayed phases, strobe timing, edges and supp
 * INT2 and the trim: 150 fF on each phase output and complement (MIM 10u x 10u, the kit device
 * nearest a gate load that does not depend on the level), 20 fF on phic (comparator strobe).
 * Figures, in the cycle after reset (all at vdd/2 crossings unless stated):
+*   first_strobe_us, strobe_after_phi2_ns  the first strobe after rst falls (mid-phi2) and its
+*             time after the end of the first whole phi2 that follows (design review L6)
 *   gap12_ns  phi2 rise - phi1 fall      gap21_ns  phi1 rise - phi2 fall
 *   d1_ns     phi1d fall - phi1 fall     d2_ns     phi2d fall - phi2 fall
 *   nov12_ns  phi2 rise - phi1d fall     nov21_ns  phi1 rise - phi2d fall (delayed phases apart)
@@ -151,6 +153,20 @@ if (r2 - r1) gt ep
   let ep = r2 - r1
 end
 let edge_phic_ns = ep*1e9
+* strobe release (design review L6): rst falls at 7.5 us, in the middle of a phi2. The first phic
+* rise after it must follow a whole phi2: g1/g2 are the first phi2 rise after 7.5 us and the fall
+* that ends it (the phi2 in progress at 7.5 us falls first, fall=1), f1 the first phic rise
+let f1 = -1
+let g1 = -1
+let g2 = -1
+meas tran f1 when v(phic)=hv rise=1 from=7.5u
+meas tran g1 when v(phi2)=hv rise=1 from=7.5u
+meas tran g2 when v(phi2)=hv fall=2 from=7.5u
+let ok = ok & (f1 gt 0) & (g1 gt 0) & (g2 gt 0)
+* first_strobe_us: the first strobe's time; strobe_after_phi2_ns: from the end of that whole phi2
+* to the strobe (negative if the strobe came before it ended)
+let first_strobe_us = f1*1e6
+let strobe_after_phi2_ns = (f1 - g2)*1e9
 * average supply current over two cycles after reset
 let ia = 0
 meas tran ia avg i(Vdd) from=8.8125u to=16.625u
@@ -168,6 +184,8 @@ if ok
   echo "skew_ns = $&skew_ns"
   echo "edge_max_ns = $&edge_max_ns"
   echo "edge_phic_ns = $&edge_phic_ns"
+  echo "first_strobe_us = $&first_strobe_us"
+  echo "strobe_after_phi2_ns = $&strobe_after_phi2_ns"
 else
   echo "a timing measure failed: an output did not switch in the cycle after reset"
   echo "clkgen_ok = 0"

@@ -63,8 +63,15 @@ Rx1p x1ps x1p 1k
 Vx1n x1ns 0 PULSE({vdd/2-0.05} {vdd/2+0.05} {7.75*T} 5n 5n {4*T-5n} {8*T})
 Rx1n x1ns x1n 1k
 
-XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 bs bsb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ rst vdd 0 int2
+* DAC2's reference enables from the product's driver, as at the top level (cells/stiloop.spice),
+* with the enable lines' wire (15 fF each)
+XDD bs bsb phi1d phi2d ea eab eb ebb vdd 0 dacdrv
+Cwea ea 0 15f
+Cweab eab 0 15f
+Cweb eb 0 15f
+Cwebb ebb 0 15f
+XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
++ phi2db rst vdd 0 int2
 * comparator stand-in
 XKP 0 x2p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XKN 0 x2n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1

@@ -21,14 +21,16 @@ run and CPU seconds; a chain that cannot be completed exits non-zero with no fig
     loop.py cm       32 cycles from the supply ramp with 5 nA of dark current: each integrator's
                      output common mode against vcmo at the end of each phase (30 ns before the
                      clock edge) of cycles 16-32, the largest printed; the largest over every
-                     time point of those cycles is printed beside it. Writes cm.wave for
+                     time point of those cycles is printed beside it, and INT2's output at
+                     the first strobe after rst (review L6). Writes cm.wave for
                      benches/plot_cm.py.
     loop.py power    the same 32 cycles: the power of the supply (which feeds both bias
                      currents), references, levels, clock, reset and code pins, averaged over
                      cycles 16-32 (the detector's currents are the signal and are left out).
     loop.py restart  the restart check of the chain (design review L1), outside CI: the same 12
                      cycles in pieces of up to 40 us and broken every 3.3 us; prints the largest
-                     difference of x1 and x2 a side (state_diff_mv) and the differing bits.
+                     difference of x1 and x2 a side at the phase ends (state_diff_mv) and at
+                     every instant (waveform_diff_mv), and the differing bits.
 """
 import os
 import sys
@@ -75,15 +77,44 @@ def env(name):
     return v
 
 
+FIRST_STROBE = 4    # the first strobe after rst (clkgen releases it at the phi2 of cycle 3)
+
+
+def decision_check(vdd):
+    """The chain's check (benches/chain.py run): among the cycles from FIRST_STROBE on that end
+    at or after t_from, the first with a decision that no working comparator makes
+    (model/measure.py decision_error_mask); returns a time 50 ns before its clock edge (the
+    strobe is 9-15 ns after the edge), or None."""
+    def check(t, v, t_from):
+        ks = [k for k in range(FIRST_STROBE, int((t[-1] - TCLK0) / T_S) + 1)
+              if t_from <= TCLK0 + (k + 1) * T_S - 50e-9 <= t[-1]]
+        if not ks:
+            return None
+        bits = m.bits_from_levels(m.sample(t, v["bs"], [t_sample(k) for k in ks]), vdd)
+        late = m.bits_from_levels(
+            m.sample(t, v["bs"], [TCLK0 + (k + 1) * T_S - 50e-9 for k in ks]), vdd)
+        x2 = m.sample(t, v["x2p"] - v["x2n"], [TCLK0 + k * T_S for k in ks])
+        bad = m.decision_error_mask(x2, bits, late)
+        if not bad.any():
+            return None
+        return TCLK0 + ks[int(np.argmax(bad))] * T_S - 50e-9
+    return check
+
+
 def run_loop(params, tstop, probes, label="", **kw):
-    """The whole circuit under the harness, chained from 0 to tstop; prints the chain's counts."""
+    """The whole circuit under the harness, chained from 0 to tstop, with the decision check;
+    prints the chain's counts."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     head = ["* stiloop whole-loop transient (benches/loop.py, benches/chain.py)",
             f".include {header}", f".include {netlist}"]
     head += [f".include {os.path.join(ROOT, p)}" for p in PARENTS]
-    t, v, stats = chain.run(head, params, tstop, env("SIGNOFF_DIR"), probes, tag=label, **kw)
+    names = [n for n, _ in probes]
+    need = [p for p in LOOP_PROBES if p[0] in ("bs", "x2p", "x2n") and p[0] not in names]
+    t, v, stats = chain.run(head, params, tstop, env("SIGNOFF_DIR"), probes + need, tag=label,
+                            check=decision_check(params["vdd"]), **kw)
     print(f"{label}pieces = {stats['pieces']}")
     print(f"{label}restarts = {stats['restarts']}")
+    print(f"{label}decision_retries = {stats['retries']}")
     print(f"{label}cpu_seconds = {stats['cpu_seconds']:.1f}")
     return t, v
 
@@ -168,6 +199,11 @@ def cm(p):
         print(f"int{k}_cm_err_mv = {np.abs(m.sample(t, err, ends)).max() * 1e3:.2f}")
         print(f"int{k}_cm_peak_mv = {np.abs(err[inside]).max() * 1e3:.2f}")
     print(f"cm_reads = {len(ends)}")
+    # design review L6: INT2's differential output at the first strobe after rst, which clkgen
+    # releases at the start of the phi2 after rst falls (mid-phi1 of cycle 3): the strobe at the
+    # start of cycle 4, read at that clock edge
+    x2 = v["x2p"] - v["x2n"]
+    print(f"first_strobe_x2_mv = {m.sample(t, x2, [TCLK0 + 4 * T_S])[0] * 1e3:.1f}")
     write_wave("cm.wave", t, v, [n for n, _ in CM_PROBES])
 
 
@@ -189,19 +225,25 @@ def power(p):
 def restart(p):
     """The restart check (design review L1): cycles 0-12 with 5 nA of dark current, once in
     pieces of up to 40 us and once broken every 3.3 us (off the clock's grid, so that restarts
-    fall at every point of the cycle); x1 and x2 a side compared at every time point of cycles
-    4-12 (after rst), and the bits at each cycle's sampling point."""
+    fall at every point of the cycle); x1 and x2 a side compared at the end of each phase of
+    cycles 4-12 (after rst; state_diff_mv) and at every instant (waveform_diff_mv), and the bits
+    at each cycle's sampling point."""
     p.update(idark=5e-9, istep=0.0, tstep=1.0)
     tstop = t_sample(12) + 0.2e-6
     ta, va = run_loop(dict(p), tstop, LOOP_PROBES, label="long_")
     tb, vb = run_loop(dict(p), tstop, LOOP_PROBES, label="short_", piece=3.3e-6)
-    grid = np.linspace(TCLK0 + 4 * T_S, t_sample(12), 4001)
-    worst = max(np.abs(m.sample(ta, va[n], grid) - m.sample(tb, vb[n], grid)).max()
-                for n in ("x1p", "x1n", "x2p", "x2n"))
+    def worst(times):
+        return max(np.abs(m.sample(ta, va[n], times) - m.sample(tb, vb[n], times)).max()
+                   for n in ("x1p", "x1n", "x2p", "x2n"))
     ks = [t_sample(k) for k in range(4, 12)]
     bits_a = m.bits_from_levels(m.sample(ta, va["bs"], ks), p["vdd"])
     bits_b = m.bits_from_levels(m.sample(tb, vb["bs"], ks), p["vdd"])
-    print(f"state_diff_mv = {worst * 1e3:.4f}")
+    # the integrators' state: at the end of each phase, where the loop reads it
+    print(f"state_diff_mv = {worst(phase_ends(4, 12)) * 1e3:.4f}")
+    # every instant, edges included (there the two chains' time points differ, and a difference
+    # of the interpolated waveforms is no difference of state)
+    every = np.linspace(TCLK0 + 4 * T_S, t_sample(12), 4001)
+    print(f"waveform_diff_mv = {worst(every) * 1e3:.4f}")
     print(f"bit_differences = {int(np.sum(bits_a != bits_b))}")
 
 

@@ -46,10 +46,15 @@ Vp2d p2ds 0 {vdd}
 Rp2d p2ds phi2d 200
 Vp2db p2dbs 0 0
 Rp2db p2dbs phi2db 200
-Vbs bss 0 0
-Rbs bss bs 200
-Vbsb bsbs 0 {vdd}
-Rbsb bsbs bsb 200
+* DAC2 enables as the top level's driver holds them in phi2 with bs = 0: ea = phi2d.bsb = 1
+Vea eas 0 {vdd}
+Rea eas ea 200
+Veab eabs 0 0
+Reab eabs eab 200
+Veb ebs 0 0
+Reb ebs eb 200
+Vebb ebbs 0 {vdd}
+Rebb ebbs ebb 200
 Vrst rsts 0 0
 Rrst rsts rst 200
 * x1 held at vcmo through 1 kOhm, standing in for OTA1's outputs
@@ -59,8 +64,8 @@ Rx1pb vcmo x1pb 1k
 Rx1nb vcmo x1nb 1k
 
 * ---- copy A: DM loop broken at the OTA inputs
-XNA x1pa x1na sumpa sumna x2pa x2na vrefp vrefn vcmo bs bsb phi1 phi1b phi1d phi1db phi2 phi2b
-+ phi2d phi2db rst vdd 0 int2net
+XNA x1pa x1na sumpa sumna x2pa x2na vrefp vrefn vcmo ea eab eb ebb phi1 phi1b phi1d phi1db phi2
++ phi2b phi2d phi2db rst vdd 0 int2net
 Iba vdda iba 5u
 Rba vdda iba 10Meg
 XOA ipa ina x2pa x2na vcmo iba vdda 0 ota2
@@ -79,8 +84,8 @@ XKPA 0 x2pa 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 XKNA 0 x2na 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 * ---- copy B: CM loop broken at the CMFB error amplifier's input
-XNB x1pb x1nb sumpb sumnb x2pb x2nb vrefp vrefn vcmo bs bsb phi1 phi1b phi1d phi1db phi2 phi2b
-+ phi2d phi2db rst vdd 0 int2net
+XNB x1pb x1nb sumpb sumnb x2pb x2nb vrefp vrefn vcmo ea eab eb ebb phi1 phi1b phi1d phi1db phi2
++ phi2b phi2d phi2db rst vdd 0 int2net
 Ibb vddb ibb 5u
 Rbb vddb ibb 10Meg
 XOB sumpb sumnb x2pb x2nb vcmo ibb cmsb cmib vddb 0 ota2_core

@@ -4,7 +4,8 @@
 *        phi1 phi1b phi1d phi1db   phase 1 (clk high), its delayed copy, complements
 *        phi2 phi2b phi2d phi2db   phase 2 (clk low), its delayed copy, complements
 *        phic    comparator strobe: rises after phi2d falls (in the gap before phi1), falls
-*                when phi1d falls
+*                when phi1d falls; held low while rst is high and released on a phase edge
+*                (see the strobe section), so that the first strobe follows a full phi2
 *        vdd vss
 * Structure: a cross-coupled NAND pair (n1 = clk & /phi2d, n2 = /clk & /phi1d) closes each
 * phase's loop through the other phase's delayed output, so phi2 rises only after phi1d has
@@ -16,7 +17,7 @@
 * 43.6 ns and phiXd delay 3.86 / 5.02 / 6.70 / 7.36 ns at ff_1p32V_m40C / tt_1p20V_27C /
 * ss_1p08V_85C / ss_1p08V_m40C; loaded edges at most 2.0 ns; 0.59-0.79 uA average.
 .subckt clkgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd vss
-* input buffer: squares the 5 ns clock edges; kit inverters
+* input buffer: squares the 5 ns clock edges; inverters of cells/inv.spice
 XIC1 clk ckb vdd vss inv
 XIC2 ckb ck vdd vss inv
 * non-overlap NANDs: phase 1 may start only when phi2d has fallen (phi2db high), and the other way
@@ -30,7 +31,7 @@ XMS1P s1 n1 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1
 XMS1N s1 n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * C1: 8u x 8u MIM, 97 fF (top plate on the slow node, bottom plate on vss)
 XCS1 s1 vss cap_cmim w=8u l=8u
-* restore sharp edges after the slow node: kit inverters
+* restore sharp edges after the slow node: inverters of cells/inv.spice
 XIS1A s1 s1b vdd vss inv
 XIS1B s1b s1r vdd vss inv
 * delay of phi1d: rppd 0.5u x 110u (about 57 kOhm) into C 8u x 8u (97 fF plus the inverter),
@@ -39,7 +40,7 @@ XRD1 s1r rc1 vss rppd w=0.5u l=110u
 XCD1 rc1 vss cap_cmim w=8u l=8u
 XID1A rc1 d1b vdd vss inv
 XID1B d1b d1r vdd vss inv
-* output buffers: NMOS 2u, PMOS 4u (four kit inverters); 150 fF switches in about 1 ns at ss
+* output buffers: NMOS 2u, PMOS 4u (four unit inverters); 150 fF switches in about 1 ns at ss
 XMB1P phi1 s1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMB1N phi1 s1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMB1BP phi1b s1r vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
@@ -70,7 +71,8 @@ XMB2DBN phi2db d2r vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 *
 * ---- strobe ----
 * pc is high from n1 falling (phase 1 granted, so phi2d has fallen) until phi1d falls
-* (phi1db high with n1 high); rst forces the strobe low; kit gates (20 fF load)
+* (phi1db high with n1 high); rst (through the release latches below) forces the strobe low;
+* unit gates (20 fF load)
 * n1 is delayed about 2 ns on its falling edge only (PMOS 0.3u x 2u into 14 fF), so that
 * phic rises when phi2d has fully fallen, not at its mid-point; phic's fall (set by phi1db,
 * n1 being high by then) is not delayed
@@ -78,10 +80,25 @@ XMCP x1 n1 vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
 XMCN x1 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCC x1 vss cap_cmim w=3u l=3u
 XICD x1 n1d vdd vss inv
-XIR rst rstb vdd vss inv
 XNC1 n1d phi1db pc vdd vss nand2
-XNC2 pc rstb phicb vdd vss nand2
+XNC2 pc rsb phicb vdd vss nand2
 XIPC phicb phic vdd vss inv
+* strobe release (design review L6): rst reaches the strobe gate through a master-slave pair of
+* tgate latches, the master open in phi1 and the slave in phi2, so that the strobe is released
+* at the start of a phi2 only, after rst has been seen low through a phi1: the first strobe then
+* follows a full phi2, in which INT2 has taken x1 and a DAC2 packet, never an INT2 just released
+* and balanced (rst falling mid-phi1 used to release the strobe at once, with pc high). Each
+* latch holds through the non-overlap gaps (its feedback tgate is on whenever its phase is low).
+* A pin rst that rises sets rsb low within a phi1 and a phi2; bs is held at 0 by rst itself at
+* the top level, so decisions in that time are not seen.
+XTM1 rst ma phi1 phi1b vdd vss tgate
+XIM1 ma mab vdd vss inv
+XIM2 mab maf vdd vss inv
+XTM2 maf ma phi1b phi1 vdd vss tgate
+XTS1 mab sa phi2 phi2b vdd vss tgate
+XIS1 sa sab vdd vss inv
+XIS2 sab rsb vdd vss inv
+XTS2 rsb sa phi2b phi2 vdd vss tgate
 *
 * estimated wire loads: each output runs to its buffer's pins only (the switch-gate lines are the
 * bench's load), about 10 um of Metal2; the feedback lines phi1db/phi2db about 30 um
@@ -96,4 +113,5 @@ Cwphi2db phi2db vss 4f
 Cwphic phic vss 1f
 Cwn1 n1 vss 1f
 Cwn2 n2 vss 1f
+Cwrsb rsb vss 1f
 .ends clkgen

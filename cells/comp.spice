@@ -31,10 +31,11 @@ XM7 on phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM8 op phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM9 dn phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM10 dp phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* output buffers: one kit inverter on each StrongARM output, so that both outputs see the same
-* load whatever the latch holds (the NAND inputs' capacitance depends on the latch state, and
-* loaded directly they gave the comparator a hysteresis of more than 1 mV toward its last
-* decision: docs/design-notes/comp-clkgen.md); the second inverter restores active-low drive
+* output buffers: one unit inverter (cells/inv.spice) on each StrongARM output, so that both
+* outputs see the same load whatever the latch holds (the NAND inputs' capacitance depends on
+* the latch state, and loaded directly they gave the comparator a hysteresis of more than 1 mV
+* toward its last decision: docs/design-notes/comp-clkgen.md); the second inverter restores
+* active-low drive
 XBN1 on son vdd vss inv
 XBP1 op sop vdd vss inv
 XBN2 son onb vdd vss inv

@@ -1,17 +1,18 @@
 * int1: first integrator of Stiloop, current input, continuous-time integration on C_int1 with a
 * switched-capacitor double-swap DAC and the signed 5-bit trim on the same summing nodes.
-* Ports: inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 bs bsb t4 t3 t2 t1 t0 phi1 phi1b
+* Ports: inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0 phi1 phi1b
 *        phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss
 *   inp/inn   detector pins = summing nodes sump/sumn (virtual ground at vcmi = 0.30 V)
 *   x1p/x1n   OTA1 outputs; x1 = x1p - x1n rises with positive input current (C_int1 from sump
 *             to x1n and from sumn to x1p), 54 mV a packet a side
-*   bs/bsb    bitstream; bs = 1 removes one packet Q_FS = 586 fF x 0.6 V = 351.6 fC from the p
-*             side (adds it to the n side) in phi2
+*   ea..ebb   DAC1's reference enables from the top level's dacdrv (cells/dacdrv.spice), which
+*             also drives DAC2: with bs = 1 one packet Q_FS = 586 fF x 0.6 V = 351.6 fC leaves the
+*             p side (and enters the n side) in phi2
 *   t4..t0    trim code (two's complement), t x 1 nA of positive input current
 *   rst       holds sump/sumn at vcmi and x1p/x1n at vcmo (C_int1 charged to vcmo - vcmi, not
 *             shorted), and presets OTA1's CMFB
 * Main figures (schematic): see docs/design-notes/int1.md (benches pm1, noise, int1_packet).
-.subckt int1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 bs bsb t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss
+.subckt int1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss
 
 * OTA1: folded cascode, PMOS pair at vcmi, SC CMFB refreshed in phi1
 XOTA inp inn x1p x1n vcmo ib1 phi1 phi1b phi2 phi2b rst vdd vss ota1
@@ -30,8 +31,7 @@ XCI8 inn x1p cap_cmim w=32.86u l=32.86u
 * DAC1: one 586 fF cap a side (19.71u square: I_FS = C_dac x 0.6 V x 256 kHz = 90 nA), double swap.
 * Top plate: vcmi in phi1, summing node in phi2 (these open first: bottom-plate sampling).
 * Bottom plate: p side vrefp while ea, vrefn while eb; n side the other way (bs = 1: p side
-* falls 0.6 V from phi1d to phi2d and removes one packet from sump).
-XDD bs bsb phi1d phi2d ea eab eb ebb vdd vss dacdrv
+* falls 0.6 V from phi1d to phi2d and removes one packet from sump). ea/eb come from the top level.
 XTDAp dtp vcmi phi1 phi1b vdd vss tgate
 XTDBp dtp inp phi2 phi2b vdd vss tgate
 XCDp dtp dbp cap_cmim w=19.71u l=19.71u

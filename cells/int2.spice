@@ -1,7 +1,8 @@
 * int2: second integrator of Stiloop, a fully differential, non-inverting, delaying
 * switched-capacitor integrator around ota2, with a double-swap DAC2 and reset switches.
-* Ports: x1p x1n x2p x2n vrefp vrefn vcmo ib2 bs bsb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
-*        phi2db rst vdd vss
+* Ports: x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb phi1 phi1b phi1d phi1db phi2 phi2b
+*        phi2d phi2db rst vdd vss
+*   ea..ebb: DAC2's reference enables, from the top level's dacdrv (which drives DAC1 too)
 * Per cycle (per side, volts about vcmo):  x2[n+1] = x2[n] + (C_s2/C_int2) x1[n] - y[n] C_r2 V_ref/C_int2
 *   C_s2/C_int2 = 0.5, C_r2 V_ref / C_int2 = 90 fF x 0.6 V / 1 pF = 54 mV (g, one state unit),
 *   y = +1 for bs = 1 (bs = 1 lowers x2). In differential terms (x = xp - xn): dx2 = 0.5 x1 -/+ 108 mV.
@@ -18,25 +19,25 @@
 * within 1.9-4.1 mV of vcmo at the ends of phi2 (a glitch of up to 25 mV for about 30 ns at the
 * phi2d edge). See docs/design-notes/int2.md.
 *
-* int2 = int2net (the switched-capacitor network, reset switches and DAC drive) + ota2. int2net
+* int2 = int2net (the switched-capacitor network, DAC2 and reset switches) + ota2. int2net
 * has the summing nodes as ports only so that the pm2 bench can break OTA2's loop in this very
 * network.
-.subckt int2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 bs bsb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
-+ phi2db rst vdd vss
-XNET x1p x1n sump sumn x2p x2n vrefp vrefn vcmo bs bsb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
-+ phi2db rst vdd vss int2net
+.subckt int2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb phi1 phi1b phi1d phi1db phi2 phi2b
++ phi2d phi2db rst vdd vss
+XNET x1p x1n sump sumn x2p x2n vrefp vrefn vcmo ea eab eb ebb phi1 phi1b phi1d phi1db phi2 phi2b
++ phi2d phi2db rst vdd vss int2net
 XOTA sump sumn x2p x2n vcmo ib2 vdd vss ota2
 .ends int2
 
-.subckt int2net x1p x1n sump sumn x2p x2n vrefp vrefn vcmo bs bsb phi1 phi1b phi1d phi1db phi2
-+ phi2b phi2d phi2db rst vdd vss
+.subckt int2net x1p x1n sump sumn x2p x2n vrefp vrefn vcmo ea eab eb ebb phi1 phi1b phi1d phi1db
++ phi2 phi2b phi2d phi2db rst vdd vss
 * ---- integrating capacitors, 1 pF a side (25.77u square: 1.5 fF/um^2 x 664 + 0.04 x 103)
 XCIA sump x2n cap_cmim w=25.77u l=25.77u
 XCIB sumn x2p cap_cmim w=25.77u l=25.77u
 * ---- C_s2, 0.5 pF a side (18.2u square: 497 + 2.9 fF); a = into sump (samples x1n), b = into sumn
 XCSA tsa bsa cap_cmim w=18.2u l=18.2u
 XCSB tsb bsb2 cap_cmim w=18.2u l=18.2u
-* bottom plates: x1 in phi1d (settles 0.5 pF through two kit tgates, at most 2 x 50 kOhm in the
+* bottom plates: x1 in phi1d (settles 0.5 pF through two unit tgates, at most 2 x 50 kOhm in the
 * mid-rail dead zone: 50 ns, far under a phase), vcmo in phi2d; minimum tgates suffice
 XS1A x1n bsa phi1d phi1db vdd vss tgate
 XS1B x1p bsb2 phi1d phi1db vdd vss tgate
@@ -47,12 +48,11 @@ XS3A vcmo tsa phi1 phi1b vdd vss tgate
 XS3B vcmo tsb phi1 phi1b vdd vss tgate
 XS4A tsa sump phi2 phi2b vdd vss tgate
 XS4B tsb sumn phi2 phi2b vdd vss tgate
-* ---- DAC2: C_r2 = 90 fF a side (7.69u square: 88.7 + 1.2 fF); double swap by one dacdrv
+* ---- DAC2: C_r2 = 90 fF a side (7.69u square: 88.7 + 1.2 fF); double swap on the top level's enables
 * a side (into sump): vrefp on ea, vrefn on eb -> bs = 1 (ea in phi1d, eb in phi2d) drops its
 * bottom plate by V_ref and takes 54 fC from sump: x2 falls. b side (into sumn) the other way.
 XCRA tra bra cap_cmim w=7.69u l=7.69u
 XCRB trb brb cap_cmim w=7.69u l=7.69u
-XDRV bs bsb phi1d phi2d ea eab eb ebb vdd vss dacdrv
 XR1A vrefp bra ea eab vdd vss tgate
 XR2A vrefn bra eb ebb vdd vss tgate
 XR1B vrefn brb ea eab vdd vss tgate

@@ -6,12 +6,13 @@
 * currents into the pins (OTA1, OTA2; each OTA mirrors its own) | bs: the bitstream (1 = a packet
 * removed from the p side).
 * Blocks: clkgen (phases), int1 (OTA1, C_int1, DAC1, trim), int2 (OTA2, C_int2, C_s2, DAC2),
-* comp (StrongARM and SR latch), and the gate that holds bs at 0 during rst.
+* comp (StrongARM and SR latch), the gate that holds bs at 0 during rst, and one dacdrv whose
+* reference enables serve both DACs (the same logic function: one copy, not two).
 .subckt stiloop vdd vss inp inn clk rst t4 t3 t2 t1 t0 vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ib2 bs
 XCLK clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd vss clkgen
-XI1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 bs bsb t4 t3 t2 t1 t0
+XI1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int1
-XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 bs bsb
+XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int2
 XCMP x2p x2n phic q qb vdd vss comp
 * bs held at 0 while rst is high: bsb = NAND(q, rstb), bs = NOT bsb. qb is left unloaded but for
@@ -19,10 +20,18 @@ XCMP x2p x2n phic q qb vdd vss comp
 XIR rst rstb vdd vss inv
 XNB q rstb bsb vdd vss nand2
 XIB bsb bs vdd vss inv
-* estimated wire loads: bs and bsb run to both DACs' drivers across the core (about 150 um of
-* Metal2 at 0.1 fF/um), x1 runs from INT1 to INT2 (about 60 um), x2 to the comparator (20 um)
-Cwbs bs vss 15f
-Cwbsb bsb vss 15f
+* DAC reference enables for DAC1 and DAC2 (ea = phi1d.bs + phi2d.bsb, eb the other way);
+* each line drives four tgates (cells/tgate.spice, about 10 fF of gate) and its wire
+XDD bs bsb phi1d phi2d ea eab eb ebb vdd vss dacdrv
+* estimated wire loads: bs runs to the pin and bsb to the DAC driver (about 50 um of Metal2 at
+* 0.1 fF/um); the four enables run from the driver to both DACs across the core (about 150 um);
+* x1 runs from INT1 to INT2 (about 60 um), x2 to the comparator (20 um)
+Cwbs bs vss 5f
+Cwbsb bsb vss 5f
+Cwea ea vss 15f
+Cweab eab vss 15f
+Cweb eb vss 15f
+Cwebb ebb vss 15f
 Cwx1p x1p vss 6f
 Cwx1n x1n vss 6f
 Cwx2p x2p vss 2f

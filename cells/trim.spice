@@ -8,14 +8,16 @@
 * Switching (every unit switches every cycle whatever its bit, so the clocked injection does not
 * depend on the code):
 *   top plates (PLUS, Metal3), one node a side: vcmi in phi1, the summing node in phi2;
-*   bottom plates, p side: t0..t3 groups on vtrimn in phi1d; in phi2d on selA = (bit ? vtrimp :
-*   vtrimn); the t4 group crossed: vtrimp in phi1d, selB = (t4 ? vtrimn : vtrimp) in phi2d.
-*   n side mirrored (t0..t3: vtrimp, then selB; t4: vtrimn, then selA).
-*   A set bit moves its p side bottom plates by +0.3 V (+C dV into sump) and its n side by
-*   -0.3 V; a clear bit leaves them on the phi1 level (no charge).
-* The selection selA_k / selB_k is static: two tgates each, driven by the bit and its own
-* inverter; it settles at power-up and never switches with the clocks.
-* Switch sizes: the kit-size tgate of cells/tgate.spice everywhere; the largest group (16 units,
+*   one static selection node a bit, sel_k = (bit ? vtrimp : vtrimn);
+*   bottom plates, p side: t0..t3 groups on vtrimn in phi1d and on sel_k in phi2d; n side on
+*   sel_k in phi1d and on vtrimn in phi2d. The t4 group crossed: p side sel_4 then vtrimn, n side
+*   vtrimn then sel_4.
+*   A set bit moves its p side bottom plates by +0.3 V in phi2 (+C dV into sump) and its n side
+*   by -0.3 V (t4 the other way round); a clear bit keeps both sides on vtrimn (no charge).
+* The selection sel_k is static: two tgates driven by the bit and its own inverter; it settles
+* at power-up and never switches with the clocks. One node a bit serves both sides (the p side
+* takes it in phi2d, the n side in phi1d), so each bit needs two static tgates, not four.
+* Switch sizes: the unit tgate of cells/tgate.spice everywhere; the largest group (16 units,
 * 208 fF) settles through it in about 2 ns, far inside a phase.
 .subckt trim sump sumn vtrimp vtrimn vcmi t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss
 * top plates: one node a side, one switch pair a side
@@ -26,32 +28,28 @@ XTT2n tn sumn phi2 phi2b vdd vss tgate
 * ---- bit t0: 1 unit a side ----
 * bit complement for the static selection
 XIB0 t0 tb0 vdd vss inv
-* selA0 = t0 ? vtrimp : vtrimn ; selB0 = t0 ? vtrimn : vtrimp (static)
+* sel0 = t0 ? vtrimp : vtrimn (static)
 XSA0a sa0 vtrimp t0 tb0 vdd vss tgate
 XSA0b sa0 vtrimn tb0 t0 vdd vss tgate
-XSB0a sb0 vtrimn t0 tb0 vdd vss tgate
-XSB0b sb0 vtrimp tb0 t0 vdd vss tgate
-* bottom plates: p side vtrimn in phi1d, sa0 in phi2d; n side vtrimp, then sb0
+* bottom plates: p side vtrimn in phi1d, sa0 in phi2d; n side sa0 in phi1d, vtrimn in phi2d
 XBP0a bp0 vtrimn phi1d phi1db vdd vss tgate
 XBP0b bp0 sa0 phi2d phi2db vdd vss tgate
-XBN0a bn0 vtrimp phi1d phi1db vdd vss tgate
-XBN0b bn0 sb0 phi2d phi2db vdd vss tgate
+XBN0a bn0 sa0 phi1d phi1db vdd vss tgate
+XBN0b bn0 vtrimn phi2d phi2db vdd vss tgate
 * unit caps, 13.02 fF each, top plate on the summing side
 XCP0_0 tp bp0 cap_cmim w=2.893u l=2.893u
 XCN0_0 tn bn0 cap_cmim w=2.893u l=2.893u
 * ---- bit t1: 2 units a side ----
 * bit complement for the static selection
 XIB1 t1 tb1 vdd vss inv
-* selA1 = t1 ? vtrimp : vtrimn ; selB1 = t1 ? vtrimn : vtrimp (static)
+* sel1 = t1 ? vtrimp : vtrimn (static)
 XSA1a sa1 vtrimp t1 tb1 vdd vss tgate
 XSA1b sa1 vtrimn tb1 t1 vdd vss tgate
-XSB1a sb1 vtrimn t1 tb1 vdd vss tgate
-XSB1b sb1 vtrimp tb1 t1 vdd vss tgate
-* bottom plates: p side vtrimn in phi1d, sa1 in phi2d; n side vtrimp, then sb1
+* bottom plates: p side vtrimn in phi1d, sa1 in phi2d; n side sa1 in phi1d, vtrimn in phi2d
 XBP1a bp1 vtrimn phi1d phi1db vdd vss tgate
 XBP1b bp1 sa1 phi2d phi2db vdd vss tgate
-XBN1a bn1 vtrimp phi1d phi1db vdd vss tgate
-XBN1b bn1 sb1 phi2d phi2db vdd vss tgate
+XBN1a bn1 sa1 phi1d phi1db vdd vss tgate
+XBN1b bn1 vtrimn phi2d phi2db vdd vss tgate
 * unit caps, 13.02 fF each, top plate on the summing side
 XCP1_0 tp bp1 cap_cmim w=2.893u l=2.893u
 XCP1_1 tp bp1 cap_cmim w=2.893u l=2.893u
@@ -60,16 +58,14 @@ XCN1_1 tn bn1 cap_cmim w=2.893u l=2.893u
 * ---- bit t2: 4 units a side ----
 * bit complement for the static selection
 XIB2 t2 tb2 vdd vss inv
-* selA2 = t2 ? vtrimp : vtrimn ; selB2 = t2 ? vtrimn : vtrimp (static)
+* sel2 = t2 ? vtrimp : vtrimn (static)
 XSA2a sa2 vtrimp t2 tb2 vdd vss tgate
 XSA2b sa2 vtrimn tb2 t2 vdd vss tgate
-XSB2a sb2 vtrimn t2 tb2 vdd vss tgate
-XSB2b sb2 vtrimp tb2 t2 vdd vss tgate
-* bottom plates: p side vtrimn in phi1d, sa2 in phi2d; n side vtrimp, then sb2
+* bottom plates: p side vtrimn in phi1d, sa2 in phi2d; n side sa2 in phi1d, vtrimn in phi2d
 XBP2a bp2 vtrimn phi1d phi1db vdd vss tgate
 XBP2b bp2 sa2 phi2d phi2db vdd vss tgate
-XBN2a bn2 vtrimp phi1d phi1db vdd vss tgate
-XBN2b bn2 sb2 phi2d phi2db vdd vss tgate
+XBN2a bn2 sa2 phi1d phi1db vdd vss tgate
+XBN2b bn2 vtrimn phi2d phi2db vdd vss tgate
 * unit caps, 13.02 fF each, top plate on the summing side
 XCP2_0 tp bp2 cap_cmim w=2.893u l=2.893u
 XCP2_1 tp bp2 cap_cmim w=2.893u l=2.893u
@@ -82,16 +78,14 @@ XCN2_3 tn bn2 cap_cmim w=2.893u l=2.893u
 * ---- bit t3: 8 units a side ----
 * bit complement for the static selection
 XIB3 t3 tb3 vdd vss inv
-* selA3 = t3 ? vtrimp : vtrimn ; selB3 = t3 ? vtrimn : vtrimp (static)
+* sel3 = t3 ? vtrimp : vtrimn (static)
 XSA3a sa3 vtrimp t3 tb3 vdd vss tgate
 XSA3b sa3 vtrimn tb3 t3 vdd vss tgate
-XSB3a sb3 vtrimn t3 tb3 vdd vss tgate
-XSB3b sb3 vtrimp tb3 t3 vdd vss tgate
-* bottom plates: p side vtrimn in phi1d, sa3 in phi2d; n side vtrimp, then sb3
+* bottom plates: p side vtrimn in phi1d, sa3 in phi2d; n side sa3 in phi1d, vtrimn in phi2d
 XBP3a bp3 vtrimn phi1d phi1db vdd vss tgate
 XBP3b bp3 sa3 phi2d phi2db vdd vss tgate
-XBN3a bn3 vtrimp phi1d phi1db vdd vss tgate
-XBN3b bn3 sb3 phi2d phi2db vdd vss tgate
+XBN3a bn3 sa3 phi1d phi1db vdd vss tgate
+XBN3b bn3 vtrimn phi2d phi2db vdd vss tgate
 * unit caps, 13.02 fF each, top plate on the summing side
 XCP3_0 tp bp3 cap_cmim w=2.893u l=2.893u
 XCP3_1 tp bp3 cap_cmim w=2.893u l=2.893u
@@ -112,14 +106,12 @@ XCN3_7 tn bn3 cap_cmim w=2.893u l=2.893u
 * ---- bit t4: 16 units a side (crossed, -16) ----
 * bit complement for the static selection
 XIB4 t4 tb4 vdd vss inv
-* selA4 = t4 ? vtrimp : vtrimn ; selB4 = t4 ? vtrimn : vtrimp (static)
+* sel4 = t4 ? vtrimp : vtrimn (static)
 XSA4a sa4 vtrimp t4 tb4 vdd vss tgate
 XSA4b sa4 vtrimn tb4 t4 vdd vss tgate
-XSB4a sb4 vtrimn t4 tb4 vdd vss tgate
-XSB4b sb4 vtrimp tb4 t4 vdd vss tgate
-* bottom plates: p side vtrimp in phi1d, sb4 in phi2d; n side vtrimn, then sa4
-XBP4a bp4 vtrimp phi1d phi1db vdd vss tgate
-XBP4b bp4 sb4 phi2d phi2db vdd vss tgate
+* bottom plates (crossed): p side sa4 in phi1d, vtrimn in phi2d; n side vtrimn in phi1d, sa4 in phi2d
+XBP4a bp4 sa4 phi1d phi1db vdd vss tgate
+XBP4b bp4 vtrimn phi2d phi2db vdd vss tgate
 XBN4a bn4 vtrimn phi1d phi1db vdd vss tgate
 XBN4b bn4 sa4 phi2d phi2db vdd vss tgate
 * unit caps, 13.02 fF each, top plate on the summing side
@@ -170,15 +162,10 @@ Cwbp3 bp3 vss 3f
 Cwbn3 bn3 vss 3f
 Cwbp4 bp4 vss 4f
 Cwbn4 bn4 vss 4f
-* selection nodes: about 30 um of Metal2 each
-Cwsa0 sa0 vss 3f
-Cwsb0 sb0 vss 3f
-Cwsa1 sa1 vss 3f
-Cwsb1 sb1 vss 3f
-Cwsa2 sa2 vss 3f
-Cwsb2 sb2 vss 3f
-Cwsa3 sa3 vss 3f
-Cwsb3 sb3 vss 3f
-Cwsa4 sa4 vss 3f
-Cwsb4 sb4 vss 3f
+* selection nodes: about 50 um of Metal2 each, to both sides' groups
+Cwsa0 sa0 vss 5f
+Cwsa1 sa1 vss 5f
+Cwsa2 sa2 vss 5f
+Cwsa3 sa3 vss 5f
+Cwsa4 sa4 vss 5f
 .ends trim

@@ -117,18 +117,23 @@ def check_feedback(bits, max_run=MAX_RUN):
                           "the loop is not in feedback")
 
 
-def decision_errors(x2, bits, bits_late, margin=0.05):
-    """Cycles whose bit no working quantiser gives: the decision differs from the sign of x2
-    (INT2's differential output just before the strobe) by more than margin volts, or the bit
-    read late in the cycle (before the next strobe) differs from the one read at mid-phi1, so that
-    the DACs saw two decisions in one cycle. A simulation that makes such cycles has not resolved
-    the comparator's regeneration, and its reading is refused by the benches.
-    bits: 1 = x2 was positive (bs = 1 removes a packet)."""
+def decision_error_mask(x2, bits, bits_late, margin=0.05):
+    """For each cycle, whether its bit is one that no working quantiser gives: the decision
+    differs from the sign of x2 (INT2's differential output just before the strobe) by more than
+    margin volts, or the bit read late in the cycle (before the next strobe) differs from the one
+    read at mid-phi1, so that the DACs saw two decisions in one cycle. A simulation that makes
+    such cycles has not resolved the comparator's regeneration, and its reading is refused by the
+    benches. bits: 1 = x2 was positive (bs = 1 removes a packet)."""
     x2, bits, bits_late = (np.asarray(a) for a in (x2, bits, bits_late))
     if not len(x2) == len(bits) == len(bits_late) or len(bits) == 0:
         raise StreamError("decision check: unequal or empty inputs")
     wrong = (np.abs(x2) > margin) & (bits != (x2 > 0))
-    return int(np.sum(wrong | (bits != bits_late)))
+    return wrong | (bits != bits_late)
+
+
+def decision_errors(x2, bits, bits_late, margin=0.05):
+    """The count of cycles that decision_error_mask marks."""
+    return int(np.sum(decision_error_mask(x2, bits, bits_late, margin)))
 
 
 def window_reading(bits, v1_start, v1_end, i_fs=I_FS, c_int1=C_INT1, t_s=T_S):

@@ -134,3 +134,66 @@ def test_power_bench_names_the_harness_sources():
                                    0.0, 10e-6)).lower()
     for source, node in loop.POWER_SOURCES:
         assert f"{source} {node} 0 " in text
+
+
+def test_raw_row_at_a_time(tmp_path):
+    # the last row at or before the time asked for, not the nearest one
+    p = tmp_path / "a.raw"
+    write_raw(p, ["time", "v(a)"], [[0, 1.0], [1e-6, 2.0], [3e-6, 3.0]])
+    state, t = chain.read_raw_at(str(p), 2.9e-6)
+    assert t == 1e-6 and state["v(a)"] == 2.0
+    state, t = chain.read_raw_at(str(p), 3e-6)
+    assert t == 3e-6 and state["v(a)"] == 3.0
+    with pytest.raises(chain.ChainError):
+        chain.read_raw_at(str(p), -1e-9)
+
+
+def test_trim_keeps_up_to_the_time():
+    pieces = [(0.0, np.array([0.0, 1e-6, 2e-6]), {"a": np.array([1.0, 2.0, 3.0])}),
+              (2e-6, np.array([0.0, 1e-6]), {"a": np.array([3.0, 4.0])})]
+    out = chain._trim(pieces, 1.5e-6)
+    assert len(out) == 1 and list(out[0][2]["a"]) == [1.0, 2.0]
+    out = chain._trim(pieces, 3e-6)
+    assert [list(p[2]["a"]) for p in out] == [[1.0, 2.0, 3.0], [3.0, 4.0]]
+
+
+def _loop_waves(vdd, bits, x2s, flip_late=None):
+    """Waveforms of bs and x2 for cycles 0..len(bits)-1 of the harness's clock, 20 points a
+    cycle: bs holds bits[k] from 20 ns after edge k, x2 holds x2s[k] around edge k."""
+    T, T0 = harness.T_S, harness.TCLK0
+    t, bs, x2 = [], [], []
+    for k, (b, x) in enumerate(zip(bits, x2s)):
+        for j in range(20):
+            tt = T0 + k * T + (j + 0.5) * T / 20
+            t.append(tt)
+            level = b if (flip_late != k or j < 15) else 1 - b
+            bs.append(vdd * level)
+            x2.append(x2s[k + 1] if j >= 19 and k + 1 < len(x2s) else x)
+    t = np.array([T0 - 1e-9] + t)
+    bs = np.array([0.0] + bs)
+    x2 = np.array([x2s[0]] + x2)
+    return t, {"bs": bs, "x2p": x2 / 2, "x2n": -x2 / 2}
+
+
+def test_decision_check_finds_the_first_wrong_cycle():
+    import loop
+    vdd = 1.2
+    bits = [0, 0, 0, 0, 1, 0, 1, 0, 1, 1]
+    x2s = [0.0, 0.0, 0.0, 0.0, 0.2, -0.2, 0.1, -0.1, 0.1, 0.02]
+    check = loop.decision_check(vdd)
+    t, v = _loop_waves(vdd, bits, x2s)
+    assert check(t, v, 0.0) is None
+    # cycle 7 decided 1 against -0.1 V: back to 50 ns before its clock edge
+    bad = list(bits)
+    bad[7] = 1
+    t, v = _loop_waves(vdd, bad, x2s)
+    assert check(t, v, 0.0) == pytest.approx(harness.TCLK0 + 7 * harness.T_S - 50e-9)
+    # the same cycle, once the chain is past it, is not looked at again
+    assert check(t, v, harness.TCLK0 + 8.5 * harness.T_S) is None
+    # a latch that flips late in cycle 5 counts, though its bit agreed with x2
+    t, v = _loop_waves(vdd, bits, x2s, flip_late=5)
+    assert check(t, v, 0.0) == pytest.approx(harness.TCLK0 + 5 * harness.T_S - 50e-9)
+    # cycles before the first strobe after rst are not decisions (bs held at 0)
+    early = [1, 0, 0, 0] + bits[4:]
+    t, v = _loop_waves(vdd, early, [-0.2, 0.0, 0.0, 0.0] + x2s[4:])
+    assert check(t, v, 0.0) is None

@@ -148,6 +148,16 @@ def test_decision_errors_known_answer():
     assert m.decision_errors(x2, good, [1, 1, 0, 1, 1]) == 1
 
 
+def test_decision_error_mask_marks_the_cycle():
+    x2 = [0.2, -0.2, 0.01, -0.01, 0.3]
+    assert list(m.decision_error_mask(x2, [1, 1, 0, 1, 1], [1, 1, 0, 1, 1])) == \
+        [False, True, False, False, False]
+    assert list(m.decision_error_mask(x2, [1, 0, 0, 1, 0], [1, 0, 0, 1, 0])) == \
+        [False, False, False, False, True]
+    # just past the 50 mV margin counts, just inside does not
+    assert list(m.decision_error_mask([0.051, 0.049], [0, 0], [0, 0])) == [True, False]
+
+
 def test_decision_errors_refuse_bad_input():
     with pytest.raises(m.StreamError):
         m.decision_errors([0.1, 0.2], [1], [1])

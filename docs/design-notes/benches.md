@@ -91,11 +91,93 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
 ## 5. Restart check (design review L1)
 
 - Run: `signoff sim benches/blocks.toml restart --corner tt_1p20V_27C` (benches/loop.py restart:
-  cycles 0-12 in pieces of up to 40 us, and the same broken every 3.3 us), schematic, on the
-  default trapezoidal setting before section 4's fix.
-- Result: x1 and x2 of the two chains agreed within 0.02-0.08 mV at the instants compared (5,
-  10, 14 and 15 us), up to rst release (14.7 us); the first decision after release differed, and the chains parted
-  from there (largest difference 215 mV, 4 of 8 bits). That first decision is taken on a
-  balanced comparator the moment rst falls (design review L6, open): it is random in any run,
-  so the check does not pass as the review asks (x1 and x2 within 0.1 mV over the same
-  cycles) until L6 is mended; it stays open.
+  cycles 0-12 in pieces of up to 40 us, and the same broken every 3.3 us), schematic.
+- First result, on the default trapezoidal setting before section 4's fix: x1 and x2 of the two
+  chains agreed within 0.02-0.08 mV at the instants compared (5, 10, 14 and 15 us), up to rst
+  release (14.7 us); the first decision after release differed, and the chains parted from there
+  (largest difference 215 mV, 4 of 8 bits). That first decision was taken on a balanced
+  comparator the moment rst fell (design review L6): random in any run.
+- After L6's fix (clkgen releases the strobe at the start of a phi2, so that the first strobe
+  follows a whole phi2; comp-clkgen.md) and sections 6-8, same command: the same 8 bits in both
+  chains, and x1 and x2 a side within 0.0044 mV at the end of every phase of cycles 4-12
+  (state_diff_mv, against the 0.1 mV the review asks). Over every instant the largest difference
+  is 1.14 mV (waveform_diff_mv), 3 ns after a clock edge, where the two chains' time points
+  differ on a fast edge; the bench prints both. The broken chain took 16 pieces and 58 s of
+  CPU, the unbroken one 2 pieces (1 restart) and 49 s.
+
+## 6. Pieces crawled for whole phases at the slow-hot and fast corners
+
+- Runs: 40-cycle step chains (a scratch script around benches/chain.py at trtol=1, not kept;
+  the step at cycle 20) at the four corners, schematic; then
+  the piece that crawled at ff_1p32V_m40C (from 120 us) and at ss_1p08V_85C (from 135.8 us)
+  rerun alone with ngspice's `rusage all`, and a 4-cycle piece at tt_1p20V_27C for comparison.
+- Seen: a normal piece takes about 340 accepted points a cycle at 5 Newton iterations a point
+  (15.1 s of CPU for 4 cycles at tt_1p20V_27C, and the same at the other corners from a normal
+  state). The crawling pieces took 1,000-1,500 points a cycle, about 1.4 ns apart over the
+  whole of every phi2, at 29 iterations a point: 5,000 points in 300 s (ff_1p32V_m40C) and
+  284 s (ss_1p08V_85C). That, not the circuit's speed, made those corners cost 3.8-3.9 s of
+  CPU a simulated us against 1.3 at typical. A piece restarted from the middle of a crawl ran
+  normally.
+- Cause: the Newton test on the branch currents of the bench's voltage sources. In phi2 the
+  reference and level sources (vrefp, vrefn, vtrimp, vtrimn, vcmi) carry tens to hundreds of pA,
+  with a few pA of step-to-step noise from the PSP evaluations of the switches on their nodes
+  (read from the crawling piece's raw file: 4-7 pA between points); ngspice holds a branch
+  current to reltol x |i| + abstol, about 1.1 pA at the default abstol of 1 pA, so the solve
+  kept iterating on noise. Tried on the crawling piece (4.5 us): gmin 1e-10 (no change: the
+  compiled model ignores it), rshunt 1e12 (no change), cshunt, xmu 0.4, itl4 30, vntol 1e-4 and
+  gear (all still crawling); rshunt 1e7 and reltol 1e-2 ran through but change the circuit or
+  every tolerance; abstol 1e-9 and 1e-10 ran through (4.0 s and 7.0 s against 103 s), 1e-11
+  only in part (26 s).
+- Fix: abstol=1e-10 on every setting of the chain. Node voltages keep their own tests (vntol
+  1 uV, reltol 1e-3), and charge is still read from node voltages; the only figures read from
+  source currents are the power bench's, tens of uA. Check: the same 40-cycle chains with the
+  fix, four corners: 0 decisions against the input in 35 cycles each (the decision check of
+  section 4), 1.1-1.2 s of CPU a simulated us at every corner (four chains in parallel).
+
+## 7. Whole-circuit runs over CI's time: fewer devices
+
+- Run: section 6's chains and a 4-cycle piece with `rusage all` (tt_1p20V_27C), schematic.
+- Seen: 92% of the CPU time is the device load (the PSP evaluations, about 1.5 ms a Newton
+  iteration for 378 MOSFETs), so a run's cost follows the device count. Even at 1.1 s a
+  simulated us, the rows' benches (four step runs of 244 cycles, 32 offset runs of 44 cycles,
+  cm at four corners and power) are about 10,000 simulated us: 180 CPU-minutes, near the 220
+  that CI's 110 minutes on 2 cores allow.
+- Fix, two of the levers the notes on whole-circuit transients name (function unchanged):
+  - one dacdrv at the top level (cells/stiloop.spice) drives both DACs' reference switches
+    (the same logic function twice before); int1 and int2 take the four enables ea, eab, eb,
+    ebb in place of bs and bsb, with 15 fF of wire on each enable line; 28 devices fewer.
+  - the trim's static selection needs one node a bit, sel_k = (bit ? vtrimp : vtrimn), not two:
+    the p side takes it in phi2d (vtrimn in phi1d), the n side in phi1d (vtrimn in phi2d), so a
+    set bit still moves the p side by +0.3 V and the n side by -0.3 V in phi2 (t4 the other way
+    round) and every unit still switches every cycle; 20 devices fewer (cells/trim.spice).
+- Result: 358 MOSFETs; the 40-cycle chains of section 6 at 0.88-0.96 s of CPU a simulated us
+  at the four corners (140-152 s each, four in parallel), 0 decisions against the input in
+  35 cycles each.
+
+## 8. A decided latch flipped at the next phase edge
+
+- Run: `signoff sim benches/blocks.toml offset --corner ss_1p08V_85C --samples 2` (mismatch
+  sample 1), schematic, with sections 6 and 7 in: the window was refused, 1 of 32 cycles with
+  a decision against INT2's output (cycle 13: bs = 0 against x2 = +56.9 mV, while this part
+  decided -3.8 mV as 1 and +10 mV as 1 in other cycles). The same sample was refused in the
+  clean-clone CI run before these changes.
+- Seen (the piece rerun alone with the comparator's nodes written, a scratch copy): the
+  StrongARM decided right 16 ns after the clock edge (on fell, q and bs rose) and held for 35 ns;
+  then, in one accepted step of 1.3 ns (51.1 to 52.5 ns after the edge, while clkgen's slow
+  node crossed its threshold for the next phi1), on, op, the SR latch and bs all took the other
+  state, with a dacdrv stack node at 1.65 V, above vdd; after it the latch nodes alternated by
+  1 mV from step to step (trapezoidal ringing). No input moves a regenerated StrongARM and SR
+  latch held at the rails: the Newton solve landed on the circuit's other stable state, and the
+  truncation error did not reject the step because each node of the latch holds a few fC,
+  under the charge tolerance (chgtol 10 fC).
+- Tried on that piece (13 us): trap with a 20 ns largest step and trap at reltol 3e-4 stopped
+  at 1.1 us; chgtol 1e-15 (1 fC) and 1e-16 both held the decision, at 1.5 and 1.8 times the CPU
+  time (19.2 and 22.3 s against 12.7 s); gear at reltol 1e-4 held it.
+- Fix: after each piece the chain runs the bench's decision check (benches/loop.py
+  decision_check, on model/measure.py decision_error_mask) on every cycle that ended in it; at
+  a decision against INT2's output, or a bit that changes within its cycle, it goes back to the
+  last accepted point 50 ns before that cycle's clock edge (the raw files of the last two
+  pieces are kept for it) and runs two cycles at chgtol 1 fC, then, if the check still fails,
+  two on gear at reltol 1e-4, before going on at the main setting. The whole run does not pay
+  chgtol's cost, only the cycles that need it. If no setting passes, the chain goes on and
+  the window reading refuses the cycle as before. Each bench prints decision_retries.

@@ -52,6 +52,22 @@ the middle of the window. Fix: rppd lengthened to 110u, giving 3.86 ns at ff_1p3
 5.02 at tt_1p20V_27C, 6.70 at ss_1p08V_85C and 7.36 at ss_1p08V_m40C (clkgen_char at each
 corner).
 
+## clkgen: rst released the strobe at once (design review L6)
+
+- Seen: in the restart check (benches.md section 5) two chains of the same run agreed within
+  0.08 mV up to rst release and parted at the first decision after it. The strobe was
+  phic = pc AND NOT rst, and pc is high through phi1; the bench's rst falls in the middle of a
+  phi1, so the comparator decided the moment rst fell, on an INT2 just released and balanced:
+  a metastable latch and a random first bit.
+- Fix: rst reaches the strobe gate through a master-slave pair of tgate latches in clkgen (the
+  master open in phi1, the slave in phi2; 16 devices in place of one inverter). The strobe is
+  released only at the start of a phi2, after rst has been seen low through a phi1, so the first
+  strobe follows a whole phi2 in which INT2 has taken x1 and a DAC2 packet.
+- Result (clkgen_char, tt_1p20V_27C, schematic; rst falls at 7.5 us in the middle of a phi2):
+  first strobe at 12.73 us, 8.2 ns after the end of the first whole phi2 that follows
+  (first_strobe_us, strobe_after_phi2_ns); the other clkgen figures unchanged (gaps 32.2 ns,
+  phiXd delay 5.02 ns, 0.70 uA).
+
 ## tgate: checked, no size changed
 
 Results of benches/tgate_char.sp at the four corners
