@@ -55,13 +55,15 @@ SOLVERS = [
 # Settings for going back over a strobe that the main setting resolved wrongly (a decision
 # against INT2's output, or a latch that flipped after deciding: section 8 of
 # docs/design-notes/benches.md): the charge tolerance at 1 fC, so that the truncation error of
-# the comparator's few-fF nodes bounds the step, then gear at reltol 1e-4. Each runs two cycles.
+# the comparator's few-fF nodes bounds the step, then gear at reltol 1e-4. Each runs three
+# cycles: from the cycle before the wrong one through the wrong one and into the next.
 GUARDS = [
     ("trap_chg", "method=trap klu trtol=1 abstol=1e-10 chgtol=1e-15", 200e-9),
     ("gear", "method=gear trtol=1 abstol=1e-10 reltol=1e-4 sparse", 200e-9),
 ]
 PIECE = 40e-6          # longest piece (about 60 MB of raw file for the whole circuit)
 RESTART_PIECE = 2 * harness.T_S   # a restart on another setting runs two cycles
+GUARD_PIECE = 3 * harness.T_S     # a step back over a wrong decision runs three
 # A piece is also bounded by its count of accepted time points (ngspice's 'stop after'): a
 # normal 40 us piece takes about 2,000-4,000 at trtol=1, while a restart that crawled (about 22
 # Newton iterations a point, a 2-cycle piece still running after 10 minutes) took 3,000 points
@@ -220,8 +222,8 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
     check(t, v, t_from): the bench's decision check on the joined probe waveforms; it returns the
     time of a state before the first strobe that went wrong among the cycles that end at or
     after t_from, or None. The chain then goes back to the last accepted point at or before it
-    (the raw files of the last two pieces are kept for this) and runs two cycles on each setting
-    of GUARDS in turn until the check passes; if none passes, it goes on with the last, and the
+    (the raw files of the last two pieces are kept for this) and runs three cycles on each
+    setting of GUARDS in turn until the check passes; if none passes, it goes on with the last, and the
     bench's window reading refuses the cycle.
     Returns (t, {name: values}, stats) with stats = pieces, restarts, retries, cpu_seconds.
     """
@@ -234,7 +236,7 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
     cpu0 = cpu_seconds()
     while t0 < tstop - 1e-12:
         if guard is not None:
-            setting, span, points = GUARDS[guard], RESTART_PIECE, RESTART_POINTS
+            setting, span, points = GUARDS[guard], GUARD_PIECE, RESTART_POINTS
         elif solver == 0:
             setting, span, points = SOLVERS[0], piece, POINTS
         else:

@@ -83,8 +83,10 @@ FIRST_STROBE = 4    # the first strobe after rst (clkgen releases it at the phi2
 def decision_check(vdd):
     """The chain's check (benches/chain.py run): among the cycles from FIRST_STROBE on that end
     at or after t_from, the first with a decision that no working comparator makes
-    (model/measure.py decision_error_mask); returns a time 50 ns before its clock edge (the
-    strobe is 9-15 ns after the edge), or None."""
+    (model/measure.py decision_error_mask); returns a time 50 ns before the clock edge of the
+    cycle before it, or None. A cycle back: the wrong bit may come from a latch that flipped at
+    the phase edge before the strobe (the strobe release latch in clkgen lost its state at the
+    mid-cycle edge of the cycle before: docs/design-notes/benches.md section 8)."""
     def check(t, v, t_from):
         ks = [k for k in range(FIRST_STROBE, int((t[-1] - TCLK0) / T_S) + 1)
               if t_from <= TCLK0 + (k + 1) * T_S - 50e-9 <= t[-1]]
@@ -97,7 +99,7 @@ def decision_check(vdd):
         bad = m.decision_error_mask(x2, bits, late)
         if not bad.any():
             return None
-        return TCLK0 + ks[int(np.argmax(bad))] * T_S - 50e-9
+        return TCLK0 + (ks[int(np.argmax(bad))] - 1) * T_S - 50e-9
     return check
 
 

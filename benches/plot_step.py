@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plot of a step run (benches/loop.py step): INT1's and INT2's differential outputs and the
-bitstream's running mean over 16 cycles, in amps of input, with the two windows (32 cycles at zero input, the row's 200 after the step).
+bitstream's running mean over 16 cycles, in amps of input, with the two windows (32 cycles at
+zero input, the row's 200 after the step) and their charge-corrected readings.
 
     plot_step.py RUN_FOLDER OUT.png
 """
@@ -35,19 +36,22 @@ def main(run, out):
     ax[0].set_ylabel("differential output, mV")
     ax[0].legend(loc="upper left", fontsize=8)
     ax[1].step(ts * 1e3, run_mean, lw=0.8, where="mid", label="bitstream, 16-cycle mean")
-    for (k0, nk), lab in zip(loop.STEP_WINDOWS, ("window 1: 0 nA", "window 2: 60 nA")):
-        ax[1].axvspan(loop.t_sample(k0) * 1e3, loop.t_sample(k0 + nk) * 1e3, alpha=0.1)
-        ax[1].text(loop.t_sample(k0 + 10) * 1e3, 80, lab, fontsize=8)
+    i0, _ = loop.window(t, v, vdd, k1, n0)
+    i1, _ = loop.window(t, v, vdd, k2, n)
+    labels = (f"window 1 (0 nA): {i0 * 1e9:.2f} nA", f"window 2 (60 nA): {i1 * 1e9:.2f} nA")
+    for j, ((k0, nk), lab) in enumerate(zip(loop.STEP_WINDOWS, labels)):
+        ax[1].axvspan(loop.t_sample(k0) * 1e3, loop.t_sample(k0 + nk) * 1e3, alpha=0.12,
+                      color=f"C{j + 1}")
+        ax[1].text(loop.t_sample(k0 + 2) * 1e3, (-85, 80)[j], lab, fontsize=8)
     ax[1].set_ylabel("I_FS x mean(y), nA")
     ax[1].set_xlabel("time, ms")
     ax[1].set_ylim(-100, 100)
-    fig.suptitle(f"Stiloop 0 -> 60 nA step, transistors, {os.path.basename(run.rstrip('/'))}",
-                 fontsize=10)
+    fig.suptitle(f"Stiloop 0 -> 60 nA step, schematic, {os.path.basename(run.rstrip('/'))}: "
+                 f"step {(i1 - i0) * 1e9:.2f} nA", fontsize=10)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
-    i0, _ = loop.window(t, v, vdd, k1, n0)
-    i1, _ = loop.window(t, v, vdd, k2, n)
-    print(f"window 1 reads {i0 * 1e9:.2f} nA, window 2 {i1 * 1e9:.2f} nA: step {(i1 - i0) * 1e9:.2f} nA")
+    print(f"window 1 reads {i0 * 1e9:.2f} nA, window 2 {i1 * 1e9:.2f} nA: "
+          f"step {(i1 - i0) * 1e9:.2f} nA")
     print(f"plot: {out}")
 
 

@@ -183,16 +183,16 @@ def test_decision_check_finds_the_first_wrong_cycle():
     check = loop.decision_check(vdd)
     t, v = _loop_waves(vdd, bits, x2s)
     assert check(t, v, 0.0) is None
-    # cycle 7 decided 1 against -0.1 V: back to 50 ns before its clock edge
+    # cycle 7 decided 1 against -0.1 V: back to 50 ns before the clock edge of cycle 6
     bad = list(bits)
     bad[7] = 1
     t, v = _loop_waves(vdd, bad, x2s)
-    assert check(t, v, 0.0) == pytest.approx(harness.TCLK0 + 7 * harness.T_S - 50e-9)
+    assert check(t, v, 0.0) == pytest.approx(harness.TCLK0 + 6 * harness.T_S - 50e-9)
     # the same cycle, once the chain is past it, is not looked at again
     assert check(t, v, harness.TCLK0 + 8.5 * harness.T_S) is None
     # a latch that flips late in cycle 5 counts, though its bit agreed with x2
     t, v = _loop_waves(vdd, bits, x2s, flip_late=5)
-    assert check(t, v, 0.0) == pytest.approx(harness.TCLK0 + 5 * harness.T_S - 50e-9)
+    assert check(t, v, 0.0) == pytest.approx(harness.TCLK0 + 4 * harness.T_S - 50e-9)
     # cycles before the first strobe after rst are not decisions (bs held at 0)
     early = [1, 0, 0, 0] + bits[4:]
     t, v = _loop_waves(vdd, early, [-0.2, 0.0, 0.0, 0.0] + x2s[4:])

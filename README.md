@@ -16,7 +16,7 @@ searches its code at power-up comes later.
               | cascode, C_int1      |          | two-stage Miller,  |              | comparator|   |    |
               | 6.5 pF/side, SC CMFB |          | C_int2 1 pF, CT CMFB|             +-----^-----+   +----+
               +----------------------+          +--------------------+                    | phic
- clk > CLKGEN > phi1 phi1d phi2 phi2d (+ complements), phic         bs, bsb back to DAC1 and DAC2
+ clk > CLKGEN > phi1 phi1d phi2 phi2d (+ complements), phic    bs > DACDRV > ea, eb to DAC1 and DAC2
 ```
 
 Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x2[n] +

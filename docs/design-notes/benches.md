@@ -176,8 +176,17 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
 - Fix: after each piece the chain runs the bench's decision check (benches/loop.py
   decision_check, on model/measure.py decision_error_mask) on every cycle that ended in it; at
   a decision against INT2's output, or a bit that changes within its cycle, it goes back to the
-  last accepted point 50 ns before that cycle's clock edge (the raw files of the last two
-  pieces are kept for it) and runs two cycles at chgtol 1 fC, then, if the check still fails,
-  two on gear at reltol 1e-4, before going on at the main setting. The whole run does not pay
-  chgtol's cost, only the cycles that need it. If no setting passes, the chain goes on and
-  the window reading refuses the cycle as before. Each bench prints decision_retries.
+  last accepted point 50 ns before the clock edge of the cycle before that one (the raw files of
+  the last two pieces are kept for it) and runs three cycles at chgtol 1 fC, then, if the check
+  still fails, three on gear at reltol 1e-4, before going on at the main setting. The whole run
+  does not pay chgtol's cost, only the cycles that need it. If no setting passes, the chain goes
+  on and the window reading refuses the cycle as before. Each bench prints decision_retries.
+- Why a cycle back (first version went back to the wrong cycle's own edge): in the first full
+  `signoff run` with the fix, ss_1p08V_85C mismatch sample 8 was refused for cycle 27, bs = 1
+  against x2 = -52 mV on all three settings. With clkgen's nodes written (a scratch copy of the
+  piece), there was no strobe at all in cycle 27: the strobe release latch had flipped to
+  'reset' (master and slave together, in one accepted step of 1.6 ns) at the phi1-to-phi2 edge
+  of cycle 26, 13 ns after it, with rst low; the comparator then held the last bit. The same
+  stretch from the same state on gear at reltol 1e-4, and on trap at chgtol 1e-15 or 1e-16,
+  kept the latch: again the solver, not the circuit. Going back one cycle covers a latch that
+  flips at the phase edge before the strobe.

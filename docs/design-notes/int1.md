@@ -105,6 +105,12 @@ int1_packet:
 | ss_1p08V_m40C | 350.5 | 350.0 | -0.006 | 0.992 | 1.985 | 3.969 | 7.939 | -15.876 | 11.0 | 3.1 | 63.8 |
 | ff_1p32V_m40C | 350.1 | 350.6 | -0.003 | 0.999 | 1.998 | 3.995 | 7.992 | -15.986 | 3.5 | 4.6 | 72.3 |
 
+The table is from the trim with two static selection nodes a bit. With one node a bit and one
+dacdrv at the top level (benches.md section 7), int1_packet was rerun at tt_1p20V_27C only
+(`signoff sim benches/blocks.toml int1_packet --corner tt_1p20V_27C`, schematic): packets
+349.6 / 350.3 fC, code0 -0.008 nA, steps 0.994 / 1.988 / 3.975 / 7.951 / -15.904 nA, cm_err
+4.8 mV, sum_cm_err 4.2 mV, OTA1 68.7 uA; the other three corners were not rerun.
+
 Steps (t0..t4) in nA. Packets and steps are read with the nominal C_int1 (6.5 pF), so they are
 the ratios to C_int1 that the loop sees; in absolute charge they move with the cap corner
 (0.9x / 1.1x) as I_FS does. The packet is 0.4% under 351.6 fC and the steps 0.6% under their
