@@ -1,8 +1,9 @@
 clkgen_char: clock generator gaps, delayed phases, strobe timing, edges and supply current
 * clk at 256 kHz, 50% duty, through 200 Ohm with 5 ns edges; rst through 200 Ohm, high for the
-* first 1.7 cycles (phic must stay low), then low. Loads stand in for the switch gates of INT1,
-* INT2 and the trim: 150 fF on each phase output and complement (MIM 10u x 10u, the kit device
-* nearest a gate load that does not depend on the level), 20 fF on phic (comparator strobe).
+* first 1.7 cycles (phic must stay low), then low. Each phase output drives its clock line
+* (below) and, at its end, a stand-in for the switch gates of INT1, INT2 and the trim: 150 fF
+* (MIM 10u x 10u, the kit device nearest a gate load that does not depend on the level), 20 fF
+* on phic (comparator strobe).
 * Figures, in the cycle after reset (all at vdd/2 crossings unless stated):
 *   first_strobe_us, strobe_after_phi2_ns  the first strobe after rst falls (mid-phi2) and its
 *             time after the end of the first whole phi2 that follows (design review L6)
@@ -23,7 +24,26 @@ Vclk clks 0 PULSE(0 {vdd} 1u 5n 5n {ts/2-5n} {ts})
 Rclk clks clk 200
 Vrst rsts 0 PWL(0 {vdd} 7.5u {vdd} 7.505u 0)
 Rrst rsts rst 200
-XG clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd 0 clkgen
+XG clk rst phi1o phi1bo phi1do phi1dbo phi2o phi2bo phi2do phi2dbo phic vdd 0 clkgen
+* the clock lines of the top level (cells/stiloop.spice, design review L5): 200 Ohm and 50 fF
+* (phases), 60 fF (delayed phases); the figures are read at the lines' far end, where the
+* switches are
+Rlphi1 phi1o phi1 200
+Rlphi1b phi1bo phi1b 200
+Rlphi2 phi2o phi2 200
+Rlphi2b phi2bo phi2b 200
+Rlphi1d phi1do phi1d 200
+Rlphi1db phi1dbo phi1db 200
+Rlphi2d phi2do phi2d 200
+Rlphi2db phi2dbo phi2db 200
+Clphi1 phi1 0 50f
+Clphi1b phi1b 0 50f
+Clphi2 phi2 0 50f
+Clphi2b phi2b 0 50f
+Clphi1d phi1d 0 60f
+Clphi1db phi1db 0 60f
+Clphi2d phi2d 0 60f
+Clphi2db phi2db 0 60f
 * switch-gate loads: 150 fF each (MIM 10u x 10u), phic 20 fF (MIM 3.5u x 3.5u)
 XL1 phi1 0 cap_cmim w=10u l=10u
 XL2 phi1b 0 cap_cmim w=10u l=10u

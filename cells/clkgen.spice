@@ -12,10 +12,11 @@
 * fallen. In each loop: a slow stage (long-channel PMOS pull-up into a MIM capacitor) sets the
 * non-overlap gap on the rising edge only; an rppd-MIM RC sets phiXd's delay (rppd and MIM
 * move +/-10% over the corners, far less than a MOS delay); a buffer per output drives its
-* 150 fF of switch gates (phic: 20 fF). No static current. Main figures (benches/clkgen_char.sp,
-* schematic, signoff sim benches/blocks.toml clkgen_char): non-overlap gap 20.3 / 32.2 / 53.1 /
-* 43.6 ns and phiXd delay 3.86 / 5.02 / 6.70 / 7.36 ns at ff_1p32V_m40C / tt_1p20V_27C /
-* ss_1p08V_85C / ss_1p08V_m40C; loaded edges at most 2.0 ns; 0.59-0.79 uA average.
+* 150 fF of switch gates and its clock line (200 Ohm, 50-60 fF; phic: 20 fF). No static current.
+* Main figures (benches/clkgen_char.sp, schematic, signoff sim benches/blocks.toml clkgen_char,
+* read at the lines' far end): non-overlap gap 20.3 / 32.3 / 53.3 / 43.8 ns and phiXd delay
+* 3.89 / 5.05 / 6.74 / 7.40 ns at ff_1p32V_m40C / tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C;
+* loaded edges at most 2.2 ns; 0.71-0.95 uA average.
 .subckt clkgen clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd vss
 * input buffer: squares the 5 ns clock edges; inverters of cells/inv.spice
 XIC1 clk ckb vdd vss inv
@@ -89,15 +90,21 @@ XIPC phicb phic vdd vss inv
 * follows a full phi2, in which INT2 has taken x1 and a DAC2 packet, never an INT2 just released
 * and balanced (rst falling mid-phi1 used to release the strobe at once, with pc high). Each
 * latch holds through the non-overlap gaps (its feedback tgate is on whenever its phase is low).
-* A pin rst that rises sets rsb low within a phi1 and a phi2; bs is held at 0 by rst itself at
-* the top level, so decisions in that time are not seen.
+* rst asserts at once, whatever the latches hold (at power-up they hold either state): the
+* slave's output stage is a NOR of its state and rst, so rsb falls as soon as rst rises, and
+* the slave's feedback then stores the reset state; only the release waits for the phases.
 XTM1 rst ma phi1 phi1b vdd vss tgate
 XIM1 ma mab vdd vss inv
 XIM2 mab maf vdd vss inv
 XTM2 maf ma phi1b phi1 vdd vss tgate
 XTS1 mab sa phi2 phi2b vdd vss tgate
 XIS1 sa sab vdd vss inv
-XIS2 sab rsb vdd vss inv
+* rsb = NOR(sab, rst): series PMOS at twice the unit inverter's width each, so that the stack
+* pulls up about as fast as one unit PMOS; parallel NMOS at the unit inverter's 0.5 um
+XNRP1 nrs rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XNRP2 rsb sab nrs vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XNRN1 rsb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNRN2 rsb sab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTS2 rsb sa phi2b phi2 vdd vss tgate
 *
 * estimated wire loads: each output runs to its buffer's pins only (the switch-gate lines are the

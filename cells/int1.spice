@@ -50,8 +50,9 @@ XTRIM inp inn vtrimp vtrimn vcmi t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi
 XIR rst rstb vdd vss inv
 XTRSp inp vcmi rst rstb vdd vss tgate
 XTRSn inn vcmi rst rstb vdd vss tgate
-* outputs: a switch of eight unit tgates' width a side, in eight fingers (about 6 kOhm where
-* vcmo sits in the tgate's dead zone, 0.54 V at ss_1p08V_m40C, against 50 kOhm for one unit):
+* outputs: a switch of eight unit tgates' width a side, in eight fingers (about 11 kOhm where
+* vcmo sits in the tgate's dead zone, 0.54 V at ss_1p08V_m40C, against 91 kOhm for one unit,
+* tgate_char):
 * OTA1's common-mode current during rst (up to 0.6 uA) then moves the held outputs by a few mV,
 * not by 45 mV. One eight-finger device, not eight instances: the same silicon, an eighth of the
 * model evaluations in every whole-circuit transient.

@@ -37,8 +37,9 @@ XCIB sumn x2p cap_cmim w=25.77u l=25.77u
 * ---- C_s2, 0.5 pF a side (18.2u square: 497 + 2.9 fF); a = into sump (samples x1n), b = into sumn
 XCSA tsa bsa cap_cmim w=18.2u l=18.2u
 XCSB tsb bsb2 cap_cmim w=18.2u l=18.2u
-* bottom plates: x1 in phi1d (settles 0.5 pF through two unit tgates, at most 2 x 50 kOhm in the
-* mid-rail dead zone: 50 ns, far under a phase), vcmo in phi2d; minimum tgates suffice
+* bottom plates: x1 in phi1d (0.5 pF through two unit tgates in series, 2 x 91 kOhm at worst in
+* the mid-rail dead zone at ss_1p08V_m40C (tgate_char): tau 91 ns, 0.1% in about 0.63 us of the
+* 1.95 us phase), vcmo in phi2d; unit tgates suffice, though above the 5 kOhm R_on budget
 XS1A x1n bsa phi1d phi1db vdd vss tgate
 XS1B x1p bsb2 phi1d phi1db vdd vss tgate
 XS2A vcmo bsa phi2d phi2db vdd vss tgate

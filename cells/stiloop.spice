@@ -9,7 +9,28 @@
 * comp (StrongARM and SR latch), the gate that holds bs at 0 during rst, and one dacdrv whose
 * reference enables serve both DACs (the same logic function: one copy, not two).
 .subckt stiloop vdd vss inp inn clk rst t4 t3 t2 t1 t0 vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ib2 bs
-XCLK clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd vss clkgen
+XCLK clk rst phi1o phi1bo phi1do phi1dbo phi2o phi2bo phi2do phi2dbo phic vdd vss clkgen
+* clock lines (design review L5): each phase runs from clkgen's buffers across the core to DAC1,
+* the twenty trim groups, OTA1's CMFB and INT2, about 500 um of Metal2 (phi1, phi2 and
+* complements) or 600 um (the delayed phases, which also reach every trim bottom plate) at 0.3 um:
+* 200 Ohm (2,000 squares at the kit's 0.088-0.103 Ohm/sq, lumped at the driver: pessimistic for
+* the edge) and 50 / 60 fF at 0.1 fF/um; the strobe's 20 um stays in comp's own load
+Rlphi1 phi1o phi1 200
+Rlphi1b phi1bo phi1b 200
+Rlphi2 phi2o phi2 200
+Rlphi2b phi2bo phi2b 200
+Rlphi1d phi1do phi1d 200
+Rlphi1db phi1dbo phi1db 200
+Rlphi2d phi2do phi2d 200
+Rlphi2db phi2dbo phi2db 200
+Clphi1 phi1 vss 50f
+Clphi1b phi1b vss 50f
+Clphi2 phi2 vss 50f
+Clphi2b phi2b vss 50f
+Clphi1d phi1d vss 60f
+Clphi1db phi1db vss 60f
+Clphi2d phi2d vss 60f
+Clphi2db phi2db vss 60f
 XI1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int1
 XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb

@@ -27,12 +27,11 @@ def first_order_loop(u, x0=0.0):
     return np.array(ys), np.array(xs)
 
 
-def second_order_loop(u, t=0.0, x1=0.0, x2=0.0, feedback=1.0):
+def second_order_loop(u, t=0.0, x1=0.0, x2=0.0):
     """Run the double-integration loop over the inputs u (trim t, in packets).
 
     Returns (y, x1s, x2s), the states before each step (so x1s[n] is the state that the window
-    reading sees at the start of cycle n). feedback = -1 swaps the feedback sign: a broken loop
-    that the measurement must refuse.
+    reading sees at the start of cycle n).
     """
     n = len(u)
     ys = np.empty(n)
@@ -41,7 +40,7 @@ def second_order_loop(u, t=0.0, x1=0.0, x2=0.0, feedback=1.0):
     for k, uk in enumerate(u):
         y = sgn(x2)
         ys[k], x1s[k], x2s[k] = y, x1, x2
-        x1, x2 = x1 + uk + t - feedback * y, x2 + 0.5 * (x1 - 2.0 * feedback * y)
+        x1, x2 = x1 + uk + t - y, x2 + 0.5 * (x1 - 2.0 * y)
     return ys, x1s, x2s
 
 

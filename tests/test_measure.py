@@ -96,8 +96,20 @@ def test_window_reading_sign():
     assert m.window_reading(bits, x1[50] * k1, x1[250] * k1) == pytest.approx(-0.2 * m.I_FS)
 
 
+def swapped_sign_stream(u):
+    """The test's own broken loop: the product's second-order loop with both feedback signs
+    swapped (a DAC wired the wrong way round), whose states run away."""
+    x1 = x2 = 0.0
+    ys = []
+    for uk in u:
+        y = ideal.sgn(x2)
+        ys.append(y)
+        x1, x2 = x1 + uk + y, x2 + 0.5 * (x1 + 2.0 * y)
+    return np.array(ys)
+
+
 def test_swapped_feedback_sign_refused():
-    y, x1, _ = ideal.second_order_loop(np.full(200, 0.1), feedback=-1.0)
+    y = swapped_sign_stream(np.full(200, 0.1))
     bits = (y > 0).astype(int)
     with pytest.raises(m.StreamError):
         m.check_feedback(bits)

@@ -24,25 +24,31 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 
 ## Results
 
-Schematic figures of the transistor benches (run on 2026-12-23 on the cells as committed; the
-limits are the specification's): pm1, pm2 and noise from `signoff sim signoff/stiloop.toml
-BENCH --corner CORNER`; cm, power and offset from `.ci/run` in a clean clone, with the offset
-bench then still in the configuration (the chained whole-circuit transient at trtol=1). "open" marks a row that is not met yet or not run yet; every such row stands
-in `signoff/pending` with its reason.
+Schematic figures of the transistor benches, on the cells as committed, from `.ci/run` in a clean
+clone on 2026-12-23 (the limits are the specification's); the whole-circuit benches (step,
+offset, cm, power) are chained transients of the whole modulator (benches/loop.py). "open" marks
+a row that is not met yet or not run yet; every such row stands in `signoff/pending` with its
+reason. The rows that the specification asks on the extracted first integrator (pm1, offset) are
+met on the schematic only: nothing is drawn yet.
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
-| pm1.pm_deg (OTA1 phase margin) | >= 55 deg | 85.4 | 86.0 | 87.6 | 84.9 | schematic (the row asks for extracted: open until int1 is drawn) |
+| step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.94 | 54.49 | 54.53 | 66.59 | schematic, whole circuit |
+| offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.88-5.16 | 4.88-5.16 | 4.85-5.21 | 5.42-5.74 | schematic, whole circuit |
+| pm1.pm_deg (OTA1 phase margin) | >= 55 deg | 85.4 | 86.0 | 87.6 | 84.9 | schematic |
 | pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 76.9 | 81.6 | 86.3 | 74.8 | schematic |
 | pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 72.3 | 73.0 | 76.6 | 71.4 | schematic |
 | noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
-| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.66 | 5.98 | 4.53 | 1.40 | schematic, whole circuit |
-| cm.int2_cm_err_mv | <= 20 mV | 3.11 | 4.50 | 3.32 | 2.08 | schematic, whole circuit |
-| (every time point of cycles 16-32: int1 / int2 peak, mV; design review L4, open) | | 19.3 / 28.8 | 23.5 / 24.0 | 27.2 / 22.4 | 20.3 / 35.0 | schematic, whole circuit |
-| power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit (.ci/run, clean clone) |
-| step.step_na (0 -> 60 nA, trim held) | 60 +/- 3 nA at tt; 60 +/- 8 nA | open | open | open | open | bench out of CI for its cost; no valid run finished yet (docs/design-notes/benches.md) |
-| offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.86-5.15 | 4.81-5.16 (7 of 8; sample 1 refused) | 4.84-5.16 | 5.42-5.70 | schematic, whole circuit; bench out of CI for its cost |
+| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.53 | 5.98 | 4.25 | 1.09 | schematic, whole circuit |
+| cm.int2_cm_err_mv | <= 20 mV | 3.10 | 4.50 | 3.31 | 2.07 | schematic, whole circuit |
+| (every time point of cycles 16-32: int1 / int2 peak, mV; design review L4, open) | | 17.7 / 28.8 | 23.3 / 24.1 | 25.9 / 23.8 | 19.6 / 35.0 | schematic, whole circuit |
+| power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
+| step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
 | cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
+
+INT1's largest swing a side in the step runs (design review R8): 165-173 mV (x1_peak_mv). The
+step reads 54.5 nA at the slow corners and 66.6 nA at ff_1p32V_m40C because I_FS and the
+trim track the MIM capacitance (1.1x and 0.9x of nominal), as the specification's 8 nA allows.
 
 Block figures (schematic, the blocks' own benches; docs/design-notes/ has the tables and runs):
 INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
@@ -64,15 +70,18 @@ at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_pack
     make test    # the measurement code's tests (pytest), then `signoff run` on every
                  # configuration in signoff/ (what .ci/run calls)
 
-`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 20 minutes of one
+`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 16 minutes of one
 core at typical. Every whole-circuit bench (step, offset, cm, power) runs as a chain of ngspice
 pieces, each restarted from the last accepted state of the one before (benches/chain.py): with
 this kit, ngspice cannot finish a long switched-capacitor run in one piece (a failed Newton step
-is retried from its wild iterate, which the compiled PSP model cannot recover from). The chain
-prints the cycle it has reached after each piece, and the bench prints its piece and restart
-counts and CPU seconds; a chain that cannot be completed, or a window in which a comparator
-decision disagrees with its input (a sign that the solver did not resolve the strobe), gives no
-figure. docs/design-notes/benches.md has the runs behind these choices.
+is retried from its wild iterate, which the compiled PSP model cannot recover from). After each
+piece the chain checks every comparator decision against INT2's output; at a decision that no
+working comparator makes (a latch that the solver flipped), it goes back a cycle and runs that
+stretch again at a tighter setting. The chain prints the cycle it has reached after each piece,
+and the bench prints its piece, restart and retry counts and CPU seconds; a chain that cannot be
+completed, or a window that still holds such a decision, gives no figure.
+docs/design-notes/benches.md has the runs behind these choices. The whole of CI costs about 170
+CPU-minutes (about 30 minutes on 8 cores).
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, and `make restart-check` the comparison of a chain against itself broken

@@ -28,7 +28,10 @@ Each cycle, the detector current integrates continuously on C_int1 (6.5 pF a sid
 removes one packet of +/-351.6 fC (the sign set by bs) and the trim adds t x 3.9 fC in phi2.
 INT2 samples x1 on C_s2 (0.5 pF) in phi1 and integrates it with DAC2's packet in phi2; the
 StrongARM comparator decides the sign of x2 in the non-overlap gap after phi2, and its SR latch
-holds bs for the next cycle. Input current over a window of N cycles:
+holds bs for the next cycle; one DAC driver turns bs into the reference enables of both DACs.
+After rst falls, clkgen releases the strobe only at the start of a phi2 that follows a phi1 with
+rst low, so the first decision follows a whole phi2 (x2 is then a packet from zero). Input
+current over a window of N cycles:
 I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 
 ## Figures
@@ -46,24 +49,37 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | of which trim kT/C | | 0.029 | 0.033 | 0.027 | 0.025 | noise |
 | of which OTA1 noise sampled by C_sw | | 0.022 | 0.028 | 0.021 | 0.017 | noise |
 | of which OTA1 noise on the input capacitance | | 0.015 | 0.018 | 0.013 | 0.013 | noise |
-| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.66 | 5.98 | 4.53 | 1.40 | cm (.ci/run, clean clone) |
-| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.11 | 4.50 | 3.32 | 2.08 | cm (.ci/run, clean clone) |
-| power from all inputs, mW | <= 0.4 | 0.126 | | | | power (.ci/run, clean clone) |
-| 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | open | open | open | open | step (no valid run finished yet) |
-| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86-5.15 | 4.81-5.16 (7 of 8) | 4.84-5.16 | 5.42-5.70 | offset (.ci/run, clean clone, with the bench then in the configuration) |
+| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.53 | 5.98 | 4.25 | 1.09 | cm |
+| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.10 | 4.50 | 3.31 | 2.07 | cm |
+| INT2 output at the first strobe after rst, mV (at least one packet, 108) | | 108.3 | 108.1 | 108.3 | 108.6 | cm |
+| power from all inputs, mW | <= 0.4 | 0.126 | | | | power |
+| 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | 59.94 | 54.49 | 54.53 | 66.59 | step |
+| INT1 largest swing a side in the step run, mV | | 167.7 | 165.0 | 173.4 | 166.1 | step |
+| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.88-5.16 | 4.88-5.16 | 4.85-5.21 | 5.42-5.74 | offset |
 
-The runs are `signoff sim signoff/stiloop.toml BENCH --corner CORNER`. The noise figure is an
-estimate: ngspice's .noise of the phi2 network with the detector, plus the switched-capacitor
-terms computed from the .noise OTA input noise and the measured switched capacitance at the
-corner's temperature (architecture, section 3); ngspice has no periodic noise analysis.
+The runs are `signoff sim signoff/stiloop.toml BENCH --corner CORNER`, and for the whole-circuit
+benches (cm, power, step, offset) `.ci/run` in a clean clone (`signoff run
+signoff/stiloop.toml`). The noise figure is an estimate: ngspice's .noise of the phi2 network
+with the detector, plus the switched-capacitor terms computed from the .noise OTA input noise
+and the measured switched capacitance at the corner's temperature (architecture, section 3);
+ngspice has no periodic noise analysis.
+
+![step](plots/step_tt.png)
+
+0 -> 60 nA step at tt_1p20V_27C (schematic, the step bench of the clean-clone CI run, plotted by
+benches/plot_step.py): INT1's and INT2's differential outputs, and the bitstream's 16-cycle
+centred mean in amps of input with the two windows; the row reads window 2 less window 1, each
+corrected by C_int1's charge at its ends.
 
 ![start-up](plots/startup_tt.png)
 
-Start-up at tt_1p20V_27C (schematic, `signoff sim signoff/stiloop.toml cm --corner
-tt_1p20V_27C`, plotted by benches/plot_cm.py): the output common modes of both integrators and
-the summing nodes' common mode from the supply ramp through rst release (dashed) to cycle 32.
-The spikes are the switched-capacitor transfers at the clock edges (INT2's up to about 25 mV
-for some 30 ns at the phi2d edge); the cm rows read the settled value at the end of each phase.
+Start-up at tt_1p20V_27C (schematic, the cm bench of the clean-clone CI run, plotted by
+benches/plot_cm.py): the output common modes of both integrators and the summing nodes' common
+mode from the supply ramp through rst release (dashed) to cycle 32,
+and INT2's differential output with the first strobe after rst (dotted lines: one DAC2 packet).
+The spikes are the switched-capacitor transfers at the clock edges (up to 17.7 mV for INT1 and
+28.8 mV for INT2 at this corner, for some 30 ns; design review L4, open); the cm rows read the
+settled value at the end of each phase.
 
 Block figures (schematic, the blocks' own benches, docs/design-notes/):
 
@@ -76,12 +92,14 @@ Block figures (schematic, the blocks' own benches, docs/design-notes/):
 | trim | DNL at the -16/+15 carry | 0.004 LSB (tt) | int1_packet |
 | comparator | decision time at 1 mV (budget 10 ns) | 0.53-2.09 ns | comp_char |
 | comparator | offset sigma, 8 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 5.1 mV | comp_char --samples 8 |
-| clkgen | non-overlap gap (15-100 ns) | 20.3-53.1 ns | clkgen_char |
-| clkgen | phiXd delay (3-10 ns) | 3.86-7.36 ns | clkgen_char |
+| clkgen | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
+| clkgen | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
 | tgate | on-resistance, worst over 0.15-1.0 V | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
 | tgate | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
 
 Known limits of this cut: OTA1's DC gain misses its 60 dB budget at tt and ss_1p08V_85C (a gain
 boost of the NMOS cascodes is the planned fix; the leak it leaves puts the noise-shaping zero near
-8 Hz); the whole-circuit transient needs a tight solver setting and runs at about an hour a corner
-for the step (docs/design-notes/benches.md).
+8 Hz); the output common modes peak at up to 35 mV for some 30 ns at the switching edges
+(design review L4, open); the step at ff_1p32V_m40C reads 66.6 nA, 1.4 nA inside its limit,
+because I_FS follows the MIM capacitance; the whole-circuit transient needs a tight solver
+setting, about 16 CPU-minutes a step run (docs/design-notes/benches.md).

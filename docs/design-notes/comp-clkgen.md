@@ -67,6 +67,26 @@ corner).
   first strobe at 12.73 us, 8.2 ns after the end of the first whole phi2 that follows
   (first_strobe_us, strobe_after_phi2_ns); the other clkgen figures unchanged (gaps 32.2 ns,
   phiXd delay 5.02 ns, 0.70 uA).
+- Then, with the clock lines of L5 (below), the same bench at tt_1p20V_27C read phic_rst_mv
+  1217: a strobe during rst. At power-up the two latches may hold either state, and rst reached
+  the strobe only through them, a phi1 and a phi2 later. Fix: the slave's output stage is a NOR
+  of its state and rst (rst asserts at once, release still waits for the phases). Result at the
+  four corners: phic during rst at most 0.43 mV; first strobe 5.8 / 8.2 / 12.0 / 11.8 ns after
+  the end of the first whole phi2 at ff_1p32V_m40C / tt_1p20V_27C / ss_1p08V_85C /
+  ss_1p08V_m40C.
+
+## clkgen: clock lines with their wire (design review L5)
+
+- Change: in cells/stiloop.spice each phase runs from clkgen's buffer through 200 Ohm (about
+  2,000 squares of 0.3 um Metal2 at the kit's 0.088-0.103 Ohm/sq, lumped at the driver) into
+  50 fF (phi1, phi2 and complements, about 500 um at 0.1 fF/um) or 60 fF (the delayed phases,
+  which also reach every trim bottom plate); clkgen_char has the same lines before its 150 fF
+  switch-gate stand-ins and reads every figure at the lines' far end.
+- Result (clkgen_char, four corners, schematic, ff_1p32V_m40C / tt_1p20V_27C / ss_1p08V_85C /
+  ss_1p08V_m40C): non-overlap gap 20.3 / 32.3 / 53.3 / 43.8 ns (15-100), phiXd delay 3.89 /
+  5.05 / 6.74 / 7.40 ns (3-10), phiXd to the next phase 16.4 / 27.3 / 46.5 / 36.4 ns, strobe
+  1.9 / 3.1 / 5.3 / 4.4 ns after phi2d falls, slowest loaded edge 0.79 / 1.26 / 2.18 / 1.92 ns,
+  0.95 / 0.84 / 0.75 / 0.71 uA.
 
 ## tgate: checked, no size changed
 
@@ -75,7 +95,9 @@ Results of benches/tgate_char.sp at the four corners
 worst 4.1 kOhm (tt_1p20V_27C, at 0.55 V), 12.6 kOhm (ss_1p08V_85C, 0.5 V), 91 kOhm
 (ss_1p08V_m40C, 0.55 V, the dead zone where Vth_n + Vth_p nears vdd) and 1.9 kOhm
 (ff_1p32V_m40C). At 0.3 V (vcmi) R_on is 0.9-3.1 kOhm. Only the switches at vcmo meet the
-dead zone (0.54 V at 1.08 V): C_s2 at 0.5 pF gives 46 ns, settled to 0.1% in 0.32 us of a
-1.9 us phase. The DAC and trim switches work at 0.24/0.84 V and 0.15/0.45 V. Opening onto 1 pF
+dead zone (0.54 V at 1.08 V): C_s2 at 0.5 pF through its two switches in series gives 91 ns,
+settled to 0.1% in 0.63 us of a 1.9 us phase. The architecture's budget of R_on <= 5 kOhm
+over swing and corners is missed there (91 kOhm at 0.55 V, 12.6 kOhm at ss_1p08V_85C), listed
+in signoff/pending as tgate_ron_budget; the settling above still holds. The DAC and trim switches work at 0.24/0.84 V and 0.15/0.45 V. Opening onto 1 pF
 at 0.3 V, a tgate injects +0.75 to +0.85 fC (the PMOS part dominates; budget 1 fC). dacdrv's
 ea/eb, driven by clkgen, never overlap: the highest min(ea, eb) is 0.45 mV.

@@ -57,11 +57,11 @@ simulated with `signoff sim signoff/stiloop.toml BENCH (pm1, noise) or benches/b
   one kit tgate a side from x1p/x1n to vcmo, schematic.
 - Seen: during rst the outputs' common mode sat 45 mV below vcmo; after release it took 12 cycles
   to come within 12 mV and ended 10 mV low (cm_err_mv 41 over cycles 5-22).
-- Cause: vcmo = 0.54 V is in the tgate's dead zone at that corner (about 50 kOhm), and OTA1's
+- Cause: vcmo = 0.54 V is in the tgate's dead zone at that corner (91 kOhm, tgate_char), and OTA1's
   common-mode current during rst (-0.6 uA, fix 1's residue) flows through it; the CMFB's sense
   caps were then preset to the wrong charge. The remaining 10 mV came from the refresh switches'
   charge (about 0.5 fC) on a 100 fF refresh cap and from a CMFB gain set by 5 uA of sink.
-- Fix: eight tgates in parallel a side on the outputs' reset (about 6 kOhm at the dead zone);
+- Fix: eight tgates in parallel a side on the outputs' reset (about 11 kOhm at the dead zone);
   Cs 400 fF and Cr 200 fF; the CMFB half of the sinks 10 uA (2 units of 5). Result: see the
   int1_packet table below.
 
