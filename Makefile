@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest signoff pending demo sim clean blocks records restart-check
+.PHONY: all setup test pytest signoff pending demo sim clean blocks records restart-check crossings
 
 all: test
 
@@ -49,3 +49,9 @@ records:
 # design review L1: a chained transient against itself broken every 3.3 us (outside CI)
 restart-check:
 	signoff sim benches/blocks.toml restart --corner tt_1p20V_27C
+
+# the specification's crossing runs, once, outside CI: each block's shortest bench at slow and
+# cold (high supply), fast and hot (low supply), and passives against transistors
+CROSSINGS := ss_1p32V_m40C,ff_1p08V_85C,ss_1p08V_85C_bcs,ff_1p32V_m40C_wcs
+crossings:
+	signoff sim benches/crossings.toml tgate_char comp_char clkgen_char pm1 noise pm2 int2_step --corner $(CROSSINGS) -j 2

@@ -19,10 +19,12 @@ clkgen_char: clock generator gaps, delayed phases, strobe timing, edges and supp
 .include cells/inv.spice
 .include cells/nand2.spice
 .param ts=3.90625u
-Vdd vdd 0 {vdd}
+* supply ramped from zero over 0.5 us (a power-up, with no operating point: at ss_1p32V_m40C the
+* operating-point solve of the latches and the delay stages failed with NaN iterates)
+Vdd vdd 0 PWL(0 0 0.5u {vdd})
 Vclk clks 0 PULSE(0 {vdd} 1u 5n 5n {ts/2-5n} {ts})
 Rclk clks clk 200
-Vrst rsts 0 PWL(0 {vdd} 7.5u {vdd} 7.505u 0)
+Vrst rsts 0 PWL(0 0 0.5u {vdd} 7.5u {vdd} 7.505u 0)
 Rrst rsts rst 200
 XG clk rst phi1o phi1bo phi1do phi1dbo phi2o phi2bo phi2do phi2dbo phic vdd 0 clkgen
 * the clock lines of the top level (cells/stiloop.spice, design review L5): 200 Ohm and 50 fF
@@ -57,9 +59,9 @@ XL9 phic 0 cap_cmim w=3.5u l=3.5u
 .option method=gear reltol=1e-4
 .control
 save v(vdd) v(clk) v(rst) v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(phic) i(Vdd)
-tran 0.05n 17u 0 0.2n
+tran 0.05n 17u 0 0.2n uic
 let vdv = 0
-meas tran vdv find v(vdd) at=10n
+meas tran vdv find v(vdd) at=0.9u
 let hv = vdv/2
 let lo = 0.1*vdv
 let hi = 0.9*vdv

@@ -84,8 +84,9 @@ docs/design-notes/benches.md has the runs behind these choices. The whole of CI 
 CPU-minutes (about 30 minutes on 8 cores).
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
-review's recorded runs, and `make restart-check` the comparison of a chain against itself broken
-every 3.3 us (all outside CI, configuration benches/blocks.toml).
+review's recorded runs, `make restart-check` the comparison of a chain against itself broken
+every 3.3 us (configuration benches/blocks.toml), and `make crossings` the blocks' shortest
+benches at the specification's crossings (benches/crossings.toml); all outside CI.
 
 ## Layout of the repository
 

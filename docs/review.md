@@ -17,7 +17,7 @@ them.
 | R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 167.7 / 165.0 / 173.4 / 166.1 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone, schematic), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
 | R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open at the margin: the whole of the configuration took 168.5 CPU-minutes and 30.4 minutes on 8 cores with little else running, and 220 CPU-minutes and 38.5 minutes in the clean-clone .ci/run with two other simulation jobs on the machine (Runs below), against 220 (110 minutes on 2 cores) and 45 minutes on 8; a step run 15.5-22 CPU-minutes, an offset run 2.7-3.7 (docs/design-notes/benches.md sections 6-8) |
 | R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.59 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone, schematic); 1.4 nA of margin, the packet there 350.1/350.6 fC against 351.6 (int1_packet, before the trim change, not rerun at ff) |
-| L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step at tt_1p20V_27C completes and reads 59.94 nA (57-63; .ci/run in a clean clone); the restart check agrees within 0.0044 mV at every phase end of cycles 4-12, with the same bits (docs/design-notes/benches.md section 5) |
+| L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step at tt_1p20V_27C completes and reads 59.94 nA (57-63; .ci/run in a clean clone); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
 | L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9) |
 | L3 OTA1 common-mode loop has no stability run | pm1 pm_cm_deg | open: not built |
 | L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure | printed (INT1 17.7-25.9 mV, INT2 23.8-35.0 mV peaks at the four corners, .ci/run in a clean clone, schematic); the row still reads the end of each phase; the glitch is not mended: open (signoff/pending cm_peak) |

@@ -104,6 +104,9 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   is 1.14 mV (waveform_diff_mv), 3 ns after a clock edge, where the two chains' time points
   differ on a fast edge; the bench prints both. The broken chain took 16 pieces and 58 s of
   CPU, the unbroken one 2 pieces (1 restart) and 49 s.
+- Again with the clock lines of design review L5 and rst asserting the strobe gate at once
+  (comp-clkgen.md), same command: the same bits, 0.0065 mV at the phase ends, 0.47 mV at every
+  instant.
 
 ## 6. Pieces crawled for whole phases at the slow-hot and fast corners
 
