@@ -36,7 +36,7 @@ Rlo lo_s lo 200
 
 * OTA1, CMFB in phi1 with rst high (cmc at vbn, see benches/pm1.sp); Vser: series test source
 Vser sump inpo dc 0 ac 0
-XOTA inpo sumn outp outn vcmo ib hi lo lo hi hi vdd 0 ota1
+XOTA inpo sumn outp outn vcmo ib hi lo lo hi hi vdd 0 cmc cmc ota1
 
 * C_int1 a side, 4 x 1.625 pF
 XCI1 sump outn cap_cmim w=32.86u l=32.86u

@@ -1,4 +1,5 @@
-pm1: OTA1 differential loop gain in the INT1 network, loop broken at the OTA outputs
+pm1: OTA1 differential loop gain in the INT1 network, loop broken at the OTA outputs, and its
+* common-mode loop gain, loop broken at the CMFB control node cmc
 * Loop gain by double injection at the OTA outputs (Middlebrook's voltage and current tests,
 * combined as T = (Tv Ti - 1) / (Tv + Ti + 2), exact for any impedances at the break):
 * run 1 drives an antiphase voltage pair Vtp/Vtn in series with the outputs, run 2 an
@@ -18,9 +19,23 @@ pm1: OTA1 differential loop gain in the INT1 network, loop broken at the OTA out
 * and the network side of the outputs to vcmo +/- sw, the state that the integrator's charge and
 * the CMFB hold. cm_standin_ua is the common-mode current that the stand-in then carries a side:
 * what the CMFB would still have to correct through cmc (the mirrors alone set it within it).
-* The CMFB loop stays inside OTA1 (its sense caps sit on the OTA side of the break) and is not
-* broken here; int1_packet shows it settling in transient. The preset switch only loads the
-* common-mode node cmc, so the differential loop is the one of operation.
+* The preset switch only loads the common-mode node cmc, so the differential loop is the one of
+* operation.
+*
+* Common-mode loop (design review, first landing, L3): OTA1 (cells/ota1.spice) has its CMFB
+* control node as two ports, here cmcs (sense and refresh caps, preset switch) and cmcg (the
+* CMFB sinks' gates), joined by the test source Vtcm; run 3 drives
+* Vtcm, run 4 the current Itcm into the gate side, combined as above. rst is low in these runs
+* (the preset switch off, as in operation), and the CMFB clocks are static in one phase at a
+* time: phi1 (sense caps from the outputs to cmc, refresh caps on vcmo and vbn) and phi2 (the
+* refresh caps joined in parallel to the sense caps, outputs to cmc). The sense side of cmc then
+* has no DC path; a stand-in of 1e12 H to vbn (ib) holds it at the charge state of operation
+* (the same operating point as the differential runs), open at every analysed frequency. The
+* differential loop stays closed and the outputs' DC stand-ins stay, as in the runs above.
+* Prints pm_cm_p1_deg, ugb_cm_p1_mhz, pm_cm_p2_deg, ugb_cm_p2_mhz, pm_cm_deg (the worse phase,
+* the project's row pm1.pm_cm_deg >= 55) and ugb_cm_mhz (its crossover), cm_dc_db (the
+* common-mode loop gain at 1 Hz, phi1), and cmc_gate_ff (the CMFB sinks' gate capacitance, from
+* run 3 at 100 kHz).
 
 .param sw=0
 * supply and levels (references through 100 Ohm)
@@ -36,14 +51,31 @@ Rtrn vtrn_s vtrimn 100
 * bias: 5 uA into ib from vdd, 10 MOhm in parallel
 Iib vdd ib 5u
 Rib vdd ib 10Meg
-* static clocks for the OTA's CMFB (phi1 high) and the switch enables, through 200 Ohm
+* static switch enables of the network, through 200 Ohm
 Vhi hi_s 0 {vdd}
 Rhi hi_s hi 200
 Vlo lo_s 0 0
 Rlo lo_s lo 200
+* OTA1's CMFB clocks and rst, each through 200 Ohm: phi1 high and rst high to start with
+Vc1 c1_s 0 {vdd}
+Rc1 c1_s c1 200
+Vc1b c1b_s 0 0
+Rc1b c1b_s c1b 200
+Vc2 c2_s 0 0
+Rc2 c2_s c2 200
+Vc2b c2b_s 0 {vdd}
+Rc2b c2b_s c2b 200
+Vrst rst_s 0 {vdd}
+Rrst rst_s crst 200
 
-* OTA1 (its side of the break: op, on)
-XOTA sump sumn op on vcmo ib hi lo lo hi hi vdd 0 ota1
+* OTA1 (its side of the break: op, on); its CMFB control node in two halves, cmcs and cmcg
+XOTA sump sumn op on vcmo ib c1 c1b c2 c2b crst vdd 0 cmcs cmcg ota1
+
+* the common-mode break at cmc: voltage test in series, current test into the gate side
+Vtcm cmcg cmcs dc 0 ac 0
+Itcm 0 cmcg dc 0 ac 0
+* the sense side's DC stand-in (see the header)
+Lcm cmcs ib 1e12
 
 * the break: voltage tests in series, current tests into the network side (np, nn)
 Vtp np op dc 0 ac 0
@@ -98,8 +130,9 @@ Lsn sumn vcmi 1e12
 set num_threads=1
 let ok = 1
 op
-let cmcerr = 1000*(v(xota.cmc) - v(ib))
-echo "cmc_minus_vbn_mv = $&cmcerr"
+* the DC current of the sense side's stand-in (leakage only: rst holds cmc at vbn here)
+let icmc = 1e9 * i(lcm)
+echo "cmc_standin_na = $&icmc"
 let iota = -i(vdd)*1e6
 echo "supply_ua = $&iota"
 * the stand-in's common-mode current, a side: what the CMFB must still correct through cmc
@@ -109,6 +142,10 @@ let vph = v(vdd)/2 + 0.25
 let vpl = v(vdd)/2 - 0.25
 set vphs = "$&vph"
 set vpls = "$&vpl"
+let vcmv = v(vdd)/2
+set vcms = "$&vcmv"
+let vddv = v(vdd)
+set vdds = "$&vddv"
 * ---- differential: run 1, voltage test ----
 alter vtp acmag = 0.5
 alter vtn acmag = 0.5
@@ -151,6 +188,87 @@ ac dec 20 1 10
 let aotas = (v(op) - v(on)) / (v(sump) - v(sumn))
 let a0s = db(aotas[0])
 echo "a0_swing_db = $&a0s"
+* ---- common-mode loop, rst low, CMFB in phi1 and then in phi2 ----
+alter vpinp dc = $vcms
+alter vpinn dc = $vcms
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter vrst dc = 0
+* phi1, run 3: voltage test (plot ac4)
+alter itcm acmag = 0
+alter vtcm acmag = 1
+ac dec 20 1 1e9
+let tvc = -v(cmcs) / v(cmcg)
+let tdc = db(tvc[0])
+echo "cm_dc_db = $&tdc"
+let ygate = -i(vtcm) / v(cmcg)
+let ygim = imag(ygate)
+meas ac yim find ygim at = 1e5
+let cgate = yim / (2 * pi * 1e5) * 1e15
+echo "cmc_gate_ff = $&cgate"
+* phi1, run 4: current test (plot ac5)
+alter vtcm acmag = 0
+alter itcm acmag = 1
+ac dec 20 1 1e9
+let tic = i(vtcm) / (1 - i(vtcm))
+let tcm = (ac4.tvc * tic - 1) / (ac4.tvc + tic + 2)
+let tcmag = mag(tcm)
+let tcph = 180 / pi * cph(tcm)
+meas ac fuc when tcmag = 1 fall = 1
+if fuc > 0
+  meas ac phuc find tcph at = fuc
+  let pmc = 180 + phuc
+  let ugbc = fuc / 1e6
+  echo "pm_cm_p1_deg = $&pmc"
+  echo "ugb_cm_p1_mhz = $&ugbc"
+  set pmc1 = "$&pmc"
+  set ugbc1 = "$&ugbc"
+else
+  echo "pm1: no common-mode unity-gain crossing found in phi1"
+  let ok = 0
+end
+* phi2: the refresh caps joined to the sense caps
+alter vc1 dc = 0
+alter vc1b dc = $vdds
+alter vc2 dc = $vdds
+alter vc2b dc = 0
+* phi2, run 3: voltage test (plot ac6)
+alter itcm acmag = 0
+alter vtcm acmag = 1
+ac dec 20 1 1e9
+let tvc = -v(cmcs) / v(cmcg)
+* phi2, run 4: current test (plot ac7)
+alter vtcm acmag = 0
+alter itcm acmag = 1
+ac dec 20 1 1e9
+let tic = i(vtcm) / (1 - i(vtcm))
+let tcm = (ac6.tvc * tic - 1) / (ac6.tvc + tic + 2)
+let tcmag = mag(tcm)
+let tcph = 180 / pi * cph(tcm)
+meas ac fuc when tcmag = 1 fall = 1
+if fuc > 0
+  meas ac phuc find tcph at = fuc
+  let pmc = 180 + phuc
+  let ugbc = fuc / 1e6
+  echo "pm_cm_p2_deg = $&pmc"
+  echo "ugb_cm_p2_mhz = $&ugbc"
+  set pmc2 = "$&pmc"
+  set ugbc2 = "$&ugbc"
+else
+  echo "pm1: no common-mode unity-gain crossing found in phi2"
+  let ok = 0
+end
+if ok = 1
+  let pmc1v = $pmc1
+  let pmc2v = $pmc2
+  if pmc1v < pmc2v
+    echo "pm_cm_deg = $pmc1"
+    echo "ugb_cm_mhz = $ugbc1"
+  else
+    echo "pm_cm_deg = $pmc2"
+    echo "ugb_cm_mhz = $ugbc2"
+  end
+end
 if ok = 0
   echo "pm1: a measurement failed"
 end

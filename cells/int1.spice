@@ -15,7 +15,7 @@
 .subckt int1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss
 
 * OTA1: folded cascode, PMOS pair at vcmi, SC CMFB refreshed in phi1
-XOTA inp inn x1p x1n vcmo ib1 phi1 phi1b phi2 phi2b rst vdd vss ota1
+XOTA inp inn x1p x1n vcmo ib1 phi1 phi1b phi2 phi2b rst vdd vss cmc cmc ota1
 
 * C_int1, 6.5 pF a side as four 1.625 pF units (32.86u square), top plate on the summing node:
 * k1 = Q_FS / C_int1 = 54 mV a packet

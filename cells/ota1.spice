@@ -1,15 +1,19 @@
 * ota1: fully differential folded-cascode OTA of INT1, PMOS input pair, switched-capacitor CMFB.
-* Ports: inp inn outp outn vcmo ib phi1 phi1b phi2 phi2b rst vdd vss
+* Ports: inp inn outp outn vcmo ib phi1 phi1b phi2 phi2b rst vdd vss cmc cmcg
 *   inp/inn   summing nodes of INT1 (input common mode vcmi = 0.30 V; PMOS pair)
 *   outp/outn x1p/x1n; outp - outn = A (inp - inn); output common mode held at vcmo by the CMFB
 *   vcmo      output common-mode reference (vdd/2), also the CMFB refresh level
 *   ib        5 uA into the pin, sunk in the NMOS diode XMB0 (vbn); every current mirrors from it
 *   phi1/phi2 CMFB refresh clocks (+ complements); rst presets the CMFB control node to vbn
+*   cmc/cmcg  the CMFB control node in two halves: cmc the sense and refresh caps and the preset
+*             switch, cmcg the gates of the CMFB sinks XM3cp/XM3cn. The instance joins them
+*             (int1.spice, noise.sp); benches/pm1.sp breaks the common-mode loop between them
 * Currents (design): tail 40 uA (20 uA a side), folding sinks 25 uA a side, cascode branches
 * 5 uA a side, three bias branches of about 5 uA: about 66 uA from vdd (69 uA measured at
 * tt_1p20V_27C) plus the 5 uA of ib.
 * Figures (schematic; benches/pm1.sp, noise.sp, int1_packet.sp; docs/design-notes/int1.md):
-*   PM 85-88 deg, UGB 2.1-3.3 MHz in INT1 with the 10 pF detector; A0 59.7 dB (tt), 61.2 dB
+*   PM 85-88 deg, UGB 2.1-3.3 MHz in INT1 with the 10 pF detector; common-mode loop PM
+*   55.7-74.4 deg (worse phase, phi2; 55.7 at ff_1p32V_m40C), crossing 8.1-13.7 MHz; A0 59.7 dB (tt), 61.2 dB
 *   (ss_1p08V_m40C, 60.6 dB at +/-0.25 V a side), 57.3 dB (ss_1p08V_85C); input noise
 *   0.15-0.20 uV/rtHz at 1 kHz.
 * Unit devices so that every mirror ratio is a count of equal fingers:
@@ -17,7 +21,7 @@
 *   because the sg13_lv NMOS's output resistance is low);
 *   PMOS unit w=10u l=1u ng=2 at 2.5 uA (the PMOS carries about a third of the NMOS current
 *   density at equal overdrive, so half the current keeps its Vdsat near 0.1 V too).
-.subckt ota1 inp inn outp outn vcmo ib phi1 phi1b phi2 phi2b rst vdd vss
+.subckt ota1 inp inn outp outn vcmo ib phi1 phi1b phi2 phi2b rst vdd vss cmc cmcg
 
 * ---- bias ----
 * Every NMOS mirror device works at the folding sinks' Vds (wide-swing cascoded mirrors), and
@@ -63,8 +67,8 @@ XM1n fb inn ncs ncs sg13_lv_pmos w=100u l=0.5u ng=10
 * L = 2u: the sg13_lv NMOS has gm/gds of only 20-30 at Vds 0.2 V, and the sinks set the gain ----
 XM3p fa ib vss vss sg13_lv_nmos w=60u l=2u ng=6
 XM3n fb ib vss vss sg13_lv_nmos w=60u l=2u ng=6
-XM3cp fa cmc vss vss sg13_lv_nmos w=40u l=2u ng=4
-XM3cn fb cmc vss vss sg13_lv_nmos w=40u l=2u ng=4
+XM3cp fa cmcg vss vss sg13_lv_nmos w=40u l=2u ng=4
+XM3cn fb cmcg vss vss sg13_lv_nmos w=40u l=2u ng=4
 
 * ---- cascodes: 5 uA a side ----
 * NMOS cascode 80u/4u: weak inversion (low Vdsat for the output's low swing) and 4 um long for
@@ -82,7 +86,10 @@ XM6n pb vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 
 * ---- switched-capacitor CMFB ----
 * sense caps Cs 400 fF from each output to cmc (top plate, Metal3, on the high-impedance cmc;
-* bottom plate on the low-impedance output): 0.8 pF against about 0.4 pF of the XM3c gates
+* bottom plate on the low-impedance output): 0.8 pF against 0.78-0.85 pF of the XM3c gates
+* (pm1 cmc_gate_ff at the four corners), so the output common mode reaches the sink gates
+* about halved in phi1 (0.8 / 1.6) and at 1.2 / 2.0 in phi2 with Cr joined; the common-mode
+* loop crosses at 8-14 MHz with 55.7-74.4 deg in the worse phase, phi2 (pm1 pm_cm_deg)
 XCSp cmc outp cap_cmim w=16.28u l=16.28u
 XCSn cmc outn cap_cmim w=16.28u l=16.28u
 * refresh caps Cr 200 fF: charged to vcmo - vbn in phi1, shared with Cs in phi2; the error

@@ -49,7 +49,8 @@ simulated with `signoff sim signoff/stiloop.toml BENCH (pm1, noise) or benches/b
   cmc = vbn, the state that the preset and the refresh give it in operation. The preset switch
   only loads the common-mode node, so the differential loop is unchanged; cmc_minus_vbn_mv is
   printed. A common-mode loop test at the output break was tried and removed: the CMFB's sense
-  caps sit on the OTA side of the break, so that test did not break the CMFB loop (it read 0.01).
+  caps sit on the OTA side of the break, so that test did not break the CMFB loop (it read 0.01);
+  section 5 breaks it at cmc instead.
 
 ## 4. Output common mode 45 mV off during rst at ss_1p08V_m40C
 
@@ -65,11 +66,36 @@ simulated with `signoff sim signoff/stiloop.toml BENCH (pm1, noise) or benches/b
   Cs 400 fF and Cr 200 fF; the CMFB half of the sinks 10 uA (2 units of 5). Result: see the
   int1_packet table below.
 
+## 5. OTA1's common-mode loop had no stability run (design review of the first landing, L3)
+
+- Seen (by reading): pm1 held rst high, so the CMFB control node cmc sat on the preset switch
+  and no run measured the common-mode loop that the SC CMFB closes through its sense caps; the
+  comment beside the sense caps put the XM3c gates at 0.4 pF.
+- Run: `signoff sim signoff/stiloop.toml pm1 --corner CORNER` at the four corners, schematic,
+  with the loop broken at cmc: OTA1's CMFB control node is now two ports of cells/ota1.spice
+  (cmc, the sense and refresh caps and the preset switch; cmcg, the gates of XM3cp/XM3cn),
+  joined by the instance in cells/int1.spice and benches/noise.sp and by a test source in
+  benches/pm1.sp. Double injection as for the differential loop, rst low, the CMFB static in
+  phi1 (sense caps only) and in phi2 (refresh caps joined in parallel), INT1's network of the
+  differential runs, cmc's sense side held at vbn by a 1e12 H stand-in.
+- Result: met at every corner, the worse phase is phi2 (more of the output common mode reaches
+  the sink gates: 1.2 pF of sense and refresh caps against 0.8 pF of gates, 0.8 against 0.8 in
+  phi1): pm_cm_deg 60.8 / 68.4 / 74.4 / 55.7 deg at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C
+  / ff_1p32V_m40C (project row pm_ota1_cmfb, at least 55). The margin at ff_1p32V_m40C is 0.7 deg:
+  the fold nodes' pole (near 20 MHz, XM4's gm on about 1 pF) sits just above the 12.1 MHz
+  crossing. No mend was made (the row is met); with the extracted wiring on cmc and the fold
+  nodes the margin will move, and a kit capacitor from cmc to vss (lowering the divider and the
+  crossing) is the first lever if it falls short. The XM3c gates measure 0.78-0.85 pF
+  (cmc_gate_ff), not 0.4; the comment in cells/ota1.spice is corrected. The differential pm1 row
+  and the noise row are unchanged (no device changed), and int1_packet at tt_1p20V_27C, rerun
+  after the port change, gave the same figures as before it (packets 349.63 / 350.32 fC, code0
+  -0.008 nA, cm_err 4.79 mV).
+
 ## Figures (schematic)
 
 Commands, from the project root:
 
-    signoff sim signoff/stiloop.toml pm1 --corner CORNER
+    signoff sim signoff/stiloop.toml pm1 --corner CORNER --out build/l3/pm1_CORNER
     signoff sim signoff/stiloop.toml noise --corner CORNER
     signoff sim benches/blocks.toml int1_packet -j 2 --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
 
@@ -83,6 +109,19 @@ pm1 (locked row pm1.pm_deg >= 55):
 | ff_1p32V_m40C | 84.9 | 3.26 | 62.6 | 62.7 | +0.22 | 77.4 |
 
 supply_ua is the bench's whole vdd current: OTA1 plus the 5 uA of ib from the bench source.
+
+pm1, common-mode loop broken at cmc (project row pm1.pm_cm_deg >= 55; section 5), rerun on
+2026-12-23 with the bench of that section (the differential figures above came out the same):
+
+| corner | pm_cm_p1_deg | ugb_cm_p1_mhz | pm_cm_p2_deg | ugb_cm_p2_mhz | pm_cm_deg | cm_dc_db | cmc_gate_ff |
+|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 65.6 | 8.71 | 60.8 | 9.71 | 60.8 | 41.3 | 808 |
+| ss_1p08V_85C | 73.6 | 7.18 | 68.4 | 8.05 | 68.4 | 25.5 | 785 |
+| ss_1p08V_m40C | 80.0 | 13.43 | 74.4 | 13.71 | 74.4 | 38.7 | 803 |
+| ff_1p32V_m40C | 60.1 | 10.89 | 55.7 | 12.12 | 55.7 | 42.1 | 854 |
+
+cm_dc_db is the voltage-test loop gain at 1 Hz in phi1; cmc_gate_ff the gate capacitance of the
+two CMFB sinks at 100 kHz.
 
 noise (locked row noise.in_pa_rthz <= 0.3; an estimate, see the bench's header):
 
