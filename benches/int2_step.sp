@@ -6,8 +6,11 @@ int2_step: INT2 alone, per-cycle step of x2 for x1 = +/-0.1 V and bs alternating
 * in cycle 5, then alternates (bs = 1 in even cycles). x1 = x1p - x1n = +0.1 V in cycles 1-8 and
 * 13-16, -0.1 V in 9-12 and 17-20 (changed in mid phi2, as OTA1's output would), from sources
 * through 1 kOhm standing in for OTA1; references through 100 Ohm; ib2 5 uA with 10 MOhm. x2 is
-* loaded by a comparator stand-in (two sg13_lv_nmos gates W = 4u L = 0.13u, source and drain at
-* vss, until cells/comp.spice exists). Cycle k spans (k-1)T..kT.
+* loaded by the comparator (cells/comp.spice), strobed as clkgen strobes it: phic rises 1 ns
+* after phi2d has fallen (in the gap before phi1) and falls with phi1d, 1 ns edges through
+* 200 Ohm, low through rst; its outputs drive their next stage, a dacdrv with its enable lines'
+* wire (bs itself stays on the sources above, so that the pattern is fixed). Cycle k spans
+* (k-1)T..kT.
 * Figures (x2 = x2p - x2n, differential; step d_k = x2 at the end of phi2 of cycle k less that
 * of cycle k-1, cycles 5-20):
 *   gain_s2      least-squares coefficient of x1 in d_k (ideal C_s2/C_int2 = 0.5)
@@ -18,6 +21,8 @@ int2_step: INT2 alone, per-cycle step of x2 for x1 = +/-0.1 V and bs alternating
 *   cm_err_mv    largest |(x2p + x2n)/2 - vcmo| from cycle 8 on, over the whole waveform (its
 *                peak is a glitch of about 30 ns at the phi2d edge, when C_s2 and C_r2 dump)
 *   cm_err_end_mv  the same at the ends of phi2 only (where the comparator reads x2)
+*   cm_err_strobe_mv  the largest of it over the 40 ns after each strobe's rise, cycles 8-19
+*                (the comparator's kickback)
 *   x2_peak_mv   largest |x2p - vcmo| or |x2n - vcmo| at the ends of phi2 (a side)
 .include cells/int2.spice
 .option method=gear reltol=1e-4
@@ -72,9 +77,26 @@ Cweb eb 0 15f
 Cwebb ebb 0 15f
 XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb phi1 phi1b phi1d phi1db phi2 phi2b phi2d
 + phi2db rst vdd 0 int2
-* comparator stand-in
-XKP 0 x2p 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XKN 0 x2n 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+* comparator strobe: rises at kT - 9n (phi2d has fallen by kT - 10n), falls at kT + T/2 - 15n
+* with phi1d; held low through rst and the phi2 after it, as clkgen holds it (first strobe at
+* 5T - 9n)
+Vphc phcs 0 PULSE(0 {vdd} {5*T-9n} 1n 1n {T/2-7n} {T})
+Rphc phcs phic 200
+* the comparator and its next stage
+XK x2p x2n phic q qb vdd 0 comp
+XQ q qb phi1d phi2d qea qeab qeb qebb vdd 0 dacdrv
+Cqea qea 0 15f
+Cqeab qeab 0 15f
+Cqeb qeb 0 15f
+Cqebb qebb 0 15f
+* the comparator's SR latch starts from a defined state (q low), its StrongARM precharged
+.nodeset v(q)=0 v(qb)={vdd} v(xk.on)={vdd} v(xk.op)={vdd} v(xk.dn)={vdd} v(xk.dp)={vdd}
+* an aid to the operating point: at t = 0 both phases are low, so the top plates of C_s2 and
+* C_r2 float between open switches, as does the comparator's tail; at ss_1p08V_m40C Newton and
+* its steppings failed (the stand-in deck reached a point only through ngspice's transient
+* start, and with the comparator that failed too). 1 TOhm from every node to ground: at most
+* 1 pA a node, 4 uV a cycle on 1 pF, against figures of 0.1 mV and up
+.option rshunt=1e12
 
 .control
 save v(x2p) v(x2n) v(vcmo)
@@ -92,6 +114,7 @@ let npts = length(vx2)
 let x2e = vector(17)
 let x2h = vector(17)
 let cme = 0
+let cmk = 0
 let pke = 0
 let k = 4
 while k <= 20
@@ -102,6 +125,15 @@ while k <= 20
   end
   let x2e[k-4] = vx2[ie]
   let x2h[k-4] = vx2[ih]
+  if k >= 8 & k <= 19
+    * the comparator's kickback: the CM error over the 40 ns after the strobe rises (kT - 9n)
+    let is1 = floor((k*tp - 9e-9)/dt + 0.5)
+    let is2 = is1 + 20
+    let kwin = abs(vcme[is1,is2])
+    if vecmax(kwin) > cmk
+      let cmk = vecmax(kwin)
+    end
+  end
   if k >= 8
     if abs(vcme[ie]) > cme
       let cme = abs(vcme[ie])
@@ -169,6 +201,7 @@ if -cmn > cmx
   let cm_err_mv = -1000*cmn
 end
 let cm_err_end_mv = 1000*cme
+let cm_err_strobe_mv = 1000*cmk
 let x2_peak_mv = 1000*pke
 let gain_s2 = sxd/sxx
 let g_mv = -syd/16/2*1000
@@ -184,6 +217,7 @@ if npts > floor(20*tp/dt) - 2
   echo "settle_err_mv = $&settle_err_mv"
   echo "cm_err_mv = $&cm_err_mv"
   echo "cm_err_end_mv = $&cm_err_end_mv"
+  echo "cm_err_strobe_mv = $&cm_err_strobe_mv"
   echo "x2_peak_mv = $&x2_peak_mv"
 else
   echo "int2_step: the transient stopped early"

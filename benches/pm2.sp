@@ -1,8 +1,10 @@
 pm2: OTA2 differential and common-mode loop gains in INT2's phi2 network
 * Two copies of INT2's network (int2net: C_int2, C_s2, DAC2, their switches, reset switches, wire
 * loads) held statically in phi2 (phi2 = phi2d = vdd, phi1 = phi1d = 0, bs = 0, rst = 0), each
-* loaded by a comparator stand-in (two sg13_lv_nmos gates W = 4u L = 0.13u, source and drain at
-* vss, until cells/comp.spice exists):
+* loaded by the comparator (cells/comp.spice) as it is in phi2: its strobe phic low (clkgen
+* holds it low from the fall of phi1d to the end of phi2d), driven through 200 Ohm as the other
+* clocks, so its pair's drains are precharged to vdd; its outputs q/qb drive the next stage of
+* the top level, a dacdrv (cells/dacdrv.spice) with its enable lines' wire (15 fF each):
 *  A: ota2 with its DM loop broken at its inputs: each summing node reaches its OTA input through
 *     1 GH (DC closed), and the OTA inputs are driven through 1 F by +/-0.5 V AC.
 *     T_dm = -(v(sump) - v(sumn)) / (v(ip) - v(in)). The OTA's input gates (about 20 fF) are
@@ -57,6 +59,9 @@ Vebb ebbs 0 {vdd}
 Rebb ebbs ebb 200
 Vrst rsts 0 0
 Rrst rsts rst 200
+* comparator strobe, low through phi2
+Vphc phcs 0 0
+Rphc phcs phic 200
 * x1 held at vcmo through 1 kOhm, standing in for OTA1's outputs
 Rx1pa vcmo x1pa 1k
 Rx1na vcmo x1na 1k
@@ -79,9 +84,13 @@ Rdpa sumpa x2na 100Meg
 Rdna sumna x2pa 100Meg
 Rcpa sumpa vcmo 10Meg
 Rcna sumna vcmo 10Meg
-* comparator stand-in
-XKPA 0 x2pa 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XKNA 0 x2na 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+* the comparator and its next stage
+XKA x2pa x2na phic qa qba vdd 0 comp
+XQA qa qba phi1d phi2d qeaa qeaba qeba qebba vdd 0 dacdrv
+Cqeaa qeaa 0 15f
+Cqeaba qeaba 0 15f
+Cqeba qeba 0 15f
+Cqebba qebba 0 15f
 
 * ---- copy B: CM loop broken at the CMFB error amplifier's input
 XNB x1pb x1nb sumpb sumnb x2pb x2nb vrefp vrefn vcmo ea eab eb ebb phi1 phi1b phi1d phi1db phi2
@@ -96,9 +105,18 @@ Rdpb sumpb x2nb 100Meg
 Rdnb sumnb x2pb 100Meg
 Rcpb sumpb vcmo 10Meg
 Rcnb sumnb vcmo 10Meg
-XKPB 0 x2pb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
-XKNB 0 x2nb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XKB x2pb x2nb phic qb_ qbb vdd 0 comp
+XQB qb_ qbb phi1d phi2d qeab qeabb qebb qebbb vdd 0 dacdrv
+Cqeab qeab 0 15f
+Cqeabb qeabb 0 15f
+Cqebb qebb 0 15f
+Cqebbb qebbb 0 15f
 
+* an aid to the operating point: 1 TOhm from every node to ground (at most 1 pA a node). At
+* ss_1p08V_m40C, with the comparators and the 14 kOhm nulling resistors, Newton and its
+* steppings failed and ngspice's transient start left the op command in the all-off state
+* (outputs at 0.33 V; the ac's own operating point was right); with it, Newton converges there
+.option rshunt=1e12
 * a start for the operating point: every loop node at the common mode (Newton alone may miss it)
 .nodeset v(sumpa)={vdd/2} v(sumna)={vdd/2} v(ipa)={vdd/2} v(ina)={vdd/2} v(x2pa)={vdd/2} v(x2na)={vdd/2}
 .nodeset v(sumpb)={vdd/2} v(sumnb)={vdd/2} v(x2pb)={vdd/2} v(x2nb)={vdd/2} v(cmsb)={vdd/2} v(cmib)={vdd/2}

@@ -8,8 +8,8 @@
 * the stage-1 loads, so the CM loop runs through both stages and the Miller caps compensate it.
 * Miller caps cap_cmim 1 pF a side with rppd nulling resistors.
 * Figures (schematic; signoff sim signoff/stiloop.toml pm2 at the four corners, in INT2's phi2
-* network with a comparator stand-in): 28.5-31.7 uA in all, A0 53.9-59.8 dB, DM loop crossover
-* 4.2-8.2 MHz with 74.8-86.3 deg, CM loop crossover 2.1-4.0 MHz with 71.4-76.6 deg; gain within
+* network loaded by the comparator): 28.5-31.7 uA in all, A0 53.9-59.8 dB, DM loop crossover
+* 4.2-9.0 MHz with 89.9-108.6 deg, CM loop crossover 2.2-4.1 MHz with 78.9-84.8 deg; gain within
 * 6 dB of its peak over +/-0.36 V a side or more (scratch DC sweep, ss corners). Details:
 * docs/design-notes/int2.md.
 *
@@ -44,12 +44,14 @@ XM6 outn o1p vdd vdd sg13_lv_pmos w=12u l=1u ng=6
 XM7 outp ib vss vss sg13_lv_nmos w=12u l=2u ng=6
 XM8 outn ib vss vss sg13_lv_nmos w=12u l=2u ng=6
 * ---- Miller compensation: 1 pF a side (cap_cmim 25.77u square: gm1/Cc puts the DM crossover at
-* 4-9 MHz with feedback factor 0.6) in series with a rppd nulling resistor of about 7 kOhm
-* (28 squares at 260 Ohm/sq), above 1/gm5 (gm5 about 100 uS), so that the zero sits in the LHP
+* 4-9 MHz with feedback factor 0.6) in series with a rppd nulling resistor of about 14 kOhm
+* (54 squares at 260 Ohm/sq), above 1/gm5 (gm5 about 100-110 uS: 9-10 kOhm), so that the zero
+* sits in the LHP; the first cut's 7 kOhm (28 squares) was below 1/gm5 and put it in the RHP,
+* costing 12-22 deg of DM margin in pm2 (design review of the first landing, L7)
 XCCA o1n zca cap_cmim w=25.77u l=25.77u
-XRZA zca outp vss rppd w=0.5u l=14u
+XRZA zca outp vss rppd w=0.5u l=27u
 XCCB o1p zcb cap_cmim w=25.77u l=25.77u
-XRZB zcb outn vss rppd w=0.5u l=14u
+XRZB zcb outn vss rppd w=0.5u l=27u
 * ---- CMFB sense: 2 x 2 MOhm rhigh (0.5u wide, 676u long at about 1360 Ohm/sq), so that the
 * outputs' DM load stays above ro5 || ro7; 100 fF across each (8.1u square) swamps the resistors'
 * own capacitance, keeping the sense flat to well past the CM crossover

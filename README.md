@@ -33,8 +33,9 @@ in `signoff/pending` with its reason.
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
 | pm1.pm_deg (OTA1 phase margin) | >= 55 deg | 85.4 | 86.0 | 87.6 | 84.9 | schematic (the row asks for extracted: open until int1 is drawn) |
-| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 76.9 | 81.6 | 86.3 | 74.8 | schematic |
-| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 72.3 | 73.0 | 76.6 | 71.4 | schematic |
+| pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 60.8 | 68.4 | 74.4 | 55.7 | schematic |
+| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 89.9 | 93.5 | 108.6 | 89.9 | schematic |
+| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.0 | 79.1 | 84.8 | 78.9 | schematic |
 | noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
 | cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.66 | 5.98 | 4.53 | 1.40 | schematic, whole circuit |
 | cm.int2_cm_err_mv | <= 20 mV | 3.11 | 4.50 | 3.32 | 2.08 | schematic, whole circuit |

@@ -38,8 +38,9 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | OTA1 phase margin in INT1, deg | >= 55 | 85.4 | 86.0 | 87.6 | 84.9 | pm1 |
 | OTA1 unity-gain frequency, MHz | | 2.57 | 2.13 | 3.25 | 3.26 | pm1 |
 | OTA1 DC gain, dB (budget 60) | | 59.7 | 57.3 | 61.2 | 62.6 | pm1 |
-| OTA2 differential phase margin, deg | >= 55 | 76.9 | 81.6 | 86.3 | 74.8 | pm2 |
-| OTA2 common-mode phase margin, deg | >= 55 | 72.3 | 73.0 | 76.6 | 71.4 | pm2 |
+| OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 | 60.8 | 68.4 | 74.4 | 55.7 | pm1 |
+| OTA2 differential phase margin, deg | >= 55 | 89.9 | 93.5 | 108.6 | 89.9 | pm2 |
+| OTA2 common-mode phase margin, deg | >= 55 | 79.0 | 79.1 | 84.8 | 78.9 | pm2 |
 | OTA2 DC gain, dB (budget 50) | | 56.6 | 53.9 | 57.6 | 59.8 | pm2 |
 | input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | noise |
 | of which DAC1 kT/C | | 0.035 | 0.040 | 0.033 | 0.029 | noise |
@@ -80,6 +81,8 @@ Block figures (schematic, the blocks' own benches, docs/design-notes/):
 | clkgen | phiXd delay (3-10 ns) | 3.86-7.36 ns | clkgen_char |
 | tgate | on-resistance, worst over 0.15-1.0 V | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
 | tgate | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
+| tgate | charge injection into a summing node held by OTA1 (budget 1 fC) | 0.62-0.78 fC | tgate_char |
+| tgate | leakage into a summing node, open, both sides at 0.3 V (budget 10 pA at 85 C) | 12.2 pA at ss_1p08V_85C (missed), 0.17-3.8 pA elsewhere | tgate_char |
 
 Known limits of this cut: OTA1's DC gain misses its 60 dB budget at tt and ss_1p08V_85C (a gain
 boost of the NMOS cascodes is the planned fix; the leak it leaves puts the noise-shaping zero near

@@ -19,14 +19,14 @@ them.
 | R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | open: no valid step run at ff_1p32V_m40C yet; the packet there reads 350.1/350.6 fC against 351.6 (int1_packet), 0.3% low |
 | L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece and restart counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | chains complete at every corner (cm, power, offset in .ci/run); the restart check agreed within 0.02-0.08 mV up to rst release and then parted on the random first decision of L6: open until L6 is mended (docs/design-notes/benches.md section 5) |
 | L2 benches do not fit CI | fewer devices and time points | INT1's sixteen reset tgates now two eight-finger ones (cells/int1.spice); the comparator needs trtol=1, which raised the cost: open (R9) |
-| L3 OTA1 common-mode loop has no stability run | pm1 pm_cm_deg | open: not built |
+| L3 OTA1 common-mode loop has no stability run | benches/pm1.sp breaks OTA1's CMFB loop at cmc (two ports of cells/ota1.spice, joined in int1.spice), rst low, CMFB static in phi1 and in phi2, double injection; prints pm_cm_deg (worse phase) and ugb_cm_mhz; project row pm_ota1_cmfb (>= 55 deg) in signoff/stiloop.toml | met at the four corners (pm1, schematic): 60.8 / 68.4 / 74.4 / 55.7 deg at 9.7 / 8.1 / 13.7 / 12.1 MHz at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, phi2 the worse phase everywhere (phi1 65.6 / 73.6 / 80.0 / 60.1 deg); only 0.7 deg of margin at ff_1p32V_m40C, no mend made; XM3c gates 0.78-0.85 pF (cmc_gate_ff), comment corrected from 0.4 pF; pm1 differential and noise figures unchanged (docs/design-notes/int1.md section 5) |
 | L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure | printed (int1 19-27 mV, int2 22-35 mV peaks at the four corners, .ci/run clean clone); the row still reads the end of each phase; the glitch is not mended: open |
 | L5 clock lines carry no wire load | estimated line loads in stiloop.spice | open |
 | L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | open; seen in the restart check (first decision after release random) |
-| L7 OTA2 nulling resistor | Rz about 14 kOhm or say so | open |
+| L7 OTA2 nulling resistor | Rz resized to 54 squares of rppd, about 14 kOhm (cells/ota2.spice); pm2 at the four corners; the planted Miller-cap fault's patch updated to the new context lines | pm2 DM margin 89.9 / 93.5 / 108.6 / 89.9 deg (was 77.0 / 81.6 / 86.4 / 74.9 with 7 kOhm and the comparator load), CM 79.0 / 79.1 / 84.8 / 78.9 deg, at tt / ss_85 / ss_m40 / ff (schematic); cost: INT2's fast CM glitches grow (int2_step cm_err_mv 26.0 -> 36.2 mV at ss_1p08V_m40C, 1-3 mV elsewhere; end-of-phase figures unchanged): see signoff/pending cm_peak; a 10 kOhm trial gave 80.7-95.0 deg and 30.2 mV; the fault still fails pm_ota2 (24.2 / 20.3 / -5.4 / 14.3 deg, pm2 on a patched copy) |
 | L8 comments disagree with switch measurements | correct comments, list the R_on budget miss | open |
 | L9 test switch in the product | model/ideal.py feedback argument | open |
-| L10 stand-in loads, unmeasured switch figures | comparator load in pm2 and int2_step; leakage and injection runs | open |
+| L10 stand-in loads, unmeasured switch figures | pm2 and int2_step load INT2 with cells/comp.spice (strobe low in pm2's phi2; strobed as clkgen strobes it in int2_step, through 200 Ohm) and its dacdrv; tgate_char measures an open tgate's leakage and its injection into a summing node held by OTA1 in INT1's network | pm2 within 0.1 deg of the stand-in's (7 kOhm); int2_step: gains, steps and settling unchanged, but the comparator's kickback moves x2's common mode by 10.9-30.4 mV (cm_err_strobe_mv), cm_err_mv 22.4-31.6 mV (was 15.7-24.9) at 7 kOhm (docs/design-notes/int2.md failure 6); tgate leakage at ss_1p08V_85C 12.2 pA into the summing node against 10 pA: missed, in signoff/pending tgate_leak_85c (1.5 / 0.17 / 3.8 pA at tt / ss_m40 / ff); injection into the held summing node 0.62-0.78 fC (budget 1 fC) |
 | Second review, case 1: the offset row read 9% low at the slow corners | benches/loop.py offset prints offset_na as the reading further from zero of two: nominal I_FS and C_int1, and both scaled by the corner's MIM capacitance per area (read from the kit's cap_carea in the run); tests/test_measure.py checks the choice in both orders and signs; the project's configuration keeps the case as its own row offset_actual_capacitance on offset_actual_na | fixed in the bench (offset_na is the larger-magnitude reading; tested in tests/test_measure.py); the offset row itself is still pending, with the bench out of CI, and the project row comes with it |
 
 ## Runs
@@ -45,6 +45,23 @@ All from the project root, schematic, on 2026-12-23:
 - block benches (int1_packet, comp_char, clkgen_char, tgate_char, int2_step) from the first
   landing, not rerun: INT1's output reset switch changed from eight tgates to one eight-finger
   tgate a side, which these benches hold off.
+
+Runs for L3, L7 and L10, from the worktree root, schematic, on 2026-12-23, one bench at one
+corner at a time (CORNER each of tt_1p20V_27C, ss_1p08V_85C, ss_1p08V_m40C, ff_1p32V_m40C):
+
+- `signoff sim signoff/stiloop.toml pm1 --corner CORNER --out build/l3/pm1_CORNER` and
+  `signoff sim signoff/stiloop.toml noise --corner CORNER --out build/l3/noise_CORNER`;
+  `signoff sim benches/blocks.toml int1_packet --corner tt_1p20V_27C --out build/l3/int1_packet_tt`
+  (after the OTA1 port change; the other three corners not rerun);
+- with the comparator load and the 7 kOhm nulling resistors:
+  `signoff sim signoff/stiloop.toml pm2 --corner CORNER --out build/l10/pm2_CORNER` and
+  `signoff sim benches/blocks.toml int2_step --corner CORNER --out build/l10/int2_step_CORNER`;
+  `signoff sim benches/blocks.toml tgate_char --corner CORNER --out build/l10/tgate_CORNER`;
+- with 14 kOhm: the same pm2 and int2_step commands into build/l7/; a 10 kOhm trial on a copy
+  (build/l7/try10k: pm2 at the four corners, int2_step at ss_1p08V_m40C); the planted fault on a
+  patched copy (build/l7/faultcopy, pm2 at the four corners). `signoff run signoff/stiloop.toml
+  --only faults` was started and stopped after 10 minutes without a result (too long for this
+  check), so the fault was checked on the copy instead.
 
 Second review of the plan: the cases are entered in this table, the project's review table
 (docs/); the case above held for the plan: a reading with nominal constants can pass a part of

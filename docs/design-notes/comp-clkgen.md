@@ -79,3 +79,32 @@ dead zone (0.54 V at 1.08 V): C_s2 at 0.5 pF gives 46 ns, settled to 0.1% in 0.3
 1.9 us phase. The DAC and trim switches work at 0.24/0.84 V and 0.15/0.45 V. Opening onto 1 pF
 at 0.3 V, a tgate injects +0.75 to +0.85 fC (the PMOS part dominates; budget 1 fC). dacdrv's
 ea/eb, driven by clkgen, never overlap: the highest min(ea, eb) is 0.45 mV.
+
+## tgate: leakage at 85 C misses its budget; injection into the summing node (design review of the first landing, L10)
+
+benches/tgate_char.sp now measures an open unit tgate's leakage and its charge injection into a
+summing node held by OTA1 (tests 4 and 5 of its header). Runs of 2026-12-23, schematic,
+`signoff sim benches/blocks.toml tgate_char --corner CORNER --out build/l10/tgate_CORNER`:
+
+| corner | leak_pa | leak_worst_pa (at V) | q_sum_fc | q_inj_fc (1 pF) | ron_max_kohm | ron_0p3_kohm |
+|---|---|---|---|---|---|---|
+| tt_1p20V_27C | -1.49 | -86.2 (1.2) | 0.734 | 0.802 | 4.11 | 1.39 |
+| ss_1p08V_85C | -12.2 | -22.8 (1.0) | 0.619 | 0.749 | 12.6 | 2.73 |
+| ss_1p08V_m40C | -0.17 | -0.17 (1.0) | 0.702 | 0.765 | 91.1 | 3.12 |
+| ff_1p32V_m40C | -3.76 | -18.2 (1.3) | 0.775 | 0.852 | 1.90 | 0.89 |
+
+- leak_pa: both sides at vcmi (0.3 V), as every summing-node switch of INT1 sits when open
+  (negative: current delivered into the summing node, the PMOS diffusion's leakage from the
+  n-well at vdd outweighing the NMOS's to the substrate). At ss_1p08V_85C it is 12.2 pA against
+  the 10 pA budget (architecture section 3): **missed**, listed in signoff/pending
+  (tgate_leak_85c). Each summing node has three such switches (DAC1 top plate, trim top plate,
+  reset), about 37 pA a side; the offset budget's leakage term (0.1 nA, a side's difference) still
+  holds while the two sides match within a few times that. Not mended: the budget is per switch;
+  a smaller PMOS (wp = 3u now) would cut it, at the cost of R_on at the upper levels; the trim
+  and DAC1 switches see 0.15-0.45 V and 0.24 V at their bottom plates only.
+- leak_worst_pa: the far side swept 0 to vdd, a bound (the channel's subthreshold current at
+  large Vds), not a state the summing-node switches meet.
+- q_sum_fc: the DAC1 top-plate switch opening on a summing node that OTA1 holds in INT1's
+  network (C_int1, detector, DAC1, trim), read from x1 as C_int1 dx1: 0.62-0.78 fC into the node,
+  under the 1 fC budget, against the charge that the same switch puts onto 1 pF from
+  100 Ohm (q_inj_fc), 0.83-0.92 of it. x1 did not move before the edge (under 1 uV over 0.2 us).

@@ -8,32 +8,49 @@ configurations signoff/stiloop.toml (pm2) and benches/blocks.toml (int2_step). E
 
 ## Figures
 
-pm2 (OTA2 in INT2's phi2 network, comparator stand-in of two NMOS gates W = 4u L = 0.13u):
+pm2 (OTA2 in INT2's phi2 network loaded by the comparator, cells/comp.spice, its strobe low as
+in phi2, its outputs driving a dacdrv; nulling resistors 14 kOhm; runs of 2026-12-23,
+`signoff sim signoff/stiloop.toml pm2 --corner CORNER --out build/l7/pm2_CORNER`):
 
 | corner | pm_dm_deg | pm_cm_deg | ugb_mhz | cm_ugb_mhz | a0_db | idd_ua |
 |---|---|---|---|---|---|---|
-| tt_1p20V_27C | 76.9 | 72.3 | 5.63 | 2.84 | 56.6 | 30.5 |
-| ss_1p08V_85C | 81.6 | 73.0 | 4.20 | 2.13 | 53.9 | 29.5 |
-| ss_1p08V_m40C | 86.3 | 76.6 | 8.14 | 2.90 | 57.6 | 28.5 |
-| ff_1p32V_m40C | 74.8 | 71.4 | 8.24 | 4.01 | 59.8 | 31.7 |
+| tt_1p20V_27C | 89.9 | 79.0 | 5.74 | 2.87 | 56.6 | 30.5 |
+| ss_1p08V_85C | 93.5 | 79.1 | 4.25 | 2.15 | 53.9 | 29.5 |
+| ss_1p08V_m40C | 108.6 | 84.8 | 8.99 | 2.95 | 57.6 | 28.5 |
+| ff_1p32V_m40C | 89.9 | 78.9 | 8.52 | 4.06 | 59.8 | 31.7 |
 
 ugb_mhz and cm_ugb_mhz are the loop-gain crossovers (DM loop with feedback factor about 0.6).
-idd_ua counts OTA2's supply pin and its 5 uA bias pin (with the bench's 10 MOhm shunt).
+idd_ua counts OTA2's supply pin and its 5 uA bias pin (with the bench's 10 MOhm shunt). Above
+90 deg the nulling zero adds phase before the crossover. The steps that led here (failures 6 and
+7 below): with the comparator in place of the two-NMOS stand-in and the first cut's 7 kOhm, pm2
+read 77.0 / 81.6 / 86.4 / 74.9 deg DM and 72.3 / 73.0 / 76.6 / 71.4 deg CM at tt_1p20V_27C /
+ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (build/l10/pm2_CORNER), within 0.1 deg of the
+stand-in's.
 
-int2_step (4 cycles of rst, 16 cycles, x1 = +/-0.1 V differential, bs alternating):
+int2_step (4 cycles of rst, 16 cycles, x1 = +/-0.1 V differential, bs alternating; the
+comparator strobed as clkgen strobes it; 14 kOhm nulling resistors; runs of 2026-12-23,
+`signoff sim benches/blocks.toml int2_step --corner CORNER --out build/l7/int2_step_CORNER`):
 
-| corner | gain_s2 | g_mv | step_bs0_mv | step_bs1_mv | settle_err_mv | cm_err_end_mv | cm_err_mv | x2_peak_mv |
-|---|---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 0.4984 | 53.82 | 157.35 | -57.95 | 0.0032 | 2.91 | 16.3 | 131.1 |
-| ss_1p08V_85C | 0.4979 | 53.73 | 157.09 | -57.88 | 0.0014 | 4.14 | 18.4 | 132.0 |
-| ss_1p08V_m40C | 0.4985 | 53.78 | 157.31 | -57.86 | 0.0006 | 3.07 | 24.9 | 131.3 |
-| ff_1p32V_m40C | 0.4988 | 53.91 | 157.61 | -58.05 | 0.0061 | 1.93 | 15.7 | 130.4 |
+| corner | gain_s2 | g_mv | step_bs0_mv | step_bs1_mv | settle_err_mv | cm_err_end_mv | cm_err_strobe_mv | cm_err_mv | x2_peak_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.4984 | 53.82 | 157.35 | -57.95 | 0.0029 | 2.91 | 24.0 | 28.2 | 131.1 |
+| ss_1p08V_85C | 0.4979 | 53.73 | 157.09 | -57.88 | 0.0014 | 4.15 | 16.8 | 24.8 | 132.0 |
+| ss_1p08V_m40C | 0.4985 | 53.78 | 157.31 | -57.86 | 0.0006 | 3.07 | 12.8 | 36.2 | 131.3 |
+| ff_1p32V_m40C | 0.4988 | 53.91 | 157.61 | -58.05 | 0.0061 | 1.93 | 31.7 | 33.3 | 130.4 |
+
+With the comparator and the first cut's 7 kOhm (build/l10/int2_step_CORNER) every figure but the
+common-mode peaks was the same to the digits shown; cm_err_strobe_mv 22.2 / 15.2 / 10.9 / 30.4
+and cm_err_mv 27.3 / 22.4 / 26.0 / 31.6 mV in the same corner order. With the stand-in (first
+landing) cm_err_mv was 16.3 / 18.4 / 24.9 / 15.7 mV.
 
 The ideal values are 0.5, 54 mV, +158 and -58 mV. The steps are differential (x2 = x2p - x2n).
 g is a side's value: bs = 1 lowers x2 by 2g = 108 mV (one state unit a side). cm_err_end_mv is
 read at the ends of phi2, where the comparator reads x2. cm_err_mv is the worst point of the
-whole waveform: a CM glitch of about 30 ns at the phi2d edge, when C_s2 and C_r2 dump into the
-summing nodes. It is gone long before the end of phi2 (see Open items).
+whole waveform from cycle 8 on: CM glitches at the phi2d edge, when C_s2 and C_r2 dump into the
+summing nodes, and at the strobe's edges (the comparator's kickback, cm_err_strobe_mv over the
+40 ns after each strobe rise; at tt_1p20V_27C the largest point, +27 mV with 7 kOhm, was at the
+strobe's fall, read from a scratch copy of the run's deck). They are gone long before the end of
+phi2 (see Open items).
 
 Output swing: in a scratch DC sweep of OTA2 alone (a scratch deck, not committed), the gain
 stays within 6 dB of its peak for outp between -0.36 V and +0.37 V around vcmo at ss_1p08V_85C,
@@ -80,16 +97,47 @@ and between -0.40 V and +0.40 V at ss_1p08V_m40C. The budget asks for +/-0.17 V.
    Fix: the error-amplifier pair at 2u/1u (CM crossover near half the DM one), smaller load and
    diode devices, and 100 fF across each sense resistor: 71.4-76.6 deg.
 
+6. **The comparator's kickback moves x2's common mode by 11-32 mV (design review of the first
+   landing, L10).** The stand-in (two NMOS gates at vss) hid it. Run: int2_step with
+   cells/comp.spice at the four corners (build/l10). When the strobe rises, the StrongARM's
+   drains fall from vdd and pull both inputs down (-22 mV at tt_1p20V_27C); when it falls, the
+   precharge pushes them up (+27 mV, 12 ns before phi1d ends). Both are common mode: x2's
+   difference does not move (settle_err_mv unchanged, at most 6 uV), the decision is taken on
+   the difference, and the error is back under 4 mV by the end of each phase (cm_err_end_mv).
+   Cause: in phi1 x2's common mode is held only by OTA2's CM loop (2-4 MHz): C_int2 ends on a
+   summing node with nothing else on it, so the nanosecond charge sits on x2's wire and the
+   comparator's gates. Not mended: it belongs to the common-mode peak of design review L4
+   (signoff/pending cm_peak); options there are a faster CM loop or a series resistor or cascode
+   between x2 and the comparator's pair.
+   The run at ss_1p08V_m40C first found no operating point with the comparator (Newton, its
+   steppings and ngspice's transient start failed: at t = 0 both phases are low, so the C_s2
+   and C_r2 top plates float between open switches). Fix (bench only): `.option rshunt=1e12`
+   (1 TOhm from every node, at most 1 pA) and a .nodeset of the comparator's latch; the tt
+   figures moved by under 0.3 uV.
+
+7. **OTA2's nulling zero was in the right half-plane (design review of the first landing, L7).**
+   Rz = 28 squares of rppd, about 7 kOhm, against 1/gm5 of about 9-10 kOhm. Runs (pm2 at the four
+   corners, comparator load): 7 kOhm (as cut) 74.9-86.4 deg DM; 10 kOhm (38 squares, a trial on a
+   copy, build/l7/try10k) 80.7 / 82.0 / 86.2 / 95.0 deg (ff / tt / ss_85 / ss_m40) and int2_step's
+   cm_err_mv 30.2 mV at ss_1p08V_m40C; 14 kOhm (54 squares, kept) 89.9-108.6 deg. Cost of the
+   larger Rz: OTA2's output impedance at high frequency rises with it, and the fast CM glitches on
+   x2 (the phi2d dump and the comparator's kickback) grow: cm_err_mv 26.0 -> 30.2 -> 36.2 mV at
+   ss_1p08V_m40C for 7 / 10 / 14 kOhm, 1-3 mV more at the other corners; the end-of-phase figures
+   (cm_err_end_mv, what the locked cm rows read) do not move. pm2 at ss_1p08V_m40C with 14 kOhm
+   left the op command in the all-off state (outputs 0.33 V; the ac's own point was right): pm2
+   now has the same rshunt aid as int2_step, and Newton converges.
+
 ## Open items
 
-- Output CM glitch at the phi2d edge: up to 24.9 mV for about 30 ns (ss_1p08V_m40C). It has
-  decayed to 2-4 mV within about 70 ns and is at the static level long before the comparator
-  strobe. The locked row cm.int2_cm_err_mv (<= 20 mV, cycles 16-32) passes if it is read at the
-  strobe, or with a 50 ns filter on the glitch. It fails if the worst point of the raw waveform
-  counts. Options, if needed: a wider CM loop, or staggering the two sides' DAC2 edges less.
-- The comparator stand-in (two NMOS gates, source and drain at vss) is to be replaced by
-  cells/comp.spice once it exists.
+- Output CM glitches: up to 24.9 mV for about 30 ns at the phi2d edge with the stand-in
+  (ss_1p08V_m40C); with the comparator and 14 kOhm nulling resistors the whole-waveform peak is
+  24.8-36.2 mV (failures 6 and 7). The phi2d glitch decayed to 2-4 mV within about 70 ns in the
+  stand-in runs; the end-of-phase error is 1.9-4.2 mV with the comparator. The locked row
+  cm.int2_cm_err_mv (<= 20 mV, cycles 16-32) passes if it is read at the strobe, or with a 50 ns
+  filter on the glitch. It fails if the worst point of the raw waveform counts. Options, if
+  needed: a wider CM loop, or staggering the two sides' DAC2 edges less.
+- The comparator loads pm2 and int2_step (failure 6); its kickback adds to the CM glitch.
 - pm2 leaves the OTA's input gates (about 20 fF) off the network side of the DM break (1-2 % of
   the 1.6 pF on each summing node), and the error amplifier's gate off the sense node of the CM
   break (a few fF against 2 x 100 fF).
-- Run time: pm2 about 10 s and int2_step about 24 s a corner (on one thread).
+- Run time: pm2 about 5 s and int2_step about 45 s a corner (on one thread, with the comparator).
