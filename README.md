@@ -25,7 +25,7 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 ## Results
 
 Schematic figures of the transistor benches, on the cells as committed, from `.ci/run` in a clean
-clone on 2026-12-23 (the limits are the specification's); the whole-circuit benches (step,
+clone of commit ef595d0 on 2026-12-23 (pm1, pm2 and noise from the runs in docs/design-notes/) (the limits are the specification's); the whole-circuit benches (step,
 offset, cm, power) are chained transients of the whole modulator (benches/loop.py). "open" marks
 a row that is not met yet or not run yet; every such row stands in `signoff/pending` with its
 reason. The rows that the specification asks on the extracted first integrator (pm1, offset) are
@@ -34,20 +34,20 @@ met on the schematic only: nothing is drawn yet.
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
 | step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.94 | 54.49 | 54.53 | 66.59 | schematic, whole circuit |
-| offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.88-5.16 | 4.88-5.16 | 4.85-5.21 | 5.42-5.74 | schematic, whole circuit |
+| offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.86-5.06 | 4.86-5.06 | 4.82-5.08 | 5.39-5.64 | schematic, whole circuit |
 | pm1.pm_deg (OTA1 phase margin) | >= 55 deg | 85.4 | 86.0 | 87.6 | 84.9 | schematic |
 | pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 60.8 | 68.4 | 74.4 | 55.7 | schematic |
 | pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 89.9 | 93.5 | 108.6 | 89.9 | schematic |
 | pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.0 | 79.1 | 84.8 | 78.9 | schematic |
 | noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
-| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.53 | 5.98 | 4.25 | 1.09 | schematic, whole circuit |
-| cm.int2_cm_err_mv | <= 20 mV | 3.10 | 4.50 | 3.31 | 2.07 | schematic, whole circuit |
-| (every time point of cycles 16-32: int1 / int2 peak, mV; design review L4, open) | | 17.7 / 28.8 | 23.3 / 24.1 | 25.9 / 23.8 | 19.6 / 35.0 | schematic, whole circuit |
+| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.80 | 5.71 | 4.25 | 0.82 | schematic, whole circuit |
+| cm.int2_cm_err_mv | <= 20 mV | 3.11 | 4.48 | 3.31 | 2.06 | schematic, whole circuit |
+| (every time point of cycles 16-32: int1 / int2 peak, mV; design review L4, open) | | 14.6 / 29.3 | 22.5 / 24.7 | 25.7 / 33.0 | 10.1 / 35.6 | schematic, whole circuit |
 | power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
 | cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
 
-INT1's largest swing a side in the step runs (design review R8): 165-173 mV (x1_peak_mv). The
+INT1's largest swing a side in the step runs (design review R8): 161-173 mV (x1_peak_mv). The
 step reads 54.5 nA at the slow corners and 66.6 nA at ff_1p32V_m40C because I_FS and the
 trim track the MIM capacitance (1.1x and 0.9x of nominal), as the specification's 8 nA allows.
 
@@ -81,8 +81,9 @@ working comparator makes (a latch that the solver flipped), it goes back a cycle
 stretch again at a tighter setting. The chain prints the cycle it has reached after each piece,
 and the bench prints its piece, restart and retry counts and CPU seconds; a chain that cannot be
 completed, or a window that still holds such a decision, gives no figure.
-docs/design-notes/benches.md has the runs behind these choices. The whole of CI costs about 170
-CPU-minutes (about 30 minutes on 8 cores).
+docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 41.1 minutes on 8 cores
+and 227.5 CPU-minutes in its last clean-clone run (over the 220 that 110 minutes on 2 cores
+allow: signoff/pending, ci_budget).
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken

@@ -50,13 +50,13 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | of which trim kT/C | | 0.029 | 0.033 | 0.027 | 0.025 | noise |
 | of which OTA1 noise sampled by C_sw | | 0.022 | 0.028 | 0.021 | 0.017 | noise |
 | of which OTA1 noise on the input capacitance | | 0.015 | 0.018 | 0.013 | 0.013 | noise |
-| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.53 | 5.98 | 4.25 | 1.09 | cm |
-| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.10 | 4.50 | 3.31 | 2.07 | cm |
-| INT2 output at the first strobe after rst, mV (at least one packet, 108) | | 108.3 | 108.1 | 108.3 | 108.6 | cm |
+| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.80 | 5.71 | 4.25 | 0.82 | cm |
+| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.11 | 4.48 | 3.31 | 2.06 | cm |
+| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | 108.1 | -106.8 | -107.0 | cm |
 | power from all inputs, mW | <= 0.4 | 0.126 | | | | power |
 | 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | 59.94 | 54.49 | 54.53 | 66.59 | step |
-| INT1 largest swing a side in the step run, mV | | 167.7 | 165.0 | 173.4 | 166.1 | step |
-| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.88-5.16 | 4.88-5.16 | 4.85-5.21 | 5.42-5.74 | offset |
+| INT1 largest swing a side in the step run, mV | | 161.2 | 170.1 | 173.3 | 164.8 | step |
+| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86-5.06 | 4.86-5.06 | 4.82-5.08 | 5.39-5.64 | offset |
 
 The runs are `signoff sim signoff/stiloop.toml BENCH --corner CORNER`, and for the whole-circuit
 benches (cm, power, step, offset) `.ci/run` in a clean clone (`signoff run
@@ -78,8 +78,8 @@ Start-up at tt_1p20V_27C (schematic, the cm bench of the clean-clone CI run, plo
 benches/plot_cm.py): the output common modes of both integrators and the summing nodes' common
 mode from the supply ramp through rst release (dashed) to cycle 32,
 and INT2's differential output with the first strobe after rst (dotted lines: one DAC2 packet).
-The spikes are the switched-capacitor transfers at the clock edges (up to 17.7 mV for INT1 and
-28.8 mV for INT2 at this corner, for some 30 ns; design review L4, open); the cm rows read the
+The spikes are the switched-capacitor transfers at the clock edges (up to 14.6 mV for INT1 and
+29.3 mV for INT2 at this corner, for some 30 ns; design review L4, open); the cm rows read the
 settled value at the end of each phase.
 
 Block figures (schematic, the blocks' own benches, docs/design-notes/):

@@ -9,20 +9,20 @@ them.
 |---|---|---|
 | R1 early search windows cannot resolve their bits | controller bench and cal runs with the net offset within +/-0.3 nA of each trial point and at both range ends | open: the controller (rtl/stiloop_cal.sv) and the model are not built yet; the plan's five windows of 448 cycles go into the controller's description |
 | R2 offset-binary search into a two's-complement trim | trim port two's complement (t4 = -16 units) in cells/trim.spice; int1_packet reads each bit's step; controller bench of the 32 codes | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic); controller part open (not built) |
-| R3 offset bench ran INT1 open loop | offset bench closes the whole loop (trim 00000) and reads I_FS mean(y) + C_int1 dv1 / (32 T_s) (benches/loop.py offset), in CI; one recorded run with 17 nA of dark current outside CI (benches/blocks.toml offset17, make records) | met in CI: 4.85-5.74 nA with 5 nA of dark current over the 32 samples of the four corners (.ci/run in a clean clone, schematic); the 17 nA recorded run not made yet: open |
+| R3 offset bench ran INT1 open loop | offset bench closes the whole loop (trim 00000) and reads I_FS mean(y) + C_int1 dv1 / (32 T_s) (benches/loop.py offset), in CI; one recorded run with 17 nA of dark current outside CI (benches/blocks.toml offset17, make records) | met in CI: 4.82-5.64 nA with 5 nA of dark current over the 32 samples of the four corners (.ci/run in a clean clone of ef595d0, schematic); the 17 nA recorded run not made yet: open |
 | R4 OTA1 noise sampled by the switched capacitors | benches/noise.sp prints each term: OTA noise on C_sw, OTA noise on the input capacitance, DAC1 and trim kT/C, from .noise and the measured C_sw at the corner's temperature | done: 0.044-0.062 pA/rtHz at the four corners, each term printed (noise, schematic estimate); the model's use of the terms is open (model not built) |
 | R5 trim phases against the 1 nA step | trim switching rule of the architecture (phi1 to one fixed reference, crossed for the -16 group; phi2 reference chosen by the bit); benches/int1_packet.sp at every corner: each bit's step, code 0, and the -16/+15 carry | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic) |
-| R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone, schematic): INT1 2.53 / 5.98 / 4.25 / 1.09 mV and INT2 3.10 / 4.50 / 3.31 / 2.07 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
+| R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of ef595d0, schematic): INT1 2.80 / 5.71 / 4.25 / 0.82 mV and INT2 3.11 / 4.48 / 3.31 / 2.06 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
 | R7 trim step and reach move with the capacitor corners | cal runs at ff with the offset at both ends of +/-12 nA | open: needs the controller and the model |
-| R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 167.7 / 165.0 / 173.4 / 166.1 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone, schematic), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
-| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open at the margin: the whole of the configuration took 168.5 CPU-minutes and 30.4 minutes on 8 cores with little else running, and 220 CPU-minutes and 38.5 minutes in the clean-clone .ci/run with two other simulation jobs on the machine (Runs below), against 220 (110 minutes on 2 cores) and 45 minutes on 8; a step run 15.5-22 CPU-minutes, an offset run 2.7-3.7 (docs/design-notes/benches.md sections 6-8) |
-| R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.59 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone, schematic); 1.4 nA of margin, the packet there 350.1/350.6 fC against 351.6 (int1_packet, before the trim change, not rerun at ff) |
+| R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 161.2 / 170.1 / 173.3 / 164.8 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone of ef595d0, schematic), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
+| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: the clean-clone .ci/run of ef595d0 took 41.1 minutes on 8 cores (within 45) and 227.5 CPU-minutes, over the 220 that 110 minutes on 2 cores allow; an offset run 3.2-4.8 CPU-minutes with all 8 cores busy (2.7-3.7 in a quieter run), a step run 20-22; signoff/pending ci_budget |
+| R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.59 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone of ef595d0, schematic); the packet there 350.1/350.6 fC against 351.6 (int1_packet, before the trim change, not rerun at ff) |
 | L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step at tt_1p20V_27C completes and reads 59.94 nA (57-63; .ci/run in a clean clone); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
 | L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9) |
 | L3 OTA1 common-mode loop has no stability run | benches/pm1.sp breaks OTA1's CMFB loop at cmc (two ports of cells/ota1.spice, joined in int1.spice), rst low, CMFB static in phi1 and in phi2, double injection; prints pm_cm_deg (worse phase) and ugb_cm_mhz; project row pm_ota1_cmfb (>= 55 deg) in signoff/stiloop.toml | met at the four corners (pm1, schematic): 60.8 / 68.4 / 74.4 / 55.7 deg at 9.7 / 8.1 / 13.7 / 12.1 MHz at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, phi2 the worse phase everywhere (phi1 65.6 / 73.6 / 80.0 / 60.1 deg); only 0.7 deg of margin at ff_1p32V_m40C, no mend made; XM3c gates 0.78-0.85 pF (cmc_gate_ff), comment corrected from 0.4 pF; pm1 differential and noise figures unchanged (docs/design-notes/int1.md section 5) |
-| L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure | printed (INT1 17.7-25.9 mV, INT2 23.8-35.0 mV peaks at the four corners, .ci/run in a clean clone, schematic); the row still reads the end of each phase; the glitch is not mended: open (signoff/pending cm_peak) |
+| L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure | printed (INT1 10.1-25.7 mV, INT2 24.7-35.6 mV peaks at the four corners, .ci/run in a clean clone of ef595d0, schematic); the row still reads the end of each phase; the glitch is not mended: open (signoff/pending cm_peak) |
 | L5 clock lines carry no wire load | estimated line loads in stiloop.spice | done: each phase line 200 Ohm and 50 fF (60 fF for the delayed phases) in cells/stiloop.spice; clkgen_char with the same lines at the four corners: gaps 20.3-53.3 ns, phiXd delay 3.89-7.40 ns, edges at most 2.18 ns (docs/design-notes/comp-clkgen.md) |
-| L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | done: a master-slave latch pair in clkgen releases the strobe at the start of a phi2 after a phi1 with rst low, and rst asserts at once through a NOR (phic during rst at most 0.43 mV at four corners); clkgen_char: first strobe 5.8-12.0 ns after the end of the first whole phi2 at the four corners; INT2's output at the first strobe 108.1-108.6 mV at the four corners, at least a packet (cm, first_strobe_x2_mv; docs/plots/startup_tt.png) |
+| L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | done: a master-slave latch pair in clkgen releases the strobe at the start of a phi2 after a phi1 with rst low, and rst asserts at once through a NOR (phic during rst at most 0.43 mV at four corners); clkgen_char: first strobe 5.8-12.0 ns after the end of the first whole phi2; INT2's output at the first strobe -106.9 / 108.1 / -106.8 / -107.0 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (cm, first_strobe_x2_mv, .ci/run of ef595d0): within 0.8 mV of one packet (107.6 mV, int2_step), which the review's test asks at least, and some 20 offset sigmas from a balanced decision |
 | L7 OTA2 nulling resistor | Rz resized to 54 squares of rppd, about 14 kOhm (cells/ota2.spice); pm2 at the four corners; the planted Miller-cap fault's patch updated to the new context lines | pm2 DM margin 89.9 / 93.5 / 108.6 / 89.9 deg (was 77.0 / 81.6 / 86.4 / 74.9 with 7 kOhm and the comparator load), CM 79.0 / 79.1 / 84.8 / 78.9 deg, at tt / ss_85 / ss_m40 / ff (schematic); cost: INT2's fast CM glitches grow (int2_step cm_err_mv 26.0 -> 36.2 mV at ss_1p08V_m40C, 1-3 mV elsewhere; end-of-phase figures unchanged): see signoff/pending cm_peak; a 10 kOhm trial gave 80.7-95.0 deg and 30.2 mV; the fault still fails pm_ota2 (24.2 / 20.3 / -5.4 / 14.3 deg, pm2 on a patched copy) |
 | L8 comments disagree with switch measurements | correct comments, list the R_on budget miss | done: the comments of cells/int1.spice (output reset about 11 kOhm at ss_1p08V_m40C, one unit 91 kOhm) and cells/int2.spice (2 x 91 kOhm, tau 91 ns, 0.1% in about 0.63 us) now give the tgate_char figures; the 5 kOhm budget miss is listed in signoff/pending (tgate_ron_budget) |
 | L9 test switch in the product | model/ideal.py feedback argument | done: the argument is gone; tests/test_measure.py builds its own swapped-sign loop (swapped_sign_stream), which check_feedback and window_reading still refuse |
@@ -40,10 +40,13 @@ All from the project root, schematic, on 2026-12-23:
   configuration, before the decision check stepped back a cycle): 30.4 minutes on 8 cores, 168.5
   CPU-minutes, with little else on the machine; every step and offset run completed but
   ss_1p08V_85C sample 8 (docs/design-notes/benches.md section 8);
+- `.ci/run` in a clean clone of commit ef595d0 (the circuit as committed) with an empty HOME:
+  45 tests passed, SIGNOFF OPEN, 41.1 minutes and 227.5 CPU-minutes with the machine to itself;
+  the figures of R3, R6, R8, R9, R10, L4 and L6 come from its logs;
 - `.ci/run` in a clean clone of commit 3d2a852 with an empty HOME: 45 tests passed, SIGNOFF
   OPEN; 38.5 minutes and 220 CPU-minutes, with two other simulation jobs on the same 8 cores all
   the time (its step runs took 20.3-22.1 CPU-minutes, against 15.5-18.0 in the quieter run above,
-  see R9); the figures of R3, R6, R8, R10, L1, L4 and L6 come from its logs;
+  see R9);
 - `signoff sim benches/blocks.toml restart --corner tt_1p20V_27C` (L1), clkgen_char at the four
   corners (L5, L6), int1_packet and int2_step at tt_1p20V_27C after the trim and DAC-drive
   changes; the solver trials of docs/design-notes/benches.md sections 3, 4, 6 and 8 on scratch
