@@ -223,8 +223,8 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
     time of a state before the first strobe that went wrong among the cycles that end at or
     after t_from, or None. The chain then goes back to the last accepted point at or before it
     (the raw files of the last two pieces are kept for this) and runs three cycles on each
-    setting of GUARDS in turn until the check passes; if none passes, it goes on with the last, and the
-    bench's window reading refuses the cycle.
+    setting of GUARDS in turn until the check passes; if none passes, it goes on with the last,
+    and the bench's window reading refuses the cycle.
     Returns (t, {name: values}, stats) with stats = pieces, restarts, retries, cpu_seconds.
     """
     names = [n for n, _ in probes]

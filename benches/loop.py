@@ -92,11 +92,7 @@ def decision_check(vdd):
               if t_from <= TCLK0 + (k + 1) * T_S - 50e-9 <= t[-1]]
         if not ks:
             return None
-        bits = m.bits_from_levels(m.sample(t, v["bs"], [t_sample(k) for k in ks]), vdd)
-        late = m.bits_from_levels(
-            m.sample(t, v["bs"], [TCLK0 + (k + 1) * T_S - 50e-9 for k in ks]), vdd)
-        x2 = m.sample(t, v["x2p"] - v["x2n"], [TCLK0 + k * T_S for k in ks])
-        bad = m.decision_error_mask(x2, bits, late)
+        bad = m.decision_error_mask(*decisions(t, v, vdd, ks))
         if not bad.any():
             return None
         return TCLK0 + (ks[int(np.argmax(bad))] - 1) * T_S - 50e-9
@@ -129,14 +125,20 @@ def write_wave(name, t, v, names):
             f.write(" ".join(f"{row[0]:.12e} {x:.9e}" for x in row[1:]) + "\n")
 
 
-def window(t, v, vdd, k0, n):
-    """Read cycles k0 .. k0+n-1: (current in A, bits). A window with a cycle whose decision no
-    working comparator makes (model/measure.py decision_errors) is refused."""
-    ks = range(k0, k0 + n)
+def decisions(t, v, vdd, ks):
+    """For cycles ks: INT2's differential output at each clock edge (just before the strobe),
+    the bit at mid-phi1 and the bit 50 ns before the next edge, for decision_error_mask."""
+    x2 = m.sample(t, v["x2p"] - v["x2n"], [TCLK0 + k * T_S for k in ks])
     bits = m.bits_from_levels(m.sample(t, v["bs"], [t_sample(k) for k in ks]), vdd)
     late = m.bits_from_levels(m.sample(t, v["bs"], [TCLK0 + (k + 1) * T_S - 50e-9 for k in ks]),
                               vdd)
-    x2 = m.sample(t, v["x2p"] - v["x2n"], [TCLK0 + k * T_S for k in ks])
+    return x2, bits, late
+
+
+def window(t, v, vdd, k0, n):
+    """Read cycles k0 .. k0+n-1: (current in A, bits). A window with a cycle whose decision no
+    working comparator makes (model/measure.py decision_errors) is refused."""
+    x2, bits, late = decisions(t, v, vdd, range(k0, k0 + n))
     bad = m.decision_errors(x2, bits, late)
     if bad:
         raise m.StreamError(f"{bad} of {n} cycles from cycle {k0} with a decision that no working "
