@@ -51,19 +51,19 @@ XCI8 sumn outp cap_cmim w=32.86u l=32.86u
 Cdet sump sumn 10p
 Rdet sump sumn 1G
 Iin sumn sump dc 0 ac 1
-* phi2: DAC1 caps and the lumped trim (31 x 13.02 fF) on the summing nodes through on tgates
-XTDtp sump dtp hi lo vdd 0 tgate
+* phi2: DAC1 caps and the lumped trim (31 x 13.02 fF) on the summing nodes through on NMOS switches
+XTDtp sump dtp hi 0 nsw w=0.7u
 XCDp dtp dbp cap_cmim w=19.71u l=19.71u
-XTDbp dbp vrefn hi lo vdd 0 tgate
-XTDtn sumn dtn hi lo vdd 0 tgate
+XTDbp dbp vrefn hi 0 nsw
+XTDtn sumn dtn hi 0 nsw w=0.7u
 XCDn dtn dbn cap_cmim w=19.71u l=19.71u
-XTDbn dbn vrefn hi lo vdd 0 tgate
-XTTtp sump ttp hi lo vdd 0 tgate
+XTDbn dbn vrefn hi 0 nsw
+XTTtp sump ttp hi 0 nsw w=0.7u
 XCTp ttp tbp cap_cmim w=16.35u l=16.35u
-XTTbp tbp vtrimn hi lo vdd 0 tgate
-XTTtn sumn ttn hi lo vdd 0 tgate
+XTTbp tbp vtrimn hi 0 nsw
+XTTtn sumn ttn hi 0 nsw w=0.7u
 XCTn ttn tbn cap_cmim w=16.35u l=16.35u
-XTTbn tbn vtrimn hi lo vdd 0 tgate
+XTTbn tbn vtrimn hi 0 nsw
 * estimated wire loads of the summing nodes
 Cwsp sump 0 20f
 Cwsn sumn 0 20f

@@ -9,8 +9,8 @@ pm1: OTA1 differential loop gain in the INT1 network, loop broken at the OTA out
 *
 * Network (every capacitor a kit cap_cmim, top plate on the summing node): C_int1 6.5 pF a side
 * (sump to outn, sumn to outp); the 10 pF detector with 1 GOhm across inp-inn; the DAC1 cap
-* (586 fF) and the lumped trim (31 x 13.02 fF) on each summing node through on tgates as in
-* phi2, bottom plates on vrefn / vtrimn through on tgates; INT2's 0.5 pF sampling cap on each
+* (586 fF) and the lumped trim (31 x 13.02 fF) on each summing node through on NMOS switches as in
+* phi2, bottom plates on vrefn / vtrimn through on NMOS switches; INT2's 0.5 pF sampling cap on each
 * output through an on tgate (phi1's load: the worst case of both phases together).
 * Static state: OTA1's CMFB in phi1 (refresh caps on vcmo and vbn, sense caps on the outputs)
 * with rst high, so that its control node cmc sits at vbn, the charge state that the preset and
@@ -96,19 +96,19 @@ XCI8 sumn np cap_cmim w=32.86u l=32.86u
 Cdet sump sumn 10p
 Rdet sump sumn 1G
 * DAC1 caps in phi2: top on the summing node, bottom on vrefn
-XTDtp sump dtp hi lo vdd 0 tgate
+XTDtp sump dtp hi 0 nsw w=0.7u
 XCDp dtp dbp cap_cmim w=19.71u l=19.71u
-XTDbp dbp vrefn hi lo vdd 0 tgate
-XTDtn sumn dtn hi lo vdd 0 tgate
+XTDbp dbp vrefn hi 0 nsw
+XTDtn sumn dtn hi 0 nsw w=0.7u
 XCDn dtn dbn cap_cmim w=19.71u l=19.71u
-XTDbn dbn vrefn hi lo vdd 0 tgate
+XTDbn dbn vrefn hi 0 nsw
 * trim, lumped: 31 units of 13.02 fF = 403.6 fF a side
-XTTtp sump ttp hi lo vdd 0 tgate
+XTTtp sump ttp hi 0 nsw w=0.7u
 XCTp ttp tbp cap_cmim w=16.35u l=16.35u
-XTTbp tbp vtrimn hi lo vdd 0 tgate
-XTTtn sumn ttn hi lo vdd 0 tgate
+XTTbp tbp vtrimn hi 0 nsw
+XTTtn sumn ttn hi 0 nsw w=0.7u
 XCTn ttn tbn cap_cmim w=16.35u l=16.35u
-XTTbn tbn vtrimn hi lo vdd 0 tgate
+XTTbn tbn vtrimn hi 0 nsw
 * INT2's sampling load, 0.5 pF a side through its tgate, other plate on vcmo
 XTS2p np s2p hi lo vdd 0 tgate
 XCS2p s2p vcmo cap_cmim w=18.2u l=18.2u

@@ -1,7 +1,9 @@
 tgate_char: switch on-resistance, leakage and charge injection; dacdrv enables never overlapping
 * 1. R_on of one tgate, fully on (en at vdd, enb at 0 through 100 Ohm), for signal levels 0.15 to
 *    1.0 V in 50 mV steps with 10 mV across it: ron_max_kohm (worst level, at ron_max_at_v),
-*    ron_0p3_kohm (vcmi).
+*    ron_0p3_kohm (vcmi). The single-device switches at their levels, 10 mV across each: the NMOS
+*    switch (cells/nsw.spice) at vcmi and at vrefn (ron_nsw_0p3_kohm, ron_nsw_vrefn_kohm), the
+*    PMOS switch (cells/psw.spice) at vrefp (ron_psw_vrefp_kohm).
 * 2. Charge injection: one tgate from a 0.3 V reference (100 Ohm) onto 1 pF (the 1 pF is the
 *    stated test load) opens; en and enb come from kit inverters driven by a clock through
 *    200 Ohm with 5 ns edges (en falls one inverter ahead of enb rising, as in clkgen).
@@ -10,26 +12,27 @@ tgate_char: switch on-resistance, leakage and charge injection; dacdrv enables n
 *    the gap before phi1, as the comparator does; ea/eb each load two tgates (the DAC switches).
 *    dacdrv_overlap_mv: highest min(ea, eb) and min(vdd - eab, vdd - ebb) over two cycles
 *    (0 means the two references' switches are never on together).
-* 4. Leakage of one unit tgate held open (en at 0, enb at vdd through 100 Ohm), the way every
-*    summing-node switch of INT1 is held (the DAC1 and trim top-plate switches and the reset
-*    switch): one side on the summing node's level vcmi = 0.3 V, the other side at 0.3 V too,
-*    since each of those switches has vcmi or the summing node on its far side. leak_pa: the
+* 4. Leakage of one NMOS switch (cells/nsw.spice, 0.7 um) held open (en at 0 through 100 Ohm),
+*    the way every summing-node switch of INT1 is held (the DAC1 and trim top-plate switches and
+*    the reset switch), and of one unit tgate held open alike (leak_tgate_pa, for comparison):
+*    one side on the summing node's level vcmi = 0.3 V, the other side at 0.3 V too, since each
+*    of those switches has vcmi or the summing node on its far side. leak_pa: the
 *    current that the switch draws from (negative: delivers into) the summing-node side.
-*    leak_worst_pa: the largest magnitude with the far side swept 0 to vdd in 0.1 V steps (a
-*    bound, at leak_worst_at_v). Read at every corner; the budget (10 pA at 85 C, architecture
-*    section 3) is judged at ss_1p08V_85C. Operating points, so gmin (1e-12 S, 0.3 pA at 0.3 V
-*    across a junction) bounds the resolution.
+*    leak_worst_pa: the NMOS switch's largest magnitude with the far side swept 0 to vdd in 0.1 V
+*    steps (a bound, at leak_worst_at_v). Read at every corner; the budget (10 pA at 85 C,
+*    architecture section 3) is judged at ss_1p08V_85C. Operating points, so gmin (1e-12 S,
+*    0.3 pA at 0.3 V across a junction) bounds the resolution.
 * 5. Charge injection into a summing node held by OTA1 (cells/ota1.spice), as in INT1: C_int1
 *    (four kit units of 1.625 pF a side) from each summing node to the opposite output, the
-*    10 pF detector with 1 GOhm, DAC1's 586 fF cap on each summing node through a unit tgate
-*    (bottom plate on vrefn), the lumped trim (403.6 fF a side through a tgate, bottom plate on
-*    vtrimn), the summing nodes' 20 fF wire. INT1's reset switches (as in cells/int1.spice: unit
-*    tgates on the summing nodes, eight fingers on the outputs) and OTA1's CMFB preset hold
-*    sump/sumn at vcmi and the outputs at vcmo until 1 us; OTA1's CMFB is clocked at 256 kHz
-*    (phi1 and phi2 from sources through 200 Ohm, 5 ns edges). At 4.3 us, 0.3 us into the second
-*    cycle's phi1, the p side's DAC1 switch opens (en and enb from kit inverters from a clock
-*    through 200 Ohm, 5 ns edges, as in test 2); the n side's stays on. q_sum_fc = C_int1
-*    (nominal 6.5 pF) x the change of x1 = x1p - x1n from 4.2 us to 5.7 us (both in that phi1):
+*    10 pF detector with 1 GOhm, DAC1's 586 fF cap on each summing node through an NMOS switch
+*    (bottom plate on vrefn through another), the lumped trim (403.6 fF a side through an NMOS
+*    switch, bottom plate on vtrimn), the summing nodes' 20 fF wire. INT1's reset switches (as in
+*    cells/int1.spice: NMOS switches on the summing nodes, eight-finger tgates on the outputs)
+*    and OTA1's CMFB preset hold sump/sumn at vcmi and the outputs at vcmo until 1 us; OTA1's
+*    CMFB is clocked at 256 kHz (phi1 and phi2 from sources through 200 Ohm, 5 ns edges). At
+*    4.3 us, 0.3 us into the second cycle's phi1, the p side's DAC1 switch opens (en from a kit
+*    inverter from a clock through 200 Ohm, 5 ns edges, as in test 2); the n side's stays on.
+*    q_sum_fc = C_int1 (nominal 6.5 pF) x the change of x1 = x1p - x1n from 4.2 us to 5.7 us (both in that phi1):
 *    the charge delivered into sump, signed (budget 1 fC). x1_drift_uv: x1's change from 4.0 to
 *    4.2 us scaled to 1.5 us, with nothing switching: the reading's uncertainty (20 uV is 0.13 fC).
 .include cells/tgate.spice
@@ -57,14 +60,27 @@ Vref refs 0 0.3
 Rref refs ref 100
 XQ ref cq enbq enq vdd 0 tgate
 Cq cq 0 1p
-* --- 4: leakage of an open tgate ---
+* --- 1: the single-device switches, on ---
+Vna nra 0 0.3
+Vnb nrb 0 0.29
+XRN nra nrb enr 0 nsw
+Vna2 nra2 0 {vdd/2-0.3}
+Vnb2 nrb2 0 {vdd/2-0.31}
+XRN2 nra2 nrb2 enr 0 nsw
+Vpa pra 0 {vdd/2+0.3}
+Vpb prb 0 {vdd/2+0.29}
+XRP pra prb enbr vdd 0 psw
+* --- 4: leakage of an open NMOS switch, and of an open tgate ---
 Vlen lens 0 0
 Rlen lens len 100
 Vlenb lenbs 0 {vdd}
 Rlenb lenbs lenb 100
 Vla la 0 0.3
 Vlb lb 0 0.3
-XLK la lb len lenb vdd 0 tgate
+XLK la lb len 0 nsw w=0.7u
+Vta ta 0 0.3
+Vtb tb 0 0.3
+XLT ta tb len lenb vdd 0 tgate
 * --- 5: charge injection into a summing node held by OTA1 ---
 Vcmi5 cmi5s 0 0.3
 Rcmi5 cmi5s vcmi5 100
@@ -109,25 +125,25 @@ Vck5 ck5s 0 PULSE(0 {vdd} 4.3u 5n 5n 10u 20u)
 Rck5 ck5s ck5 200
 XIE51 ck5 en5 vdd 0 inv
 XIE52 en5 enb5 vdd 0 inv
-XTD5p sump5 dt5p en5 enb5 vdd 0 tgate
+XTD5p sump5 dt5p en5 0 nsw w=0.7u
 XCD5p dt5p db5p cap_cmim w=19.71u l=19.71u
-XTB5p db5p vrefn5 hi5 lo5 vdd 0 tgate
-XTD5n sumn5 dt5n hi5 lo5 vdd 0 tgate
+XTB5p db5p vrefn5 hi5 0 nsw
+XTD5n sumn5 dt5n hi5 0 nsw w=0.7u
 XCD5n dt5n db5n cap_cmim w=19.71u l=19.71u
-XTB5n db5n vrefn5 hi5 lo5 vdd 0 tgate
+XTB5n db5n vrefn5 hi5 0 nsw
 * trim, lumped: 31 units of 13.02 fF a side
-XTT5p sump5 tt5p hi5 lo5 vdd 0 tgate
+XTT5p sump5 tt5p hi5 0 nsw w=0.7u
 XCT5p tt5p tb5p cap_cmim w=16.35u l=16.35u
-XTTB5p tb5p vtrimn5 hi5 lo5 vdd 0 tgate
-XTT5n sumn5 tt5n hi5 lo5 vdd 0 tgate
+XTTB5p tb5p vtrimn5 hi5 0 nsw
+XTT5n sumn5 tt5n hi5 0 nsw w=0.7u
 XCT5n tt5n tb5n cap_cmim w=16.35u l=16.35u
-XTTB5n tb5n vtrimn5 hi5 lo5 vdd 0 tgate
+XTTB5n tb5n vtrimn5 hi5 0 nsw
 * INT1's reset switches, released at 1 us (rst through 200 Ohm, 5 ns edge; rstb from a kit inverter)
 Vrs5 rs5s 0 PWL(0 {vdd} 1u {vdd} 1.005u 0)
 Rrs5 rs5s rst5 200
 XIR5 rst5 rstb5 vdd 0 inv
-XTRS5p sump5 vcmi5 rst5 rstb5 vdd 0 tgate
-XTRS5n sumn5 vcmi5 rst5 rstb5 vdd 0 tgate
+XTRS5p sump5 vcmi5 rst5 0 nsw w=0.7u
+XTRS5n sumn5 vcmi5 rst5 0 nsw w=0.7u
 XTRO5p x1p5 vcmo5 rst5 rstb5 vdd 0 tgate wn=8u wp=24u nf=8
 XTRO5n x1n5 vcmo5 rst5 rstb5 vdd 0 tgate wn=8u wp=24u nf=8
 * --- 3: dacdrv with clkgen ---
@@ -151,15 +167,16 @@ Rbs bss bsr 200
 XIB1 bsr bsb vdd 0 inv
 XIB2 bsb bs vdd 0 inv
 XD bs bsb phi1d phi2d ea eab eb ebb vdd 0 dacdrv
-* the DAC switches that the enables drive: two tgates each, a side's reference to its cap
+* the DAC switches that the enables drive, a side's reference to its cap, as in DAC1 and DAC2:
+* vrefp through a PMOS switch, vrefn through an NMOS switch
 Vrp vrps 0 {vdd/2+0.3}
 Rrp vrps vrefp 100
 Vrn vrns 0 {vdd/2-0.3}
 Rrn vrns vrefn 100
-XSA1 vrefp bpp ea eab vdd 0 tgate
-XSB1 vrefn bpp eb ebb vdd 0 tgate
-XSA2 vrefn bpn ea eab vdd 0 tgate
-XSB2 vrefp bpn eb ebb vdd 0 tgate
+XSA1 vrefp bpp eab vdd 0 psw
+XSB1 vrefn bpp eb 0 nsw
+XSA2 vrefn bpn ea 0 nsw
+XSB2 vrefp bpn ebb vdd 0 psw
 XCP bpp 0 cap_cmim w=19.7u l=19.7u
 XCN bpn 0 cap_cmim w=19.7u l=19.7u
 .option method=gear reltol=1e-4
@@ -193,6 +210,13 @@ let ron_0p3_kohm = r03/1e3
 echo "ron_max_kohm = $&ron_max_kohm"
 echo "ron_0p3_kohm = $&ron_0p3_kohm"
 echo "ron_max_at_v = $&vmax"
+op
+let ron_nsw_0p3_kohm = 0.01/(-i(Vna))/1e3
+let ron_nsw_vrefn_kohm = 0.01/(-i(Vna2))/1e3
+let ron_psw_vrefp_kohm = 0.01/(-i(Vpa))/1e3
+echo "ron_nsw_0p3_kohm = $&ron_nsw_0p3_kohm"
+echo "ron_nsw_vrefn_kohm = $&ron_nsw_vrefn_kohm"
+echo "ron_psw_vrefp_kohm = $&ron_psw_vrefp_kohm"
 * 4: leakage of the open tgate, far side at 0.3 V, then swept to vdd (the vectors kept in
 * the const plot, which every analysis's plot sees)
 let const.vsup = v(vdd)
@@ -209,8 +233,10 @@ end
 alter Vlb dc = 0.3
 op
 let leak_pa = -i(Vla)*1e12
+let leak_tgate_pa = -i(Vta)*1e12
 let leak_worst_pa = lkw*1e12
 echo "leak_pa = $&leak_pa"
+echo "leak_tgate_pa = $&leak_tgate_pa"
 echo "leak_worst_pa = $&leak_worst_pa"
 echo "leak_worst_at_v = $&lkwv"
 * 2, 3 and 5: one transient of two clock cycles

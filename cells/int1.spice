@@ -29,27 +29,34 @@ XCI7 inn x1p cap_cmim w=32.86u l=32.86u
 XCI8 inn x1p cap_cmim w=32.86u l=32.86u
 
 * DAC1: one 586 fF cap a side (19.71u square: I_FS = C_dac x 0.6 V x 256 kHz = 90 nA), double swap.
-* Top plate: vcmi in phi1, summing node in phi2 (these open first: bottom-plate sampling).
+* Top plate: vcmi in phi1, summing node in phi2 (these open first: bottom-plate sampling), NMOS
+* switches (cells/nsw.spice): both sides at 0.3 V, where a tgate's PMOS only adds n-well leakage.
+* 0.7 um wide: about 1 fC of injection at 1 um (tgate_char q_sum_fc, tt_1p20V_27C), so 0.7 um
+* for the 1 fC budget, at about 4 kOhm (586 fF settles in a few ns).
 * Bottom plate: p side vrefp while ea, vrefn while eb; n side the other way (bs = 1: p side
 * falls 0.6 V from phi1d to phi2d and removes one packet from sump). ea/eb come from the top level.
-XTDAp dtp vcmi phi1 phi1b vdd vss tgate
-XTDBp dtp inp phi2 phi2b vdd vss tgate
+* vrefp (0.84-0.96 V) through a PMOS switch, vrefn (0.24-0.36 V) through an NMOS switch
+* (cells/psw.spice, cells/nsw.spice): each on with 0.78 V or more of drive, where a tgate's other
+* device is close to off.
+XTDAp dtp vcmi phi1 vss nsw w=0.7u
+XTDBp dtp inp phi2 vss nsw w=0.7u
 XCDp dtp dbp cap_cmim w=19.71u l=19.71u
-XTDCp dbp vrefp ea eab vdd vss tgate
-XTDDp dbp vrefn eb ebb vdd vss tgate
-XTDAn dtn vcmi phi1 phi1b vdd vss tgate
-XTDBn dtn inn phi2 phi2b vdd vss tgate
+XTDCp dbp vrefp eab vdd vss psw
+XTDDp dbp vrefn eb vss nsw
+XTDAn dtn vcmi phi1 vss nsw w=0.7u
+XTDBn dtn inn phi2 vss nsw w=0.7u
 XCDn dtn dbn cap_cmim w=19.71u l=19.71u
-XTDCn dbn vrefn ea eab vdd vss tgate
-XTDDn dbn vrefp eb ebb vdd vss tgate
+XTDCn dbn vrefn ea vss nsw
+XTDDn dbn vrefp ebb vdd vss psw
 
 * trim: 31 units a side, its own top-plate switches on the summing nodes
-XTRIM inp inn vtrimp vtrimn vcmi t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd vss trim
+XTRIM inp inn vtrimp vtrimn vcmi t4 t3 t2 t1 t0 phi1 phi1d phi1db phi2 phi2d phi2db vdd vss trim
 
 * reset: summing nodes to vcmi, outputs to vcmo; an inverter of its own for rstb
 XIR rst rstb vdd vss inv
-XTRSp inp vcmi rst rstb vdd vss tgate
-XTRSn inn vcmi rst rstb vdd vss tgate
+* summing nodes: NMOS switches (both sides at vcmi), 0.7 um as DAC1's top-plate switches
+XTRSp inp vcmi rst vss nsw w=0.7u
+XTRSn inn vcmi rst vss nsw w=0.7u
 * outputs: a switch of eight unit tgates' width a side, in eight fingers (about 11 kOhm where
 * vcmo sits in the tgate's dead zone, 0.54 V at ss_1p08V_m40C, against 91 kOhm for one unit,
 * tgate_char):

@@ -54,10 +54,13 @@ XS4B tsb sumn phi2 phi2b vdd vss tgate
 * bottom plate by V_ref and takes 54 fC from sump: x2 falls. b side (into sumn) the other way.
 XCRA tra bra cap_cmim w=7.69u l=7.69u
 XCRB trb brb cap_cmim w=7.69u l=7.69u
-XR1A vrefp bra ea eab vdd vss tgate
-XR2A vrefn bra eb ebb vdd vss tgate
-XR1B vrefn brb ea eab vdd vss tgate
-XR2B vrefp brb eb ebb vdd vss tgate
+* vrefp (0.84-0.96 V) through a PMOS switch, vrefn (0.24-0.36 V) through an NMOS switch
+* (cells/psw.spice, cells/nsw.spice): each on with 0.78 V or more of drive, where a tgate's other
+* device is close to off; the bottom plates' injection does not reach the summing node
+XR1A vrefp bra eab vdd vss psw
+XR2A vrefn bra eb vss nsw
+XR1B vrefn brb ea vss nsw
+XR2B vrefp brb ebb vdd vss psw
 XR3A vcmo tra phi1 phi1b vdd vss tgate
 XR3B vcmo trb phi1 phi1b vdd vss tgate
 XR4A tra sump phi2 phi2b vdd vss tgate
