@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest signoff pending demo sim clean blocks records restart-check crossings
+.PHONY: all setup test pytest signoff pending demo sim clean blocks records restart-check crossings \
+	mc
 
 all: test
 
@@ -45,6 +46,15 @@ blocks:
 # fail the offset row
 records:
 	signoff sim benches/blocks.toml offset17 --corner ss_1p08V_m40C --samples 2
+
+# the longer mismatch run (outside CI): the offset bench with 32 samples at its worst corner of the
+# CI run (ff_1p32V_m40C), two at a time; mean, sigma, worst and any sample outside the row
+MC_CORNER ?= ff_1p32V_m40C
+mc:
+	rm -rf build/mc
+	signoff sim signoff/stiloop.toml offset --corner $(MC_CORNER) --samples 32 -j 2 --out build/mc; \
+	s=$$?; $(PYTHON) benches/mc_summary.py build/mc/spec/values.csv offset_before_trim -15 15 \
+	&& exit $$s
 
 # design review L1: a chained transient against itself broken every 3.3 us (outside CI)
 restart-check:

@@ -32,9 +32,10 @@ tgate_char: switch on-resistance, leakage and charge injection; dacdrv enables n
 *    CMFB is clocked at 256 kHz (phi1 and phi2 from sources through 200 Ohm, 5 ns edges). At
 *    4.3 us, 0.3 us into the second cycle's phi1, the p side's DAC1 switch opens (en from a kit
 *    inverter from a clock through 200 Ohm, 5 ns edges, as in test 2); the n side's stays on.
-*    q_sum_fc = C_int1 (nominal 6.5 pF) x the change of x1 = x1p - x1n from 4.2 us to 5.7 us (both in that phi1):
-*    the charge delivered into sump, signed (budget 1 fC). x1_drift_uv: x1's change from 4.0 to
-*    4.2 us scaled to 1.5 us, with nothing switching: the reading's uncertainty (20 uV is 0.13 fC).
+*    q_sum_fc = C_int1 (nominal 6.5 pF) x the change of x1 = x1p - x1n from 4.2 us to 5.7 us
+*    (both in that phi1): the charge delivered into sump, signed (budget 1 fC). x1_drift_uv:
+*    x1's change from 4.0 to 4.2 us scaled to 1.5 us, with nothing switching: the reading's
+*    uncertainty (20 uV is 0.13 fC).
 .include cells/tgate.spice
 .include cells/inv.spice
 .include cells/nand2.spice

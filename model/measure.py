@@ -187,3 +187,43 @@ def sndr_db(y, fs, f0, f_lo, f_hi, window="hann"):
     if pn <= 0:
         raise StreamError("no noise in the band: not a quantised stream")
     return 10.0 * math.log10(ps / pn)
+
+
+def read_row_values(path, row):
+    """The values of one row from a signoff values.csv (columns row,where,value,unit,netlist), as
+    a list of (where, value). A missing file, a missing column, a value that is not a finite
+    number or a row with no value is refused."""
+    import csv
+    try:
+        with open(path, newline="") as f:
+            records = list(csv.DictReader(f))
+    except OSError as e:
+        raise StreamError(f"{path}: cannot read: {e}") from e
+    if not records or not {"row", "where", "value"} <= set(records[0]):
+        raise StreamError(f"{path}: not a values table with row, where and value columns")
+    out = []
+    for r in records:
+        if r["row"] != row:
+            continue
+        try:
+            v = float(r["value"])
+        except (TypeError, ValueError) as e:
+            raise StreamError(f"{path}: {row} at {r['where']}: not a number: {r['value']!r}") from e
+        if not math.isfinite(v):
+            raise StreamError(f"{path}: {row} at {r['where']}: not finite")
+        out.append((r["where"], v))
+    if not out:
+        raise StreamError(f"{path}: no value of row {row}")
+    return out
+
+
+def spread(values, lo, hi):
+    """Mean, sample sigma, the worst value (the least margin to either limit) and the values
+    outside lo..hi of a list of (where, value); at least two values."""
+    if len(values) < 2:
+        raise StreamError(f"{len(values)} values: a spread needs two or more")
+    v = np.array([x for _, x in values])
+    margin = np.minimum(v - lo, hi - v)
+    worst = values[int(np.argmin(margin))]
+    fails = [(w, x) for w, x in values if not lo <= x <= hi]
+    return float(v.mean()), float(v.std(ddof=1)), worst, fails

@@ -175,3 +175,37 @@ def test_decision_errors_refuse_bad_input():
         m.decision_errors([0.1, 0.2], [1], [1])
     with pytest.raises(m.StreamError):
         m.decision_errors([], [], [])
+
+
+def test_spread_of_the_mismatch_run():
+    # three samples 4, 6, -16 nA of one row (the other row's 99 is not read): mean -2, sample
+    # sigma sqrt(148) = 12.166, worst -16 (outside -15..15, the least margin), one failure
+    vals = m.read_row_values(os.path.join(CASES, "values_mc.csv"), "offset_before_trim")
+    assert [v for _, v in vals] == [4.0, 6.0, -16.0]
+    mean, sigma, worst, fails = m.spread(vals, -15, 15)
+    assert mean == pytest.approx(-2.0)
+    assert sigma == pytest.approx(12.1655, abs=1e-3)
+    assert worst == ("ff_1p32V_m40C sample 3", -16.0)
+    assert fails == [("ff_1p32V_m40C sample 3", -16.0)]
+
+
+def test_spread_worst_in_both_orders_and_either_side():
+    a = [("s1", 14.0), ("s2", -10.0)]
+    assert m.spread(a, -15, 15)[2] == ("s1", 14.0)
+    assert m.spread(a[::-1], -15, 15)[2] == ("s1", 14.0)
+    b = [("s1", 10.0), ("s2", -14.5)]
+    assert m.spread(b, -15, 15)[2] == ("s2", -14.5)
+    assert m.spread(b[::-1], -15, 15)[2] == ("s2", -14.5)
+
+
+def test_spread_refuses_missing_garbled_and_short_input():
+    with pytest.raises(m.StreamError):
+        m.read_row_values(os.path.join(CASES, "no_such_values.csv"), "offset_before_trim")
+    with pytest.raises(m.StreamError):
+        m.read_row_values(os.path.join(CASES, "values_garbled.csv"), "offset_before_trim")
+    with pytest.raises(m.StreamError):
+        m.read_row_values(os.path.join(CASES, "values_mc.csv"), "no_such_row")
+    with pytest.raises(m.StreamError):
+        m.read_row_values(os.path.join(CASES, "wrdata_ok.txt"), "offset_before_trim")
+    with pytest.raises(m.StreamError):
+        m.spread([("s1", 1.0)], -15, 15)
