@@ -64,4 +64,4 @@ restart-check:
 # cold (high supply), fast and hot (low supply), and passives against transistors
 CROSSINGS := ss_1p32V_m40C,ff_1p08V_85C,ss_1p08V_85C_bcs,ff_1p32V_m40C_wcs
 crossings:
-	signoff sim benches/crossings.toml tgate_char comp_char clkgen_char pm1 noise pm2 int2_step --corner $(CROSSINGS) -j 2
+	signoff sim benches/crossings.toml tgate_char comp_char clkgen_char pm1 noise int1_packet pm2 int2_step --corner $(CROSSINGS) -j 2

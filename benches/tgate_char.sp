@@ -82,6 +82,11 @@ XLK la lb len 0 nsw w=0.7u
 Vta ta 0 0.3
 Vtb tb 0 0.3
 XLT ta tb len lenb vdd 0 tgate
+* Tests 3 and 5 (clkgen, dacdrv, OTA1 and their inverters) run on vdd35, which ramps from zero
+* over the first 0.3 us: the operating points of tests 1 and 4 then hold them unpowered, since at
+* ss_1p32V_m40C the kit's PSP model found no operating point of OTA1 and clkgen's latches at full
+* supply (the power-up of the whole-circuit harness); test 2 starts at 100 ns on vdd itself.
+Vdd35 vdd35 0 PWL(0 0 0.3u {vdd})
 * --- 5: charge injection into a summing node held by OTA1 ---
 Vcmi5 cmi5s 0 0.3
 Rcmi5 cmi5s vcmi5 100
@@ -91,8 +96,8 @@ Vrfn5 rfn5s 0 {vdd/2-0.3}
 Rrfn5 rfn5s vrefn5 100
 Vtrn5 trn5s 0 0.15
 Rtrn5 trn5s vtrimn5 100
-Iib5 vdd ib5 5u
-Rib5 vdd ib5 10Meg
+Iib5 vdd35 ib5 5u
+Rib5 vdd35 ib5 10Meg
 * static levels through 200 Ohm for the switches that stay on
 Vhi5 hi5s 0 {vdd}
 Rhi5 hi5s hi5 200
@@ -108,7 +113,7 @@ Vc52 c52s 0 PULSE(0 {vdd} {ts/2+20n} 5n 5n {ts/2-45n} {ts})
 Rc52 c52s c52 200
 Vc52b c52bs 0 PULSE({vdd} 0 {ts/2+20n} 5n 5n {ts/2-45n} {ts})
 Rc52b c52bs c52b 200
-XOTA5 sump5 sumn5 x1p5 x1n5 vcmo5 ib5 c51 c51b c52 c52b rst5 vdd 0 cmc5 cmc5 ota1
+XOTA5 sump5 sumn5 x1p5 x1n5 vcmo5 ib5 c51 c51b c52 c52b rst5 vdd35 0 cmc5 cmc5 ota1
 XC51 sump5 x1n5 cap_cmim w=32.86u l=32.86u
 XC52 sump5 x1n5 cap_cmim w=32.86u l=32.86u
 XC53 sump5 x1n5 cap_cmim w=32.86u l=32.86u
@@ -124,8 +129,8 @@ Cws5n sumn5 0 20f
 * DAC1 caps: the p side's top-plate switch is the one under test
 Vck5 ck5s 0 PULSE(0 {vdd} 4.3u 5n 5n 10u 20u)
 Rck5 ck5s ck5 200
-XIE51 ck5 en5 vdd 0 inv
-XIE52 en5 enb5 vdd 0 inv
+XIE51 ck5 en5 vdd35 0 inv
+XIE52 en5 enb5 vdd35 0 inv
 XTD5p sump5 dt5p en5 0 nsw w=0.7u
 XCD5p dt5p db5p cap_cmim w=19.71u l=19.71u
 XTB5p db5p vrefn5 hi5 0 nsw
@@ -142,16 +147,16 @@ XTTB5n tb5n vtrimn5 hi5 0 nsw
 * INT1's reset switches, released at 1 us (rst through 200 Ohm, 5 ns edge; rstb from a kit inverter)
 Vrs5 rs5s 0 PWL(0 {vdd} 1u {vdd} 1.005u 0)
 Rrs5 rs5s rst5 200
-XIR5 rst5 rstb5 vdd 0 inv
+XIR5 rst5 rstb5 vdd35 0 inv
 XTRS5p sump5 vcmi5 rst5 0 nsw w=0.7u
 XTRS5n sumn5 vcmi5 rst5 0 nsw w=0.7u
-XTRO5p x1p5 vcmo5 rst5 rstb5 vdd 0 tgate wn=8u wp=24u nf=8
-XTRO5n x1n5 vcmo5 rst5 rstb5 vdd 0 tgate wn=8u wp=24u nf=8
+XTRO5p x1p5 vcmo5 rst5 rstb5 vdd35 0 tgate wn=8u wp=24u nf=8
+XTRO5n x1n5 vcmo5 rst5 rstb5 vdd35 0 tgate wn=8u wp=24u nf=8
 * --- 3: dacdrv with clkgen ---
 Vclk clks 0 PULSE(0 {vdd} 0.5u 5n 5n {ts/2-5n} {ts})
 Rclk clks clk 200
 Vrst rst 0 0
-XG clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd 0 clkgen
+XG clk rst phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd35 0 clkgen
 * clkgen outputs' other loads: 150 fF each (MIM 10u x 10u), phic 20 fF
 XL1 phi1 0 cap_cmim w=10u l=10u
 XL2 phi1b 0 cap_cmim w=10u l=10u
@@ -165,19 +170,19 @@ XL9 phic 0 cap_cmim w=3.5u l=3.5u
 * bs: toggles 12 ns after each clk rise (after phic rises, before phi1d), through 200 Ohm
 Vbs bss 0 PULSE(0 {vdd} {0.5u+12n} 2n 2n {ts-2n} {2*ts})
 Rbs bss bsr 200
-XIB1 bsr bsb vdd 0 inv
-XIB2 bsb bs vdd 0 inv
-XD bs bsb phi1d phi2d ea eab eb ebb vdd 0 dacdrv
+XIB1 bsr bsb vdd35 0 inv
+XIB2 bsb bs vdd35 0 inv
+XD bs bsb phi1d phi2d ea eab eb ebb vdd35 0 dacdrv
 * the DAC switches that the enables drive, a side's reference to its cap, as in DAC1 and DAC2:
 * vrefp through a PMOS switch, vrefn through an NMOS switch
 Vrp vrps 0 {vdd/2+0.3}
 Rrp vrps vrefp 100
 Vrn vrns 0 {vdd/2-0.3}
 Rrn vrns vrefn 100
-XSA1 vrefp bpp eab vdd 0 psw
+XSA1 vrefp bpp eab vdd35 0 psw
 XSB1 vrefn bpp eb 0 nsw
 XSA2 vrefn bpn ea 0 nsw
-XSB2 vrefp bpn ebb vdd 0 psw
+XSB2 vrefp bpn ebb vdd35 0 psw
 XCP bpp 0 cap_cmim w=19.7u l=19.7u
 XCN bpn 0 cap_cmim w=19.7u l=19.7u
 .option method=gear reltol=1e-4

@@ -130,3 +130,39 @@ summing node held by OTA1 (tests 4 and 5 of its header). Runs of 2026-12-23, sch
   network (C_int1, detector, DAC1, trim), read from x1 as C_int1 dx1: 0.62-0.78 fC into the node,
   under the 1 fC budget, against the charge that the same switch puts onto 1 pF from
   100 Ohm (q_inj_fc), 0.83-0.92 of it. x1 did not move before the edge (under 1 uV over 0.2 us).
+
+## Summing-node and reference switches: one device where the level allows (tgate_leak_85c mended)
+
+- Seen: above, an open unit tgate delivered 12.2 pA into a summing node at ss_1p08V_85C (budget
+  10 pA), from its PMOS diffusion's junction to the n-well at vdd.
+- Cause: a tgate where no PMOS was needed. Every switch that touches a summing node sits at vcmi
+  (0.3 V) and every switch at vrefn (vdd/2 - 0.3) or vtrimn (0.15 V) is low in the supply, where
+  an NMOS alone is on with 0.5-0.9 V of overdrive; the switches at vrefp (vdd/2 + 0.3) are high,
+  where a PMOS alone is on.
+- Fix: cells/nsw.spice (one NMOS, gate en) and cells/psw.spice (one PMOS, gate enb): INT1's DAC1
+  and trim top-plate switches and its summing-node reset are nsw of 0.7 um (less charge than
+  1 um: q_sum_fc was -0.98 fC at tt with 1 um); the DAC1 and DAC2 bottom-plate switches, psw
+  at vrefp and nsw at vrefn; the trim's vtrimn switches nsw. The tgates stay where a level sits
+  mid-rail (vtrimp 0.45 V selection, vcmo). 33 MOSFETs fewer in the modulator (about 358 to
+  325), and no n-well diode on either summing node. A whole-circuit step at tt costs 650.6 s of
+  CPU for 956 us (0.68 s a simulated us; `signoff sim signoff/stiloop.toml step --corner
+  tt_1p20V_27C`, 59.937 nA, schematic), against about 0.9-1.1 s a us before.
+- Runs of 2026-12-23, schematic, `signoff sim benches/blocks.toml tgate_char --corner
+  tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C -j 2` (after the deck's vdd35 change,
+  which left every figure at these corners as it was):
+
+| corner | leak_pa (nsw 0.7u) | leak_tgate_pa | q_sum_fc | ron_nsw_0p3_kohm | ron_nsw_vrefn_kohm | ron_psw_vrefp_kohm | dacdrv_overlap_mv |
+|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 0.011 | -1.49 | -0.67 | 1.39 | 1.39 | 1.17 | 1.10 |
+| ss_1p08V_85C | 0.020 | -12.2 | -0.51 | 2.73 | 2.03 | 1.72 | 0.73 |
+| ss_1p08V_m40C | 0.001 | -0.17 | -0.48 | 3.12 | 2.13 | 1.74 | 0.59 |
+| ff_1p32V_m40C | 0.023 | -3.76 | -0.93 | 0.89 | 1.03 | 0.79 | 1.50 |
+
+  The open nsw's leakage is under the 0.3 pA that gmin resolves at every corner, against the
+  10 pA budget; its injection into the held summing node (q_sum_fc, now signed as charge
+  delivered: the NMOS takes electrons into the node) is 0.48-0.93 fC, inside 1 fC; the single
+  devices meet the 5 kOhm on-resistance budget at their levels (0.79-3.12 kOhm).
+  int1_packet at tt_1p20V_27C (`signoff sim benches/blocks.toml int1_packet --corner
+  tt_1p20V_27C`): packets 349.51 / 350.46 fC, code 0 -0.006 nA, trim steps 0.994 / 1.988 /
+  3.975 / 7.949 / -15.897 nA, the same as before the change.
+
