@@ -22,7 +22,8 @@ was not drawn in this circuit).
 Every sample's chain completed: 5-14 pieces, 0-3 restarts, 0-4 decision retries; 112-253 s of
 CPU a sample, 82 CPU-minutes in all, two samples at a time.
 
-With 5 nA of dark current applied, the modulator's own offset is about +0.55 nA at this corner
-(0.00-0.05 nA at tt_1p20V_27C, CI of ef595d0), and mismatch moves it by 0.09 nA sigma: the
-6-sigma spread is about 0.6 nA, far inside both the +/-15 nA row and the trim's -16 to +15 nA.
-No sample failed.
+With 5 nA of dark current applied, the reading at the corner's capacitance averages 5.00 nA: the
+modulator's own offset is under 0.1 nA here, and the nominal reading (the row's figure, the one
+further from zero) is 11% high because this corner's MIM capacitance is 0.90 of typical.
+Mismatch moves either reading by under 0.1 nA sigma, so a 6-sigma spread of about 0.6 nA sits
+far inside both the +/-15 nA row and the trim's -16 to +15 nA. No sample failed.
