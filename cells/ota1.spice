@@ -98,28 +98,31 @@ XCSn cmc outn cap_cmim w=16.28u l=16.28u
 * leaves on Cr
 XCRp crtp crbp cap_cmim w=11.49u l=11.49u
 XCRn crtn crbn cap_cmim w=11.49u l=11.49u
-XT1p crbp vcmo phi1 phi1b vdd vss tgate
-XT2p crtp ib phi1 phi1b vdd vss tgate
-XT3p crbp outp phi2 phi2b vdd vss tgate
-XT4p crtp cmc phi2 phi2b vdd vss tgate
-XT1n crbn vcmo phi1 phi1b vdd vss tgate
-XT2n crtn ib phi1 phi1b vdd vss tgate
-XT3n crbn outn phi2 phi2b vdd vss tgate
-XT4n crtn cmc phi2 phi2b vdd vss tgate
+* each switch a transmission gate of the unit tgate's devices (cells/tgate.spice: NMOS 1u,
+* PMOS 3u, both at minimum length), written out as devices because this cell is drawn
+XT1pn crbp phi1 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT1pp crbp phi1b vcmo vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XT2pn crtp phi1 ib vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT2pp crtp phi1b ib vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XT3pn crbp phi2 outp vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT3pp crbp phi2b outp vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XT4pn crtp phi2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT4pp crtp phi2b cmc vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XT1nn crbn phi1 vcmo vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT1np crbn phi1b vcmo vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XT2nn crtn phi1 ib vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT2np crtn phi1b ib vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XT3nn crbn phi2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT3np crbn phi2b outn vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XT4nn crtn phi2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT4np crtn phi2b cmc vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * preset: rst ties cmc to vbn, with the outputs held at vcmo by INT1's reset switches, so Cs
-* starts at vcmo - vbn (its steady-state charge)
-XIR rst rstb vdd vss inv
-XT5 cmc ib rst rstb vdd vss tgate
-
-* ---- estimated wire loads ----
-* folding nodes: drains of the pair, sinks and cascode sources, about 40 um of Metal1/2
-Cwfa fa vss 5f
-Cwfb fb vss 5f
-* outputs: to C_int1, INT2's sampling switch and the CMFB, about 100 um of Metal2
-Cwop outp vss 10f
-Cwon outn vss 10f
-* cmc: Cs, the switches and four sink gates, about 60 um
-Cwcmc cmc vss 6f
-* common source of the pair
-Cwcs ncs vss 4f
+* starts at vcmo - vbn (its steady-state charge); rstb from an inverter of the unit inv's devices
+* (cells/inv.spice)
+XIRp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XIRn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XT5n cmc rst ib vss sg13_lv_nmos w=1u l=0.13u ng=1
+XT5p cmc rstb ib vdd sg13_lv_pmos w=3u l=0.13u ng=1
+* No estimated wire loads: the cell is drawn (layout/int1.py), and the benches simulate its
+* extracted netlist.
 .ends ota1

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+"""INT1's layout (Stiloop's first integrator) in IHP SG13G2, with klayout.db and the kit's PCells.
+
+    $PYTHON_EXE layout/int1.py [OUTDIR]        writes OUTDIR/{ota1,int1sc,trim,int1}.gds
+                                               (default build/gds)
+
+Each leaf cell of the configuration (ota1, int1sc, trim) is one GDS file with its ports labelled
+on Metal3 in its top cell; int1.gds places the three side by side. The cells are drawn the same
+way: the kit's MOSFET PCells in rows (one finger a device where a pair is interleaved, the
+schematic's fingers otherwise), each row with a gate channel above it and a source/drain channel
+below it (Metal2 tracks, Metal1 stubs); a net that leaves its channel runs on a Metal3 spine at
+the cell's right-hand side; MIM capacitors sit above the rows and reach the spines through Metal4
+tracks. The wiring of each cell is written out below, device by device, with the schematic's net
+names (cells/*.spice). Dimensions in um.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+PDK = os.environ.get("PDK_ROOT")
+if not PDK:
+    sys.exit("int1.py: PDK_ROOT is not set")
+_KL = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [_KL, os.path.join(_KL, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's PCell library SG13_dev)
+
+LIB = "SG13_dev"
+L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0),
+     "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0)}
+PIN = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "M4": (50, 2), "M5": (67, 2)}
+VIA = {("M1", "M2"): "V1", ("M2", "M3"): "V2", ("M3", "M4"): "V3", ("M4", "M5"): "V4"}
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+
+TRACK = 0.7          # channel track pitch (Metal2 0.3 wide, 0.4 apart)
+SPINE = 0.8          # spine pitch (Metal3 0.3 wide)
+GAP = 0.8            # between devices in a row
+
+
+def um(v):
+    return int(round(v * 1000))
+
+
+class Cell:
+    """One drawn cell: rows of devices with their channels, spines, caps and port labels."""
+
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.c = layout.create_cell(name)
+        self.name = name
+        self.rows = []
+        self.caps = []
+        self.ports = []
+        self.extra_spine_nets = []
+
+    # ---- primitives ----
+    def box(self, layer, x1, y1, x2, y2):
+        li = self.ly.layer(*L[layer])
+        self.c.shapes(li).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                        um(max(x1, x2)), um(max(y1, y2))))
+
+    def pcell(self, name, x, y, rot=0, **params):
+        pc = self.ly.create_cell(name, LIB, {k: v for k, v in params.items()})
+        if pc is None:
+            sys.exit(f"int1.py: the kit has no PCell {name}")
+        self.c.insert(db.CellInstArray(pc.cell_index(),
+                                       db.Trans(rot, False, um(x), um(y))))
+        return pc
+
+    def via(self, x, y, lo, hi):
+        """A via stack at (x, y) from metal lo to metal hi: 0.19 um cuts, pads 0.29 x 0.5 on the
+        layers between (minimum area), 0.29 square on the end layers."""
+        i, j = METALS.index(lo), METALS.index(hi)
+        for k in range(i, j):
+            a, b = METALS[k], METALS[k + 1]
+            self.box(VIA[(a, b)], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for k in range(i, j + 1):
+            m = METALS[k]
+            if i < k < j:
+                self.box(m, x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+            elif m == "M1":
+                self.box(m, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            else:
+                self.box(m, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def label(self, net, layer, x, y):
+        li = self.ly.layer(*PIN[layer])
+        self.c.shapes(li).insert(db.Box(um(x - 0.1), um(y - 0.1), um(x + 0.1), um(y + 0.1)))
+        self.c.shapes(li).insert(db.Text(net, db.Trans(um(x), um(y))))
+
+    # ---- devices: each returns (width, height, pins); pins (net, x, 'up'|'down', y_edge) ----
+    def mos(self, kind, wf, l, ng, x, sd, g):
+        """A MOSFET PCell at x (active from y = 0 to wf), ng fingers of wf; sd: the ng + 1
+        stripe nets from left to right; g: the gate net, a poly strap with contacts above the
+        active, its Metal1 strap the gate pin."""
+        assert len(sd) == ng + 1
+        self.pcell("nmos" if kind == "n" else "pmos", x, 0, w=f"{wf * ng:.3f}u", l=f"{l}u",
+                   ng=str(ng))
+        pitch = l + 0.38
+        pins = [(n, x + 0.15 + i * pitch, "down", 0.3) for i, n in enumerate(sd)]
+        g0, g1 = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
+        self.box("GatPoly", g0, wf + 0.10, g1, wf + 0.48)
+        xs = [x + 0.34 + i * pitch + l / 2 for i in range(ng)]
+        if ng == 1 and l < 0.3:
+            xs = [x + 0.34 + l / 2]
+        for xc in xs:
+            self.box("Cont", xc - 0.08, wf + 0.21, xc + 0.08, wf + 0.37)
+        self.box("GatPoly", min(g0, xs[0] - 0.15), wf + 0.10, max(g1, xs[-1] + 0.15), wf + 0.48)
+        self.box("M1", xs[0] - 0.13, wf + 0.21, xs[-1] + 0.13, wf + 0.37)
+        pins.append((g, (xs[0] + xs[-1]) / 2, "up", wf + 0.3))
+        width = 0.15 + ng * pitch + 0.15 + 0.3
+        return width, wf + 0.5, pins
+
+    def tap(self, kind, x, net):
+        """A 1 um substrate (p) or n-well (n) tap; its Metal1 to the channel below."""
+        self.pcell("ptap1" if kind == "p" else "ntap1", x, 0, w="1u", l="1u")
+        return 1.0, 1.0, [(net, x + 0.5, "down", 0.5)]
+
+    def res(self, kind, w, l, x, a, b):
+        """A resistor PCell turned along x (a at the left end, b at the right); both ends'
+        Metal1 pads reach down into the channel."""
+        self.pcell(kind, x + l + 0.41, 0, rot=1, w=f"{w}u", l=f"{l}u", b="0")
+        # turned by 90 degrees: the body from x to x + l, 0 to w in y... (PCell's -y is +x)
+        return l + 0.82 + 0.3, w, [(a, x + l + 0.41 + 0.28, "down", w / 2),
+                                   (b, x + 0.41 - 0.28 + 0.0, "down", w / 2)]
+
+    # ---- rows ----
+    def row(self, items, well=None, gap=GAP):
+        """items: callables f(x) -> (width, height, pins), placed left to right. well: the net
+        of an n-well drawn over the whole row."""
+        self.rows.append((items, well, gap))
+
+    def cap(self, top, bot, w, x, y):
+        """A cap_cmim (MIM from (x, y), w square), top plate net first as in the schematic."""
+        self.caps.append((top, bot, w, x, y))
+
+    # ---- build ----
+    def build(self, ports):
+        """Places the rows from the top down, their channels, spines, caps and labels."""
+        ly = self.ly
+        placed = []
+        ytop = 0.0
+        for items, well, gap in self.rows:
+            # place into a scratch offset first: devices at y = 0 of a fresh cell
+            sub = ly.create_cell(f"{self.name}_r{len(placed)}")
+            host = Cell.__new__(Cell)
+            host.ly, host.c, host.name = ly, sub, sub.name
+            x, pins, hmax = 0.0, [], 0.0
+            for f in items:
+                wd, ht, ps = f(host, x)
+                pins += ps
+                hmax = max(hmax, ht)
+                x += wd + gap
+            placed.append((sub, pins, hmax, x, well))
+        xmax = max(p[3] for p in placed)
+        # channel nets per row
+        layout_rows = []
+        y = 0.0
+        for sub, pins, hmax, wdt, well in placed:
+            up = [p for p in pins if p[2] == "up"]
+            dn = [p for p in pins if p[2] == "down"]
+            unets = list(dict.fromkeys(p[0] for p in up))
+            dnets = list(dict.fromkeys(p[0] for p in dn))
+            # gate channel on top (tracks from y downwards), then the row, then the SD channel
+            gch = [y - 0.8 - k * TRACK for k in range(len(unets))]
+            ybase = (gch[-1] if gch else y) - 1.0 - hmax
+            dch = [ybase - 1.2 - k * TRACK for k in range(len(dnets))]
+            layout_rows.append((sub, up, dn, dict(zip(unets, gch)), dict(zip(dnets, dch)),
+                                ybase, hmax, wdt, well))
+            y = (dch[-1] if dch else ybase) - 1.2
+        # nets that need a spine: on more than one channel, ports, caps
+        count = {}
+        for r in layout_rows:
+            for n in list(r[3]) + list(r[4]):
+                count[n] = count.get(n, 0) + 1
+        capnets = [n for c in self.caps for n in c[:2]]
+        spined = [n for n in ports if n in count or n in capnets]
+        spined += [n for n in count if count[n] > 1 and n not in spined]
+        spined += [n for n in capnets if n not in spined]
+        missing = [n for n in ports if n not in spined]
+        if missing:
+            sys.exit(f"int1.py: {self.name}: ports {missing} are on no device")
+        sx = {n: xmax + 2.0 + k * SPINE for k, n in enumerate(spined)}
+        span = {n: [] for n in spined}
+        for sub, up, dn, gt, dt, ybase, hmax, wdt, well in layout_rows:
+            self.c.insert(db.CellInstArray(sub.cell_index(), db.Trans(0, False, 0, um(ybase))))
+            for pins, tracks, sgn in ((up, gt, 1), (dn, dt, -1)):
+                for n, px, _, yedge in pins:
+                    ty = tracks[n]
+                    y0 = ybase + yedge
+                    self.box("M1", px - 0.08, min(y0, ty), px + 0.08, max(y0, ty))
+                    self.via(px, ty, "M1", "M2")
+                for n, ty in tracks.items():
+                    xs = [p[1] for p in pins if p[0] == n]
+                    x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+                    if n in sx:
+                        x2 = sx[n] + 0.2
+                        self.via(sx[n], ty, "M2", "M3")
+                        span[n].append(ty)
+                    self.box("M2", x1, ty - 0.15, x2, ty + 0.15)
+            if well:
+                self.box("NWell", -0.7, ybase - 0.7, wdt - GAP + 0.7, ybase + hmax + 0.4)
+        # caps above the rows: an Metal4 track a cap net, tabs down from the plates
+        ycap_tracks = {}
+        if self.caps:
+            ytr = 2.0
+            for k, n in enumerate(dict.fromkeys(capnets)):
+                ycap_tracks[n] = ytr + k * 1.2
+            ycap = ytr + len(ycap_tracks) * 1.2 + 2.5
+            for top, bot, w, cx, cy in self.caps:
+                x0, y0 = cx, ycap + cy
+                self.pcell("cmim", x0, y0, w=f"{w}u", l=f"{w}u")
+                # bottom plate (Metal5) tab down to its Metal4 track
+                tb = ycap_tracks[bot]
+                self.box("M5", x0 + 0.5, tb - 0.3, x0 + 1.1, y0 - 0.3)
+                self.via(x0 + 0.8, tb, "M4", "M5")
+                self.box("M4", x0 + 0.5, tb - 0.25, sx[bot] + 0.25, tb + 0.25)
+                # top plate (TopMetal1) tab down to a Metal5 island on its Metal4 track
+                tt = ycap_tracks[top]
+                xt = x0 + w - 1.2
+                self.box("TM1", xt - 0.82, tt - 0.85, xt + 0.82, y0 + 1.5)
+                self.box("M5", xt - 0.35, tt - 0.45, xt + 0.35, tt + 0.45)
+                self.box("TV1", xt - 0.21, tt - 0.21, xt + 0.21, tt + 0.21)
+                self.via(xt, tt, "M4", "M5")
+                self.box("M4", x0 + 0.5, tt - 0.25, sx[top] + 0.25, tt + 0.25)
+            for n, ty in ycap_tracks.items():
+                self.via(sx[n], ty, "M3", "M4")
+                span[n].append(ty)
+        for n in spined:
+            ys = span[n] or [0.0]
+            self.box("M3", sx[n] - 0.15, min(ys) - 0.3, sx[n] + 0.15, max(ys) + 0.3)
+            if n in ports:
+                self.label(n, "M3", sx[n], max(ys))
+        return self.c
+
+
+def dev_mos(kind, wf, l, ng, sd, g):
+    return lambda c, x: c.mos(kind, wf, l, ng, x, sd, g)
+
+
+def dev_tap(kind, net):
+    return lambda c, x: c.tap(kind, x, net)
+
+
+def dev_res(kind, w, l, a, b):
+    return lambda c, x: c.res(kind, w, l, x, a, b)
+
+
+def write(cell, outdir):
+    path = os.path.join(outdir, f"{cell.name}.gds")
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(cell.c.cell_index())
+    cell.ly.write(path, opt)
+    return path
+
+
+def units(kind, wf, l, pattern, nets, gates, well_net):
+    """One single-finger device a letter of pattern (common centroid in one row), with a dummy
+    at each end whose terminals all sit on well_net (a shorted dummy: no device in LVS) and a
+    tap to well_net in the middle (latch-up distance). nets:
+    letter -> (drain, source); gates: letter -> gate net. Sources face the same way in every unit."""
+    devs = [dev_mos(kind, wf, l, 1, [well_net, well_net], well_net)]
+    for k, ch in enumerate(pattern):
+        if k == len(pattern) // 2:
+            devs.append(dev_tap("n" if kind == "p" else "p", well_net))
+        d, s_ = nets[ch]
+        devs.append(dev_mos(kind, wf, l, 1, [s_, d], gates[ch]))
+    devs.append(dev_mos(kind, wf, l, 1, [well_net, well_net], well_net))
+    return devs
+
+
+def alt(s, d, ng):
+    """Stripe nets of an ng-finger device, sources at both ends for even ng."""
+    return [s if i % 2 == 0 else d for i in range(ng + 1)]
+
+
+def tg_n(a, b, en):
+    return dev_mos("n", 1.0, 0.13, 1, [a, b], en)
+
+
+def tg_p(a, b, enb):
+    return dev_mos("p", 3.0, 0.13, 1, [a, b], enb)
+
+
+OTA1_PORTS = ["inp", "inn", "outp", "outn", "vcmo", "ib", "phi1", "phi1b", "phi2", "phi2b",
+              "rst", "vdd", "vss", "cmc", "cmcg"]
+
+
+def build_ota1(ly):
+    """ota1 (cells/ota1.spice). Rows from the top: PMOS on vdd (tail, top sources, cascodes,
+    bias, switch PMOS), the input pair in its own n-well on ncs (one finger a unit, ABBA x 5),
+    the folding sinks (one finger a unit, CDDC ABBA ABBA ABBA CDDC: A = XM3p, B = XM3n,
+    C = XM3cp, D = XM3cn), the NMOS cascodes and bias, the switch NMOS, the resistors; the
+    CMFB's caps on top."""
+    c = Cell(ly, "ota1")
+    pt, nt = dev_tap("p", "vss"), dev_tap("n", "vdd")
+    # PMOS on vdd: tail XM0 (30 x 5u/1u, in two halves for the taps between), top sources XM6p/n, cascodes XM5p/n, bias XMB2,
+    # XMB2C, XMB5, the inverter's and the switches' PMOS
+    c.row([nt, dev_mos("p", 5.0, 1.0, 15, alt("vdd", "ncs", 15), "vbp"), nt,
+           dev_mos("p", 5.0, 1.0, 15, alt("vdd", "ncs", 15), "vbp"), nt,
+           dev_mos("p", 5.0, 1.0, 4, alt("vdd", "pa", 4), "vbp"),
+           dev_mos("p", 5.0, 0.5, 4, alt("pa", "outn", 4), "vcp"),
+           dev_mos("p", 5.0, 0.5, 4, alt("pb", "outp", 4), "vcp"),
+           dev_mos("p", 5.0, 1.0, 4, alt("vdd", "pb", 4), "vbp"), nt,
+           dev_mos("p", 5.0, 1.0, 4, alt("vdd", "nd2", 4), "vbp"),
+           dev_mos("p", 5.0, 0.5, 4, alt("nd2", "vbp", 4), "vcp"),
+           dev_mos("p", 5.0, 0.5, 4, alt("nrp", "vcp", 4), "vcp"), nt,
+           dev_mos("p", 1.0, 0.13, 1, ["vdd", "rstb"], "rst"),
+           tg_p("crbp", "vcmo", "phi1b"), tg_p("crtp", "ib", "phi1b"),
+           tg_p("crbp", "outp", "phi2b"), tg_p("crtp", "cmc", "phi2b"),
+           tg_p("crbn", "vcmo", "phi1b"), tg_p("crtn", "ib", "phi1b"),
+           tg_p("crbn", "outn", "phi2b"), tg_p("crtn", "cmc", "phi2b"),
+           tg_p("cmc", "ib", "rstb"), nt], well="vdd")
+    # input pair, own n-well on ncs
+    ncs_t = dev_tap("n", "ncs")
+    c.row([ncs_t] + units("p", 10.0, 0.5, "ABBAABBAABBAABBAABBA",
+                          {"A": ("fa", "ncs"), "B": ("fb", "ncs")},
+                          {"A": "inp", "B": "inn"}, "ncs") + [ncs_t], well="ncs")
+    # folding sinks
+    c.row([pt] + units("n", 10.0, 2.0, "CDDCABBAABBAABBACDDC",
+                       {"A": ("fa", "vss"), "B": ("fb", "vss"), "C": ("fa", "vss"),
+                        "D": ("fb", "vss")},
+                       {"A": "ib", "B": "ib", "C": "cmcg", "D": "cmcg"}, "vss") + [pt])
+    # NMOS cascodes XM4p/n and the bias stack's long devices
+    c.row([pt, dev_mos("n", 20.0, 4.0, 4, alt("fa", "outn", 4), "vcn"),
+           dev_mos("n", 20.0, 4.0, 4, alt("fb", "outp", 4), "vcn"), pt,
+           dev_mos("n", 20.0, 4.0, 4, alt("nrn", "vcn", 4), "vcn"),
+           dev_mos("n", 20.0, 4.0, 4, alt("nd0", "ib", 4), "vcn"), pt,
+           dev_mos("n", 20.0, 4.0, 4, alt("nd1", "vbp", 4), "vcn"), pt])
+    # bias NMOS units and the switches' and the inverter's NMOS
+    c.row([pt, dev_mos("n", 10.0, 2.0, 2, alt("vss", "nd0", 2), "ib"),
+           dev_mos("n", 10.0, 2.0, 2, alt("vss", "nd1", 2), "ib"),
+           dev_mos("n", 10.0, 2.0, 2, alt("vss", "vcp", 2), "ib"), pt,
+           dev_mos("n", 0.5, 0.13, 1, ["vss", "rstb"], "rst"),
+           tg_n("crbp", "vcmo", "phi1"), tg_n("crtp", "ib", "phi1"),
+           tg_n("crbp", "outp", "phi2"), tg_n("crtp", "cmc", "phi2"),
+           tg_n("crbn", "vcmo", "phi1"), tg_n("crtn", "ib", "phi1"),
+           tg_n("crbn", "outn", "phi2"), tg_n("crtn", "cmc", "phi2"),
+           tg_n("cmc", "ib", "rst"), pt])
+    # resistors: RP (rppd 58u), RX (rhigh 46u) and RN (rhigh 13u)
+    c.row([dev_res("rppd", 0.5, 58, "vdd", "nrp")])
+    c.row([dev_res("rhigh", 0.5, 46, "vdd", "vcn"), dev_res("rhigh", 0.5, 13, "nrn", "vss")])
+    # CMFB caps: sense Cs (top plate on cmc), refresh Cr
+    c.cap("cmc", "outp", 16.28, 0, 0)
+    c.cap("cmc", "outn", 16.28, 20, 0)
+    c.cap("crtp", "crbp", 11.49, 40, 0)
+    c.cap("crtn", "crbn", 11.49, 55, 0)
+    c.build(OTA1_PORTS)
+    return c
+
+
+def main():
+    outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds")
+    os.makedirs(outdir, exist_ok=True)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for c in [build_ota1(ly)]:
+        print(write(c, outdir))
+
+
+if __name__ == "__main__":
+    main()
