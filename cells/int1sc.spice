@@ -22,45 +22,51 @@ XCI6 sumn x1p cap_cmim w=32.86u l=32.86u
 XCI7 sumn x1p cap_cmim w=32.86u l=32.86u
 XCI8 sumn x1p cap_cmim w=32.86u l=32.86u
 
-* DAC1: one 586 fF cap a side (19.71u square: I_FS = C_dac x 0.6 V x 256 kHz = 90 nA), double swap.
+* DAC1: 586 fF a side (I_FS = C_dac x 0.6 V x 256 kHz = 90 nA) as two 13.92u squares (292.9 fF
+* each, 585.8 fF a side; one 19.71u square was 585.9 fF), so that the two sides share a centroid
+* in the array with C_int1 (layout/int1.py); double swap.
 * Top plate: vcmi in phi1, summing node in phi2 (these open first: bottom-plate sampling), NMOS
-* switches (cells/nsw.spice): both sides at 0.3 V, where a tgate's PMOS only adds n-well leakage.
+* switches (the devices of cells/nsw.spice, written out because this cell is drawn): both sides at
+* 0.3 V, where a tgate's PMOS only adds n-well leakage.
 * 0.7 um wide: about 1 fC of injection at 1 um (tgate_char q_sum_fc, tt_1p20V_27C), so 0.7 um
 * for the 1 fC budget, at about 4 kOhm (586 fF settles in a few ns).
 * Bottom plate: p side vrefp while ea, vrefn while eb; n side the other way (bs = 1: p side
 * falls 0.6 V from phi1d to phi2d and removes one packet from sump). ea/eb come from the top level.
 * vrefp (0.84-0.96 V) through a PMOS switch, vrefn (0.24-0.36 V) through an NMOS switch
-* (cells/psw.spice, cells/nsw.spice): each on with 0.78 V or more of drive, where a tgate's other
-* device is close to off.
-XTDAp dtp vcmi phi1 vss nsw w=0.7u
-XTDBp dtp sump phi2 vss nsw w=0.7u
-XCDp dtp dbp cap_cmim w=19.71u l=19.71u
-XTDCp dbp vrefp eab vdd vss psw
-XTDDp dbp vrefn eb vss nsw
-XTDAn dtn vcmi phi1 vss nsw w=0.7u
-XTDBn dtn sumn phi2 vss nsw w=0.7u
-XCDn dtn dbn cap_cmim w=19.71u l=19.71u
-XTDCn dbn vrefn ea vss nsw
-XTDDn dbn vrefp ebb vdd vss psw
+* (the devices of cells/psw.spice, 3u, and cells/nsw.spice, 1u): each on with 0.78 V or more of
+* drive, where a tgate's other device is close to off.
+XTDAp dtp phi1 vcmi vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+XTDBp dtp phi2 sump vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+XCDp1 dtp dbp cap_cmim w=13.92u l=13.92u
+XCDp2 dtp dbp cap_cmim w=13.92u l=13.92u
+XTDCp dbp eab vrefp vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XTDDp dbp eb vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XTDAn dtn phi1 vcmi vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+XTDBn dtn phi2 sumn vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+XCDn1 dtn dbn cap_cmim w=13.92u l=13.92u
+XCDn2 dtn dbn cap_cmim w=13.92u l=13.92u
+XTDCn dbn ea vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XTDDn dbn ebb vrefp vdd sg13_lv_pmos w=3u l=0.13u ng=1
 
-* reset: summing nodes to vcmi, outputs to vcmo; an inverter of its own for rstb
-XIR rst rstb vdd vss inv
+* reset: summing nodes to vcmi, outputs to vcmo; an inverter of its own for rstb (the unit inv's
+* devices, cells/inv.spice)
+XIRp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XIRn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * summing nodes: NMOS switches (both sides at vcmi), 0.7 um as DAC1's top-plate switches
-XTRSp sump vcmi rst vss nsw w=0.7u
-XTRSn sumn vcmi rst vss nsw w=0.7u
-* outputs: a switch of eight unit tgates' width a side, in eight fingers (about 11 kOhm where
+XTRSp sump rst vcmi vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+XTRSn sumn rst vcmi vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+* outputs: a transmission gate of eight unit tgates' width a side (cells/tgate.spice: NMOS 1u, PMOS
+* 3u a finger), in eight fingers (about 11 kOhm where
 * vcmo sits in the tgate's dead zone, 0.54 V at ss_1p08V_m40C, against 91 kOhm for one unit,
 * tgate_char):
 * OTA1's common-mode current during rst (up to 0.6 uA) then moves the held outputs by a few mV,
 * not by 45 mV. One eight-finger device, not eight instances: the same silicon, an eighth of the
 * model evaluations in every whole-circuit transient.
-XTROp x1p vcmo rst rstb vdd vss tgate wn=8u wp=24u nf=8
-XTROn x1n vcmo rst rstb vdd vss tgate wn=8u wp=24u nf=8
+XTROpn x1p rst vcmo vss sg13_lv_nmos w=8u l=0.13u ng=8
+XTROpp x1p rstb vcmo vdd sg13_lv_pmos w=24u l=0.13u ng=8
+XTROnn x1n rst vcmo vss sg13_lv_nmos w=8u l=0.13u ng=8
+XTROnp x1n rstb vcmo vdd sg13_lv_pmos w=24u l=0.13u ng=8
 
-* ---- estimated wire loads ----
-* DAC1 top and bottom plate nodes, about 30 um each
-Cwdtp dtp vss 3f
-Cwdtn dtn vss 3f
-Cwdbp dbp vss 4f
-Cwdbn dbn vss 4f
+* No estimated wire loads: the cell is drawn (layout/int1.py), and the benches simulate its
+* extracted netlist.
 .ends int1sc

@@ -52,7 +52,7 @@ class Cell:
         self.rows = []
         self.caps = []
         self.ports = []
-        self.extra_spine_nets = []
+        self.array = None
 
     # ---- primitives ----
     def box(self, layer, x1, y1, x2, y2):
@@ -154,6 +154,8 @@ class Cell:
                 x += wd + gap
             placed.append((sub, pins, hmax, x, well))
         xmax = max(p[3] for p in placed)
+        if self.array:
+            xmax = max(xmax, self.array.width + 1.0)
         # channel nets per row
         layout_rows = []
         y = 0.0
@@ -175,6 +177,8 @@ class Cell:
             for n in list(r[3]) + list(r[4]):
                 count[n] = count.get(n, 0) + 1
         capnets = [n for c in self.caps for n in c[:2]]
+        if self.array:
+            capnets += self.array.nets
         spined = [n for n in ports if n in count or n in capnets]
         spined += [n for n in count if count[n] > 1 and n not in spined]
         spined += [n for n in capnets if n not in spined]
@@ -184,15 +188,17 @@ class Cell:
         sx = {n: xmax + 2.0 + k * SPINE for k, n in enumerate(spined)}
         span = {n: [] for n in spined}
         for sub, up, dn, gt, dt, ybase, hmax, wdt, well in layout_rows:
-            self.c.insert(db.CellInstArray(sub.cell_index(), db.Trans(0, False, 0, um(ybase))))
-            for pins, tracks, sgn in ((up, gt, 1), (dn, dt, -1)):
+            xo = xmax - wdt                     # rows end at the spines: short tracks
+            self.c.insert(db.CellInstArray(sub.cell_index(),
+                                           db.Trans(0, False, um(xo), um(ybase))))
+            for pins, tracks in ((up, gt), (dn, dt)):
                 for n, px, _, yedge in pins:
                     ty = tracks[n]
                     y0 = ybase + yedge
-                    self.box("M1", px - 0.08, min(y0, ty), px + 0.08, max(y0, ty))
-                    self.via(px, ty, "M1", "M2")
+                    self.box("M1", xo + px - 0.08, min(y0, ty), xo + px + 0.08, max(y0, ty))
+                    self.via(xo + px, ty, "M1", "M2")
                 for n, ty in tracks.items():
-                    xs = [p[1] for p in pins if p[0] == n]
+                    xs = [xo + p[1] for p in pins if p[0] == n]
                     x1, x2 = min(xs) - 0.2, max(xs) + 0.2
                     if n in sx:
                         x2 = sx[n] + 0.2
@@ -200,7 +206,7 @@ class Cell:
                         span[n].append(ty)
                     self.box("M2", x1, ty - 0.15, x2, ty + 0.15)
             if well:
-                self.box("NWell", -0.7, ybase - 0.7, wdt - GAP + 0.7, ybase + hmax + 0.4)
+                self.box("NWell", xo - 0.7, ybase - 0.7, xo + wdt - GAP + 0.7, ybase + hmax + 0.4)
         # caps above the rows: an Metal4 track a cap net, tabs down from the plates
         ycap_tracks = {}
         if self.caps:
@@ -227,12 +233,132 @@ class Cell:
             for n, ty in ycap_tracks.items():
                 self.via(sx[n], ty, "M3", "M4")
                 span[n].append(ty)
+        if self.array:
+            for n, ty in self.array.draw(self, 3.0, sx).items():
+                self.via(sx[n], ty, "M3", "M4")
+                span[n].append(ty)
         for n in spined:
             ys = span[n] or [0.0]
             self.box("M3", sx[n] - 0.15, min(ys) - 0.3, sx[n] + 0.15, max(ys) + 0.3)
             if n in ports:
                 self.label(n, "M3", sx[n], max(ys))
         return self.c
+
+
+class CapArray:
+    """A MIM array in two rows facing a channel of Metal4 tracks between them, with a ring of
+    dummies (both plates on the ring's net) around it. columns: (size, upper net pair, lower net
+    pair) left to right; a net pair is (top plate, bottom plate); a column narrower than the
+    widest holds its unit next to the channel and a dummy of its own width on the far side."""
+
+    G = 2.0            # between MIM edges
+    RING = 5.0         # ring dummies' MIM width
+    OUT = 3.0          # the ring's Metal5 beyond its dummies, for their top-plate vias
+
+    def __init__(self, columns, ring_net):
+        self.columns = columns
+        self.ring = ring_net
+        self.S = max(c[0] for c in columns)
+        nets = []
+        for _, up, lo in columns:
+            nets += list(up) + list(lo)
+        self.nets = list(dict.fromkeys(nets + [ring_net]))
+        self.xs = []
+        x = 0.0
+        for size, _, _ in columns:
+            self.xs.append(x)
+            x += size + self.G
+        self.xend = x - self.G
+        left = self.G + self.RING + 0.6 + self.OUT
+        self.x0 = left                          # the array's origin from its left edge
+        self.width = left + self.xend + left
+
+    def dummy(self, c, x, y, wx, wy, out):
+        """A dummy MIM (wx x wy at x, y) whose top plate reaches the Metal5 below it through a
+        TopVia1 beyond its edge on side out ('l', 'r', 'b', 't'); the Metal5 there is the
+        ring's."""
+        c.pcell("cmim", x, y, w=f"{wx:.3f}u", l=f"{wy:.3f}u")
+        cx, cy = x + wx / 2, y + wy / 2
+        if out in "lr":
+            e = x if out == "l" else x + wx
+            d = -1 if out == "l" else 1
+            xv = e + d * 1.6
+            c.box("TM1", e - d * 1.0, cy - 0.82, xv + d * 0.63, cy + 0.82)
+            c.box("TV1", xv - 0.21, cy - 0.21, xv + 0.21, cy + 0.21)
+        else:
+            e = y if out == "b" else y + wy
+            d = -1 if out == "b" else 1
+            yv = e + d * 1.6
+            c.box("TM1", cx - 0.82, e - d * 1.0, cx + 0.82, yv + d * 0.63)
+            c.box("TV1", cx - 0.21, yv - 0.21, cx + 0.21, yv + 0.21)
+
+    def tab(self, c, top, bot, w, x0, y0, face, tracks):
+        """The unit's plates to their tracks: face 'down' (tracks below y0) or 'up' (above
+        y0 + w); Metal5 tab from the bottom plate, TopMetal1 tab from the top plate to a Metal5
+        island, each with a Via4 onto its Metal4 track."""
+        tb, tt = tracks[bot], tracks[top]
+        if face == "down":
+            xb, xt, edge = x0 + 0.8, x0 + w - 1.2, y0
+            c.box("M5", xb - 0.3, tb - 0.3, xb + 0.3, edge - 0.3)
+            c.box("TM1", xt - 0.82, tt - 0.85, xt + 0.82, edge + 1.5)
+        else:
+            xb, xt, edge = x0 + w / 2, x0 + 2.5, y0 + w
+            c.box("M5", xb - 0.3, edge + 0.3, xb + 0.3, tb + 0.3)
+            c.box("TM1", xt - 0.82, edge - 1.5, xt + 0.82, tt + 0.85)
+        c.via(xb, tb, "M4", "M5")
+        c.box("M5", xt - 0.35, tt - 0.45, xt + 0.35, tt + 0.45)
+        c.box("TV1", xt - 0.21, tt - 0.21, xt + 0.21, tt + 0.21)
+        c.via(xt, tt, "M4", "M5")
+        return [(bot, xb, tb), (top, xt, tt)]
+
+    def draw(self, c, ybase, sx):
+        """Draws the array with its lower ring's bottom at ybase; returns each net's track y."""
+        G, S, R, O = self.G, self.S, self.RING, self.OUT
+        ox = self.x0
+        ylo = ybase + O + 0.6 + R + G           # lower row's MIM bottom
+        tnets = [n for n in self.nets if n != self.ring] + [self.ring]
+        t0 = ylo + S + 0.6 + 2.4
+        tracks = {n: t0 + k * 1.2 for k, n in enumerate(tnets)}
+        yup = t0 + (len(tnets) - 1) * 1.2 + 2.5 + 0.6      # upper row MIM bottom
+        ytop = yup + S                                      # upper row's MIM top
+        vias = []
+        for (size, up, lo), x in zip(self.columns, self.xs):
+            x0 = ox + x
+            # lower row: the unit against the channel, a dummy below it if narrower
+            vias += self.tab(c, lo[0], lo[1], size, x0, ylo + S - size, "up", tracks)
+            c.pcell("cmim", x0, ylo + S - size, w=f"{size}u", l=f"{size}u")
+            if size < S - G - 1.2:
+                self.dummy(c, x0, ylo, size, S - size - G, "b")
+                c.box("M5", x0 - 0.6, ybase + O + 0.6 + R, x0 + size + 0.6, ylo + 0.6)
+            c.pcell("cmim", x0, yup, w=f"{size}u", l=f"{size}u")
+            vias += self.tab(c, up[0], up[1], size, x0, yup, "down", tracks)
+            if size < S - G - 1.2:
+                self.dummy(c, x0, yup + size + G, size, S - size - G, "t")
+                c.box("M5", x0 - 0.6, yup + size + G - 0.6, x0 + size + 0.6, ytop + G)
+            # ring dummies above and below the column
+            self.dummy(c, x0, ybase + O + 0.6, size, R, "b")
+            self.dummy(c, x0, ytop + G, size, R, "t")
+        # ring dummies left and right of each row
+        for yr in (ylo, yup):
+            self.dummy(c, ox - G - R, yr, R, S, "l")
+            self.dummy(c, ox + self.xend + G, yr, R, S, "r")
+        # the ring's Metal5 (every dummy's bottom plate and its top plate's via)
+        xl, xr = 0.0, self.width
+        yb, yt = ybase, ytop + G + R + 0.6 + O
+        c.box("M5", xl, yb, xr, yb + O + 0.6 + R + 0.6)
+        c.box("M5", xl, yt - (O + 0.6 + R + 0.6), xr, yt)
+        c.box("M5", xl, yb, xl + O + 0.6 + R + 0.6, yt)
+        c.box("M5", xr - (O + 0.6 + R + 0.6), yb, xr, yt)
+        # the ring's own track: a Via4 under the right-hand band
+        tr = tracks[self.ring]
+        xv = xr - 1.0
+        c.via(xv, tr, "M4", "M5")
+        vias.append((self.ring, xv, tr))
+        for n, ty in tracks.items():
+            xs = [v[1] for v in vias if v[0] == n]
+            c.box("M4", min(xs) - 0.3, ty - 0.25, sx[n] + 0.25, ty + 0.25)
+        self.top = yt
+        return tracks
 
 
 def dev_mos(kind, wf, l, ng, sd, g):
@@ -259,7 +385,8 @@ def units(kind, wf, l, pattern, nets, gates, well_net):
     """One single-finger device a letter of pattern (common centroid in one row), with a dummy
     at each end whose terminals all sit on well_net (a shorted dummy: no device in LVS) and a
     tap to well_net in the middle (latch-up distance). nets:
-    letter -> (drain, source); gates: letter -> gate net. Sources face the same way in every unit."""
+    letter -> (drain, source); gates: letter -> gate net. Sources face the same way in every
+    unit."""
     devs = [dev_mos(kind, wf, l, 1, [well_net, well_net], well_net)]
     for k, ch in enumerate(pattern):
         if k == len(pattern) // 2:
@@ -295,8 +422,8 @@ def build_ota1(ly):
     CMFB's caps on top."""
     c = Cell(ly, "ota1")
     pt, nt = dev_tap("p", "vss"), dev_tap("n", "vdd")
-    # PMOS on vdd: tail XM0 (30 x 5u/1u, in two halves for the taps between), top sources XM6p/n, cascodes XM5p/n, bias XMB2,
-    # XMB2C, XMB5, the inverter's and the switches' PMOS
+    # PMOS on vdd: tail XM0 (30 x 5u/1u, in two halves for the taps between), top sources
+    # XM6p/n, cascodes XM5p/n, bias XMB2, XMB2C, XMB5, the inverter's and the switches' PMOS
     c.row([nt, dev_mos("p", 5.0, 1.0, 15, alt("vdd", "ncs", 15), "vbp"), nt,
            dev_mos("p", 5.0, 1.0, 15, alt("vdd", "ncs", 15), "vbp"), nt,
            dev_mos("p", 5.0, 1.0, 4, alt("vdd", "pa", 4), "vbp"),
@@ -350,12 +477,48 @@ def build_ota1(ly):
     return c
 
 
+INT1SC_PORTS = ["sump", "sumn", "x1p", "x1n", "vrefp", "vrefn", "vcmi", "vcmo", "ea", "eab",
+                "eb", "ebb", "phi1", "phi2", "rst", "vdd", "vss"]
+
+
+def build_int1sc(ly):
+    """int1sc (cells/int1sc.spice): C_int1 (A: sump/x1n, B: sumn/x1p, 4 units a side) and DAC1
+    (two 13.92u halves a side, Dp: dtp/dbp, Dn: dtn/dbn) in one two-row array, common-centroid
+    in both directions: upper row A B Dp Dn B A, lower row B A Dn Dp A B, dummies around; the
+    switches in two rows below it."""
+    c = Cell(ly, "int1sc")
+    pt, nt = dev_tap("p", "vss"), dev_tap("n", "vdd")
+    c.row([nt, dev_mos("p", 3.0, 0.13, 8, alt("vcmo", "x1p", 8), "rstb"),
+           dev_mos("p", 3.0, 0.13, 8, alt("vcmo", "x1n", 8), "rstb"), nt,
+           dev_mos("p", 3.0, 0.13, 1, ["vrefp", "dbp"], "eab"),
+           dev_mos("p", 3.0, 0.13, 1, ["vrefp", "dbn"], "ebb"),
+           dev_mos("p", 1.0, 0.13, 1, ["vdd", "rstb"], "rst"), nt], well="vdd")
+    c.row([pt, dev_mos("n", 1.0, 0.13, 8, alt("vcmo", "x1p", 8), "rst"),
+           dev_mos("n", 1.0, 0.13, 8, alt("vcmo", "x1n", 8), "rst"), pt,
+           dev_mos("n", 0.7, 0.13, 1, ["vcmi", "dtp"], "phi1"),
+           dev_mos("n", 0.7, 0.13, 1, ["sump", "dtp"], "phi2"),
+           dev_mos("n", 1.0, 0.13, 1, ["vrefn", "dbp"], "eb"),
+           dev_mos("n", 0.7, 0.13, 1, ["vcmi", "dtn"], "phi1"),
+           dev_mos("n", 0.7, 0.13, 1, ["sumn", "dtn"], "phi2"),
+           dev_mos("n", 1.0, 0.13, 1, ["vrefn", "dbn"], "ea"), pt,
+           dev_mos("n", 0.7, 0.13, 1, ["vcmi", "sump"], "rst"),
+           dev_mos("n", 0.7, 0.13, 1, ["vcmi", "sumn"], "rst"),
+           dev_mos("n", 0.5, 0.13, 1, ["vss", "rstb"], "rst"), pt])
+    A, B = ("sump", "x1n"), ("sumn", "x1p")
+    Dp, Dn = ("dtp", "dbp"), ("dtn", "dbn")
+    big, dac = 32.86, 13.92
+    c.array = CapArray([(big, A, B), (big, B, A), (dac, Dp, Dn), (dac, Dn, Dp), (big, B, A),
+                        (big, A, B)], "vss")
+    c.build(INT1SC_PORTS)
+    return c
+
+
 def main():
     outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds")
     os.makedirs(outdir, exist_ok=True)
     ly = db.Layout()
     ly.dbu = 0.001
-    for c in [build_ota1(ly)]:
+    for c in [build_ota1(ly), build_int1sc(ly)]:
         print(write(c, outdir))
 
 
