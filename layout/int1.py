@@ -39,7 +39,12 @@ GAP = 0.8            # between devices in a row
 
 
 def um(v):
-    return int(round(v * 1000))
+    """um to database units (1 nm), on the kit's 5 nm grid."""
+    return 5 * int(round(v * 200))
+
+
+def snap(v):
+    return um(v) / 1000
 
 
 class Cell:
@@ -72,6 +77,7 @@ class Cell:
         """A via stack at (x, y) from metal lo to metal hi: 0.19 um cuts, pads 0.29 x 0.5 on the
         layers between (minimum area), 0.29 square on the end layers."""
         i, j = METALS.index(lo), METALS.index(hi)
+        x, y = snap(x), snap(y)
         for k in range(i, j):
             a, b = METALS[k], METALS[k + 1]
             self.box(VIA[(a, b)], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -234,7 +240,7 @@ class Cell:
                 self.via(sx[n], ty, "M3", "M4")
                 span[n].append(ty)
         if self.array:
-            for n, ty in self.array.draw(self, 3.0, sx).items():
+            for n, ty in self.array.draw(self, 3.0, sx):
                 self.via(sx[n], ty, "M3", "M4")
                 span[n].append(ty)
         for n in spined:
@@ -358,7 +364,122 @@ class CapArray:
             xs = [v[1] for v in vias if v[0] == n]
             c.box("M4", min(xs) - 0.3, ty - 0.25, sx[n] + 0.25, ty + 0.25)
         self.top = yt
-        return tracks
+        return list(tracks.items())
+
+
+class TrimArray:
+    """The trim's 62 units (8 x 8 less two dummies) in rows that alternate between the sides
+    as p n n p p n n p from the bottom, so that both sides' rows share a centroid; each row's
+    top plates are one TopMetal1 strap (tp or tn), each unit's bottom plate its own Metal5
+    plate with a Via4 onto its group's Metal4 track under the row; a ring of dummy units (both
+    plates on ring_net) around. groups: side -> {bottom net: units}."""
+
+    U = 2.895          # unit MIM side (cells/trim.spice)
+    GX = 1.6           # between units in a row (their Metal5 plates 0.4 apart)
+    PY = 4.7           # row pitch (TopMetal1 straps 1.77 apart)
+    GL, GR = 2.0, 3.6  # to the ring's left and right columns (the right: the straps' vias)
+    OUT = 2.6          # the ring's Metal5 beyond its dummies
+
+    def __init__(self, top, groups, ring_net):
+        self.top_net = top                      # side -> top plate net
+        self.groups = groups
+        self.ring = ring_net
+        rows = {"p": [0, 3, 4, 7], "n": [1, 2, 5, 6]}
+        self.grid = {}
+        for side in ("p", "n"):
+            cells = [(r, c) for r in rows[side] for c in range(8)]
+            pairs = []
+            for r, c in cells:
+                m = (7 - r, 7 - c)
+                if (r, c) < m:
+                    pairs.append(((r, c), m))
+            pairs.sort(key=lambda pq: ((pq[0][0] - 3.5) ** 2 + (pq[0][1] - 3.5) ** 2, pq))
+            nets = sorted(groups[side], key=lambda n: groups[side][n])
+            single = nets[0]                    # the one-unit group and a shorted dummy
+            a, b = pairs[0]
+            self.grid[a] = (side, single)
+            self.grid[b] = (side, None)
+            # the other groups spread over the remaining pairs, inner to outer
+            want = {n: groups[side][n] // 2 for n in nets[1:]}
+            got = {n: 0 for n in want}
+            total = sum(want.values())
+            for k, (a, b) in enumerate(pairs[1:]):
+                n = max(want, key=lambda n: (want[n] * (k + 1) / total - got[n], want[n]))
+                got[n] += 1
+                self.grid[a] = self.grid[b] = (side, n)
+        self.nets = list(dict.fromkeys([top["p"], top["n"]] + list(groups["p"]) +
+                                       list(groups["n"]) + [ring_net]))
+        self.cx0 = self.OUT + 0.6 + self.U + self.GL          # first core column's MIM x
+        self.xend = self.cx0 + 8 * self.U + 7 * self.GX         # last core unit's MIM right
+        self.width = self.xend + self.GR + self.U + 0.6 + self.OUT
+
+    def dummy_column(self, c, x, y, out):
+        """A ring dummy in a core row, its top plate through a TopVia1 on the out side."""
+        U = self.U
+        y = snap(y)
+        c.pcell("cmim", x, y, w=f"{U}u", l=f"{U}u")
+        d = -1 if out == "l" else 1
+        e = x if out == "l" else x + U
+        xv = e + d * 1.16
+        yc = snap(y + U / 2)
+        c.box("TM1", e - d * 1.0, yc - 0.82, xv + d * 0.63, yc + 0.82)
+        c.box("TV1", xv - 0.21, yc - 0.21, xv + 0.21, yc + 0.21)
+
+    def draw(self, c, ybase, sx):
+        U, GX, PY = self.U, self.GX, self.PY
+        y0 = ybase + self.OUT + 0.6 + PY                # core row 0's MIM bottom
+        xl = self.cx0 - self.GL - U                      # left ring column's MIM x
+        xr = self.xend + self.GR                         # right ring column's MIM x
+        out = []
+        for r in range(8):
+            yr = y0 + r * PY
+            side = "p" if r in (0, 3, 4, 7) else "n"
+            top = self.top_net[side]
+            present = [n for n in self.groups[side]
+                       if any(self.grid.get((r, k)) == (side, n) for k in range(8))]
+            tr = {n: yr - 0.3 + k * 0.7 for k, n in enumerate([top] + present)}
+            xs = {n: [] for n in tr}
+            for k in range(8):
+                x = self.cx0 + k * (U + GX)
+                c.pcell("cmim", x, yr, w=f"{U}u", l=f"{U}u")
+                _, n = self.grid[(r, k)]
+                n = n or top                             # the core dummy: both plates on top
+                c.via(x + U / 2, tr[n], "M4", "M5")
+                xs[n].append(x + U / 2)
+            # the row's top-plate strap, its via to a Metal5 island beyond the last unit
+            c.box("TM1", self.cx0 - 0.02, yr - 0.02, self.xend + 1.79, yr + U + 0.02)
+            xv, yc = self.xend + 1.16, tr[top]
+            c.box("M5", xv - 0.31, yc - 0.45, xv + 0.31, yc + 0.45)
+            c.box("TV1", xv - 0.21, yc - 0.21, xv + 0.21, yc + 0.21)
+            c.via(xv, yc, "M4", "M5")
+            xs[top].append(xv)
+            # the row's Metal4 tracks, out to the spines
+            for n, ty in tr.items():
+                c.box("M4", min(xs[n]) - 0.3, ty - 0.15, sx[n] + 0.25, ty + 0.15)
+                out.append((n, ty))
+            self.dummy_column(c, xl, yr, "l")
+            self.dummy_column(c, xr, yr, "r")
+        # dummy rows below and above: one strap and one Metal5 strip each, tied by a TopVia1
+        for yr in (y0 - PY, y0 + 8 * PY):
+            for x in [xl] + [self.cx0 + k * (U + GX) for k in range(8)] + [xr]:
+                c.pcell("cmim", x, yr, w=f"{U}u", l=f"{U}u")
+            c.box("TM1", xl - 0.02, yr - 0.02, xr + U + 0.02, yr + U + 0.02)
+            xv, yc = snap(self.xend + self.GR / 2), snap(yr + U / 2)
+            c.box("TV1", xv - 0.21, yc - 0.21, xv + 0.21, yc + 0.21)
+        # the ring's Metal5
+        yb, yt = ybase, y0 + 8 * PY + U + 0.6 + self.OUT
+        band = self.OUT + 0.6 + U + 0.6
+        c.box("M5", 0, yb, self.width, yb + band)
+        c.box("M5", 0, yt - band, self.width, yt)
+        c.box("M5", 0, yb, xl + U + 0.6, yt)
+        c.box("M5", xr - 0.6, yb, self.width, yt)
+        # the ring's net: a Via4 under the lower band, its Metal4 track out to the spine
+        ty = yb + 1.0
+        c.via(self.width - 1.0, ty, "M4", "M5")
+        c.box("M4", self.width - 1.3, ty - 0.15, sx[self.ring] + 0.25, ty + 0.15)
+        out.append((self.ring, ty))
+        self.top = yt
+        return out
 
 
 def dev_mos(kind, wf, l, ng, sd, g):
@@ -513,12 +634,62 @@ def build_int1sc(ly):
     return c
 
 
+TRIM_PORTS = ["sump", "sumn", "vtrimp", "vtrimn", "vcmi", "t4", "t3", "t2", "t1", "t0", "phi1",
+              "phi1d", "phi1db", "phi2", "phi2d", "phi2db", "vdd", "vss"]
+
+
+def build_trim(ly):
+    """trim (cells/trim.spice): the 62-unit array (TrimArray) over two rows of switches."""
+    c = Cell(ly, "trim")
+    pt, nt = dev_tap("p", "vss"), dev_tap("n", "vdd")
+    prow, nrow1, nrow2 = [nt], [pt], [pt]
+    for k in range(5):
+        t, tb, sa, bp, bn = f"t{k}", f"tb{k}", f"sa{k}", f"bp{k}", f"bn{k}"
+        # inverter, selection tgate's PMOS, the group switches' PMOS
+        prow += [dev_mos("p", 1.0, 0.13, 1, ["vdd", tb], t),
+                 dev_mos("p", 3.0, 0.13, 1, ["vtrimp", sa], tb)]
+        if k < 4:
+            prow += [dev_mos("p", 3.0, 0.13, 1, [sa, bp], "phi2db"),
+                     dev_mos("p", 3.0, 0.13, 1, [sa, bn], "phi1db")]
+        else:
+            prow += [dev_mos("p", 3.0, 0.13, 1, [sa, bp], "phi1db"),
+                     dev_mos("p", 3.0, 0.13, 1, [sa, bn], "phi2db")]
+        prow.append(nt)
+        row = nrow1 if k < 3 else nrow2
+        row += [dev_mos("n", 0.5, 0.13, 1, ["vss", tb], t),
+                dev_mos("n", 1.0, 0.13, 1, ["vtrimp", sa], t),
+                dev_mos("n", 1.0, 0.13, 1, ["vtrimn", sa], tb)]
+        if k < 4:
+            row += [dev_mos("n", 1.0, 0.13, 1, ["vtrimn", bp], "phi1d"),
+                    dev_mos("n", 1.0, 0.13, 1, [sa, bp], "phi2d"),
+                    dev_mos("n", 1.0, 0.13, 1, [sa, bn], "phi1d"),
+                    dev_mos("n", 1.0, 0.13, 1, ["vtrimn", bn], "phi2d")]
+        else:
+            row += [dev_mos("n", 1.0, 0.13, 1, [sa, bp], "phi1d"),
+                    dev_mos("n", 1.0, 0.13, 1, ["vtrimn", bp], "phi2d"),
+                    dev_mos("n", 1.0, 0.13, 1, ["vtrimn", bn], "phi1d"),
+                    dev_mos("n", 1.0, 0.13, 1, [sa, bn], "phi2d")]
+        row.append(pt)
+    nrow2 += [dev_mos("n", 0.7, 0.13, 1, ["vcmi", "tp"], "phi1"),
+              dev_mos("n", 0.7, 0.13, 1, ["sump", "tp"], "phi2"),
+              dev_mos("n", 0.7, 0.13, 1, ["vcmi", "tn"], "phi1"),
+              dev_mos("n", 0.7, 0.13, 1, ["sumn", "tn"], "phi2"), pt]
+    c.row(prow, well="vdd")
+    c.row(nrow1)
+    c.row(nrow2)
+    c.array = TrimArray({"p": "tp", "n": "tn"},
+                        {"p": {f"bp{k}": 2 ** k for k in range(5)},
+                         "n": {f"bn{k}": 2 ** k for k in range(5)}}, "vss")
+    c.build(TRIM_PORTS)
+    return c
+
+
 def main():
     outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds")
     os.makedirs(outdir, exist_ok=True)
     ly = db.Layout()
     ly.dbu = 0.001
-    for c in [build_ota1(ly), build_int1sc(ly)]:
+    for c in [build_ota1(ly), build_int1sc(ly), build_trim(ly)]:
         print(write(c, outdir))
 
 
