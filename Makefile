@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest signoff pending demo sim clean blocks records restart-check crossings
+.PHONY: all setup test pytest gds signoff pending demo sim clean blocks records restart-check \
+        crossings
 
 all: test
 
@@ -11,30 +12,37 @@ all: test
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-# the Python packages, the measurement code's tests, then the whole sign-off on every configuration
-test: setup pytest signoff
+# the Python packages, the measurement code's tests, INT1's layout, then the whole sign-off on
+# every configuration
+test: setup pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# INT1's drawn leaf cells (ota1, int1sc, trim): build/gds/*.gds from layout/int1.py (klayout.db
+# and the kit's PCells); signoff/int1.toml signs them off, and signoff/stiloop.toml simulates
+# their extracted netlists
+gds:
+	$(PYTHON) layout/int1.py build/gds
+
 # signoff run, whole, on each configuration; the open list is printed first and after
-signoff: pending
+signoff: pending gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
 	@echo "== signoff/pending (rows not met yet, and parts not built yet)"; cat signoff/pending
 
 # the main job: the modulator at typical on a 0 -> 60 nA step, its reading and a plot
-demo: setup
+demo: setup gds
 	signoff sim signoff/stiloop.toml step --corner $(CORNER)
 	$(PYTHON) benches/plot_step.py build/signoff/stiloop.sim.step/spec/step/$(CORNER) build/step_$(CORNER).png
 
 # one bench at one corner while designing: make sim BENCH=pm1 CORNER=ss_1p08V_85C
-sim:
+sim: gds
 	signoff sim signoff/stiloop.toml $(BENCH) --corner $(CORNER)
 
 clean:
-	rm -rf build/signoff build/step_*.png
+	rm -rf build/signoff build/step_*.png build/gds
 
 # each block's own characterisation deck at the four corners (outside CI)
 blocks:

@@ -7,11 +7,15 @@ pm1: OTA1 differential loop gain in the INT1 network, loop broken at the OTA out
 * >= 55), ugb_mhz, a0_db (OTA1's gain at 1 Hz at the balanced output) and a0_swing_db (at
 * +/-0.25 V a side).
 *
-* Network (every capacitor a kit cap_cmim, top plate on the summing node): C_int1 6.5 pF a side
-* (sump to outn, sumn to outp); the 10 pF detector with 1 GOhm across inp-inn; the DAC1 cap
-* (586 fF) and the lumped trim (31 x 13.02 fF) on each summing node through on NMOS switches as in
-* phi2, bottom plates on vrefn / vtrimn through on NMOS switches; INT2's 0.5 pF sampling cap on each
-* output through an on tgate (phi1's load: the worst case of both phases together).
+* Network: INT1's own cells on the network side of the break, int1sc (C_int1 6.5 pF a side, sump
+* to outn and sumn to outp; DAC1; the reset switches) and trim, so that a configuration that
+* draws them simulates them extracted; the 10 pF detector with 1 GOhm across inp-inn; the wires
+* between INT1's cells as cells/int1.spice estimates them (20 fF a summing node, 12 fF an
+* output). The network is held in phi2, rst low: DAC1's top plates on the summing nodes and its
+* bottom plates on vrefn (ea, eab, eb, ebb all high), the trim's top plates on the summing nodes
+* and every bottom plate on vtrimn (code 00000, phi2d high). INT2's 0.5 pF sampling cap on each
+* output through an on switch of the unit tgate's devices (phi1's load: the worst case of both
+* phases together).
 * Static state: OTA1's CMFB in phi1 (refresh caps on vcmo and vbn, sense caps on the outputs)
 * with rst high, so that its control node cmc sits at vbn, the charge state that the preset and
 * the refresh give it in operation (with rst low it would rest on leakage alone). DC stand-ins,
@@ -44,8 +48,12 @@ Vcmo_s vcmo_s 0 {vdd/2}
 Rcmo vcmo_s vcmo 100
 Vcmi_s vcmi_s 0 0.30
 Rcmi vcmi_s vcmi 100
+Vrefp_s vrefp_s 0 {vdd/2+0.3}
+Rrefp vrefp_s vrefp 100
 Vrefn_s vrefn_s 0 {vdd/2-0.3}
 Rrefn vrefn_s vrefn 100
+Vtrp_s vtrp_s 0 0.45
+Rtrp vtrp_s vtrimp 100
 Vtrn_s vtrn_s 0 0.15
 Rtrn vtrn_s vtrimn 100
 * bias: 5 uA into ib from vdd, 10 MOhm in parallel
@@ -83,40 +91,25 @@ Vtn nn on dc 0 ac 0
 Itp 0 np dc 0 ac 0
 Itn 0 nn dc 0 ac 0
 
-* C_int1 a side, 4 x 1.625 pF (C_int1 is drawn as four units)
-XCI1 sump nn cap_cmim w=32.86u l=32.86u
-XCI2 sump nn cap_cmim w=32.86u l=32.86u
-XCI3 sump nn cap_cmim w=32.86u l=32.86u
-XCI4 sump nn cap_cmim w=32.86u l=32.86u
-XCI5 sumn np cap_cmim w=32.86u l=32.86u
-XCI6 sumn np cap_cmim w=32.86u l=32.86u
-XCI7 sumn np cap_cmim w=32.86u l=32.86u
-XCI8 sumn np cap_cmim w=32.86u l=32.86u
+* INT1's network (see the header): int1sc in phi2 with rst low, the trim in phi2 at code 00000
+XSC sump sumn np nn vrefp vrefn vcmi vcmo hi hi hi hi lo hi lo vdd 0 int1sc
+XTR sump sumn vtrimp vtrimn vcmi lo lo lo lo lo lo lo hi hi hi lo vdd 0 trim
 * detector: 10 pF photodiode capacitance and its 1 GOhm shunt (an external part, not the IP's)
 Cdet sump sumn 10p
 Rdet sump sumn 1G
-* DAC1 caps in phi2: top on the summing node, bottom on vrefn
-XTDtp sump dtp hi 0 nsw w=0.7u
-XCDp dtp dbp cap_cmim w=19.71u l=19.71u
-XTDbp dbp vrefn hi 0 nsw
-XTDtn sumn dtn hi 0 nsw w=0.7u
-XCDn dtn dbn cap_cmim w=19.71u l=19.71u
-XTDbn dbn vrefn hi 0 nsw
-* trim, lumped: 31 units of 13.02 fF = 403.6 fF a side
-XTTtp sump ttp hi 0 nsw w=0.7u
-XCTp ttp tbp cap_cmim w=16.35u l=16.35u
-XTTbp tbp vtrimn hi 0 nsw
-XTTtn sumn ttn hi 0 nsw w=0.7u
-XCTn ttn tbn cap_cmim w=16.35u l=16.35u
-XTTbn tbn vtrimn hi 0 nsw
-* INT2's sampling load, 0.5 pF a side through its tgate, other plate on vcmo
-XTS2p np s2p hi lo vdd 0 tgate
+* INT2's sampling load, 0.5 pF a side through an on switch of the unit tgate's devices, other
+* plate on vcmo
+XS2pn np hi s2p 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XS2pp np lo s2p vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XCS2p s2p vcmo cap_cmim w=18.2u l=18.2u
-XTS2n nn s2n hi lo vdd 0 tgate
+XS2nn nn hi s2n 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XS2np nn lo s2n vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XCS2n s2n vcmo cap_cmim w=18.2u l=18.2u
-* estimated wire loads of the summing nodes (about 150 um of shielded Metal2 each)
+* the wires between INT1's cells (cells/int1.spice's estimate)
 Cwsp sump 0 20f
 Cwsn sumn 0 20f
+Cwop np 0 12f
+Cwon nn 0 12f
 
 * DC stand-ins (see the header)
 Vpinp pinp 0 {vdd/2+sw}

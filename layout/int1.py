@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
 """INT1's layout (Stiloop's first integrator) in IHP SG13G2, with klayout.db and the kit's PCells.
 
-    $PYTHON_EXE layout/int1.py [OUTDIR]        writes OUTDIR/{ota1,int1sc,trim,int1}.gds
-                                               (default build/gds)
+    python3 layout/int1.py [OUTDIR]     writes OUTDIR/{ota1,int1sc,trim,int1}.gds (default
+                                        build/gds); needs klayout's Python module (klayout.db)
+                                        and the kit under $PDK_ROOT
 
-Each leaf cell of the configuration (ota1, int1sc, trim) is one GDS file with its ports labelled
-on Metal3 in its top cell; int1.gds places the three side by side. The cells are drawn the same
-way: the kit's MOSFET PCells in rows (one finger a device where a pair is interleaved, the
-schematic's fingers otherwise), each row with a gate channel above it and a source/drain channel
-below it (Metal2 tracks, Metal1 stubs); a net that leaves its channel runs on a Metal3 spine at
-the cell's right-hand side; MIM capacitors sit above the rows and reach the spines through Metal4
-tracks. The wiring of each cell is written out below, device by device, with the schematic's net
-names (cells/*.spice). Dimensions in um.
+Each leaf cell of the configurations (ota1, int1sc, trim) is one GDS file with its ports labelled
+on Metal3 in its top cell; int1.gds places the three side by side (a floorplan: the wires
+between them are not drawn, and cells/int1.spice keeps their estimated loads). The cells are
+drawn the same way: the kit's MOSFET PCells in rows (one finger a device where a pair is
+interleaved, the schematic's fingers otherwise), each row with a gate channel above it and a
+source/drain channel below it (Metal2 tracks, Metal1 stubs); a net that leaves its channel runs
+on a Metal3 spine at the cell's right-hand side; the MIM capacitors sit above the rows (ota1's
+four alone, int1sc's and trim's in arrays with dummy rings) and reach the spines through Metal4
+tracks. The wiring of each cell is written out below, device by device, with the schematic's
+net names (cells/*.spice). Dimensions in um.
 """
 import os
 import sys
@@ -684,13 +687,36 @@ def build_trim(ly):
     return c
 
 
+def build_int1(ly, cells):
+    """int1: the three leaf cells side by side, bottoms aligned (ota1, int1sc, trim), 10 um
+    apart: a floorplan of INT1. The wires between them are not drawn; cells/int1.spice keeps
+    their estimated loads (summing nodes and outputs)."""
+    top = ly.create_cell("int1")
+    x = 0.0
+    for c in cells:
+        bb = c.c.dbbox()
+        top.insert(db.CellInstArray(c.c.cell_index(),
+                                    db.Trans(0, False, um(x - bb.left), um(-bb.bottom))))
+        x += bb.width() + 10.0
+    return top
+
+
 def main():
     outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds")
     os.makedirs(outdir, exist_ok=True)
     ly = db.Layout()
     ly.dbu = 0.001
-    for c in [build_ota1(ly), build_int1sc(ly), build_trim(ly)]:
+    cells = [build_ota1(ly), build_int1sc(ly), build_trim(ly)]
+    for c in cells:
         print(write(c, outdir))
+    top = build_int1(ly, cells)
+    path = os.path.join(outdir, "int1.gds")
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    ly.write(path, opt)
+    print(path)
+    bb = top.dbbox()
+    print(f"int1: {bb.width():.1f} x {bb.height():.1f} um")
 
 
 if __name__ == "__main__":
