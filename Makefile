@@ -3,8 +3,8 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest gds signoff pending demo sim clean blocks records restart-check \
-        crossings
+.PHONY: all setup test pytest gds layout-png signoff pending demo sim clean blocks records \
+        restart-check crossings
 
 all: test
 
@@ -24,6 +24,10 @@ pytest:
 # their extracted netlists
 gds:
 	$(PYTHON) layout/int1.py build/gds
+
+# the layout's picture in docs/plots (committed; outside CI)
+layout-png: gds
+	$(PYTHON) layout/render.py build/gds/int1.gds docs/plots/int1_layout.png
 
 # signoff run, whole, on each configuration; the open list is printed first and after
 signoff: pending gds

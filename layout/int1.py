@@ -135,22 +135,25 @@ class Cell:
                                    (b, x + 0.41 - 0.28 + 0.0, "down", w / 2)]
 
     # ---- rows ----
-    def row(self, items, well=None, gap=GAP):
+    def row(self, items, well=None, gap=GAP, order=(), gorder=()):
         """items: callables f(x) -> (width, height, pins), placed left to right. well: the net
-        of an n-well drawn over the whole row."""
-        self.rows.append((items, well, gap))
+        of an n-well drawn over the whole row. order, gorder: the source/drain and the gate
+        channel's tracks from the top, None an empty track; nets not named follow."""
+        self.rows.append((items, well, gap, (order, gorder)))
 
     def cap(self, top, bot, w, x, y):
         """A cap_cmim (MIM from (x, y), w square), top plate net first as in the schematic."""
         self.caps.append((top, bot, w, x, y))
 
     # ---- build ----
-    def build(self, ports):
-        """Places the rows from the top down, their channels, spines, caps and labels."""
+    def build(self, ports, last=()):
+        """Places the rows from the top down, their channels, spines, caps and labels. last: the
+        spines to stand at the right-hand end in this order, None an empty place (a net that
+        must stay apart from its neighbours)."""
         ly = self.ly
         placed = []
         ytop = 0.0
-        for items, well, gap in self.rows:
+        for items, well, gap, order in self.rows:
             # place into a scratch offset first: devices at y = 0 of a fresh cell
             sub = ly.create_cell(f"{self.name}_r{len(placed)}")
             host = Cell.__new__(Cell)
@@ -161,23 +164,29 @@ class Cell:
                 pins += ps
                 hmax = max(hmax, ht)
                 x += wd + gap
-            placed.append((sub, pins, hmax, x, well))
+            placed.append((sub, pins, hmax, x, well, order))
         xmax = max(p[3] for p in placed)
         if self.array:
             xmax = max(xmax, self.array.width + 1.0)
         # channel nets per row
         layout_rows = []
         y = 0.0
-        for sub, pins, hmax, wdt, well in placed:
+        for sub, pins, hmax, wdt, well, order in placed:
             up = [p for p in pins if p[2] == "up"]
             dn = [p for p in pins if p[2] == "down"]
             unets = list(dict.fromkeys(p[0] for p in up))
             dnets = list(dict.fromkeys(p[0] for p in dn))
+            named = [n for n in order[0] if n is None or n in dnets]
+            dnets = named + [n for n in dnets if n not in named]
+            named = [n for n in order[1] if n is None or n in unets]
+            unets = named + [n for n in unets if n not in named]
             # gate channel on top (tracks from y downwards), then the row, then the SD channel
             gch = [y - 0.8 - k * TRACK for k in range(len(unets))]
             ybase = (gch[-1] if gch else y) - 1.0 - hmax
             dch = [ybase - 1.2 - k * TRACK for k in range(len(dnets))]
-            layout_rows.append((sub, up, dn, dict(zip(unets, gch)), dict(zip(dnets, dch)),
+            dtracks = {n: y for n, y in zip(dnets, dch) if n is not None}
+            gtracks = {n: y for n, y in zip(unets, gch) if n is not None}
+            layout_rows.append((sub, up, dn, gtracks, dtracks,
                                 ybase, hmax, wdt, well))
             y = (dch[-1] if dch else ybase) - 1.2
         # nets that need a spine: on more than one channel, ports, caps
@@ -194,7 +203,10 @@ class Cell:
         missing = [n for n in ports if n not in spined]
         if missing:
             sys.exit(f"int1.py: {self.name}: ports {missing} are on no device")
-        sx = {n: xmax + 2.0 + k * SPINE for k, n in enumerate(spined)}
+        spined = [n for n in spined if n not in last] + [n for n in last if n is None or
+                                                          n in spined]
+        sx = {n: xmax + 2.0 + k * SPINE for k, n in enumerate(spined) if n is not None}
+        spined = [n for n in spined if n is not None]
         span = {n: [] for n in spined}
         for sub, up, dn, gt, dt, ybase, hmax, wdt, well in layout_rows:
             xo = xmax - wdt                     # rows end at the spines: short tracks
@@ -264,9 +276,10 @@ class CapArray:
     RING = 5.0         # ring dummies' MIM width
     OUT = 3.0          # the ring's Metal5 beyond its dummies, for their top-plate vias
 
-    def __init__(self, columns, ring_net):
+    def __init__(self, columns, ring_net, groups=None):
         self.columns = columns
         self.ring = ring_net
+        self.groups = groups
         self.S = max(c[0] for c in columns)
         nets = []
         for _, up, lo in columns:
@@ -325,10 +338,20 @@ class CapArray:
         G, S, R, O = self.G, self.S, self.RING, self.OUT
         ox = self.x0
         ylo = ybase + O + 0.6 + R + G           # lower row's MIM bottom
-        tnets = [n for n in self.nets if n != self.ring] + [self.ring]
+        # channel tracks: the groups given, a ring-net shield between two groups and at both
+        # ends (each reaches the ring's Metal5 at both ends), else every net in turn and the
+        # ring's last
+        if self.groups:
+            tnets = [None]
+            for g in self.groups:
+                tnets += list(g) + [None]
+        else:
+            tnets = [n for n in self.nets if n != self.ring] + [None]
         t0 = ylo + S + 0.6 + 2.4
-        tracks = {n: t0 + k * 1.2 for k, n in enumerate(tnets)}
-        yup = t0 + (len(tnets) - 1) * 1.2 + 2.5 + 0.6      # upper row MIM bottom
+        tys = [t0 + k * 1.2 for k in range(len(tnets))]
+        tracks = {n: y for n, y in zip(tnets, tys) if n is not None}
+        shields = [y for n, y in zip(tnets, tys) if n is None]
+        yup = tys[-1] + 2.5 + 0.6                           # upper row MIM bottom
         ytop = yup + S                                      # upper row's MIM top
         vias = []
         for (size, up, lo), x in zip(self.columns, self.xs):
@@ -358,16 +381,18 @@ class CapArray:
         c.box("M5", xl, yt - (O + 0.6 + R + 0.6), xr, yt)
         c.box("M5", xl, yb, xl + O + 0.6 + R + 0.6, yt)
         c.box("M5", xr - (O + 0.6 + R + 0.6), yb, xr, yt)
-        # the ring's own track: a Via4 under the right-hand band
-        tr = tracks[self.ring]
-        xv = xr - 1.0
-        c.via(xv, tr, "M4", "M5")
-        vias.append((self.ring, xv, tr))
+        # the shields: Metal4 across the channel and out past the last spine, a Via4 to the ring
+        # at both ends of the array, a Via3 to the ring net's spine
+        xmax = max(sx[n] for n in self.nets) + 0.25
+        for ty in shields:
+            c.via(xl + 1.0, ty, "M4", "M5")
+            c.via(xr - 1.0, ty, "M4", "M5")
+            c.box("M4", xl + 0.7, ty - 0.25, xmax, ty + 0.25)
         for n, ty in tracks.items():
             xs = [v[1] for v in vias if v[0] == n]
             c.box("M4", min(xs) - 0.3, ty - 0.25, sx[n] + 0.25, ty + 0.25)
         self.top = yt
-        return list(tracks.items())
+        return list(tracks.items()) + [(self.ring, ty) for ty in shields]
 
 
 class TrimArray:
@@ -433,6 +458,7 @@ class TrimArray:
         y0 = ybase + self.OUT + 0.6 + PY                # core row 0's MIM bottom
         xl = self.cx0 - self.GL - U                      # left ring column's MIM x
         xr = self.xend + self.GR                         # right ring column's MIM x
+        xlast = max(sx[n] for n in self.nets) + 0.25
         out = []
         for r in range(8):
             yr = y0 + r * PY
@@ -440,7 +466,10 @@ class TrimArray:
             top = self.top_net[side]
             present = [n for n in self.groups[side]
                        if any(self.grid.get((r, k)) == (side, n) for k in range(8))]
-            tr = {n: yr - 0.3 + k * 0.7 for k, n in enumerate([top] + present)}
+            # Metal4 tracks under the row: the top plate's, a shield on the ring's net, then one
+            # a group (each unit's Via4 lands on its group's, inside the unit's plate)
+            ys = [yr - 0.3 + k * 0.6 for k in range(2 + len(present))]
+            tr = dict(zip([top] + present, [ys[0]] + ys[2:]))
             xs = {n: [] for n in tr}
             for k in range(8):
                 x = self.cx0 + k * (U + GX)
@@ -456,10 +485,14 @@ class TrimArray:
             c.box("TV1", xv - 0.21, yc - 0.21, xv + 0.21, yc + 0.21)
             c.via(xv, yc, "M4", "M5")
             xs[top].append(xv)
-            # the row's Metal4 tracks, out to the spines
+            # the row's Metal4 tracks, out to the spines; the shield from the island on, past
+            # the last spine, with a Via4 to the ring's right-hand band
             for n, ty in tr.items():
                 c.box("M4", min(xs[n]) - 0.3, ty - 0.15, sx[n] + 0.25, ty + 0.15)
                 out.append((n, ty))
+            c.box("M4", xv - 0.5, ys[1] - 0.15, xlast, ys[1] + 0.15)
+            c.via(self.width - 1.0, ys[1], "M4", "M5")
+            out.append((self.ring, ys[1]))
             self.dummy_column(c, xl, yr, "l")
             self.dummy_column(c, xr, yr, "r")
         # dummy rows below and above: one strap and one Metal5 strip each, tied by a TopVia1
@@ -567,12 +600,14 @@ def build_ota1(ly):
     ncs_t = dev_tap("n", "ncs")
     c.row([ncs_t] + units("p", 10.0, 0.5, "ABBAABBAABBAABBAABBA",
                           {"A": ("fa", "ncs"), "B": ("fb", "ncs")},
-                          {"A": "inp", "B": "inn"}, "ncs") + [ncs_t], well="ncs")
+                          {"A": "inp", "B": "inn"}, "ncs") + [ncs_t], well="ncs",
+          order=["fa", "ncs", "fb"], gorder=["inp", "ncs", "inn"])
     # folding sinks
     c.row([pt] + units("n", 10.0, 2.0, "CDDCABBAABBAABBACDDC",
                        {"A": ("fa", "vss"), "B": ("fb", "vss"), "C": ("fa", "vss"),
                         "D": ("fb", "vss")},
-                       {"A": "ib", "B": "ib", "C": "cmcg", "D": "cmcg"}, "vss") + [pt])
+                       {"A": "ib", "B": "ib", "C": "cmcg", "D": "cmcg"}, "vss") + [pt],
+          order=["fa", "vss", "fb"])
     # NMOS cascodes XM4p/n and the bias stack's long devices
     c.row([pt, dev_mos("n", 20.0, 4.0, 4, alt("fa", "outn", 4), "vcn"),
            dev_mos("n", 20.0, 4.0, 4, alt("fb", "outp", 4), "vcn"), pt,
@@ -597,7 +632,9 @@ def build_ota1(ly):
     c.cap("cmc", "outn", 16.28, 20, 0)
     c.cap("crtp", "crbp", 11.49, 40, 0)
     c.cap("crtn", "crbn", 11.49, 55, 0)
-    c.build(OTA1_PORTS)
+    # the summing nodes' spines at the right-hand end, each beside the output that C_int1 ties
+    # to it (a coupling in parallel with C_int1), vss between them
+    c.build(OTA1_PORTS, last=["outn", "inp", "vss", "inn", "outp"])
     return c
 
 
@@ -627,13 +664,21 @@ def build_int1sc(ly):
            dev_mos("n", 1.0, 0.13, 1, ["vrefn", "dbn"], "ea"), pt,
            dev_mos("n", 0.7, 0.13, 1, ["vcmi", "sump"], "rst"),
            dev_mos("n", 0.7, 0.13, 1, ["vcmi", "sumn"], "rst"),
-           dev_mos("n", 0.5, 0.13, 1, ["vss", "rstb"], "rst"), pt])
+           dev_mos("n", 0.5, 0.13, 1, ["vss", "rstb"], "rst"), pt],
+          order=["vss", "sump", "dtp", "vcmi", "dtn", "sumn", "vcmo", "vrefn", "dbp", "rstb",
+                 "dbn"])
     A, B = ("sump", "x1n"), ("sumn", "x1p")
     Dp, Dn = ("dtp", "dbp"), ("dtn", "dbn")
     big, dac = 32.86, 13.92
+    # channel tracks with vss shields between groups, in an order that the channel's centre
+    # mirrors (the p side's below it, the n side's above, as the rows mirror each other): a
+    # DAC1 bottom plate (0.6 V steps) couples neither to a summing node nor to a top plate,
+    # its own included (that would add to the packet); spines in a mirrored order too
     c.array = CapArray([(big, A, B), (big, B, A), (dac, Dp, Dn), (dac, Dn, Dp), (big, B, A),
-                        (big, A, B)], "vss")
-    c.build(INT1SC_PORTS)
+                        (big, A, B)], "vss",
+                       groups=[A, ("dtp",), ("dbp",), ("dbn",), ("dtn",), ("x1p", "sumn")])
+    c.build(INT1SC_PORTS, last=[None, "dtp", None, None, "dbp", "vcmi", "dbn", None, None, "dtn",
+                                None, "x1n", "sump", "vss", "sumn", "x1p"])
     return c
 
 
@@ -673,17 +718,21 @@ def build_trim(ly):
                     dev_mos("n", 1.0, 0.13, 1, ["vtrimn", bn], "phi1d"),
                     dev_mos("n", 1.0, 0.13, 1, [sa, bn], "phi2d")]
         row.append(pt)
-    nrow2 += [dev_mos("n", 0.7, 0.13, 1, ["vcmi", "tp"], "phi1"),
-              dev_mos("n", 0.7, 0.13, 1, ["sump", "tp"], "phi2"),
-              dev_mos("n", 0.7, 0.13, 1, ["vcmi", "tn"], "phi1"),
-              dev_mos("n", 0.7, 0.13, 1, ["sumn", "tn"], "phi2"), pt]
+    # the top-plate switches in a row of their own, next to the array, so that the top-plate
+    # and summing-node tracks and spines stay short and away from the bottom plates' (whose
+    # coupling to a top plate adds to a group's capacitance)
+    trow = [pt, dev_mos("n", 0.7, 0.13, 1, ["vcmi", "tp"], "phi1"),
+            dev_mos("n", 0.7, 0.13, 1, ["sump", "tp"], "phi2"),
+            dev_mos("n", 0.7, 0.13, 1, ["vcmi", "tn"], "phi1"),
+            dev_mos("n", 0.7, 0.13, 1, ["sumn", "tn"], "phi2"), pt]
+    c.row(trow)
     c.row(prow, well="vdd")
     c.row(nrow1)
     c.row(nrow2)
     c.array = TrimArray({"p": "tp", "n": "tn"},
                         {"p": {f"bp{k}": 2 ** k for k in range(5)},
                          "n": {f"bn{k}": 2 ** k for k in range(5)}}, "vss")
-    c.build(TRIM_PORTS)
+    c.build(TRIM_PORTS, last=[None, None, "sump", "tp", "tn", "sumn"])
     return c
 
 

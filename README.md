@@ -28,8 +28,13 @@ Schematic figures of the transistor benches, on the cells as committed, from `.c
 clone of commit ef595d0 on 2026-12-23 (pm1, pm2 and noise from the runs in docs/design-notes/) (the limits are the specification's); the whole-circuit benches (step,
 offset, cm, power) are chained transients of the whole modulator (benches/loop.py). "open" marks
 a row that is not met yet or not run yet; every such row stands in `signoff/pending` with its
-reason. The rows that the specification asks on the extracted first integrator (pm1, offset) are
-met on the schematic only: nothing is drawn yet.
+reason. These figures predate INT1's layout. INT1 is now drawn (layout/int1.py; three leaf
+cells ota1, int1sc and trim, DRC zero and LVS match in `signoff run signoff/int1.toml`), and
+signoff/stiloop.toml simulates the three cells extracted: pm1.pm_deg on the extraction reads
+85.0 / 85.6 / 87.2 / 84.5 deg and pm1.pm_cm_deg 63.9 / 70.9 / 77.4 / 58.5 deg at the four
+corners below, and offset_na 4.961 nA at tt_1p20V_27C without mismatch
+(docs/design-notes/layout.md). The wires between the three cells are not drawn yet
+(signoff/pending, int1_wiring).
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
@@ -61,15 +66,16 @@ at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_pack
 
 - `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with the
-  packages of `requirements.txt`, GNU make.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, whose KLayout PCells the
+  layout script loads), Python 3 with the packages of `requirements.txt` (klayout's Python module
+  among them), GNU make.
 
 ## Two commands
 
     make demo    # installs the Python packages, runs the modulator at typical on a 0 -> 60 nA step,
                  # prints the two window readings and the step, and writes build/step_tt_1p20V_27C.png
-    make test    # the measurement code's tests (pytest), then `signoff run` on every
-                 # configuration in signoff/ (what .ci/run calls)
+    make test    # the measurement code's tests (pytest), INT1's layout (build/gds), then
+                 # `signoff run` on every configuration in signoff/ (what .ci/run calls)
 
 `make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 16 minutes of one
 core at typical. Every whole-circuit bench (step, offset, cm, power) runs as a chain of ngspice
@@ -92,13 +98,19 @@ benches at the specification's crossings (benches/crossings.toml); all outside C
 
 ## Layout of the repository
 
-- `cells/`: one block a file, hand-written SPICE subcircuits (tgate, inv, nand2, dacdrv, ota1,
-  trim, int1, ota2, int2, comp, clkgen, and the top level stiloop).
+- `cells/`: one block a file, hand-written SPICE subcircuits (tgate, nsw, psw, inv, nand2, dacdrv,
+  ota1, int1sc (C_int1, DAC1 and the resets), trim, int1, ota2, int2, comp, clkgen, and the top
+  level stiloop).
+- `layout/`: `int1.py`, INT1's layout in klayout.db on the kit's PCells (`make gds` writes
+  build/gds/ota1, int1sc, trim and the floorplan int1), and `render.py`, its picture
+  (`make layout-png`, docs/plots/int1_layout.png).
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
   transient) and `harness.py` (sources, detector and loads, re-timed for each piece).
 - `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR).
 - `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files.
-- `signoff/`: the configuration (`stiloop.toml`), the locked limits (`stiloop.limits.toml`, an
-  exact copy of the specification's), and `pending`, the list of what is not met or not built.
+- `signoff/`: the configurations (`stiloop.toml`, every row of the specification; `int1.toml`,
+  kind analog: DRC, LVS and extraction of INT1's drawn cells and the pm_ota1 row on them), the
+  locked limits (`stiloop.limits.toml`, an exact copy of the specification's), and `pending`,
+  the list of what is not met or not built.
 - `docs/`: the datasheet, the review table (`review.md`), design notes of the failures met.
