@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest gds layout-png signoff pending demo sim clean blocks records \
+.PHONY: all setup test pytest gds int1-drc layout-png signoff pending demo sim clean blocks records \
 	restart-check crossings mc
 
 all: test
@@ -24,6 +24,17 @@ pytest:
 # their extracted netlists
 gds:
 	$(PYTHON) layout/int1.py build/gds
+
+# the project's own DRC run on INT1's top cell (outside CI and outside signoff, which checks
+# only the listed leaf cells): the kit's KLayout deck on build/gds/int1.gds; fails unless its
+# report lists no violation
+int1-drc: gds
+	mkdir -p build/drc
+	cd build/drc && klayout -b -r $$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc \
+		-rd input=$(CURDIR)/build/gds/int1.gds -rd report=$(CURDIR)/build/drc/int1.lyrdb \
+		-rd topcell=int1 -rd thr=1 -rd run_mode=deep > int1.log 2>&1
+	@n=$$(grep -c '<item>' build/drc/int1.lyrdb); echo "int1 DRC: $$n violations (build/drc/int1.lyrdb)"; \
+		test "$$n" = 0
 
 # the layout's picture in docs/plots (committed; outside CI)
 layout-png: gds

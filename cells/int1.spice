@@ -23,12 +23,28 @@ XSC inp inn x1p x1n vrefp vrefn vcmi vcmo ea eab eb ebb phi1 phi2 rst vdd vss in
 * trim: 31 units a side, its own top-plate switches on the summing nodes
 XTRIM inp inn vtrimp vtrimn vcmi t4 t3 t2 t1 t0 phi1 phi1d phi1db phi2 phi2d phi2db vdd vss trim
 
-* ---- estimated wire loads ----
-* summing nodes: the critical ones; pair gate, C_int1, DAC1 and trim top-plate switches and the
-* reset switch, about 150 um of Metal2 shielded by grounded Metal1/Metal3 (0.13 fF/um)
-Cwinp inp vss 20f
-Cwinn inn vss 20f
-* outputs: to C_int1, the CMFB, the reset switch and the pin to INT2, about 120 um
-Cwx1p x1p vss 12f
-Cwx1n x1n vss 12f
+* ---- wire loads of the top cell's wires between the three cells ----
+* The three cells are drawn (layout/int1.py) and extracted one by one; the wires between them are
+* drawn in int1's top cell, which no configuration lists, so the benches see them only here. Each
+* figure is Magic's capacitance of the whole top cell (the three cells and the wires, extracted
+* flat), less that of the three cells extracted alone, net by net (capacitance only; the
+* design note on INT1's layout, section "Wires between the cells"). A coupling between two of
+* these nets stays a coupling; one to another net (a level, a static code bit, a supply) goes to
+* vss. Not written: cmc (0.4 fF), vdd and vss.
+* summing nodes: 100 um across the trim at its own tracks' height, 9.1 / 9.3 fF
+Cwinp inp vss 4.7f
+Cwinn inn vss 4.9f
+Cwinpn inp inn 4.4f
+* outputs: 100 um in the channel under the trim, between vcmo and rst, 10.7 / 11.2 fF
+Cwx1p x1p vss 6.4f
+Cwx1n x1n vss 6.8f
+Cwx1pn x1p x1n 4.4f
+* clocks: the channel and the trim's spines lengthened to it, 26.1 / 24.5 fF
+Cwphi1 phi1 vss 17.9f
+Cwphi2 phi2 vss 16.2f
+Cwphi12 phi1 phi2 8.3f
+* levels
+Cwvcmo vcmo vss 13.5f
+Cwvcmi vcmi vss 16.3f
+Cwrst rst vss 15.6f
 .ends int1

@@ -6,8 +6,9 @@
                                         and the kit under $PDK_ROOT
 
 Each leaf cell of the configurations (ota1, int1sc, trim) is one GDS file with its ports labelled
-on Metal3 in its top cell; int1.gds places the three side by side (a floorplan: the wires
-between them are not drawn, and cells/int1.spice keeps their estimated loads). The cells are
+on Metal3 in its top cell; int1.gds places the three and draws the wires between them, every
+port of int1 labelled on metal in its top cell (no configuration lists int1: cells/int1.spice
+carries the wires' extracted capacitance as loads). The cells are
 drawn the same way: the kit's MOSFET PCells in rows (one finger a device where a pair is
 interleaved, the schematic's fingers otherwise), each row with a gate channel above it and a
 source/drain channel below it (Metal2 tracks, Metal1 stubs); a net that leaves its channel runs
@@ -258,11 +259,13 @@ class Cell:
             for n, ty in self.array.draw(self, 3.0, sx):
                 self.via(sx[n], ty, "M3", "M4")
                 span[n].append(ty)
+        self.pins = {}
         for n in spined:
             ys = span[n] or [0.0]
             self.box("M3", sx[n] - 0.15, min(ys) - 0.3, sx[n] + 0.15, max(ys) + 0.3)
             if n in ports:
                 self.label(n, "M3", sx[n], max(ys))
+                self.pins[n] = (sx[n], min(ys), max(ys))    # the port's spine: x, y from, to
         return self.c
 
 
@@ -736,18 +739,76 @@ def build_trim(ly):
     return c
 
 
+# int1's nets on its leaf cells' ports where the names differ (cells/int1.spice: XOTA, XSC,
+# XTRIM); cmc joins OTA1's two CMFB halves inside INT1 and is no port of int1
+INT1_NETS = {"ota1": {"outp": "x1p", "outn": "x1n", "ib": "ib1", "cmcg": "cmc"},
+             "int1sc": {"sump": "inp", "sumn": "inn"},
+             "trim": {"sump": "inp", "sumn": "inn"}}
+INT1_PORTS = ("inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 "
+              "t0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss").split()
+# the nets that run in the channel under the trim, from the top down: the outputs between two
+# levels, a supply between the clocks and the outputs and between the clocks and vcmi
+CHANNEL = ["vcmi", "vdd", "phi1", "phi2", "vss", "vcmo", "x1n", "x1p", "rst"]
+WIDE = {"vdd": 1.0, "vss": 1.0}          # Metal4 width; the others 0.3
+GAPX = 3.0                              # between the cells
+
+
 def build_int1(ly, cells):
-    """int1: the three leaf cells side by side, bottoms aligned (ota1, int1sc, trim), 10 um
-    apart: a floorplan of INT1. The wires between them are not drawn; cells/int1.spice keeps
-    their estimated loads (summing nodes and outputs)."""
-    top = ly.create_cell("int1")
-    x = 0.0
+    """int1: the three leaf cells and the wires between them. ota1 as drawn (its spines on its
+    right), then the trim and int1sc mirrored, so that the trim's spines face ota1's and
+    int1sc's face the trim. The trim stands as high as puts its summing nodes' tracks in line
+    with ota1's; int1sc as high as meets them on its spines 4 um below its top summing-node
+    track (its array's tracks start there). Each net of more than one cell is one straight
+    Metal4 run at one height, with a Via3 onto each cell's Metal3 spine, the spine lengthened
+    in Metal3 to the run where it does not reach it: the summing nodes across the trim at the
+    heights of its own tracks for them (over those tracks and bare field), the other nets in a
+    channel under the trim (vcmi there too: lengthened in int1sc, its spine would run between
+    DAC1's bottom plates'). Every port of int1 is labelled in the top cell: on its run, or on
+    a Metal3 piece over the one spine that carries it."""
+    o, s, t = cells
+    top = Cell(ly, "int1")
+    bo, bs, bt = (c.c.dbbox() for c in cells)
+    place = {"ota1": (False, -bo.left, -bo.bottom)}
+    yin = o.pins["inp"][2] - bo.bottom
+    dxt = bo.width() + GAPX + bt.right
+    place["trim"] = (True, dxt, yin - t.pins["sump"][2])
+    place["int1sc"] = (True, dxt - bt.left + GAPX + bs.right, yin + 4.0 - s.pins["sump"][2])
+    pins = {}
     for c in cells:
-        bb = c.c.dbbox()
-        top.insert(db.CellInstArray(c.c.cell_index(),
-                                    db.Trans(0, False, um(x - bb.left), um(-bb.bottom))))
-        x += bb.width() + 10.0
-    return top
+        mir, dx, dy = place[c.name]
+        dx, dy = snap(dx), snap(dy)
+        top.c.insert(db.CellInstArray(c.c.cell_index(),
+                                      db.Trans(2 if mir else 0, mir, um(dx), um(dy))))
+        for port, (x, y0, y1) in c.pins.items():
+            net = INT1_NETS[c.name].get(port, port)
+            pins.setdefault(net, []).append(((-x if mir else x) + dx, y0 + dy, y1 + dy))
+    runs = {"inp": yin, "inn": o.pins["inn"][2] - bo.bottom, "cmc": o.pins["cmcg"][2] - bo.bottom}
+    y = snap(place["trim"][2]) + bt.bottom - 1.9
+    for n in CHANNEL:
+        w = WIDE.get(n, 0.3)
+        runs[n] = y - w / 2
+        y -= w + 1.1
+    for net, ps in pins.items():
+        if len(ps) == 1:
+            x, _, y1 = ps[0]
+            top.box("M3", x - 0.15, y1 - 0.3, x + 0.15, y1 + 0.3)
+            top.label(net, "M3", x, y1)
+            continue
+        if net not in runs:
+            sys.exit(f"int1.py: int1: net {net} joins cells but has no run")
+        y, w = runs[net], WIDE.get(net, 0.3)
+        for x, y0, y1 in ps:
+            if not y0 <= y <= y1:
+                top.box("M3", x - 0.15, min(y0, y) - 0.3, x + 0.15, max(y1, y) + 0.3)
+            top.via(x, y, "M3", "M4")
+        xs = [p[0] for p in ps]
+        top.box("M4", min(xs) - 0.3, y - w / 2, max(xs) + 0.3, y + w / 2)
+        if net in INT1_PORTS:
+            top.label(net, "M4", (min(xs) + max(xs)) / 2, y)
+    missing = [n for n in INT1_PORTS if n not in pins]
+    if missing:
+        sys.exit(f"int1.py: int1: ports {missing} are on no cell")
+    return top.c
 
 
 def main():

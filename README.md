@@ -31,10 +31,11 @@ a row that is not met yet or not run yet; every such row stands in `signoff/pend
 reason. These figures predate INT1's layout. INT1 is now drawn (layout/int1.py; three leaf
 cells ota1, int1sc and trim, DRC zero and LVS match in `signoff run signoff/int1.toml`), and
 signoff/stiloop.toml simulates the three cells extracted: pm1.pm_deg on the extraction reads
-85.0 / 85.6 / 87.2 / 84.5 deg and pm1.pm_cm_deg 63.9 / 70.9 / 77.4 / 58.5 deg at the four
+85.1 / 85.7 / 87.3 / 84.6 deg and pm1.pm_cm_deg 63.9 / 70.9 / 77.3 / 58.6 deg at the four
 corners below, and offset_na 4.961 nA at tt_1p20V_27C without mismatch
-(docs/design-notes/layout.md). The wires between the three cells are not drawn yet
-(signoff/pending, int1_wiring).
+(docs/design-notes/layout.md). The wires between the three cells are drawn in int1's top cell,
+and cells/int1.spice carries their extracted capacitance as loads; signoff does not check the
+top cell, which is not listed (its own check: `make int1-drc`).
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
@@ -102,8 +103,8 @@ benches at the specification's crossings (benches/crossings.toml); all outside C
   ota1, int1sc (C_int1, DAC1 and the resets), trim, int1, ota2, int2, comp, clkgen, and the top
   level stiloop).
 - `layout/`: `int1.py`, INT1's layout in klayout.db on the kit's PCells (`make gds` writes
-  build/gds/ota1, int1sc, trim and the floorplan int1), and `render.py`, its picture
-  (`make layout-png`, docs/plots/int1_layout.png).
+  build/gds/ota1, int1sc, trim and int1, the top cell with the wires between them), and
+  `render.py`, its picture (`make layout-png`, docs/plots/int1_layout.png).
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
   transient) and `harness.py` (sources, detector and loads, re-timed for each piece).

@@ -44,9 +44,9 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | OTA1 unity-gain frequency, MHz | | 2.57 | 2.13 | 3.25 | 3.26 | pm1 |
 | OTA1 DC gain, dB (budget 60) | | 59.7 | 57.3 | 61.2 | 62.6 | pm1 |
 | OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 | 60.8 | 68.4 | 74.4 | 55.7 | pm1 |
-| OTA1 phase margin in INT1, extracted ota1, int1sc, trim, deg | >= 55 | 85.0 | 85.6 | 87.2 | 84.5 | pm1 (int1.toml) |
-| OTA1 unity-gain frequency, extracted, MHz | | 2.44 | 2.02 | 3.08 | 3.08 | pm1 (int1.toml) |
-| OTA1 common-mode phase margin, extracted, deg | >= 55 | 63.9 | 70.9 | 77.4 | 58.5 | pm1 (int1.toml) |
+| OTA1 phase margin in INT1, extracted ota1, int1sc, trim, deg | >= 55 | 85.1 | 85.7 | 87.3 | 84.6 | pm1 (int1.toml) |
+| OTA1 unity-gain frequency, extracted, MHz | | 2.44 | 2.03 | 3.09 | 3.09 | pm1 (int1.toml) |
+| OTA1 common-mode phase margin, extracted, deg | >= 55 | 63.9 | 70.9 | 77.3 | 58.6 | pm1 (int1.toml) |
 | OTA2 differential phase margin, deg | >= 55 | 89.9 | 93.5 | 108.6 | 89.9 | pm2 |
 | OTA2 common-mode phase margin, deg | >= 55 | 79.0 | 79.1 | 84.8 | 78.9 | pm2 |
 | OTA2 DC gain, dB (budget 50) | | 56.6 | 53.9 | 57.6 | 59.8 | pm2 |

@@ -13,11 +13,10 @@ ntap1):
 | int1sc | C_int1 (4 x 1.625 pF a side), DAC1 (2 x 292.9 fF a side), their switches, the resets |
 | trim | 31 units of 13.03 fF a side, the static selection and the group switches |
 
-cells/int1.spice, which the benches include, places the three side by side; it is not a listed
-cell, so no parent hides a leaf's layout. build/gds/int1.gds is the floorplan: the three cells
-side by side, bottoms aligned, 10 um apart (docs/plots/int1_layout.png, `make layout-png`). The
-wires between them (the summing nodes, the outputs, the clocks) are not drawn, and
-cells/int1.spice keeps their estimated loads (20 fF a summing node, 12 fF an output).
+cells/int1.spice, which the benches include, instantiates the three; int1 is not a listed cell,
+so no parent hides a leaf's layout. build/gds/int1.gds is INT1's top cell: the three cells and
+the wires between them, every port of int1 labelled on metal in the top cell
+(docs/plots/int1_layout.png, `make layout-png`; section "Wires between the cells").
 
 ## How each cell is drawn
 
@@ -74,11 +73,14 @@ four CMFB caps stand alone above its rows.
 
 | cell | width x height, um | area, um^2 |
 |---|---|---|
-| ota1 | 140.6 x 157.2 | 22,106 |
-| int1sc | 210.5 x 136.3 | 28,699 |
-| trim | 86.6 x 125.3 | 10,851 |
-| the three cells | | 61,656 |
-| int1.gds floorplan | 457.8 x 157.2 | 71,952 |
+| ota1 | 140.7 x 157.2 | 22,114 |
+| int1sc | 215.3 x 143.5 | 30,904 |
+| trim | 88.2 x 130.0 | 11,459 |
+| the three cells | | 64,477 |
+| int1 (top cell: the cells and their wires) | 450.2 x 167.7 | 75,476 |
+
+Bounding boxes of build/gds/*.gds as `make gds` draws them on this branch (the cells' areas are
+also signoff's CELL.area_um2 in `signoff run signoff/int1.toml`).
 
 The MIM arrays fill int1sc and the upper part of trim; ota1 is about half empty (rows of unequal
 width), where a later pass can save some 30%.
@@ -93,42 +95,116 @@ left on t0's group) is caught by LVS (XCP0_0 and XCN0_0 area 16.762 against 8.38
 
 ## Wiring capacitance (extracted)
 
-From the same run (Magic, capacitance only; build/signoff/int1/netlists): all wiring 1,128 fF in
-ota1, 547 fF in int1sc, 1,055 fF in trim. The main nodes, total and the largest couplings:
+From the same run (Magic, capacitance only; build/signoff/int1/netlists): all wiring 1,119 fF in
+ota1, 630 fF in int1sc, 1,126 fF in trim. The main nodes, total and the largest couplings:
 
 | node (cell) | total, fF | largest couplings, fF |
 |---|---|---|
-| sump (int1sc) | 85.4 | vss 35.3, x1n 22.7, sumn 15.8 |
-| sumn (int1sc) | 98.6 | vss 29.7, x1p 29.4, sump 15.8, x1n 14.7 |
-| inp / inn (ota1) | 23.9 / 18.9 | ncs 13.8 / 8.7, each other 6.3 |
-| sump / sumn (trim) | 4.1 / 3.2 | tp 2.4 / tn 2.2 |
-| x1p / x1n (int1sc) | 140.2 / 138.2 | vss 62.2 / 63.7 |
-| outp / outn (ota1) | 78.4 / 82.8 | each other 19.0 |
-| tp / tn (trim) | 96.4 / 82.5 | each other 22.0 |
-| cmc / cmcg (ota1) | 57.5 / 45.0 | vss 19.9 / 33.3 |
+| sump (int1sc) | 102.0 | vss 54.0, x1n 29.5, sumn 9.4 |
+| sumn (int1sc) | 108.0 | vss 54.2, x1p 32.0, sump 9.4 |
+| inp / inn (ota1) | 23.7 / 22.0 | ncs 15.1 / 15.4, vss 4.2 / 2.9, each other 1.0 |
+| sump / sumn (trim) | 10.3 / 7.3 | tp 4.9, tn 4.3 / tn 4.8 |
+| x1p / x1n (int1sc) | 154.5 / 150.7 | vss 82.7 / 82.5 |
+| outp / outn (ota1) | 82.8 / 82.2 | each other 12.3 |
+| tp / tn (trim) | 93.9 / 88.6 | each other 15.7 |
+| cmc / cmcg (ota1) | 57.9 / 44.1 | vss 13.7 / 32.5 |
 
 Every clock's coupling to a summing node or top-plate node is under 0.1 fF (rstb, static in
-operation, 0.2 fF). The schematic's estimated loads were 20 fF a summing node and 12 fF an
-output for the whole of INT1: the drawn cells' own wiring is about four times that on the
-summing nodes (the channel of the C_int1 array), still 1.5% of C_int1.
+operation, 0.13 fF). The schematic's estimated loads were 20 fF a summing node and 12 fF an
+output for the whole of INT1: the drawn cells' own wiring is about five times that on the
+summing nodes (the channel of the C_int1 array), still 1.7% of C_int1.
+
+## Wires between the cells
+
+Placement (layout/int1.py, build_int1): ota1 as drawn, its spines on its right; then the trim and
+int1sc, both mirrored, so that the trim's spines face ota1's and int1sc's face the trim; 3 um
+between the cells. The trim stands 33.1 um higher than ota1, which puts its summing nodes' tracks
+(the row of its top-plate switches) in line with ota1's inp and inn; int1sc stands 24.1 um
+higher, so that those heights meet its sump and sumn spines 4 um under its top summing-node
+track, below its array's Metal4 tracks.
+
+Wires: each net of more than one cell is one straight Metal4 run (0.3 um wide; vdd and vss
+1.0 um) at one height, with a Via3 onto each cell's Metal3 spine; where a spine does not reach
+the run it is lengthened in Metal3 in its own column (no other net's Metal3 is there). The
+summing nodes cross the trim at the height of its own sump and sumn tracks (over those tracks,
+then bare field) and need no spine lengthened. The other nets run in a channel under the trim,
+from the top: vcmi, vdd, phi1, phi2, vss, vcmo, x1n, x1p, rst (1.4 um pitch for the 0.3 um
+runs): the outputs between two levels, a supply between the clocks and the outputs and vcmi.
+ota1's cmc and cmcg (one net in INT1) are joined by a 0.8 um Metal4 jumper. Every port of int1
+(31) is labelled in the top cell: on its Metal4 run (50/2), or, for a port of one cell only, on
+a Metal3 piece over that cell's spine (30/2).
+
+A first cut ran vcmi across the trim too, beside sump, and lengthened int1sc's vcmi spine by
+72 um between DAC1's bottom-plate spines: 5.9 and 6.0 fF from vcmi to dbp and dbn, and 2.9 fF
+to inp. In the channel vcmi couples to t4, vss and vdd (3.9 fF at most) and 0.15 fF to inp.
+
+**Their capacitance** is from Magic: the whole top cell extracted flat (a scratch configuration
+outside the repository that lists int1, with a copy of cells/int1.spice without its wire loads,
+`signoff run ... --only drc,lvs,pex`), less the three cells extracted alone in the same run, net
+by net and pair by pair (capacitance only; Magic's extraction does not depend on the corner).
+That run also gave int1 DRC no violation and LVS 198 devices and 31 ports matched, 2,987 fF of
+wiring in all, 113 fF more than the three cells alone.
+
+| net | Metal4 run, um | wires, fF | largest couplings, fF |
+|---|---|---|---|
+| inp (sump) | 100.0 | 9.1 | inn 4.4, vss 3.4, phi1 0.13, phi2 0.12 |
+| inn (sumn) | 96.8 | 9.3 | inp 4.4, vss 3.2, phi1 0.15, phi2 0.13 |
+| x1p | 95.2 | 10.7 | rst 4.4, x1n 4.4, vss 0.5 |
+| x1n | 101.7 | 11.2 | vcmo 4.8, x1p 4.4, vss 1.4 |
+| vcmo | 138.5 | 13.5 | vss 6.7, x1n 4.8 |
+| vcmi | 68.6, and 72 of Metal3 in the trim | 16.3 | t4 3.9, vss 3.7, vdd 3.2 |
+| phi1 | 132.9, and 80 of Metal3 in the trim | 26.1 | phi2 8.3, vdd 5.9, vss 3.3, t0 2.5 |
+| phi2 | 130.4, and 81 of Metal3 in the trim | 24.5 | phi1 8.3, vss 7.9, phi2d 1.8 |
+| rst | 128.0 | 15.6 | vss 5.5, x1p 4.4, vdd 2.7 |
+| cmc | 0.8 | 0.4 | |
+| vdd / vss | 126.5 / 98.5 | 26.9 / 40.6 | each other 8.6 |
+
+The summing nodes' wires are 9.1 and 9.3 fF, under half the 20 fF that the schematic estimated
+for them, and 7% more on what the cells' own wiring puts on each summing node (136 and 137 fF:
+int1sc's 102 and 108, ota1's 24 and 22, the trim's 10 and 7). Their coupling to each clock
+(where they cross the trim's clock spines) is 0.12-0.15 fF, the same on both sides within
+0.03 fF; to each of the trim's bottom-plate groups 0.04 fF on both sides. cells/int1.spice
+carries these figures as its wire loads (a coupling between two of its nets stays a coupling,
+one to a level, a code bit or a supply goes to vss; cmc, vdd and vss are left out), and
+benches/pm1.sp the summing nodes' and the outputs' (it builds INT1's network from the cells
+itself).
+
+**Why int1 is not listed.** In the scratch configuration signoff extracts int1 flat, and a bench
+that instantiates int1 then simulates that one flat netlist in place of the three cells' own (a
+probe deck's cells.spice held `.subckt int1` and none of ota1, int1sc, trim); cells/int1.spice
+would also have to lose its wire loads, which LVS refuses as ideal elements. So only the leaf
+cells stay listed, and signoff does not check the top cell ("cells that are not listed" are not
+checked). The smallest own check stands in for its DRC: `make int1-drc`, the kit's KLayout deck
+(ihp-sg13g2.drc, deep mode) on build/gds/int1.gds, the project's own run outside signoff: no
+violation (a scratch copy with a 0.1 um wide Metal4 strip added gave one). The top cell's LVS
+was run only in the scratch configuration above.
 
 ## Figures on the extraction
 
-pm1 (benches/pm1.sp: OTA1, int1sc and trim, all extracted, loop broken at OTA1's outputs), from
-`signoff run signoff/int1.toml`; schematic figures of the same deck from
-`signoff sim signoff/stiloop.toml pm1 --corner ... --schematic`:
+pm1 (benches/pm1.sp: OTA1, int1sc and trim, all extracted, loop broken at OTA1's outputs, the
+wires between the cells as cells/int1.spice gives them), from `signoff run signoff/int1.toml`;
+schematic figures of the same deck from `signoff sim signoff/stiloop.toml pm1 --corner ...
+--schematic`:
 
 | figure | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|
-| pm_deg, extracted (row pm_ota1, at least 55) | 85.0 | 85.6 | 87.2 | 84.5 |
+| pm_deg, extracted (row pm_ota1, at least 55) | 85.1 | 85.7 | 87.3 | 84.6 |
 | pm_deg, schematic | 85.5 | 86.0 | 87.6 | 84.9 |
-| ugb_mhz, extracted / schematic | 2.44 / 2.56 | 2.02 / 2.13 | 3.08 / 3.25 | 3.08 / 3.25 |
+| ugb_mhz, extracted / schematic | 2.44 / 2.56 | 2.03 / 2.13 | 3.09 / 3.24 | 3.09 / 3.25 |
 | a0_db, extracted | 59.7 | 57.3 | 61.2 | 62.6 |
-| pm_cm_deg, extracted (row pm_ota1_cmfb, at least 55) | 63.9 | 70.9 | 77.4 | 58.5 |
-| pm_cm_deg, schematic | 61.2 | 69.2 | 76.4 | 56.0 |
+| pm_cm_deg, extracted (row pm_ota1_cmfb, at least 55) | 63.9 | 70.9 | 77.3 | 58.6 |
+| pm_cm_deg, schematic | 61.2 | 69.2 | 76.6 | 56.0 |
 
-The common-mode loop gains 2.6 deg at ff_1p32V_m40C: the extracted 57 fF on cmc and 45 fF on
-cmcg (the schematic estimated 6 fF) move its crossing down from 12.2 to 10.8 MHz.
+The common-mode loop gains 2.6 deg at ff_1p32V_m40C: the extracted 58 fF on cmc and 44 fF on
+cmcg (the schematic estimated 6 fF) move its crossing down from 12.2 to 10.7 MHz.
+
+The drawn wires' loads in place of the estimates (20 fF a summing node, 12 fF an output, to
+ground) move pm1 on the extraction by little: at tt_1p20V_27C pm_deg 85.147 -> 85.148, ugb_mhz
+2.4422 -> 2.4416, pm_cm_deg 63.94 -> 63.89; at ff_1p32V_m40C pm_deg 84.605 -> 84.606, pm_cm_deg
+58.60 -> 58.57 (`signoff sim signoff/stiloop.toml pm1 --corner ...` on this branch's cells,
+before: a copy of the branch's last commit with the old pm1.sp; after: this commit). The
+summing nodes carry less to ground than before, but their 4.4 fF to each other counts twice
+for the differential loop.
 
 offset (benches/loop.py offset, whole modulator with the extracted INT1 cells, no mismatch):
 `signoff sim signoff/stiloop.toml offset --corner tt_1p20V_27C --samples 0` reads 4.961 nA with
@@ -149,6 +225,7 @@ section.
 | int1 split into ota1, int1sc, trim | 349.53 / 350.45 | 0.99377 / -15.897 | 4.87 |
 | ota1, int1sc as devices, no wire loads, DAC1 halves | 349.51 / 350.31 | 0.99376 / -15.897 | 4.90 |
 | trim as devices, no wire loads, unit 2.895u | 349.54 / 350.29 | 0.9951 / -15.919 | 4.86 |
+| the drawn wires' loads between the cells in place of the estimates | 349.54 / 350.28 | 0.99511 / -15.919 | 4.88 |
 
 - The split left the packets and steps unchanged (0.02 fC, solver order).
 - Drawn cells lose their estimated wire loads (the extraction stands for them) and write the
@@ -156,7 +233,10 @@ section.
 - DAC1's 586 fF cap a side became two 13.92u halves (585.8 fF against 585.9 fF), so that both
   sides share the array's centroid.
 - The trim unit 2.893u is off the kit's 5 nm drawing grid; it is 2.895u now (13.03 fF, +0.1%),
-  and each trim step is 0.13% larger, as the last row shows.
+  and each trim step is 0.13% larger, as the fourth row shows.
+- The wires' loads (section "Wires between the cells") move the n packet by 0.01 fC and the
+  common mode after reset by 0.02 mV; the row before them was run again on this branch's last
+  commit before the wires and read as the fourth row (cm_err_mv 4.857 against 4.877 now).
 
 ## Failures met, cause and fix
 
@@ -188,6 +268,9 @@ section.
 
 ## Not done
 
-- The wires between INT1's three cells; int1.gds is a placement.
+- signoff checks the int1 top cell neither for DRC nor for LVS (it is not listed; section "Wires
+  between the cells"): the project's own KLayout DRC run (`make int1-drc`) stands in for DRC; its
+  LVS was run once in a scratch configuration. Its wire loads in cells/int1.spice are fixed
+  figures: redo the extraction after changing the placement or the wires.
 - Density and antenna rules (the command runs density only on finished tiles, antennas not).
 - The offset row's mismatch samples and the other corners on the extraction run only in CI.
