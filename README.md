@@ -32,7 +32,7 @@ reason. These figures predate INT1's layout. INT1 is now drawn (layout/int1.py; 
 cells ota1, int1sc and trim, DRC zero and LVS match in `signoff run signoff/int1.toml`), and
 signoff/stiloop.toml simulates the three cells extracted: pm1.pm_deg on the extraction reads
 85.1 / 85.7 / 87.3 / 84.6 deg and pm1.pm_cm_deg 63.9 / 70.9 / 77.3 / 58.6 deg at the four
-corners below, and offset_na 4.961 nA at tt_1p20V_27C without mismatch
+corners below, and offset_na 4.965 nA at tt_1p20V_27C without mismatch
 (docs/design-notes/layout.md). The wires between the three cells are drawn in int1's top cell,
 and cells/int1.spice carries their extracted capacitance as loads; signoff does not check the
 top cell, which is not listed (its own check: `make int1-drc`).
