@@ -209,8 +209,8 @@ for the differential loop.
 offset (benches/loop.py offset, whole modulator with the extracted INT1 cells, no mismatch):
 `signoff sim signoff/stiloop.toml offset --corner tt_1p20V_27C --samples 0` reads 4.965 nA with
 5 nA of dark current and the wires' loads of cells/int1.spice (offset -0.04 nA; the row's limit
-is +/-15 nA; 4.961 nA with the 20 fF / 12 fF estimates before). The offset row's eight mismatch
-samples at the four corners were not run here.
+is +/-15 nA; the earlier run of this note read 4.961 nA, with the 20 fF / 12 fF estimates). The
+offset row's eight mismatch samples at the four corners were not run here.
 
 int1_packet on the extracted cells at tt_1p20V_27C (benches/blocks.toml with the three layout
 keys, a configuration kept outside the repository for this run): see the table in the next
