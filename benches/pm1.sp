@@ -10,8 +10,8 @@ pm1: OTA1 differential loop gain in the INT1 network, loop broken at the OTA out
 * Network: INT1's own cells on the network side of the break, int1sc (C_int1 6.5 pF a side, sump
 * to outn and sumn to outp; DAC1; the reset switches) and trim, so that a configuration that
 * draws them simulates them extracted; the 10 pF detector with 1 GOhm across inp-inn; the wires
-* between INT1's cells with cells/int1.spice's loads (9.1 / 9.3 fF on the summing nodes, 10.7 /
-* 11.2 fF on the outputs, 4.4 fF of each between its pair). The network is held in phi2, rst
+* between INT1's cells with cells/int1.spice's loads (9.4 / 9.3 fF on the summing nodes, 12.6 /
+* 12.7 fF on the outputs, 4.4 and 3.8 fF between each pair). The network is held in phi2, rst
 * low: DAC1's top plates on the summing nodes and its bottom plates on vrefn (ea, eab, eb, ebb
 * all high), the trim's top plates on the summing nodes and every bottom plate on vtrimn (code
 * 00000, phi2d high). INT2's 0.5 pF sampling cap on each output through an on switch of the unit
@@ -107,12 +107,12 @@ XS2np nn lo s2n vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XCS2n s2n vcmo cap_cmim w=18.2u l=18.2u
 * the wires between INT1's cells (cells/int1.spice's loads, from Magic's extraction of the top
 * cell's wiring): the summing nodes and the outputs, each pair with its coupling
-Cwsp sump 0 4.7f
+Cwsp sump 0 5.0f
 Cwsn sumn 0 4.9f
 Cwspn sump sumn 4.4f
-Cwop np 0 6.4f
-Cwon nn 0 6.8f
-Cwopn np nn 4.4f
+Cwop np 0 8.8f
+Cwon nn 0 9.0f
+Cwopn np nn 3.8f
 
 * DC stand-ins (see the header)
 Vpinp pinp 0 {vdd/2+sw}

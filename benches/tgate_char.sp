@@ -27,7 +27,7 @@ tgate_char: switch on-resistance, leakage and charge injection; dacdrv enables n
 *    10 pF detector with 1 GOhm, DAC1's 586 fF cap on each summing node through an NMOS switch
 *    (bottom plate on vrefn through another), the lumped trim (403.6 fF a side through an NMOS
 *    switch, bottom plate on vtrimn), the summing nodes' 20 fF wire. INT1's reset switches (as in
-*    cells/int1.spice: NMOS switches on the summing nodes, eight-finger tgates on the outputs)
+*    cells/int1.spice: NMOS switches on the summing nodes, eight units' tgates on the outputs)
 *    and OTA1's CMFB preset hold sump/sumn at vcmi and the outputs at vcmo until 1 us; OTA1's
 *    CMFB is clocked at 256 kHz (phi1 and phi2 from sources through 200 Ohm, 5 ns edges). At
 *    4.3 us, 0.3 us into the second cycle's phi1, the p side's DAC1 switch opens (en from a kit

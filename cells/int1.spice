@@ -30,21 +30,24 @@ XTRIM inp inn vtrimp vtrimn vcmi t4 t3 t2 t1 t0 phi1 phi1d phi1db phi2 phi2d phi
 * flat), less that of the three cells extracted alone, net by net (capacitance only; the
 * design note on INT1's layout, section "Wires between the cells"). A coupling between two of
 * these nets stays a coupling; one to another net (a level, a static code bit, a supply) goes to
-* vss. Not written: cmc (0.4 fF), vdd and vss.
-* summing nodes: 100 um across the trim at its own tracks' height, 9.1 / 9.3 fF
-Cwinp inp vss 4.7f
+* vss. Not written: vdd and vss.
+* summing nodes: across the trim at its own tracks' height, 9.4 / 9.3 fF
+Cwinp inp vss 5.0f
 Cwinn inn vss 4.9f
 Cwinpn inp inn 4.4f
-* outputs: 100 um in the channel under the trim, between vcmo and rst, 10.7 / 11.2 fF
-Cwx1p x1p vss 6.4f
-Cwx1n x1n vss 6.8f
-Cwx1pn x1p x1n 4.4f
-* clocks: the channel and the trim's spines lengthened to it, 26.1 / 24.5 fF
-Cwphi1 phi1 vss 17.9f
-Cwphi2 phi2 vss 16.2f
-Cwphi12 phi1 phi2 8.3f
+* outputs: in the channel under the trim, between vcmo and rst, 12.6 / 12.7 fF
+Cwx1p x1p vss 8.8f
+Cwx1n x1n vss 9.0f
+Cwx1pn x1p x1n 3.8f
+* clocks: the channel and the trim's spines lengthened to it, 27.2 / 25.9 fF
+Cwphi1 phi1 vss 18.6f
+Cwphi2 phi2 vss 17.2f
+Cwphi12 phi1 phi2 8.7f
 * levels
-Cwvcmo vcmo vss 13.5f
-Cwvcmi vcmi vss 16.3f
-Cwrst rst vss 15.6f
+Cwvcmo vcmo vss 21.7f
+Cwvcmi vcmi vss 17.5f
+Cwrst rst vss 18.9f
+* OTA1's CMFB control node: the jumper between its halves, and ota1's vdd spine lengthened
+* beside cmc's down to the channel (7.3 fF to vdd), 5.0 fF
+Cwcmc cmc vss 5.0f
 .ends int1

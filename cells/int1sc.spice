@@ -55,17 +55,17 @@ XIRn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * summing nodes: NMOS switches (both sides at vcmi), 0.7 um as DAC1's top-plate switches
 XTRSp sump rst vcmi vss sg13_lv_nmos w=0.7u l=0.13u ng=1
 XTRSn sumn rst vcmi vss sg13_lv_nmos w=0.7u l=0.13u ng=1
-* outputs: a transmission gate of eight unit tgates' width a side (cells/tgate.spice: NMOS 1u, PMOS
-* 3u a finger), in eight fingers (about 11 kOhm where
-* vcmo sits in the tgate's dead zone, 0.54 V at ss_1p08V_m40C, against 91 kOhm for one unit,
-* tgate_char):
+* outputs: a transmission gate of eight unit tgates' width a side (cells/tgate.spice: NMOS 1u,
+* PMOS 3u), in two fingers (NMOS 4u, PMOS 12u a finger, the output on the middle stripe):
+* about 11 kOhm where vcmo sits in the tgate's dead zone, 0.54 V at ss_1p08V_m40C, against
+* 91 kOhm for one unit (tgate_char);
 * OTA1's common-mode current during rst (up to 0.6 uA) then moves the held outputs by a few mV,
-* not by 45 mV. One eight-finger device, not eight instances: the same silicon, an eighth of the
-* model evaluations in every whole-circuit transient.
-XTROpn x1p rst vcmo vss sg13_lv_nmos w=8u l=0.13u ng=8
-XTROpp x1p rstb vcmo vdd sg13_lv_pmos w=24u l=0.13u ng=8
-XTROnn x1n rst vcmo vss sg13_lv_nmos w=8u l=0.13u ng=8
-XTROnp x1n rstb vcmo vdd sg13_lv_pmos w=24u l=0.13u ng=8
+* not by 45 mV. One two-finger device, not eight instances or eight fingers: Magic extracts each
+* finger as a device, and each is a model evaluation in every whole-circuit transient.
+XTROpn x1p rst vcmo vss sg13_lv_nmos w=8u l=0.13u ng=2
+XTROpp x1p rstb vcmo vdd sg13_lv_pmos w=24u l=0.13u ng=2
+XTROnn x1n rst vcmo vss sg13_lv_nmos w=8u l=0.13u ng=2
+XTROnp x1n rstb vcmo vdd sg13_lv_pmos w=24u l=0.13u ng=2
 
 * No estimated wire loads: the cell is drawn (layout/int1.py), and the benches simulate its
 * extracted netlist.

@@ -11,16 +11,25 @@
 * Currents (design): tail 40 uA (20 uA a side), folding sinks 25 uA a side, cascode branches
 * 5 uA a side, three bias branches of about 5 uA: about 66 uA from vdd (69 uA measured at
 * tt_1p20V_27C) plus the 5 uA of ib.
-* Figures (schematic; benches/pm1.sp, noise.sp, int1_packet.sp; docs/design-notes/int1.md):
-*   PM 85-88 deg, UGB 2.1-3.3 MHz in INT1 with the 10 pF detector; common-mode loop PM
-*   55.7-74.4 deg (worse phase, phi2; 55.7 at ff_1p32V_m40C), crossing 8.1-13.7 MHz; A0 59.7 dB (tt), 61.2 dB
-*   (ss_1p08V_m40C, 60.6 dB at +/-0.25 V a side), 57.3 dB (ss_1p08V_85C); input noise
-*   0.15-0.20 uV/rtHz at 1 kHz.
-* Unit devices so that every mirror ratio is a count of equal fingers:
-*   NMOS unit w=20u l=2u ng=2 at 5 uA (moderate inversion, Vdsat about 0.1 V; 2 um long
-*   because the sg13_lv NMOS's output resistance is low);
-*   PMOS unit w=10u l=1u ng=2 at 2.5 uA (the PMOS carries about a third of the NMOS current
-*   density at equal overdrive, so half the current keeps its Vdsat near 0.1 V too).
+* Figures (schematic, with the fingers as drawn; benches/pm1.sp, int1_packet.sp; the design
+* notes on INT1 and on its layout): PM 85-88 deg, UGB 2.1-3.3 MHz in INT1 with the 10 pF
+* detector; common-mode loop PM 54.6-75.5 deg (worse phase, phi2; 54.6 at ff_1p32V_m40C, 57.2 on
+* the extraction, where the row is judged), crossing 8.1-14.0 MHz; A0 60.3 dB (tt), 61.8 dB
+* (ss_1p08V_m40C, 61.1 dB at +/-0.25 V a side), 58.0 dB (ss_1p08V_85C); input noise
+* 0.15-0.20 uV/rtHz at 1 kHz (noise.sp, before the fingers were widened).
+* Unit sizes, so that every mirror ratio is a ratio of widths at one length:
+*   NMOS unit 20u/2u at 5 uA (moderate inversion, Vdsat about 0.1 V; 2 um long because the
+*   sg13_lv NMOS's output resistance is low);
+*   PMOS unit 10u/1u at 2.5 uA (the PMOS carries about a third of the NMOS current density at
+*   equal overdrive, so half the current keeps its Vdsat near 0.1 V too).
+* Fingers (ng) as drawn (layout/int1.py), few and wide: Magic extracts each finger as a device
+* of its own, and each is one more model evaluation in every simulation of the extracted cell
+* (30 fingers of 5u in the tail, one finger a unit elsewhere, almost doubled the device load
+* of every whole-circuit simulation on the extracted cells; docs/design-notes/layout.md).
+* Each mirror's devices in fingers of one width, so that every ratio is a count of equal
+* fingers (the kit's model gives the NMOS 14% more current a um at 10u fingers than at 5u, 16%
+* more again at 20u): PMOS 10u, NMOS 20u at L = 2u, 40u at L = 4u. PMOS fingers no wider than
+* 12.5u: above 15u the kit's PMOS model loses current density fast (20u: 17-26% less a um).
 .subckt ota1 inp inn outp outn vcmo ib phi1 phi1b phi2 phi2b rst vdd vss cmc cmcg
 
 * ---- bias ----
@@ -31,65 +40,68 @@
 * 38 kOhm): the folding nodes sit at (vdd - Vgs) RN / (RX + RN), 0.15 V at 1.08 V and 0.2 V
 * at 1.2 V, a ratio of like resistors, so the resistor corner drops out
 XRX vdd vcn vss rhigh w=0.5u l=46u
-XMB6 vcn vcn nrn vss sg13_lv_nmos w=80u l=4u ng=4
+XMB6 vcn vcn nrn vss sg13_lv_nmos w=80u l=4u ng=2
 XRN nrn vss vss rhigh w=0.5u l=13u
 * ib: cascoded diode, one NMOS unit under a cascode at XM4's density, so that its Vds equals
 * the folding sinks' (about 0.2 V); the pin is vbn, the gate of every sink and the CMFB level
-XMBC0 ib vcn nd0 vss sg13_lv_nmos w=80u l=4u ng=4
-XMB0 nd0 ib vss vss sg13_lv_nmos w=20u l=2u ng=2
+XMBC0 ib vcn nd0 vss sg13_lv_nmos w=80u l=4u ng=2
+XMB0 nd0 ib vss vss sg13_lv_nmos w=20u l=2u ng=1
 * 5 uA into the PMOS reference: one NMOS unit, cascoded like XMB0
-XMB1 nd1 ib vss vss sg13_lv_nmos w=20u l=2u ng=2
-XMB1C vbp vcn nd1 vss sg13_lv_nmos w=80u l=4u ng=4
+XMB1 nd1 ib vss vss sg13_lv_nmos w=20u l=2u ng=1
+XMB1C vbp vcn nd1 vss sg13_lv_nmos w=80u l=4u ng=2
 * PMOS reference: two PMOS units (5 uA) under a cascode at XM5's density, so that its Vds equals
 * the top sources' (0.15 V); vbp is the gate of the tail and the top sources
-XMB2 nd2 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-XMB2C vbp vcp nd2 vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XMB2 nd2 vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XMB2C vbp vcp nd2 vdd sg13_lv_pmos w=20u l=0.5u ng=2
 * vcp (PMOS cascode gates): 5 uA from one NMOS unit through RP (rppd, 30 kOhm) and a PMOS
 * diode at the cascodes' density: top sources at Vds = 5 uA x 30 kOhm = 0.15 V
 XRP vdd nrp vss rppd w=0.5u l=58u
-XMB5 vcp vcp nrp vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XMB3 vcp ib vss vss sg13_lv_nmos w=20u l=2u ng=2
+XMB5 vcp vcp nrp vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XMB3 vcp ib vss vss sg13_lv_nmos w=20u l=2u ng=1
 
 * ---- input stage ----
 * tail: 15 PMOS units, 40 uA (not 16: at its larger Vds, about 0.5 V against the reference
 * diode's 0.15 V, a unit carries about 7% more; 15 keeps the sinks' balance for the CMFB);
 * wide so that it keeps saturation with 0.16 V across it
-* (vdd 1.08 V, pair at |Vgs| about 0.6 V at ss -40 C)
-XM0 ncs vbp vdd vdd sg13_lv_pmos w=150u l=1u ng=30
+* (vdd 1.08 V, pair at |Vgs| about 0.6 V at ss -40 C); 15 fingers of 10u
+XM0 ncs vbp vdd vdd sg13_lv_pmos w=150u l=1u ng=15
 * input pair: 100u/0.5u at 20 uA, weak inversion (gm about 0.45 mS); 50 um^2 a device keeps the
 * 1 kHz flicker noise near 0.1 uV/rtHz a device and the offset sigma near 0.6 mV; bulk tied to
-* the common source (own n-well) to keep |Vgs| and the tail's headroom small
-XM1p fa inp ncs ncs sg13_lv_pmos w=100u l=0.5u ng=10
-XM1n fb inn ncs ncs sg13_lv_pmos w=100u l=0.5u ng=10
+* the common source (own n-well) to keep |Vgs| and the tail's headroom small; 8 fingers of
+* 12.5u a side, ABBAABBA ABBAABBA about a centre tap (both centroids on it), a dummy at each end
+XM1p fa inp ncs ncs sg13_lv_pmos w=100u l=0.5u ng=8
+XM1n fb inn ncs ncs sg13_lv_pmos w=100u l=0.5u ng=8
 
 * ---- folding sinks, 25 uA a side: 3 fixed units (15 uA) and 2 units on the CMFB control node
 * (10 uA: CMFB gain, so that the common-mode error, the control step over its gm, stays small).
-* L = 2u: the sg13_lv NMOS has gm/gds of only 20-30 at Vds 0.2 V, and the sinks set the gain ----
-XM3p fa ib vss vss sg13_lv_nmos w=60u l=2u ng=6
-XM3n fb ib vss vss sg13_lv_nmos w=60u l=2u ng=6
-XM3cp fa cmcg vss vss sg13_lv_nmos w=40u l=2u ng=4
-XM3cn fb cmcg vss vss sg13_lv_nmos w=40u l=2u ng=4
+* L = 2u: the sg13_lv NMOS has gm/gds of only 20-30 at Vds 0.2 V, and the sinks set the gain;
+* fingers of 20u (3 for XM3p/n, 2 for XM3cp/cn), common-centroid about a centre tap ----
+XM3p fa ib vss vss sg13_lv_nmos w=60u l=2u ng=3
+XM3n fb ib vss vss sg13_lv_nmos w=60u l=2u ng=3
+XM3cp fa cmcg vss vss sg13_lv_nmos w=40u l=2u ng=2
+XM3cn fb cmcg vss vss sg13_lv_nmos w=40u l=2u ng=2
 
 * ---- cascodes: 5 uA a side ----
 * NMOS cascode 80u/4u: weak inversion (low Vdsat for the output's low swing) and 4 um long for
 * gm/gds near 40; its fold-node pole (gm about 0.12 mS on about 1 pF) stays near 20 MHz, far
-* above the loop's 2-3 MHz crossing
-XM4p outn vcn fa vss sg13_lv_nmos w=80u l=4u ng=4
-XM4n outp vcn fb vss sg13_lv_nmos w=80u l=4u ng=4
+* above the loop's 2-3 MHz crossing; 2 fingers of 40u, the output on the middle stripe
+XM4p outn vcn fa vss sg13_lv_nmos w=80u l=4u ng=2
+XM4n outp vcn fb vss sg13_lv_nmos w=80u l=4u ng=2
 * PMOS cascode 20u/0.5u at 5 uA: Vdsat about 0.1 V; the PMOS side's resistance is about 50
-* times the NMOS side's, so short devices suffice
-XM5p outn vcp pa vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XM5n outp vcp pb vdd sg13_lv_pmos w=20u l=0.5u ng=4
-* top sources: 2 PMOS units, 5 uA
-XM6p pa vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-XM6n pb vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+* times the NMOS side's, so short devices suffice; 2 fingers of 10u, the output on the middle
+* stripe
+XM5p outn vcp pa vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XM5n outp vcp pb vdd sg13_lv_pmos w=20u l=0.5u ng=2
+* top sources: 2 PMOS units, 5 uA, 2 fingers of 10u
+XM6p pa vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+XM6n pb vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * ---- switched-capacitor CMFB ----
 * sense caps Cs 400 fF from each output to cmc (top plate, Metal3, on the high-impedance cmc;
-* bottom plate on the low-impedance output): 0.8 pF against 0.78-0.85 pF of the XM3c gates
+* bottom plate on the low-impedance output): 0.8 pF against 0.79-0.86 pF of the XM3c gates
 * (pm1 cmc_gate_ff at the four corners), so the output common mode reaches the sink gates
 * about halved in phi1 (0.8 / 1.6) and at 1.2 / 2.0 in phi2 with Cr joined; the common-mode
-* loop crosses at 8-14 MHz with 55.7-74.4 deg in the worse phase, phi2 (pm1 pm_cm_deg)
+* loop crosses at 8-14 MHz with 54.6-75.5 deg in the worse phase, phi2 (pm1 pm_cm_deg)
 XCSp cmc outp cap_cmim w=16.28u l=16.28u
 XCSn cmc outn cap_cmim w=16.28u l=16.28u
 * refresh caps Cr 200 fF: charged to vcmo - vbn in phi1, shared with Cs in phi2; the error

@@ -9,8 +9,9 @@ Each leaf cell of the configurations (ota1, int1sc, trim) is one GDS file with i
 on Metal3 in its top cell; int1.gds places the three and draws the wires between them, every
 port of int1 labelled on metal in its top cell (no configuration lists int1: cells/int1.spice
 carries the wires' extracted capacitance as loads). The cells are
-drawn the same way: the kit's MOSFET PCells in rows (one finger a device where a pair is
-interleaved, the schematic's fingers otherwise), each row with a gate channel above it and a
+drawn the same way: the kit's MOSFET PCells in rows (one single-finger device a finger where
+devices are interleaved, the schematic's fingers otherwise: few and wide, since Magic extracts
+each finger as a device of its own), each row with a gate channel above it and a
 source/drain channel below it (Metal2 tracks, Metal1 stubs); a net that leaves its channel runs
 on a Metal3 spine at the cell's right-hand side; the MIM capacitors sit above the rows (ota1's
 four alone, int1sc's and trim's in arrays with dummy rings) and reach the spines through Metal4
@@ -122,10 +123,11 @@ class Cell:
         width = 0.15 + ng * pitch + 0.15 + 0.3
         return width, wf + 0.5, pins
 
-    def tap(self, kind, x, net):
-        """A 1 um substrate (p) or n-well (n) tap; its Metal1 to the channel below."""
-        self.pcell("ptap1" if kind == "p" else "ntap1", x, 0, w="1u", l="1u")
-        return 1.0, 1.0, [(net, x + 0.5, "down", 0.5)]
+    def tap(self, kind, x, net, h=1.0):
+        """A substrate (p) or n-well (n) tap, 1 um wide and h high (as high as its row's
+        fingers, for the latch-up distance); its Metal1 to the channel below."""
+        self.pcell("ptap1" if kind == "p" else "ntap1", x, 0, w="1u", l=f"{h}u")
+        return 1.0, h, [(net, x + 0.5, "down", 0.5)]
 
     def res(self, kind, w, l, x, a, b):
         """A resistor PCell turned along x (a at the left end, b at the right); both ends'
@@ -137,8 +139,9 @@ class Cell:
 
     # ---- rows ----
     def row(self, items, well=None, gap=GAP, order=(), gorder=()):
-        """items: callables f(x) -> (width, height, pins), placed left to right. well: the net
-        of an n-well drawn over the whole row. order, gorder: the source/drain and the gate
+        """items: callables f(x) -> (width, height, pins), placed left to right. well: an
+        n-well over the whole row (its net), or over the items first to last of each pair given
+        (one n-well each; their taps set the nets). order, gorder: the source/drain and the gate
         channel's tracks from the top, None an empty track; nets not named follow."""
         self.rows.append((items, well, gap, (order, gorder)))
 
@@ -159,13 +162,16 @@ class Cell:
             sub = ly.create_cell(f"{self.name}_r{len(placed)}")
             host = Cell.__new__(Cell)
             host.ly, host.c, host.name = ly, sub, sub.name
-            x, pins, hmax = 0.0, [], 0.0
+            x, pins, hmax, xs = 0.0, [], 0.0, []
             for f in items:
                 wd, ht, ps = f(host, x)
                 pins += ps
                 hmax = max(hmax, ht)
+                xs.append((x, x + wd))
                 x += wd + gap
-            placed.append((sub, pins, hmax, x, well, order))
+            spans = [(0, len(items) - 1)] if isinstance(well, str) else well or []
+            wells = [(xs[i][0], xs[j][1]) for i, j in spans]
+            placed.append((sub, pins, hmax, x, wells, order))
         xmax = max(p[3] for p in placed)
         if self.array:
             xmax = max(xmax, self.array.width + 1.0)
@@ -227,8 +233,8 @@ class Cell:
                         self.via(sx[n], ty, "M2", "M3")
                         span[n].append(ty)
                     self.box("M2", x1, ty - 0.15, x2, ty + 0.15)
-            if well:
-                self.box("NWell", xo - 0.7, ybase - 0.7, xo + wdt - GAP + 0.7, ybase + hmax + 0.4)
+            for x1, x2 in well:
+                self.box("NWell", xo + x1 - 0.7, ybase - 0.7, xo + x2 + 0.7, ybase + hmax + 0.4)
         # caps above the rows: an Metal4 track a cap net, tabs down from the plates
         ycap_tracks = {}
         if self.caps:
@@ -255,6 +261,7 @@ class Cell:
             for n, ty in ycap_tracks.items():
                 self.via(sx[n], ty, "M3", "M4")
                 span[n].append(ty)
+            self.m4_top = max(ycap_tracks.values()) + 0.25      # the caps' Metal4 tracks' top
         if self.array:
             for n, ty in self.array.draw(self, 3.0, sx):
                 self.via(sx[n], ty, "M3", "M4")
@@ -525,8 +532,8 @@ def dev_mos(kind, wf, l, ng, sd, g):
     return lambda c, x: c.mos(kind, wf, l, ng, x, sd, g)
 
 
-def dev_tap(kind, net):
-    return lambda c, x: c.tap(kind, x, net)
+def dev_tap(kind, net, h=1.0):
+    return lambda c, x: c.tap(kind, x, net, h)
 
 
 def dev_res(kind, w, l, a, b):
@@ -541,19 +548,23 @@ def write(cell, outdir):
     return path
 
 
-def units(kind, wf, l, pattern, nets, gates, well_net):
-    """One single-finger device a letter of pattern (common centroid in one row), with a dummy
-    at each end whose terminals all sit on well_net (a shorted dummy: no device in LVS) and a
-    tap to well_net in the middle (latch-up distance). nets:
-    letter -> (drain, source); gates: letter -> gate net. Sources face the same way in every
-    unit."""
-    devs = [dev_mos(kind, wf, l, 1, [well_net, well_net], well_net)]
+def units(kind, l, pattern, nets, gates, well_net, wf, dummy=False):
+    """One single-finger device a letter of pattern (common centroid in one row), a tap to
+    well_net in the middle (latch-up distance) and, with dummy, a dummy at each end as wide as
+    the finger beside it, all its terminals on well_net (a shorted dummy: no device in LVS).
+    nets: letter -> (drain, source); gates: letter -> gate net; wf: letter -> finger width.
+    Sources face the same way in every unit."""
+    h = max(wf.values())
+    devs = []
     for k, ch in enumerate(pattern):
         if k == len(pattern) // 2:
-            devs.append(dev_tap("n" if kind == "p" else "p", well_net))
+            devs.append(dev_tap("n" if kind == "p" else "p", well_net, h))
         d, s_ = nets[ch]
-        devs.append(dev_mos(kind, wf, l, 1, [s_, d], gates[ch]))
-    devs.append(dev_mos(kind, wf, l, 1, [well_net, well_net], well_net))
+        devs.append(dev_mos(kind, wf[ch], l, 1, [s_, d], gates[ch]))
+    if dummy:
+        ends = [wf[pattern[0]], wf[pattern[-1]]]
+        devs = [dev_mos(kind, ends[0], l, 1, [well_net] * 2, well_net)] + devs + \
+               [dev_mos(kind, ends[1], l, 1, [well_net] * 2, well_net)]
     return devs
 
 
@@ -574,59 +585,77 @@ OTA1_PORTS = ["inp", "inn", "outp", "outn", "vcmo", "ib", "phi1", "phi1b", "phi2
               "rst", "vdd", "vss", "cmc", "cmcg"]
 
 
+def spacer(w):
+    """An empty place w wide in a row (between two n-wells)."""
+    return lambda c, x: (w, 0.0, [])
+
+
 def build_ota1(ly):
-    """ota1 (cells/ota1.spice). Rows from the top: PMOS on vdd (tail, top sources, cascodes,
-    bias, switch PMOS), the input pair in its own n-well on ncs (one finger a unit, ABBA x 5),
-    the folding sinks (one finger a unit, CDDC ABBA ABBA ABBA CDDC: A = XM3p, B = XM3n,
-    C = XM3cp, D = XM3cn), the NMOS cascodes and bias, the switch NMOS, the resistors; the
-    CMFB's caps on top."""
+    """ota1 (cells/ota1.spice). The CMFB's caps on top; rows from the top: the NMOS (folding
+    sinks, CDABB AABDC: A = XM3p, B = XM3n, C = XM3cp, D = XM3cn; cascodes, bias, switches),
+    the PMOS (tail, top sources, cascodes, bias, switches; n-well on vdd) and the input pair
+    (ABBAABBA ABBAABBA, n-well on ncs), the resistors. Few, wide fingers: Magic extracts each
+    finger as a device, and each is a model evaluation in every simulation of the extracted
+    cell. Each mirror's devices in fingers of one width (PMOS 10u, NMOS 20u at L = 2u, 40u at
+    L = 4u), so that every ratio is a count of equal fingers; PMOS fingers at most 12.5u,
+    where the kit's PMOS model keeps its current density (17-26% less a um at 20u)."""
     c = Cell(ly, "ota1")
-    pt, nt = dev_tap("p", "vss"), dev_tap("n", "vdd")
-    # PMOS on vdd: tail XM0 (30 x 5u/1u, in two halves for the taps between), top sources
-    # XM6p/n, cascodes XM5p/n, bias XMB2, XMB2C, XMB5, the inverter's and the switches' PMOS
-    c.row([nt, dev_mos("p", 5.0, 1.0, 15, alt("vdd", "ncs", 15), "vbp"), nt,
-           dev_mos("p", 5.0, 1.0, 15, alt("vdd", "ncs", 15), "vbp"), nt,
-           dev_mos("p", 5.0, 1.0, 4, alt("vdd", "pa", 4), "vbp"),
-           dev_mos("p", 5.0, 0.5, 4, alt("pa", "outn", 4), "vcp"),
-           dev_mos("p", 5.0, 0.5, 4, alt("pb", "outp", 4), "vcp"),
-           dev_mos("p", 5.0, 1.0, 4, alt("vdd", "pb", 4), "vbp"), nt,
-           dev_mos("p", 5.0, 1.0, 4, alt("vdd", "nd2", 4), "vbp"),
-           dev_mos("p", 5.0, 0.5, 4, alt("nd2", "vbp", 4), "vcp"),
-           dev_mos("p", 5.0, 0.5, 4, alt("nrp", "vcp", 4), "vcp"), nt,
-           dev_mos("p", 1.0, 0.13, 1, ["vdd", "rstb"], "rst"),
-           tg_p("crbp", "vcmo", "phi1b"), tg_p("crtp", "ib", "phi1b"),
-           tg_p("crbp", "outp", "phi2b"), tg_p("crtp", "cmc", "phi2b"),
-           tg_p("crbn", "vcmo", "phi1b"), tg_p("crtn", "ib", "phi1b"),
-           tg_p("crbn", "outn", "phi2b"), tg_p("crtn", "cmc", "phi2b"),
-           tg_p("cmc", "ib", "rstb"), nt], well="vdd")
-    # input pair, own n-well on ncs
-    ncs_t = dev_tap("n", "ncs")
-    c.row([ncs_t] + units("p", 10.0, 0.5, "ABBAABBAABBAABBAABBA",
-                          {"A": ("fa", "ncs"), "B": ("fb", "ncs")},
-                          {"A": "inp", "B": "inn"}, "ncs") + [ncs_t], well="ncs",
-          order=["fa", "ncs", "fb"], gorder=["inp", "ncs", "inn"])
-    # folding sinks
-    c.row([pt] + units("n", 10.0, 2.0, "CDDCABBAABBAABBACDDC",
+    nt = dev_tap("n", "vdd", 10.0)
+    # PMOS on vdd: tail XM0 (15 x 10u/1u), top sources XM6p/n, cascodes XM5p/n, bias XMB2,
+    # XMB2C, XMB5 (2 x 10u each), the inverter's and the switches' PMOS; then the input pair
+    # in its n-well on ncs, 8 fingers of 12.5u a side, mirror-symmetric about its centre tap
+    # (both centroids on it), a dummy at each end, nearest the spines, so that the summing
+    # nodes' tracks (nearest the row, inp nearest: int1 turns ota1 upside down; two empty
+    # tracks between them and the biases' and clocks') stay short
+    ncs_t = dev_tap("n", "ncs", 12.5)
+    pmos = [nt, dev_mos("p", 10.0, 1.0, 15, alt("vdd", "ncs", 15), "vbp"), nt,
+            dev_mos("p", 10.0, 1.0, 2, alt("vdd", "pa", 2), "vbp"),
+            dev_mos("p", 10.0, 0.5, 2, alt("pa", "outn", 2), "vcp"),
+            dev_mos("p", 10.0, 0.5, 2, alt("pb", "outp", 2), "vcp"),
+            dev_mos("p", 10.0, 1.0, 2, alt("vdd", "pb", 2), "vbp"), nt,
+            dev_mos("p", 10.0, 1.0, 2, alt("vdd", "nd2", 2), "vbp"),
+            dev_mos("p", 10.0, 0.5, 2, alt("nd2", "vbp", 2), "vcp"),
+            dev_mos("p", 10.0, 0.5, 2, alt("nrp", "vcp", 2), "vcp"), nt,
+            dev_mos("p", 1.0, 0.13, 1, ["vdd", "rstb"], "rst"),
+            tg_p("crbp", "vcmo", "phi1b"), tg_p("crtp", "ib", "phi1b"),
+            tg_p("crbp", "outp", "phi2b"), tg_p("crtp", "cmc", "phi2b"),
+            tg_p("crbn", "vcmo", "phi1b"), tg_p("crtn", "ib", "phi1b"),
+            tg_p("crbn", "outn", "phi2b"), tg_p("crtn", "cmc", "phi2b"),
+            tg_p("cmc", "ib", "rstb"), nt]
+    pair = [ncs_t] + units("p", 0.5, "ABBAABBAABBAABBA",
+                           {"A": ("fa", "ncs"), "B": ("fb", "ncs")}, {"A": "inp", "B": "inn"},
+                           "ncs", {"A": 12.5, "B": 12.5}, dummy=True) + [ncs_t]
+    # NMOS: the folding sinks, 20u fingers (A, B 3 each, C, D 2 each) about a centre tap: C
+    # and D mirror-symmetric at the ends, A at -3, +1, +2 and B at -2, -1, +3 places from
+    # it (both centroids on it, equal second moments); taps as high as the fingers at the
+    # ends, 0.8 um away as the fingers are from each other, and no dummies (L = 2u: the edge's
+    # poly does not set these devices' length); the cascodes XM4p/n and the bias stack's long
+    # devices (2 fingers of 40u/4u each); the bias units XMB0, XMB1, XMB3 (one 20u/2u finger
+    # each); the switches' and the inverter's NMOS
+    pt = dev_tap("p", "vss", 40.0)
+    c.row([pt] + units("n", 2.0, "CDABBAABDC",
                        {"A": ("fa", "vss"), "B": ("fb", "vss"), "C": ("fa", "vss"),
                         "D": ("fb", "vss")},
-                       {"A": "ib", "B": "ib", "C": "cmcg", "D": "cmcg"}, "vss") + [pt],
-          order=["fa", "vss", "fb"])
-    # NMOS cascodes XM4p/n and the bias stack's long devices
-    c.row([pt, dev_mos("n", 20.0, 4.0, 4, alt("fa", "outn", 4), "vcn"),
-           dev_mos("n", 20.0, 4.0, 4, alt("fb", "outp", 4), "vcn"), pt,
-           dev_mos("n", 20.0, 4.0, 4, alt("nrn", "vcn", 4), "vcn"),
-           dev_mos("n", 20.0, 4.0, 4, alt("nd0", "ib", 4), "vcn"), pt,
-           dev_mos("n", 20.0, 4.0, 4, alt("nd1", "vbp", 4), "vcn"), pt])
-    # bias NMOS units and the switches' and the inverter's NMOS
-    c.row([pt, dev_mos("n", 10.0, 2.0, 2, alt("vss", "nd0", 2), "ib"),
-           dev_mos("n", 10.0, 2.0, 2, alt("vss", "nd1", 2), "ib"),
-           dev_mos("n", 10.0, 2.0, 2, alt("vss", "vcp", 2), "ib"), pt,
+                       {"A": "ib", "B": "ib", "C": "cmcg", "D": "cmcg"}, "vss",
+                       {"A": 20.0, "B": 20.0, "C": 20.0, "D": 20.0}) +
+          [pt, dev_mos("n", 40.0, 4.0, 2, alt("fa", "outn", 2), "vcn"),
+           dev_mos("n", 40.0, 4.0, 2, alt("fb", "outp", 2), "vcn"), pt,
+           dev_mos("n", 40.0, 4.0, 2, alt("nrn", "vcn", 2), "vcn"),
+           dev_mos("n", 40.0, 4.0, 2, alt("nd0", "ib", 2), "vcn"), pt,
+           dev_mos("n", 40.0, 4.0, 2, alt("nd1", "vbp", 2), "vcn"), pt,
+           dev_mos("n", 20.0, 2.0, 1, ["vss", "nd0"], "ib"),
+           dev_mos("n", 20.0, 2.0, 1, ["vss", "nd1"], "ib"),
+           dev_mos("n", 20.0, 2.0, 1, ["vss", "vcp"], "ib"), pt,
            dev_mos("n", 0.5, 0.13, 1, ["vss", "rstb"], "rst"),
            tg_n("crbp", "vcmo", "phi1"), tg_n("crtp", "ib", "phi1"),
            tg_n("crbp", "outp", "phi2"), tg_n("crtp", "cmc", "phi2"),
            tg_n("crbn", "vcmo", "phi1"), tg_n("crtn", "ib", "phi1"),
            tg_n("crbn", "outn", "phi2"), tg_n("crtn", "cmc", "phi2"),
-           tg_n("cmc", "ib", "rst"), pt])
+           tg_n("cmc", "ib", "rst"), pt], order=["fa", "vss", "fb"])
+    n = len(pmos)
+    c.row(pmos + [spacer(2.6)] + pair, well=[(0, n - 1), (n + 1, n + len(pair))],
+          order=["fa", "ncs", "fb"],
+          gorder=["phi1b", "phi2b", "rst", "rstb", "vbp", "vcp", None, None, "inn", "ncs", "inp"])
     # resistors: RP (rppd 58u), RX (rhigh 46u) and RN (rhigh 13u)
     c.row([dev_res("rppd", 0.5, 58, "vdd", "nrp")])
     c.row([dev_res("rhigh", 0.5, 46, "vdd", "vcn"), dev_res("rhigh", 0.5, 13, "nrn", "vss")])
@@ -652,13 +681,17 @@ def build_int1sc(ly):
     switches in two rows below it."""
     c = Cell(ly, "int1sc")
     pt, nt = dev_tap("p", "vss"), dev_tap("n", "vdd")
-    c.row([nt, dev_mos("p", 3.0, 0.13, 8, alt("vcmo", "x1p", 8), "rstb"),
-           dev_mos("p", 3.0, 0.13, 8, alt("vcmo", "x1n", 8), "rstb"), nt,
+    # the outputs' reset tgates in 2 fingers (PMOS 12u, NMOS 4u), the outputs on the middle
+    # stripe
+    nt = dev_tap("n", "vdd", 12.0)
+    c.row([nt, dev_mos("p", 12.0, 0.13, 2, alt("vcmo", "x1p", 2), "rstb"),
+           dev_mos("p", 12.0, 0.13, 2, alt("vcmo", "x1n", 2), "rstb"), nt,
            dev_mos("p", 3.0, 0.13, 1, ["vrefp", "dbp"], "eab"),
            dev_mos("p", 3.0, 0.13, 1, ["vrefp", "dbn"], "ebb"),
            dev_mos("p", 1.0, 0.13, 1, ["vdd", "rstb"], "rst"), nt], well="vdd")
-    c.row([pt, dev_mos("n", 1.0, 0.13, 8, alt("vcmo", "x1p", 8), "rst"),
-           dev_mos("n", 1.0, 0.13, 8, alt("vcmo", "x1n", 8), "rst"), pt,
+    pt = dev_tap("p", "vss", 4.0)
+    c.row([pt, dev_mos("n", 4.0, 0.13, 2, alt("vcmo", "x1p", 2), "rst"),
+           dev_mos("n", 4.0, 0.13, 2, alt("vcmo", "x1n", 2), "rst"), pt,
            dev_mos("n", 0.7, 0.13, 1, ["vcmi", "dtp"], "phi1"),
            dev_mos("n", 0.7, 0.13, 1, ["sump", "dtp"], "phi2"),
            dev_mos("n", 1.0, 0.13, 1, ["vrefn", "dbp"], "eb"),
@@ -754,36 +787,40 @@ GAPX = 3.0                              # between the cells
 
 
 def build_int1(ly, cells):
-    """int1: the three leaf cells and the wires between them. ota1 as drawn (its spines on its
-    right), then the trim and int1sc mirrored, so that the trim's spines face ota1's and
-    int1sc's face the trim. The trim stands as high as puts its summing nodes' tracks in line
+    """int1: the three leaf cells and the wires between them. ota1 upside down (its spines on
+    its right, its caps at the bottom; so its summing nodes' tracks stand high enough for
+    int1sc to meet them within ota1's height), then the trim and int1sc mirrored, so that the
+    trim's spines face ota1's and int1sc's face the trim. The trim stands as high as puts its summing nodes' tracks in line
     with ota1's; int1sc as high as meets them on its spines 4 um below its top summing-node
     track (its array's tracks start there). Each net of more than one cell is one straight
     Metal4 run at one height, with a Via3 onto each cell's Metal3 spine, the spine lengthened
     in Metal3 to the run where it does not reach it: the summing nodes across the trim at the
     heights of its own tracks for them (over those tracks and bare field), the other nets in a
-    channel under the trim (vcmi there too: lengthened in int1sc, its spine would run between
-    DAC1's bottom plates'). Every port of int1 is labelled in the top cell: on its run, or on
+    channel under the trim and under ota1's caps' Metal4 tracks (vcmi there too: lengthened in
+    int1sc, its spine would run between DAC1's bottom plates'). Every port of int1 is labelled in the top cell: on its run, or on
     a Metal3 piece over the one spine that carries it."""
     o, s, t = cells
     top = Cell(ly, "int1")
     bo, bs, bt = (c.c.dbbox() for c in cells)
-    place = {"ota1": (False, -bo.left, -bo.bottom)}
-    yin = o.pins["inp"][2] - bo.bottom
+    place = {"ota1": ("flip", -bo.left, bo.top)}
+    yin = bo.top - o.pins["inp"][1]
     dxt = bo.width() + GAPX + bt.right
-    place["trim"] = (True, dxt, yin - t.pins["sump"][2])
-    place["int1sc"] = (True, dxt - bt.left + GAPX + bs.right, yin + 4.0 - s.pins["sump"][2])
+    place["trim"] = ("mirror", dxt, yin - t.pins["sump"][2])
+    place["int1sc"] = ("mirror", dxt - bt.left + GAPX + bs.right, yin + 4.0 - s.pins["sump"][2])
     pins = {}
     for c in cells:
-        mir, dx, dy = place[c.name]
+        how, dx, dy = place[c.name]
         dx, dy = snap(dx), snap(dy)
+        mir = how == "mirror"                   # mirror: x to -x; flip: y to -y
         top.c.insert(db.CellInstArray(c.c.cell_index(),
-                                      db.Trans(2 if mir else 0, mir, um(dx), um(dy))))
+                                      db.Trans(2 if mir else 0, True, um(dx), um(dy))))
         for port, (x, y0, y1) in c.pins.items():
             net = INT1_NETS[c.name].get(port, port)
-            pins.setdefault(net, []).append(((-x if mir else x) + dx, y0 + dy, y1 + dy))
-    runs = {"inp": yin, "inn": o.pins["inn"][2] - bo.bottom, "cmc": o.pins["cmcg"][2] - bo.bottom}
-    y = snap(place["trim"][2]) + bt.bottom - 1.9
+            pins.setdefault(net, []).append(((-x if mir else x) + dx, y0 + dy, y1 + dy) if mir
+                                            else (x + dx, dy - y1, dy - y0))
+    runs = {"inp": yin, "inn": bo.top - o.pins["inn"][1], "cmc": bo.top - o.pins["cmcg"][2]}
+    # the channel: under the trim, and under ota1's caps' Metal4 tracks (at its bottom)
+    y = min(snap(place["trim"][2]) + bt.bottom - 1.9, snap(bo.top) - o.m4_top - 1.0)
     for n in CHANNEL:
         w = WIDE.get(n, 0.3)
         runs[n] = y - w / 2

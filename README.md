@@ -31,9 +31,10 @@ a row that is not met yet or not run yet; every such row stands in `signoff/pend
 reason. These figures predate INT1's layout. INT1 is now drawn (layout/int1.py; three leaf
 cells ota1, int1sc and trim, DRC zero and LVS match in `signoff run signoff/int1.toml`), and
 signoff/stiloop.toml simulates the three cells extracted: pm1.pm_deg on the extraction reads
-85.1 / 85.7 / 87.3 / 84.6 deg and pm1.pm_cm_deg 63.9 / 70.9 / 77.3 / 58.6 deg at the four
-corners below, and offset_na 4.965 nA at tt_1p20V_27C without mismatch
-(docs/design-notes/layout.md). The wires between the three cells are drawn in int1's top cell,
+85.1 / 85.6 / 87.2 / 84.6 deg and pm1.pm_cm_deg 61.9 / 68.2 / 76.7 / 57.2 deg at the four
+corners below, and offset_na 4.951 nA at tt_1p20V_27C without mismatch
+(docs/design-notes/layout.md; the cells are drawn in few wide fingers, which Magic extracts as
+90 MOSFETs in ota1 and 20 in int1sc, against 148 and 44 one finger a unit). The wires between the three cells are drawn in int1's top cell,
 and cells/int1.spice carries their extracted capacitance as loads; signoff does not check the
 top cell, which is not listed (its own check: `make int1-drc`).
 

@@ -20,27 +20,79 @@ the wires between them, every port of int1 labelled on metal in the top cell
 
 ## How each cell is drawn
 
-The transistors stand in rows; each row has a gate channel above it and a source/drain channel
-below it: a Metal1 stub from each source/drain stripe or gate strap to a Metal2 track of its net.
-A net that leaves its channel, a port and every capacitor net runs on a Metal3 spine at the
+The transistors stand in rows, in few and wide fingers (sections "Fingers" and "Failures", 6);
+each row has a gate channel above it and a source/drain channel below it: a Metal1 stub from
+each source/drain stripe or gate strap to a Metal2 track of its net. A net that leaves its
+channel, a port and every capacitor net runs on a Metal3 spine at the
 cell's right-hand side; rows end at the spines. Every gate gets a poly strap with contacts above
-its active area (the PCells draw none). PMOS rows sit in one n-well each (vdd, or ncs for the
-input pair), with ntap1 taps at most 20 um apart; NMOS rows have ptap1 taps. Ports are labelled
+its active area (the PCells draw none). PMOS sit in n-wells on vdd, the input pair in its own on
+ncs (in ota1 both in one row, 2.8 um apart), with ntap1 taps at most 20 um apart; NMOS rows
+have ptap1 taps. A tap is as high as its row's fingers (latch-up distance). Ports are labelled
 on Metal3 (text and pin shape on 30/2) in each cell's top cell.
 
 Capacitors: a MIM's bottom plate (Metal5) reaches its Metal4 track through a Metal5 tab and a
 Via4; its top plate (TopMetal1) through a TopMetal1 tab, a TopVia1 and a Metal5 island. ota1's
 four CMFB caps stand alone above its rows.
 
+ota1 has two rows of transistors: from the top, the NMOS (folding sinks, cascodes, bias, the
+CMFB switches' NMOS) and the PMOS (tail, top sources, cascodes, bias, the switches' PMOS, then
+the input pair in its n-well nearest the spines), then the resistors. The summing nodes' gate
+tracks lie nearest the pair, two empty tracks between them and the biases' and clocks' tracks.
+
+## Fingers
+
+Magic extracts each gate finger as a device of its own, and the benches simulate the extracted
+cells: every finger is one more model evaluation in every time step of every whole-circuit
+transient. So the fingers are as wide as the kit's model allows, and each mirror's devices are
+drawn in fingers of one width, so that every ratio stays a count of equal fingers:
+
+| devices | W/L a device | fingers |
+|---|---|---|
+| XM0 (tail) | 150u/1u | 15 x 10u |
+| XM6p/n, XMB2 (PMOS sources, reference) | 20u/1u | 2 x 10u |
+| XM5p/n, XMB2C, XMB5 (PMOS cascodes, their bias) | 20u/0.5u | 2 x 10u |
+| XM1p/n (input pair) | 100u/0.5u | 8 x 12.5u a side |
+| XM3p/n, XM3cp/cn (folding sinks) | 60u/2u, 40u/2u | 3 and 2 x 20u |
+| XMB0, XMB1, XMB3 (NMOS units) | 20u/2u | 1 x 20u |
+| XM4p/n, XMB6, XMBC0, XMB1C (NMOS cascodes, their bias) | 80u/4u | 2 x 40u |
+| XTRO* in int1sc (output reset tgates) | 8u and 24u/0.13u | 2 x 4u, 2 x 12u |
+
+The model sets the widths (ngspice op at tt_1p20V_27C, current a um of width against the finger
+width, equal total width; |Vgs| 0.6 V and |Vds| 0.6 V for the PMOS at L = 1u and 0.5u, 1.2 V
+and 0.05 V at 0.13u; Vgs 0.45 V, Vds 0.3 V for the NMOS; scratch decks outside the repository):
+the PMOS current a um falls slowly up to 15u fingers (9% from 2u to 15u at L = 1u, 2% from 10u
+to 15u), then fast: at 20u 17% less than at 10u at L = 1u and 26% less at 0.5u, at 24u 23%
+less than at 12u at 0.13u, at 37.5u 78% less at L = 1u; so PMOS fingers stay at 12.5u or less.
+The NMOS carries 14% more a um at 10u than at 5u fingers and 16% more again at 20u (L = 2u),
+13% more at 40u than at 20u (L = 4u), a smooth rise: equal finger widths within a mirror keep
+its ratios. cells/ota1.spice and
+cells/int1sc.spice carry the drawn finger counts as ng.
+
+Extracted MOSFETs (lines X...sg13_lv in build/signoff/int1/netlists, shorted dummies included):
+
+| cell | before | now | schematic instances |
+|---|---|---|---|
+| ota1 | 148 | 90 | 40 |
+| int1sc | 44 | 20 | 16 |
+| trim | 59 | 59 | 59 |
+
+ota1's 90: 15 tail, 14 PMOS sources, cascodes and bias, 16 input pair and 2 dummies, 10 sinks,
+10 NMOS cascodes and bias, 3 NMOS units, 20 switch and inverter devices (single fingers already).
+
 ## Common-centroid patterns
 
-- **OTA1's input pair** (XM1p = A, XM1n = B, 10 fingers of 10u/0.5u each): one finger a device,
-  in one row, from the left: tap, dummy, `ABBAABBAAB`, ncs tap, `BAABBAABBA`, dummy, tap. The
-  row is mirror-symmetric about the centre tap, so both centroids lie on it. The dummies are
-  shorted (gate, source, drain and well on ncs) and drop out of LVS.
-- **Folding sinks** (one finger of 10u/2u a device; A = XM3p, 6 fingers; B = XM3n, 6; C =
-  XM3cp, 4; D = XM3cn, 4): `CDDCABBAAB`, vss tap, `BAABBACDDC`, a shorted dummy at each end;
-  mirror-symmetric about the centre tap as well.
+- **OTA1's input pair** (XM1p = A, XM1n = B, 8 fingers of 12.5u/0.5u each): one finger a
+  device, at the right-hand end of the PMOS row, from the left: tap, dummy, `ABBAABBA`, ncs tap,
+  `ABBAABBA`, dummy, tap. The pattern is mirror-symmetric about the centre tap, so both
+  centroids lie on it. The dummies (12.5u) are shorted (gate, source, drain and well on ncs)
+  and drop out of LVS.
+- **Folding sinks** (one finger of 20u/2u a device; A = XM3p, 3 fingers; B = XM3n, 3; C =
+  XM3cp, 2; D = XM3cn, 2): `CDABB`, vss tap, `AABDC`. C and D are mirror-symmetric; A stands
+  at -3, +1 and +2 places from the tap, B at -2, -1 and +3 (A's places mirrored), so both
+  centroids lie on the tap and both second moments are 14 (in places squared): three fingers a
+  side cannot be mirror-symmetric about a tap. No dummies: a tap as high as the fingers stands
+  0.8 um from each end finger, as the fingers stand from each other, and at L = 2u the poly
+  edge does not set the length.
 - **C_int1 and DAC1, one array** (A = C_int1 p side, sump/x1n; B = n side, sumn/x1p; Dp, Dn
   = DAC1's halves, dtp/dbp and dtn/dbn), two rows facing a Metal4 channel:
 
@@ -73,64 +125,74 @@ four CMFB caps stand alone above its rows.
 
 | cell | width x height, um | area, um^2 |
 |---|---|---|
-| ota1 | 140.7 x 157.2 | 22,114 |
-| int1sc | 215.3 x 143.5 | 30,904 |
+| ota1 | 157.9 x 137.8 | 21,754 (22,114 before the wide fingers) |
+| int1sc | 215.3 x 155.5 | 33,488 (30,904) |
 | trim | 88.2 x 130.0 | 11,459 |
-| the three cells | | 64,477 |
-| int1 (top cell: the cells and their wires) | 450.2 x 167.7 | 75,476 |
+| the three cells | | 66,701 (64,477) |
+| int1 (top cell: the cells and their wires) | 467.4 x 164.5 | 76,901 (75,476) |
 
 Bounding boxes of build/gds/*.gds as `make gds` draws them on this branch (the cells' areas are
 also signoff's CELL.area_um2 in `signoff run signoff/int1.toml`).
 
-The MIM arrays fill int1sc and the upper part of trim; ota1 is about half empty (rows of unequal
-width), where a later pass can save some 30%.
+The MIM arrays fill int1sc and the upper part of trim. int1sc grew 12 um in height: its output
+reset PMOS are now 12u fingers. ota1's NMOS row (40 um high) is full; its PMOS row is 12.5 um
+high, and its caps and resistors leave the rest about half empty.
 
 ## DRC and LVS
 
 `signoff run signoff/int1.toml` (kit's KLayout deck, Magic and netgen; density rules are run only
-on finished tiles, antenna rules not at all): SIGNOFF PASS, DRC zero violations in each cell,
-LVS match: ota1 49 devices and 15 ports, int1sc 28 devices and 17 ports, trim 121 devices and 18
-ports. The planted layout fault (tests/faults/trim_dummy_on_t0.patch: the trim's shorted dummy
-left on t0's group) is caught by LVS (XCP0_0 and XCN0_0 area 16.762 against 8.381 um^2).
+on finished tiles, antenna rules not at all), on the wide fingers: SIGNOFF PASS, DRC zero
+violations in each cell, LVS match: ota1 49 devices and 15 ports, int1sc 28 devices and 17
+ports, trim 121 devices and 18 ports (netgen joins the fingers). The planted layout fault
+(tests/faults/trim_dummy_on_t0.patch: the trim's shorted dummy left on t0's group) is still
+caught by LVS (XCP0_0 and XCN0_0 area 16.762 against 8.381 um^2); the trim's part of
+layout/int1.py did not change, and the patch applies as it stands.
 
 ## Wiring capacitance (extracted)
 
-From the same run (Magic, capacitance only; build/signoff/int1/netlists): all wiring 1,119 fF in
-ota1, 630 fF in int1sc, 1,126 fF in trim. The main nodes, total and the largest couplings:
+From the same run (Magic, capacitance only; build/signoff/int1/netlists): all wiring 1,149 fF in
+ota1, 625 fF in int1sc, 1,126 fF in trim (1,119 / 630 / 1,126 before the wide fingers). The
+main nodes, total and the largest couplings (before the wide fingers in brackets):
 
 | node (cell) | total, fF | largest couplings, fF |
 |---|---|---|
-| sump (int1sc) | 102.0 | vss 54.0, x1n 29.5, sumn 9.4 |
-| sumn (int1sc) | 108.0 | vss 54.2, x1p 32.0, sump 9.4 |
-| inp / inn (ota1) | 23.7 / 22.0 | ncs 15.1 / 15.4, vss 4.2 / 2.9, each other 1.0 |
+| sump (int1sc) | 104.1 (102.0) | vss 55.1, x1n 30.5, sumn 9.4 |
+| sumn (int1sc) | 110.1 (108.0) | vss 55.3, x1p 33.0, sump 9.4 |
+| inp / inn (ota1) | 20.7 / 21.6 (23.7 / 22.0) | ncs 15.0 / 14.1, vss 2.5 / 3.1, fa / fb 2.1 / 1.9, vcp - / 1.3, each other 0.6 |
 | sump / sumn (trim) | 10.3 / 7.3 | tp 4.9, tn 4.3 / tn 4.8 |
-| x1p / x1n (int1sc) | 154.5 / 150.7 | vss 82.7 / 82.5 |
-| outp / outn (ota1) | 82.8 / 82.2 | each other 12.3 |
+| x1p / x1n (int1sc) | 148.2 / 145.2 (154.5 / 150.7) | vss 81.9 / 81.4 |
+| outp / outn (ota1) | 78.8 / 76.9 (82.8 / 82.2) | each other 25.5, vss 17.8 / 14.3 |
 | tp / tn (trim) | 93.9 / 88.6 | each other 15.7 |
-| cmc / cmcg (ota1) | 57.9 / 44.1 | vss 13.7 / 32.5 |
+| cmc / cmcg (ota1) | 67.7 / 50.0 (57.9 / 44.1) | vss 15.7 / 31.6 |
 
 Every clock's coupling to a summing node or top-plate node is under 0.1 fF (rstb, static in
-operation, 0.13 fF). The schematic's estimated loads were 20 fF a summing node and 12 fF an
+operation, 0.13 fF at most). The schematic's estimated loads were 20 fF a summing node and 12 fF an
 output for the whole of INT1: the drawn cells' own wiring is about five times that on the
 summing nodes (the channel of the C_int1 array), still 1.7% of C_int1.
 
 ## Wires between the cells
 
-Placement (layout/int1.py, build_int1): ota1 as drawn, its spines on its right; then the trim and
-int1sc, both mirrored, so that the trim's spines face ota1's and int1sc's face the trim; 3 um
-between the cells. The trim stands 33.1 um higher than ota1, which puts its summing nodes' tracks
-(the row of its top-plate switches) in line with ota1's inp and inn; int1sc stands 24.1 um
-higher, so that those heights meet its sump and sumn spines 4 um under its top summing-node
-track, below its array's Metal4 tracks.
+Placement (layout/int1.py, build_int1): ota1 upside down (its caps at the bottom, its spines on
+its right); then the trim and int1sc, both mirrored, so that the trim's spines face ota1's and
+int1sc's face the trim; 3 um between the cells. The trim's bottom stands 30.0 um above ota1's,
+which puts its summing nodes' tracks (the row of its top-plate switches) in line with ota1's inp
+and inn; int1sc's 9.0 um above, so that those heights meet its sump and sumn spines 4 um under
+its top summing-node track, below its array's Metal4 tracks. ota1 is turned so that its
+summing nodes' tracks (at the top of its PMOS row, under its NMOS row) stand 98 um above its
+bottom: as drawn they would stand 39 um from its top, and int1sc would rise 31 um above it
+(int1 was 192.8 um high in that cut).
 
 Wires: each net of more than one cell is one straight Metal4 run (0.3 um wide; vdd and vss
 1.0 um) at one height, with a Via3 onto each cell's Metal3 spine; where a spine does not reach
 the run it is lengthened in Metal3 in its own column (no other net's Metal3 is there). The
 summing nodes cross the trim at the height of its own sump and sumn tracks (over those tracks,
-then bare field) and need no spine lengthened. The other nets run in a channel under the trim,
-from the top: vcmi, vdd, phi1, phi2, vss, vcmo, x1n, x1p, rst (1.4 um pitch for the 0.3 um
-runs): the outputs between two levels, a supply between the clocks and the outputs and vcmi.
-ota1's cmc and cmcg (one net in INT1) are joined by a 0.8 um Metal4 jumper. Every port of int1
+then bare field) and need no spine lengthened. The other nets run in a channel under the trim
+and under ota1's caps' Metal4 tracks (its top 1 um under their bottom), from the top: vcmi,
+vdd, phi1, phi2, vss, vcmo, x1n, x1p, rst (1.4 um pitch for the 0.3 um runs): the outputs
+between two levels, a supply between the clocks and the outputs and vcmi. A first placement of
+the turned ota1 put the channel at the height of those cap tracks: LVS of the scratch top cell
+found x1n and vdd shorted. ota1's cmc and cmcg (one net in INT1) are joined by a 1.4 um Metal4
+jumper. Every port of int1
 (31) is labelled in the top cell: on its Metal4 run (50/2), or, for a port of one cell only, on
 a Metal3 piece over that cell's spine (30/2).
 
@@ -142,32 +204,40 @@ to inp. In the channel vcmi couples to t4, vss and vdd (3.9 fF at most) and 0.15
 outside the repository that lists int1, with a copy of cells/int1.spice without its wire loads,
 `signoff run ... --only drc,lvs,pex`), less the three cells extracted alone in the same run, net
 by net and pair by pair (capacitance only; Magic's extraction does not depend on the corner).
-That run also gave int1 DRC no violation and LVS 198 devices and 31 ports matched, 2,987 fF of
-wiring in all, 113 fF more than the three cells alone.
+The figures below are from that run redone on the placement of the wide fingers (build/gds of
+this branch, scratch configuration build/wires2/int1scratch.toml, not in the repository): int1
+DRC no violation and LVS 198 devices and 31 ports matched, 3,036 fF of wiring in all, 137 fF
+more than the three cells alone (before: 2,987 fF and 113 fF). `make int1-drc`: no violation.
 
-| net | Metal4 run, um | wires, fF | largest couplings, fF |
+| net | Metal4 run, um (Metal3 lengthening, um) | wires, fF | largest couplings, fF |
 |---|---|---|---|
-| inp (sump) | 100.0 | 9.1 | inn 4.4, vss 3.4, phi1 0.13, phi2 0.12 |
-| inn (sumn) | 96.8 | 9.3 | inp 4.4, vss 3.2, phi1 0.15, phi2 0.13 |
-| x1p | 95.2 | 10.7 | rst 4.4, x1n 4.4, vss 0.5 |
-| x1n | 101.7 | 11.2 | vcmo 4.8, x1p 4.4, vss 1.4 |
-| vcmo | 138.5 | 13.5 | vss 6.7, x1n 4.8 |
-| vcmi | 68.6, and 72 of Metal3 in the trim | 16.3 | t4 3.9, vss 3.7, vdd 3.2 |
-| phi1 | 132.9, and 80 of Metal3 in the trim | 26.1 | phi2 8.3, vdd 5.9, vss 3.3, t0 2.5 |
-| phi2 | 130.4, and 81 of Metal3 in the trim | 24.5 | phi1 8.3, vss 7.9, phi2d 1.8 |
-| rst | 128.0 | 15.6 | vss 5.5, x1p 4.4, vdd 2.7 |
-| cmc | 0.8 | 0.4 | |
-| vdd / vss | 126.5 / 98.5 | 26.9 / 40.6 | each other 8.6 |
+| inp (sump) | 100.1 | 9.4 (9.1) | inn 4.4, vss 3.5, vdd 0.20, vcmi 0.19, phi1 0.15, phi2 0.12 |
+| inn (sumn) | 96.8 | 9.3 (9.3) | inp 4.4, vss 3.3, phi2 0.24, t0 0.16, phi1 0.13 |
+| x1p | 95.3 (ota1 19, int1sc 2) | 12.6 (10.7) | rst 4.4, x1n 3.8, vss 2.8 |
+| x1n | 101.7 (ota1 16) | 12.7 (11.2) | vcmo 4.8, x1p 3.8, vss 3.3 |
+| vcmo | 136.8 (ota1 76, int1sc 3) | 21.7 (13.5) | vss 9.3, x1n 4.8, ib1 4.6 |
+| vcmi | 68.6 (trim 81, int1sc 4) | 17.5 (16.3) | vss 4.3, t4 3.9, vdd 3.2 |
+| phi1 | 131.2 (trim 89, ota1 18, int1sc 11) | 27.2 (26.1) | phi2 8.7, vdd 5.8, vss 3.7, t0 2.5 |
+| phi2 | 128.9 (trim 90, ota1 20, int1sc 12) | 25.9 (24.5) | phi1 8.7, vss 8.3, phi2d 1.8, rst 1.7 |
+| rst | 126.5 (ota1 26, int1sc 21) | 18.9 (15.6) | vdd 7.6, vss 5.7, x1p 4.4 |
+| cmc | 1.4 | 5.0 (0.4) | vdd 7.3 |
+| vdd / vss | 124.9 / 98.5 (ota1 98 / 65, trim 64 / 25, int1sc 17 / 5) | 41.9 / 48.7 (26.9 / 40.6) | each other 10.9 |
 
-The summing nodes' wires are 9.1 and 9.3 fF, under half the 20 fF that the schematic estimated
-for them, and 7% more on what the cells' own wiring puts on each summing node (136 and 137 fF:
-int1sc's 102 and 108, ota1's 24 and 22, the trim's 10 and 7). Their coupling to each clock
-(where they cross the trim's clock spines) is 0.12-0.15 fF, the same on both sides within
-0.03 fF; to each of the trim's bottom-plate groups 0.04 fF on both sides. cells/int1.spice
-carries these figures as its wire loads (a coupling between two of its nets stays a coupling,
-one to a level, a code bit or a supply goes to vss; cmc, vdd and vss are left out), and
-benches/pm1.sp the summing nodes' and the outputs' (it builds INT1's network from the cells
-itself).
+The turned ota1 has its supplies' and vcmo's spines at its top, so they are lengthened down to
+the channel beside its other spines: vcmo 76 um beside ib's (4.6 fF), vdd 98 um beside cmc's
+(7.3 fF; cmc's 5.0 fF is net of what the flat extraction no longer counts elsewhere) and rst's.
+Each of those couplings is to a supply or a level.
+
+The summing nodes' wires are 9.4 and 9.3 fF, under half the 20 fF that the schematic estimated
+for them, and 7% more on what the cells' own wiring puts on each summing node (135 and 139 fF:
+int1sc's 104 and 110, ota1's 21 and 22, the trim's 10 and 7). Their coupling to each clock is
+0.12-0.24 fF: inn's to phi2 0.24 fF against inp's 0.12 fF (0.13 fF apart; it was within
+0.03 fF before), which moves charge on each edge and back on the next, none over a cycle; to
+each of the trim's bottom-plate groups 0.04 fF on both sides. cells/int1.spice carries these
+figures as its wire loads (a coupling between two of its nets stays a coupling, one to a level,
+a code bit or a supply goes to vss; vdd and vss are left out; cmc, 0.4 fF before, is written
+now), and benches/pm1.sp the summing nodes' and the outputs' (it builds INT1's network from the
+cells itself, and breaks cmc from cmcg, so it leaves cmc's 5.0 fF out).
 
 **Why int1 is not listed.** In the scratch configuration signoff extracts int1 flat, and a bench
 that instantiates int1 then simulates that one flat netlist in place of the three cells' own (a
@@ -188,28 +258,42 @@ schematic figures of the same deck from `signoff sim signoff/stiloop.toml pm1 --
 
 | figure | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C |
 |---|---|---|---|---|
-| pm_deg, extracted (row pm_ota1, at least 55) | 85.1 | 85.7 | 87.3 | 84.6 |
-| pm_deg, schematic | 85.5 | 86.0 | 87.6 | 84.9 |
-| ugb_mhz, extracted / schematic | 2.44 / 2.56 | 2.03 / 2.13 | 3.09 / 3.24 | 3.09 / 3.25 |
-| a0_db, extracted | 59.7 | 57.3 | 61.2 | 62.6 |
-| pm_cm_deg, extracted (row pm_ota1_cmfb, at least 55) | 63.9 | 70.9 | 77.3 | 58.6 |
-| pm_cm_deg, schematic | 61.2 | 69.2 | 76.6 | 56.0 |
+| pm_deg, extracted (row pm_ota1, at least 55) | 85.1 | 85.6 | 87.2 | 84.6 |
+| pm_deg, schematic | 85.3 | 85.9 | 87.5 | 84.8 |
+| ugb_mhz, extracted / schematic | 2.46 / 2.59 | 2.05 / 2.15 | 3.09 / 3.25 | 3.12 / 3.29 |
+| a0_db, extracted | 60.3 | 58.0 | 61.8 | 63.1 |
+| pm_cm_deg, extracted (row pm_ota1_cmfb, at least 55) | 61.9 | 68.2 | 76.7 | 57.2 |
+| pm_cm_deg, schematic | 59.2 | 66.4 | 75.5 | 54.6 |
 
-The common-mode loop gains 2.6 deg at ff_1p32V_m40C: the extracted 58 fF on cmc and 44 fF on
-cmcg (the schematic estimated 6 fF) move its crossing down from 12.2 to 10.7 MHz.
+With the one-finger-a-unit drawing the same figures read (this note's earlier runs; at
+tt_1p20V_27C again 85.15, 63.89 and 59.74 from `signoff sim signoff/stiloop.toml pm1` on a copy
+of this branch's last commit before the wide fingers): pm_deg extracted 85.1 / 85.7 / 87.3 /
+84.6, schematic 85.5 / 86.0 / 87.6 / 84.9; a0_db extracted 59.7 / 57.3 / 61.2 / 62.6;
+pm_cm_deg extracted 63.9 / 70.9 / 77.3 / 58.6, schematic 61.2 / 69.2 / 76.6 / 56.0. The wide
+fingers keep the differential loop (pm_deg within 0.1 deg extracted and 0.2 deg on the
+schematic, a0_db 0.5-0.7 dB higher) and cost the common-mode loop 0.6-2.7 deg extracted (1.4
+deg at ff_1p32V_m40C: 57.2 deg against the row's 55) and 1.1-2.8 deg on the schematic, where
+ff_1p32V_m40C now reads 54.6 deg; the row is judged on the extraction, so it holds, with 2.2 deg
+to spare. Cause, on the schematic at ff_1p32V_m40C (scratch copies of the cells, `signoff sim
+... pm1 --schematic`): the NMOS cascodes' 40u fingers (back at 20u: 55.2 deg) and the sinks'
+20u fingers (back at 10u: 55.4 deg); both back would cost 23 more extracted devices. The
+extracted 68 fF on cmc and 50 fF on cmcg (58 and 44 before) move the crossing down, which is
+why the extraction reads higher than the schematic (12.2 MHz on the schematic, 10.8 MHz
+extracted at ff_1p32V_m40C).
 
 The drawn wires' loads in place of the estimates (20 fF a summing node, 12 fF an output, to
 ground) move pm1 on the extraction by little: at tt_1p20V_27C pm_deg 85.147 -> 85.148, ugb_mhz
 2.4422 -> 2.4416, pm_cm_deg 63.94 -> 63.89; at ff_1p32V_m40C pm_deg 84.605 -> 84.606, pm_cm_deg
 58.60 -> 58.57 (`signoff sim signoff/stiloop.toml pm1 --corner ...` on this branch's cells,
-before: a copy of the branch's last commit with the old pm1.sp; after: this commit). The
+before: a copy of the branch's last commit with the old pm1.sp; after: the commit that drew
+the wires). The
 summing nodes carry less to ground than before, but their 4.4 fF to each other counts twice
 for the differential loop.
 
 offset (benches/loop.py offset, whole modulator with the extracted INT1 cells, no mismatch):
-`signoff sim signoff/stiloop.toml offset --corner tt_1p20V_27C --samples 0` reads 4.965 nA with
-5 nA of dark current and the wires' loads of cells/int1.spice (offset -0.04 nA; the row's limit
-is +/-15 nA; the earlier run of this note read 4.961 nA, with the 20 fF / 12 fF estimates). The
+`signoff sim signoff/stiloop.toml offset --corner tt_1p20V_27C --samples 0` reads 4.951 nA
+with 5 nA of dark current and the wires' loads of cells/int1.spice (the row's limit is +/-15 nA;
+4.965 nA with the one-finger-a-unit drawing, 4.961 nA with the 20 fF / 12 fF estimates). The
 offset row's eight mismatch samples at the four corners were not run here.
 
 int1_packet on the extracted cells at tt_1p20V_27C (benches/blocks.toml with the three layout
@@ -227,6 +311,7 @@ section.
 | ota1, int1sc as devices, no wire loads, DAC1 halves | 349.51 / 350.31 | 0.99376 / -15.897 | 4.90 |
 | trim as devices, no wire loads, unit 2.895u | 349.54 / 350.29 | 0.9951 / -15.919 | 4.86 |
 | the drawn wires' loads between the cells in place of the estimates | 349.54 / 350.28 | 0.99511 / -15.919 | 4.88 |
+| wide fingers (ng as drawn), the wires' loads of the new placement | 349.64 / 350.39 | 0.99552 / -15.925 | 4.85 |
 
 - The split left the packets and steps unchanged (0.02 fC, solver order).
 - Drawn cells lose their estimated wire loads (the extraction stands for them) and write the
@@ -238,6 +323,10 @@ section.
 - The wires' loads (section "Wires between the cells") move the n packet by 0.01 fC and the
   common mode after reset by 0.02 mV; the row before them was run again on this branch's last
   commit before the wires and read as the fourth row (cm_err_mv 4.857 against 4.877 now).
+- The wide fingers (section "Fingers") move the packets by 0.1 fC (0.03%) and the trim steps by
+  0.04%; OTA1 draws 69.32 uA against 68.67 uA (ota1_idd_ua), the NMOS model's higher current a
+  um at 20u fingers in the bias stack. The last two rows are this branch's runs of the same
+  command, before (a copy of its last commit before the wide fingers) and after.
 
 ## Failures met, cause and fix
 
@@ -253,7 +342,8 @@ section.
    pair and sink rows had taps only at their ends (50 and 85 um long), and the tail (30 fingers,
    42 um) had its taps 21.8 um from its middle. Fix: a tap at the centre of each interleaved row
    (it keeps the patterns symmetric) and the tail drawn as two 15-finger halves with a tap
-   between (LVS merges them).
+   between (LVS merges them). (The tail is now 15 fingers of 10u, 21 um long, a tap at each
+   end, and every tap is as high as its row's fingers.)
 3. **TopMetal1 spacing in the C_int1 array** (DRC TM1.b, 2 places). Cause: the top-plate tab of
    an upper-row unit reached 1.23 um from the lower row's top plate (1.64 needed) on the track
    nearest to it. Fix: 2.4 um and 2.5 um between the channel's outer tracks and the rows.
@@ -266,6 +356,34 @@ section.
    OTA1 was the bench's own, with unit switches that are not drawn. Fix: pm1's network is INT1's
    own int1sc and trim (drawn), held in phi2 with rst low; INT2's sampling switch is written as
    the kit's devices in the bench.
+6. **Design failure: one finger a unit almost doubled the device load of every simulation of
+   the drawn cells.** Seen (runs on main at tt_1p20V_27C under the same machine load, `signoff
+   sim signoff/stiloop.toml offset` and `step`, extracted and `--schematic`, ngspice's rusage
+   on one piece): the offset run took 286 CPU-s with the extracted INT1 against 188 s on the
+   schematic, the step run 1,533 CPU-s, most of CI's 220 CPU-minutes; the device load a Newton
+   iteration was 2.42 ms extracted against 1.26 ms on the schematic. Cause: Magic extracts
+   every gate finger as a device, and ota1 was drawn one finger a unit (the tail 30 fingers of
+   5u, the pair 10 of 10u a side, the sinks 20 of 10u, most others in 4) and int1sc's output
+   reset tgates in 8 fingers: 148 and 44 extracted MOSFETs against 40 and 16 instances in the
+   schematic, 447 in the whole circuit against 313. Fix: fingers as wide as the model allows
+   (section "Fingers"): 90 and 20 extracted MOSFETs, 365 in the whole circuit. Measured on the
+   first piece of the offset run (its deck from `signoff sim ... offset`, run 0-15 us with
+   `rusage all`, the two decks side by side; build/rusage, not kept): device load 19.01 s over
+   9,202 iterations (2.07 ms each) before, 13.60 s over 9,088 (1.50 ms) after, 28% less. The
+   whole offset run (`signoff sim signoff/stiloop.toml offset --corner tt_1p20V_27C --samples
+   0`, before on a copy of this branch's last commit before the wide fingers, both while other
+   runs shared the machine): 238.0 CPU-s against 276.2 s, 14% less; its chain took another
+   path (8 pieces, 4 restarts and one decision retry that simulated 26 us twice, against 9
+   pieces and 8 restarts), so the per-iteration figure is the one to compare.
+7. **The first cut of the wide fingers halved OTA1's currents.** Run: `signoff sim
+   signoff/stiloop.toml pm1 --corner tt_1p20V_27C` (extracted) and `signoff sim
+   benches/blocks.toml int1_packet` (schematic) on a cut with the pair in 4 fingers of 25u a
+   side, the tail in 4 of 37.5u and the other PMOS in one 20u finger each. Seen: supply_ua 35.3
+   (73.7 before), a0_db 38.6, ugb_mhz 0.22; ota1_idd_ua 30.2 (68.7), packets of 10 fC. Cause:
+   the kit's PMOS model loses current density above about 15u a finger (at 37.5u it carries 78%
+   less a um than at 10u), so the tail and top sources no longer mirror the 20u-finger
+   reference as drawn; the extraction and the schematic agreed, since both carry the fingers.
+   Fix: PMOS fingers of 10u (the pair 12.5u), each mirror in fingers of one width.
 
 ## Not done
 
@@ -274,4 +392,10 @@ section.
   LVS was run once in a scratch configuration. Its wire loads in cells/int1.spice are fixed
   figures: redo the extraction after changing the placement or the wires.
 - Density and antenna rules (the command runs density only on finished tiles, antennas not).
-- The offset row's mismatch samples and the other corners on the extraction run only in CI.
+- The offset row's mismatch samples and the other corners on the extraction run only in CI;
+  the step, cm and power runs were not run on the wide fingers here.
+- The common-mode loop's margin at ff_1p32V_m40C fell from 58.6 to 57.2 deg on the extraction
+  (54.6 deg on the schematic, which is not judged): drawing the sinks in 10u fingers and the
+  NMOS cascodes in 20u would give back about 1.4 deg for 23 more extracted devices.
+- The trim's 59 devices are single fingers already (its switches); INT2 and the rest are not
+  drawn, and simulated on the schematic.
