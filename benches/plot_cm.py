@@ -46,7 +46,7 @@ def main(run, out):
         a.axvspan((TCLK0 + 16 * T_S) * 1e6, (TCLK0 + 32 * T_S) * 1e6, alpha=0.08)
         a.axvline((TCLK0 + 3.25 * T_S) * 1e6, lw=0.6, ls="--", color="k")
         a.legend(loc="upper right", fontsize=8)
-    fig.suptitle(f"Stiloop start-up, schematic, {os.path.basename(run.rstrip('/'))} "
+    fig.suptitle(f"Stiloop start-up, transistor level, {os.path.basename(run.rstrip('/'))} "
                  "(shaded: cycles 16-32 of the cm rows)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=80)

@@ -6,17 +6,41 @@
 *        vdd vss
 * No static current: the tail is off while phic is low, and once the StrongARM has regenerated
 * there is no path from vdd to vss. Main figures (benches/comp_char.sp, schematic, signoff sim
-* benches/blocks.toml comp_char): 1 mV decided in 1.51 ns at ss_1p08V_85C (budget 10 ns), kickback
-* at most 3.9 mV per input onto 1 kOhm and 1 pF (ff_1p32V_m40C; 1.3 mV differential), offset sigma
-* 5.1 mV over 8 mismatch samples at ss_1p08V_85C (3 sigma 15 mV, budget 30 mV), 0.01-0.03 uA of
+* benches/blocks.toml comp_char, runs of 2026-12-23 in docs/design-notes/cm-peak.md): 1 mV decided
+* in 0.56-2.30 ns over the four corners, the longest at ss_1p08V_m40C (budget 10 ns), kickback at
+* most 1.24 mV per input onto 1 kOhm and 1 pF (ff_1p32V_m40C; 1.3 mV differential), offset sigma
+* 6.4 mV over 8 mismatch samples at ss_1p08V_85C (3 sigma 19 mV, budget 30 mV), 0.009-0.042 uA of
 * supply current at 256 kHz.
+* Common-mode kickback (design review L4, docs/design-notes/cm-peak.md): each strobe edge kicks
+* some 2-4 fC a side into the inputs (comp_char without the dummies and resistors: 2.3-3.9 mV
+* onto 1 pF). Straight onto INT2's outputs that was a common-mode glitch of 12.8-31.7 mV within
+* 40 ns of the strobe (int2_step cm_err_strobe_mv); a dummy device a side gives most of the
+* charge back, and 120 kOhm in each input keeps the rest off x2: 6.5-8.3 mV in int2_step.
 .subckt comp inp inn phic q qb vdd vss
 * tail switch: 2 um so that it does not starve the pair at ss_1p08V_85C (gate at vdd, source at vss)
 XMT tail phic vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * input pair: W*L = 4u x 0.25u = 1 um^2 for sigma(dVth) = 3.9 mV * sqrt(2) = 5.5 mV (3 sigma
 * 16.5 mV with the latch's share, under 30 mV); two fingers keep the drain (kickback) small
-XM1 dn inp tail vss sg13_lv_nmos w=4u l=0.25u ng=2
-XM2 dp inn tail vss sg13_lv_nmos w=4u l=0.25u ng=2
+XM1 dn ginp tail vss sg13_lv_nmos w=4u l=0.25u ng=2
+XM2 dp ginn tail vss sg13_lv_nmos w=4u l=0.25u ng=2
+* kickback dummies: a copy of each input device with its drain and source on the strobe. While
+* phic is low a dummy holds the channel that its pair device holds while phic is high (gate at
+* the input, channel at 0 V), so each strobe edge takes gate charge out of the dummy as it puts
+* charge into the pair, and the other way. The two do not move at quite the same instant: alone
+* (no input resistors) the dummies left a 21.2 mV glitch on x2 at ff_1p32V_m40C (int2_step,
+* against 31.7 mV without them); hence the input resistors below. Load on the strobe: 15-16 fF a
+* dummy while phic is low, 5.5 fF while high (scratch AC run at tt_1p20V_27C and ff_1p32V_m40C).
+XMD1 phic ginp phic vss sg13_lv_nmos w=4u l=0.25u ng=2
+XMD2 phic ginn phic vss sg13_lv_nmos w=4u l=0.25u ng=2
+* input resistors: rhigh 0.5u x 37u (74 squares: 105-175 kOhm over the corners, 120 kOhm at
+* typical; scratch op run of the kit's rhigh) between x2 and the gates. The dummy's and the pair's
+* charges then meet on the gate node (an estimated 20 fF: one device's gate with its channel, the
+* other's without) and only their small difference reaches x2, spread over 2-4 ns. The decision
+* is taken on inputs settled since the middle of phi2 (about 1 us against a few ns); the
+* resistors' kT/C noise on 20 fF is 0.45-0.5 mV rms, against the offset sigma of 6 mV. Alone
+* (no dummies) they left a 13.4 mV glitch on x2 at ff_1p32V_m40C (int2_step).
+XRIP inp ginp vss rhigh w=0.5u l=37u
+XRIN inn ginn vss rhigh w=0.5u l=37u
 * cross-coupled NMOS: 1 um, minimum length for regeneration speed; their mismatch is divided by
 * the pair's gain during the integration phase
 XM3 on op dn vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -16,8 +16,9 @@
 *      its outputs at its input level (vcmo) in unity feedback instead of fighting a switch.
 * Figures (schematic; signoff sim benches/blocks.toml int2_step, four corners): C_s2/C_int2
 * 0.498-0.499, g 53.7-53.9 mV a side, x2 settled to within 6 uV at the end of phi2, output CM
-* within 1.9-4.1 mV of vcmo at the ends of phi2 (a glitch of up to 25 mV for about 30 ns at the
-* phi2d edge). See docs/design-notes/int2.md.
+* within 1.9-4.1 mV of vcmo at the ends of phi2 and within 6.5-8.3 mV at every instant (the
+* bottom-plate resistors below and the comparator's kickback dummies; 25.6-37.1 mV without them).
+* See docs/design-notes/int2.md and docs/design-notes/cm-peak.md.
 *
 * int2 = int2net (the switched-capacitor network, DAC2 and reset switches) + ota2. int2net
 * has the summing nodes as ports only so that the pm2 bench can break OTA2's loop in this very
@@ -38,12 +39,24 @@ XCIB sumn x2p cap_cmim w=25.77u l=25.77u
 XCSA tsa bsa cap_cmim w=18.2u l=18.2u
 XCSB tsb bsb2 cap_cmim w=18.2u l=18.2u
 * bottom plates: x1 in phi1d (0.5 pF through two unit tgates in series, 2 x 91 kOhm at worst in
-* the mid-rail dead zone at ss_1p08V_m40C (tgate_char): tau 91 ns, 0.1% in about 0.63 us of the
-* 1.95 us phase), vcmo in phi2d; unit tgates suffice, though above the 5 kOhm R_on budget
-XS1A x1n bsa phi1d phi1db vdd vss tgate
-XS1B x1p bsb2 phi1d phi1db vdd vss tgate
-XS2A vcmo bsa phi2d phi2db vdd vss tgate
-XS2B vcmo bsb2 phi2d phi2db vdd vss tgate
+* the mid-rail dead zone at ss_1p08V_m40C (tgate_char), and the bottom-plate resistor below),
+* vcmo in phi2d; unit tgates suffice, though above the 5 kOhm R_on budget
+XS1A x1n bsas phi1d phi1db vdd vss tgate
+XS1B x1p bsbs phi1d phi1db vdd vss tgate
+XS2A vcmo bsas phi2d phi2db vdd vss tgate
+XS2B vcmo bsbs phi2d phi2db vdd vss tgate
+* bottom-plate resistors (rhigh 0.5u x 18.5u, 37 squares: 53-88 kOhm over the corners, 60 kOhm
+* at typical): the switches meet at bsas/bsbs and reach the plate through them, so that C_s2
+* takes x1 in phi1d and dumps into the summing node in phi2d over tens of ns (0.5 pF x 53-88 kOhm
+* = 26-44 ns from the resistor alone) instead of a few ns. Without these and DAC2's resistors
+* the summing nodes moved by up to 0.12 V a side from vcmo (14 mV with both; a scratch copy of
+* int2_step at ss_1p08V_m40C); beside DAC2's resistors these take INT2's common-mode glitch from
+* 6.5-9.4 to 6.5-8.3 mV (int2_step, docs/design-notes/cm-peak.md). Settling at worst
+* (ss_1p08V_m40C, both switches in the tgate's dead zone): tau = 0.5 pF x (88k + 2 x 91k) =
+* 0.14 us, 0.1% in about 0.95 us of the 1.95 us phase (0.63 us without the resistor);
+* int2_step's gain_s2 and settle_err_mv do not move with them
+XRSA bsas bsa vss rhigh w=0.5u l=18.5u
+XRSB bsbs bsb2 vss rhigh w=0.5u l=18.5u
 * top plates: vcmo in phi1, the summing node in phi2 (opened first: bottom-plate sampling)
 XS3A vcmo tsa phi1 phi1b vdd vss tgate
 XS3B vcmo tsb phi1 phi1b vdd vss tgate
@@ -57,10 +70,18 @@ XCRB trb brb cap_cmim w=7.69u l=7.69u
 * vrefp (0.84-0.96 V) through a PMOS switch, vrefn (0.24-0.36 V) through an NMOS switch
 * (cells/psw.spice, cells/nsw.spice): each on with 0.78 V or more of drive, where a tgate's other
 * device is close to off; the bottom plates' injection does not reach the summing node
-XR1A vrefp bra eab vdd vss psw
-XR2A vrefn bra eb vss nsw
-XR1B vrefn brb ea vss nsw
-XR2B vrefp brb ebb vdd vss psw
+XR1A vrefp bras eab vdd vss psw
+XR2A vrefn bras eb vss nsw
+XR1B vrefn brbs ea vss nsw
+XR2B vrefp brbs ebb vdd vss psw
+* DAC2's bottom-plate resistors: rhigh 0.5u x 73.5u (147 squares, 208-347 kOhm over the corners,
+* 238 kOhm at typical): 90 fF x 238 kOhm = 21 ns. At phi2d one side's plate rises to vrefp through
+* a PMOS switch and the other's falls to vrefn through an NMOS one; at unequal speeds the two put
+* a common-mode charge on the summing nodes that reached x2 as a glitch of up to 37 mV
+* (int2_step, ss_1p08V_m40C, 6.5 mV with the resistors). Through them both sides move with about
+* the same time constant, whichever switch carries them
+XRRA bras bra vss rhigh w=0.5u l=73.5u
+XRRB brbs brb vss rhigh w=0.5u l=73.5u
 XR3A vcmo tra phi1 phi1b vdd vss tgate
 XR3B vcmo trb phi1 phi1b vdd vss tgate
 XR4A tra sump phi2 phi2b vdd vss tgate
@@ -80,6 +101,11 @@ Cwbsa bsa vss 8f
 Cwbsb bsb2 vss 8f
 Cwbra bra vss 3f
 Cwbrb brb vss 3f
+* switch sides of the bottom-plate resistors, about 10 um each
+Cwbsas bsas vss 1f
+Cwbsbs bsbs vss 1f
+Cwbras bras vss 1f
+Cwbrbs brbs vss 1f
 * top-plate nodes between their two switches, about 20 um each
 Cwtsa tsa vss 2f
 Cwtsb tsb vss 2f

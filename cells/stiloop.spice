@@ -31,9 +31,20 @@ Clphi1d phi1d vss 60f
 Clphi1db phi1db vss 60f
 Clphi2d phi2d vss 60f
 Clphi2db phi2db vss 60f
-XI1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
+* DAC reference lines: each pin reaches DAC1 and DAC2 through rhigh 0.5u x 7.35u (21-35 kOhm over
+* the corners, 24 kOhm at typical). At phi2d one side of DAC1 rises to vrefp through its PMOS
+* switch and the other falls to vrefn through its NMOS switch; at unequal speeds those two
+* transfers of 352 fC left a common-mode charge on INT1's summing nodes for about 15 ns, a glitch
+* of up to 40 mV on x1's common mode every cycle (cm bench, ss_1p08V_m40C; 5-40 mV over the four
+* corners, 4-10 mV with the resistors; docs/design-notes/cm-peak.md). Through the line
+* resistors both sides move with about the same time constant, 586 fF x 24 kOhm = 14 ns,
+* settled long before the phase ends. DAC2's edges slow with them too (INT2's glitch at phi2d
+* 13-34 mV without them, 5-10 mV with them)
+XRLP vrefp vrefpl vss rhigh w=0.5u l=7.35u
+XRLN vrefn vrefnl vss rhigh w=0.5u l=7.35u
+XI1 inp inn x1p x1n vrefpl vrefnl vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int1
-XI2 x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb
+XI2 x1p x1n x2p x2n vrefpl vrefnl vcmo ib2 ea eab eb ebb
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int2
 XCMP x2p x2n phic q qb vdd vss comp
 * bs held at 0 while rst is high: bsb = NAND(q, rstb), bs = NOT bsb. qb is left unloaded but for
@@ -57,6 +68,9 @@ Cwx1p x1p vss 6f
 Cwx1n x1n vss 6f
 Cwx2p x2p vss 2f
 Cwx2n x2n vss 2f
+* the reference lines beyond their resistors run to both DACs, about 100 um each
+Cwvrefpl vrefpl vss 10f
+Cwvrefnl vrefnl vss 10f
 Cwq q vss 2f
 Cwqb qb vss 2f
 .ends stiloop

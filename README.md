@@ -45,9 +45,9 @@ corners below, and offset_na 4.961 nA at tt_1p20V_27C without mismatch
 | pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 89.9 | 93.5 | 108.6 | 89.9 | schematic |
 | pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.0 | 79.1 | 84.8 | 78.9 | schematic |
 | noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
-| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.80 | 5.71 | 4.25 | 0.82 | schematic, whole circuit |
-| cm.int2_cm_err_mv | <= 20 mV | 3.11 | 4.48 | 3.31 | 2.06 | schematic, whole circuit |
-| (every time point of cycles 16-32: int1 / int2 peak, mV; design review L4, open) | | 14.6 / 29.3 | 22.5 / 24.7 | 25.7 / 33.0 | 10.1 / 35.6 | schematic, whole circuit |
+| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.82 | 6.18 | 4.29 | 1.42 | schematic, INT1's cells extracted, whole circuit (cm bench of 2026-12-23 on this circuit, docs/design-notes/cm-peak.md) |
+| cm.int2_cm_err_mv | <= 20 mV | 3.10 | 4.48 | 3.30 | 2.04 | the same run |
+| cm peak (every time point of cycles 16-32: int1 / int2, mV; design review L4, held to the rows' 20 mV) | <= 20 mV | 7.36 / 12.56 | 10.14 / 12.69 | 7.19 / 12.29 | 8.13 / 13.00 | the same run (before the mend: 16.68 / 29.20, 38.59 / 24.41, 40.03 / 34.25, 8.25 / 35.36) |
 | power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
 | cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
@@ -60,7 +60,7 @@ Block figures (schematic, the blocks' own benches; docs/design-notes/ has the ta
 INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
 at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); OTA1 A0
 57.3-62.6 dB (pm1; the 60 dB budget is missed at tt and ss_1p08V_85C); comparator decision of
-1 mV in 0.5-2.1 ns against a 10 ns budget (comp_char); clock non-overlap 20-53 ns (clkgen_char).
+1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char of 2026-12-23 on this circuit); clock non-overlap 20-53 ns (clkgen_char).
 
 ## What it needs
 

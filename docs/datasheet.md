@@ -3,7 +3,7 @@
 Current-input, second-order, single-bit delta-sigma modulator with a power-up charge-packet trim,
 IHP SG13G2, sg13_lv devices, 1.08-1.32 V, -40 to 85 C. Every figure below is from a schematic
 simulation (ngspice 45, the kit's corner models) run on 2026-12-23 with the command named beside
-it, but for the three rows marked extracted: INT1's cells (ota1, int1sc, trim) are drawn since,
+it, but for the rows marked extracted: INT1's cells (ota1, int1sc, trim) are drawn since,
 and those rows simulate their extracted netlists (`signoff run signoff/int1.toml`,
 docs/design-notes/layout.md). None is from the model, which is not built yet. Rows not met or
 not run are marked open and stand in signoff/pending.
@@ -47,17 +47,18 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | OTA1 phase margin in INT1, extracted ota1, int1sc, trim, deg | >= 55 | 85.0 | 85.6 | 87.2 | 84.5 | pm1 (int1.toml) |
 | OTA1 unity-gain frequency, extracted, MHz | | 2.44 | 2.02 | 3.08 | 3.08 | pm1 (int1.toml) |
 | OTA1 common-mode phase margin, extracted, deg | >= 55 | 63.9 | 70.9 | 77.4 | 58.5 | pm1 (int1.toml) |
-| OTA2 differential phase margin, deg | >= 55 | 89.9 | 93.5 | 108.6 | 89.9 | pm2 |
-| OTA2 common-mode phase margin, deg | >= 55 | 79.0 | 79.1 | 84.8 | 78.9 | pm2 |
-| OTA2 DC gain, dB (budget 50) | | 56.6 | 53.9 | 57.6 | 59.8 | pm2 |
+| OTA2 differential phase margin, deg | >= 55 | 102.3 | 101.7 | 108.6 | 104.0 | pm2 (build/a0_pm2, 2026-12-23) |
+| OTA2 common-mode phase margin, deg | >= 55 | 79.1 | 79.2 | 85.0 | 79.1 | pm2 (build/a0_pm2) |
+| OTA2 DC gain, dB (budget 50) | | 56.6 | 53.9 | 57.6 | 59.8 | pm2 (build/a0_pm2) |
 | input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | noise |
 | of which DAC1 kT/C | | 0.035 | 0.040 | 0.033 | 0.029 | noise |
 | of which trim kT/C | | 0.029 | 0.033 | 0.027 | 0.025 | noise |
 | of which OTA1 noise sampled by C_sw | | 0.022 | 0.028 | 0.021 | 0.017 | noise |
 | of which OTA1 noise on the input capacitance | | 0.015 | 0.018 | 0.013 | 0.013 | noise |
-| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.80 | 5.71 | 4.25 | 0.82 | cm |
-| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.11 | 4.48 | 3.31 | 2.06 | cm |
-| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | 108.1 | -106.8 | -107.0 | cm |
+| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.82 | 6.18 | 4.29 | 1.42 | cm (build/a0_cm, 2026-12-23, INT1's cells extracted) |
+| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.10 | 4.48 | 3.30 | 2.04 | cm (build/a0_cm) |
+| INT1 / INT2 output common-mode peak, every time point of cycles 16-32, mV | <= 20 | 7.36 / 12.56 | 10.14 / 12.69 | 7.19 / 12.29 | 8.13 / 13.00 | cm (build/a0_cm) |
+| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | -106.7 | 108.4 | -107.0 | cm (build/a0_cm) |
 | power from all inputs, mW | <= 0.4 | 0.126 | | | | power |
 | 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | 59.94 | 54.49 | 54.53 | 66.59 | step |
 | INT1 largest swing a side in the step run, mV | | 161.2 | 170.1 | 173.3 | 164.8 | step |
@@ -79,12 +80,13 @@ corrected by C_int1's charge at its ends.
 
 ![start-up](plots/startup_tt.png)
 
-Start-up at tt_1p20V_27C (schematic, the cm bench of the clean-clone CI run, plotted by
-benches/plot_cm.py): the output common modes of both integrators and the summing nodes' common
+Start-up at tt_1p20V_27C (the cm bench of 2026-12-23 on this circuit, schematic with INT1's
+cells extracted, run folder build/a0_cm, plotted by benches/plot_cm.py): the output common modes of both integrators and the summing nodes' common
 mode from the supply ramp through rst release (dashed) to cycle 32,
 and INT2's differential output with the first strobe after rst (dotted lines: one DAC2 packet).
-The spikes are the switched-capacitor transfers at the clock edges (up to 14.6 mV for INT1 and
-29.3 mV for INT2 at this corner, for some 30 ns; design review L4, open); the cm rows read the
+The spikes are the switched-capacitor transfers and the comparator's strobe at the clock edges:
+up to 7.4 mV for INT1 and 12.6 mV for INT2 at this corner, 7.2-10.1 and 12.3-13.0 mV over the
+four corners (design review L4, mended: docs/design-notes/cm-peak.md); the cm rows read the
 settled value at the end of each phase.
 
 Block figures (schematic, the blocks' own benches, docs/design-notes/):
@@ -96,8 +98,8 @@ Block figures (schematic, the blocks' own benches, docs/design-notes/):
 | trim | t4 (nominal -16 nA) | -15.83 to -15.99 nA | int1_packet |
 | trim | code 0 | -0.003 to -0.010 nA | int1_packet |
 | trim | DNL at the -16/+15 carry | 0.004 LSB (tt) | int1_packet |
-| comparator | decision time at 1 mV (budget 10 ns) | 0.53-2.09 ns | comp_char |
-| comparator | offset sigma, 8 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 5.1 mV | comp_char --samples 8 |
+| comparator | decision time at 1 mV (budget 10 ns) | 0.56-2.30 ns | comp_char |
+| comparator | offset sigma, 8 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 6.4 mV | comp_char --samples 8 |
 | clkgen | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
 | clkgen | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
 | tgate | on-resistance, worst over 0.15-1.0 V | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
@@ -107,7 +109,6 @@ Block figures (schematic, the blocks' own benches, docs/design-notes/):
 
 Known limits of this cut: OTA1's DC gain misses its 60 dB budget at tt and ss_1p08V_85C (a gain
 boost of the NMOS cascodes is the planned fix; the leak it leaves puts the noise-shaping zero near
-8 Hz); the output common modes peak at up to 35 mV for some 30 ns at the switching edges
-(design review L4, open); the step at ff_1p32V_m40C reads 66.6 nA, 1.4 nA inside its limit,
+8 Hz); the step at ff_1p32V_m40C reads 66.6 nA, 1.4 nA inside its limit,
 because I_FS follows the MIM capacitance; the whole-circuit transient needs a tight solver
 setting, about 16 CPU-minutes a step run (docs/design-notes/benches.md).

@@ -116,8 +116,19 @@ pm2 (locked row pm_ota2 and project row pm_ota2_cmfb, at least 55 deg) and int2_
 | ff_1p32V_m40C_wcs | 98.1 | 85.7 | 60.2 | 0.4987 | 53.81 | 0.006 | 33.4 | 1.9 | 31.6 |
 
 INT2's output common mode at the end of its phase is within 4.1 mV, but the comparator's kickback
-lifts it by 16.6-31.6 mV at the strobe, as at the rows' corners (signoff/pending, cm_peak).
+lifted it by 16.6-31.6 mV at the strobe, as at the rows' corners. After the mend of design review
+L4 (kickback dummies and input resistors in the comparator, rhigh in series with DAC2's and
+C_s2's bottom plates; docs/design-notes/cm-peak.md), the same three benches at the four crossings
+(`signoff sim benches/crossings.toml int2_step comp_char pm2 --corner ... -j 1 --out
+build/a0_cross`, 2026-12-23, schematic):
+
+| corner | pm_dm_deg | pm_cm_deg | gain_s2 | settle_err_mv | cm_err_mv (peak) | cm_err_end_mv | cm_err_strobe_mv | comp t_decide_ns | comp kickback_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_1p32V_m40C | 112.4 | 85.4 | 0.4987 | 0.000 | 6.4 | 2.7 | 6.3 | 0.93 | 0.93 |
+| ff_1p08V_85C | 93.4 | 73.4 | 0.4981 | 0.000 | 9.6 | 3.0 | 8.4 | 0.87 | 1.11 |
+| ss_1p08V_85C_bcs | 94.2 | 72.7 | 0.4980 | 0.000 | 10.5 | 4.1 | 10.5 | 1.66 | 0.98 |
+| ff_1p32V_m40C_wcs | 114.8 | 86.4 | 0.4987 | 0.000 | 6.7 | 1.9 | 5.0 | 0.52 | 0.96 |
 
 Every block above works at every crossing; no locked or project row that a block bench carries
-misses there. Listed with their figures: the unit tgate's R_on (tgate_ron_budget) and INT2's
-common-mode glitch (cm_peak), both also missed at the rows' corners.
+misses there. Listed with its figures: the unit tgate's R_on (tgate_ron_budget), also missed at
+the rows' corners.

@@ -106,9 +106,10 @@ and between -0.40 V and +0.40 V at ss_1p08V_m40C. The budget asks for +/-0.17 V.
    the difference, and the error is back under 4 mV by the end of each phase (cm_err_end_mv).
    Cause: in phi1 x2's common mode is held only by OTA2's CM loop (2-4 MHz): C_int2 ends on a
    summing node with nothing else on it, so the nanosecond charge sits on x2's wire and the
-   comparator's gates. Not mended: it belongs to the common-mode peak of design review L4
-   (signoff/pending cm_peak); options there are a faster CM loop or a series resistor or cascode
-   between x2 and the comparator's pair.
+   comparator's gates. Mended later with the rest of the common-mode peak (design review L4,
+   docs/design-notes/cm-peak.md): kickback dummies and 120 kOhm input resistors in the comparator,
+   and rhigh in series with DAC2's and C_s2's bottom plates; int2_step's cm_err_strobe_mv is now
+   6.5-8.3 mV and cm_err_mv 6.5-8.3 mV at the four corners.
    The run at ss_1p08V_m40C first found no operating point with the comparator (Newton, its
    steppings and ngspice's transient start failed: at t = 0 both phases are low, so the C_s2
    and C_r2 top plates float between open switches). Fix (bench only): `.option rshunt=1e12`
@@ -129,14 +130,10 @@ and between -0.40 V and +0.40 V at ss_1p08V_m40C. The budget asks for +/-0.17 V.
 
 ## Open items
 
-- Output CM glitches: up to 24.9 mV for about 30 ns at the phi2d edge with the stand-in
-  (ss_1p08V_m40C); with the comparator and 14 kOhm nulling resistors the whole-waveform peak is
-  24.8-36.2 mV (failures 6 and 7). The phi2d glitch decayed to 2-4 mV within about 70 ns in the
-  stand-in runs; the end-of-phase error is 1.9-4.2 mV with the comparator. The locked row
-  cm.int2_cm_err_mv (<= 20 mV, cycles 16-32) passes if it is read at the strobe, or with a 50 ns
-  filter on the glitch. It fails if the worst point of the raw waveform counts. Options, if
-  needed: a wider CM loop, or staggering the two sides' DAC2 edges less.
-- The comparator loads pm2 and int2_step (failure 6); its kickback adds to the CM glitch.
+- Output CM glitches (design review L4): mended (docs/design-notes/cm-peak.md); int2_step's
+  whole-waveform peak is 6.5-8.3 mV at the four corners (25.6-37.1 mV before), the whole
+  circuit's (cm bench) 12.3-13.0 mV.
+- The comparator loads pm2 and int2_step (failure 6).
 - pm2 leaves the OTA's input gates (about 20 fF) off the network side of the DM break (1-2 % of
   the 1.6 pF on each summing node), and the error amplifier's gate off the sense node of the CM
   break (a few fF against 2 x 100 fF).
