@@ -9,8 +9,8 @@
 * benches/blocks.toml comp_char, runs of 2026-12-23 in docs/design-notes/cm-peak.md): 1 mV decided
 * in 0.56-2.30 ns over the four corners, the longest at ss_1p08V_m40C (budget 10 ns), kickback at
 * most 1.24 mV per input onto 1 kOhm and 1 pF (ff_1p32V_m40C; 1.3 mV differential), offset sigma
-* 6.4 mV over 8 mismatch samples at ss_1p08V_85C (3 sigma 19 mV, budget 30 mV), 0.009-0.042 uA of
-* supply current at 256 kHz.
+* 7.0 mV over 32 mismatch samples at ss_1p08V_85C (3 sigma 21 mV, budget 30 mV; 5.7 mV without
+* the dummies and input resistors), 0.009-0.042 uA of supply current at 256 kHz.
 * Common-mode kickback (design review L4, docs/design-notes/cm-peak.md): each strobe edge kicks
 * some 2-4 fC a side into the inputs (comp_char without the dummies and resistors: 2.3-3.9 mV
 * onto 1 pF). Straight onto INT2's outputs that was a common-mode glitch of 12.8-31.7 mV within
@@ -37,7 +37,7 @@ XMD2 phic ginn phic vss sg13_lv_nmos w=4u l=0.25u ng=2
 * charges then meet on the gate node (an estimated 20 fF: one device's gate with its channel, the
 * other's without) and only their small difference reaches x2, spread over 2-4 ns. The decision
 * is taken on inputs settled since the middle of phi2 (about 1 us against a few ns); the
-* resistors' kT/C noise on 20 fF is 0.45-0.5 mV rms, against the offset sigma of 6 mV. Alone
+* resistors' kT/C noise on 20 fF is 0.45-0.5 mV rms, against the offset sigma of 7 mV. Alone
 * (no dummies) they left a 13.4 mV glitch on x2 at ff_1p32V_m40C (int2_step).
 XRIP inp ginp vss rhigh w=0.5u l=37u
 XRIN inn ginn vss rhigh w=0.5u l=37u

@@ -42,8 +42,8 @@ corners below, and offset_na 4.961 nA at tt_1p20V_27C without mismatch
 | offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.86-5.06 | 4.86-5.06 | 4.82-5.08 | 5.39-5.64 | schematic, whole circuit |
 | pm1.pm_deg (OTA1 phase margin) | >= 55 deg | 85.4 | 86.0 | 87.6 | 84.9 | schematic |
 | pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 60.8 | 68.4 | 74.4 | 55.7 | schematic |
-| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 89.9 | 93.5 | 108.6 | 89.9 | schematic |
-| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.0 | 79.1 | 84.8 | 78.9 | schematic |
+| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 102.3 | 101.7 | 108.6 | 104.0 | schematic (pm2 of 2026-12-23 on this circuit, docs/design-notes/cm-peak.md) |
+| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.1 | 79.2 | 85.0 | 79.1 | the same run |
 | noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
 | cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.82 | 6.18 | 4.29 | 1.42 | schematic, INT1's cells extracted, whole circuit (cm bench of 2026-12-23 on this circuit, docs/design-notes/cm-peak.md) |
 | cm.int2_cm_err_mv | <= 20 mV | 3.10 | 4.48 | 3.30 | 2.04 | the same run |
@@ -51,6 +51,12 @@ corners below, and offset_na 4.961 nA at tt_1p20V_27C without mismatch
 | power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
 | cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
+
+The comparator, INT2 and the DAC reference lines changed after that CI run (design review L4,
+docs/design-notes/cm-peak.md): the cm and pm2 rows above are from runs on this circuit; on it the
+step at tt_1p20V_27C reads 59.57 nA, the offset 4.72-5.51 nA over 2 samples a corner and the
+power 0.1259 mW at tt_1p20V_27C (schematic, INT1's cells extracted); the other figures of the
+step, offset and power rows were not rerun.
 
 INT1's largest swing a side in the step runs (design review R8): 161-173 mV (x1_peak_mv). The
 step reads 54.5 nA at the slow corners and 66.6 nA at ff_1p32V_m40C because I_FS and the

@@ -99,7 +99,7 @@ Block figures (schematic, the blocks' own benches, docs/design-notes/):
 | trim | code 0 | -0.003 to -0.010 nA | int1_packet |
 | trim | DNL at the -16/+15 carry | 0.004 LSB (tt) | int1_packet |
 | comparator | decision time at 1 mV (budget 10 ns) | 0.56-2.30 ns | comp_char |
-| comparator | offset sigma, 8 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 6.4 mV | comp_char --samples 8 |
+| comparator | offset sigma, 32 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 7.0 mV | comp_char --samples 32 (build/a0_compmc32) |
 | clkgen | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
 | clkgen | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
 | tgate | on-resistance, worst over 0.15-1.0 V | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |

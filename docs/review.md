@@ -20,7 +20,7 @@ them.
 | L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step at tt_1p20V_27C completes and reads 59.94 nA (57-63; .ci/run in a clean clone); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
 | L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9) |
 | L3 OTA1 common-mode loop has no stability run | benches/pm1.sp breaks OTA1's CMFB loop at cmc (two ports of cells/ota1.spice, joined in int1.spice), rst low, CMFB static in phi1 and in phi2, double injection; prints pm_cm_deg (worse phase) and ugb_cm_mhz; project row pm_ota1_cmfb (>= 55 deg) in signoff/stiloop.toml | met at the four corners (pm1, schematic): 60.8 / 68.4 / 74.4 / 55.7 deg at 9.7 / 8.1 / 13.7 / 12.1 MHz at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, phi2 the worse phase everywhere (phi1 65.6 / 73.6 / 80.0 / 60.1 deg); only 0.7 deg of margin at ff_1p32V_m40C, no mend made; XM3c gates 0.78-0.85 pF (cmc_gate_ff), comment corrected from 0.4 pF; pm1 differential and noise figures unchanged (docs/design-notes/int1.md section 5) |
-| L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure; the glitch mended at its three causes: kickback dummies and 120 kOhm input resistors in the comparator (cells/comp.spice), rhigh in series with DAC2's and C_s2's bottom plates (cells/int2.spice), 24 kOhm rhigh in each reference line to both DACs (cells/stiloop.spice) | met at the four corners: peaks INT1 7.36 / 10.14 / 7.19 / 8.13 mV, INT2 12.56 / 12.69 / 12.29 / 13.00 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, from 16.68 / 38.59 / 40.03 / 8.25 and 29.20 / 24.41 / 34.25 / 35.36 mV on main's cells (cm bench, schematic with INT1's cells extracted, whole circuit, `signoff sim signoff/stiloop.toml cm` on 2026-12-23, build/a0_cm and build/main_cm); end-of-phase errors unchanged within 0.3 mV; cost: comparator decision 0.56-2.30 ns (from 0.53-2.09), offset sigma 6.4 mV over 8 samples at ss_1p08V_85C (5.1 before, other draws), pm2 DM 101.7-108.6 deg, step 59.57 nA at tt_1p20V_27C; the CI run of ef595d0 read 10.1-25.7 / 24.7-35.6 mV before (docs/design-notes/cm-peak.md) |
+| L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure; the glitch mended at its three causes: kickback dummies and 120 kOhm input resistors in the comparator (cells/comp.spice), rhigh in series with DAC2's and C_s2's bottom plates (cells/int2.spice), 24 kOhm rhigh in each reference line to both DACs (cells/stiloop.spice) | met at the four corners: peaks INT1 7.36 / 10.14 / 7.19 / 8.13 mV, INT2 12.56 / 12.69 / 12.29 / 13.00 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, from 16.68 / 38.59 / 40.03 / 8.25 and 29.20 / 24.41 / 34.25 / 35.36 mV on main's cells (cm bench, schematic with INT1's cells extracted, whole circuit, `signoff sim signoff/stiloop.toml cm` on 2026-12-23, build/a0_cm and build/main_cm); end-of-phase errors unchanged within 0.3 mV; cost: comparator decision 0.56-2.30 ns (from 0.53-2.09), offset sigma 7.0 mV over 32 samples at ss_1p08V_85C (5.7 before, other draws), pm2 DM 101.7-108.6 deg, step 59.57 nA at tt_1p20V_27C; the CI run of ef595d0 read 10.1-25.7 / 24.7-35.6 mV before (docs/design-notes/cm-peak.md) |
 | L5 clock lines carry no wire load | estimated line loads in stiloop.spice | done: each phase line 200 Ohm and 50 fF (60 fF for the delayed phases) in cells/stiloop.spice; clkgen_char with the same lines at the four corners: gaps 20.3-53.3 ns, phiXd delay 3.89-7.40 ns, edges at most 2.18 ns (docs/design-notes/comp-clkgen.md) |
 | L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | done: a master-slave latch pair in clkgen releases the strobe at the start of a phi2 after a phi1 with rst low, and rst asserts at once through a NOR (phic during rst at most 0.43 mV at four corners); clkgen_char: first strobe 5.8-12.0 ns after the end of the first whole phi2; INT2's output at the first strobe -106.9 / 108.1 / -106.8 / -107.0 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (cm, first_strobe_x2_mv, .ci/run of ef595d0): within 0.8 mV of one packet (107.6 mV, int2_step), which the review's test asks at least, and some 20 offset sigmas from a balanced decision |
 | L7 OTA2 nulling resistor | Rz resized to 54 squares of rppd, about 14 kOhm (cells/ota2.spice); pm2 at the four corners; the planted Miller-cap fault's patch updated to the new context lines | pm2 DM margin 89.9 / 93.5 / 108.6 / 89.9 deg (was 77.0 / 81.6 / 86.4 / 74.9 with 7 kOhm and the comparator load), CM 79.0 / 79.1 / 84.8 / 78.9 deg, at tt / ss_85 / ss_m40 / ff (schematic); cost: INT2's fast CM glitches grow (int2_step cm_err_mv 26.0 -> 36.2 mV at ss_1p08V_m40C, 1-3 mV elsewhere; end-of-phase figures unchanged): mended since with the rest of the common-mode peak (L4); a 10 kOhm trial gave 80.7-95.0 deg and 30.2 mV; the fault still fails pm_ota2 (24.2 / 20.3 / -5.4 / 14.3 deg, pm2 on a patched copy) |
@@ -77,9 +77,12 @@ commit 4590699), schematic with INT1's cells extracted in the whole-circuit benc
 build/main_cm, and each mend alone in build/va_cm, build/vb_cm, build/vc_cm); `signoff sim
 benches/blocks.toml int2_step comp_char` (build/a0_blocks, build/main_blocks, and the parts in
 build/va_blocks, build/vb_blocks, build/a1_blocks, build/a2_blocks, build/b1_blocks,
-build/b2_blocks); comp_char with 8 mismatch samples at ss_1p08V_85C (build/a0_compmc,
-build/main_compmc); pm2 (build/a0_pm2); step at tt_1p20V_27C (build/a0_step). Not rerun: pm1
-and noise (no cell of theirs changed), the offset and power rows' full sample sets.
+build/b2_blocks); comp_char with 8 and 32 mismatch samples at ss_1p08V_85C (build/a0_compmc, build/main_compmc,
+build/a0_compmc32, build/main_compmc32); pm2 (build/a0_pm2); step at tt_1p20V_27C (build/a0_step,
+build/main_step); power at tt_1p20V_27C (build/a0_power); offset with 2 samples a corner
+(build/a0_offA, build/a0_offB); int2_step, comp_char and pm2 at the four crossings
+(build/a0_cross). Not rerun: pm1 and noise (no cell of theirs changed), the step at the other
+three corners, the offset row's 8 samples a corner.
 
 Second review of the plan: the cases are entered in this table, the project's review table
 (docs/); the case above held for the plan: a reading with nominal constants can pass a part of

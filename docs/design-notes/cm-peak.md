@@ -116,14 +116,15 @@ attempt; no second was needed.
 - Comparator (comp_char, build/a0_blocks against build/main_blocks): 1 mV decided in 0.90 /
   1.62 / 2.30 / 0.56 ns at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, from 0.85
   / 1.51 / 2.09 / 0.53 ns (budget 10 ns); kickback onto 1 kOhm and 1 pF at most 1.24 mV a side,
-  from 3.88; supply current 0.009-0.042 uA, from 0.009-0.035. Offset over 8 mismatch samples at
-  ss_1p08V_85C: sigma 6.37 mV, -7.9 to 9.4 mV (build/a0_compmc), against 5.14 mV, -7.9 to 8.3 mV
-  for main's cell on the same bench (build/main_compmc; the added devices change the draws, so
-  the samples are not the same parts). 3 sigma is 19 mV against the 30 mV budget. A dummy's
-  channel charge need not match its pair device's: with the gate node behind 120 kOhm, that
-  difference is on the gates while the latch decides, a dynamic offset that the 8 samples do not
-  resolve from the spread of sigma itself. The dummies load the strobe with 15-16 fF each while
-  phic is low, 5.5 fF while high (scratch AC run).
+  from 3.88; supply current 0.009-0.042 uA, from 0.009-0.035. Offset at ss_1p08V_85C over 32
+  mismatch samples: sigma 6.96 mV, -14.0 to 11.0 mV (build/a0_compmc32), against 5.68 mV, -8.8 to
+  11.2 mV for main's cell (build/main_compmc32); over 8 samples 6.37 against 5.14 mV
+  (build/a0_compmc, build/main_compmc). The added devices change the draws, so the samples are
+  not the same parts. 3 sigma is 21 mV against the 30 mV budget. The rise, about 4 mV in
+  quadrature, fits a dynamic offset: a dummy's channel charge need not match its pair device's,
+  and with the gate node behind 120 kOhm that difference sits on the gates while the latch
+  decides. The loop divides the comparator's offset by both integrators' gains. The dummies
+  load the strobe with 15-16 fF each while phic is low, 5.5 fF while high (scratch AC run).
 - pm2 (build/a0_pm2; INT2's phi2 network with the comparator): DM 102.3 / 101.7 / 108.6 / 104.0
   deg, CM 79.1 / 79.2 / 85.0 / 79.1 deg at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C /
   ff_1p32V_m40C, against 89.9 / 93.5 / 108.6 / 89.9 and 79.0 / 79.1 / 84.8 / 78.9 deg before
@@ -137,6 +138,11 @@ attempt; no second was needed.
   1452 s), both within 60 +/- 3 nA, both with other runs sharing the machine. The mends do not
   slow the solver; INT1's largest swing a side (x1_peak_mv) reads 157.1 mV, from 172.2.
 - Power at tt_1p20V_27C (build/a0_power): 0.1259 mW (0.126 in the CI run of ef595d0).
+- Offset row, 2 mismatch samples a corner (`signoff sim signoff/stiloop.toml offset --samples 2`,
+  build/a0_offA and build/a0_offB): offset_na 4.75-4.97 / 4.72-4.98 / 4.74-4.98 / 5.30-5.51 nA
+  at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C with 5 nA of dark current
+  (+/-15 nA), against 4.86-5.06 / 4.86-5.06 / 4.82-5.08 / 5.39-5.64 nA over 8 samples in the CI
+  run of ef595d0 (INT1 as schematic there).
 - Crossings (benches/crossings.toml, build/a0_cross): int2_step's whole-waveform peak 6.4-10.5 mV
   (23.5-33.4 before), pm2 93.4-114.8 deg DM and 72.7-86.4 deg CM, comp_char 1 mV decided in
   0.52-1.66 ns (docs/design-notes/crossings.md).
