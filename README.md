@@ -44,15 +44,21 @@ top cell, which is not listed (its own check: `make int1-drc`).
 | offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.86-5.06 | 4.86-5.06 | 4.82-5.08 | 5.39-5.64 | schematic, whole circuit |
 | pm1.pm_deg (OTA1 phase margin) | >= 55 deg | 85.4 | 86.0 | 87.6 | 84.9 | schematic |
 | pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 60.8 | 68.4 | 74.4 | 55.7 | schematic |
-| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 89.9 | 93.5 | 108.6 | 89.9 | schematic |
-| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.0 | 79.1 | 84.8 | 78.9 | schematic |
+| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 102.3 | 101.7 | 108.6 | 104.0 | schematic (pm2 of 2026-12-23 on this circuit, docs/design-notes/cm-peak.md) |
+| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.1 | 79.2 | 85.0 | 79.1 | the same run |
 | noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
-| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.80 | 5.71 | 4.25 | 0.82 | schematic, whole circuit |
-| cm.int2_cm_err_mv | <= 20 mV | 3.11 | 4.48 | 3.31 | 2.06 | schematic, whole circuit |
-| (every time point of cycles 16-32: int1 / int2 peak, mV; design review L4, open) | | 14.6 / 29.3 | 22.5 / 24.7 | 25.7 / 33.0 | 10.1 / 35.6 | schematic, whole circuit |
+| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.82 | 6.18 | 4.29 | 1.42 | schematic, INT1's cells extracted, whole circuit (cm bench of 2026-12-23 on this circuit, docs/design-notes/cm-peak.md) |
+| cm.int2_cm_err_mv | <= 20 mV | 3.10 | 4.48 | 3.30 | 2.04 | the same run |
+| cm peak (every time point of cycles 16-32: int1 / int2, mV; design review L4, held to the rows' 20 mV) | <= 20 mV | 7.36 / 12.56 | 10.14 / 12.69 | 7.19 / 12.29 | 8.13 / 13.00 | the same run (before the mend: 16.68 / 29.20, 38.59 / 24.41, 40.03 / 34.25, 8.25 / 35.36) |
 | power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
 | cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
+
+The comparator, INT2 and the DAC reference lines changed after that CI run (design review L4,
+docs/design-notes/cm-peak.md): the cm and pm2 rows above are from runs on this circuit; on it the
+step at tt_1p20V_27C reads 59.57 nA, the offset 4.72-5.51 nA over 2 samples a corner and the
+power 0.1259 mW at tt_1p20V_27C (schematic, INT1's cells extracted); the other figures of the
+step, offset and power rows were not rerun.
 
 INT1's largest swing a side in the step runs (design review R8): 161-173 mV (x1_peak_mv). The
 step reads 54.5 nA at the slow corners and 66.6 nA at ff_1p32V_m40C because I_FS and the
@@ -62,7 +68,7 @@ Block figures (schematic, the blocks' own benches; docs/design-notes/ has the ta
 INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
 at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); OTA1 A0
 57.3-62.6 dB (pm1; the 60 dB budget is missed at tt and ss_1p08V_85C); comparator decision of
-1 mV in 0.5-2.1 ns against a 10 ns budget (comp_char); clock non-overlap 20-53 ns (clkgen_char).
+1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char of 2026-12-23 on this circuit); clock non-overlap 20-53 ns (clkgen_char).
 
 ## What it needs
 
