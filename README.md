@@ -24,51 +24,47 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 
 ## Results
 
-Schematic figures of the transistor benches, on the cells as committed, from `.ci/run` in a clean
-clone of commit ef595d0 on 2026-12-23 (pm1, pm2 and noise from the runs in docs/design-notes/) (the limits are the specification's); the whole-circuit benches (step,
-offset, cm, power) are chained transients of the whole modulator (benches/loop.py). "open" marks
-a row that is not met yet or not run yet; every such row stands in `signoff/pending` with its
-reason. These figures predate INT1's layout. INT1 is now drawn (layout/int1.py; three leaf
-cells ota1, int1sc and trim, DRC zero and LVS match in `signoff run signoff/int1.toml`), and
-signoff/stiloop.toml simulates the three cells extracted: pm1.pm_deg on the extraction reads
-85.1 / 85.6 / 87.2 / 84.6 deg and pm1.pm_cm_deg 61.9 / 68.2 / 76.7 / 57.2 deg at the four
-corners below, and offset_na 4.951 nA at tt_1p20V_27C without mismatch
-(docs/design-notes/layout.md; the cells are drawn in few wide fingers, which Magic extracts as
-90 MOSFETs in ota1 and 20 in int1sc, against 148 and 44 one finger a unit). The wires between the three cells are drawn in int1's top cell,
-and cells/int1.spice carries their extracted capacitance as loads; signoff does not check the
-top cell, which is not listed (its own check: `make int1-drc`).
+From `.ci/run` in a clean clone of commit d89df06 on 2026-12-23 (green, SIGNOFF OPEN), unless a
+row names another run. "extracted" marks a figure simulated with INT1's three drawn cells (ota1,
+int1sc, trim) from their extraction and the other blocks from their schematics, which is how
+signoff/stiloop.toml simulates every row since INT1 is drawn; "schematic" marks all blocks from
+their schematics. The whole-circuit benches (step, offset, cm, power) are chained transients of
+the whole modulator (benches/loop.py). The limits are the specification's; "open" marks a row
+that is not met or not built yet, and every such row stands in `signoff/pending` with its reason.
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
-| step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.94 | 54.49 | 54.53 | 66.59 | schematic, whole circuit |
-| offset.offset_na (5 nA dark current, trim 0), 8 samples a corner | +/-15 nA | 4.86-5.06 | 4.86-5.06 | 4.82-5.08 | 5.39-5.64 | schematic, whole circuit |
-| pm1.pm_deg (OTA1 phase margin) | >= 55 deg | 85.4 | 86.0 | 87.6 | 84.9 | schematic |
-| pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 60.8 | 68.4 | 74.4 | 55.7 | schematic |
-| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 102.3 | 101.7 | 108.6 | 104.0 | schematic (pm2 of 2026-12-23 on this circuit, docs/design-notes/cm-peak.md) |
-| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.1 | 79.2 | 85.0 | 79.1 | the same run |
-| noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic |
-| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 2.82 | 6.18 | 4.29 | 1.42 | schematic, INT1's cells extracted, whole circuit (cm bench of 2026-12-23 on this circuit, docs/design-notes/cm-peak.md) |
-| cm.int2_cm_err_mv | <= 20 mV | 3.10 | 4.48 | 3.30 | 2.04 | the same run |
-| cm peak (every time point of cycles 16-32: int1 / int2, mV; design review L4, held to the rows' 20 mV) | <= 20 mV | 7.36 / 12.56 | 10.14 / 12.69 | 7.19 / 12.29 | 8.13 / 13.00 | the same run (before the mend: 16.68 / 29.20, 38.59 / 24.41, 40.03 / 34.25, 8.25 / 35.36) |
-| power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
+| step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.55 | 54.16 | 54.21 | 66.08 | extracted, whole circuit |
+| offset.offset_na (5 nA dark current, trim 0), 8 mismatch samples a corner | +/-15 nA | 4.86-5.11 | 4.85-5.12 | 4.85-5.14 | 5.39-5.66 | extracted, whole circuit |
+| offset.offset_actual_na (project row: I_FS and C_int1 at the corner's capacitance) | +/-15 nA | 4.86-5.11 | 4.85-5.12 | 4.85-5.14 | 4.86-5.09 | the same runs |
+| pm1.pm_deg (OTA1 phase margin; also int1.toml's pm_ota1) | >= 55 deg | 85.1 | 85.6 | 87.3 | 84.6 | extracted |
+| pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 61.9 | 68.2 | 76.7 | 57.2 | extracted (schematic: 54.6 at ff_1p32V_m40C, docs/design-notes/layout.md) |
+| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 102.3 | 101.7 | 108.6 | 104.0 | schematic |
+| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.1 | 79.2 | 85.0 | 79.1 | schematic |
+| noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic estimate |
+| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 3.78 | 6.88 | 5.02 | 2.52 | extracted, whole circuit |
+| cm.int2_cm_err_mv | <= 20 mV | 3.14 | 4.52 | 3.33 | 2.09 | extracted, whole circuit |
+| cm peak, every time point of cycles 16-32, int1 / int2 (design review L4) | 20 mV | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | extracted, whole circuit |
+| power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
-| cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
+| cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not in this run |
 
-The comparator, INT2 and the DAC reference lines changed after that CI run (design review L4,
-docs/design-notes/cm-peak.md): the cm and pm2 rows above are from runs on this circuit; on it the
-step at tt_1p20V_27C reads 59.57 nA, the offset 4.72-5.51 nA over 2 samples a corner and the
-power 0.1259 mW at tt_1p20V_27C (schematic, INT1's cells extracted); the other figures of the
-step, offset and power rows were not rerun.
+`signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
+match in ota1 (49 devices), int1sc (28) and trim (121); wiring 1,149 / 625 / 1,126 fF; areas
+21,754 / 33,488 / 11,459 um^2; pm_ota1 84.6 deg at worst; the planted layout fault (the trim's
+shorted dummy left on t0's group) caught by LVS.
 
-INT1's largest swing a side in the step runs (design review R8): 161-173 mV (x1_peak_mv). The
-step reads 54.5 nA at the slow corners and 66.6 nA at ff_1p32V_m40C because I_FS and the
-trim track the MIM capacitance (1.1x and 0.9x of nominal), as the specification's 8 nA allows.
+INT1's largest swing a side in the step runs (design review R8): 143-201 mV (x1_peak_mv, the
+same run). The step reads 54.2 nA at the slow corners and 66.1 nA at ff_1p32V_m40C because
+I_FS and the trim track the MIM capacitance (1.1x and 0.9x of nominal), as the specification's
+8 nA allows.
 
 Block figures (schematic, the blocks' own benches; docs/design-notes/ has the tables and runs):
 INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
 at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); OTA1 A0
-57.3-62.6 dB (pm1; the 60 dB budget is missed at tt and ss_1p08V_85C); comparator decision of
-1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char of 2026-12-23 on this circuit); clock non-overlap 20-53 ns (clkgen_char).
+58.0-63.1 dB (pm1 above, extracted; the 60 dB budget is missed at ss_1p08V_85C); comparator
+decision of 1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char, docs/design-notes/cm-peak.md);
+clock non-overlap 20-53 ns (clkgen_char).
 
 ## What it needs
 
@@ -95,9 +91,9 @@ working comparator makes (a latch that the solver flipped), it goes back a cycle
 stretch again at a tighter setting. The chain prints the cycle it has reached after each piece,
 and the bench prints its piece, restart and retry counts and CPU seconds; a chain that cannot be
 completed, or a window that still holds such a decision, gives no figure.
-docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 41.1 minutes on 8 cores
-and 227.5 CPU-minutes in its last clean-clone run (over the 220 that 110 minutes on 2 cores
-allow: signoff/pending, ci_budget).
+docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 58.8 minutes
+on 8 cores and 241 CPU-minutes in its last clean-clone run (commit d89df06), over both of its
+limits, 45 minutes and 220 CPU-minutes (signoff/pending, ci_budget; benches.md section 9).
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken

@@ -1,4 +1,4 @@
-# Stiloop datasheet (first cut, schematic)
+# Stiloop datasheet (first cut, schematic and extracted INT1)
 
 Current-input, second-order, single-bit delta-sigma modulator with a power-up charge-packet trim,
 IHP SG13G2, sg13_lv devices, 1.08-1.32 V, -40 to 85 C. Every figure below is from a schematic
@@ -44,9 +44,10 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | OTA1 unity-gain frequency, MHz | | 2.57 | 2.13 | 3.25 | 3.26 | pm1 |
 | OTA1 DC gain, dB (budget 60) | | 59.7 | 57.3 | 61.2 | 62.6 | pm1 |
 | OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 | 60.8 | 68.4 | 74.4 | 55.7 | pm1 |
-| OTA1 phase margin in INT1, extracted ota1, int1sc, trim, deg | >= 55 | 85.1 | 85.7 | 87.3 | 84.6 | pm1 (int1.toml) |
-| OTA1 unity-gain frequency, extracted, MHz | | 2.44 | 2.03 | 3.09 | 3.09 | pm1 (int1.toml) |
-| OTA1 common-mode phase margin, extracted, deg | >= 55 | 63.9 | 70.9 | 77.3 | 58.6 | pm1 (int1.toml) |
+| OTA1 phase margin in INT1, extracted ota1, int1sc, trim, deg | >= 55 | 85.1 | 85.6 | 87.3 | 84.6 | pm1 (.ci/run of d89df06) |
+| OTA1 unity-gain frequency, extracted, MHz | | 2.46 | 2.05 | 3.09 | 3.12 | pm1 (.ci/run of d89df06) |
+| OTA1 common-mode phase margin, extracted, deg | >= 55 | 61.9 | 68.2 | 76.7 | 57.2 | pm1 (.ci/run of d89df06) |
+| OTA1 DC gain, extracted, dB (budget 60) | | 60.3 | 58.0 | 61.8 | 63.1 | pm1 (.ci/run of d89df06) |
 | OTA2 differential phase margin, deg | >= 55 | 102.3 | 101.7 | 108.6 | 104.0 | pm2 (build/a0_pm2, 2026-12-23) |
 | OTA2 common-mode phase margin, deg | >= 55 | 79.1 | 79.2 | 85.0 | 79.1 | pm2 (build/a0_pm2) |
 | OTA2 DC gain, dB (budget 50) | | 56.6 | 53.9 | 57.6 | 59.8 | pm2 (build/a0_pm2) |
@@ -55,14 +56,14 @@ I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 | of which trim kT/C | | 0.029 | 0.033 | 0.027 | 0.025 | noise |
 | of which OTA1 noise sampled by C_sw | | 0.022 | 0.028 | 0.021 | 0.017 | noise |
 | of which OTA1 noise on the input capacitance | | 0.015 | 0.018 | 0.013 | 0.013 | noise |
-| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 2.82 | 6.18 | 4.29 | 1.42 | cm (build/a0_cm, 2026-12-23, INT1's cells extracted) |
-| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.10 | 4.48 | 3.30 | 2.04 | cm (build/a0_cm) |
-| INT1 / INT2 output common-mode peak, every time point of cycles 16-32, mV | <= 20 | 7.36 / 12.56 | 10.14 / 12.69 | 7.19 / 12.29 | 8.13 / 13.00 | cm (build/a0_cm) |
-| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | -106.7 | 108.4 | -107.0 | cm (build/a0_cm) |
-| power from all inputs, mW | <= 0.4 | 0.126 | | | | power |
-| 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | 59.94 | 54.49 | 54.53 | 66.59 | step |
-| INT1 largest swing a side in the step run, mV | | 161.2 | 170.1 | 173.3 | 164.8 | step |
-| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86-5.06 | 4.86-5.06 | 4.82-5.08 | 5.39-5.64 | offset |
+| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 3.78 | 6.88 | 5.02 | 2.52 | cm (.ci/run of d89df06, extracted) |
+| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.14 | 4.52 | 3.33 | 2.09 | cm (.ci/run of d89df06, extracted) |
+| INT1 / INT2 output common-mode peak, every time point of cycles 16-32, mV | <= 20 | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | cm (.ci/run of d89df06, extracted) |
+| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | -106.7 | -106.8 | -107.0 | cm (.ci/run of d89df06, extracted) |
+| power from all inputs, mW | <= 0.4 | 0.127 | | | | power (.ci/run of d89df06, extracted) |
+| 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | 59.55 | 54.16 | 54.21 | 66.08 | step (.ci/run of d89df06, extracted) |
+| INT1 largest swing a side in the step run, mV | | 173.7 | 180.9 | 142.8 | 201.3 | step (.ci/run of d89df06, extracted) |
+| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86-5.11 | 4.85-5.12 | 4.85-5.14 | 5.39-5.66 | offset (.ci/run of d89df06, extracted) |
 
 The runs are `signoff sim signoff/stiloop.toml BENCH --corner CORNER`, and for the whole-circuit
 benches (cm, power, step, offset) `.ci/run` in a clean clone (`signoff run

@@ -9,25 +9,25 @@ them.
 |---|---|---|
 | R1 early search windows cannot resolve their bits | controller bench and cal runs with the net offset within +/-0.3 nA of each trial point and at both range ends | open: the controller (rtl/stiloop_cal.sv) and the model are not built yet; the plan's five windows of 448 cycles go into the controller's description |
 | R2 offset-binary search into a two's-complement trim | trim port two's complement (t4 = -16 units) in cells/trim.spice; int1_packet reads each bit's step; controller bench of the 32 codes | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic); controller part open (not built) |
-| R3 offset bench ran INT1 open loop | offset bench closes the whole loop (trim 00000) and reads I_FS mean(y) + C_int1 dv1 / (32 T_s) (benches/loop.py offset), in CI; one recorded run with 17 nA of dark current outside CI (benches/blocks.toml offset17, make records) | met in CI: 4.82-5.64 nA with 5 nA of dark current over the 32 samples of the four corners (.ci/run in a clean clone of ef595d0, schematic); the 17 nA recorded run (`make records`: offset17, ss_1p08V_m40C, 2 mismatch samples, on commit 7371d56, schematic) reads 16.91 and 17.00 nA (offset_na; 15.37-15.45 with the nominal I_FS and C_int1, cap_scale 1.10) and fails the +/-15 nA row, as it must: done |
+| R3 offset bench ran INT1 open loop | offset bench closes the whole loop (trim 00000) and reads I_FS mean(y) + C_int1 dv1 / (32 T_s) (benches/loop.py offset), in CI; one recorded run with 17 nA of dark current outside CI (benches/blocks.toml offset17, make records) | met in CI: 4.85-5.66 nA with 5 nA of dark current over the 32 samples of the four corners (.ci/run in a clean clone of d89df06, INT1 extracted); the 17 nA recorded run (`make records`: offset17, ss_1p08V_m40C, 2 mismatch samples, on commit 7371d56, schematic) reads 16.91 and 17.00 nA (offset_na; 15.37-15.45 with the nominal I_FS and C_int1, cap_scale 1.10) and fails the +/-15 nA row, as it must: done |
 | R4 OTA1 noise sampled by the switched capacitors | benches/noise.sp prints each term: OTA noise on C_sw, OTA noise on the input capacitance, DAC1 and trim kT/C, from .noise and the measured C_sw at the corner's temperature | done: 0.044-0.062 pA/rtHz at the four corners, each term printed (noise, schematic estimate); the model's use of the terms is open (model not built) |
 | R5 trim phases against the 1 nA step | trim switching rule of the architecture (phi1 to one fixed reference, crossed for the -16 group; phi2 reference chosen by the bit); benches/int1_packet.sp at every corner: each bit's step, code 0, and the -16/+15 carry | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic) |
-| R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of ef595d0, schematic): INT1 2.80 / 5.71 / 4.25 / 0.82 mV and INT2 3.11 / 4.48 / 3.31 / 2.06 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
+| R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of d89df06, INT1 extracted): INT1 3.78 / 6.88 / 5.02 / 2.52 mV and INT2 3.14 / 4.52 / 3.33 / 2.09 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
 | R7 trim step and reach move with the capacitor corners | cal runs at ff with the offset at both ends of +/-12 nA | open: needs the controller and the model |
-| R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 161.2 / 170.1 / 173.3 / 164.8 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone of ef595d0, schematic), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
-| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: the clean-clone .ci/run of ef595d0 took 41.1 minutes on 8 cores (within 45) and 227.5 CPU-minutes, over the 220 that 110 minutes on 2 cores allow; an offset run 3.2-4.8 CPU-minutes with all 8 cores busy (2.7-3.7 in a quieter run), a step run 20-22; signoff/pending ci_budget |
-| R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.59 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone of ef595d0, schematic); the packet there 350.1/350.6 fC against 351.6 (int1_packet, before the trim change, not rerun at ff) |
-| L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step at tt_1p20V_27C completes and reads 59.94 nA (57-63; .ci/run in a clean clone); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
-| L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9) |
+| R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 173.7 / 180.9 / 142.8 / 201.3 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone of d89df06, INT1 extracted), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
+| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of d89df06, INT1 extracted, took 58.8 minutes on 8 cores and 241 CPU-minutes, over both limits (45 minutes; 220 CPU-minutes for 110 on 2 cores); offset 127 CPU-minutes (32 runs, 202-373 s each), step 97.5 (1,056-1,217 s at three corners, 2,506 s at ff_1p32V_m40C with 32 decision retries), cm 11, power 2.5; the extraction doubled a Newton iteration's device load (one device a finger), drawing fewer, wider fingers took back about a third of it (docs/design-notes/benches.md section 9, layout.md); signoff/pending ci_budget |
+| R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.08 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone of d89df06, INT1 extracted); the packet there 350.1/350.6 fC against 351.6 (int1_packet, schematic, before the trim change, not rerun at ff) |
+| L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step completes at the four corners and reads 59.55 nA at tt_1p20V_27C (57-63; .ci/run in a clean clone of d89df06, INT1 extracted); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
+| L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9); with INT1 extracted CI misses its time again (R9): fewer, wider fingers in the drawn cells (365 MOSFETs in the whole circuit against 447) are the fourth attempt; open (signoff/pending ci_budget) |
 | L3 OTA1 common-mode loop has no stability run | benches/pm1.sp breaks OTA1's CMFB loop at cmc (two ports of cells/ota1.spice, joined in int1.spice), rst low, CMFB static in phi1 and in phi2, double injection; prints pm_cm_deg (worse phase) and ugb_cm_mhz; project row pm_ota1_cmfb (>= 55 deg) in signoff/stiloop.toml | met at the four corners (pm1, schematic): 60.8 / 68.4 / 74.4 / 55.7 deg at 9.7 / 8.1 / 13.7 / 12.1 MHz at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, phi2 the worse phase everywhere (phi1 65.6 / 73.6 / 80.0 / 60.1 deg); only 0.7 deg of margin at ff_1p32V_m40C, no mend made; XM3c gates 0.78-0.85 pF (cmc_gate_ff), comment corrected from 0.4 pF; pm1 differential and noise figures unchanged (docs/design-notes/int1.md section 5) |
-| L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure; the glitch mended at its three causes: kickback dummies and 120 kOhm input resistors in the comparator (cells/comp.spice), rhigh in series with DAC2's and C_s2's bottom plates (cells/int2.spice), 24 kOhm rhigh in each reference line to both DACs (cells/stiloop.spice) | met at the four corners: peaks INT1 7.36 / 10.14 / 7.19 / 8.13 mV, INT2 12.56 / 12.69 / 12.29 / 13.00 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, from 16.68 / 38.59 / 40.03 / 8.25 and 29.20 / 24.41 / 34.25 / 35.36 mV on main's cells (cm bench, schematic with INT1's cells extracted, whole circuit, `signoff sim signoff/stiloop.toml cm` on 2026-12-23, build/a0_cm and build/main_cm); end-of-phase errors unchanged within 0.3 mV; cost: comparator decision 0.56-2.30 ns (from 0.53-2.09), offset sigma 7.0 mV over 32 samples at ss_1p08V_85C (5.7 before, other draws), pm2 DM 101.7-108.6 deg, step 59.57 nA at tt_1p20V_27C; the CI run of ef595d0 read 10.1-25.7 / 24.7-35.6 mV before (docs/design-notes/cm-peak.md) |
+| L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure; the glitch mended at its three causes: kickback dummies and 120 kOhm input resistors in the comparator (cells/comp.spice), rhigh in series with DAC2's and C_s2's bottom plates (cells/int2.spice), 24 kOhm rhigh in each reference line to both DACs (cells/stiloop.spice) | met at the four corners: peaks INT1 7.36 / 10.14 / 7.19 / 8.13 mV, INT2 12.56 / 12.69 / 12.29 / 13.00 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, from 16.68 / 38.59 / 40.03 / 8.25 and 29.20 / 24.41 / 34.25 / 35.36 mV on main's cells (cm bench, schematic with INT1's cells extracted, whole circuit, `signoff sim signoff/stiloop.toml cm` on 2026-12-23, build/a0_cm and build/main_cm; in the CI run of d89df06, INT1 extracted: INT1 8.26 / 11.37 / 7.37 / 8.74 mV, INT2 12.63 / 12.64 / 12.05 / 13.25 mV); end-of-phase errors unchanged within 0.3 mV; cost: comparator decision 0.56-2.30 ns (from 0.53-2.09), offset sigma 7.0 mV over 32 samples at ss_1p08V_85C (5.7 before, other draws), pm2 DM 101.7-108.6 deg, step 59.57 nA at tt_1p20V_27C; the CI run of ef595d0 read 10.1-25.7 / 24.7-35.6 mV before (docs/design-notes/cm-peak.md) |
 | L5 clock lines carry no wire load | estimated line loads in stiloop.spice | done: each phase line 200 Ohm and 50 fF (60 fF for the delayed phases) in cells/stiloop.spice; clkgen_char with the same lines at the four corners: gaps 20.3-53.3 ns, phiXd delay 3.89-7.40 ns, edges at most 2.18 ns (docs/design-notes/comp-clkgen.md) |
-| L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | done: a master-slave latch pair in clkgen releases the strobe at the start of a phi2 after a phi1 with rst low, and rst asserts at once through a NOR (phic during rst at most 0.43 mV at four corners); clkgen_char: first strobe 5.8-12.0 ns after the end of the first whole phi2; INT2's output at the first strobe -106.9 / 108.1 / -106.8 / -107.0 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (cm, first_strobe_x2_mv, .ci/run of ef595d0): within 0.8 mV of one packet (107.6 mV, int2_step), which the review's test asks at least, and some 20 offset sigmas from a balanced decision |
+| L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | done: a master-slave latch pair in clkgen releases the strobe at the start of a phi2 after a phi1 with rst low, and rst asserts at once through a NOR (phic during rst at most 0.43 mV at four corners); clkgen_char: first strobe 5.8-12.0 ns after the end of the first whole phi2; INT2's output at the first strobe -106.9 / -106.7 / -106.8 / -107.0 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (cm, first_strobe_x2_mv, .ci/run in a clean clone of d89df06, INT1 extracted): within 0.8 mV of one packet (107.6 mV, int2_step), which the review's test asks at least, and some 20 offset sigmas from a balanced decision |
 | L7 OTA2 nulling resistor | Rz resized to 54 squares of rppd, about 14 kOhm (cells/ota2.spice); pm2 at the four corners; the planted Miller-cap fault's patch updated to the new context lines | pm2 DM margin 89.9 / 93.5 / 108.6 / 89.9 deg (was 77.0 / 81.6 / 86.4 / 74.9 with 7 kOhm and the comparator load), CM 79.0 / 79.1 / 84.8 / 78.9 deg, at tt / ss_85 / ss_m40 / ff (schematic); cost: INT2's fast CM glitches grow (int2_step cm_err_mv 26.0 -> 36.2 mV at ss_1p08V_m40C, 1-3 mV elsewhere; end-of-phase figures unchanged): mended since with the rest of the common-mode peak (L4); a 10 kOhm trial gave 80.7-95.0 deg and 30.2 mV; the fault still fails pm_ota2 (24.2 / 20.3 / -5.4 / 14.3 deg, pm2 on a patched copy) |
 | L8 comments disagree with switch measurements | correct comments, list the R_on budget miss | done: the comments of cells/int1.spice (output reset about 11 kOhm at ss_1p08V_m40C, one unit 91 kOhm) and cells/int2.spice (2 x 91 kOhm, tau 91 ns, 0.1% in about 0.63 us) now give the tgate_char figures; the 5 kOhm budget miss is listed in signoff/pending (tgate_ron_budget) |
 | L9 test switch in the product | model/ideal.py feedback argument | done: the argument is gone; tests/test_measure.py builds its own swapped-sign loop (swapped_sign_stream), which check_feedback and window_reading still refuse |
 | L10 stand-in loads, unmeasured switch figures | pm2 and int2_step load INT2 with cells/comp.spice (strobe low in pm2's phi2; strobed as clkgen strobes it in int2_step, through 200 Ohm) and its dacdrv; tgate_char measures an open tgate's leakage and its injection into a summing node held by OTA1 in INT1's network | pm2 within 0.1 deg of the stand-in's (7 kOhm); int2_step: gains, steps and settling unchanged, but the comparator's kickback moves x2's common mode by 10.9-30.4 mV (cm_err_strobe_mv), cm_err_mv 22.4-31.6 mV (was 15.7-24.9) at 7 kOhm (docs/design-notes/int2.md failure 6); a unit tgate's leakage at ss_1p08V_85C was 12.2 pA into the summing node against 10 pA; mended by single NMOS switches (cells/nsw.spice) on the summing nodes: 0.001-0.023 pA at the four corners, injection into the held summing node -0.48 to -0.93 fC (budget 1 fC; tgate_char, docs/design-notes/comp-clkgen.md, last section) |
-| Second review, case 1: the offset row read 9% low at the slow corners | benches/loop.py offset prints offset_na as the reading further from zero of two: nominal I_FS and C_int1, and both scaled by the corner's MIM capacitance per area (read from the kit's cap_carea in the run); tests/test_measure.py checks the choice in both orders and signs; the project's row offset_actual_capacitance holds offset_actual_na to the same limit | met in CI: offset_actual_na 4.85-5.21 nA over the 32 samples (.ci/run in a clean clone, schematic) |
+| Second review, case 1: the offset row read 9% low at the slow corners | benches/loop.py offset prints offset_na as the reading further from zero of two: nominal I_FS and C_int1, and both scaled by the corner's MIM capacitance per area (read from the kit's cap_carea in the run); tests/test_measure.py checks the choice in both orders and signs; the project's row offset_actual_capacitance holds offset_actual_na to the same limit | met in CI: offset_actual_na 4.85-5.14 nA over the 32 samples (.ci/run in a clean clone of d89df06, INT1 extracted) |
 
 ## Runs
 
@@ -41,8 +41,13 @@ All from the project root, schematic, on 2026-12-23:
   CPU-minutes, with little else on the machine; every step and offset run completed but
   ss_1p08V_85C sample 8 (docs/design-notes/benches.md section 8);
 - `.ci/run` in a clean clone of commit ef595d0 (the circuit as committed) with an empty HOME:
-  45 tests passed, SIGNOFF OPEN, 41.1 minutes and 227.5 CPU-minutes with the machine to itself;
-  the figures of R3, R6, R8, R9, R10, L4 and L6 come from its logs;
+  45 tests passed, SIGNOFF OPEN, 41.1 minutes and 227.5 CPU-minutes with the machine to itself
+  (schematic: before INT1 was drawn);
+- `.ci/run` in a clean clone of commit d89df06 (INT1 drawn and simulated from its extraction,
+  the common-mode mend in) with an empty HOME: 48 tests passed, SIGNOFF PASS for int1.toml and
+  SIGNOFF OPEN for stiloop.toml, 58.8 minutes and 241 CPU-minutes, the machine otherwise
+  running little simulation; the figures of R3, R6, R8, R9, R10, L1, L4 (CI figures), L6 and
+  the second review's case come from its logs;
 - `.ci/run` in a clean clone of commit 3d2a852 with an empty HOME: 45 tests passed, SIGNOFF
   OPEN; 38.5 minutes and 220 CPU-minutes, with two other simulation jobs on the same 8 cores all
   the time (its step runs took 20.3-22.1 CPU-minutes, against 15.5-18.0 in the quieter run above,

@@ -193,3 +193,40 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   stretch from the same state on gear at reltol 1e-4, and on trap at chgtol 1e-15 or 1e-16,
   kept the latch: again the solver, not the circuit. Going back one cycle covers a latch that
   flips at the phase edge before the strobe.
+
+## 9. CI over its time once INT1 is simulated from its extraction
+
+- Run: `.ci/run` in a clean clone of commit d89df06 with an empty HOME, on 2026-12-23 (INT1's
+  three drawn cells extracted, the rest schematic; the machine shared with writing, little other
+  simulation): green, SIGNOFF OPEN, 58.8 minutes on 8 cores and 241 CPU-minutes (user 238.7,
+  system 2.3). Whole-circuit benches, from each run's cpu_seconds: offset 127.1 CPU-minutes (32
+  runs, 202-373 s each), step 97.5 (1,056 / 1,217 / 1,073 / 2,506 s at tt_1p20V_27C /
+  ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C), cm 11.0 (4 runs), power 2.5; all else about
+  3. The 8-core time is set by the step at ff_1p32V_m40C, which started 16 minutes into the run
+  and took 42 minutes.
+- Cause 1, the extraction: Magic extracts every gate finger as a device of its own, and the
+  extracted cells carry about 1,150 wiring capacitors. With one finger a unit (ota1 148 MOSFETs
+  against 40 instances in its schematic) the whole circuit had 447 MOSFETs against 313, and a
+  Newton iteration's device load rose from 1.26 to 2.42 ms (a 40 us offset piece with `rusage
+  all`, tt_1p20V_27C, the two netlists side by side; the capacitors alone 0.47 ms of it, read by
+  rerunning the piece without them). Mended in part by drawing fewer, wider fingers (ota1 90,
+  int1sc 20 extracted MOSFETs, 365 in all): 1.50 ms a Newton iteration on a 15 us piece, and an
+  offset run at tt_1p20V_27C 238 against 276 CPU-s (docs/design-notes/layout.md). The kit's PMOS
+  model caps the finger width: above about 15 um its current per um falls (17-26% less at
+  20 um), so PMOS fingers stay at 10-12.5 um.
+- Cause 2, decision retries at ff_1p32V_m40C: the step there went back 32 times over a decision
+  that no working comparator makes (section 8: a latch that the solver flipped), each a
+  three-cycle piece at chgtol 1 fC, 2.4 times the CPU of the other corners' steps. The
+  comparator's input resistors and kickback dummies of the common-mode mend (design review L4,
+  docs/design-notes/cm-peak.md) raise the count but are not its only source: `signoff sim
+  signoff/stiloop.toml step --corner ff_1p32V_m40C` on scratch copies of d89df06, stopped part
+  way: main's comparator of before the mend 6 retries in the first 285 us, the mended one
+  without its input resistors 4 in 321 us, against 13 in 326 us for the committed circuit in the
+  CI run above (run alongside it, so their CPU times are not compared).
+- Attempts on CI's time so far, each recorded: abstol 1e-10 (section 6), 48 devices fewer
+  (section 7), single-device switches on the summing nodes and references
+  (docs/design-notes/comp-clkgen.md), fewer, wider fingers in the drawn cells (above). CI still
+  misses both of its limits (45 minutes on 8 cores, 220 CPU-minutes for 110 on 2): listed in
+  signoff/pending (ci_budget). Levers not yet tried: the latch flips at ff_1p32V_m40C (a
+  stiffer SR latch or clkgen node, so that the main setting holds the decision), and fewer
+  devices in clkgen (80 MOSFETs) and the trim's selection (59).
