@@ -4,7 +4,7 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test pytest gds int1-drc layout-png signoff pending demo sim clean blocks records \
-	restart-check crossings mc
+	restart-check crossings mc ctrl ctrl-lint
 
 all: test
 
@@ -57,7 +57,20 @@ sim: gds
 	signoff sim signoff/stiloop.toml $(BENCH) --corner $(CORNER)
 
 clean:
-	rm -rf build/signoff build/step_*.png build/gds
+	rm -rf build/signoff build/step_*.png build/gds build/ctrl
+
+# the calibration controller (rtl/stiloop_cal.sv) in Icarus: the self-checking cocotb bench
+# around the loop model (model/loop.py) and the reset test; prints failures, checks and
+# unknown_outputs (signoff's ctrl bench runs the same script)
+ctrl:
+	$(PYTHON) tb/run.py build/ctrl
+
+# the controller through Yosys (generic synthesis; fails on any latch) and Verilator's lint
+ctrl-lint:
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/yosys.log -p 'read_verilog -sv rtl/stiloop_cal.sv; synth -top stiloop_cal; check -assert; select -assert-none t:$$*latch* t:$$_DLATCH*; stat'
+	@grep -E '^ +[0-9]+ +cells' build/ctrl/yosys.log | tail -1
+	verilator --lint-only -Wall rtl/stiloop_cal.sv
 
 # each block's own characterisation deck at the four corners (outside CI)
 blocks:
