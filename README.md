@@ -5,8 +5,8 @@ channel of an optical position sensor, in IHP SG13G2 (sg13_lv devices, kit MIM c
 1.08-1.32 V and -40 to 85 C. It turns up to +/-60 nA of detector current, against a +/-90 nA
 feedback full scale, into a 256 kHz bitstream, aiming at 66 dB SNDR from 0.8 to 1.2 kHz. A
 signed 5-bit charge-packet trim (1 nA a step, -16 to +15 nA) on the first integrator's summing
-nodes nulls the modulator's own offset and the detector's dark current; a controller that
-searches its code at power-up comes later.
+nodes nulls the modulator's own offset and the detector's dark current; a controller
+(rtl/stiloop_cal.sv) searches its code at power-up.
 
 ```
  detector 10 pF     DAC1 586 fF/side    TRIM 31 x 13 fF/side, t4..t0     DAC2 90 fF/side
@@ -52,7 +52,8 @@ top cell, which is not listed (its own check: `make int1-drc`).
 | cm peak (every time point of cycles 16-32: int1 / int2, mV; design review L4, held to the rows' 20 mV) | <= 20 mV | 7.36 / 12.56 | 10.14 / 12.69 | 7.19 / 12.29 | 8.13 / 13.00 | the same run (before the mend: 16.68 / 29.20, 38.59 / 24.41, 40.03 / 34.25, 8.25 / 35.36) |
 | power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
-| cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
+| ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners: `signoff sim signoff/stiloop.toml ctrl` on commit 145eca6 (docs/design-notes/controller.md) |
+| cal, sndr, flow rows | see the specification | open | open | open | open | model and flow not built yet |
 
 The comparator, INT2 and the DAC reference lines changed after that CI run (design review L4,
 docs/design-notes/cm-peak.md): the cm and pm2 rows above are from runs on this circuit; on it the
@@ -102,7 +103,9 @@ allow: signoff/pending, ci_budget).
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken
 every 3.3 us (configuration benches/blocks.toml), and `make crossings` the blocks' shortest
-benches at the specification's crossings (benches/crossings.toml); all outside CI.
+benches at the specification's crossings (benches/crossings.toml); all outside CI. `make ctrl`
+runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in CI too), and
+`make ctrl-lint` its Yosys synthesis and Verilator lint.
 
 ## Layout of the repository
 
@@ -115,7 +118,11 @@ benches at the specification's crossings (benches/crossings.toml); all outside C
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
   transient) and `harness.py` (sources, detector and loads, re-timed for each piece).
-- `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR).
+- `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR);
+  `loop.py`, the loop one cycle at a time for the controller's bench.
+- `rtl/`: `stiloop_cal.sv`, the calibration controller (the power-up search of the trim code).
+- `tb/`: the controller's self-checking cocotb bench around the loop model and its reset test
+  (`run.py` runs both).
 - `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files.
 - `signoff/`: the configurations (`stiloop.toml`, every row of the specification; `int1.toml`,
   kind analog: DRC, LVS and extraction of INT1's drawn cells and the pm_ota1 row on them), the
