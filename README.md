@@ -78,6 +78,9 @@ at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_pack
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, whose KLayout PCells the
   layout script loads), Python 3 with the packages of `requirements.txt` (klayout's Python module
   among them), GNU make.
+- Icarus Verilog (iverilog and vvp) on PATH, 11.0 or later as cocotb needs, for the controller's
+  bench; it runs on 12.0 (Debian 13's package iverilog, which `.ci/run` installs when none is on
+  PATH) as on 13.0.
 
 ## Two commands
 
@@ -123,7 +126,9 @@ runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in C
 - `rtl/`: `stiloop_cal.sv`, the calibration controller (the power-up search of the trim code).
 - `tb/`: the controller's self-checking cocotb bench around the loop model and its reset test
   (`run.py` runs both).
-- `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files.
+- `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files, and
+  `tests/faults/` the planted faults (patches that signoff applies to a copy; signoff/*.toml
+  names the check that each must fail).
 - `signoff/`: the configurations (`stiloop.toml`, every row of the specification; `int1.toml`,
   kind analog: DRC, LVS and extraction of INT1's drawn cells and the pm_ota1 row on them), the
   locked limits (`stiloop.limits.toml`, an exact copy of the specification's), and `pending`,
