@@ -7,8 +7,8 @@ them.
 
 | finding | what covers it | result |
 |---|---|---|
-| R1 early search windows cannot resolve their bits | controller bench and cal runs with the net offset within +/-0.3 nA of each trial point and at both range ends | open: the controller (rtl/stiloop_cal.sv) and the model are not built yet; the plan's five windows of 448 cycles go into the controller's description |
-| R2 offset-binary search into a two's-complement trim | trim port two's complement (t4 = -16 units) in cells/trim.spice; int1_packet reads each bit's step; controller bench of the 32 codes | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic); controller part open (not built) |
+| R1 early search windows cannot resolve their bits | controller bench (the RTL, rtl/stiloop_cal.sv, in Icarus, driven cycle by cycle by the loop model, model/loop.py; `signoff sim signoff/stiloop.toml ctrl`): five windows of 448 cycles after 16 of settling and a half-LSB threshold; 27 cases with the net offset at each trial point (0, +/-1, +/-2, +/-4, +/-8 nA) and 0.3 nA to either side of it, and 11 at and beyond both ends of the range (+16, +16.3, +15.7, -14.7, -15, -15.3, -16, +/-20, +/-40 nA), on the trim steps measured at tt_1p20V_27C (int1_packet), 0.1 nA rms of input noise a cycle; each case also checks every trial code against a reference search of the same bits; cal runs of the full model at every corner | controller bench met (model, not transistors): failures = 0, checks = 677, unknown_outputs = 0 over its 87 cases (`signoff sim signoff/stiloop.toml ctrl` on a clean copy of commit d4f5312, 2026-12-23; RTL in Icarus 13.0 with cocotb 2.1.0; no corner enters it); the 27 trial-point cases end with -0.331 ... +0.703 nA of net current (worst r1_+2-0.3: code -1 instead of -2: the last trial left +0.70 nA, inside the decision's spread of about 0.35-0.95 nA, docs/design-notes/controller.md), the six end cases within the trim's reach with -0.400 ... +0.397 nA, the five beyond it at the end code (+15 or -16); ready on cycle 2,324 in every case (limit 2,560). Open: the cal bench (the full model, with leak, clipping, comparator offset and hysteresis, noise and the trim steps measured at its corner, and the controller, at every corner with 8 samples; rows residual_after_cal and ready_cycle, signoff/pending) is not built, so nothing yet runs the search against anything but the loop model |
+| R2 offset-binary search into a two's-complement trim | trim port two's complement (t4 = -16 units) in cells/trim.spice; int1_packet reads each bit's step; controller drives {~ob[4], ob[3:0]} (rtl/stiloop_cal.sv); controller bench: each of five trim tables (nominal, measured at tt_1p20V_27C, both capacitor corners, steps off by 0.1 LSB) read code by code through the loop model, one check for each of the 31 steps of each (155 checks), net offsets of -3 and +3 nA, and 32 cases that each need one of the codes -16 ... +15; planted fault cal_trim_msb_not_inverted (tests/faults: trim = ob, bit 4 not inverted) on a patched copy | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic). Controller bench met (model; the R1 run, commit d4f5312): every step of the 32 codes rises in the model, 0.995-1.004 nA (nominal), 0.988-0.998 nA (measured at tt), 0.895-0.904 and 1.095-1.104 nA (capacitor corners), 0.895-1.102 nA (0.1 LSB steps); -3 nA ends at code +3 with -0.024 nA and +3 nA at code -3 with +0.015 nA; each of the 32 code cases ends at its own code (-0.297 ... +0.297 nA). The planted fault is caught: the same command on a copy of d4f5312 with the patch applied gives failures = 131 (44 residual and 87 search checks), checks = 677, unknown_outputs = 0; as the review's failing case says, -3 nA ends at code -1 leaving -3.997 nA, and all 42 cases with a negative offset end at code -1. `signoff run --only faults` was not run. Open: the cal bench at every corner (as R1) |
 | R3 offset bench ran INT1 open loop | offset bench closes the whole loop (trim 00000) and reads I_FS mean(y) + C_int1 dv1 / (32 T_s) (benches/loop.py offset), in CI; one recorded run with 17 nA of dark current outside CI (benches/blocks.toml offset17, make records) | met in CI: 4.82-5.64 nA with 5 nA of dark current over the 32 samples of the four corners (.ci/run in a clean clone of ef595d0, schematic); the 17 nA recorded run (`make records`: offset17, ss_1p08V_m40C, 2 mismatch samples, on commit 7371d56, schematic) reads 16.91 and 17.00 nA (offset_na; 15.37-15.45 with the nominal I_FS and C_int1, cap_scale 1.10) and fails the +/-15 nA row, as it must: done |
 | R4 OTA1 noise sampled by the switched capacitors | benches/noise.sp prints each term: OTA noise on C_sw, OTA noise on the input capacitance, DAC1 and trim kT/C, from .noise and the measured C_sw at the corner's temperature | done: 0.044-0.062 pA/rtHz at the four corners, each term printed (noise, schematic estimate); the model's use of the terms is open (model not built) |
 | R5 trim phases against the 1 nA step | trim switching rule of the architecture (phi1 to one fixed reference, crossed for the -16 group; phi2 reference chosen by the bit); benches/int1_packet.sp at every corner: each bit's step, code 0, and the -16/+15 carry | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic) |
@@ -83,6 +83,16 @@ build/main_step); power at tt_1p20V_27C (build/a0_power); offset with 2 samples 
 (build/a0_offA, build/a0_offB); int2_step, comp_char and pm2 at the four crossings
 (build/a0_cross). Not rerun: pm1 and noise (no cell of theirs changed), the step at the other
 three corners, the offset row's 8 samples a corner.
+
+Runs for R1 and R2 (the controller; model, RTL in Icarus 13.0 with cocotb 2.1.0, no corners),
+on 2026-12-23, each in a copy of commit d4f5312 made with `git archive`:
+`signoff sim signoff/stiloop.toml ctrl --out build/ctrl` on the clean copy (failures 0, checks
+677, unknown outputs 0, 18.6 s), and the same command on a copy with
+tests/faults/cal_trim_msb_not_inverted.patch applied by `patch -p1` (failures 131, checks 677,
+unknown outputs 0, 19 s). `signoff validate signoff/stiloop.toml` accepts the fault's entry (it
+runs no check). The same bench with Debian 13's Icarus 12.0 (/usr/bin/iverilog and vvp first on
+PATH, `python3 tb/run.py`, on the working tree of commit 7dcb035, whose RTL, bench and model are
+those of d4f5312): failures 0, checks 677, unknown outputs 0.
 
 Second review of the plan: the cases are entered in this table, the project's review table
 (docs/); the case above held for the plan: a reading with nominal constants can pass a part of

@@ -117,6 +117,21 @@ threshold at N/2 (29 search checks; every residual still within 1.1 nA, so only 
 search tells it), and ready left out of the reset (87 failures and unknown_outputs = 1). Each was
 caught.
 
+### Planted fault
+
+tests/faults/cal_trim_msb_not_inverted.patch is a deliberate test bug that signoff applies to a
+copy (signoff/stiloop.toml, [[fault]] on row ctrl_bench): the controller drives trim = ob, with
+bit 4 not inverted, the slip of design review R2. The port reads two's complement, so the first
+trial (ob = 16) applies code -16 and the code falls by 31 between ob = 15 and ob = 16.
+
+`signoff sim signoff/stiloop.toml ctrl --out build/ctrl` on a copy of commit d4f5312 with the
+patch applied (2026-12-23, RTL in Icarus 13.0 with cocotb 2.1.0, model): failures = 131 (44
+residual, 87 search), checks = 677, unknown_outputs = 0; the clean copy of the same commit gives
+0, 677, 0. All 42 cases with a negative offset end at code -1 (the review's failing case: -3 nA
+ends at code -1 with -3.997 nA left); positive offsets up to +16 nA still end near zero through
+ob 16-31 (codes -16 ... -1), and +20 and +40 nA end at code 0. The fault was checked this way,
+not through `signoff run --only faults`, which was not run.
+
 ## Design failures
 
 None found by the bench in the RTL as committed. The bench's first run stopped on a cocotb call
@@ -124,6 +139,7 @@ None found by the bench in the RTL as committed. The bench's first run stopped o
 
 ## Open
 
-- The planted logic fault (signoff/pending fault_logic) is not written.
-- The cal rows (residual_after_cal, ready_cycle) need the full model and its cal bench.
+- The cal rows (residual_after_cal, ready_cycle) need the full model and its cal bench: the
+  search at every corner with 8 samples, against leak, clipping, comparator offset and
+  hysteresis, noise and the trim steps measured at the corner (design review R1, R2 and R7).
 - The stretch residual (+/-0.8 nA): not aimed at; the worst bench case reads 0.703 nA.
