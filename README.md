@@ -5,8 +5,8 @@ channel of an optical position sensor, in IHP SG13G2 (sg13_lv devices, kit MIM c
 1.08-1.32 V and -40 to 85 C. It turns up to +/-60 nA of detector current, against a +/-90 nA
 feedback full scale, into a 256 kHz bitstream, aiming at 66 dB SNDR from 0.8 to 1.2 kHz. A
 signed 5-bit charge-packet trim (1 nA a step, -16 to +15 nA) on the first integrator's summing
-nodes nulls the modulator's own offset and the detector's dark current; a controller that
-searches its code at power-up comes later.
+nodes nulls the modulator's own offset and the detector's dark current; a controller
+(rtl/stiloop_cal.sv) searches its code at power-up.
 
 ```
  detector 10 pF     DAC1 586 fF/side    TRIM 31 x 13 fF/side, t4..t0     DAC2 90 fF/side
@@ -47,7 +47,8 @@ that is not met or not built yet, and every such row stands in `signoff/pending`
 | cm peak, every time point of cycles 16-32, int1 / int2 (design review L4) | 20 mV | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | extracted, whole circuit |
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
-| cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not in this run |
+| ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners: `signoff sim signoff/stiloop.toml ctrl` on commit 145eca6 (docs/design-notes/controller.md) |
+| cal, sndr, flow rows | see the specification | open | open | open | open | model and flow not built yet or not in the CI run above |
 
 `signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
 match in ota1 (49 devices), int1sc (28) and trim (121); wiring 1,149 / 625 / 1,126 fF; areas
@@ -73,6 +74,9 @@ clock non-overlap 20-53 ns (clkgen_char).
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, whose KLayout PCells the
   layout script loads), Python 3 with the packages of `requirements.txt` (klayout's Python module
   among them), GNU make.
+- Icarus Verilog (iverilog and vvp) on PATH, 11.0 or later as cocotb needs, for the controller's
+  bench; it runs on 12.0 (Debian 13's package iverilog, which `.ci/run` installs when none is on
+  PATH) as on 13.0.
 
 ## Two commands
 
@@ -98,7 +102,9 @@ limits, 45 minutes and 220 CPU-minutes (signoff/pending, ci_budget; benches.md s
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken
 every 3.3 us (configuration benches/blocks.toml), and `make crossings` the blocks' shortest
-benches at the specification's crossings (benches/crossings.toml); all outside CI.
+benches at the specification's crossings (benches/crossings.toml); all outside CI. `make ctrl`
+runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in CI too), and
+`make ctrl-lint` its Yosys synthesis and Verilator lint.
 
 ## Layout of the repository
 
@@ -111,8 +117,14 @@ benches at the specification's crossings (benches/crossings.toml); all outside C
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
   transient) and `harness.py` (sources, detector and loads, re-timed for each piece).
-- `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR).
-- `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files.
+- `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR);
+  `loop.py`, the loop one cycle at a time for the controller's bench.
+- `rtl/`: `stiloop_cal.sv`, the calibration controller (the power-up search of the trim code).
+- `tb/`: the controller's self-checking cocotb bench around the loop model and its reset test
+  (`run.py` runs both).
+- `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files, and
+  `tests/faults/` the planted faults (patches that signoff applies to a copy; signoff/*.toml
+  names the check that each must fail).
 - `signoff/`: the configurations (`stiloop.toml`, every row of the specification; `int1.toml`,
   kind analog: DRC, LVS and extraction of INT1's drawn cells and the pm_ota1 row on them), the
   locked limits (`stiloop.limits.toml`, an exact copy of the specification's), and `pending`,
