@@ -4,7 +4,7 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test pytest gds int1-drc layout-png signoff pending demo sim clean blocks records \
-	restart-check crossings mc
+	restart-check crossings mc flow
 
 all: test
 
@@ -39,6 +39,13 @@ int1-drc: gds
 # the layout's picture in docs/plots (committed; outside CI)
 layout-png: gds
 	$(PYTHON) layout/render.py build/gds/int1.gds docs/plots/int1_layout.png
+
+# the calibration controller (rtl/stiloop_cal.sv) through the kit's stock OpenROAD flow
+# (ORFS, ihp-sg13g2; work in build/flow), timed at the slow and fast Liberty with a 5% derate;
+# prints the flow rows' figures (the flow bench of signoff/stiloop.toml runs the same script)
+# and renders the routed block into docs/plots (committed)
+flow:
+	$(PYTHON) flow/run.py --png docs/plots/stiloop_cal_layout.png
 
 # signoff run, whole, on each configuration; the open list is printed first and after
 signoff: pending gds
