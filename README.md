@@ -48,7 +48,10 @@ that is not met or not built yet, and every such row stands in `signoff/pending`
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
 | ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners: `signoff sim signoff/stiloop.toml ctrl` on commit 145eca6 (docs/design-notes/controller.md) |
-| cal, sndr, flow rows | see the specification | open | open | open | open | model and flow not built yet or not in the CI run above |
+| flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.7 / 0.330 | - | - | - | routed block, ORFS ihp-sg13g2: `signoff sim signoff/stiloop.toml flow` on 2026-12-24 (docs/design-notes/flow.md) |
+| flow.setup_slack_fast_ns / hold_slack_fast_ns (fast Liberty 1.32 V -40 C) | >= 0 / >= 0 | 1951.4 / 0.080 | - | - | - | the same run |
+| flow.route_violations | 0 | 0 | - | - | - | the same run |
+| cal and sndr rows | see the specification | open | open | open | open | the model is not built yet |
 
 `signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
 match in ota1 (49 devices), int1sc (28) and trim (121); wiring 1,149 / 625 / 1,126 fF; areas
@@ -77,6 +80,8 @@ clock non-overlap 20-53 ns (clkgen_char).
 - Icarus Verilog (iverilog and vvp) on PATH, 11.0 or later as cocotb needs, for the controller's
   bench; it runs on 12.0 (Debian 13's package iverilog, which `.ci/run` installs when none is on
   PATH) as on 13.0.
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform at `$FLOW_HOME` (with openroad and Yosys on
+  PATH), for the controller's flow bench.
 
 ## Two commands
 
@@ -122,6 +127,9 @@ runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in C
 - `rtl/`: `stiloop_cal.sv`, the calibration controller (the power-up search of the trim code).
 - `tb/`: the controller's self-checking cocotb bench around the loop model and its reset test
   (`run.py` runs both).
+- `flow/`: `run.py`, the controller through the stock OpenROAD-flow-scripts flow of ihp-sg13g2
+  (`make flow`; work in build/flow) and OpenSTA at the slow and fast Liberty with a 5% derate
+  (`sta.tcl`, `constraint.sdc`, `config.mk`); docs/plots/stiloop_cal_layout.png.
 - `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files, and
   `tests/faults/` the planted faults (patches that signoff applies to a copy; signoff/*.toml
   names the check that each must fail).
