@@ -13,6 +13,9 @@ run and CPU seconds; a chain that cannot be completed exits non-zero with no fig
                      (about 0.01 nA over 32 cycles for kT/C on C_int1, 0.05 nA for 1 mV), so the
                      short first window costs no accuracy that the row can see.
                      Prints step_na, both readings and INT1's peak swing a side (review R8).
+                     Before the chain, the model's block runs at the same corner and sample
+                     (benches/blockchar.py); after it, the model's step over the same windows
+                     (model/modulator.py step_na) and agreement_na, its distance from step_na.
     loop.py offset [IDARK]
                      5 nA of dark current (or IDARK, such as 17n, for a recorded run outside CI),
                      trim 00000, 4 cycles of rst, 8 of settling, 32 measured, read alike; prints
@@ -43,9 +46,12 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, ROOT)
 sys.path.insert(0, HERE)
 
+import blockchar  # noqa: E402
 import chain  # noqa: E402
 import harness  # noqa: E402
+from model import characterise as ch  # noqa: E402
 from model import measure as m  # noqa: E402
+from model import modulator as md  # noqa: E402
 
 T_S = harness.T_S
 TCLK0 = harness.TCLK0
@@ -159,6 +165,8 @@ STEP_WINDOWS = ((12, 32), (44, 200))   # (first cycle, cycles): zero input, then
 
 
 def step(p):
+    # the model's block runs first: a failed one ends the bench before the long chain
+    blocks, char_cpu, char_extra = blockchar.characterise()
     (k1, n0), (k2, n) = STEP_WINDOWS
     p.update(idark=0.0, istep=60e-9, tstep=t_sample(k2))
     t, v = run_loop(p, t_sample(k2 + n) + 0.2e-6, LOOP_PROBES)
@@ -171,6 +179,12 @@ def step(p):
     print(f"ones_step = {int(b1.sum())}")
     print(f"step_na = {(i1 - i0) * 1e9:.4f}")
     print(f"x1_peak_mv = {peak_swing(t, v) * 1e3:.1f}")
+    blockchar.report(blocks, char_cpu, char_extra)
+    ms, mi0, mi1 = md.step_na(blocks, windows=STEP_WINDOWS, step=p["istep"], code=p["code"])
+    print(f"model_i_zero_na = {mi0:.4f}")
+    print(f"model_i_step_na = {mi1:.4f}")
+    print(f"model_step_na = {ms:.4f}")
+    print(f"agreement_na = {abs(ms - (i1 - i0) * 1e9):.4f}")
 
 
 def offset(p, idark):
@@ -269,5 +283,5 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (m.StreamError, chain.ChainError) as e:
+    except (m.StreamError, chain.ChainError, ch.CharError, md.ModelError) as e:
         sys.exit(f"loop.py: {e}")
