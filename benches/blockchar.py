@@ -32,11 +32,13 @@ CAP_AREA_TYP = 1.5e-15        # the kit's typical cap_cmim capacitance per um^2
 PARENTS = ["cells/int1.spice", "cells/int2.spice"]
 
 
-# A second try on another solver setting for a deck whose transient stops ('timestep too small':
-# the kit's compiled PSP retried from a wild iterate, docs/design-notes/benches.md section 2):
-# the deck's lines replaced, once; a second failure fails the run.
-RETRY = {"char_int.sp": [(".option method=trap klu abstol=1e-10", ".option method=gear reltol=1e-4"),
-                         ("tran 2n 60.7u 0 200n", "tran 2n 60.7u 0 20n")]}
+# A second try of char_int on another solver setting, if the first stops (an ngspice error, or a
+# waveform that ends short: the trapezoidal run of the schematic INT1 ended at 45 us without a
+# message) or its fit is not clean: gear at reltol 1e-4 with a 20 ns largest step, the setting of
+# int1_packet (50 s of CPU at tt_1p20V_27C); a second failure fails the run.
+RETRY = [(".option method=trap klu abstol=1e-10 reltol=1e-4", ".option method=gear reltol=1e-4"),
+         ("tran 2n 60.7u 0 200n", "tran 2n 60.7u 0 20n")]
+INT_FIGS = ["cap_area", "int1_cm_peak_mv", "int2_cm_peak_mv"]
 
 
 def env(name):
@@ -71,19 +73,8 @@ def write_deck(deck, workdir, swaps=()):
     return path
 
 
-def run_deck(deck, names, workdir, log=sys.stderr):
-    """Run one deck (and once more on RETRY's setting if it has one and the first try fails);
-    return its log text and the figures named (model/characterise.py figures)."""
-    try:
-        return _run_deck(deck, names, workdir)
-    except ch.CharError as e:
-        if deck not in RETRY:
-            raise
-        print(f"blockchar: {e}; once more on the second setting", file=log, flush=True)
-        return _run_deck(deck, names, workdir, RETRY[deck])
-
-
-def _run_deck(deck, names, workdir, swaps=()):
+def run_deck(deck, names, workdir, swaps=()):
+    """Run one deck; return its log text and the figures named (model/characterise.py figures)."""
     path = write_deck(deck, workdir, swaps)
     log = path[:-3] + ".log"
     with open(log, "w") as f:
@@ -98,19 +89,36 @@ def _run_deck(deck, names, workdir, swaps=()):
     return text, ch.figures(text, names)
 
 
+def char_int(workdir, log=sys.stderr):
+    """char_int.sp and its fit, on the main setting and, if that fails, on RETRY's."""
+    for tries, swaps in ((1, ()), (2, RETRY)):
+        wave = os.path.join(workdir, "char_int.wave")
+        for old in (wave, wave + ".data"):
+            if os.path.exists(old):
+                os.remove(old)
+        try:
+            _, figs = run_deck("char_int.sp", INT_FIGS, workdir, swaps)
+            if os.path.exists(wave + ".data"):       # some ngspice builds add the suffix
+                wave += ".data"
+            t, v = m.read_wrdata(wave, ["x1p", "x1n", "x2p", "x2n", "vcmo"])
+            x1d = m.sample(t, v["x1p"] - v["x1n"], ch.x1_times())
+            x2d = m.sample(t, v["x2p"] - v["x2n"], ch.x2_times())
+            fit = ch.fit_integrators(x1d, x2d)
+            ch.check_fit(fit)
+            figs["char_int_tries"] = tries
+            return figs, fit
+        except (ch.CharError, m.StreamError) as e:
+            if swaps:
+                raise ch.CharError(f"char_int.sp on the second setting: {e}") from e
+            print(f"blockchar: char_int.sp: {e}; once more on the second setting", file=log,
+                  flush=True)
+
+
 def characterise(workdir=None, log=sys.stderr):
     """Run the four decks and fit: (Blocks, cpu seconds, the figures printed by the decks)."""
     workdir = workdir or env("SIGNOFF_DIR")
     cpu0 = cpu_seconds()
-    _, figs = run_deck("char_int.sp", ["cap_area", "int1_cm_peak_mv", "int2_cm_peak_mv"],
-                       workdir)
-    wave = os.path.join(workdir, "char_int.wave")
-    if os.path.exists(wave + ".data"):       # some ngspice builds add the suffix
-        wave += ".data"
-    t, v = m.read_wrdata(wave, ["x1p", "x1n", "x2p", "x2n", "vcmo"])
-    x1d = m.sample(t, v["x1p"] - v["x1n"], ch.x1_times())
-    x2d = m.sample(t, v["x2p"] - v["x2n"], ch.x2_times())
-    fit = ch.fit_integrators(x1d, x2d)
+    figs, fit = char_int(workdir, log)
     print(f"blockchar: char_int done, {cpu_seconds() - cpu0:.1f} s of CPU", file=log, flush=True)
     text, _ = run_deck("char_ota.sp", [], workdir)
     ota = ch.ota_gains(text)
@@ -120,7 +128,7 @@ def characterise(workdir=None, log=sys.stderr):
     b = ch.blocks(fit, ota, comp, noise, cap_scale)
     extra = {"int1_cm_peak_mv": figs["int1_cm_peak_mv"], "int2_cm_peak_mv": figs["int2_cm_peak_mv"],
              "fit1_residual_k1": fit["res1"], "fit2_residual_k1": fit["res2"],
-             "noise_in_pa_rthz": noise["in_pa_rthz"]}
+             "noise_in_pa_rthz": noise["in_pa_rthz"], "char_int_tries": figs["char_int_tries"]}
     return b, cpu_seconds() - cpu0, extra
 
 

@@ -136,9 +136,12 @@ Vcap_probe cap_probe 0 {cap_carea}
 .include cells/int2.spice
 * trapezoidal with KLU and a 200 ns largest step, abstol 1e-10 as in the whole-circuit chain
 * (benches/chain.py: the reference sources' pA currents would hold the Newton test for whole
-* phases): 15 s of CPU at tt_1p20V_27C against 50 s on gear at reltol 1e-4 with a 20 ns largest
-* step, and the same fit to 4 digits (docs/design-notes/model.md)
-.option method=trap klu abstol=1e-10
+* phases), and reltol 1e-4: a trim unit moves x1 by 0.6 mV a cycle, the default reltol's node
+* tolerance on a 0.6 V node. 26 s of CPU at tt_1p20V_27C (INT1's cells extracted) against 50 s on
+* gear with a 20 ns largest step, the same fit to 4 digits. benches/blockchar.py runs the deck
+* again on gear at reltol 1e-4 if this one stops or its fit is not clean (the schematic INT1
+* stopped at 45 us here; docs/design-notes/model.md)
+.option method=trap klu abstol=1e-10 reltol=1e-4
 .control
 set num_threads=1
 save x1p x1n x2p x2n vcmo cap_probe

@@ -24,7 +24,8 @@ CYCLES = range(3, 15)
 BS = {k: b for k, b in zip(range(2, 15), (1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 0))}
 CODE_WINDOWS = ((3, 0), (5, 1), (7, 2), (9, 4), (11, 8), (13, -16))   # (first cycle, code)
 OTA_LEVELS = (0.0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45)
-FIT_RESIDUAL = 0.01          # largest residual of either fit, in k1 (0.54 mV a side)
+FIT_RESIDUAL = 0.002         # largest residual of either fit, in k1 (0.11 mV a side, 0.18 nA a
+                             # cycle; clean runs 0.0003-0.0007, a solver at reltol 1e-3: 0.002-0.015)
 
 
 class CharError(ValueError):
@@ -126,14 +127,20 @@ NOISE_NAMES = ["ota_capacitive_pa_rthz", "ota_sampled_pa_rthz", "ktc_dac_pa_rthz
                "ktc_trim_pa_rthz", "in_pa_rthz"]
 
 
+def check_fit(fit):
+    """Refuse a fit whose residual is over FIT_RESIDUAL: the run is not the linear integrator
+    (or the solver's tolerance, not the circuit, moved the charge)."""
+    for key in ("res1", "res2"):
+        if not fit[key] <= FIT_RESIDUAL:
+            raise CharError(f"integrator fit residual {key} = {fit[key]:.4g} k1 (at most "
+                            f"{FIT_RESIDUAL}): the block run is not the linear integrator")
+
+
 def blocks(fit, ota_gains, comp_figs, noise_figs, cap_scale):
     """The model's parameters (model/modulator.py Blocks) from the fitted and printed figures.
     A fit whose residual is over FIT_RESIDUAL, or a comparator whose set-up strobes did not
     decide as set (+/-60 mV), is refused; Blocks refuses a ratio or trim step off by a factor 1.5."""
-    for key in ("res1", "res2"):
-        if fit[key] > FIT_RESIDUAL:
-            raise CharError(f"integrator fit residual {key} = {fit[key]:.4g} k1 (at most "
-                            f"{FIT_RESIDUAL}): the block run is not the linear integrator")
+    check_fit(fit)
     if comp_figs["pre_wrong"] != 0:
         raise CharError(f"{comp_figs['pre_wrong']:.0f} set-up strobes of char_comp decided "
                         "against their 60 mV")

@@ -242,6 +242,12 @@ def test_blocks_from_figures():
 
 def test_blocks_refuses_a_bad_fit_or_comparator():
     f = ch.fit_integrators(*synthetic_char())
+    # the limit between the clean runs (under 0.0007 k1) and a solver's error (0.0023 and up)
+    ch.check_fit(dict(f, res1=0.0007))
+    with pytest.raises(ch.CharError):
+        ch.check_fit(dict(f, res1=0.0023))
+    with pytest.raises(ch.CharError):
+        ch.check_fit(dict(f, res2=float("nan")))
     with pytest.raises(ch.CharError):
         ch.blocks(dict(f, res2=0.05), OTA_FIGS, COMP_FIGS, NOISE_FIGS, 1.0)
     with pytest.raises(ch.CharError):
