@@ -3,9 +3,9 @@ ngspice decks on the cells that signoff hands the command bench ($SIGNOFF_HEADER
 temperature, seed and vdd; $SIGNOFF_NETLIST: the leaf cells, INT1's extracted), each run in
 $SIGNOFF_DIR, one after the other on one thread:
 
-    char_int.sp    INT1 into INT2, 15.5 cycles open loop: DAC1's packet, the trim's code-0 current
-                   and five steps, C_s2 / C_int2, DAC2's packet, INT2's offset (fitted in
-                   model/characterise.py)
+    char_int.sp    INT1 into INT2, 18.5 cycles open loop: the input's gain (C_int1 as built),
+                   DAC1's packet, the trim's code-0 current and five steps, C_s2 / C_int2,
+                   DAC2's packet, INT2's offset (fitted in model/characterise.py)
     char_ota.sp    each OTA's DC gain over its output level: leak and clipping
     char_comp.sp   the comparator's threshold after a 1 and after a 0: offset and hysteresis
     noise.sp       the noise bench's terms (OTA1 noise sampled by C_sw, its noise on the input
@@ -37,7 +37,7 @@ PARENTS = ["cells/int1.spice", "cells/int2.spice"]
 # message) or its fit is not clean: gear at reltol 1e-4 with a 20 ns largest step, the setting of
 # int1_packet (50 s of CPU at tt_1p20V_27C); a second failure fails the run.
 RETRY = [(".option method=trap klu abstol=1e-10 reltol=1e-4", ".option method=gear reltol=1e-4"),
-         ("tran 2n 60.7u 0 200n", "tran 2n 60.7u 0 20n")]
+         ("tran 2n 72.4u 0 200n", "tran 2n 72.4u 0 20n")]
 INT_FIGS = ["cap_area", "int1_cm_peak_mv", "int2_cm_peak_mv"]
 
 
@@ -124,11 +124,11 @@ def characterise(workdir=None, log=sys.stderr):
     ota = ch.ota_gains(text)
     _, comp = run_deck("char_comp.sp", ch.COMP_NAMES, workdir)
     _, noise = run_deck("noise.sp", ch.NOISE_NAMES, workdir)
-    cap_scale = figs["cap_area"] / CAP_AREA_TYP
-    b = ch.blocks(fit, ota, comp, noise, cap_scale)
+    b = ch.blocks(fit, ota, comp, noise)
     extra = {"int1_cm_peak_mv": figs["int1_cm_peak_mv"], "int2_cm_peak_mv": figs["int2_cm_peak_mv"],
              "fit1_residual_k1": fit["res1"], "fit2_residual_k1": fit["res2"],
-             "noise_in_pa_rthz": noise["in_pa_rthz"], "char_int_tries": figs["char_int_tries"]}
+             "noise_in_pa_rthz": noise["in_pa_rthz"], "char_int_tries": figs["char_int_tries"],
+             "kit_cap_scale": figs["cap_area"] / CAP_AREA_TYP}
     return b, cpu_seconds() - cpu0, extra
 
 

@@ -1,23 +1,27 @@
 char_int: INT1 and INT2 in series, open loop, for the model's packets, trim steps and INT2 gains
 * The model's block run of the integrators (model/modulator.py; benches/blockchar.py runs it at
 * the run's corner and sample and fits the figures, model/characterise.py). INT1 (cells/int1.spice)
-* drives INT2 (cells/int2.spice) as in the top level, INT2 drives the comparator and the
-* comparator a dacdrv (the comparator's strobe held low); one dacdrv drives both DACs' reference switches from a fixed bit pattern,
-* through the top level's reference lines (rhigh 0.5u x 7.35u). Clocks, bs, rst and the code
+* drives INT2 (cells/int2.spice) as in the top level, INT2 drives the comparator (its strobe
+* held low) and the comparator a dacdrv; one dacdrv drives both DACs' reference switches from a
+* fixed bit pattern, through the top level's reference lines (rhigh 0.5u x 7.35u). Clocks, bs, rst and the code
 * pins from bench sources through 200 Ohm with 5 ns edges, as in int1_packet: phi1 high in the
 * first half of each cycle, 15 ns non-overlap gaps (20 ns with the edges), phi1d/phi2d fall 6 ns
 * after phi1/phi2; bs and the code pins change 3 ns before each cycle (in the gap, where the
 * comparator's latch changes bs and after the trim's p side has left its select node at phi2d).
-* Detector: 10 pF and 1 GOhm across inp-inn, no current.
-* Cycle k runs from k T; rst holds cycles 0-1; cycle 2 settles; cycles 3-14 are measured:
-*   bs (1 = y = +1, a packet removed from x1) in cycles 2-14: 1 0 0 1 0 1 1 0 1 0 1 0 0, chosen
-*   (among all 2^13) so that x1 stays within about a packet and x2 within 1.2 state units a
+* Detector: 10 pF and 1 GOhm across inp-inn, and a known test current into inp: 22.5 nA (a
+* quarter of the nominal full scale) from the middle of cycle 5 on (100 ns rise, after INT2 has
+* sampled x1), so that the fit reads the input's gain on x1 (C_int1 as built over nominal) from
+* two code-00000 windows, one before it and one with it. Cycle 5, where it rises (and the 10 pF
+* take their share of the summing nodes' step), is left out of the fit.
+* Cycle k runs from k T; rst holds cycles 0-1; cycle 2 settles; cycles 3-4 and 6-17 are measured:
+*   bs (1 = y = +1, a packet removed from x1) in cycles 2-17: 0 1 0 1 1 0 1 0 1 1 0 1 1 0 1 1,
+*   chosen (among all 2^16) so that x1 stays within 1.2 packets and x2 within 1.5 state units a
 *   side, and x1 does not follow y, for the fits of INT1's packet and INT2's two gains (least
-*   squares, condition numbers 3.8 and 2.9);
-*   trim code: 00000 in cycles 2-4, then one bit alone for two cycles each: t0 (5-6), t1 (7-8),
-*   t2 (9-10), t3 (11-12), t4 (13-14).
+*   squares, condition numbers 18 and 4);
+*   trim code: 00000 in cycles 2-7, then one bit alone for two cycles each: t0 (8-9), t1
+*   (10-11), t2 (12-13), t3 (14-15), t4 (16-17).
 * Written (wrdata, char_int.wave): x1p x1n x2p x2n vcmo; the fit reads x1 at the end of phi1 of
-* cycles 3-15 (60 ns before phi1 falls) and x2 at the end of phi2 of cycles 2-14 (40 ns before
+* cycles 3-18 (60 ns before phi1 falls) and x2 at the end of phi2 of cycles 2-17 (40 ns before
 * phi2 falls). Prints cap_area (the corner's cap_cmim capacitance per um^2) and the largest
 * common-mode errors after rst, for the log.
 .param tper=3.90625u hper=1.953125u g=15n e=5n dd=6n
@@ -72,35 +76,33 @@ Rphc phcs phic 200
 * rst high for cycles 0-1
 Vrst rsts 0 PWL(0 {vdd} {2*tper-3n} {vdd} {2*tper+2n} 0)
 Rrst rsts rst 200
-* bs = 1 in cycles 2, 5, 7, 8, 10, 12 (and bsb its complement)
-Vbs bss 0 PWL(0 0 {2*tper-3n} 0 {2*tper+2n} {vdd} {3*tper-3n} {vdd} {3*tper+2n} 0
-+ {5*tper-3n} 0 {5*tper+2n} {vdd} {6*tper-3n} {vdd} {6*tper+2n} 0
-+ {7*tper-3n} 0 {7*tper+2n} {vdd} {9*tper-3n} {vdd} {9*tper+2n} 0
-+ {10*tper-3n} 0 {10*tper+2n} {vdd} {11*tper-3n} {vdd} {11*tper+2n} 0
-+ {12*tper-3n} 0 {12*tper+2n} {vdd} {13*tper-3n} {vdd} {13*tper+2n} 0)
+* bs = 1 in cycles 3, 5, 6, 8, 10, 11, 13, 14, 16, 17 (and bsb its complement)
+Vbs bss 0 PWL(0 0 {3*tper-3n} 0 {3*tper+2n} {vdd} {4*tper-3n} {vdd} {4*tper+2n} 0 {5*tper-3n} 0 {5*tper+2n} {vdd} {7*tper-3n} {vdd} {7*tper+2n} 0
++ {8*tper-3n} 0 {8*tper+2n} {vdd} {9*tper-3n} {vdd} {9*tper+2n} 0 {10*tper-3n} 0 {10*tper+2n} {vdd} {12*tper-3n} {vdd} {12*tper+2n} 0
++ {13*tper-3n} 0 {13*tper+2n} {vdd} {15*tper-3n} {vdd} {15*tper+2n} 0 {16*tper-3n} 0 {16*tper+2n} {vdd} {18*tper-3n} {vdd} {18*tper+2n} 0)
 Rbs bss bs 200
-Vbsb bsbs 0 PWL(0 {vdd} {2*tper-3n} {vdd} {2*tper+2n} 0 {3*tper-3n} 0 {3*tper+2n} {vdd}
-+ {5*tper-3n} {vdd} {5*tper+2n} 0 {6*tper-3n} 0 {6*tper+2n} {vdd}
-+ {7*tper-3n} {vdd} {7*tper+2n} 0 {9*tper-3n} 0 {9*tper+2n} {vdd}
-+ {10*tper-3n} {vdd} {10*tper+2n} 0 {11*tper-3n} 0 {11*tper+2n} {vdd}
-+ {12*tper-3n} {vdd} {12*tper+2n} 0 {13*tper-3n} 0 {13*tper+2n} {vdd})
+Vbsb bsbs 0 PWL(0 {vdd} {3*tper-3n} {vdd} {3*tper+2n} 0 {4*tper-3n} 0 {4*tper+2n} {vdd} {5*tper-3n} {vdd} {5*tper+2n} 0 {7*tper-3n} 0 {7*tper+2n} {vdd}
++ {8*tper-3n} {vdd} {8*tper+2n} 0 {9*tper-3n} 0 {9*tper+2n} {vdd} {10*tper-3n} {vdd} {10*tper+2n} 0 {12*tper-3n} 0 {12*tper+2n} {vdd}
++ {13*tper-3n} {vdd} {13*tper+2n} 0 {15*tper-3n} 0 {15*tper+2n} {vdd} {16*tper-3n} {vdd} {16*tper+2n} 0 {18*tper-3n} 0 {18*tper+2n} {vdd})
 Rbsb bsbs bsb 200
-* trim code pins: each bit alone for two cycles (t0 in 5-6, t1 in 7-8, t2 in 9-10, t3 in 11-12,
-* t4 in 13-14), through 200 Ohm
-Vt0 t0s 0 PWL(0 0 {5*tper-3n} 0 {5*tper+2n} {vdd} {7*tper-3n} {vdd} {7*tper+2n} 0)
+* trim code pins: each bit alone for two cycles (t0 in 8-9, t1 in 10-11, t2 in 12-13, t3 in
+* 14-15, t4 in 16-17), through 200 Ohm
+Vt0 t0s 0 PWL(0 0 {8*tper-3n} 0 {8*tper+2n} {vdd} {10*tper-3n} {vdd} {10*tper+2n} 0)
 Rt0 t0s t0 200
-Vt1 t1s 0 PWL(0 0 {7*tper-3n} 0 {7*tper+2n} {vdd} {9*tper-3n} {vdd} {9*tper+2n} 0)
+Vt1 t1s 0 PWL(0 0 {10*tper-3n} 0 {10*tper+2n} {vdd} {12*tper-3n} {vdd} {12*tper+2n} 0)
 Rt1 t1s t1 200
-Vt2 t2s 0 PWL(0 0 {9*tper-3n} 0 {9*tper+2n} {vdd} {11*tper-3n} {vdd} {11*tper+2n} 0)
+Vt2 t2s 0 PWL(0 0 {12*tper-3n} 0 {12*tper+2n} {vdd} {14*tper-3n} {vdd} {14*tper+2n} 0)
 Rt2 t2s t2 200
-Vt3 t3s 0 PWL(0 0 {11*tper-3n} 0 {11*tper+2n} {vdd} {13*tper-3n} {vdd} {13*tper+2n} 0)
+Vt3 t3s 0 PWL(0 0 {14*tper-3n} 0 {14*tper+2n} {vdd} {16*tper-3n} {vdd} {16*tper+2n} 0)
 Rt3 t3s t3 200
-Vt4 t4s 0 PWL(0 0 {13*tper-3n} 0 {13*tper+2n} {vdd} {15*tper-3n} {vdd} {15*tper+2n} 0)
+Vt4 t4s 0 PWL(0 0 {16*tper-3n} 0 {16*tper+2n} {vdd} {18*tper-3n} {vdd} {18*tper+2n} 0)
 Rt4 t4s t4 200
 
-* detector: 10 pF, 1 GOhm shunt, no current (an external part)
+* detector: 10 pF, 1 GOhm shunt (an external part), and the test current from the middle of
+* cycle 5 (see the header)
 Cdet inp inn 10p
 Rdet inp inn 1G
+Isig inn inp PWL(0 0 {5*tper+hper+20n} 0 {5*tper+hper+120n} 22.5n)
 
 * the DACs' reference enables, one driver for both as at the top level, with the lines' wire
 XDD bs bsb phi1d phi2d ea eab eb ebb vdd 0 dacdrv
@@ -145,13 +147,13 @@ Vcap_probe cap_probe 0 {cap_carea}
 .control
 set num_threads=1
 save x1p x1n x2p x2n vcmo cap_probe
-tran 2n 60.7u 0 200n
+tran 2n 72.4u 0 200n
 meas tran cap_area find v(cap_probe) at = 1u
 let tp = 3.90625e-6
 let cm1 = abs((v(x1p) + v(x1n)) / 2 - v(vcmo))
 let cm2 = abs((v(x2p) + v(x2n)) / 2 - v(vcmo))
-meas tran cm1_max max cm1 from = 11.7e-6 to = 60e-6
-meas tran cm2_max max cm2 from = 11.7e-6 to = 60e-6
+meas tran cm1_max max cm1 from = 11.7e-6 to = 72e-6
+meas tran cm2_max max cm2 from = 11.7e-6 to = 72e-6
 let cm1_mv = cm1_max * 1000
 let cm2_mv = cm2_max * 1000
 echo "int1_cm_peak_mv = $&cm1_mv"

@@ -3,11 +3,14 @@ noise.sp, run by benches/blockchar.py at the run's corner and sample). Product c
 are in tests/test_modulator.py.
 
 INT1 and INT2 (char_int): with x1, x2 the differential outputs in k1 a side (x / 2 / K1),
-    x1[k+1] - x1[k] = t(code[k]) - a1 y[k]                 cycles 3-14, six code windows
-    x2[k] - x2[k-1] = b2 x1[k] - a2 y[k] + o2              x1 at the end of phi1 of cycle k,
-                                                           x2 at the end of phi2
-both solved by least squares; the trim steps are t(bit) - t(00000), read as int1_packet reads
-them (nominal C_int1, so in nA of the nominal full scale).
+    x1[k+1] - x1[k] = q[k] / c + t(code[k]) - a1 y[k]      cycles 3-4 and 6-17
+    x2[k] - x2[k-1] = b2 x1[k] - a2 y[k] + o2              cycles 3-17; x1 at the end of phi1
+                                                           of cycle k, x2 at the end of phi2
+both solved by least squares. q[k] is the test current's charge over a nominal packet (0 before
+cycle 5, a quarter from cycle 6 on), so that 1 / c is its gain on x1: C_int1 as built over
+nominal, the kit's capacitor corner and the extracted wiring together. The trim steps are
+t(bit) - t(00000), read as int1_packet reads them (nominal C_int1, so in nA of the nominal full
+scale).
 """
 import math
 import re
@@ -19,13 +22,21 @@ from model import modulator as md
 
 T_S = m.T_S
 HPER = T_S / 2
-# the pattern of benches/char_int.sp: cycles 2..14
-CYCLES = range(3, 15)
-BS = {k: b for k, b in zip(range(2, 15), (1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 0))}
-CODE_WINDOWS = ((3, 0), (5, 1), (7, 2), (9, 4), (11, 8), (13, -16))   # (first cycle, code)
+# the pattern of benches/char_int.sp: cycles 2..17
+CYCLES = range(3, 18)                       # INT2's fit
+FIT1 = [3, 4] + list(range(6, 18))          # INT1's: cycle 5, where the test current rises, out
+BS = {k: b for k, b in zip(range(2, 18), (0, 1, 0, 1, 1, 0, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1))}
+CODE_WINDOWS = ((3, 0), (6, 0), (8, 1), (10, 2), (12, 4), (14, 8), (16, -16))   # (cycle, code)
+TEST_CURRENT = 22.5e-9                      # from the middle of cycle 5 on, A
+
+
+def test_charge(k):
+    """The test current's charge from x1's reading in cycle k to the next, in nominal packets."""
+    return TEST_CURRENT / md.I_FS if k >= 6 else 0.0
 OTA_LEVELS = (0.0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45)
-FIT_RESIDUAL = 0.002         # largest residual of either fit, in k1 (0.11 mV a side, 0.18 nA a
-                             # cycle; clean runs 0.0003-0.0007, a solver at reltol 1e-3: 0.002-0.015)
+# the largest residual of either fit, in k1 (0.11 mV a side, 0.18 nA a cycle); clean runs give
+# 0.0003-0.0007, a solver at the default reltol 0.002-0.015 (docs/design-notes/model.md)
+FIT_RESIDUAL = 0.002
 
 
 class CharError(ValueError):
@@ -65,21 +76,21 @@ def figure_list(text, name, count):
 
 
 def x1_times():
-    """End of phi1 of cycles 3..15 (60 ns before phi1 falls), as int1_packet reads x1."""
-    return [k * T_S + HPER - 60e-9 for k in range(3, 16)]
+    """End of phi1 of cycles 3..18 (60 ns before phi1 falls), as int1_packet reads x1."""
+    return [k * T_S + HPER - 60e-9 for k in range(3, 19)]
 
 
 def x2_times():
-    """End of phi2 of cycles 2..14 (40 ns before phi2 falls)."""
-    return [(k + 1) * T_S - 40e-9 for k in range(2, 15)]
+    """End of phi2 of cycles 2..17 (40 ns before phi2 falls)."""
+    return [(k + 1) * T_S - 40e-9 for k in range(2, 18)]
 
 
 def fit_integrators(x1d, x2d, bs=BS, windows=CODE_WINDOWS):
     """The two fits of the module's docstring.
 
-    x1d: x1p - x1n (V) at the end of phi1 of cycles 3..15; x2d: x2p - x2n (V) at the end of
-    phi2 of cycles 2..14. Returns a dict: a1, trim_na {code: nA}, b2, a2, o2 and the largest
-    residual of each fit (in k1)."""
+    x1d: x1p - x1n (V) at the end of phi1 of cycles 3..18; x2d: x2p - x2n (V) at the end of
+    phi2 of cycles 2..17. Returns a dict: a1, gain (1 / c), trim_na {code: nA}, b2, a2, o2 and
+    the largest residual of each fit (in k1)."""
     x1 = np.asarray(x1d, float) / (2 * md.K1)
     x2 = np.asarray(x2d, float) / (2 * md.K1)
     ks = list(CYCLES)
@@ -88,21 +99,23 @@ def fit_integrators(x1d, x2d, bs=BS, windows=CODE_WINDOWS):
     if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(x2))):
         raise CharError("a sample is not finite")
     y = np.array([2.0 * bs[k] - 1.0 for k in ks])
-    # INT1: unknowns a1, t(code) for each window
-    codes = [c for _, c in windows]
-    a = np.zeros((len(ks), 1 + len(windows)))
-    a[:, 0] = -y
-    for j, (k0, _) in enumerate(windows):
+    # INT1: unknowns a1, the input's gain, t(code) for each code (00000 in two windows)
+    codes = sorted({c for _, c in windows}, key=lambda c: (c != 0, c))
+    a = np.zeros((len(FIT1), 2 + len(codes)))
+    for j, (k0, c) in enumerate(windows):
         for k in (k0, k0 + 1):
-            a[ks.index(k), 1 + j] = 1.0
-    d1 = np.diff(x1)
+            a[FIT1.index(k), 2 + codes.index(c)] = 1.0
+    rows = [ks.index(k) for k in FIT1]
+    a[:, 0] = -y[rows]
+    a[:, 1] = [test_charge(k) for k in FIT1]
+    d1 = np.diff(x1)[rows]
     sol1, res1 = _solve(a, d1)
-    # INT2: unknowns b2, a2, o2; x1 at cycle k is x1[k - 3]
+    # INT2: unknowns b2, a2, o2; x1 at cycle k is x1[k - 3], every cycle 3..17
     a = np.column_stack([x1[:-1], -y, np.ones(len(ks))])
     d2 = np.diff(x2)
     sol2, res2 = _solve(a, d2)
-    t_na = {c: sol1[1 + j] * md.I_FS * 1e9 for j, c in enumerate(codes)}
-    return {"a1": sol1[0], "trim_na": t_na, "b2": sol2[0], "a2": sol2[1], "o2": sol2[2],
+    t_na = {c: sol1[2 + j] * md.I_FS * 1e9 for j, c in enumerate(codes)}
+    return {"a1": sol1[0], "gain": sol1[1], "trim_na": t_na, "b2": sol2[0], "a2": sol2[1], "o2": sol2[2],
             "res1": res1, "res2": res2}
 
 
@@ -136,14 +149,18 @@ def check_fit(fit):
                             f"{FIT_RESIDUAL}): the block run is not the linear integrator")
 
 
-def blocks(fit, ota_gains, comp_figs, noise_figs, cap_scale):
+def blocks(fit, ota_gains, comp_figs, noise_figs):
     """The model's parameters (model/modulator.py Blocks) from the fitted and printed figures.
     A fit whose residual is over FIT_RESIDUAL, or a comparator whose set-up strobes did not
-    decide as set (+/-60 mV), is refused; Blocks refuses a ratio or trim step off by a factor 1.5."""
+    decide as set (+/-60 mV), is refused; Blocks refuses a ratio or trim step off by a factor
+    1.5."""
     check_fit(fit)
     if comp_figs["pre_wrong"] != 0:
         raise CharError(f"{comp_figs['pre_wrong']:.0f} set-up strobes of char_comp decided "
                         "against their 60 mV")
+    if not fit["gain"] > 0:
+        raise CharError(f"the test current's gain on x1 is {fit['gain']:.4g}: not positive")
+    cap_scale = 1.0 / fit["gain"]
     t = fit["trim_na"]
     steps = tuple(t[w] - t[0] for w in md.TRIM_WEIGHTS)
     after1, after0 = comp_figs["thr_after1_mv"] * 1e-3, comp_figs["thr_after0_mv"] * 1e-3

@@ -70,7 +70,8 @@ class Gain:
         floor = g[0] - 20.0
         for k in range(1, len(lv)):
             if g[k] < floor:
-                return float(lv[k - 1] + (lv[k] - lv[k - 1]) * (g[k - 1] - floor) / (g[k - 1] - g[k]))
+                frac = (g[k - 1] - floor) / (g[k - 1] - g[k])
+                return float(lv[k - 1] + (lv[k] - lv[k - 1]) * frac)
         return float(lv[-1])
 
     def at(self, v):

@@ -169,27 +169,31 @@ def test_bad_parameters_refused(kw):
 # ---- the block-run fits ----
 
 def synthetic_char(a1=0.995, trims=None, b2=0.49, a2=1.01, o2=0.002, x1_0=0.1, x2_0=-0.2,
-                   bs=ch.BS):
-    """x1 and x2 (V, differential) as char_int samples them, from the module's equations."""
+                   bs=ch.BS, c=1.01):
+    """x1 and x2 (V, differential) as char_int samples them, from the module's equations (cycle
+    5, which the fit leaves out, with half the test charge and a stray 0.05 packet)."""
     trims = trims or {0: -0.005, 1: 0.99, 2: 1.98, 4: 3.97, 8: 7.95, -16: -15.9}
-    code = {}
-    for k0, c in ch.CODE_WINDOWS:
-        code[k0] = code[k0 + 1] = c
+    code = {2: 0, 5: 0}
+    for k0, cw in ch.CODE_WINDOWS:
+        code[k0] = code[k0 + 1] = cw
     x1 = [x1_0]
     for k in ch.CYCLES:
         y = 2.0 * bs[k] - 1.0
-        x1.append(x1[-1] + trims[code[k]] * 1e-9 / md.I_FS - a1 * y)
+        q = ch.test_charge(k) if k != 5 else 0.5 * ch.test_charge(6) + 0.05
+        x1.append(x1[-1] + q / c + trims[code[k]] * 1e-9 / md.I_FS - a1 * y)
+    x1.append(x1[-1])
     x2 = [x2_0]
     for j, k in enumerate(ch.CYCLES):
         y = 2.0 * bs[k] - 1.0
         x2.append(x2[-1] + b2 * x1[j] - a2 * y + o2)
-    return np.array(x1) * 2 * md.K1, np.array(x2) * 2 * md.K1
+    return np.array(x1[:-1]) * 2 * md.K1, np.array(x2) * 2 * md.K1
 
 
 def test_fit_recovers_known_parameters():
     x1d, x2d = synthetic_char()
     f = ch.fit_integrators(x1d, x2d)
     assert f["a1"] == pytest.approx(0.995, abs=1e-9)
+    assert f["gain"] == pytest.approx(1 / 1.01, abs=1e-9)
     assert f["b2"] == pytest.approx(0.49, abs=1e-9)
     assert f["a2"] == pytest.approx(1.01, abs=1e-9)
     assert f["o2"] == pytest.approx(0.002, abs=1e-9)
@@ -206,7 +210,7 @@ def test_fit_with_the_pattern_inverted_gives_a_negative_packet_and_is_refused():
     f = ch.fit_integrators(x1d, x2d)
     assert f["a1"] == pytest.approx(-0.995, abs=1e-9)
     with pytest.raises(ch.CharError):
-        ch.blocks(f, OTA_FIGS, COMP_FIGS, NOISE_FIGS, 1.0)
+        ch.blocks(f, OTA_FIGS, COMP_FIGS, NOISE_FIGS)
 
 
 def test_fit_refuses_short_or_garbled_samples():
@@ -226,9 +230,12 @@ NOISE_FIGS = {"ota_capacitive_pa_rthz": 0.03, "ota_sampled_pa_rthz": 0.02,
 
 
 def test_blocks_from_figures():
-    f = ch.fit_integrators(*synthetic_char())
-    b = ch.blocks(f, OTA_FIGS, COMP_FIGS, NOISE_FIGS, 0.9)
-    assert b.cap_scale == 0.9 and b.a1 == pytest.approx(0.995)
+    # C_int1 10% under nominal: the test current moves x1 1 / 0.9 as far, and c reads 0.9
+    f = ch.fit_integrators(*synthetic_char(c=0.9))
+    b = ch.blocks(f, OTA_FIGS, COMP_FIGS, NOISE_FIGS)
+    assert b.cap_scale == pytest.approx(0.9, abs=1e-9) and b.a1 == pytest.approx(0.995)
+    assert ch.blocks(ch.fit_integrators(*synthetic_char(c=1.1)), OTA_FIGS, COMP_FIGS,
+                     NOISE_FIGS).cap_scale == pytest.approx(1.1, abs=1e-9)
     assert b.trim_steps_na[0] == pytest.approx(0.995, abs=1e-6)     # 0.99 - (-0.005)
     assert b.trim_steps_na[4] == pytest.approx(-15.895, abs=1e-6)
     assert b.ota1.swing() == pytest.approx(0.35 + 0.05 * 5 / 15)     # 40 dB between 45 and 30
@@ -236,7 +243,7 @@ def test_blocks_from_figures():
     # way round, hysteresis -2 mV
     assert b.comp_offset_v == pytest.approx(1e-3) and b.comp_hyst_v == pytest.approx(2e-3)
     swapped = dict(COMP_FIGS, thr_after1_mv=3.0, thr_after0_mv=-1.0)
-    assert ch.blocks(f, OTA_FIGS, swapped, NOISE_FIGS, 0.9).comp_hyst_v == pytest.approx(-2e-3)
+    assert ch.blocks(f, OTA_FIGS, swapped, NOISE_FIGS).comp_hyst_v == pytest.approx(-2e-3)
     assert b.noise_ktc_dac == pytest.approx(0.03e-12)
 
 
@@ -249,9 +256,9 @@ def test_blocks_refuses_a_bad_fit_or_comparator():
     with pytest.raises(ch.CharError):
         ch.check_fit(dict(f, res2=float("nan")))
     with pytest.raises(ch.CharError):
-        ch.blocks(dict(f, res2=0.05), OTA_FIGS, COMP_FIGS, NOISE_FIGS, 1.0)
+        ch.blocks(dict(f, res2=0.05), OTA_FIGS, COMP_FIGS, NOISE_FIGS)
     with pytest.raises(ch.CharError):
-        ch.blocks(f, OTA_FIGS, dict(COMP_FIGS, pre_wrong=1.0), NOISE_FIGS, 1.0)
+        ch.blocks(f, OTA_FIGS, dict(COMP_FIGS, pre_wrong=1.0), NOISE_FIGS)
 
 
 def test_figures_from_a_log():
