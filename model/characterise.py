@@ -4,8 +4,9 @@ are in tests/test_modulator.py.
 
 INT1 and INT2 (char_int): with x1, x2 the differential outputs in k1 a side (x / 2 / K1),
     x1[k+1] - x1[k] = q[k] / c + t(code[k]) - a1 y[k]      cycles 3-4 and 6-17
-    x2[k] - x2[k-1] = b2 x1[k] - a2 y[k] + o2              cycles 3-17; x1 at the end of phi1
-                                                           of cycle k, x2 at the end of phi2
+    x2[k] - x2[k-1] = b2 x1[k] - a2 y[k] + o2 + e on[k]    cycles 3-17; x1 at the end of phi1
+                                                           of cycle k, x2 at the end of phi2;
+                                                           e the test current's share (below)
 both solved by least squares. q[k] is the test current's charge over a nominal packet (0 before
 cycle 5, a quarter from cycle 6 on), so that 1 / c is its gain on x1: C_int1 as built over
 nominal, the kit's capacitor corner and the extracted wiring together. The trim steps are
@@ -110,8 +111,10 @@ def fit_integrators(x1d, x2d, bs=BS, windows=CODE_WINDOWS):
     a[:, 1] = [test_charge(k) for k in FIT1]
     d1 = np.diff(x1)[rows]
     sol1, res1 = _solve(a, d1)
-    # INT2: unknowns b2, a2, o2; x1 at cycle k is x1[k - 3], every cycle 3..17
-    a = np.column_stack([x1[:-1], -y, np.ones(len(ks))])
+    # INT2: unknowns b2, a2, o2 and the test current's share; x1 at cycle k is x1[k - 3], every
+    # cycle 3..17. INT2 samples x1 some 45 ns after its reading, and from cycle 6 on the test
+    # current moves x1 in between (0.16 mV of the differential at 22.5 nA): a fourth column
+    a = np.column_stack([x1[:-1], -y, np.ones(len(ks)), [1.0 if k >= 6 else 0.0 for k in ks]])
     d2 = np.diff(x2)
     sol2, res2 = _solve(a, d2)
     t_na = {c: sol1[2 + j] * md.I_FS * 1e9 for j, c in enumerate(codes)}

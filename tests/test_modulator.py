@@ -171,7 +171,8 @@ def test_bad_parameters_refused(kw):
 def synthetic_char(a1=0.995, trims=None, b2=0.49, a2=1.01, o2=0.002, x1_0=0.1, x2_0=-0.2,
                    bs=ch.BS, c=1.01):
     """x1 and x2 (V, differential) as char_int samples them, from the module's equations (cycle
-    5, which the fit leaves out, with half the test charge and a stray 0.05 packet)."""
+    5, which the fit leaves out, with half the test charge and a stray 0.05 packet; INT2 sampling
+    x1 0.003 k1 higher than read from cycle 6 on, as the test current moves it)."""
     trims = trims or {0: -0.005, 1: 0.99, 2: 1.98, 4: 3.97, 8: 7.95, -16: -15.9}
     code = {2: 0, 5: 0}
     for k0, cw in ch.CODE_WINDOWS:
@@ -185,7 +186,7 @@ def synthetic_char(a1=0.995, trims=None, b2=0.49, a2=1.01, o2=0.002, x1_0=0.1, x
     x2 = [x2_0]
     for j, k in enumerate(ch.CYCLES):
         y = 2.0 * bs[k] - 1.0
-        x2.append(x2[-1] + b2 * x1[j] - a2 * y + o2)
+        x2.append(x2[-1] + b2 * (x1[j] + (0.003 if k >= 6 else 0.0)) - a2 * y + o2)
     return np.array(x1[:-1]) * 2 * md.K1, np.array(x2) * 2 * md.K1
 
 
