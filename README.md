@@ -51,8 +51,9 @@ top cell, which is not listed (its own check: `make int1-drc`).
 | cm.int2_cm_err_mv | <= 20 mV | 3.10 | 4.48 | 3.30 | 2.04 | the same run |
 | cm peak (every time point of cycles 16-32: int1 / int2, mV; design review L4, held to the rows' 20 mV) | <= 20 mV | 7.36 / 12.56 | 10.14 / 12.69 | 7.19 / 12.29 | 8.13 / 13.00 | the same run (before the mend: 16.68 / 29.20, 38.59 / 24.41, 40.03 / 34.25, 8.25 / 35.36) |
 | power.power_mw | <= 0.4 mW | 0.126 | - | - | - | schematic, whole circuit |
-| step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
-| cal, sndr, ctrl, flow rows | see the specification | open | open | open | open | controller, model and flow not built yet |
+| step.agreement_na (model against transistors) | <= 2 nA | 0.0092 | not run | not run | not run | model (model/modulator.py) on block runs at the corner: 59.5568 nA against the transistors' 59.5476 nA, INT1's cells extracted (step, commit 9b9cf9f, docs/design-notes/model.md) |
+| sndr.sndr_db (-6 dBFS, 0.8-1.2 kHz) | >= 66 dB (72 stretch) | 80.24 | 81.34 | 81.53 | 83.94 | model on block runs at the corner, INT1's cells extracted (sndr, commit 0c4918f, docs/design-notes/model.md) |
+| cal, ctrl, flow rows | see the specification | open | open | open | open | controller and flow not built yet |
 
 The comparator, INT2 and the DAC reference lines changed after that CI run (design review L4,
 docs/design-notes/cm-peak.md): the cm and pm2 rows above are from runs on this circuit; on it the
@@ -114,8 +115,12 @@ benches at the specification's crossings (benches/crossings.toml); all outside C
   `render.py`, its picture (`make layout-png`, docs/plots/int1_layout.png).
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
-  transient) and `harness.py` (sources, detector and loads, re-timed for each piece).
-- `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR).
+  transient) and `harness.py` (sources, detector and loads, re-timed for each piece); `sndr.py`,
+  the model's SNDR bench, and `blockchar.py` with the decks `char_int.sp`, `char_ota.sp` and
+  `char_comp.sp`, the model's block runs at each run's corner.
+- `model/`: the ideal loop equations, the modulator's model with its measured non-idealities
+  (`modulator.py`, parameters fitted from the block runs in `characterise.py`) and the measurement
+  code (window reading, windowed SNDR).
 - `tests/`: pytest tests of the measurement code; `tests/cases/` holds their input files.
 - `signoff/`: the configurations (`stiloop.toml`, every row of the specification; `int1.toml`,
   kind analog: DRC, LVS and extraction of INT1's drawn cells and the pm_ota1 row on them), the

@@ -10,7 +10,7 @@ them.
 | R1 early search windows cannot resolve their bits | controller bench and cal runs with the net offset within +/-0.3 nA of each trial point and at both range ends | open: the controller (rtl/stiloop_cal.sv) and the model are not built yet; the plan's five windows of 448 cycles go into the controller's description |
 | R2 offset-binary search into a two's-complement trim | trim port two's complement (t4 = -16 units) in cells/trim.spice; int1_packet reads each bit's step; controller bench of the 32 codes | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic); controller part open (not built) |
 | R3 offset bench ran INT1 open loop | offset bench closes the whole loop (trim 00000) and reads I_FS mean(y) + C_int1 dv1 / (32 T_s) (benches/loop.py offset), in CI; one recorded run with 17 nA of dark current outside CI (benches/blocks.toml offset17, make records) | met in CI: 4.82-5.64 nA with 5 nA of dark current over the 32 samples of the four corners (.ci/run in a clean clone of ef595d0, schematic); the 17 nA recorded run (`make records`: offset17, ss_1p08V_m40C, 2 mismatch samples, on commit 7371d56, schematic) reads 16.91 and 17.00 nA (offset_na; 15.37-15.45 with the nominal I_FS and C_int1, cap_scale 1.10) and fails the +/-15 nA row, as it must: done |
-| R4 OTA1 noise sampled by the switched capacitors | benches/noise.sp prints each term: OTA noise on C_sw, OTA noise on the input capacitance, DAC1 and trim kT/C, from .noise and the measured C_sw at the corner's temperature | done: 0.044-0.062 pA/rtHz at the four corners, each term printed (noise, schematic estimate); the model (model/modulator.py) injects the same four terms from a seeded generator, the noise deck run again by each sndr and step run at its own corner: white 0.042-0.059 and capacitive 0.012-0.017 pA/rtHz, sndr 80.86-81.94 dB at the four corners (sndr, model, INT1's cells extracted, commit c8f355b; docs/design-notes/model.md) |
+| R4 OTA1 noise sampled by the switched capacitors | benches/noise.sp prints each term: OTA noise on C_sw, OTA noise on the input capacitance, DAC1 and trim kT/C, from .noise and the measured C_sw at the corner's temperature | done: 0.044-0.062 pA/rtHz at the four corners, each term printed (noise, schematic estimate); the model (model/modulator.py) injects the same four terms from a seeded generator, the noise deck run again by each sndr and step run at its own corner: white 0.042-0.059 and capacitive 0.012-0.017 pA/rtHz, sndr 80.24-83.94 dB at the four corners (sndr, model, INT1's cells extracted, commit 0c4918f; docs/design-notes/model.md) |
 | R5 trim phases against the 1 nA step | trim switching rule of the architecture (phi1 to one fixed reference, crossed for the -16 group; phi2 reference chosen by the bit); benches/int1_packet.sp at every corner: each bit's step, code 0, and the -16/+15 carry | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic) |
 | R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of ef595d0, schematic): INT1 2.80 / 5.71 / 4.25 / 0.82 mV and INT2 3.11 / 4.48 / 3.31 / 2.06 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
 | R7 trim step and reach move with the capacitor corners | cal runs at ff with the offset at both ends of +/-12 nA | open: needs the controller and the model |
