@@ -150,7 +150,12 @@ over nominal. Fix (commit 9b9cf9f): c from charge, a test current in char_int (f
    extracted cells; the schematic INT1 stops there at 45 us with 'timestep too small'), gear at
    reltol 1e-4 as the second try (the schematic then reads 0.991 nA a unit, code 0 at 0.0004 nA,
    residual 7e-5), and the residual limit at 0.002 k1 from 0.01, so that a run like the 50 ns one
-   is refused.
+   is refused. On 0c4918f the schematic INT1's trapezoidal run went through and its fit was
+   refused (residual 0.018 k1); the gear run then read c = 1.0044, 0.9901 nA for t0, residual
+   7e-5, and sndr 80.41 dB, at 92.5 s of CPU for the block runs (`signoff sim
+   signoff/stiloop.toml sndr --corner tt_1p20V_27C --schematic --out build/sndr6_sch_tt`). The
+   configuration that CI runs simulates INT1's cells extracted, where the first setting passed
+   at every corner.
 4. **A test current switched cycle by cycle did not read C_int1.** To read c (C_int1 as built
    over nominal) from charge, a +/-30 nA test current was switched on in one cycle of each
    two-cycle window of char_int (its edges 80 ns after x1's reading, after INT2 has sampled it),
