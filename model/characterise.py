@@ -36,7 +36,7 @@ def test_charge(k):
     return TEST_CURRENT / md.I_FS if k >= 6 else 0.0
 OTA_LEVELS = (0.0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45)
 # the largest residual of either fit, in k1 (0.11 mV a side, 0.18 nA a cycle); clean runs give
-# 0.0003-0.0007, a solver at the default reltol 0.002-0.015 (docs/design-notes/model.md)
+# 0.0002-0.001, a solver at too loose a tolerance 0.002-0.018 (docs/design-notes/model.md)
 FIT_RESIDUAL = 0.002
 
 

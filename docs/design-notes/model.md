@@ -36,8 +36,8 @@ stops short, a fit that is not the linear integrator) ends the bench with no fig
 | a1 (packet1_k1) | DAC1's packet over C_int1, in k1 | char_int: INT1 into INT2 (loaded by the comparator, its strobe held low as in pm2), open loop, 2 cycles of rst, a settling cycle and 15 cycles with a fixed bit pattern (18.5 cycles, 72 us; cycle 5, where the test current rises, is left out of INT1's fit); least squares of x1's steps on y, the test charge and the code windows |
 | t(code) (trim_code0_na, trim_step_tK_na) | the trim current at code 00000 (the offset of DAC1 and the switches) and each bit's step, read with the nominal C_int1 as int1_packet reads them | char_int: code 00000 for two cycles before the test current and two with it, then each bit alone for two |
 | p1, s1 (ota1_a0_db, ota1_swing_v) | OTA1's gain over its output level a side: the leak at each level, and the clip where the gain has fallen 20 dB below its value at zero | char_ota: op and a 1 Hz AC at 0 to 0.45 V a side, outputs held through 1e12 H as pm1 holds them |
-| b2 (gain_s2), a2 (packet2_k1), o2 (offset2_k1) | C_s2 / C_int2, DAC2's packet in k1, INT2's offset a cycle | char_int: least squares of x2's steps on x1, y and 1 |
-| p2, s2 (ota2_a0_db, ota2_swing_v) | OTA2's leak and clip, as OTA1's | char_ota |
+| b2 (gain_s2), a2 (packet2_k1), o2 (offset2_k1) | C_s2 / C_int2, DAC2's packet in k1, INT2's offset a cycle | char_int: least squares of x2's steps on x1, y, 1 and the test current's presence (it moves x1 between x1's reading and INT2's sampling) |
+| p2, s2 (ota2_a0_db, ota2_swing_v) | OTA2's leak and clip, as OTA1's | char_ota, OTA2's outputs set by a DC feedback loop through 1e12 H so that its own CMFB works (failure 2) |
 | v_os, h (comp_offset_mv, comp_hyst_mv) | the comparator's threshold, and half its shift with the last decision | char_comp: two copies strobed twice a run, the first strobe deciding +60 mV (a 1) or -60 mV (a 0), a binary search of 9 runs over +/-32 mV on the second |
 | e[n] (noise_white_pa_rthz, noise_capacitive_pa_rthz) | input-referred current noise: OTA1's noise sampled by C_sw and the kT/C of DAC1 and the trim (white), OTA1's noise on the input capacitance (a first difference of white noise, rising with frequency), each at the noise bench's 1 kHz density, from a generator seeded by the bench (seed 1) | noise.sp, the noise bench's own deck, run again at the corner |
 
@@ -48,7 +48,7 @@ gain shapes it by more than 30 dB in the band.
 
 Each block run is checked before its figures are used: ngspice's log must hold no error, every
 figure must be printed and finite, char_int's waveform must reach its last sample, both fits'
-residuals must be under 0.002 k1 (0.11 mV a side; the clean runs give 0.0003-0.0007), the
+residuals must be under 0.002 k1 (0.11 mV a side; the clean runs give 0.0002-0.001), the
 comparator's set-up strobes must decide their +/-60 mV as set, and every ratio and trim step must
 lie within a factor 1.5 of its ideal value with its sign. char_int runs on the trapezoidal solver
 (KLU, reltol 1e-4, abstol 1e-10, 200 ns largest step) and, if that run stops or its fit is not
