@@ -46,12 +46,13 @@ that is not met or not built yet, and every such row stands in `signoff/pending`
 | cm.int2_cm_err_mv | <= 20 mV | 3.14 | 4.52 | 3.33 | 2.09 | extracted, whole circuit |
 | cm peak, every time point of cycles 16-32, int1 / int2 (design review L4) | 20 mV | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | extracted, whole circuit |
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
-| step.agreement_na (model against transistors) | <= 2 nA | open | open | open | open | the model is not built yet |
+| step.agreement_na (model against transistors) | <= 2 nA | 0.0092 | not run | not run | not run | model (model/modulator.py) on block runs at the corner: 59.5568 nA against the transistors' 59.5476 nA, INT1's cells extracted (step, commit 9b9cf9f, docs/design-notes/model.md) |
 | ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners: `signoff sim signoff/stiloop.toml ctrl` on commit 145eca6 (docs/design-notes/controller.md) |
 | flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.7 / 0.330 | - | - | - | routed block, ORFS ihp-sg13g2: `signoff sim signoff/stiloop.toml flow` on 2026-12-24 (docs/design-notes/flow.md) |
 | flow.setup_slack_fast_ns / hold_slack_fast_ns (fast Liberty 1.32 V -40 C) | >= 0 / >= 0 | 1951.4 / 0.080 | - | - | - | the same run |
 | flow.route_violations | 0 | 0 | - | - | - | the same run |
-| cal and sndr rows | see the specification | open | open | open | open | the model is not built yet |
+| sndr.sndr_db (-6 dBFS, 0.8-1.2 kHz) | >= 66 dB (72 stretch) | 80.24 | 81.34 | 81.53 | 83.94 | model on block runs at the corner, INT1's cells extracted (sndr, commit 0c4918f, docs/design-notes/model.md) |
+| cal rows (residual_na, ready_cycle) | see the specification | open | open | open | open | the cal bench (model with the controller) is not built yet |
 
 `signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
 match in ota1 (49 devices), int1sc (28) and trim (121); wiring 1,149 / 625 / 1,126 fF; areas
@@ -121,9 +122,13 @@ runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in C
   `render.py`, its picture (`make layout-png`, docs/plots/int1_layout.png).
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
-  transient) and `harness.py` (sources, detector and loads, re-timed for each piece).
-- `model/`: the ideal loop equations and the measurement code (window reading, windowed SNDR);
-  `loop.py`, the loop one cycle at a time for the controller's bench.
+  transient) and `harness.py` (sources, detector and loads, re-timed for each piece); `sndr.py`,
+  the model's SNDR bench, and `blockchar.py` with the decks `char_int.sp`, `char_ota.sp` and
+  `char_comp.sp`, the model's block runs at each run's corner.
+- `model/`: the ideal loop equations, the modulator's model with its measured non-idealities
+  (`modulator.py`, parameters fitted from the block runs in `characterise.py`), the measurement
+  code (window reading, windowed SNDR), and `loop.py`, the loop one cycle at a time for the
+  controller's bench.
 - `rtl/`: `stiloop_cal.sv`, the calibration controller (the power-up search of the trim code).
 - `tb/`: the controller's self-checking cocotb bench around the loop model and its reset test
   (`run.py` runs both).
