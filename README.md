@@ -24,8 +24,9 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 
 ## Results
 
-From `.ci/run` in a clean clone of commit d89df06 on 2026-12-23 (green, SIGNOFF OPEN), unless a
-row names another run. "extracted" marks a figure simulated with INT1's three drawn cells (ota1,
+From `.ci/run` in a clean clone of commit 39fd2e2 on 2026-12-24 (green, SIGNOFF OPEN), unless a
+row names another run; the transistor figures are the same to the last digit as in the clean-clone
+runs of d89df06 and 416ac63 (the circuit has not changed since d89df06). "extracted" marks a figure simulated with INT1's three drawn cells (ota1,
 int1sc, trim) from their extraction and the other blocks from their schematics, which is how
 signoff/stiloop.toml simulates every row since INT1 is drawn; "schematic" marks all blocks from
 their schematics. The whole-circuit benches (step, offset, cm, power) are chained transients of
@@ -46,12 +47,12 @@ that is not met or not built yet, and every such row stands in `signoff/pending`
 | cm.int2_cm_err_mv | <= 20 mV | 3.14 | 4.52 | 3.33 | 2.09 | extracted, whole circuit |
 | cm peak, every time point of cycles 16-32, int1 / int2 (design review L4) | 20 mV | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | extracted, whole circuit |
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
-| step.agreement_na (model against transistors) | <= 2 nA | 0.0092 | not run | not run | not run | model (model/modulator.py) on block runs at the corner: 59.5568 nA against the transistors' 59.5476 nA, INT1's cells extracted (step, commit 9b9cf9f, docs/design-notes/model.md) |
-| ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners: `signoff sim signoff/stiloop.toml ctrl` on commit 145eca6 (docs/design-notes/controller.md) |
-| flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.7 / 0.330 | - | - | - | routed block, ORFS ihp-sg13g2: `signoff sim signoff/stiloop.toml flow` on 2026-12-24 (docs/design-notes/flow.md) |
+| step.agreement_na (model against transistors) | <= 2 nA | 0.009 | 0.035 | 0.021 | 0.010 | model (model/modulator.py, parameters from the run's own block runs) against the step above; model step 59.557 / 54.194 / 54.235 / 66.094 nA |
+| ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners (docs/design-notes/controller.md) |
+| flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.7 / 0.330 | - | - | - | routed block, stock ORFS ihp-sg13g2 flow, OpenSTA with RCX parasitics (docs/design-notes/flow.md) |
 | flow.setup_slack_fast_ns / hold_slack_fast_ns (fast Liberty 1.32 V -40 C) | >= 0 / >= 0 | 1951.4 / 0.080 | - | - | - | the same run |
 | flow.route_violations | 0 | 0 | - | - | - | the same run |
-| sndr.sndr_db (-6 dBFS, 0.8-1.2 kHz) | >= 66 dB (72 stretch) | 80.24 | 81.34 | 81.53 | 83.94 | model on block runs at the corner, INT1's cells extracted (sndr, commit 0c4918f, docs/design-notes/model.md) |
+| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 80.24 | 81.34 | 81.53 | 83.94 | model on block runs at the corner (INT1 extracted), docs/design-notes/model.md |
 | cal rows (residual_na, ready_cycle) | see the specification | open | open | open | open | the cal bench (model with the controller) is not built yet |
 
 `signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
@@ -101,9 +102,9 @@ working comparator makes (a latch that the solver flipped), it goes back a cycle
 stretch again at a tighter setting. The chain prints the cycle it has reached after each piece,
 and the bench prints its piece, restart and retry counts and CPU seconds; a chain that cannot be
 completed, or a window that still holds such a decision, gives no figure.
-docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 58.8 minutes
-on 8 cores and 241 CPU-minutes in its last clean-clone run (commit d89df06), over both of its
-limits, 45 minutes and 220 CPU-minutes (signoff/pending, ci_budget; benches.md section 9).
+docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 55.8 minutes
+on 8 cores and 225.1 CPU-minutes in its last clean-clone run (commit 39fd2e2, with another CI run
+beside it for its first 20 minutes), over both of its limits, 45 minutes and 220 CPU-minutes (signoff/pending, ci_budget; benches.md section 9).
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken

@@ -43,6 +43,10 @@ All from the project root, schematic, on 2026-12-23:
 - `.ci/run` in a clean clone of commit ef595d0 (the circuit as committed) with an empty HOME:
   45 tests passed, SIGNOFF OPEN, 41.1 minutes and 227.5 CPU-minutes with the machine to itself
   (schematic: before INT1 was drawn);
+- `.ci/run` in clean clones of commits 416ac63 (with the controller's bench and flow) and 39fd2e2
+  (with the model's sndr bench and agreement too): green, 60.6 minutes and 220.0 CPU-minutes, and
+  55.8 minutes and 225.1 CPU-minutes (the two overlapped for 20 minutes), the transistor
+  figures unchanged;
 - `.ci/run` in a clean clone of commit d89df06 (INT1 drawn and simulated from its extraction,
   the common-mode mend in) with an empty HOME: 48 tests passed, SIGNOFF PASS for int1.toml and
   SIGNOFF OPEN for stiloop.toml, 58.8 minutes and 241 CPU-minutes, the machine otherwise
