@@ -13,7 +13,7 @@ them.
 | R4 OTA1 noise sampled by the switched capacitors | benches/noise.sp prints each term: OTA noise on C_sw, OTA noise on the input capacitance, DAC1 and trim kT/C, from .noise and the measured C_sw at the corner's temperature | done: 0.044-0.062 pA/rtHz at the four corners, each term printed (noise, schematic estimate); the model (model/modulator.py) injects the same four terms from a seeded generator, the noise deck run again by each sndr and step run at its own corner: white 0.042-0.059 and capacitive 0.012-0.017 pA/rtHz, sndr 80.24-83.94 dB at the four corners (sndr, model, INT1's cells extracted, commit 0c4918f; docs/design-notes/model.md) |
 | R5 trim phases against the 1 nA step | trim switching rule of the architecture (phi1 to one fixed reference, crossed for the -16 group; phi2 reference chosen by the bit); benches/int1_packet.sp at every corner: each bit's step, code 0, and the -16/+15 carry | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic) |
 | R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of d89df06, INT1 extracted): INT1 3.78 / 6.88 / 5.02 / 2.52 mV and INT2 3.14 / 4.52 / 3.33 / 2.09 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
-| R7 trim step and reach move with the capacitor corners | cal runs at ff with the offset at both ends of +/-12 nA | open: needs the controller and the model |
+| R7 trim step and reach move with the capacitor corners | cal runs at ff with the offset at both ends of +/-12 nA | open: the cal bench (the model with the controller at every corner) is not built yet; the controller bench runs +/-12 nA with the trim table scaled by 0.9 and 1.1 through model/loop.py (`signoff sim signoff/stiloop.toml ctrl`, docs/design-notes/controller.md), which is the loop model, not the cal row's run |
 | R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 173.7 / 180.9 / 142.8 / 201.3 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone of d89df06, INT1 extracted), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
 | R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of d89df06, INT1 extracted, took 58.8 minutes on 8 cores and 241 CPU-minutes, over both limits (45 minutes; 220 CPU-minutes for 110 on 2 cores); offset 127 CPU-minutes (32 runs, 202-373 s each), step 97.5 (1,056-1,217 s at three corners, 2,506 s at ff_1p32V_m40C with 32 decision retries), cm 11, power 2.5; the extraction doubled a Newton iteration's device load (one device a finger), drawing fewer, wider fingers took back about a third of it (docs/design-notes/benches.md section 9, layout.md); signoff/pending ci_budget |
 | R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.08 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone of d89df06, INT1 extracted); the packet there 350.1/350.6 fC against 351.6 (int1_packet, schematic, before the trim change, not rerun at ff) |
