@@ -30,7 +30,7 @@ in the band). A window of N cycles is read as the step row reads the transistors
 I = I_FS (mean(y) + (x1[k0 + N] - x1[k0]) / N), nominal I_FS and C_int1.
 """
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import asdict, dataclass, field, replace
 
 import numpy as np
 
@@ -152,6 +152,47 @@ def noise(blocks, n, seed):
     return e
 
 
+class Modulator:
+    """The loop one cycle at a time, for a controller that sets the trim code and resets the
+    modulator between cycles (the cal bench). Its noise is the seeded sequence of noise() for
+    n cycles, so that run() over the same inputs gives the same bits."""
+
+    def __init__(self, blocks, n, seed=1, x1=0.0, x2=0.0, y_last=-1.0):
+        b = self.b = blocks
+        self.e = noise(b, n, seed) / I_FS / b.cap_scale
+        self.k = 0
+        self.s1, self.s2 = b.ota1.swing() / K1, b.ota2.swing() / K1
+        self.r1, self.r2 = C_SW1 / C_INT1, C_SW2 / C_INT2
+        self.v_os, self.h = b.comp_offset_v / (2 * K1), b.comp_hyst_v / (2 * K1)  # in k1
+        self.x1, self.x2, self.y = x1, x2, y_last
+
+    def reset(self):
+        """The modulator's reset: both integrators held at zero and bs at 0 (y = -1); the
+        cycle's noise sample is used up."""
+        self._take_noise()
+        self.x1, self.x2, self.y = 0.0, 0.0, -1.0
+
+    def _take_noise(self):
+        if self.k >= len(self.e):
+            raise ModelError(f"cycle {self.k}: past the {len(self.e)} cycles of noise drawn")
+        self.k += 1
+        return self.e[self.k - 1]
+
+    def step(self, i_in, code=0):
+        """One cycle with the input current i_in (A) at a trim code; returns y (+1: bs = 1)."""
+        b = self.b
+        e = self._take_noise()
+        x1, x2 = self.x1, self.x2
+        y = self.y = quantise(x2, self.y, self.v_os, self.h)
+        p1 = 1.0 - self.r1 / b.ota1.at(x1 * K1)
+        p2 = 1.0 - self.r2 / b.ota2.at(x2 * K1)
+        u = i_in / I_FS / b.cap_scale
+        t = b.trim_na(code) * 1e-9 / I_FS
+        self.x1 = min(max(p1 * x1 + u + t + e - b.a1 * y, -self.s1), self.s1)
+        self.x2 = min(max(p2 * x2 + b.b2 * x1 - b.a2 * y + b.o2, -self.s2), self.s2)
+        return y
+
+
 def run(blocks, i_in, code=0, seed=1, x1=0.0, x2=0.0, y_last=-1.0):
     """Run the loop over the input currents i_in (A, one a cycle) at a trim code.
 
@@ -161,26 +202,14 @@ def run(blocks, i_in, code=0, seed=1, x1=0.0, x2=0.0, y_last=-1.0):
     """
     i_in = np.asarray(i_in, dtype=float)
     n = len(i_in)
-    b = blocks
-    u = i_in / I_FS / b.cap_scale
-    t = b.trim_na(code) * 1e-9 / I_FS
-    e = noise(b, n, seed) / I_FS / b.cap_scale
-    s1, s2 = b.ota1.swing() / K1, b.ota2.swing() / K1
-    r1, r2 = C_SW1 / C_INT1, C_SW2 / C_INT2
-    v_os, h = b.comp_offset_v / (2 * K1), b.comp_hyst_v / (2 * K1)   # differential, in k1
+    mod = Modulator(blocks, n, seed, x1, x2, y_last)
     ys = np.empty(n)
     x1s = np.empty(n + 1)
     x2s = np.empty(n + 1)
-    y = y_last
     for k in range(n):
-        x1s[k], x2s[k] = x1, x2
-        y = quantise(x2, y, v_os, h)
-        ys[k] = y
-        p1 = 1.0 - r1 / b.ota1.at(x1 * K1)
-        p2 = 1.0 - r2 / b.ota2.at(x2 * K1)
-        x1, x2 = (min(max(p1 * x1 + u[k] + t + e[k] - b.a1 * y, -s1), s1),
-                  min(max(p2 * x2 + b.b2 * x1 - b.a2 * y + b.o2, -s2), s2))
-    x1s[n], x2s[n] = x1, x2
+        x1s[k], x2s[k] = mod.x1, mod.x2
+        ys[k] = mod.step(i_in[k], code)
+    x1s[n], x2s[n] = mod.x1, mod.x2
     return ys, x1s, x2s
 
 
@@ -212,6 +241,24 @@ def sndr(blocks, dbfs=-6.0, f0=984.375, n=16384, settle=1024, code=0, seed=1,
     i_in = amp * np.sin(2 * np.pi * f0 / F_S * k)
     y, x1s, x2s = run(blocks, i_in, code=code, seed=seed)
     return m.sndr_db(y[settle:], F_S, f0, f_lo, f_hi), y, x1s, x2s
+
+
+def to_dict(blocks):
+    """The parameters as plain numbers and lists (JSON), for a process that runs the model."""
+    return asdict(blocks)
+
+
+def from_dict(d):
+    """Blocks from to_dict()'s form; a missing, unknown or bad parameter raises ModelError."""
+    try:
+        kw = dict(d)
+        for ota in ("ota1", "ota2"):
+            g = kw[ota]
+            kw[ota] = Gain(levels=tuple(g["levels"]), gains_db=tuple(g["gains_db"]))
+        kw["trim_steps_na"] = tuple(kw["trim_steps_na"])
+        return Blocks(**kw)
+    except (KeyError, TypeError) as e:
+        raise ModelError(f"parameter set: {e!r}") from e
 
 
 def with_ideal(**kw):

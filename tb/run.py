@@ -28,36 +28,49 @@ def fail(msg):
     sys.exit(1)
 
 
-def cocotb_bench(out):
+class BenchError(RuntimeError):
+    """A cocotb bench that did not build, crashed, or ended its test with an error."""
+
+
+def icarus_test(out, test_module, extra_env, log_name="cocotb.log"):
+    """Build rtl/stiloop_cal.sv in Icarus (in OUT/sim_build) and run the one cocotb test of
+    tb/TEST_MODULE.py on it, seed 1; extra_env reaches the test. Returns nothing: the test
+    writes its own results. Raises BenchError when cocotb is missing, the build or the run
+    fails, or the test did not end clean."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as e:
-        fail(f"cocotb is not installed ({e}); make setup installs it")
-    summary = os.path.join(out, "ctrl_summary.json")
-    if os.path.exists(summary):
-        os.remove(summary)
+        raise BenchError(f"cocotb is not installed ({e}); make setup installs it") from e
     runner = get_runner("icarus")
     build = os.path.join(out, "sim_build")
-    log = os.path.join(out, "cocotb.log")
+    log = os.path.join(out, log_name)
+    env = {"PYTHONPATH": os.pathsep.join([ROOT, os.path.join(ROOT, "tb")])}
+    env.update(extra_env)
     try:
         runner.build(sources=[RTL], hdl_toplevel="stiloop_cal", build_dir=build, always=True,
                      timescale=("1ns", "1ps"), log_file=os.path.join(out, "build.log"))
-        xml = runner.test(hdl_toplevel="stiloop_cal", test_module="test_stiloop_cal",
+        xml = runner.test(hdl_toplevel="stiloop_cal", test_module=test_module,
                           test_dir=os.path.join(ROOT, "tb"), build_dir=build, seed=1,
-                          results_xml=os.path.join(out, "results.xml"),
-                          extra_env={"CTRL_SUMMARY": summary,
-                                     "PYTHONPATH": os.pathsep.join([ROOT, os.path.join(ROOT, "tb")])},
-                          log_file=log)
-    except SystemExit:
-        raise
+                          results_xml=os.path.join(out, f"{test_module}.xml"),
+                          extra_env=env, log_file=log)
     except Exception as e:                       # a failed build or simulator run
-        fail(f"cocotb bench did not run: {e} (see {out})")
+        raise BenchError(f"cocotb bench {test_module} did not run: {e} (see {out})") from e
     # the test itself must have ended without an error (a crash is no figure)
-    tree = ET.parse(xml)
-    cases = tree.getroot().findall(".//testcase")
+    cases = ET.parse(xml).getroot().findall(".//testcase")
     if len(cases) != 1 or any(c.find("failure") is not None or c.find("error") is not None
                               for c in cases):
-        fail(f"cocotb bench crashed or did not run its test (see {log})")
+        raise BenchError(f"cocotb bench {test_module} crashed or did not run its test "
+                         f"(see {log})")
+
+
+def cocotb_bench(out):
+    summary = os.path.join(out, "ctrl_summary.json")
+    if os.path.exists(summary):
+        os.remove(summary)
+    try:
+        icarus_test(out, "test_stiloop_cal", {"CTRL_SUMMARY": summary})
+    except BenchError as e:
+        fail(str(e))
     try:
         with open(summary) as f:
             s = json.load(f)
