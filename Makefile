@@ -4,7 +4,7 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test pytest gds int1-drc layout-png signoff pending demo sim clean blocks records \
-	restart-check crossings mc ctrl ctrl-lint flow
+	restart-check crossings mc ctrl ctrl-lint flow cal plots
 
 all: test
 
@@ -62,6 +62,19 @@ demo: setup gds
 # one bench at one corner while designing: make sim BENCH=pm1 CORNER=ss_1p08V_85C
 sim: gds
 	signoff sim signoff/stiloop.toml $(BENCH) --corner $(CORNER)
+
+# the power-up calibration on the model with the controller's RTL at one corner, its 8 mismatch
+# samples (signoff's cal bench; build/cal_CORNER)
+cal: gds
+	signoff sim signoff/stiloop.toml cal --corner $(CORNER) --out build/cal_$(CORNER)
+
+# the datasheet's spectrum and calibration trace (docs/plots, committed) from a run folder of the
+# sndr bench and one of the cal bench, by default those of a clean-clone CI run beside the
+# project (RUN=../ci-clone/build/signoff/stiloop/spec)
+RUN ?= build/signoff/stiloop/spec
+plots:
+	$(PYTHON) benches/plot_sndr.py $(RUN)/sndr/$(CORNER) docs/plots/spectrum_$(CORNER).png
+	$(PYTHON) benches/plot_cal.py $(RUN)/cal/$(CORNER)_sample_1 docs/plots/cal_trace_$(CORNER).png
 
 clean:
 	rm -rf build/signoff build/step_*.png build/gds build/ctrl
