@@ -4,7 +4,7 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test pytest gds int1-drc layout-png signoff pending demo sim clean blocks records \
-	restart-check crossings mc ctrl ctrl-lint flow
+	restart-check crossings mc comp-mc ctrl ctrl-lint flow
 
 all: test
 
@@ -97,6 +97,21 @@ mc:
 	signoff sim signoff/stiloop.toml offset --corner $(MC_CORNER) --samples 32 -j 2 --out build/mc; \
 	s=$$?; $(PYTHON) benches/mc_summary.py build/mc/spec/values.csv offset_before_trim -15 15 \
 	&& exit $$s
+
+# design review M2 (outside CI): the model's comparator block run (benches/char_comp.sp, both
+# thresholds on one instance) at one corner, nominal and with 8 mismatch samples (3 at a time);
+# prints each run's thresholds after a 1 and after a 0, offset (their mean), hysteresis (half
+# their difference) and pre_wrong, as the deck prints them
+COMP_CORNER ?= tt_1p20V_27C
+comp-mc:
+	rm -rf build/comp_mc
+	signoff sim benches/blocks.toml char_comp --corner $(COMP_CORNER) --out build/comp_mc/nominal
+	signoff sim benches/blocks.toml char_comp --corner $(COMP_CORNER) --samples 8 -j 3 --out build/comp_mc/mc
+	@for d in build/comp_mc/nominal/spec/char_comp/$(COMP_CORNER) \
+		build/comp_mc/mc/spec/char_comp/$(COMP_CORNER)_sample_*; do \
+		printf '%s' "$$(basename $$d)"; \
+		for n in thr_after1_mv thr_after0_mv offset_mv hyst_mv pre_wrong; do \
+			printf ' %s=%s' $$n "$$(sed -n "s/^$$n = //p" $$d/run.log)"; done; echo; done
 
 # design review L1: a chained transient against itself broken every 3.3 us (outside CI)
 restart-check:
