@@ -16,9 +16,11 @@ char_ota: OTA1 and OTA2 DC gain over the output level a side, for the model's le
 * the CMFB sinks' gates (cmcg): 10 MOhm from each input senses the inputs' common mode (the
 * outputs' less the shift), and cmcg follows it, less Vcs, through 1e12 H; 1 F holds cmcg at
 * vbn above DC, as cmc is held. Vcs is corrected at each level from an operating point so that
-* the outputs' common mode lands on vcmo (before it, 3-10 mV off). (Outputs held by sources through 1e12 H and inputs at
-* 0.30 V, as this deck held OTA1 before, put the input offset times the gain into the holding
-* sources: with mismatch the gain is read at an operating point that the loop never has.)
+* the outputs' common mode lands on vcmo (Vcs set once, with a 1 GOhm sense, left it 1-11 mV
+* off: the sinks' gate current, 8.5 pA, through the sense, and their balance moving with the
+* level). (Outputs held by sources through 1e12 H and inputs at 0.30 V, as this deck held OTA1
+* before, put the input offset times the gain into the holding sources: with mismatch the gain
+* was read at an operating point that the loop never has; docs/design-notes/model.md.)
 * OTA2: the same loop without a shift, under OTA2's own CMFB. (Held outputs break OTA2's
 * common-mode loop, which runs through both stages: its first stage's outputs then sit at a rail
 * and the gain read 31-53 dB against pm2's 54-58 dB.)

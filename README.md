@@ -108,7 +108,8 @@ beside it for its first 20 minutes), over both of its limits, 45 minutes and 220
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken
-every 3.3 us (configuration benches/blocks.toml), and `make crossings` the blocks' shortest
+every 3.3 us, `make comp-mc` the model's comparator block run (char_comp) with 8 mismatch
+samples (configuration benches/blocks.toml), and `make crossings` the blocks' shortest
 benches at the specification's crossings (benches/crossings.toml); all outside CI. `make ctrl`
 runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in CI too), and
 `make ctrl-lint` its Yosys synthesis and Verilator lint.

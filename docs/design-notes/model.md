@@ -35,10 +35,10 @@ stops short, a fit that is not the linear integrator) ends the bench with no fig
 | c (cap_scale) | C_int1 as built over nominal (the kit's capacitor corner and the extracted wiring together); the input's gain in x1 is 1 / c | char_int: a 22.5 nA test current from the middle of cycle 5 on; its gain on x1 from two code-00000 windows, before it and with it (the kit's own corner, cap_carea, is printed beside it as kit_cap_scale) |
 | a1 (packet1_k1) | DAC1's packet over C_int1, in k1 | char_int: INT1 into INT2 (loaded by the comparator, its strobe held low as in pm2), open loop, 2 cycles of rst, a settling cycle and 15 cycles with a fixed bit pattern (18.5 cycles, 72 us; cycle 5, where the test current rises, is left out of INT1's fit); least squares of x1's steps on y, the test charge and the code windows |
 | t(code) (trim_code0_na, trim_step_tK_na) | the trim current at code 00000 (the offset of DAC1 and the switches) and each bit's step, read with the nominal C_int1 as int1_packet reads them | char_int: code 00000 for two cycles before the test current and two with it, then each bit alone for two |
-| p1, s1 (ota1_a0_db, ota1_swing_v) | OTA1's gain over its output level a side: the leak at each level, and the clip where the gain has fallen 20 dB below its value at zero | char_ota: op and a 1 Hz AC at 0 to 0.45 V a side, outputs held through 1e12 H as pm1 holds them |
+| p1, s1 (ota1_a0_db, ota1_swing_v) | OTA1's gain over its output level a side: the leak at each level, and the clip where the gain has fallen 20 dB below its value at zero | char_ota: op and a 1 Hz AC at 0 to 0.45 V a side, OTA1 in a DC feedback loop through 1e12 H with a level shift (its offset absorbed), its output common mode closed at DC on the CMFB sinks' gates (section 'Block runs under mismatch') |
 | b2 (gain_s2), a2 (packet2_k1), o2 (offset2_k1) | C_s2 / C_int2, DAC2's packet in k1, INT2's offset a cycle | char_int: least squares of x2's steps on x1, y, 1 and the test current's presence (it moves x1 between x1's reading and INT2's sampling) |
 | p2, s2 (ota2_a0_db, ota2_swing_v) | OTA2's leak and clip, as OTA1's | char_ota, OTA2's outputs set by a DC feedback loop through 1e12 H so that its own CMFB works (failure 2) |
-| v_os, h (comp_offset_mv, comp_hyst_mv) | the comparator's threshold, and half its shift with the last decision | char_comp: two copies strobed twice a run, the first strobe deciding +60 mV (a 1) or -60 mV (a 0), a binary search of 9 runs over +/-32 mV on the second |
+| v_os, h (comp_offset_mv, comp_hyst_mv) | the comparator's threshold, and half its shift with the last decision | char_comp: one comparator strobed four times a run, +60 mV (a 1), a test, -60 mV (a 0), a test, each test 190 ns after its set-up strobe; a binary search of 9 runs over +/-32 mV on each test (design review M2) |
 | e[n] (noise_white_pa_rthz, noise_capacitive_pa_rthz) | input-referred current noise: OTA1's noise sampled by C_sw and the kT/C of DAC1 and the trim (white), OTA1's noise on the input capacitance (a first difference of white noise, rising with frequency), each at the noise bench's 1 kHz density, from a generator seeded by the bench (seed 1) | noise.sp, the noise bench's own deck, run again at the corner |
 
 The switched and integrating capacitances of the leak are the architecture's (C_sw1 = 990 fF and
@@ -136,8 +136,8 @@ over nominal. Fix (commit 9b9cf9f): c from charge, a test current in char_int (f
    through both stages; with both outputs held by sources the loop is open, and its first
    stage's outputs move to a rail. Fix: a DC feedback loop through 1e12 H from each output to
    the other input, with a source of lvl in each, so that OTA2's own CMFB holds the common mode:
-   53.9 and 57.6 dB, as pm2. OTA1 keeps the held outputs (its single stage reads 58.0-63.1 dB
-   there, as pm1's a0_db).
+   53.9 and 57.6 dB, as pm2. OTA1 kept the held outputs (its single stage reads 58.0-63.1 dB
+   there, as pm1's a0_db) until the mismatch runs (next section) put it in a loop too.
 3. **The integrators' block run cost 58 s of CPU and misread the trim on the schematic.** Runs:
    the first sndr run at tt_1p20V_27C (gear, reltol 1e-4, 20 ns largest step, comparator strobed:
    58.5 s of CPU for char_int alone), then scratch copies of char_int at tt_1p20V_27C. With the
@@ -171,3 +171,160 @@ over nominal. Fix (commit 9b9cf9f): c from charge, a test current in char_int (f
    move of x1 between x1's reading and INT2's sampling (0.16 mV) then showed in INT2's fit
    (residual 0.0016 k1 at ss_1p08V_m40C against the 0.002 limit); 0c4918f gives INT2's fit a
    column for it (0.0008).
+
+## Block runs under mismatch (char_ota, char_comp; design review M2)
+
+The calibration bench runs the block runs with 8 mismatch samples at each corner, so each block
+run must read one circuit's parameters at that sample. Two of them did not.
+
+**char_ota held OTA1's inputs and outputs with sources.** Its inputs sat at 0.30 V and its
+outputs at vcmo +/- lvl through 1e12 H, so OTA1's own offset, times its transconductance, ran
+into the holding sources, and the gain was read at an operating point that the integrator never
+has. Now OTA1 sits in a DC feedback loop as OTA2 already did: each output reaches the other
+side's input through 1e12 H and a source of lvl +/- (vcmo - vcmi) (the level shift, since OTA1's
+inputs sit at 0.30 V and its outputs at vdd/2); the AC test enters each input through 1 F.
+A folded cascode without its common-mode loop has no DC output level of its own, and the deck
+keeps OTA1's CMFB as before (phi1, rst high, cmc at vbn), so the bench closes the common mode at
+DC on the CMFB sinks' gates (cmcg): 10 MOhm from each input senses the inputs' common mode,
+cmcg follows it less a source Vcs through 1e12 H, and 1 F holds cmcg at vbn above DC. Vcs is
+corrected at each level from an operating point, so the outputs' common mode lands on vcmo
+(within 0.08 mV at tt_1p20V_27C); the outputs then sit at vcmo +/- lvl to within lvl / A, at
+most 1.4-7.3 mV off (at 0.45 V, over the four corners; ota1_level_err_mv, printed for the log).
+The levels are set by alter (the circuit is parsed once, no alterparam and reset). The printed
+names, levels and order are unchanged.
+
+**char_comp made its hysteresis from two comparators.** It found the threshold after a 1 on one
+copy and after a 0 on another; under mismatch h = (after0 - after1) / 2 was the two copies'
+offset difference (sample 1 at tt_1p20V_27C: -1.06 and +2.56 mV, h = 1.81 mV). Now one instance
+is strobed four times a run: +60 mV at 2 ns (decides 1), the test value from 100 ns and a strobe
+at 202 ns (threshold after a 1), -60 mV and a strobe at 232 ns (decides 0), the test value from
+330 ns and a strobe at 432 ns (threshold after a 0). Each test comes 190 ns after its set-up
+strobe, as before (failure 1); the set-up strobe after the first test needs no long precharge
+(60 mV against the 3 mV that 10 ns leaves), and pre_wrong still counts a set-up strobe that did
+not decide as set. One PWL source in series with the p input carries both test values, rewritten
+by alter each run; the binary search (9 runs over +/-32 mV), the loads, the 1 kOhm / 1 pF sources
+and the printed names are kept, and offset_mv and hyst_mv are printed beside them. The deck has
+no .include of its own, so it runs both under benches/blockchar.py and as a signoff deck bench
+(char_comp in benches/blocks.toml).
+
+**Cost**, each deck run alone one after the other on the nominal tt_1p20V_27C decks of
+build/sndr_nom_tt with other jobs on the machine: char_ota 6.6 s of CPU (the old deck 8.2 s),
+char_comp 7.8 s (the old 8.0 s).
+
+### Nominal gains, old deck against new
+
+`signoff sim build/compare.toml ota_before ota_after --corner
+tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C -j 3 --out build/cmp_ota` (build/compare.toml:
+a scratch copy of signoff/stiloop.toml with the decks of b1b8fff and of f69d03e as deck benches, not
+committed; OTA1 extracted, OTA2 schematic). OTA1, dB at 0 / 0.2 / 0.3 / 0.4 / 0.45 V a side:
+
+| corner | old | new | A0 difference |
+|---|---|---|---|
+| tt_1p20V_27C | 60.34 / 60.44 / 56.34 / 44.00 / 37.39 | 60.41 / 60.51 / 56.40 / 44.14 / 37.70 | +0.07 |
+| ss_1p08V_85C | 58.01 / 57.06 / 46.70 / 31.36 / 21.01 | 58.16 / 57.11 / 46.76 / 31.75 / 21.67 | +0.15 |
+| ss_1p08V_m40C | 61.76 / 61.72 / 54.22 / 39.58 / 29.48 | 61.96 / 61.91 / 54.20 / 39.68 / 30.02 | +0.20 |
+| ff_1p32V_m40C | 63.08 / 63.16 / 62.93 / 55.92 / 47.45 | 63.01 / 63.09 / 62.91 / 55.98 / 47.63 | -0.07 |
+
+A0 moves by -0.07 to +0.20 dB, every level up to 0.35 V by at most 0.20 dB, and 0.4-0.45 V by up
+to +0.66 dB (ss_1p08V_85C at 0.45 V, where the gain is 21 dB and the old deck's zero input
+difference was furthest from the loop's). OTA2's deck is unchanged: its gains agree to 0.003 dB.
+The model's A0 per corner in the table above (60.3 / 58.0 / 61.8 / 63.1 dB) thus becomes 60.4 /
+58.2 / 62.0 / 63.0 dB.
+
+Under mismatch (`signoff sim build/compare.toml ota_before ota_after comp_before comp_after
+--corner tt_1p20V_27C --samples 8 -j 3 --out build/cmp_mc_tt`), OTA1's A0 read 60.21-60.43 dB on
+the old deck and 60.36-60.50 dB on the new: the old deck's error was -0.11 to +0.10 dB about the
+nominal shift of +0.07 dB, small because OTA1's offset is small (samples 1-3: -0.46, -0.36 and
++0.18 mV, read from the new loop's input difference at zero level; design sigma 0.6 mV), not the
+few mV feared. The comparator's old copies there read h from -5.31 to +9.56 mV; the single
+instance reads -0.0625 to +0.125 mV.
+
+### Runs and their figures
+
+All with INT1's cells extracted and the other cells schematic (signoff/stiloop.toml), on commit
+f69d03e, 3 runs at a time beside other jobs on the 8 cores:
+
+- `signoff sim signoff/stiloop.toml sndr --corner tt_1p20V_27C --samples 8 -j 3 --out
+  build/sndr_mc_tt` (nominal and 8 samples): every run completed, char_int on its first setting
+  (char_int_tries 1), fit residuals 0.00019-0.00020 / 0.00033-0.00054 k1 (limit 0.002), pre_wrong
+  0; noise terms within 0.2% of each other (in_pa_rthz 0.05286-0.05295); 56-71 s of CPU a run for
+  the block runs.
+- `signoff sim signoff/stiloop.toml sndr --corner ff_1p32V_m40C --samples 8 -j 3 --out
+  build/sndr_mc_ff`: every run completed on char_int's first setting, residuals 0.00018 /
+  0.00015-0.00019 k1, pre_wrong 0; 62-69 s of CPU a run.
+- `signoff sim signoff/stiloop.toml sndr --corner tt_1p20V_27C --out build/sndr_nom_tt`
+  (nominal): sndr_db 82.23, OTA1 60.41 dB and 0.429 V, OTA2 56.60 dB, comparator offset 0 and
+  hysteresis -0.0625 mV (the search's resolution), code 0 at -0.0098 nA, c 1.0095; 64.8 s of
+  CPU (char_int 47.8 s). Its parameters agree with those of build/sndr6_tt (80.24 dB, 0c4918f) to
+  the digits of the table in 'Figures' except OTA1's A0 (60.3 to 60.41 dB); a move of 2 dB on
+  such a change is what that section shows of the idle tones, as is ff_1p32V_m40C's 81.52 dB
+  here (OTA1 63.01 dB) against 83.94 there (63.1 dB).
+- `make comp-mc` (`signoff sim benches/blocks.toml char_comp --corner tt_1p20V_27C`, then the same
+  with `--samples 8 -j 3`; the comparator, nand2 and dacdrv schematic, as in both
+  configurations): the nominal run reads +0.0625 / -0.0625 mV; the samples below, the same
+  thresholds to the last digit as the comparator block runs of build/sndr_mc_tt.
+
+tt_1p20V_27C (build/sndr_mc_tt; comparator figures also from make comp-mc, build/comp_mc):
+
+| run | thr after 1 / after 0, mV | comp offset, mV | comp hysteresis, mV | OTA1 A0, dB | OTA2 A0, dB | trim code 0, nA | sndr_db |
+|---|---|---|---|---|---|---|---|
+| nominal | +0.0625 / -0.0625 | 0 | -0.0625 | 60.41 | 56.60 | -0.010 | 82.23 |
+| sample 1 | -1.0625 / -1.0625 | -1.0625 | 0 | 60.44 | 56.60 | -0.137 | 81.82 |
+| sample 2 | +1.0625 / +0.9375 | +1.0 | -0.0625 | 60.48 | 56.60 | +0.059 | 82.76 |
+| sample 3 | -10.4375 / -10.4375 | -10.4375 | 0 | 60.36 | 56.61 | +0.008 | 81.94 |
+| sample 4 | +7.5625 / +7.5625 | +7.5625 | 0 | 60.39 | 56.60 | -0.119 | 81.97 |
+| sample 5 | +13.0625 / +13.3125 | +13.1875 | +0.125 | 60.39 | 56.54 | +0.001 | 84.69 |
+| sample 6 | -8.3125 / -8.3125 | -8.3125 | 0 | 60.40 | 56.47 | -0.094 | 79.87 |
+| sample 7 | -4.9375 / -4.9375 | -4.9375 | 0 | 60.50 | 56.58 | +0.031 | 81.38 |
+| sample 8 | -5.6875 / -5.6875 | -5.6875 | 0 | 60.47 | 56.58 | +0.027 | 80.34 |
+
+ff_1p32V_m40C (build/sndr_mc_ff):
+
+| run | comp offset, mV | comp hysteresis, mV | OTA1 A0, dB | OTA2 A0, dB | trim code 0, nA | sndr_db |
+|---|---|---|---|---|---|---|
+| nominal | 0 | -0.0625 | 63.01 | 59.78 | -0.008 | 81.52 |
+| sample 1 | -1.1875 | 0 | 63.07 | 59.79 | -0.149 | 80.61 |
+| sample 2 | -1.875 | +0.0625 | 63.11 | 59.77 | +0.063 | 82.64 |
+| sample 3 | -8.625 | -0.0625 | 62.95 | 59.82 | +0.011 | 82.88 |
+| sample 4 | +9.0 | +0.0625 | 63.00 | 59.78 | -0.121 | 80.99 |
+| sample 5 | +13.1875 | 0 | 62.99 | 59.73 | +0.006 | 82.94 |
+| sample 6 | -9.4375 | 0 | 62.98 | 59.66 | -0.087 | 80.05 |
+| sample 7 | -4.8125 | 0 | 63.13 | 59.77 | +0.034 | 81.26 |
+| sample 8 | -4.25 | +0.0625 | 63.12 | 59.77 | +0.020 | 81.51 |
+
+Every sample's hysteresis is within two steps of the search (0.125 mV) of the nominal run's
+(-0.0625 mV), as design review M2 asks, while the offsets spread over -10.4 to +13.2 mV. OTA1's
+swing reads 0.428-0.430 V at tt_1p20V_27C and at least 0.45 V at ff_1p32V_m40C. sndr_db spans
+79.87-84.69 dB (tt) and 80.05-82.94 dB (ff), against 66 (row) and 72 (stretch).
+
+char_int and noise under mismatch: both ran clean in all 18 sample runs above (INT1 is in
+closed loop in char_int). noise.sp still holds OTA1's outputs and summing nodes through 1e12 H,
+as char_ota did; its terms moved by under 0.2% between samples (in_pa_rthz 0.05286-0.05295 at
+tt, 0.04372-0.04377 at ff), so it was left as it is. pm1.sp holds OTA1 the same way; it is not a
+model block run and was not run here under mismatch.
+
+### Failures met here, with cause and fix
+
+5. **OTA1's output common mode sat 4.2 mV above vcmo** (scratch deck of the first loop, 1 GOhm
+   sense resistors, Vcs from vbn once, tt_1p20V_27C). Cause: 8.5 pA flows into the CMFB sinks'
+   gates through the sense path (the model's gate current) and drops 4.2 mV across the two 1
+   GOhm in parallel; the sinks' needed gate voltage also moves 3 mV between 0 and 0.45 V a side.
+   Fix: 10 MOhm sense resistors (the gates' current then drops 0.04 mV; their load on the
+   outputs at DC is under 0.5 nA, and at 1 Hz the inputs are driven through 1 F) and Vcs
+   corrected at each level from an operating point: within 0.08 mV.
+6. **char_ota cost 23 s of CPU in the sndr run** (a first sndr run at tt_1p20V_27C with 8
+   samples on the deck before 4e02212, its folder since replaced; that run's deck timed alone
+   again: three operating points a level, against the old deck's one). Cause: ngspice's Newton
+   from zero fails on these DC loops, and both gmin stepping methods fail too, about 2,800
+   iterations and 2 s an operating point before source stepping finds it (the old deck's held
+   outputs had the same cost per point). Fix: `.option gminsteps=0`, straight to source stepping
+   after the first Newton: 180 iterations, the same gains to 1e-4 dB, 6.6 s for the deck.
+
+A point left open: OTA1's CMFB is held (rst high) in char_ota, as in pm1 and noise, so above DC
+its common mode is not held. With rst low, so that the sense caps carry the outputs' common mode
+to the sinks at 1 Hz as the switched CMFB does in operation, the gain above 0.25 V a side falls
+much faster (a scratch deck at tt_1p20V_27C, not committed: 50.5 dB at 0.3 V and 41.8 dB at
+0.35 V against 56.4 and 50.8), so the model's clip would come at about 0.37 V instead of 0.43 V.
+The modulator's INT1 stays within 0.16 V a side in these runs (x1_peak_k1 2.6-2.8, 142-153 mV),
+where both readings agree within 0.4 dB, so neither the leak nor the sndr depends on the choice; the
+deck keeps pm1's convention.
