@@ -68,12 +68,14 @@ sim: gds
 cal: gds
 	signoff sim signoff/stiloop.toml cal --corner $(CORNER) --out build/cal_$(CORNER)
 
-# the datasheet's spectrum and calibration trace (docs/plots, committed) from a run folder of the
-# sndr bench and one of the cal bench, by default those of a clean-clone CI run beside the
-# project (RUN=../ci-clone/build/signoff/stiloop/spec)
+# the datasheet's spectrum (the sndr bench at SNDR_CORNER, the row's worst corner in the last CI
+# run) and calibration trace (the cal bench, sample 1 at CORNER) in docs/plots (committed), from
+# the run folders of a sign-off run: by default this tree's own `make test`; for a clean clone
+# beside the project, RUN=../ci-clone/build/signoff/stiloop/spec
 RUN ?= build/signoff/stiloop/spec
+SNDR_CORNER ?= ss_1p08V_85C
 plots:
-	$(PYTHON) benches/plot_sndr.py $(RUN)/sndr/$(CORNER) docs/plots/spectrum_$(CORNER).png
+	$(PYTHON) benches/plot_sndr.py $(RUN)/sndr/$(SNDR_CORNER) docs/plots/spectrum_$(SNDR_CORNER).png
 	$(PYTHON) benches/plot_cal.py $(RUN)/cal/$(CORNER)_sample_1 docs/plots/cal_trace_$(CORNER).png
 
 clean:

@@ -2,7 +2,8 @@
 """Plot of a cal bench run (benches/cal.py: the controller's RTL around the model): the trial
 trim code of each cycle of the power-up search, the net input current at that code (dark current
 plus the trim's current from the block runs' table, at the corner's capacitance), the bitstream's
-mean over each counting window, and the cycle at which ready rose.
+mean over each counting window, the cycle at which ready rose, and what the block runs simulated
+(read from the run's cells.spice).
 
     plot_cal.py RUN_FOLDER OUT.png
 """
@@ -17,6 +18,9 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import loop as lp  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot_sndr import netlist_source  # noqa: E402
 
 RST, SETTLE, WIN = 4, 16, 448          # rtl/stiloop_cal.sv
 
@@ -50,7 +54,8 @@ def main(run, out):
     ax[1].legend(loc="upper right", fontsize=8)
     seed = f", mismatch sample {tr['seed']}" if tr.get("seed") not in ("", "0", None) else ""
     ax[1].set_xlim(0, min(len(k), kr + 600))
-    fig.suptitle(f"Stiloop power-up trim search, model with the controller's RTL\n{tr['corner']}"
+    fig.suptitle(f"Stiloop power-up trim search, model (block runs: {netlist_source(run)}) with "
+                 f"the controller's RTL\n{tr['corner']}"
                  f"{seed}, {tr['dark_na']:g} nA dark current: {net[kr]:+.2f} nA left", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

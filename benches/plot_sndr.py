@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Plot of the sndr bench's spectrum (benches/sndr.py, the model): the power spectral density of
 the 16,384 bits (Hann window, in dB of a full-scale sine's power), the band 0.8-1.2 kHz shaded,
-the second-order slope of the shaped noise visible above it, and the SNDR the bench read.
+the second-order slope of the shaped noise visible above it, the SNDR, and what the block runs
+simulated (read from the run's cells.spice).
 
     plot_sndr.py RUN_FOLDER OUT.png
 """
 import json
 import os
+import re
 import sys
 
 import matplotlib
@@ -16,6 +18,17 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import measure as m  # noqa: E402
+
+
+def netlist_source(run):
+    """What the run simulated, from its cells.spice: 'CELL, CELL extracted' for the cells that
+    signoff took from their extraction, else 'schematic'; refuses a run folder without it."""
+    path = os.path.join(run, "cells.spice")
+    if not os.path.exists(path):
+        sys.exit(f"{run}: no cells.spice: not a run folder of signoff")
+    with open(path) as f:
+        ext = re.findall(r"^\* (\w+), extracted by Magic", f.read(), flags=re.M)
+    return f"{', '.join(ext)} extracted" if ext else "schematic"
 
 
 def spectrum_dbfs(y):
@@ -45,8 +58,9 @@ def main(run, out):
     ax.legend(loc="lower right", fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     seed = f", mismatch sample {meta['seed']}" if meta.get("seed") not in ("", "0", None) else ""
-    ax.set_title(f"Stiloop model, {meta['dbfs']:g} dBFS at {meta['f0']} Hz, {meta['n']} points, "
-                 f"{meta['corner']}{seed}: SNDR {s:.1f} dB", fontsize=9)
+    ax.set_title(f"Stiloop model (block runs: {netlist_source(run)}), {meta['corner']}{seed}\n"
+                 f"{meta['dbfs']:g} dBFS at {meta['f0']} Hz, {meta['n']} points: SNDR {s:.1f} dB",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
     print(f"sndr {s:.2f} dB (bench: {meta['sndr_db']:.2f} dB); plot: {out}")

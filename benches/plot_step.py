@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Plot of a step run (benches/loop.py step): INT1's and INT2's differential outputs and the
 bitstream's running mean over 16 cycles, in amps of input, with the two windows (32 cycles at
-zero input, the row's 200 after the step) and their charge-corrected readings.
+zero input, the row's 200 after the step) and their charge-corrected readings; the title names
+the cells simulated from their extraction (the run's cells.spice).
 
     plot_step.py RUN_FOLDER OUT.png
 """
@@ -18,6 +19,7 @@ from model import measure as m  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
+from plot_sndr import netlist_source  # noqa: E402
 
 
 def main(run, out):
@@ -46,8 +48,8 @@ def main(run, out):
     ax[1].set_ylabel("I_FS x mean(y), nA")
     ax[1].set_xlabel("time, ms")
     ax[1].set_ylim(-100, 100)
-    fig.suptitle(f"Stiloop 0 -> 60 nA step, schematic, {os.path.basename(run.rstrip('/'))}: "
-                 f"step {(i1 - i0) * 1e9:.2f} nA", fontsize=10)
+    fig.suptitle(f"Stiloop 0 -> 60 nA step, whole circuit ({netlist_source(run)}), "
+                 f"{os.path.basename(run.rstrip('/'))}: step {(i1 - i0) * 1e9:.2f} nA", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
     print(f"window 1 reads {i0 * 1e9:.2f} nA, window 2 {i1 * 1e9:.2f} nA: "

@@ -109,3 +109,14 @@ def test_parameters_survive_json_and_garbled_ones_are_refused():
     d["ota1"] = {"levels": [0.0]}
     with pytest.raises(md.ModelError):
         md.from_dict(d)
+
+
+def test_plots_name_what_the_run_simulated(tmp_path):
+    import plot_sndr
+    (tmp_path / "cells.spice").write_text("* The cells\n* ota1, extracted by Magic\n.subckt ota1\n"
+                                          "* trim, extracted by Magic\n* tgate\n")
+    assert plot_sndr.netlist_source(str(tmp_path)) == "ota1, trim extracted"
+    (tmp_path / "cells.spice").write_text("* tgate\n.subckt tgate a b\n")
+    assert plot_sndr.netlist_source(str(tmp_path)) == "schematic"
+    with pytest.raises(SystemExit):
+        plot_sndr.netlist_source(str(tmp_path / "nothing"))

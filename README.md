@@ -112,7 +112,10 @@ every 3.3 us, `make comp-mc` the model's comparator block run (char_comp) with 8
 samples (configuration benches/blocks.toml), and `make crossings` the blocks' shortest
 benches at the specification's crossings (benches/crossings.toml); all outside CI. `make ctrl`
 runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in CI too), and
-`make ctrl-lint` its Yosys synthesis and Verilator lint.
+`make ctrl-lint` its Yosys synthesis and Verilator lint. `make cal CORNER=ff_1p32V_m40C` runs the
+power-up calibration (signoff's cal bench: the block runs, then the controller's RTL around the
+model) at one corner with its 8 mismatch samples, and `make plots RUN=...` draws the datasheet's
+spectrum and calibration trace from the sndr and cal run folders of a sign-off run.
 
 ## Layout of the repository
 
@@ -125,15 +128,19 @@ runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in C
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
   transient) and `harness.py` (sources, detector and loads, re-timed for each piece); `sndr.py`,
-  the model's SNDR bench, and `blockchar.py` with the decks `char_int.sp`, `char_ota.sp` and
-  `char_comp.sp`, the model's block runs at each run's corner.
+  the model's SNDR bench, `cal.py`, the power-up calibration on the model with the controller's
+  RTL, and `blockchar.py` with the decks `char_int.sp`, `char_ota.sp` and `char_comp.sp`, the
+  model's block runs at each run's corner and mismatch sample; `plot_*.py`, the datasheet's
+  curves.
 - `model/`: the ideal loop equations, the modulator's model with its measured non-idealities
   (`modulator.py`, parameters fitted from the block runs in `characterise.py`), the measurement
-  code (window reading, windowed SNDR), and `loop.py`, the loop one cycle at a time for the
-  controller's bench.
+  code (window reading, windowed SNDR), and `loop.py`, the plain loop one cycle at a time for
+  the controller's own bench (`modulator.Modulator` is the full model one cycle at a time, for
+  the cal bench).
 - `rtl/`: `stiloop_cal.sv`, the calibration controller (the power-up search of the trim code).
 - `tb/`: the controller's self-checking cocotb bench around the loop model and its reset test
-  (`run.py` runs both).
+  (`run.py` runs both), and `cal_model.py`, the controller around the full model for the cal
+  bench.
 - `flow/`: `run.py`, the controller through the stock OpenROAD-flow-scripts flow of ihp-sg13g2
   (`make flow`; work in build/flow) and OpenSTA at the slow and fast Liberty with a 5% derate
   (`sta.tcl`, `constraint.sdc`, `config.mk`); docs/plots/stiloop_cal_layout.png.

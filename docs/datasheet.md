@@ -1,12 +1,15 @@
-# Stiloop datasheet (first cut, schematic and extracted INT1)
+# Stiloop datasheet
 
 Current-input, second-order, single-bit delta-sigma modulator with a power-up charge-packet trim,
-IHP SG13G2, sg13_lv devices, 1.08-1.32 V, -40 to 85 C. Every figure below is from a schematic
-simulation (ngspice 45, the kit's corner models) run on 2026-12-23 with the command named beside
-it, but for the rows marked extracted: INT1's cells (ota1, int1sc, trim) are drawn since,
-and those rows simulate their extracted netlists (`signoff run signoff/int1.toml`,
-docs/design-notes/layout.md). None is from the model, which is not built yet. Rows not met or
-not run are marked open and stand in signoff/pending.
+IHP SG13G2, sg13_lv devices, 1.08-1.32 V, -40 to 85 C. Each figure names the run that made it and
+its source:
+- extracted: INT1's three drawn cells (ota1, int1sc, trim) simulated from their Magic extraction
+  (layout/int1.py, signoff/int1.toml), the other blocks from their schematics; this is how
+  signoff/stiloop.toml simulates every transistor row;
+- schematic: every block from its schematic;
+- model: model/modulator.py, its parameters measured by block runs (extracted INT1) at the same
+  corner and mismatch sample, with the controller's RTL where the row needs it.
+Rows not met or not built stand in signoff/pending.
 
 ## Pins
 
@@ -24,6 +27,31 @@ not run are marked open and stand in signoff/pending.
 | ib1, ib2 | bias in | 5 uA into the pin | OTA1 and OTA2 bias currents |
 | bs | digital out | 0/vdd | bitstream: 1 = one full-scale packet removed from the p side |
 
+The calibration controller (rtl/stiloop_cal.sv, one clock domain, the modulator's clk):
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the modulator's 256 kHz clock |
+| rst_n | in | asynchronous active-low reset; the search starts when it rises |
+| bs | in | the modulator's bitstream |
+| trim[4:0] | out | to t4..t0, two's complement; 00000 in reset |
+| mod_rst | out | to rst: high for the first 4 cycles after rst_n |
+| ready, emit_en | out | high from cycle 2,324 after rst_n on, with the code held; the emitter is off during the search |
+
+## Operating conditions
+
+| condition | value | as the benches apply it |
+|---|---|---|
+| supply | 1.08-1.32 V | corners 1.08 V (ss), 1.2 V (tt), 1.32 V (ff) |
+| temperature | -40 to 85 C | -40 and 85 C at ss, -40 C at ff, 27 C at tt |
+| process and passives | tt; ss with wcs resistors and capacitors; ff with bcs | the kit's corners; the MIM capacitance moves by 0.9x (bcs) and 1.1x (wcs) |
+| clock | 256 kHz, 50% duty | through 200 Ohm with 5 ns edges |
+| references | vrefp/vrefn vcmo +/- 0.3 V, vtrimp/vtrimn 0.45/0.15 V, vcmi 0.30 V, vcmo vdd/2 | each through 100 Ohm |
+| bias | 5 uA into ib1 and into ib2 | current sources with 10 MOhm in parallel |
+| detector | 10 pF across inp-inn, up to 5 nA of dark current, 1 GOhm shunt | the benches' photodiode model |
+| input | up to +/-60 nA (full scale +/-90 nA) | 0 -> 60 nA step; -6 dBFS tone in the model |
+| reset | rst high for 4 cycles at power-up | from the bench, or mod_rst from the controller |
+
 ## Operation
 
 Each cycle, the detector current integrates continuously on C_int1 (6.5 pF a side) while DAC1
@@ -36,61 +64,107 @@ rst low, so the first decision follows a whole phi2 (x2 is then a packet from ze
 current over a window of N cycles:
 I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 
-## Figures
+At power-up the controller holds the modulator in reset for 4 cycles, then searches the trim code
+MSB first with the emitter off: five trial codes, each settled for 16 cycles and read by counting
+the ones of bs over 448 cycles against half a step above balance. After 2,324 cycles it holds
+the code that leaves the detector's dark current plus the modulator's own offset within about
+half a step, and raises ready and emit_en.
 
-| figure | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | run |
+## Figures over the corners
+
+From `.ci/run` in a clean clone of commit c605469 with an empty HOME, 2026-12-24 (SIGNOFF PASS for
+signoff/stiloop.toml and signoff/int1.toml; the run folders under build/signoff/stiloop/spec), but
+for the rows that name another run. Sampled rows give the range over their 8 mismatch samples a
+corner. The whole-circuit rows (step, offset, cm, power) are chained transients of the whole
+modulator (benches/loop.py on benches/chain.py).
+
+| figure | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source, bench |
 |---|---|---|---|---|---|---|
-| OTA1 phase margin in INT1, deg | >= 55 | 85.4 | 86.0 | 87.6 | 84.9 | pm1 |
-| OTA1 unity-gain frequency, MHz | | 2.57 | 2.13 | 3.25 | 3.26 | pm1 |
-| OTA1 DC gain, dB (budget 60) | | 59.7 | 57.3 | 61.2 | 62.6 | pm1 |
-| OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 | 60.8 | 68.4 | 74.4 | 55.7 | pm1 |
-| OTA1 phase margin in INT1, extracted ota1, int1sc, trim, deg | >= 55 | 85.1 | 85.6 | 87.3 | 84.6 | pm1 (.ci/run of d89df06) |
-| OTA1 unity-gain frequency, extracted, MHz | | 2.46 | 2.05 | 3.09 | 3.12 | pm1 (.ci/run of d89df06) |
-| OTA1 common-mode phase margin, extracted, deg | >= 55 | 61.9 | 68.2 | 76.7 | 57.2 | pm1 (.ci/run of d89df06) |
-| OTA1 DC gain, extracted, dB (budget 60) | | 60.3 | 58.0 | 61.8 | 63.1 | pm1 (.ci/run of d89df06) |
-| OTA2 differential phase margin, deg | >= 55 | 102.3 | 101.7 | 108.6 | 104.0 | pm2 (build/a0_pm2, 2026-12-23) |
-| OTA2 common-mode phase margin, deg | >= 55 | 79.1 | 79.2 | 85.0 | 79.1 | pm2 (build/a0_pm2) |
-| OTA2 DC gain, dB (budget 50) | | 56.6 | 53.9 | 57.6 | 59.8 | pm2 (build/a0_pm2) |
-| input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | noise |
-| of which DAC1 kT/C | | 0.035 | 0.040 | 0.033 | 0.029 | noise |
-| of which trim kT/C | | 0.029 | 0.033 | 0.027 | 0.025 | noise |
-| of which OTA1 noise sampled by C_sw | | 0.022 | 0.028 | 0.021 | 0.017 | noise |
-| of which OTA1 noise on the input capacitance | | 0.015 | 0.018 | 0.013 | 0.013 | noise |
-| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 3.78 | 6.88 | 5.02 | 2.52 | cm (.ci/run of d89df06, extracted) |
-| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.14 | 4.52 | 3.33 | 2.09 | cm (.ci/run of d89df06, extracted) |
-| INT1 / INT2 output common-mode peak, every time point of cycles 16-32, mV | <= 20 | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | cm (.ci/run of d89df06, extracted) |
-| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | -106.7 | -106.8 | -107.0 | cm (.ci/run of d89df06, extracted) |
-| power from all inputs, mW | <= 0.4 | 0.127 | | | | power (.ci/run of d89df06, extracted) |
-| 0 -> 60 nA step reading, nA | 57-63 (tt), 52-68 | 59.55 | 54.16 | 54.21 | 66.08 | step (.ci/run of d89df06, extracted) |
-| INT1 largest swing a side in the step run, mV | | 173.7 | 180.9 | 142.8 | 201.3 | step (.ci/run of d89df06, extracted) |
-| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86-5.11 | 4.85-5.12 | 4.85-5.14 | 5.39-5.66 | offset (.ci/run of d89df06, extracted) |
+| 0 -> 60 nA step reading, trim held, nA | 57-63 (tt), 52-68 | 59.55 | 54.16 | 54.21 | 66.08 | extracted, step |
+| the model's step over the same windows, nA | | 59.56 | 54.19 | 54.24 | 66.09 | model, step |
+| model against transistors (agreement_na), nA | <= 2 | 0.009 | 0.035 | 0.022 | 0.010 | model and extracted, step |
+| INT1 largest swing a side in the step run, mV | | 173.7 | 180.9 | 142.8 | 201.3 | extracted, step |
+| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86 ... 5.11 | 4.85 ... 5.12 | 4.85 ... 5.14 | 5.39 ... 5.66 | extracted, offset |
+| the same at the corner's capacitance (offset_actual_na), nA | +/-15 | 4.86 ... 5.11 | 4.85 ... 5.12 | 4.85 ... 5.14 | 4.86 ... 5.09 | extracted, offset |
+| residual offset after the power-up trim, 5 nA dark current, nA, 8 samples | +/-1.5 (stretch +/-0.8) | -0.20 ... -0.01 | -0.60 ... +0.62 | +0.42 ... +0.64 | -0.58 ... +0.53 | model with the controller's RTL, cal |
+| cycle at which ready rises, 8 samples | <= 2,560 | 2,324 | 2,324 | 2,324 | 2,324 | model with the controller's RTL, cal |
+| residual with the net offset at +12 and -12 nA (design review R7), the worse, nA, 8 samples | +/-1.5 at ff (project row) | +0.48 ... +0.69 | +0.52 ... +0.77 | -0.61 ... +0.78 | +0.29 ... +0.32 | model with the controller's RTL, cal |
+| SNDR, -6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points, dB | >= 66 (stretch 72) | 82.23 | 80.27 | 82.74 | 81.52 | model, sndr |
+| OTA1 phase margin in INT1, deg | >= 55 | 85.1 | 85.6 | 87.2 | 84.6 | extracted, pm1 |
+| OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 (project row) | 61.9 | 68.2 | 76.7 | 57.2 | extracted, pm1 |
+| OTA2 differential phase margin, deg | >= 55 | 102.3 | 101.7 | 108.6 | 104.0 | schematic, pm2 |
+| OTA2 common-mode phase margin, deg | >= 55 | 79.1 | 79.2 | 85.0 | 79.1 | schematic, pm2 |
+| input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | schematic estimate, noise |
+| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 3.78 | 6.88 | 5.02 | 2.52 | extracted, cm |
+| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.14 | 4.52 | 3.33 | 2.09 | extracted, cm |
+| INT1 / INT2 common-mode peak, every time point of cycles 16-32, mV | (20) | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | extracted, cm |
+| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | -106.7 | -106.8 | -107.0 | extracted, cm |
+| power from all inputs, mW | <= 0.4 | 0.127 | | | | extracted, power |
 
-The runs are `signoff sim signoff/stiloop.toml BENCH --corner CORNER`, and for the whole-circuit
-benches (cm, power, step, offset) `.ci/run` in a clean clone (`signoff run
-signoff/stiloop.toml`). The noise figure is an estimate: ngspice's .noise of the phi2 network
-with the detector, plus the switched-capacitor terms computed from the .noise OTA input noise
-and the measured switched capacitance at the corner's temperature (architecture, section 3);
-ngspice has no periodic noise analysis.
+The controller (rtl/stiloop_cal.sv), in the same run: its self-checking bench around the loop
+model and the reset test in Icarus, failures 0, checks 677, unknown outputs 0 (ctrl); through the
+stock OpenROAD flow of ihp-sg13g2, routed with 0 violations, setup slack 1950.7 / 1951.4 ns and
+hold slack 0.330 / 0.080 ns at the slow (1.08 V, 125 C) / fast (1.32 V, -40 C) Liberty with a
+5% derate (flow, OpenSTA on the routed block with its parasitics). INT1's drawn cells in
+`signoff run signoff/int1.toml`, the same run: DRC zero, LVS match (ota1 49, int1sc 28, trim 121
+devices), pm_ota1 84.6 deg at worst on the extraction.
+
+The noise figure is an estimate: ngspice's .noise of the phi2 network with the detector, plus the
+switched-capacitor terms computed from the .noise OTA input noise and the measured switched
+capacitance at the corner's temperature (architecture, section 3); ngspice has no periodic noise
+analysis. The model's parameters come from block runs (benches/blockchar.py: INT1 into INT2 for
+18.5 cycles, each OTA's gain over its swing, one comparator's thresholds after each decision, the
+noise bench's terms) that each sndr, step and cal run makes at its own corner and sample
+(docs/design-notes/model.md); the cal figures are docs/design-notes/calibration.md's.
+
+## Curves
 
 ![step](plots/step_tt.png)
 
-0 -> 60 nA step at tt_1p20V_27C (schematic, the step bench of the clean-clone CI run, plotted by
-benches/plot_step.py): INT1's and INT2's differential outputs, and the bitstream's 16-cycle
-centred mean in amps of input with the two windows; the row reads window 2 less window 1, each
-corrected by C_int1's charge at its ends.
+0 -> 60 nA step at tt_1p20V_27C (extracted, whole circuit: the step bench of the CI run above,
+plotted by benches/plot_step.py from its run folder): INT1's and INT2's differential outputs, and
+the bitstream's 16-cycle centred mean in amps of input with the two windows; the row reads window
+2 less window 1, each corrected by C_int1's charge at its ends.
+
+![spectrum](plots/spectrum_ss_1p08V_85C.png)
+
+Spectrum of the model's bitstream at ss_1p08V_85C, the SNDR row's worst corner (model on block
+runs with INT1 extracted: the sndr bench of the CI run above, plotted by benches/plot_sndr.py):
+-6 dBFS at 984.375 Hz, Hann window, 16,384 points after 1,024 of settling; the shaped noise rises
+at 40 dB a decade above the band.
+
+![calibration](plots/cal_trace_tt_1p20V_27C.png)
+
+The power-up trim search at tt_1p20V_27C, mismatch sample 1 (model on block runs with INT1
+extracted, with the controller's RTL in Icarus: the cal bench of the CI run above, plotted by
+benches/plot_cal.py): the trial code of each cycle, the net current it leaves (5 nA of dark
+current plus the trim's measured current at that code), and the bitstream's mean over each
+448-cycle window; ready on cycle 2,324 with code -5 and -0.20 nA left.
 
 ![start-up](plots/startup_tt.png)
 
-Start-up at tt_1p20V_27C (the cm bench of 2026-12-23 on this circuit, schematic with INT1's
-cells extracted, run folder build/a0_cm, plotted by benches/plot_cm.py): the output common modes of both integrators and the summing nodes' common
-mode from the supply ramp through rst release (dashed) to cycle 32,
-and INT2's differential output with the first strobe after rst (dotted lines: one DAC2 packet).
-The spikes are the switched-capacitor transfers and the comparator's strobe at the clock edges:
-up to 7.4 mV for INT1 and 12.6 mV for INT2 at this corner, 7.2-10.1 and 12.3-13.0 mV over the
-four corners (design review L4, mended: docs/design-notes/cm-peak.md); the cm rows read the
-settled value at the end of each phase.
+Start-up at tt_1p20V_27C (the cm bench of 2026-12-23 on this circuit, extracted INT1, run folder
+build/a0_cm, plotted by benches/plot_cm.py; the CI run above reads the same cm figures to the last
+digit): the output common modes of both integrators and the summing nodes' common mode from the
+supply ramp through rst release (dashed) to cycle 32, and INT2's differential output with the
+first strobe after rst (dotted lines: one DAC2 packet). The spikes are the switched-capacitor
+transfers and the comparator's strobe at the clock edges (design review L4, mended:
+docs/design-notes/cm-peak.md); the cm rows read the settled value at the end of each phase.
 
-Block figures (schematic, the blocks' own benches, docs/design-notes/):
+![INT1 layout](plots/int1_layout.png)
+
+INT1 as drawn by layout/int1.py (klayout.db on the kit's PCells): ota1, int1sc (C_int1, DAC1 and
+the resets) and trim, with the wires between them in int1's top cell (docs/design-notes/layout.md).
+
+![controller layout](plots/stiloop_cal_layout.png)
+
+The calibration controller routed by the stock OpenROAD flow of ihp-sg13g2 (flow/run.py,
+docs/design-notes/flow.md).
+
+## Block figures
+
+Schematic, the blocks' own benches (docs/design-notes/ has the tables and runs), except where a
+row names the extraction:
 
 | block | figure | result | run |
 |---|---|---|---|
@@ -99,17 +173,27 @@ Block figures (schematic, the blocks' own benches, docs/design-notes/):
 | trim | t4 (nominal -16 nA) | -15.83 to -15.99 nA | int1_packet |
 | trim | code 0 | -0.003 to -0.010 nA | int1_packet |
 | trim | DNL at the -16/+15 carry | 0.004 LSB (tt) | int1_packet |
+| trim, extracted | steps t0 / t3 / t4 over the four corners (the model's block runs, no mismatch, CI run above) | 1.025-1.049 / 8.194-8.312 / -16.281 to -16.502 nA | sndr (char_int) |
 | comparator | decision time at 1 mV (budget 10 ns) | 0.56-2.30 ns | comp_char |
 | comparator | offset sigma, 32 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 7.0 mV | comp_char --samples 32 (build/a0_compmc32) |
+| comparator | hysteresis of one instance, 8 samples at tt_1p20V_27C | -0.0625 ... +0.125 mV (offsets -10.4 ... +13.2 mV) | make comp-mc (char_comp) |
 | clkgen | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
 | clkgen | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
-| tgate | on-resistance, worst over 0.15-1.0 V | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
+| tgate | on-resistance, worst over 0.15-1.0 V (budget 5 kOhm, missed: signoff/pending) | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
 | tgate | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
-| tgate | charge injection into a summing node held by OTA1 (budget 1 fC) | 0.62-0.78 fC | tgate_char |
-| tgate | leakage into a summing node, open, both sides at 0.3 V (budget 10 pA at 85 C) | 12.2 pA at ss_1p08V_85C (missed), 0.17-3.8 pA elsewhere | tgate_char |
+| summing-node switch (nsw) | injection into a summing node held by OTA1 (budget 1 fC) | -0.48 to -0.93 fC | tgate_char |
+| summing-node switch (nsw) | leakage into a summing node, open (budget 10 pA at 85 C) | 0.001-0.023 pA | tgate_char |
 
-Known limits of this cut: OTA1's DC gain misses its 60 dB budget at tt and ss_1p08V_85C (a gain
-boost of the NMOS cascodes is the planned fix; the leak it leaves puts the noise-shaping zero near
-8 Hz); the step at ff_1p32V_m40C reads 66.6 nA, 1.4 nA inside its limit,
-because I_FS follows the MIM capacitance; the whole-circuit transient needs a tight solver
-setting, about 16 CPU-minutes a step run (docs/design-notes/benches.md).
+## Known limits
+
+- OTA1's DC gain misses its 60 dB budget at ss_1p08V_85C (58.2 dB extracted, model block run);
+  the leak it leaves, 1.9e-4 a cycle, is far below the loop's 0.0245 at 1 kHz and does not move
+  the SNDR (docs/design-notes/model.md).
+- The step at ff_1p32V_m40C reads 66.08 nA, 1.9 nA inside its limit, because I_FS follows the MIM
+  capacitance (0.908 of typical there; design review R10, M5).
+- The unit tgate's on-resistance misses the architecture's 5 kOhm budget near mid-rail at the
+  slow corners (signoff/pending, tgate_ron_budget); the switches still settle their capacitors
+  within the phase.
+- The whole-circuit transient costs about 1 s of CPU a simulated us; CI takes 55.6 minutes on 8
+  cores and about 347 CPU-minutes, over its 45 minutes and 220 CPU-minutes (signoff/pending,
+  ci_budget).

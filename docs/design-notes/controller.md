@@ -139,7 +139,10 @@ None found by the bench in the RTL as committed. The bench's first run stopped o
 
 ## Open
 
-- The cal rows (residual_after_cal, ready_cycle) need the full model and its cal bench: the
-  search at every corner with 8 samples, against leak, clipping, comparator offset and
-  hysteresis, noise and the trim steps measured at the corner (design review R1, R2 and R7).
-- The stretch residual (+/-0.8 nA): not aimed at; the worst bench case reads 0.703 nA.
+- The cal rows (residual_after_cal, ready_cycle) now run against the full model at every corner
+  with 8 samples, in the cal bench (benches/cal.py, tb/cal_model.py;
+  docs/design-notes/calibration.md), with leak, clipping, the comparator's offset and
+  hysteresis, noise and the trim steps measured at the run's corner and sample; this bench stays
+  the controller's own check on the loop model.
+- The stretch residual (+/-0.8 nA): not aimed at in the search; the worst case of this bench
+  reads 0.703 nA, and the cal bench's 32 samples -0.60 ... +0.64 nA (calibration note).
