@@ -24,21 +24,26 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 
 ## Results
 
-From `.ci/run` in a clean clone of commit 39fd2e2 on 2026-12-24 (green, SIGNOFF OPEN), unless a
-row names another run; the transistor figures are the same to the last digit as in the clean-clone
-runs of d89df06 and 416ac63 (the circuit has not changed since d89df06). "extracted" marks a figure simulated with INT1's three drawn cells (ota1,
+From `.ci/run` in a clean clone of commit c605469 on 2026-12-24 with an empty HOME (green: 133
+tests passed, SIGNOFF PASS for signoff/int1.toml and for signoff/stiloop.toml, every row met and
+the three planted faults caught), unless a row names another run; the transistor figures are the
+same to the last digit as in the clean-clone runs of d89df06 and 39fd2e2 (the circuit has not
+changed since d89df06). "extracted" marks a figure simulated with INT1's three drawn cells (ota1,
 int1sc, trim) from their extraction and the other blocks from their schematics, which is how
 signoff/stiloop.toml simulates every row since INT1 is drawn; "schematic" marks all blocks from
-their schematics. The whole-circuit benches (step, offset, cm, power) are chained transients of
-the whole modulator (benches/loop.py). The limits are the specification's; "open" marks a row
-that is not met or not built yet, and every such row stands in `signoff/pending` with its reason.
+their schematics; "model" marks model/modulator.py on parameters from block runs (INT1 extracted)
+at the same corner and sample. The whole-circuit benches (step, offset, cm, power) are chained
+transients of the whole modulator (benches/loop.py). The limits are the specification's; what is
+not met stands in `signoff/pending` with its reason (today: the CI time, and two budgets of the
+architecture that are not rows of the specification: the tgate's on-resistance and the drawn
+trim's DNL at the -1/0 carry).
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
 | step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.55 | 54.16 | 54.21 | 66.08 | extracted, whole circuit |
 | offset.offset_na (5 nA dark current, trim 0), 8 mismatch samples a corner | +/-15 nA | 4.86-5.11 | 4.85-5.12 | 4.85-5.14 | 5.39-5.66 | extracted, whole circuit |
 | offset.offset_actual_na (project row: I_FS and C_int1 at the corner's capacitance) | +/-15 nA | 4.86-5.11 | 4.85-5.12 | 4.85-5.14 | 4.86-5.09 | the same runs |
-| pm1.pm_deg (OTA1 phase margin; also int1.toml's pm_ota1) | >= 55 deg | 85.1 | 85.6 | 87.3 | 84.6 | extracted |
+| pm1.pm_deg (OTA1 phase margin; also int1.toml's pm_ota1) | >= 55 deg | 85.1 | 85.6 | 87.2 | 84.6 | extracted |
 | pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 61.9 | 68.2 | 76.7 | 57.2 | extracted (schematic: 54.6 at ff_1p32V_m40C, docs/design-notes/layout.md) |
 | pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 102.3 | 101.7 | 108.6 | 104.0 | schematic |
 | pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.1 | 79.2 | 85.0 | 79.1 | schematic |
@@ -47,18 +52,26 @@ that is not met or not built yet, and every such row stands in `signoff/pending`
 | cm.int2_cm_err_mv | <= 20 mV | 3.14 | 4.52 | 3.33 | 2.09 | extracted, whole circuit |
 | cm peak, every time point of cycles 16-32, int1 / int2 (design review L4) | 20 mV | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | extracted, whole circuit |
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
-| step.agreement_na (model against transistors) | <= 2 nA | 0.009 | 0.035 | 0.021 | 0.010 | model (model/modulator.py, parameters from the run's own block runs) against the step above; model step 59.557 / 54.194 / 54.235 / 66.094 nA |
+| step.agreement_na (model against transistors) | <= 2 nA | 0.009 | 0.035 | 0.022 | 0.010 | model (model/modulator.py, parameters from the run's own block runs) against the step above; model step 59.557 / 54.195 / 54.235 / 66.094 nA |
+| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 82.23 | 80.27 | 82.74 | 81.52 | model on block runs at the corner (INT1 extracted), docs/design-notes/model.md |
+| cal.residual_na (residual after the power-up trim search, 5 nA dark current), 8 mismatch samples a corner | +/-1.5 nA (stretch +/-0.8) | -0.20 ... -0.01 | -0.60 ... +0.62 | +0.42 ... +0.64 | -0.58 ... +0.53 | model with the controller's RTL in Icarus (benches/cal.py), block runs at the corner and sample, docs/design-notes/calibration.md |
+| cal.ready_cycle, 8 samples | <= 2,560 | 2,324 | 2,324 | 2,324 | 2,324 | the same runs |
+| cal.residual_r7_na (net offset at +12 and -12 nA, the worse; project row residual_r7 at ff) | +/-1.5 nA | +0.48 ... +0.69 | +0.52 ... +0.77 | -0.61 ... +0.78 | +0.29 ... +0.32 | the same runs (design review R7) |
 | ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners (docs/design-notes/controller.md) |
 | flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.7 / 0.330 | - | - | - | routed block, stock ORFS ihp-sg13g2 flow, OpenSTA with RCX parasitics (docs/design-notes/flow.md) |
 | flow.setup_slack_fast_ns / hold_slack_fast_ns (fast Liberty 1.32 V -40 C) | >= 0 / >= 0 | 1951.4 / 0.080 | - | - | - | the same run |
 | flow.route_violations | 0 | 0 | - | - | - | the same run |
-| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 80.24 | 81.34 | 81.53 | 83.94 | model on block runs at the corner (INT1 extracted), docs/design-notes/model.md |
-| cal rows (residual_na, ready_cycle) | see the specification | open | open | open | open | the cal bench (model with the controller) is not built yet |
+
+The planted faults, caught in the same run (faults: 3 of 3 in signoff/stiloop.toml, 1 of 1 in
+signoff/int1.toml): OTA2's Miller capacitors a decade short (pm_ota2: -2.9 and -6.1 deg at
+ff_1p32V_m40C and ss_1p08V_m40C), DAC2's capacitors 5.69 um square for 7.69 um (the model's
+SNDR: 56.28 / 55.61 / 56.99 / 57.92 dB at the four corners, docs/design-notes/calibration.md),
+the controller's trim MSB not inverted (ctrl: 131 failures), and the trim's shorted dummy left
+on t0's group (int1's LVS); each from its run folder under build/signoff/*/faults.
 
 `signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
-match in ota1 (49 devices), int1sc (28) and trim (121); wiring 1,149 / 625 / 1,126 fF; areas
-21,754 / 33,488 / 11,459 um^2; pm_ota1 84.6 deg at worst; the planted layout fault (the trim's
-shorted dummy left on t0's group) caught by LVS.
+match in ota1 (49 devices), int1sc (28) and trim (121); areas 21,754 / 33,488 / 11,459 um^2;
+pm_ota1 84.6 deg at worst; the planted layout fault caught by LVS.
 
 INT1's largest swing a side in the step runs (design review R8): 143-201 mV (x1_peak_mv, the
 same run). The step reads 54.2 nA at the slow corners and 66.1 nA at ff_1p32V_m40C because
@@ -67,7 +80,10 @@ I_FS and the trim track the MIM capacitance (1.1x and 0.9x of nominal), as the s
 
 Block figures (schematic, the blocks' own benches; docs/design-notes/ has the tables and runs):
 INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
-at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); OTA1 A0
+at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); on the
+extraction (the model's block runs in the CI run of c605469) 1.025-1.049 nA a unit and the carry
+at -0.109 to -0.144 LSB over the four corners, over the architecture's 0.1 LSB (design review M3,
+signoff/pending trim_dnl_carry); OTA1 A0
 58.0-63.1 dB (pm1 above, extracted; the 60 dB budget is missed at ss_1p08V_85C); comparator
 decision of 1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char, docs/design-notes/cm-peak.md);
 clock non-overlap 20-53 ns (clkgen_char).
@@ -102,9 +118,12 @@ working comparator makes (a latch that the solver flipped), it goes back a cycle
 stretch again at a tighter setting. The chain prints the cycle it has reached after each piece,
 and the bench prints its piece, restart and retry counts and CPU seconds; a chain that cannot be
 completed, or a window that still holds such a decision, gives no figure.
-docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 55.8 minutes
-on 8 cores and 225.1 CPU-minutes in its last clean-clone run (commit 39fd2e2, with another CI run
-beside it for its first 20 minutes), over both of its limits, 45 minutes and 220 CPU-minutes (signoff/pending, ci_budget; benches.md section 9).
+docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 55.6 minutes
+on 8 cores and 347 CPU-minutes in its last clean-clone run (commit c605469, the machine otherwise
+idle but for a few minutes of plotting), over both of its limits, 45 minutes and 220
+CPU-minutes (signoff/pending, ci_budget; benches.md section 9): step 130 CPU-minutes (the step at
+ff_1p32V_m40C 3,088 s of CPU with 32 decision retries, the critical path), offset 154 (32 runs of
+241-453 s), cal 34 (32 runs), cm 11, sndr 4, power 3.
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken

@@ -7,15 +7,15 @@ them.
 
 | finding | what covers it | result |
 |---|---|---|
-| R1 early search windows cannot resolve their bits | controller bench (the RTL, rtl/stiloop_cal.sv, in Icarus, driven cycle by cycle by the loop model, model/loop.py; `signoff sim signoff/stiloop.toml ctrl`): five windows of 448 cycles after 16 of settling and a half-LSB threshold; 27 cases with the net offset at each trial point (0, +/-1, +/-2, +/-4, +/-8 nA) and 0.3 nA to either side of it, and 11 at and beyond both ends of the range (+16, +16.3, +15.7, -14.7, -15, -15.3, -16, +/-20, +/-40 nA), on the trim steps measured at tt_1p20V_27C (int1_packet), 0.1 nA rms of input noise a cycle; each case also checks every trial code against a reference search of the same bits; cal runs of the full model at every corner | controller bench met (model, not transistors): failures = 0, checks = 677, unknown_outputs = 0 over its 87 cases (`signoff sim signoff/stiloop.toml ctrl` on a clean copy of commit d4f5312, 2026-12-23; RTL in Icarus 13.0 with cocotb 2.1.0; no corner enters it); the 27 trial-point cases end with -0.331 ... +0.703 nA of net current (worst r1_+2-0.3: code -1 instead of -2: the last trial left +0.70 nA, inside the decision's spread of about 0.35-0.95 nA, docs/design-notes/controller.md), the six end cases within the trim's reach with -0.400 ... +0.397 nA, the five beyond it at the end code (+15 or -16); ready on cycle 2,324 in every case (limit 2,560). Open: the cal bench (the full model, with leak, clipping, comparator offset and hysteresis, noise and the trim steps measured at its corner, and the controller, at every corner with 8 samples; rows residual_after_cal and ready_cycle, signoff/pending) is not built, so nothing yet runs the search against anything but the loop model |
-| R2 offset-binary search into a two's-complement trim | trim port two's complement (t4 = -16 units) in cells/trim.spice; int1_packet reads each bit's step; controller drives {~ob[4], ob[3:0]} (rtl/stiloop_cal.sv); controller bench: each of five trim tables (nominal, measured at tt_1p20V_27C, both capacitor corners, steps off by 0.1 LSB) read code by code through the loop model, one check for each of the 31 steps of each (155 checks), net offsets of -3 and +3 nA, and 32 cases that each need one of the codes -16 ... +15; planted fault cal_trim_msb_not_inverted (tests/faults: trim = ob, bit 4 not inverted) on a patched copy | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic). Controller bench met (model; the R1 run, commit d4f5312): every step of the 32 codes rises in the model, 0.995-1.004 nA (nominal), 0.988-0.998 nA (measured at tt), 0.895-0.904 and 1.095-1.104 nA (capacitor corners), 0.895-1.102 nA (0.1 LSB steps); -3 nA ends at code +3 with -0.024 nA and +3 nA at code -3 with +0.015 nA; each of the 32 code cases ends at its own code (-0.297 ... +0.297 nA). The planted fault is caught: the same command on a copy of d4f5312 with the patch applied gives failures = 131 (44 residual and 87 search checks), checks = 677, unknown_outputs = 0; as the review's failing case says, -3 nA ends at code -1 leaving -3.997 nA, and all 42 cases with a negative offset end at code -1. `signoff run --only faults` was not run. Open: the cal bench at every corner (as R1) |
+| R1 early search windows cannot resolve their bits | controller bench (the RTL, rtl/stiloop_cal.sv, in Icarus, driven cycle by cycle by the loop model, model/loop.py; `signoff sim signoff/stiloop.toml ctrl`): five windows of 448 cycles after 16 of settling and a half-LSB threshold; 27 cases with the net offset at each trial point (0, +/-1, +/-2, +/-4, +/-8 nA) and 0.3 nA to either side of it, and 11 at and beyond both ends of the range, on the trim steps measured at tt_1p20V_27C, 0.1 nA rms of input noise a cycle; each case also checks every trial code against a reference search of the same bits. The cal bench (benches/cal.py, tb/cal_model.py): the RTL around the full model (model/modulator.py) on block runs at each corner and mismatch sample, 8 samples at each of the four corners, in CI | done. Controller bench (model/loop.py): failures 0, checks 677, unknown_outputs 0 over its 87 cases (commit d4f5312, and again in the clean-clone CI run of c605469); the trial-point cases end with -0.331 ... +0.703 nA (docs/design-notes/controller.md). Cal bench in the clean-clone CI run of c605469 (model with the controller's RTL, block runs with INT1 extracted): residual_na -0.60 ... +0.64 nA over the 32 samples of the four corners (limit 1.5, stretch 0.8), ready on cycle 2,324 in every run (limit 2,560) (docs/design-notes/calibration.md) |
+| R2 offset-binary search into a two's-complement trim | trim port two's complement (t4 = -16 units) in cells/trim.spice; int1_packet reads each bit's step; controller drives {~ob[4], ob[3:0]} (rtl/stiloop_cal.sv); controller bench: five trim tables read code by code through the loop model (155 step checks), net offsets of -3 and +3 nA, and 32 cases that each need one of the codes -16 ... +15; planted fault cal_trim_msb_not_inverted (trim = ob, bit 4 not inverted); the cal bench with the measured trim table of each corner and sample | done: each bit's step at the four corners 0.990-0.999 nA a unit on the schematic (int1_packet), 1.025-1.049 nA on the extraction (the model's block runs, CI run of c605469), rising across the carry everywhere (but see M3 for its size); controller bench (commit d4f5312 and the CI run of c605469): every step of the 32 codes rises in the model, -3 nA ends at code +3 with -0.024 nA and +3 nA at code -3 with +0.015 nA; the planted fault is caught in the CI run of c605469 (faults 3 of 3; ctrl: 131 failures); the cal bench's searches end at negative codes (-4 ... -6) for the +5 nA of dark current, and at -10 ... -13 and +10 ... +13 for R7's +12 and -12 nA, at every corner and sample (calibration note) |
 | R3 offset bench ran INT1 open loop | offset bench closes the whole loop (trim 00000) and reads I_FS mean(y) + C_int1 dv1 / (32 T_s) (benches/loop.py offset), in CI; one recorded run with 17 nA of dark current outside CI (benches/blocks.toml offset17, make records) | met in CI: 4.85-5.66 nA with 5 nA of dark current over the 32 samples of the four corners (.ci/run in a clean clone of d89df06, INT1 extracted); the 17 nA recorded run (`make records`: offset17, ss_1p08V_m40C, 2 mismatch samples, on commit 7371d56, schematic) reads 16.91 and 17.00 nA (offset_na; 15.37-15.45 with the nominal I_FS and C_int1, cap_scale 1.10) and fails the +/-15 nA row, as it must: done |
-| R4 OTA1 noise sampled by the switched capacitors | benches/noise.sp prints each term: OTA noise on C_sw, OTA noise on the input capacitance, DAC1 and trim kT/C, from .noise and the measured C_sw at the corner's temperature | done: 0.044-0.062 pA/rtHz at the four corners, each term printed (noise, schematic estimate); the model (model/modulator.py) injects the same four terms from a seeded generator, the noise deck run again by each sndr and step run at its own corner: white 0.042-0.059 and capacitive 0.012-0.017 pA/rtHz, sndr 80.24-83.94 dB at the four corners (sndr, model, INT1's cells extracted, commit 0c4918f; docs/design-notes/model.md) |
+| R4 OTA1 noise sampled by the switched capacitors | benches/noise.sp prints each term: OTA noise on C_sw, OTA noise on the input capacitance, DAC1 and trim kT/C, from .noise and the measured C_sw at the corner's temperature; the model injects the same four terms from a seeded generator, the noise deck run again by each sndr, step and cal run at its own corner and sample | done: 0.044-0.062 pA/rtHz at the four corners, each term printed (noise, schematic estimate, CI run of c605469); the model's white 0.042-0.059 and capacitive 0.012-0.017 pA/rtHz, sndr 82.23 / 80.27 / 82.74 / 81.52 dB at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (sndr, model, INT1 extracted, CI run of c605469); under mismatch the terms move by under 0.2% (docs/design-notes/model.md) |
 | R5 trim phases against the 1 nA step | trim switching rule of the architecture (phi1 to one fixed reference, crossed for the -16 group; phi2 reference chosen by the bit); benches/int1_packet.sp at every corner: each bit's step, code 0, and the -16/+15 carry | done for the trim: each bit's step at the four corners 0.990-0.999 nA a unit (t4 -15.83 to -15.99 nA), code 0 within 0.010 nA of zero, -1 code at -0.996 nA (tt), so monotonic across the carry (int1_packet, schematic) |
 | R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of d89df06, INT1 extracted): INT1 3.78 / 6.88 / 5.02 / 2.52 mV and INT2 3.14 / 4.52 / 3.33 / 2.09 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
-| R7 trim step and reach move with the capacitor corners | cal runs at ff with the offset at both ends of +/-12 nA | open: the cal bench (the model with the controller at every corner) is not built yet; the controller bench runs +/-12 nA with the trim table scaled by 0.9 and 1.1 through model/loop.py (`signoff sim signoff/stiloop.toml ctrl`, docs/design-notes/controller.md), which is the loop model, not the cal row's run |
+| R7 trim step and reach move with the capacitor corners | cal runs with the net offset at both ends of +/-12 nA: the cal bench's r7_pos and r7_neg power-ups at every corner and sample, the project's row residual_r7 (+/-1.5 nA) at ff_1p32V_m40C with 8 samples | done: residual_r7_na +0.29 ... +0.32 nA at ff_1p32V_m40C over 8 samples (codes -13 and +13; code -16 reaches -14.9 ... -15.1 nA of input current there), -0.61 ... +0.78 nA at the other three corners (cal, model with the controller's RTL, block runs with INT1 extracted, the clean-clone CI run of c605469; docs/design-notes/calibration.md) |
 | R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 173.7 / 180.9 / 142.8 / 201.3 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone of d89df06, INT1 extracted), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
-| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of d89df06, INT1 extracted, took 58.8 minutes on 8 cores and 241 CPU-minutes, over both limits (45 minutes; 220 CPU-minutes for 110 on 2 cores); offset 127 CPU-minutes (32 runs, 202-373 s each), step 97.5 (1,056-1,217 s at three corners, 2,506 s at ff_1p32V_m40C with 32 decision retries), cm 11, power 2.5; the extraction doubled a Newton iteration's device load (one device a finger), drawing fewer, wider fingers took back about a third of it (docs/design-notes/benches.md section 9, layout.md); signoff/pending ci_budget |
+| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of c605469 (the cal bench in) took 55.6 minutes on 8 cores and 347 CPU-minutes, over both limits (45 minutes; 220 CPU-minutes for 110 on 2 cores): offset 154 CPU-minutes (32 runs, 241-453 s each), step 130 (1,405-1,608 s at three corners, 3,088 s at ff_1p32V_m40C with 32 decision retries, the critical path), cal 34 (32 runs, 54-81 s of block runs and 2-4 s of loop each), cm 11, sndr 4, power 3; earlier: d89df06 58.8 minutes and 241 CPU-minutes, 39fd2e2 55.8 and 225.1; signoff/pending ci_budget |
 | R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.08 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone of d89df06, INT1 extracted); the packet there 350.1/350.6 fC against 351.6 (int1_packet, schematic, before the trim change, not rerun at ff) |
 | L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step completes at the four corners and reads 59.55 nA at tt_1p20V_27C (57-63; .ci/run in a clean clone of d89df06, INT1 extracted); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
 | L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9); with INT1 extracted CI misses its time again (R9): fewer, wider fingers in the drawn cells (365 MOSFETs in the whole circuit against 447) are the fourth attempt; open (signoff/pending ci_budget) |
@@ -28,8 +28,24 @@ them.
 | L9 test switch in the product | model/ideal.py feedback argument | done: the argument is gone; tests/test_measure.py builds its own swapped-sign loop (swapped_sign_stream), which check_feedback and window_reading still refuse |
 | L10 stand-in loads, unmeasured switch figures | pm2 and int2_step load INT2 with cells/comp.spice (strobe low in pm2's phi2; strobed as clkgen strobes it in int2_step, through 200 Ohm) and its dacdrv; tgate_char measures an open tgate's leakage and its injection into a summing node held by OTA1 in INT1's network | pm2 within 0.1 deg of the stand-in's (7 kOhm); int2_step: gains, steps and settling unchanged, but the comparator's kickback moves x2's common mode by 10.9-30.4 mV (cm_err_strobe_mv), cm_err_mv 22.4-31.6 mV (was 15.7-24.9) at 7 kOhm (docs/design-notes/int2.md failure 6); a unit tgate's leakage at ss_1p08V_85C was 12.2 pA into the summing node against 10 pA; mended by single NMOS switches (cells/nsw.spice) on the summing nodes: 0.001-0.023 pA at the four corners, injection into the held summing node -0.48 to -0.93 fC (budget 1 fC; tgate_char, docs/design-notes/comp-clkgen.md, last section) |
 | Second review, case 1: the offset row read 9% low at the slow corners | benches/loop.py offset prints offset_na as the reading further from zero of two: nominal I_FS and C_int1, and both scaled by the corner's MIM capacitance per area (read from the kit's cap_carea in the run); tests/test_measure.py checks the choice in both orders and signs; the project's row offset_actual_capacitance holds offset_actual_na to the same limit | met in CI: offset_actual_na 4.85-5.14 nA over the 32 samples (.ci/run in a clean clone of d89df06, INT1 extracted) |
+| M1 the decision check keeps a rerun only when it agrees with the expected bit | a rerun on one fixed tight setting whose result is kept, x2 read at the comparator's gates, and a recorded agreement run of the main setting against the tight one on seeded unflagged cycles | open: not built; the chain (benches/chain.py) still retries a flagged stretch on chgtol 1 fC, then on gear, and keeps the first result that matches sign(x2). In the clean-clone CI run of c605469 it made 56 reruns (32 in the step at ff_1p32V_m40C, 5 in the step at ss_1p08V_85C, 1 in cm at ff_1p32V_m40C, 18 over 14 offset samples), and the step at ff_1p32V_m40C is CI's critical path (3,088 s of CPU) |
+| M2 the model's comparator hysteresis came from two comparators | benches/char_comp.sp: both thresholds on one instance (a set-up strobe of +60 mV, then the test; a set-up strobe of -60 mV, then the test, in each run of the search); `make comp-mc` (char_comp with 8 samples at tt_1p20V_27C, benches/blocks.toml); every cal and sndr run takes its sample's comparator from that one instance | done: 8 samples at tt_1p20V_27C read offsets -10.44 ... +13.19 mV and hysteresis -0.0625 ... +0.125 mV against the nominal run's -0.0625 mV (the search's step is 0.125 mV), where the two copies read -5.31 ... +9.56 mV (make comp-mc and the sndr runs of build/sndr_mc_tt, commit f69d03e, schematic comparator; docs/design-notes/model.md); in the CI run of c605469 the cal bench's 32 samples read hysteresis within +/-0.125 mV (calibration note) |
+| M3 the drawn trim breaks its DNL budget at the carry | trim steps and DNL at every code on the extracted INT1 at every corner | open: not mended; the model's block runs of the CI run of c605469 (char_int, INT1 extracted, no mismatch) read the carry from -1 to 0 at -0.123 / -0.109 / -0.120 / -0.144 LSB at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C against 0.1, every other step within it; signoff/pending trim_dnl_carry. The cal rows hold with it (the search ends within half a step plus its spread) |
+| M4 OTA1's common-mode margin at ff rests on extraction parasitics | pm1 at the four corners and the crossings, schematic and extracted, aiming at 60 deg on the schematic | open: not mended; pm_cm_deg 57.2 deg at ff_1p32V_m40C on the extraction (CI run of c605469, row pm_ota1_cmfb >= 55 met) and 54.6 deg on the schematic (docs/design-notes/layout.md) |
+| M5 the step at ff is all capacitor corner | not a fault; its exposure is M1 | 66.08 nA at ff_1p32V_m40C (CI run of c605469), 60 / 0.908 within 0.9% |
+| M6 INT1's top cell is drawn but no check covers it | a configuration of kind analog listing int1's top cell, with a row on it; the wire loads written from the extraction by a committed generator; a planted top-cell fault | open: not built; signoff/int1.toml signs off the three leaf cells, and cells/int1.spice's wire loads are still typed from one extraction; make int1-drc runs the kit's DRC on the top cell outside CI |
+| M7 the main job is silent and mislabels its plot | make demo showing the chain's cycle while it runs; the plot naming its source from the run | half done: benches/plot_step.py (and the new spectrum and calibration plots) now name the cells that the run took from their extraction, read from the run's cells.spice (docs/plots/step_tt.png from the CI run of c605469: "ota1, int1sc, trim extracted"; tests/test_cal.py); open: make demo still prints nothing while the chain runs |
 
 ## Runs
+
+The clean-clone run behind most figures now: `.ci/run` in a clean clone of commit c605469 with an
+empty HOME, 2026-12-24: 133 tests passed, SIGNOFF PASS for signoff/int1.toml and for
+signoff/stiloop.toml (25 of 25 rows met, faults 3 of 3), 55.6 minutes on 8 cores and 347
+CPU-minutes (R1, R2, R4, R7, R9, M1, M3-M5, M7). The cal tables of docs/design-notes/calibration.md
+are from `make cal` at each corner on commit 157a3a0 (the same figures as the CI run to the last
+digit where both printed them).
+
+Earlier runs:
 
 All from the project root, schematic, on 2026-12-23:
 
