@@ -234,7 +234,8 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   cores and 347 CPU-minutes. The cal bench's 32 runs cost 34 CPU-minutes (block runs 54-81 s a
   run, the loop with the controller's RTL 2-4 s); the rest grew against 39fd2e2's 225 with no
   change in the circuit or the chain: offset 154 CPU-minutes (127 before), step 130 (97.5), for
-  the same decision retries (56 in all, 32 of them in the step at ff_1p32V_m40C). Signoff now
+  56 decision retries in all, 32 of them in the step at ff_1p32V_m40C (the design review's CI
+  run of the landed main, 75.5 minutes and 304 CPU-minutes, also counted 56). Signoff now
   starts the step runs first, so the four steps and four offset runs shared the 8 cores from
   the start, and each whole-circuit run took more CPU seconds for the same work (the step at
   tt_1p20V_27C 1,405 s against 1,056-1,217 s in d89df06's run, 26 pieces and 3 restarts in
