@@ -240,4 +240,7 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   the start, and each whole-circuit run took more CPU seconds for the same work (the step at
   tt_1p20V_27C 1,405 s against 1,056-1,217 s in d89df06's run, 26 pieces and 3 restarts in
   both); the wall time is that of the step at ff_1p32V_m40C. Not an attempt at the limits; the
-  levers above stand.
+  levers above stand. The next clean-clone run, of 96e3ccc (docs, plot labels and a test after
+  c605469; every figure and retry count the same), took 46.5 minutes and 284 CPU-minutes: offset
+  125, step 105 (the step at ff_1p32V_m40C 2,575 s against 3,088), cal 28. The same work costs
+  some 20% more or less CPU from one run to the next on this machine.
