@@ -118,11 +118,12 @@ working comparator makes (a latch that the solver flipped), it goes back a cycle
 stretch again at a tighter setting. The chain prints the cycle it has reached after each piece,
 and the bench prints its piece, restart and retry counts and CPU seconds; a chain that cannot be
 completed, or a window that still holds such a decision, gives no figure.
-docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 46.5 minutes
-on 8 cores and 284 CPU-minutes in its last clean-clone run (commit 96e3ccc, which changes only
-docs, plot labels and a test after c605469; every figure the same to the last digit), and 55.6
-minutes and 347 CPU-minutes in the run of c605469 before it, over both of its limits, 45 minutes
-and 220 CPU-minutes (signoff/pending, ci_budget; benches.md section 9). In the run of 96e3ccc:
+docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 42.9 minutes
+on 8 cores and 261 CPU-minutes in its last clean-clone run (commit 8c51f05), 46.5 and 284 in that
+of 96e3ccc, and 55.6 and 347 in that of c605469 (the same code but for docs, plot labels, a test
+and a comment; every figure the same to the last digit in all three): within 45 minutes on 8
+cores in the last run, over the 220 CPU-minutes that 110 minutes on 2 cores allow in all three
+(signoff/pending, ci_budget; benches.md section 9). In the run of 96e3ccc:
 step 105 CPU-minutes (the step at ff_1p32V_m40C 2,575 s of CPU with 32 decision retries, the
 critical path), offset 125 (32 runs of 192-351 s), cal 28 (32 runs), cm 10, sndr 3, power 2.
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`

@@ -194,6 +194,6 @@ row names the extraction:
 - The unit tgate's on-resistance misses the architecture's 5 kOhm budget near mid-rail at the
   slow corners (signoff/pending, tgate_ron_budget); the switches still settle their capacitors
   within the phase.
-- The whole-circuit transient costs about 1 s of CPU a simulated us; CI took 46.5 minutes on 8
-  cores and 284 CPU-minutes (clean clone of 96e3ccc; 55.6 and 347 for c605469), over its 45
-  minutes and 220 CPU-minutes (signoff/pending, ci_budget).
+- The whole-circuit transient costs about 1 s of CPU a simulated us; CI took 42.9 minutes on 8
+  cores and 261 CPU-minutes (clean clone of 8c51f05; 46.5 and 284 for 96e3ccc, 55.6 and 347 for
+  c605469), over its 220 CPU-minutes (signoff/pending, ci_budget).

@@ -15,7 +15,7 @@ them.
 | R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of d89df06, INT1 extracted): INT1 3.78 / 6.88 / 5.02 / 2.52 mV and INT2 3.14 / 4.52 / 3.33 / 2.09 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
 | R7 trim step and reach move with the capacitor corners | cal runs with the net offset at both ends of +/-12 nA: the cal bench's r7_pos and r7_neg power-ups at every corner and sample, the project's row residual_r7 (+/-1.5 nA) at ff_1p32V_m40C with 8 samples | done: residual_r7_na +0.29 ... +0.32 nA at ff_1p32V_m40C over 8 samples (codes -13 and +13; code -16 reaches -14.9 ... -15.1 nA of input current there), -0.61 ... +0.78 nA at the other three corners (cal, model with the controller's RTL, block runs with INT1 extracted, the clean-clone CI run of c605469; docs/design-notes/calibration.md) |
 | R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 173.7 / 180.9 / 142.8 / 201.3 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone of d89df06, INT1 extracted), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
-| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of 96e3ccc took 46.5 minutes on 8 cores and 284 CPU-minutes, and of c605469 (the same code and figures) 55.6 minutes and 347 CPU-minutes, over both limits (45 minutes; 220 CPU-minutes for 110 on 2 cores). In the run of 96e3ccc: offset 125 CPU-minutes (32 runs, 192-351 s each), step 105 (1,096-1,309 s at three corners, 2,575 s at ff_1p32V_m40C with 32 decision retries, the critical path), cal 28 (32 runs, 44-57 s of block runs and 2-4 s of loop each), cm 10, sndr 3, power 2; earlier: d89df06 58.8 minutes and 241 CPU-minutes, 39fd2e2 55.8 and 225.1; signoff/pending ci_budget |
+| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of 8c51f05 took 42.9 minutes on 8 cores and 261 CPU-minutes (step 98, offset 114, cal 26; the step at ff_1p32V_m40C 2,379 s of CPU), of 96e3ccc 46.5 minutes and 284 CPU-minutes, and of c605469 (the same code and figures) 55.6 minutes and 347 CPU-minutes: over 220 CPU-minutes (110 minutes on 2 cores) in all three, within 45 minutes on 8 cores only in the last. In the run of 96e3ccc: offset 125 CPU-minutes (32 runs, 192-351 s each), step 105 (1,096-1,309 s at three corners, 2,575 s at ff_1p32V_m40C with 32 decision retries, the critical path), cal 28 (32 runs, 44-57 s of block runs and 2-4 s of loop each), cm 10, sndr 3, power 2; earlier: d89df06 58.8 minutes and 241 CPU-minutes, 39fd2e2 55.8 and 225.1; signoff/pending ci_budget |
 | R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.08 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone of d89df06, INT1 extracted); the packet there 350.1/350.6 fC against 351.6 (int1_packet, schematic, before the trim change, not rerun at ff) |
 | L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step completes at the four corners and reads 59.55 nA at tt_1p20V_27C (57-63; .ci/run in a clean clone of d89df06, INT1 extracted); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
 | L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9); with INT1 extracted CI misses its time again (R9): fewer, wider fingers in the drawn cells (365 MOSFETs in the whole circuit against 447) are the fourth attempt; open (signoff/pending ci_budget) |
@@ -43,7 +43,8 @@ empty HOME, 2026-12-24: 133 tests passed, SIGNOFF PASS for signoff/int1.toml and
 signoff/stiloop.toml (25 of 25 rows met, faults 3 of 3), 55.6 minutes on 8 cores and 347
 CPU-minutes (R1, R2, R4, R7, M1, M3-M5, M7). The same on commit 96e3ccc (docs, plot labels and a
 test after c605469), the same day: green, SIGNOFF PASS for both, every value of its
-spec/values.csv equal to c605469's, 46.5 minutes and 284 CPU-minutes (R9). The cal tables of docs/design-notes/calibration.md
+spec/values.csv equal to c605469's, 46.5 minutes and 284 CPU-minutes (R9); and on commit 8c51f05 (a
+comment after it): green, SIGNOFF PASS for both, the same values, 42.9 minutes and 261 CPU-minutes. The cal tables of docs/design-notes/calibration.md
 are from `make cal` at each corner on commit 157a3a0 (the same figures as the CI run to the last
 digit where both printed them).
 
