@@ -4,7 +4,7 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test pytest gds int1-drc layout-png signoff pending demo sim clean blocks records \
-	restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots
+	restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement
 
 all: test
 
@@ -54,9 +54,15 @@ signoff: pending gds
 pending:
 	@echo "== signoff/pending (rows not met yet, and parts not built yet)"; cat signoff/pending
 
-# the main job: the modulator at typical on a 0 -> 60 nA step, its reading and a plot
+# the main job: the modulator at typical on a 0 -> 60 nA step, its reading and a plot. The step
+# bench runs for about 20-30 minutes on one core; while it runs, the block runs' and the chain's
+# progress lines (the cycle reached) are shown from its log as they are written
+STEP_LOG = build/signoff/stiloop.sim.step/spec/step/$(CORNER)/command.log
 demo: setup gds
-	signoff sim signoff/stiloop.toml step --corner $(CORNER)
+	@rm -f $(STEP_LOG); echo "== step at $(CORNER): progress from $(STEP_LOG)"; \
+	signoff sim signoff/stiloop.toml step --corner $(CORNER) & pid=$$!; \
+	tail --pid=$$pid -F -n +1 $(STEP_LOG) 2>/dev/null | grep --line-buffered -E '^(chain|blockchar):'; \
+	wait $$pid
 	$(PYTHON) benches/plot_step.py build/signoff/stiloop.sim.step/spec/step/$(CORNER) build/step_$(CORNER).png
 
 # one bench at one corner while designing: make sim BENCH=pm1 CORNER=ss_1p08V_85C
@@ -127,6 +133,16 @@ comp-mc:
 		printf '%s' "$$(basename $$d)"; \
 		for n in thr_after1_mv thr_after0_mv offset_mv hyst_mv pre_wrong; do \
 			printf ' %s=%s' $$n "$$(sed -n "s/^$$n = //p" $$d/run.log)"; done; echo; done
+
+# design review M1 (outside CI): the chain's main solver setting against its tight one at
+# typical and at fast-cold, on the circuit that CI simulates (benches/agreement.toml; 16 cycles
+# drawn with a fixed seed at each corner); prints each corner's counts and the bits that differ
+agreement: gds
+	rm -rf build/agreement
+	signoff sim benches/agreement.toml agreement --corner tt_1p20V_27C,ff_1p32V_m40C -j 2 \
+		--out build/agreement; s=$$?; \
+	for d in build/agreement/spec/agreement/*; do echo "== $$(basename $$d)"; \
+		grep -E '^(agree|main_decision|main_cycles)' $$d/command.log; done; exit $$s
 
 # design review L1: a chained transient against itself broken every 3.3 us (outside CI)
 restart-check:

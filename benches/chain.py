@@ -30,40 +30,45 @@ sys.path.insert(0, os.path.dirname(HERE))
 import harness  # noqa: E402
 from model import measure as m  # noqa: E402
 
-# Solver settings: (tag, options, largest time step). The chain runs on the first; a piece that
-# stops is restarted from its last accepted point on the first again (a fresh start does not carry
-# the wild iterate, and usually passes), and a restart that stops again within a cycle moves on to
-# the next setting, for a short piece. Every setting has trtol=1: at the default (7), and at 2 or
-# 3, the trapezoidal solver crossed the comparator's regeneration (a few hundred ps, on nodes of
-# a few fF, far under the default charge tolerance) in one step of about 0.7 ns and took, or
-# flipped at the precharge, decisions that no working StrongARM takes (37 of 264 cycles of a
-# step run at tt_1p20V_27C); at trtol=1 none in 35 cycles at each of the four corners
-# (docs/design-notes/benches.md). Backward Euler (gear of order 1) crawled for minutes on two
-# restart states that trapezoidal passed in 4 s, so it is not in the rotation.
+# Solver settings: (tag, options, largest time step). The chain runs on MAIN; a piece that stops
+# is restarted from its last accepted point on MAIN again (a fresh start does not carry the wild
+# iterate, and usually passes), and a restart that stops again within a cycle moves on through
+# ROTATION, for a short piece, then back to MAIN.
+# Why trtol and chgtol: at the default trtol (7) the trapezoidal solver crossed the comparator's
+# regeneration (a few hundred ps, on nodes of a few fF) in one step of about 0.7 ns and took, or
+# flipped at the precharge, decisions that no working StrongARM takes (37 of 264 cycles of a step
+# run at tt_1p20V_27C). At trtol 1 with the default charge tolerance (1e-14 C) the same slip came
+# back now and then at ff_1p32V_m40C (32 flagged cycles in the 244 of a step run). With chgtol at
+# 1 fC the local truncation error of those few-fF nodes bounds the step itself; then trtol 3 gave
+# the bits and states of trtol 1 in nine pieces where trtol 1 at the default chgtol flipped five
+# times, for about a quarter less CPU (docs/design-notes/benches.md section 10). The agreement run
+# (loop.py agreement, make agreement) compares MAIN's bits with TIGHT's on seeded random cycles.
 # abstol=1e-10 (100 pA, against the default 1 pA) on every setting: the branch currents of the
 # reference and level sources settle at tens of pA with a few pA of step-to-step noise from the
 # PSP evaluations, so at 1 pA their Newton test failed for whole phases (29 iterations a point,
 # 1.4 ns steps: 3.9 s of CPU a simulated us at ss_1p08V_85C and ff_1p32V_m40C, against 1.1-1.2
 # with it). Node voltages keep their own tests (vntol, reltol); the power bench's source currents
 # are tens of uA, far above it (docs/design-notes/benches.md section 6).
-SOLVERS = [
-    ("trap", "method=trap klu trtol=1 abstol=1e-10", 200e-9),
-    ("trap_fine", "method=trap klu trtol=1 abstol=1e-10", 20e-9),
-    ("trap_tight", "method=trap klu trtol=1 abstol=1e-10 reltol=3e-4", 200e-9),
-    ("gear", "method=gear trtol=1 abstol=1e-10 reltol=1e-4 sparse", 200e-9),
+# Backward Euler (gear of order 1) crawled for minutes on two restart states that trapezoidal
+# passed in 4 s, so it is not in the rotation.
+MAIN = ("trap", "method=trap klu trtol=3 abstol=1e-10 chgtol=1e-15", 200e-9)
+ROTATION = [
+    ("trap_fine", "method=trap klu trtol=1 abstol=1e-10 chgtol=1e-15", 20e-9),
+    ("trap_tight", "method=trap klu trtol=1 abstol=1e-10 chgtol=1e-15 reltol=3e-4", 200e-9),
+    ("gear", "method=gear trtol=1 abstol=1e-10 chgtol=1e-15 reltol=1e-4 sparse", 200e-9),
 ]
-# Settings for going back over a strobe that the main setting resolved wrongly (a decision
-# against INT2's output, or a latch that flipped after deciding: section 8 of
-# docs/design-notes/benches.md): the charge tolerance at 1 fC, so that the truncation error of
-# the comparator's few-fF nodes bounds the step, then gear at reltol 1e-4. Each runs three
-# cycles: from the cycle before the wrong one through the wrong one and into the next.
-GUARDS = [
-    ("trap_chg", "method=trap klu trtol=1 abstol=1e-10 chgtol=1e-15", 200e-9),
-    ("gear", "method=gear trtol=1 abstol=1e-10 reltol=1e-4 sparse", 200e-9),
-]
+SOLVERS = [MAIN] + ROTATION   # the rotation after a stop, MAIN first
+# The one setting on which a flagged stretch is run again (a decision against INT2's output at
+# the comparator's gates, or a latch that flipped after deciding: section 8 of
+# docs/design-notes/benches.md): trtol 1 and chgtol 1 fC, the tightest that ran a whole piece in
+# the measurements of section 10, over three cycles, from the cycle before the flagged one through
+# it and into the next. What it gives is kept: a decision still wrong there stays in the
+# waveform, and a window that holds it is refused by the bench. No other setting is tried, so no
+# setting is ever chosen by the bit it gives.
+TIGHT = ("trap_tight_chg", "method=trap klu trtol=1 abstol=1e-10 chgtol=1e-15", 200e-9)
 PIECE = 40e-6          # longest piece (about 60 MB of raw file for the whole circuit)
 RESTART_PIECE = 2 * harness.T_S   # a restart on another setting runs two cycles
-GUARD_PIECE = 3 * harness.T_S     # a step back over a wrong decision runs three
+GUARD_PIECE = 3 * harness.T_S     # a step back over a wrong decision runs three cycles
 # A piece is also bounded by its count of accepted time points (ngspice's 'stop after'): a
 # normal 40 us piece takes about 2,000-4,000 at trtol=1, while a restart that crawled (about 22
 # Newton iterations a point, a 2-cycle piece still running after 10 minutes) took 3,000 points
@@ -212,8 +217,9 @@ def _trim(pieces, t_end):
     return out
 
 
-def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="", check=None):
-    """Run the whole circuit from 0 to tstop as a chain of pieces.
+def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="", check=None,
+        t_start=0.0, state=None, main=MAIN, save_at=()):
+    """Run the whole circuit from t_start (0, or a saved state) to tstop as a chain of pieces.
 
     head: deck lines before the sources (title, models, cells, parameters); params: the
     harness's (benches/harness.py); probes: [(name, ngspice expression)] kept for the bench.
@@ -222,23 +228,27 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
     check(t, v, t_from): the bench's decision check on the joined probe waveforms; it returns the
     time of a state before the first strobe that went wrong among the cycles that end at or
     after t_from, or None. The chain then goes back to the last accepted point at or before it
-    (the raw files of the last two pieces are kept for this) and runs three cycles on each
-    setting of GUARDS in turn until the check passes; if none passes, it goes on with the last,
-    and the bench's window reading refuses the cycle.
-    Returns (t, {name: values}, stats) with stats = pieces, restarts, retries, cpu_seconds.
+    (the raw files of the last two pieces are kept for this) and runs three cycles on TIGHT; what
+    TIGHT gives is kept, and if the check flags the same strobe again the chain goes on: the
+    bench's window reading refuses the cycle.
+    t_start, state: start from a saved state (a row of a raw file) at t_start; main: the setting
+    of the chain's ordinary pieces; save_at: absolute times at which to keep the state of the last
+    accepted point at or before them, with that point's own time and the setting that made it.
+    Returns (t, {name: values}, stats): stats holds pieces, restarts, retries, cpu_seconds,
+    spans [(t0, t1, setting)] of the pieces kept, and states {time: (state, its time, setting)}.
     """
     names = [n for n, _ in probes]
-    pieces, state = [], None
+    pieces, spans, states = [], [], {}
     kept = []          # (t0, raw file) of the last two pieces, for a step back
-    t0, k, restarts, stalls, solver, retries = 0.0, 0, 0, 0, 0, 0
-    guard, guard_at = None, None    # the GUARDS setting in use, and the state it went back to
-    max_restarts = 8 + int(tstop * 1e6 * RESTARTS_PER_US)
+    t0, k, restarts, stalls, solver, retries = t_start, 0, 0, 0, 0, 0
+    guard_at = None    # the flagged state that TIGHT went back to, while its stretch runs
+    max_restarts = 8 + int((tstop - t_start) * 1e6 * RESTARTS_PER_US)
     cpu0 = cpu_seconds()
     while t0 < tstop - 1e-12:
-        if guard is not None:
-            setting, span, points = GUARDS[guard], GUARD_PIECE, RESTART_POINTS
+        if guard_at is not None:
+            setting, span, points = TIGHT, GUARD_PIECE, RESTART_POINTS
         elif solver == 0:
-            setting, span, points = SOLVERS[0], piece, POINTS
+            setting, span, points = main, piece, POINTS
         else:
             setting, span, points = SOLVERS[solver], RESTART_PIECE, RESTART_POINTS
         span = min(span, tstop - t0)
@@ -252,6 +262,10 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
         if not os.path.exists(stem + ".raw"):
             raise ChainError(f"piece {k} wrote no raw file; see {stem}.log")
         state, t_last = read_raw_last(stem + ".raw")
+        for ts in save_at:
+            if t0 <= ts <= t0 + t_last:
+                row, t_row = read_raw_at(stem + ".raw", ts - t0)
+                states[ts] = (row, t0 + t_row, sname)
         kept.append((t0, stem + ".raw"))
         while len(kept) > 2:
             os.remove(kept.pop(0)[1])
@@ -260,6 +274,7 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
             raise ChainError(f"piece {k} wrote no waveform; see {stem}.log")
         t, v = m.read_wrdata(wave, names)
         pieces.append((t0, t, v))
+        spans.append((t0, t0 + t_last, sname))
         done = t_last >= span * (1 - 1e-9) - 1e-12
         if done and ("Timestep too small" in text or "aborted" in text):
             raise ChainError(f"piece {k} reached its end but reported an error; see {stem}.log")
@@ -274,37 +289,39 @@ def run(head, params, tstop, workdir, probes, log=sys.stderr, piece=PIECE, tag="
         if check is not None:
             tj, vj = join(pieces)
             back = check(tj, vj, t_from)
-        if back is not None and back >= kept[0][0]:
-            nxt = 0 if guard is None or back != guard_at else guard + 1
-            if nxt < len(GUARDS):
-                p0, raw = max((e for e in kept if e[0] <= back), key=lambda e: e[0])
-                state, tb = read_raw_at(raw, back - p0)
-                t0 = p0 + tb
-                pieces = _trim(pieces, t0)
-                for e in [e for e in kept if e[0] > t0]:
-                    os.remove(e[1])
-                    kept.remove(e)
-                guard, guard_at, retries = nxt, back, retries + 1
-                print(f"chain: {tag}a decision against INT2's output after {back * 1e6:.3f} us: "
-                      f"back to {t0 * 1e6:.3f} us on {GUARDS[guard][0]}", file=log, flush=True)
-                continue
-            print(f"chain: {tag}the decision after {back * 1e6:.3f} us is wrong on every "
-                  "setting; going on", file=log, flush=True)
+        if back is not None and back >= kept[0][0] and back != guard_at:
+            p0, raw = max((e for e in kept if e[0] <= back), key=lambda e: e[0])
+            state, tb = read_raw_at(raw, back - p0)
+            t0 = p0 + tb
+            pieces = _trim(pieces, t0)
+            spans = [(a, min(b, t0), n) for a, b, n in spans if a < t0]
+            states = {ts: e for ts, e in states.items() if e[1] <= t0}
+            for e in [e for e in kept if e[0] > t0]:
+                os.remove(e[1])
+                kept.remove(e)
+            guard_at, retries = back, retries + 1
+            print(f"chain: {tag}a decision against INT2's output after {back * 1e6:.3f} us: "
+                  f"back to {t0 * 1e6:.3f} us on {TIGHT[0]}", file=log, flush=True)
+            continue
+        if back is not None and back == guard_at:
+            print(f"chain: {tag}the decision after {back * 1e6:.3f} us is wrong on {TIGHT[0]} "
+                  "too; kept, and a window that holds it is refused", file=log, flush=True)
         elif back is not None:
             print(f"chain: {tag}a decision against INT2's output after {back * 1e6:.3f} us, "
-                  "before the pieces kept; going on", file=log, flush=True)
+                  "before the pieces kept; kept, and a window that holds it is refused",
+                  file=log, flush=True)
         if done:
-            solver, stalls, guard = 0, 0, None
+            solver, stalls, guard_at = 0, 0, None
             continue
         restarts += 1
         stalls = stalls + 1 if advance < MIN_ADVANCE else 0
         if stalls >= STALLS or restarts > max_restarts:
             raise ChainError(f"stopped at {t0 * 1e6:.3f} us after {restarts} restarts "
                              f"({stalls} without progress); see {stem}.log")
-        if guard is None:
+        if guard_at is None:
             solver = 0 if advance >= harness.T_S else (solver + 1) % len(SOLVERS)
     for _, raw in kept:
         os.remove(raw)
     t, v = join(pieces)
     return t, v, {"pieces": k, "restarts": restarts, "retries": retries,
-                  "cpu_seconds": cpu_seconds() - cpu0}
+                  "cpu_seconds": cpu_seconds() - cpu0, "spans": spans, "states": states}

@@ -34,6 +34,13 @@ run and CPU seconds; a chain that cannot be completed exits non-zero with no fig
                      cycles in pieces of up to 40 us and broken every 3.3 us; prints the largest
                      difference of x1 and x2 a side at the phase ends (state_diff_mv) and at
                      every instant (waveform_diff_mv), and the differing bits.
+    loop.py agreement
+                     design review M1, outside CI (make agreement): the step's stimulus through
+                     cycle 120 on the chain as CI runs it, then 16 cycles that the decision check
+                     did not flag, drawn with a fixed seed, each rerun from the same state on the
+                     chain's tight setting; prints the bits that differ (agree_bit_differences).
+Every chain prints its decision retries (a flagged stretch run again on the tight setting) and
+the cycles whose decision is still one that no working comparator makes (cycles_refused).
 """
 import os
 import sys
@@ -62,6 +69,10 @@ wave_file = chain.wave_file
 LOOP_PROBES = [("bs", "v(bs)"), ("x1p", "v(xdut.x1p)"), ("x1n", "v(xdut.x1n)"),
                ("x2p", "v(xdut.x2p)"), ("x2n", "v(xdut.x2n)"), ("vcmo", "v(vcmo)"),
                ("capa", "v(cap_probe)")]
+# the comparator's view of INT2's output: its input gates (behind the kickback resistors of
+# cells/comp.spice) and its strobe, for the decision check (design review M1)
+CHECK_PROBES = [("bs", "v(bs)"), ("g2p", "v(xdut.xcmp.ginp)"), ("g2n", "v(xdut.xcmp.ginn)"),
+                ("phic", "v(xdut.phic)")]
 CM_PROBES = LOOP_PROBES[1:6] + [("inp", "v(inp)"), ("inn", "v(inn)"), ("vcmi", "v(vcmi)")]
 # every source of the harness but the detector's: (name, its positive node)
 POWER_SOURCES = [("vsup", "vsup")] + [(f"v{n}_s", f"{n}_s") for n in
@@ -105,22 +116,36 @@ def decision_check(vdd):
     return check
 
 
+def checked_cycles(t):
+    """The cycles from FIRST_STROBE whose late bit read lies inside the waveform."""
+    return list(range(FIRST_STROBE, int((t[-1] + 50e-9 - TCLK0) / T_S)))
+
+
 def run_loop(params, tstop, probes, label="", **kw):
     """The whole circuit under the harness, chained from 0 to tstop, with the decision check;
-    prints the chain's counts."""
+    prints the chain's counts, and the cycles whose decision no working comparator makes after
+    the tight rerun (refused: a window that holds one reads no figure)."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     head = ["* stiloop whole-loop transient (benches/loop.py, benches/chain.py)",
             f".include {header}", f".include {netlist}"]
     head += [f".include {os.path.join(ROOT, p)}" for p in PARENTS]
     names = [n for n, _ in probes]
-    need = [p for p in LOOP_PROBES if p[0] in ("bs", "x2p", "x2n") and p[0] not in names]
+    need = [p for p in CHECK_PROBES if p[0] not in names]
     t, v, stats = chain.run(head, params, tstop, env("SIGNOFF_DIR"), probes + need, tag=label,
                             check=decision_check(params["vdd"]), **kw)
+    ks = checked_cycles(t)
+    bad = m.decision_error_mask(*decisions(t, v, params["vdd"], ks))
+    refused = [k for k, b in zip(ks, bad) if b]
     print(f"{label}pieces = {stats['pieces']}")
     print(f"{label}restarts = {stats['restarts']}")
     print(f"{label}decision_retries = {stats['retries']}")
+    print(f"{label}cycles_checked = {len(ks)}")
+    print(f"{label}cycles_refused = {len(refused)}")
+    if refused:
+        print(f"loop.py: {label}refused cycles: {' '.join(str(k) for k in refused)}",
+              file=sys.stderr)
     print(f"{label}cpu_seconds = {stats['cpu_seconds']:.1f}")
-    return t, v
+    return t, v, stats
 
 
 def write_wave(name, t, v, names):
@@ -131,10 +156,25 @@ def write_wave(name, t, v, names):
             f.write(" ".join(f"{row[0]:.12e} {x:.9e}" for x in row[1:]) + "\n")
 
 
+STROBE_LEAD = 1e-9   # the comparator's input is read this long before its strobe starts
+
+
+def strobes(t, v, vdd, ks):
+    """The start of cycle k's strobe: phic's rising crossing of a tenth of vdd (the tail switch
+    still off) near the clock edge that starts cycle k (clkgen raises it after phi2d falls, in
+    the gap before phi1)."""
+    return m.first_rising(t, v["phic"], vdd / 10, [TCLK0 + k * T_S - T_S / 8 for k in ks],
+                          T_S / 4)
+
+
 def decisions(t, v, vdd, ks):
-    """For cycles ks: INT2's differential output at each clock edge (just before the strobe),
-    the bit at mid-phi1 and the bit 50 ns before the next edge, for decision_error_mask."""
-    x2 = m.sample(t, v["x2p"] - v["x2n"], [TCLK0 + k * T_S for k in ks])
+    """For cycles ks: INT2's differential output at the comparator's input gates STROBE_LEAD
+    before the strobe starts, the bit at mid-phi1 and the bit 50 ns before the next edge, for
+    decision_error_mask. Not later: from the strobe's edge on, the regeneration kicks the gates
+    back through the input pair by tens of mV (up to 80 mV at the vdd/2 crossing), by an amount
+    that depends on the solver's steps through the edge (the agreement run, benches.md
+    section 10)."""
+    x2 = m.sample(t, v["g2p"] - v["g2n"], strobes(t, v, vdd, ks) - STROBE_LEAD)
     bits = m.bits_from_levels(m.sample(t, v["bs"], [t_sample(k) for k in ks]), vdd)
     late = m.bits_from_levels(m.sample(t, v["bs"], [TCLK0 + (k + 1) * T_S - 50e-9 for k in ks]),
                               vdd)
@@ -169,7 +209,7 @@ def step(p):
     blocks, char_cpu, char_extra = blockchar.characterise()
     (k1, n0), (k2, n) = STEP_WINDOWS
     p.update(idark=0.0, istep=60e-9, tstep=t_sample(k2))
-    t, v = run_loop(p, t_sample(k2 + n) + 0.2e-6, LOOP_PROBES)
+    t, v, _ = run_loop(p, t_sample(k2 + n) + 0.2e-6, LOOP_PROBES)
     write_wave("loop.wave", t, v, [n for n, _ in LOOP_PROBES])
     i0, b0 = window(t, v, p["vdd"], k1, n0)
     i1, b1 = window(t, v, p["vdd"], k2, n)
@@ -190,7 +230,7 @@ def step(p):
 def offset(p, idark):
     k1, n = 12, 32
     p.update(idark=idark, istep=0.0, tstep=1.0)
-    t, v = run_loop(p, t_sample(k1 + n) + 0.2e-6, LOOP_PROBES)
+    t, v, _ = run_loop(p, t_sample(k1 + n) + 0.2e-6, LOOP_PROBES)
     i_nom, bits = window(t, v, p["vdd"], k1, n)
     scale = float(v["capa"][-1]) / CAP_AREA_TYP
     i_act = i_nom * scale
@@ -209,7 +249,7 @@ def phase_ends(k0, k1):
 
 def cm(p):
     p.update(idark=5e-9, istep=0.0, tstep=1.0)
-    t, v = run_loop(p, TCLK0 + 32 * T_S + 0.1e-6, CM_PROBES)
+    t, v, _ = run_loop(p, TCLK0 + 32 * T_S + 0.1e-6, CM_PROBES)
     ends = phase_ends(16, 32)
     inside = (t >= TCLK0 + 16 * T_S) & (t <= TCLK0 + 32 * T_S)
     for k, (a, b) in enumerate((("x1p", "x1n"), ("x2p", "x2n")), 1):
@@ -228,7 +268,7 @@ def cm(p):
 def power(p):
     p.update(idark=5e-9, istep=0.0, tstep=1.0)
     ta, tb = TCLK0 + 16 * T_S, TCLK0 + 32 * T_S
-    t, v = run_loop(p, tb + 0.1e-6, POWER_PROBES)
+    t, v, _ = run_loop(p, tb + 0.1e-6, POWER_PROBES)
     groups = {"supply_uw": ["vsup"], "references_uw": [s for s, _ in POWER_SOURCES[1:7]],
               "pins_uw": [s for s, _ in POWER_SOURCES[7:]]}
     total = 0.0
@@ -248,8 +288,8 @@ def restart(p):
     at each cycle's sampling point."""
     p.update(idark=5e-9, istep=0.0, tstep=1.0)
     tstop = t_sample(12) + 0.2e-6
-    ta, va = run_loop(dict(p), tstop, LOOP_PROBES, label="long_")
-    tb, vb = run_loop(dict(p), tstop, LOOP_PROBES, label="short_", piece=3.3e-6)
+    ta, va, _ = run_loop(dict(p), tstop, LOOP_PROBES, label="long_")
+    tb, vb, _ = run_loop(dict(p), tstop, LOOP_PROBES, label="short_", piece=3.3e-6)
     def worst(times):
         return max(np.abs(m.sample(ta, va[n], times) - m.sample(tb, vb[n], times)).max()
                    for n in ("x1p", "x1n", "x2p", "x2n"))
@@ -265,18 +305,93 @@ def restart(p):
     print(f"bit_differences = {int(np.sum(bits_a != bits_b))}")
 
 
+AGREE_CYCLES = 120     # the step's stimulus through cycle 120: zero input, then 60 nA from 44
+AGREE_SAMPLES = 16     # cycles drawn at each corner
+AGREE_SEED = 12        # numpy's default_rng seed: the same cycles at every run of a corner
+
+
+def agreement(p):
+    """Design review M1, outside CI: do the main setting's decisions agree with the tight
+    setting's? The step's stimulus through cycle AGREE_CYCLES on the chain as CI runs it (main
+    setting, decision check, tight reruns); then AGREE_SAMPLES cycles drawn at random (fixed seed)
+    among those that the check did not flag and that the main setting alone made, each rerun on
+    the tight setting (benches/chain.py TIGHT) from the main setting's state a quarter cycle
+    before the strobe of the cycle before, for three strobes. Prints each rerun's bits against the main
+    setting's with the comparator's input at each strobe, and the count of bits that differ: a
+    difference is a listed miss of the main setting, not a failure of this run."""
+    p.update(idark=0.0, istep=60e-9, tstep=t_sample(44))
+    vdd = p["vdd"]
+    tstop = t_sample(AGREE_CYCLES) + 0.2e-6
+    # each rerun starts a quarter cycle before the clock edge of the cycle before the drawn one
+    # (in the phi2 before that strobe) and runs through the late bit read of the cycle after it
+    starts = {k: TCLK0 + (k - 1.25) * T_S for k in range(FIRST_STROBE + 1, AGREE_CYCLES - 2)}
+    span = 3.25 * T_S + 0.1e-6
+    t, v, stats = run_loop(dict(p), tstop, LOOP_PROBES, label="main_",
+                           save_at=sorted(starts.values()))
+    ks = checked_cycles(t)
+    bad = dict(zip(ks, m.decision_error_mask(*decisions(t, v, vdd, ks))))
+    x2_main, bits_main, _ = decisions(t, v, vdd, ks)
+    by_k = {k: (x, b) for k, x, b in zip(ks, x2_main, bits_main)}
+
+    def main_only(a, b):
+        return all(n == chain.MAIN[0] for t0, t1, n in stats["spans"] if t1 > a and t0 < b)
+
+    eligible = [k for k, ts in starts.items()
+                if ts in stats["states"] and stats["states"][ts][2] == chain.MAIN[0]
+                and not any(bad.get(j, True) for j in (k - 1, k, k + 1))
+                and main_only(ts, ts + span)]
+    if len(eligible) < AGREE_SAMPLES:
+        raise m.StreamError(f"only {len(eligible)} cycles eligible for the agreement run")
+    rng = np.random.default_rng(AGREE_SEED)
+    picks = sorted(int(k) for k in rng.choice(eligible, AGREE_SAMPLES, replace=False))
+    print(f"agree_eligible = {len(eligible)}")
+    print(f"agree: cycles drawn: {' '.join(str(k) for k in picks)}", file=sys.stderr, flush=True)
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    head = ["* stiloop agreement rerun (benches/loop.py agreement, benches/chain.py TIGHT)",
+            f".include {header}", f".include {netlist}"]
+    head += [f".include {os.path.join(ROOT, q)}" for q in PARENTS]
+    probes = LOOP_PROBES + [q for q in CHECK_PROBES if q[0] != "bs"]
+    compared, differ, worst_x2, near = 0, 0, 0.0, 0
+    cpu = 0.0
+    for k in picks:
+        state, ts, _ = stats["states"][starts[k]]
+        tt, vt, st = chain.run(head, dict(p), ts + span, env("SIGNOFF_DIR"), probes,
+                               tag=f"agree{k}_", t_start=ts, state=state, main=chain.TIGHT)
+        cpu += st["cpu_seconds"]
+        cyc = [k - 1, k, k + 1]
+        x2_t, bits_t, _ = decisions(tt, vt, vdd, cyc)
+        row = []
+        for j, xt, bt in zip(cyc, x2_t, bits_t):
+            xm, bm = by_k[j]
+            compared += 1
+            differ += int(bm != bt)
+            near += int(abs(xm) < 0.05)
+            worst_x2 = max(worst_x2, abs(xm - xt))
+            row.append(f"{j}:{int(bm)}/{int(bt)}@{xm * 1e3:+.1f}mV")
+        print(f"agree: cycle {k} rerun from {ts * 1e6:.3f} us ({st['restarts']} restarts, "
+              f"{st['cpu_seconds']:.0f} s): bits main/tight at the comparator's input "
+              + " ".join(row), file=sys.stderr, flush=True)
+    print(f"agree_reruns = {len(picks)}")
+    print(f"agree_bits_compared = {compared}")
+    print(f"agree_bits_within_50mv = {near}")
+    print(f"agree_bit_differences = {differ}")
+    print(f"agree_x2_diff_mv = {worst_x2 * 1e3:.3f}")
+    print(f"agree_cpu_seconds = {cpu:.1f}")
+
+
 def main(argv):
     what = argv[1] if len(argv) >= 2 else ""
-    if not (len(argv) == 2 and what in ("step", "offset", "cm", "power", "restart")
+    if not (len(argv) == 2 and what in ("step", "offset", "cm", "power", "restart", "agreement")
             or len(argv) == 3 and what == "offset"):
-        sys.exit("usage: loop.py step | offset [IDARK] | cm | power | restart")
+        sys.exit("usage: loop.py step | offset [IDARK] | cm | power | restart | agreement")
     start = time.time()
     p = dict(vdd=float(env("SIGNOFF_VDD")), code=0)
     if what == "offset":
         idark = float(argv[2].replace("n", "e-9")) if len(argv) == 3 else 5e-9
         offset(p, idark)
     else:
-        {"step": step, "cm": cm, "power": power, "restart": restart}[what](p)
+        {"step": step, "cm": cm, "power": power, "restart": restart,
+         "agreement": agreement}[what](p)
     print(f"run_seconds = {time.time() - start:.1f}")
 
 

@@ -74,6 +74,31 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
+def first_rising(t, v, level, starts, width):
+    """For each start time, the first time in [start, start + width] at which the waveform (t, v)
+    rises through level, linearly interpolated between the time points around it: the moment a
+    strobe's edge crosses the logic threshold. A window with no rising crossing, or outside the
+    waveform, is refused."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    out = []
+    for ta in starts:
+        tb = ta + width
+        if ta < t[0] or tb > t[-1]:
+            raise StreamError(f"edge window {ta:.6g}..{tb:.6g} s outside the waveform "
+                              f"{t[0]:.6g}..{t[-1]:.6g} s")
+        i0 = max(int(np.searchsorted(t, ta, side="right")) - 1, 0)
+        i1 = int(np.searchsorted(t, tb, side="left"))
+        seg_t, seg_v = t[i0:i1 + 1], v[i0:i1 + 1]
+        up = np.nonzero((seg_v[:-1] < level) & (seg_v[1:] >= level))[0]
+        hits = [seg_t[j] + (level - seg_v[j]) * (seg_t[j + 1] - seg_t[j]) / (seg_v[j + 1] - seg_v[j])
+                for j in up]
+        hits = [h for h in hits if ta <= h <= tb]
+        if not hits:
+            raise StreamError(f"no rising crossing of {level:.4g} in {ta:.6g}..{tb:.6g} s")
+        out.append(hits[0])
+    return np.array(out)
+
+
 def average(t, v, ta, tb):
     """Time average of the waveform (t, v) from ta to tb (trapezoidal, ends interpolated)."""
     if not tb > ta:

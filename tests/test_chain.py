@@ -157,22 +157,32 @@ def test_trim_keeps_up_to_the_time():
     assert [list(p[2]["a"]) for p in out] == [[1.0, 2.0, 3.0], [3.0, 4.0]]
 
 
-def _loop_waves(vdd, bits, x2s, flip_late=None):
-    """Waveforms of bs and x2 for cycles 0..len(bits)-1 of the harness's clock, 20 points a
-    cycle: bs holds bits[k] from 20 ns after edge k, x2 holds x2s[k] around edge k."""
+def _loop_waves(vdd, bits, x2s, flip_late=None, kick=None):
+    """Waveforms for cycles 0..len(bits)-1 of the harness's clock, 200 points a cycle: the strobe
+    phic high from 20 ns after edge k to mid-cycle (from cycle 4, as after rst); bs holds bits[k]
+    from 25 ns after edge k (flipped from 3/4 of the cycle in cycle flip_late); the comparator's
+    gates hold x2s[k] from mid-cycle k-1 to 40 ns after edge k, then kick[k] (kickback) if given;
+    x2p/x2n (INT2's output before the comparator's resistors) hold +0.5 V, which the check must
+    not read."""
     T, T0 = harness.T_S, harness.TCLK0
-    t, bs, x2 = [], [], []
-    for k, (b, x) in enumerate(zip(bits, x2s)):
-        for j in range(20):
-            tt = T0 + k * T + (j + 0.5) * T / 20
-            t.append(tt)
-            level = b if (flip_late != k or j < 15) else 1 - b
-            bs.append(vdd * level)
-            x2.append(x2s[k + 1] if j >= 19 and k + 1 < len(x2s) else x)
-    t = np.array([T0 - 1e-9] + t)
-    bs = np.array([0.0] + bs)
-    x2 = np.array([x2s[0]] + x2)
-    return t, {"bs": bs, "x2p": x2 / 2, "x2n": -x2 / 2}
+    t = T0 - T / 2 + np.arange(int((len(bits) + 0.5) * 200)) * T / 200
+    k = np.floor((t - T0) / T).astype(int)
+    ph = t - T0 - k * T
+    kk = np.clip(k, 0, len(bits) - 1)
+    phic = np.where((k >= 4) & (ph > 20e-9) & (ph < T / 2), vdd, 0.0)
+    level = np.array(bits)[kk]
+    if flip_late is not None:
+        level = np.where((k == flip_late) & (ph > 0.75 * T), 1 - level, level)
+    after = ph > 25e-9
+    bs = vdd * np.where(after, level, np.array(bits)[np.clip(k - 1, 0, len(bits) - 1)])
+    bs = np.where(t < T0 + 25e-9, 0.0, bs)
+    nxt = np.clip(np.where(ph >= T / 2, k + 1, k), 0, len(bits) - 1)
+    g2 = np.array(x2s)[nxt]
+    if kick is not None:
+        kicked = (ph > 40e-9) & (ph < T / 2)
+        g2 = np.where(kicked, np.array(kick)[kk], g2)
+    return t, {"bs": bs, "g2p": g2 / 2, "g2n": -g2 / 2, "phic": phic,
+               "x2p": np.full_like(t, 0.25), "x2n": np.full_like(t, -0.25)}
 
 
 def test_decision_check_finds_the_first_wrong_cycle():
@@ -197,3 +207,36 @@ def test_decision_check_finds_the_first_wrong_cycle():
     early = [1, 0, 0, 0] + bits[4:]
     t, v = _loop_waves(vdd, early, [-0.2, 0.0, 0.0, 0.0] + x2s[4:])
     assert check(t, v, 0.0) is None
+
+
+def test_decision_check_reads_the_gates_at_the_strobe():
+    import loop
+    vdd = 1.2
+    bits = [0, 0, 0, 0, 1, 0, 1, 0, 1, 1]
+    x2s = [0.0, 0.0, 0.0, 0.0, 0.2, -0.2, 0.1, -0.1, 0.1, 0.02]
+    # after each strobe the gates kick to the opposite sign (0.3 V): a reading later than the
+    # strobe, at mid-phi1, would call every decision wrong
+    kick = [-0.3 if x > 0 else 0.3 for x in x2s]
+    t, v = _loop_waves(vdd, bits, x2s, kick=kick)
+    assert loop.decision_check(vdd)(t, v, 0.0) is None
+    x2, got, late = loop.decisions(t, v, vdd, [4, 5, 6])
+    assert np.allclose(x2, [0.2, -0.2, 0.1])
+    assert list(got) == [1, 0, 1] and list(late) == [1, 0, 1]
+    # x2p - x2n (+0.5 V everywhere) is not what the check reads: cycle 5 decided 0 on -0.2 V
+    # at the gates is right
+    assert not loop.m.decision_error_mask(*loop.decisions(t, v, vdd, [5]))[0]
+    # the strobe found on phic: 20 ns after each edge, at vdd/2
+    st = loop.strobes(t, v, vdd, [4, 7])
+    assert np.allclose(st, [harness.TCLK0 + k * harness.T_S + 20e-9 for k in (4, 7)],
+                       atol=harness.T_S / 200)
+    # no strobe (phic held low, as during rst) fails
+    with pytest.raises(loop.m.StreamError):
+        loop.strobes(t, v, vdd, [2])
+
+
+def test_checked_cycles():
+    import loop
+    T, T0 = harness.T_S, harness.TCLK0
+    # the late read of cycle k is 50 ns before edge k+1: cycle 9 is in once the wave reaches it
+    assert loop.checked_cycles(np.array([0.0, T0 + 10 * T - 50e-9])) == list(range(4, 10))
+    assert loop.checked_cycles(np.array([0.0, T0 + 10 * T - 60e-9])) == list(range(4, 9))

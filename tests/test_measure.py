@@ -209,3 +209,31 @@ def test_spread_refuses_missing_garbled_and_short_input():
         m.read_row_values(os.path.join(CASES, "wrdata_ok.txt"), "offset_before_trim")
     with pytest.raises(m.StreamError):
         m.spread([("s1", 1.0)], -15, 15)
+
+
+def test_first_rising_known_answer():
+    # a 1.2 V strobe that rises from 0 to 1.2 V over 1 ns starting 10 ns into each 100 ns window
+    # and falls at 60 ns: the crossing of 0.6 V is 10.5 ns into each window
+    t, v = [], []
+    for k in range(3):
+        t0 = k * 100e-9
+        t += [t0, t0 + 10e-9, t0 + 11e-9, t0 + 60e-9, t0 + 61e-9]
+        v += [0.0, 0.0, 1.2, 1.2, 0.0]
+    t.append(300e-9)
+    v.append(0.0)
+    got = m.first_rising(t, v, 0.6, [0.0, 100e-9, 200e-9], 50e-9)
+    assert np.allclose(got, [10.5e-9, 110.5e-9, 210.5e-9], atol=1e-13)
+    # the falling edge at 60 ns is no rising crossing: a window round it alone is refused
+    with pytest.raises(m.StreamError):
+        m.first_rising(t, v, 0.6, [40e-9], 30e-9)
+    # a lower threshold crosses earlier: 0.3 V at 10.25 ns (an edge's sign or scale swapped
+    # would not give it)
+    assert m.first_rising(t, v, 0.3, [0.0], 50e-9)[0] == pytest.approx(10.25e-9, abs=1e-13)
+
+
+def test_first_rising_refuses_outside_and_flat():
+    t = np.array([0.0, 1e-6])
+    with pytest.raises(m.StreamError):
+        m.first_rising(t, np.array([0.0, 0.0]), 0.6, [0.0], 0.5e-6)
+    with pytest.raises(m.StreamError):
+        m.first_rising(t, np.array([0.0, 1.2]), 0.6, [0.8e-6], 0.5e-6)
