@@ -13,8 +13,9 @@
 * tt_1p20V_27C) plus the 5 uA of ib.
 * Figures (schematic, with the fingers as drawn; benches/pm1.sp, int1_packet.sp; the design
 * notes on INT1 and on its layout): PM 85-88 deg, UGB 2.1-3.3 MHz in INT1 with the 10 pF
-* detector; common-mode loop PM 54.6-75.5 deg (worse phase, phi2; 54.6 at ff_1p32V_m40C, 57.2 on
-* the extraction, where the row is judged), crossing 8.1-14.0 MHz; A0 60.3 dB (tt), 61.8 dB
+* detector; common-mode loop PM 63.7-86.7 deg (worse phase, phi2; 67.6-85.9 on the extraction,
+* where the row is judged; 54.6-75.5 before the load caps Cp), crossing 4.8-8.2 MHz; the
+* specification's crossings 67.3-82.7 deg; A0 60.3 dB (tt), 61.8 dB
 * (ss_1p08V_m40C, 61.1 dB at +/-0.25 V a side), 58.0 dB (ss_1p08V_85C); input noise
 * 0.15-0.20 uV/rtHz at 1 kHz (noise.sp, before the fingers were widened).
 * Unit sizes, so that every mirror ratio is a ratio of widths at one length:
@@ -99,11 +100,22 @@ XM6n pb vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 * ---- switched-capacitor CMFB ----
 * sense caps Cs 400 fF from each output to cmc (top plate, Metal3, on the high-impedance cmc;
 * bottom plate on the low-impedance output): 0.8 pF against 0.79-0.86 pF of the XM3c gates
-* (pm1 cmc_gate_ff at the four corners), so the output common mode reaches the sink gates
-* about halved in phi1 (0.8 / 1.6) and at 1.2 / 2.0 in phi2 with Cr joined; the common-mode
-* loop crosses at 8-14 MHz with 54.6-75.5 deg in the worse phase, phi2 (pm1 pm_cm_deg)
+* (pm1 cmc_gate_ff at the four corners) and the 1.55 pF of Cp below: the output common mode
+* reaches the sink gates at 0.8 / 3.2 in phi1 and 1.2 / 3.6 in phi2 with Cr joined
 XCSp cmc outp cap_cmim w=16.28u l=16.28u
 XCSn cmc outn cap_cmim w=16.28u l=16.28u
+* load caps Cp 4 x 387 fF (1.55 pF) from cmc to vss (design review M4): the divider from the
+* outputs' common mode to the sink gates, (Cs + Cr) / (Cs + Cr + Cg + Cp), falls from 0.58 to
+* 0.33 in phi2 (0.48 to 0.25 in phi1), so the loop crosses at 8 MHz instead of 12 at
+* ff_1p32V_m40C, below the fold nodes' lag (the sinks-to-fold-node phase falls by 20 deg from 4 to
+* 10 MHz there): margin by design, not by cmc's wiring. The loop holds cmc at the sinks' gate
+* voltage, so the output common mode, the charge that a switch leaves on cmc (it ends on Cs),
+* and the refresh are as without Cp; a MIM as Cs and Cr, so the divider holds its ratio over the
+* cap corners but for Cg; 16u squares: the four fit beside Cs and Cr in the caps' row
+XCP1 cmc vss cap_cmim w=16u l=16u
+XCP2 cmc vss cap_cmim w=16u l=16u
+XCP3 cmc vss cap_cmim w=16u l=16u
+XCP4 cmc vss cap_cmim w=16u l=16u
 * refresh caps Cr 200 fF: charged to vcmo - vbn in phi1, shared with Cs in phi2; the error
 * falls by about a fifth each cycle, and rst presets Cs so that little is left to refresh. 200 fF
 * (not 100) halves the common-mode offset that the refresh switches' charge (about 0.5 fC)

@@ -659,11 +659,19 @@ def build_ota1(ly):
     # resistors: RP (rppd 58u), RX (rhigh 46u) and RN (rhigh 13u)
     c.row([dev_res("rppd", 0.5, 58, "vdd", "nrp")])
     c.row([dev_res("rhigh", 0.5, 46, "vdd", "vcn"), dev_res("rhigh", 0.5, 13, "nrn", "vss")])
-    # CMFB caps: sense Cs (top plate on cmc), refresh Cr
-    c.cap("cmc", "outp", 16.28, 0, 0)
-    c.cap("cmc", "outn", 16.28, 20, 0)
-    c.cap("crtp", "crbp", 11.49, 40, 0)
-    c.cap("crtn", "crbn", 11.49, 55, 0)
+    # CMFB caps in one row, 1.95 um between MIM edges (their Metal5 plates 0.75 um apart, over
+    # Mn.f's 0.6 for wide lines; TopMetal1 1.85 um, over TM1.b's 1.64): sense Cs (top plate on
+    # cmc), refresh Cr, then the load caps Cp (top plate on cmc, bottom plate on vss), the last
+    # ending inside the rows' width. vss's Metal4 track is the last, so the others keep their
+    # heights; the caps stand 1.2 um lower than build() puts them (their plates 1.45 um above
+    # that track's Metal5 islands), so that the extra track leaves the cell's outline as it was
+    CY = -1.2
+    c.cap("cmc", "outp", 16.28, 0, CY)
+    c.cap("cmc", "outn", 16.28, 18.23, CY)
+    c.cap("crtp", "crbp", 11.49, 36.46, CY)
+    c.cap("crtn", "crbn", 11.49, 49.9, CY)
+    for k in range(4):
+        c.cap("cmc", "vss", 16.0, 63.34 + k * 17.95, CY)
     # the summing nodes' spines at the right-hand end, each beside the output that C_int1 ties
     # to it (a coupling in parallel with C_int1), vss between them
     c.build(OTA1_PORTS, last=["outn", "inp", "vss", "inn", "outp"])
