@@ -1,7 +1,7 @@
 # INT1 design notes (OTA1, trim, INT1)
 
 Failures met while the block was designed, each with the run that showed it, its cause and its
-fix. Every figure is from the schematic (cells/ota1.spice, cells/trim.spice, cells/int1.spice),
+fix. Every figure is from the schematic (cells/ota1.spice, cells/trim.spice, cells/int1.spice) unless it says extracted,
 simulated with `signoff sim signoff/stiloop.toml BENCH (pm1, noise) or benches/blocks.toml BENCH (int1_packet) --corner CORNER` from the project root.
 
 ## 1. PMOS currents 46% high: bias mirror at the wrong Vds
@@ -91,6 +91,88 @@ simulated with `signoff sim signoff/stiloop.toml BENCH (pm1, noise) or benches/b
   after the port change, gave the same figures as before it (packets 349.63 / 350.32 fC, code0
   -0.008 nA, cm_err 4.79 mV).
 
+## 6. OTA1's common-mode margin at ff rested on cmc's wiring (design review M4)
+
+- Run: `signoff sim signoff/stiloop.toml pm1 --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
+  --schematic -j 3` and `signoff sim benches/crossings.toml pm1 --corner
+  ss_1p32V_m40C,ff_1p08V_85C,ss_1p08V_85C_bcs,ff_1p32V_m40C_wcs -j 3` (schematic; the crossings
+  configuration has no layouts), commit d56c64c.
+- Seen: pm_cm_deg 59.2 / 66.4 / 75.5 / 54.6 deg at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C /
+  ff_1p32V_m40C on the schematic, crossing 12.2 MHz at ff_1p32V_m40C; at the crossings 69.0 /
+  56.5 / 63.2 / 56.3 deg at ss_1p32V_m40C / ff_1p08V_85C / ss_1p08V_85C_bcs / ff_1p32V_m40C_wcs.
+  The extraction read 57.2 deg at ff_1p32V_m40C (the CI run of c605469) only because cmc's
+  wiring (68 fF) lowered the crossing to 10.8 MHz.
+- Cause: the loop crossed on a steep stretch of its phase. At ff_1p32V_m40C (a scratch copy of
+  the pm1 deck that also writes its node voltages) the loop's phase falls from -85 deg at 2.5 MHz
+  to -121 deg at 10 MHz and then flattens (-130 deg at 25 MHz); of it, the path from the sink
+  gates to the fold nodes falls by about 20 deg from 4 to 10 MHz with a peak of about 6% in its
+  magnitude near 4 MHz, while the fold node to the output stays near -80 to -86 deg. Scratch
+  runs that each added 0.8 pF of MIM to one bias node moved ff_1p32V_m40C's margin by +1.9 deg
+  (vbp to vdd), -2.2 deg (vcp to vdd) and +3.2 deg (vcn to vss, which follows the fold nodes'
+  common mode by 30% above 1 MHz): no bias node alone is the lag, and its source was not
+  pinned down further.
+- Fix: the crossing moved below that stretch by design. Load caps Cp, four MIM of 16u square
+  (387 fF each, 1.55 pF) from cmc to vss, lower the divider from the outputs' common mode to the
+  sink gates from 1.2 / 2.06 pF to 1.2 / 3.61 pF in phi2 (0.8 / 1.66 to 0.8 / 3.21 in phi1);
+  the crossing at ff_1p32V_m40C falls from 12.2 to 8.2 MHz. Scratch runs (schematic,
+  ff_1p32V_m40C) chose the size: Cp of 0.40 / 0.80 / 1.20 pF (one cap) and 1.60 pF (four) gave
+  56.6 / 58.9 / 61.4 / 64.1 deg; halving the CMFB's share of the sinks (one unit of five instead of two, the
+  sink split) gave 62.3 deg but halves the sinks' gm on cmc, so the common-mode error that a
+  current imbalance leaves after each refresh (the imbalance over that gm) doubles; Cp leaves
+  that steady error as it was. The differential loop does not see cmc (pm_deg the same to the
+  last digit printed).
+- Cost: Cp divides the control node's swing, so just after rst releases cmc, before the refresh
+  has moved the charge, the output common mode carries the imbalance over gm times the inverse
+  of the divider (about 4 instead of 2): int1_packet's cm_err_mv, the largest error over cycles
+  5-22 (the first just after release), reads 6.55 / 13.03 mV at tt_1p20V_27C / ss_1p08V_85C
+  against 4.85 / 8.57 mV at d56c64c (`signoff sim benches/blocks.toml int1_packet --corner
+  tt_1p20V_27C,ss_1p08V_85C -j 2`, schematic, run in an archive copy of that commit). The
+  whole-circuit cm row (cycles 16-32) reads as before (below): the refresh has moved the excess
+  out by then.
+- Result (commit 6e0bb4f):
+
+| run | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|
+| pm_cm_deg, schematic (before: 59.2 / 66.4 / 75.5 / 54.6) | 71.0 | 79.4 | 86.7 | 63.7 |
+| pm_cm_p1_deg, schematic | 79.2 | 86.9 | 95.9 | 71.7 |
+| ugb_cm_mhz, schematic | 6.18 | 4.76 | 7.08 | 8.19 |
+| pm_cm_deg, extracted (before: 61.9 / 68.2 / 76.7 / 57.2, CI run of c605469) | 74.6 | 81.6 | 85.9 | 67.6 |
+| ugb_cm_mhz, extracted | 5.46 | 4.14 | 5.87 | 7.35 |
+| pm_deg, schematic / extracted | 85.3 / 85.1 | 85.9 / 85.6 | 87.5 / 87.2 | 84.8 / 84.6 |
+| cmc_gate_ff, schematic / extracted | 813 / 879 | 789 / 850 | 804 / 870 | 859 / 932 |
+
+  Schematic rows from the first command above; extracted rows from `signoff run
+  signoff/int1.toml -j 3` (SIGNOFF PASS; pm1 with OTA1, int1sc and trim extracted) and the same
+  figures from `signoff sim signoff/stiloop.toml pm1 --corner (the four) -j 3` (row
+  pm_ota1_cmfb met, 67.6 deg at worst). The worse phase is still phi2. With Cp the extracted
+  wiring on cmc (85 fF) is 2.6% of the node's 3.3 pF in phi1, and the extraction reads 2.2-3.9
+  deg above the schematic (0.8 deg below it at ss_1p08V_m40C).
+
+  Crossings (second command above, schematic):
+
+| corner | pm_deg | pm_cm_deg (before) | ugb_cm_mhz | a0_db |
+|---|---|---|---|---|
+| ss_1p32V_m40C | 85.4 | 82.7 (69.0) | 6.67 | 62.7 |
+| ff_1p08V_85C | 85.1 | 67.6 (56.5) | 5.69 | 58.5 |
+| ss_1p08V_85C_bcs | 85.6 | 74.8 (63.2) | 5.40 | 57.9 |
+| ff_1p32V_m40C_wcs | 85.0 | 67.3 (56.3) | 7.44 | 63.2 |
+
+  Other rows, commit 6e0bb4f: noise at tt_1p20V_27C (`signoff sim signoff/stiloop.toml noise
+  --corner tt_1p20V_27C`, OTA1 extracted) in_pa_rthz 0.0529, vn_ota 0.172 uV/rtHz (0.0529 with
+  `--schematic`); the whole-circuit cm bench (`signoff sim signoff/stiloop.toml cm --corner
+  ff_1p32V_m40C --out build/m4_cm`, INT1's three cells extracted, the rest schematic):
+  int1_cm_err_mv 2.01 (CI run of c605469: 2.52), int1_cm_peak_mv 8.47 (8.74), int2 2.08 / 13.25
+  (2.09 / 13.25), 216 CPU-s; and at ss_1p08V_85C, the row's worst corner in CI (the same command,
+  `--out build/m4_cm_ss85`): 6.85 (6.88), peak 11.16 (11.37), int2 4.52 / 12.59 (4.52 / 12.64).
+  int1_packet at the four corners (`signoff sim benches/blocks.toml int1_packet -j 2 --corner
+  tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C`, schematic): packets 349.84 / 350.19,
+  349.55 / 349.61, 350.83 / 349.55, 349.26 / 351.68 fC; trim t0 steps 0.9955 / 0.9913 / 0.9936
+  / 1.0004 nA, t4 -15.925 / -15.858 / -15.898 / -16.002 nA (at tt and ss_1p08V_85C within
+  0.0001 nA of d56c64c's); cm_err_mv 6.55 / 13.03 / 12.03 / 3.90, sum_cm_err_mv 6.05 / 10.93 /
+  6.80 / 4.76; OTA1 69.3 / 66.6 / 63.9 / 73.1 uA (at tt and ss_1p08V_85C the same as
+  d56c64c's). Not run: the step, offset, power, sndr and cal benches, and the cm bench at
+  tt_1p20V_27C and ss_1p08V_m40C.
+
 ## Figures (schematic)
 
 Commands, from the project root:
@@ -111,7 +193,8 @@ pm1 (locked row pm1.pm_deg >= 55):
 supply_ua is the bench's whole vdd current: OTA1 plus the 5 uA of ib from the bench source.
 
 pm1, common-mode loop broken at cmc (project row pm1.pm_cm_deg >= 55; section 5), rerun on
-2026-12-23 with the bench of that section (the differential figures above came out the same):
+2026-12-23 with the bench of that section (the differential figures above came out the same);
+before the load caps Cp (section 6 has the figures with them):
 
 | corner | pm_cm_p1_deg | ugb_cm_p1_mhz | pm_cm_p2_deg | ugb_cm_p2_mhz | pm_cm_deg | cm_dc_db | cmc_gate_ff |
 |---|---|---|---|---|---|---|---|

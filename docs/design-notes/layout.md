@@ -9,7 +9,7 @@ ntap1):
 
 | cell | contents (schematic: cells/CELL.spice) |
 |---|---|
-| ota1 | folded-cascode OTA, its bias, its SC CMFB (four MIM caps, nine switches, an inverter) |
+| ota1 | folded-cascode OTA, its bias, its SC CMFB (eight MIM caps: sense, refresh and load caps; nine switches, an inverter) |
 | int1sc | C_int1 (4 x 1.625 pF a side), DAC1 (2 x 292.9 fF a side), their switches, the resets |
 | trim | 31 units of 13.03 fF a side, the static selection and the group switches |
 
@@ -32,7 +32,7 @@ on Metal3 (text and pin shape on 30/2) in each cell's top cell.
 
 Capacitors: a MIM's bottom plate (Metal5) reaches its Metal4 track through a Metal5 tab and a
 Via4; its top plate (TopMetal1) through a TopMetal1 tab, a TopVia1 and a Metal5 island. ota1's
-four CMFB caps stand alone above its rows.
+eight CMFB caps stand alone above its rows, in one row (section "Load caps on cmc").
 
 ota1 has two rows of transistors: from the top, the NMOS (folding sinks, cascodes, bias, the
 CMFB switches' NMOS) and the PMOS (tail, top sources, cascodes, bias, the switches' PMOS, then
@@ -142,7 +142,8 @@ high, and its caps and resistors leave the rest about half empty.
 
 `signoff run signoff/int1.toml` (kit's KLayout deck, Magic and netgen; density rules are run only
 on finished tiles, antenna rules not at all), on the wide fingers: SIGNOFF PASS, DRC zero
-violations in each cell, LVS match: ota1 49 devices and 15 ports, int1sc 28 devices and 17
+violations in each cell, LVS match: ota1 49 devices and 15 ports (53 with the load caps Cp:
+section "Load caps on cmc"), int1sc 28 devices and 17
 ports, trim 121 devices and 18 ports (netgen joins the fingers). The planted layout fault
 (tests/faults/trim_dummy_on_t0.patch: the trim's shorted dummy left on t0's group) is still
 caught by LVS (XCP0_0 and XCN0_0 area 16.762 against 8.381 um^2); the trim's part of
@@ -163,7 +164,7 @@ main nodes, total and the largest couplings (before the wide fingers in brackets
 | x1p / x1n (int1sc) | 148.2 / 145.2 (154.5 / 150.7) | vss 81.9 / 81.4 |
 | outp / outn (ota1) | 78.8 / 76.9 (82.8 / 82.2) | each other 25.5, vss 17.8 / 14.3 |
 | tp / tn (trim) | 93.9 / 88.6 | each other 15.7 |
-| cmc / cmcg (ota1) | 67.7 / 50.0 (57.9 / 44.1) | vss 15.7 / 31.6 |
+| cmc / cmcg (ota1) | 67.7 / 50.0 (57.9 / 44.1); with Cp 85.0 / 50.0 | vss 15.7 / 31.6; with Cp vss 29.5 / 31.6 |
 
 Every clock's coupling to a summing node or top-plate node is under 0.1 fF (rstb, static in
 operation, 0.13 fF at most). The schematic's estimated loads were 20 fF a summing node and 12 fF an
@@ -274,7 +275,7 @@ fingers keep the differential loop (pm_deg within 0.1 deg extracted and 0.2 deg 
 schematic, a0_db 0.5-0.7 dB higher) and cost the common-mode loop 0.6-2.7 deg extracted (1.4
 deg at ff_1p32V_m40C: 57.2 deg against the row's 55) and 1.1-2.8 deg on the schematic, where
 ff_1p32V_m40C now reads 54.6 deg; the row is judged on the extraction, so it holds, with 2.2 deg
-to spare. Cause, on the schematic at ff_1p32V_m40C (scratch copies of the cells, `signoff sim
+to spare (mended since by design: section "Load caps on cmc"). Cause, on the schematic at ff_1p32V_m40C (scratch copies of the cells, `signoff sim
 ... pm1 --schematic`): the NMOS cascodes' 40u fingers (back at 20u: 55.2 deg) and the sinks'
 20u fingers (back at 10u: 55.4 deg); both back would cost 23 more extracted devices. The
 extracted 68 fF on cmc and 50 fF on cmcg (58 and 44 before) move the crossing down, which is
@@ -327,6 +328,40 @@ section.
   0.04%; OTA1 draws 69.32 uA against 68.67 uA (ota1_idd_ua), the NMOS model's higher current a
   um at 20u fingers in the bias stack. The last two rows are this branch's runs of the same
   command, before (a copy of its last commit before the wide fingers) and after.
+
+## Load caps on cmc (design review M4)
+
+OTA1's common-mode loop now has load caps Cp from cmc to vss, four MIM of 16u square (the INT1
+design note, section 6, has the circuit and its runs). ota1 draws them in its caps' row beside
+Cs and Cr, top plate on cmc (as the sense caps, so the bottom plate shields cmc from the
+substrate), bottom plate on vss: from the left Cs, Cs, Cr, Cr, Cp x 4, 1.95 um between MIM
+edges (Metal5 plates 0.75 um apart, over the 0.6 um rule for wide lines; TopMetal1 1.85 um,
+over its 1.64 um), the last cap ending 0.25 um inside the rows' width, so the spines stay clear.
+vss became a cap net with its own Metal4 track, the last and highest, so the other nets' tracks
+kept their heights; the caps stand where they stood (build() would raise them 1.2 um for the
+extra track; they are placed 1.2 um lower, their plates 1.45 um above the top track's Metal5
+islands), so ota1's outline (157.9 x 137.8 um, 21,754 um^2) and every port's spine are as they
+were but vss's, which now reaches up to its track (its label with it).
+
+In int1 the cells stand where they stood, but build_int1 places the channel 1 um under ota1's
+caps' Metal4 tracks, so the new track moved the channel (its nine runs) 1.2 um down, towards
+int1's lower edge beside ota1's caps, and the spines lengthened to it grew by 1.2 um each; int1's outline is unchanged (467.4 x
+164.5 um). cells/int1.spice's wire loads were not extracted again for that (the extra length
+is 1.2 um of Metal3 a net against runs of 69-137 um of Metal4).
+
+Runs on commit 6e0bb4f: `make gds`, then `signoff run signoff/int1.toml -j 3`: SIGNOFF PASS,
+DRC zero violations in each cell, LVS match ota1 53 devices and 15 ports (int1sc 28, trim 121),
+pm_ota1 84.6 deg at worst, the planted trim fault caught by LVS; ota1's wiring 1,176 fF (1,149
+before), cmc 85.0 fF, of it 29.5 fF to vss; extracted MOSFETs unchanged (90 in ota1; MIM caps
+are no MOSFETs). `make int1-drc`: 0 violations on the top cell. The extracted pm1 figures:
+
+| figure | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C |
+|---|---|---|---|---|
+| pm_cm_deg, extracted (row pm_ota1_cmfb, at least 55) | 74.6 | 81.6 | 85.9 | 67.6 |
+| pm_cm_deg, schematic | 71.0 | 79.4 | 86.7 | 63.7 |
+| pm_deg, extracted (row pm_ota1) | 85.1 | 85.6 | 87.2 | 84.6 |
+
+The layout's picture (`make layout-png`) is redrawn.
 
 ## Failures met, cause and fix
 
@@ -394,8 +429,7 @@ section.
 - Density and antenna rules (the command runs density only on finished tiles, antennas not).
 - The offset row's mismatch samples and the other corners on the extraction run only in CI;
   the step, cm and power runs were not run on the wide fingers here.
-- The common-mode loop's margin at ff_1p32V_m40C fell from 58.6 to 57.2 deg on the extraction
-  (54.6 deg on the schematic, which is not judged): drawing the sinks in 10u fingers and the
-  NMOS cascodes in 20u would give back about 1.4 deg for 23 more extracted devices.
+- The wire loads of cells/int1.spice were not extracted again after the load caps moved the
+  channel 1.2 um (section "Load caps on cmc").
 - The trim's 59 devices are single fingers already (its switches); INT2 and the rest are not
   drawn, and simulated on the schematic.
