@@ -109,9 +109,12 @@ XCSn cmc outn cap_cmim w=16.28u l=16.28u
 * 0.33 in phi2 (0.48 to 0.25 in phi1), so the loop crosses at 8 MHz instead of 12 at
 * ff_1p32V_m40C, below the fold nodes' lag (the sinks-to-fold-node phase falls by 20 deg from 4 to
 * 10 MHz there): margin by design, not by cmc's wiring. The loop holds cmc at the sinks' gate
-* voltage, so the output common mode, the charge that a switch leaves on cmc (it ends on Cs),
-* and the refresh are as without Cp; a MIM as Cs and Cr, so the divider holds its ratio over the
-* cap corners but for Cg; 16u squares: the four fit beside Cs and Cr in the caps' row
+* voltage, so the refreshed output common mode and the charge that a switch leaves on cmc (it
+* ends on Cs) are as without Cp; only the error just after rst releases cmc, before the refresh,
+* grows (the sinks' imbalance over their gm, over the divider: int1_packet cm_err 13.0 mV
+* against 8.6 at ss_1p08V_85C; the cm row, cycles 16-32, as before). A MIM as Cs and Cr, so the
+* divider holds its ratio over the cap corners but for Cg; 16u squares: the four fit beside Cs
+* and Cr in the caps' row
 XCP1 cmc vss cap_cmim w=16u l=16u
 XCP2 cmc vss cap_cmim w=16u l=16u
 XCP3 cmc vss cap_cmim w=16u l=16u
