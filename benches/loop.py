@@ -73,6 +73,8 @@ LOOP_PROBES = [("bs", "v(bs)"), ("x1p", "v(xdut.x1p)"), ("x1n", "v(xdut.x1n)"),
 # cells/comp.spice) and its strobe, for the decision check (design review M1)
 CHECK_PROBES = [("bs", "v(bs)"), ("g2p", "v(xdut.xcmp.ginp)"), ("g2n", "v(xdut.xcmp.ginn)"),
                 ("phic", "v(xdut.phic)")]
+# what the step bench writes to loop.wave for benches/plot_step.py (which reads its windows)
+STEP_WAVE = [n for n, _ in LOOP_PROBES] + [n for n, _ in CHECK_PROBES if n != "bs"]
 CM_PROBES = LOOP_PROBES[1:6] + [("inp", "v(inp)"), ("inn", "v(inn)"), ("vcmi", "v(vcmi)")]
 # every source of the harness but the detector's: (name, its positive node)
 POWER_SOURCES = [("vsup", "vsup")] + [(f"v{n}_s", f"{n}_s") for n in
@@ -210,7 +212,7 @@ def step(p):
     (k1, n0), (k2, n) = STEP_WINDOWS
     p.update(idark=0.0, istep=60e-9, tstep=t_sample(k2))
     t, v, _ = run_loop(p, t_sample(k2 + n) + 0.2e-6, LOOP_PROBES)
-    write_wave("loop.wave", t, v, [n for n, _ in LOOP_PROBES])
+    write_wave("loop.wave", t, v, STEP_WAVE)
     i0, b0 = window(t, v, p["vdd"], k1, n0)
     i1, b1 = window(t, v, p["vdd"], k2, n)
     print(f"i_zero_na = {i0 * 1e9:.4f}")
@@ -354,8 +356,8 @@ def agreement(p):
     compared, differ, worst_x2, near = 0, 0, 0.0, 0
     cpu = 0.0
     for k in picks:
-        state, ts, _ = stats["states"][starts[k]]
-        tt, vt, st = chain.run(head, dict(p), ts + span, env("SIGNOFF_DIR"), probes,
+        state, ts, _ = stats["states"][starts[k]]     # ts: the accepted point at or before
+        tt, vt, st = chain.run(head, dict(p), starts[k] + span, env("SIGNOFF_DIR"), probes,
                                tag=f"agree{k}_", t_start=ts, state=state, main=chain.TIGHT)
         cpu += st["cpu_seconds"]
         cyc = [k - 1, k, k + 1]

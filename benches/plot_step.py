@@ -24,7 +24,7 @@ from plot_sndr import netlist_source  # noqa: E402
 
 def main(run, out):
     wave = loop.wave_file(os.path.join(run, "loop.wave"))
-    t, v = m.read_wrdata(wave, [n for n, _ in loop.LOOP_PROBES])
+    t, v = m.read_wrdata(wave, loop.STEP_WAVE)
     vdd = float(np.max(v["vcmo"])) * 2
     (k1, n0), (k2, n) = loop.STEP_WINDOWS
     k = np.arange(4, k2 + n)
