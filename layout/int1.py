@@ -414,7 +414,9 @@ class TrimArray:
 
     U = 2.895          # unit MIM side (cells/trim.spice)
     GX = 1.6           # between units in a row (their Metal5 plates 0.4 apart)
-    PY = 4.7           # row pitch (TopMetal1 straps 1.77 apart)
+    PY = 4.75          # row pitch (TopMetal1 straps 1.82 apart; a shield track fits above the
+                       # groups' tracks)
+    BAL = 3.2          # the lower shield left out beside t4's tracks in each row (below)
     GL, GR = 2.0, 3.6  # to the ring's left and right columns (the right: the straps' vias)
     OUT = 2.6          # the ring's Metal5 beyond its dummies
 
@@ -475,11 +477,21 @@ class TrimArray:
             side = "p" if r in (0, 3, 4, 7) else "n"
             top = self.top_net[side]
             present = [n for n in self.groups[side]
-                       if any(self.grid.get((r, k)) == (side, n) for k in range(8))]
+                       if any(self.grid.get((r, k)) == (side, n) for k in range(8))][::-1]
             # Metal4 tracks under the row: the top plate's, a shield on the ring's net, then one
-            # a group (each unit's Via4 lands on its group's, inside the unit's plate)
+            # a group, largest first (each unit's Via4 lands on its group's, inside the unit's
+            # plate), and a second shield above the groups' (below the next row's top-plate
+            # track). A bit's step is its bottom plates' whole capacitance to their side's top
+            # plate: the MIMs and what the extraction adds (plate edges to the straps of the
+            # rows around, tracks). The shields keep the tracks from the top-plate tracks and
+            # the next row (where the first cut's gained unequally, the carry at -0.12 LSB;
+            # design note on INT1's layout, section "The trim's DNL"); what is left falls on
+            # t4's 16 units 0.09 fF a unit short of the 15 others', which the lower shield's
+            # gap beside t4's track (BAL) makes up: t4's track and the top plate's then face
+            # each other over BAL um under the ring's Metal5, 0.9 um apart.
             ys = [yr - 0.3 + k * 0.6 for k in range(2 + len(present))]
             tr = dict(zip([top] + present, [ys[0]] + ys[2:]))
+            ysh = yr - 0.3 + 7 * 0.6
             xs = {n: [] for n in tr}
             for k in range(8):
                 x = self.cx0 + k * (U + GX)
@@ -495,14 +507,25 @@ class TrimArray:
             c.box("TV1", xv - 0.21, yc - 0.21, xv + 0.21, yc + 0.21)
             c.via(xv, yc, "M4", "M5")
             xs[top].append(xv)
-            # the row's Metal4 tracks, out to the spines; the shield from the island on, past
-            # the last spine, with a Via4 to the ring's right-hand band
+            # Metal5 on the ring's net over the groups' tracks between the last unit and the
+            # ring's right-hand band, where the strap would see them
+            c.box("M5", self.xend + 0.85, yr + 0.4, xr - 0.5, yr + U + 0.6)
+            # the row's Metal4 tracks, out to the spines; both shields the row's length and
+            # past the last spine, with a Via4 to the ring at both ends of the array (the lower
+            # one in two pieces about its gap)
             for n, ty in tr.items():
                 c.box("M4", min(xs[n]) - 0.3, ty - 0.15, sx[n] + 0.25, ty + 0.15)
                 out.append((n, ty))
-            c.box("M4", xv - 0.5, ys[1] - 0.15, xlast, ys[1] + 0.15)
-            c.via(self.width - 1.0, ys[1], "M4", "M5")
-            out.append((self.ring, ys[1]))
+            xg = self.xend + 3.2                        # under the ring's band
+            for y in (ys[1], ysh):
+                if y == ys[1]:
+                    c.box("M4", 0.7, y - 0.15, xg, y + 0.15)
+                    c.box("M4", xg + self.BAL, y - 0.15, xlast, y + 0.15)
+                else:
+                    c.box("M4", 0.7, y - 0.15, xlast, y + 0.15)
+                c.via(1.0, y, "M4", "M5")
+                c.via(self.width - 1.0, y, "M4", "M5")
+                out.append((self.ring, y))
             self.dummy_column(c, xl, yr, "l")
             self.dummy_column(c, xr, yr, "r")
         # dummy rows below and above: one strap and one Metal5 strip each, tied by a TopVia1
@@ -761,7 +784,9 @@ def build_trim(ly):
             dev_mos("n", 0.7, 0.13, 1, ["sump", "tp"], "phi2"),
             dev_mos("n", 0.7, 0.13, 1, ["vcmi", "tn"], "phi1"),
             dev_mos("n", 0.7, 0.13, 1, ["sumn", "tn"], "phi2"), pt]
-    c.row(trow)
+    # (vcmi's track last: a level between the summing nodes' and the bits' gate tracks of the
+    # next row, which coupled t0 0.29 fF to sumn)
+    c.row(trow, order=["tp", "sump", "tn", "sumn", "vcmi"])
     c.row(prow, well="vdd")
     c.row(nrow1)
     c.row(nrow2)
