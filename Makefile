@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest gds int1-drc layout-png signoff pending demo sim clean blocks records \
+.PHONY: all setup test pytest gds wireloads int1-drc layout-png signoff pending demo sim clean blocks records \
 	restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots
 
 all: test
@@ -24,6 +24,14 @@ pytest:
 # their extracted netlists
 gds:
 	$(PYTHON) layout/int1.py build/gds
+
+# INT1's wire loads for the benches: the top cell's extraction less its three leaf cells'
+# (signoff extract, build/extracted), written into cells/int1.spice (committed) by
+# layout/wireloads.py from the wire-load-free schematic cells/int1_drawn.spice; run it again
+# after any change to layout/int1.py or to the cells' layouts
+wireloads: gds
+	signoff extract signoff/int1.toml int1 ota1 int1sc trim
+	$(PYTHON) layout/wireloads.py
 
 # the project's own DRC run on INT1's top cell (outside CI and outside signoff, which checks
 # only the listed leaf cells): the kit's KLayout deck on build/gds/int1.gds; fails unless its

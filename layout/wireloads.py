@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""INT1's wire loads from the extraction of its top cell (design review M6).
+
+    python3 layout/wireloads.py [--drawn cells/int1_drawn.spice] [--extracted build/extracted]
+                                [--out cells/int1.spice]
+
+Reads the flat extraction of the top cell (EXTRACTED/int1.spice) and of each leaf cell that
+the drawn schematic instantiates (EXTRACTED/ota1.spice, int1sc.spice, trim.spice), all from
+`signoff extract signoff/int1.toml int1 ota1 int1sc trim` (make wireloads), and writes OUT: the
+drawn schematic's int1 subcircuit with the top cell's wire loads, which the benches include.
+
+A wire load is the top cell's capacitance beyond the leaf cells' own, pair by pair: every
+capacitor of the flat top cell between nets a and b, less the leaf cells' capacitors between
+the same nets (a leaf's port taken as the top net that its instance connects there; the leaf
+cells' inner nets taken together, since Magic names some of them by position). Magic's extraction does not
+depend on the corner. Of the differences, a coupling between two nets of int1 that move in a
+cycle (SIGNALS: the summing nodes, the outputs, the clocks, the DAC enables, rst, cmc) stays a
+coupling when it is at least KEEP_F; the rest of each net's difference (to a level, a code bit,
+a supply, a leaf cell's inner net, or a smaller coupling) goes to vss. vdd and vss get none.
+A net whose remainder is negative (the flat cell counts less between its nets than the cells
+alone, where the top cell's wires shield them) gets no capacitor to vss; the file says so.
+
+Every figure that it reads must be a number; a .subckt line, an extraction or a net of int1's
+own level that is missing, or a port count that does not match, stops it with WireLoadError.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+
+TOP = "int1"
+SIGNALS = {"inp", "inn", "x1p", "x1n", "cmc", "phi1", "phi1b", "phi1d", "phi1db", "phi2",
+           "phi2b", "phi2d", "phi2db", "ea", "eab", "eb", "ebb", "rst"}
+SUPPLIES = {"vdd", "vss"}
+INNER = "(inner)"           # every leaf cell's inner nets, as one
+KEEP_F = 0.1e-15            # smallest coupling written as a coupling
+WRITE_F = 0.05e-15          # smallest remainder written to vss
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+class WireLoadError(ValueError):
+    """An extraction or schematic that the generator cannot read."""
+
+
+def number(text):
+    """A SPICE number (1.5e-15, 1.5f, 15.3fF); anything else is refused."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)(F?)", text)
+    if not m:
+        raise WireLoadError(f"not a number: {text!r}")
+    return float(m.group(1)) * (SUFFIX[m.group(2)] if m.group(2) else 1.0)
+
+
+def lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    out = []
+    for ln in text.splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def subckt(text, name):
+    """(ports, body lines) of subcircuit name."""
+    body, ports = None, None
+    for s in lines(text):
+        t = s.split()
+        if t[0].lower() == ".subckt" and len(t) > 1 and t[1].lower() == name.lower():
+            ports, body = [p for p in t[2:] if "=" not in p], []
+        elif t[0].lower() == ".ends" and body is not None:
+            return ports, body
+        elif body is not None:
+            body.append(s)
+    raise WireLoadError(f"no complete .subckt {name}")
+
+
+def caps(text, name):
+    """{frozenset((a, b)): farads} of subcircuit name's capacitors (C lines); a capacitor
+    between a net and itself is refused."""
+    _, body = subckt(text, name)
+    out = {}
+    for s in body:
+        t = s.split()
+        if not t[0].upper().startswith("C"):
+            continue
+        if len(t) < 4:
+            raise WireLoadError(f"{name}: capacitor line too short: {s!r}")
+        a, b = t[1].lower(), t[2].lower()
+        if a == b:
+            raise WireLoadError(f"{name}: capacitor from {a} to itself: {s!r}")
+        k = frozenset((a, b))
+        out[k] = out.get(k, 0.0) + number(t[3])
+    return out
+
+
+def nets(text, name):
+    """Every net named in subcircuit name (ports and the nodes of its elements)."""
+    ports, body = subckt(text, name)
+    found = {p.lower() for p in ports}
+    for s in body:
+        t = s.split()
+        if t[0][0].upper() == "X":
+            found.update(n.lower() for n in t[1:-1] if "=" not in n)
+        else:
+            found.update(n.lower() for n in t[1:3])
+    return found
+
+
+def instances(text, name):
+    """[(instance, [nets], subcircuit)] of subcircuit name's X lines."""
+    _, body = subckt(text, name)
+    out = []
+    for s in body:
+        t = [w for w in s.split() if "=" not in w]
+        if t[0][0].upper() == "X":
+            out.append((t[0], [n.lower() for n in t[1:-1]], t[-1].lower()))
+    return out
+
+
+def top_nets(drawn):
+    """The nets of int1's own level: its ports and the nets between its instances (cmc)."""
+    ports, _ = subckt(drawn, TOP)
+    found = {p.lower() for p in ports}
+    for _, conn, _ in instances(drawn, TOP):
+        found.update(conn)
+    return found
+
+
+def wire_caps(drawn, top_text, leaf_texts):
+    """The top cell's capacitance beyond its leaf cells', pair by pair: {frozenset: farads},
+    between the nets of int1's own level (top_nets) and INNER, every leaf cell's inner nets
+    taken as one (their names in the flat netlist are not the leaf's own for nets that Magic
+    names by position). drawn: the wire-load-free schematic's text; top_text: the flat top
+    extraction's; leaf_texts: {subcircuit: its extraction's text}."""
+    own = top_nets(drawn)
+    missing = own - nets(top_text, TOP)
+    if missing:
+        raise WireLoadError(f"nets of {TOP} not in its flat extraction: {sorted(missing)}")
+
+    def add(out, a, b, c):
+        a, b = (a if a in own else INNER), (b if b in own else INNER)
+        if a == b:                              # inner to inner, or two joined ports
+            return
+        k = frozenset((a, b))
+        out[k] = out.get(k, 0.0) + c
+
+    diff = {}
+    for pair, c in caps(top_text, TOP).items():
+        add(diff, *sorted(pair), c)
+    for inst, conn, sub in instances(drawn, TOP):
+        if sub not in leaf_texts:
+            raise WireLoadError(f"no extraction of {sub} (instance {inst})")
+        ports, _ = subckt(leaf_texts[sub], sub)
+        if len(ports) != len(conn):
+            raise WireLoadError(f"{inst}: {len(conn)} nets for {sub}'s {len(ports)} ports")
+        where = {p.lower(): n for p, n in zip(ports, conn)}
+        for pair, c in caps(leaf_texts[sub], sub).items():
+            a, b = sorted(pair)
+            add(diff, where.get(a, INNER), where.get(b, INNER), -c)
+    return diff
+
+
+def loads(diff, own):
+    """(couplings {(a, b): F}, to vss {net: F}, negative {net: F}, totals {net: F}) for the
+    nets of int1's own level (own), by the rules of the module's docstring."""
+    total = {n: 0.0 for n in own if n not in SUPPLIES}
+    for pair, c in diff.items():
+        for n in pair:
+            if n in total:
+                total[n] += c
+    couple = {}
+    for pair, c in diff.items():
+        a, b = sorted(pair)
+        if a in SIGNALS and b in SIGNALS and c >= KEEP_F:
+            couple[(a, b)] = c
+    ground, negative = {}, {}
+    for n, t in total.items():
+        rest = t - sum(c for p, c in couple.items() if n in p)
+        if rest >= WRITE_F:
+            ground[n] = rest
+        elif rest < -WRITE_F:
+            negative[n] = rest
+    return couple, ground, negative, total
+
+
+def fF(v):
+    return f"{v * 1e15:.2f}f"
+
+
+def commit_of(path):
+    try:
+        h = subprocess.run(["git", "log", "-1", "--format=%h", "--", path], cwd=ROOT,
+                           capture_output=True, text=True, timeout=10).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", path], cwd=ROOT,
+                               capture_output=True, text=True, timeout=10).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+    return (h or "unknown") + (" with uncommitted changes" if dirty else "")
+
+
+def render(drawn, diff, source):
+    """cells/int1.spice's text: a header, the drawn schematic's int1 with the wire loads."""
+    couple, ground, negative, total = loads(diff, top_nets(drawn))
+    all_top = sum(c for p, c in diff.items())
+    head = [
+        "* GENERATED by layout/wireloads.py (make wireloads); do not edit: edit cells/int1_drawn.spice",
+        "* (the topology) or layout/int1.py (the wires) and run make wireloads again.",
+        f"* Source: {source}.",
+        "* The wire loads are the top cell's capacitance beyond its three leaf cells' own (Magic,",
+        "* capacitance only, corner-independent), pair by pair; see layout/wireloads.py for the rules.",
+        f"* In all {fF(all_top)} of wiring beyond the cells' own.",
+        "*",
+    ]
+    text = drawn.splitlines()
+    # the drawn file's own header names itself the wire-load-free schematic: keep the rest
+    marks = [i for i, ln in enumerate(text) if ln.startswith(f"* {TOP}: ")]
+    ends = [i for i, ln in enumerate(text) if ln.lower().startswith(".ends")]
+    if not marks or not ends:
+        raise WireLoadError(f"the drawn schematic has no '* {TOP}: ' description or no .ends")
+    body = "\n".join(text[marks[0]:ends[-1]])
+    out = ["* ---- wire loads of the top cell's wires (layout/wireloads.py) ----",
+           "* couplings between two nets that move in a cycle, at least "
+           f"{KEEP_F * 1e15:.2f} fF"]
+    for (a, b), c in sorted(couple.items(), key=lambda kv: -kv[1]):
+        out.append(f"Cw_{a}_{b} {a} {b} {fF(c)}")
+    out.append("* the rest of each net's wires, to vss (at least "
+               f"{WRITE_F * 1e15:.2f} fF)")
+    for n in sorted(ground):
+        out.append(f"* {n}: {fF(total[n])} of wires in all")
+        out.append(f"Cw_{n} {n} vss {fF(ground[n])}")
+    for n in sorted(negative):
+        out.append(f"* {n}: {fF(negative[n])} left after its couplings (less than the cells alone "
+                   "count): none written")
+    return "\n".join(head) + "\n" + body.rstrip() + "\n" + "\n".join(out) + "\n.ends int1\n"
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise WireLoadError(f"{path}: no such file (make wireloads runs signoff extract first)")
+    with open(path) as f:
+        return f.read()
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--drawn", default=os.path.join(ROOT, "cells", "int1_drawn.spice"))
+    ap.add_argument("--extracted", default=os.path.join(ROOT, "build", "extracted"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "cells", "int1.spice"))
+    a = ap.parse_args(argv)
+    drawn = read(a.drawn)
+    top_path = os.path.join(a.extracted, f"{TOP}.spice")
+    leaf = {sub: read(os.path.join(a.extracted, f"{sub}.spice"))
+            for _, _, sub in instances(drawn, TOP)}
+    diff = wire_caps(drawn, read(top_path), leaf)
+    rel = os.path.relpath(a.extracted, ROOT)
+    source = (f"{rel}/int1.spice less {', '.join(f'{rel}/{s}.spice' for s in leaf)} "
+              f"(signoff extract signoff/int1.toml int1 {' '.join(leaf)}), on build/gds "
+              f"from layout/int1.py of commit {commit_of('layout/int1.py')}")
+    text = render(drawn, diff, source)
+    with open(a.out, "w") as f:
+        f.write(text)
+    print(f"wireloads: wrote {a.out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except WireLoadError as e:
+        sys.exit(f"wireloads: {e}")
