@@ -19,9 +19,9 @@ test: setup pytest gds signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# INT1's drawn leaf cells (ota1, int1sc, trim): build/gds/*.gds from layout/int1.py (klayout.db
-# and the kit's PCells); signoff/int1.toml signs them off, and signoff/stiloop.toml simulates
-# their extracted netlists
+# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1): build/gds/*.gds from
+# layout/int1.py (klayout.db and the kit's PCells); signoff/int1.toml signs them off, and
+# signoff/stiloop.toml simulates the leaf cells' extracted netlists
 gds:
 	$(PYTHON) layout/int1.py build/gds
 
@@ -33,8 +33,8 @@ wireloads: gds
 	signoff extract signoff/int1.toml int1 ota1 int1sc trim
 	$(PYTHON) layout/wireloads.py
 
-# the project's own DRC run on INT1's top cell (outside CI and outside signoff, which checks
-# only the listed leaf cells): the kit's KLayout deck on build/gds/int1.gds; fails unless its
+# the project's own DRC run on INT1's top cell, outside CI (signoff/int1.toml now lists int1 and
+# runs the same deck on it): the kit's KLayout deck on build/gds/int1.gds; fails unless its
 # report lists no violation
 int1-drc: gds
 	mkdir -p build/drc

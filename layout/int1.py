@@ -7,8 +7,9 @@
 
 Each leaf cell of the configurations (ota1, int1sc, trim) is one GDS file with its ports labelled
 on Metal3 in its top cell; int1.gds places the three and draws the wires between them, every
-port of int1 labelled on metal in its top cell (no configuration lists int1: cells/int1.spice
-carries the wires' extracted capacitance as loads). The cells are
+port of int1 labelled on metal in its top cell (signoff/int1.toml holds it to
+cells/int1_drawn.spice; layout/wireloads.py writes the wires' extracted capacitance into
+cells/int1.spice as loads for the benches, make wireloads). The cells are
 drawn the same way: the kit's MOSFET PCells in rows (one single-finger device a finger where
 devices are interleaved, the schematic's fingers otherwise: few and wide, since Magic extracts
 each finger as a device of its own), each row with a gate channel above it and a
