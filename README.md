@@ -34,9 +34,9 @@ signoff/stiloop.toml simulates every row since INT1 is drawn; "schematic" marks 
 their schematics; "model" marks model/modulator.py on parameters from block runs (INT1 extracted)
 at the same corner and sample. The whole-circuit benches (step, offset, cm, power) are chained
 transients of the whole modulator (benches/loop.py). The limits are the specification's; what is
-not met stands in `signoff/pending` with its reason (today: the CI time, and two budgets of the
-architecture that are not rows of the specification: the tgate's on-resistance and the drawn
-trim's DNL at the -1/0 carry).
+not met stands in `signoff/pending` with its reason (today: the CI time, and a budget of the
+architecture that is not a row of the specification: the tgate's on-resistance; the drawn
+trim's DNL, listed there until commit e497aa8, is now a row of signoff/int1.toml and met).
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,14 @@ on t0's group (int1's LVS); each from its run folder under build/signoff/*/fault
 
 `signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
 match in ota1 (49 devices), int1sc (28) and trim (121); areas 21,754 / 33,488 / 11,459 um^2;
-pm_ota1 84.6 deg at worst; the planted layout fault caught by LVS.
+pm_ota1 84.6 deg at worst; the planted layout fault caught by LVS. Since commit e497aa8 (not yet
+in a CI run; `signoff run signoff/int1.toml` on that commit: SIGNOFF PASS) int1.toml lists INT1's
+top cell too (DRC zero violations, LVS match, 76,901 um^2), with the row trim_dnl: the trim's
+largest |DNL| over its codes on the top cell's extraction, 0.019 / 0.025 / 0.013 / 0.014 LSB at
+the four corners (at most 0.1), the carry from -1 to 0 at -0.003 to -0.006 LSB; and a second
+planted fault, the summing nodes' wires crossed at the trim, caught by int1's LVS; the trim's
+area is 11,499 um^2 (docs/design-notes/layout.md, sections "The trim's DNL" and "INT1's top cell
+under sign-off").
 
 INT1's largest swing a side in the step runs (design review R8): 143-201 mV (x1_peak_mv, the
 same run). The step reads 54.2 nA at the slow corners and 66.1 nA at ff_1p32V_m40C because
@@ -82,8 +89,10 @@ Block figures (schematic, the blocks' own benches; docs/design-notes/ has the ta
 INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
 at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); on the
 extraction (the model's block runs in the CI run of c605469) 1.025-1.049 nA a unit and the carry
-at -0.109 to -0.144 LSB over the four corners, over the architecture's 0.1 LSB (design review M3,
-signoff/pending trim_dnl_carry); OTA1 A0
+at -0.109 to -0.144 LSB over the four corners, over the architecture's 0.1 LSB (design review M3);
+on the trim as re-drawn (commit bde4d4e) the row trim_dnl reads the carry at -0.003 to -0.006 LSB
+(above), the model's block runs +0.046 to +0.067 LSB (their own reading's bias,
+docs/design-notes/layout.md); OTA1 A0
 58.0-63.1 dB (pm1 above, extracted; the 60 dB budget is missed at ss_1p08V_85C); comparator
 decision of 1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char, docs/design-notes/cm-peak.md);
 clock non-overlap 20-53 ns (clkgen_char).
@@ -145,7 +154,9 @@ spectrum and calibration trace from the sndr and cal run folders of a sign-off r
   level stiloop).
 - `layout/`: `int1.py`, INT1's layout in klayout.db on the kit's PCells (`make gds` writes
   build/gds/ota1, int1sc, trim and int1, the top cell with the wires between them), and
-  `render.py`, its picture (`make layout-png`, docs/plots/int1_layout.png).
+  `render.py`, its picture (`make layout-png`, docs/plots/int1_layout.png), and `wireloads.py`,
+  which writes cells/int1.spice (cells/int1_drawn.spice with the top cell's wire loads) from the
+  top cell's extraction (`make wireloads`; run it after any change to the layout).
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
   transient) and `harness.py` (sources, detector and loads, re-timed for each piece); `sndr.py`,

@@ -173,7 +173,8 @@ row names the extraction:
 | trim | t4 (nominal -16 nA) | -15.83 to -15.99 nA | int1_packet |
 | trim | code 0 | -0.003 to -0.010 nA | int1_packet |
 | trim | DNL at the -16/+15 carry | 0.004 LSB (tt) | int1_packet |
-| trim, extracted | steps t0 / t3 / t4 over the four corners (the model's block runs, no mismatch, CI run above) | 1.025-1.049 / 8.194-8.312 / -16.281 to -16.502 nA | sndr (char_int) |
+| trim, extracted | steps t0 / t3 / t4 over the four corners (the model's block runs, no mismatch, CI run above, the trim before commit bde4d4e) | 1.025-1.049 / 8.194-8.312 / -16.281 to -16.502 nA | sndr (char_int) |
+| trim, extracted top cell | largest DNL over the codes / carry -1 to 0, four corners (commit e497aa8, `signoff run signoff/int1.toml`; not yet in a CI run) | 0.013-0.025 / -0.003 to -0.006 LSB | int1.toml trim_dnl (benches/trim_dnl.sp) |
 | comparator | decision time at 1 mV (budget 10 ns) | 0.56-2.30 ns | comp_char |
 | comparator | offset sigma, 32 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 7.0 mV | comp_char --samples 32 (build/a0_compmc32) |
 | comparator | hysteresis of one instance, 8 samples at tt_1p20V_27C | -0.0625 ... +0.125 mV (offsets -10.4 ... +13.2 mV) | make comp-mc (char_comp) |

@@ -30,10 +30,10 @@ them.
 | Second review, case 1: the offset row read 9% low at the slow corners | benches/loop.py offset prints offset_na as the reading further from zero of two: nominal I_FS and C_int1, and both scaled by the corner's MIM capacitance per area (read from the kit's cap_carea in the run); tests/test_measure.py checks the choice in both orders and signs; the project's row offset_actual_capacitance holds offset_actual_na to the same limit | met in CI: offset_actual_na 4.85-5.14 nA over the 32 samples (.ci/run in a clean clone of d89df06, INT1 extracted) |
 | M1 the decision check keeps a rerun only when it agrees with the expected bit | a rerun on one fixed tight setting whose result is kept, x2 read at the comparator's gates, and a recorded agreement run of the main setting against the tight one on seeded unflagged cycles | open: not built; the chain (benches/chain.py) still retries a flagged stretch on chgtol 1 fC, then on gear, and keeps the first result that matches sign(x2). In the clean-clone CI run of c605469 it made 56 reruns (32 in the step at ff_1p32V_m40C, 5 in the step at ss_1p08V_85C, 1 in cm at ff_1p32V_m40C, 18 over 14 offset samples), and the step at ff_1p32V_m40C is CI's critical path (3,088 s of CPU) |
 | M2 the model's comparator hysteresis came from two comparators | benches/char_comp.sp: both thresholds on one instance (a set-up strobe of +60 mV, then the test; a set-up strobe of -60 mV, then the test, in each run of the search); `make comp-mc` (char_comp with 8 samples at tt_1p20V_27C, benches/blocks.toml); every cal and sndr run takes its sample's comparator from that one instance | done: 8 samples at tt_1p20V_27C read offsets -10.44 ... +13.19 mV and hysteresis -0.0625 ... +0.125 mV against the nominal run's -0.0625 mV (the search's step is 0.125 mV), where the two copies read -5.31 ... +9.56 mV (make comp-mc and the sndr runs of build/sndr_mc_tt, commit f69d03e, schematic comparator; docs/design-notes/model.md); in the CI run of c605469 the cal bench's 32 samples read hysteresis within +/-0.125 mV (calibration note) |
-| M3 the drawn trim breaks its DNL budget at the carry | trim steps and DNL at every code on the extracted INT1 at every corner | open: not mended; the model's block runs of the CI run of c605469 (char_int, INT1 extracted, no mismatch) read the carry from -1 to 0 at -0.123 / -0.109 / -0.120 / -0.144 LSB at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C against 0.1, every other step within it; signoff/pending trim_dnl_carry. The cal rows hold with it (the search ends within half a step plus its spread) |
+| M3 the drawn trim breaks its DNL budget at the carry | trim steps and DNL at every code on the extracted INT1 at every corner | mended on branch m3m6 (commit bde4d4e): shields on both sides of each trim row's bottom-plate tracks and a 3.2 um gap in the lower one beside t4's track (docs/design-notes/layout.md, "The trim's DNL"). Row trim_dnl of signoff/int1.toml (benches/trim_dnl.sp, INT1's whole top cell extracted): largest |DNL| 0.019 / 0.025 / 0.013 / 0.014 LSB, carry -0.004 / -0.006 / -0.003 / -0.003 LSB at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (`signoff run signoff/int1.toml` on e497aa8; the first cut read carry -0.128 / -0.118 / - / -0.141 on the same bench). The model's block runs (char_int) read the carry +0.046 ... +0.067 on the new trim, a bias of their reading (not mended); signoff/pending trim_dnl_carry removed |
 | M4 OTA1's common-mode margin at ff rests on extraction parasitics | pm1 at the four corners and the crossings, schematic and extracted, aiming at 60 deg on the schematic | open: not mended; pm_cm_deg 57.2 deg at ff_1p32V_m40C on the extraction (CI run of c605469, row pm_ota1_cmfb >= 55 met) and 54.6 deg on the schematic (docs/design-notes/layout.md) |
 | M5 the step at ff is all capacitor corner | not a fault; its exposure is M1 | 66.08 nA at ff_1p32V_m40C (CI run of c605469), 60 / 0.908 within 0.9% |
-| M6 INT1's top cell is drawn but no check covers it | a configuration of kind analog listing int1's top cell, with a row on it; the wire loads written from the extraction by a committed generator; a planted top-cell fault | open: not built; signoff/int1.toml signs off the three leaf cells, and cells/int1.spice's wire loads are still typed from one extraction; make int1-drc runs the kit's DRC on the top cell outside CI |
+| M6 INT1's top cell is drawn but no check covers it | a configuration of kind analog listing int1's top cell, with a row on it; the wire loads written from the extraction by a committed generator; a planted top-cell fault | built on branch m3m6 (commit e497aa8): signoff/int1.toml lists int1 (cells/int1_drawn.spice, no wire loads): DRC zero, LVS match; cells/int1.spice written by layout/wireloads.py (`make wireloads`, tests/test_wireloads.py); row trim_dnl on the top cell; planted fault int1_trim_sum_crossed caught by int1's LVS alone; `signoff run signoff/int1.toml`: SIGNOFF PASS. Not yet in a CI run |
 | M7 the main job is silent and mislabels its plot | make demo showing the chain's cycle while it runs; the plot naming its source from the run | half done: benches/plot_step.py (and the new spectrum and calibration plots) now name the cells that the run took from their extraction, read from the run's cells.spice (docs/plots/step_tt.png from the CI run of c605469: "ota1, int1sc, trim extracted"; tests/test_cal.py); open: make demo still prints nothing while the chain runs |
 
 ## Runs

@@ -13,10 +13,14 @@ ntap1):
 | int1sc | C_int1 (4 x 1.625 pF a side), DAC1 (2 x 292.9 fF a side), their switches, the resets |
 | trim | 31 units of 13.03 fF a side, the static selection and the group switches |
 
-cells/int1.spice, which the benches include, instantiates the three; int1 is not a listed cell,
-so no parent hides a leaf's layout. build/gds/int1.gds is INT1's top cell: the three cells and
-the wires between them, every port of int1 labelled on metal in the top cell
-(docs/plots/int1_layout.png, `make layout-png`; section "Wires between the cells").
+build/gds/int1.gds is INT1's top cell: the three cells and the wires between them, every port
+of int1 labelled on metal in the top cell (docs/plots/int1_layout.png, `make layout-png`;
+section "Wires between the cells"). signoff/int1.toml lists it too, against
+cells/int1_drawn.spice (the three instances, no wire loads), with the row trim_dnl on its
+extraction; cells/int1.spice, which the benches include, is that subcircuit with the top cell's
+wire loads, written by layout/wireloads.py (`make wireloads`; section "INT1's top cell under
+sign-off"). signoff/stiloop.toml still lists only the leaf cells, so no parent hides a leaf's
+layout there.
 
 ## How each cell is drawn
 
@@ -119,7 +123,11 @@ ota1's 90: 15 tail, 14 PMOS sources, cascodes and bias, 16 input pair and 2 dumm
   Groups of 2 to 16 units have their centroid at the centre exactly; t0 (one unit a side) sits
   half a pitch from it. Each row's top plates are one TopMetal1 strap (tp or tn); each unit's
   bottom plate is its own Metal5 plate with a Via4 onto its group's Metal4 track under the row.
-  A ring of dummy units (both plates on vss) surrounds the array.
+  A ring of dummy units (both plates on vss) surrounds the array. Under each row, from the
+  bottom: the top plate's track, a vss shield, the groups' tracks (largest group first), a
+  second vss shield; both shields run the row's length and past the spines, tied to the ring at
+  both ends, the lower one left out for 3.2 um beside t4's track under the ring's right-hand
+  band (rows 4.75 um apart; section "The trim's DNL").
 
 ## Area
 
@@ -127,7 +135,7 @@ ota1's 90: 15 tail, 14 PMOS sources, cascodes and bias, 16 input pair and 2 dumm
 |---|---|---|
 | ota1 | 157.9 x 137.8 | 21,754 (22,114 before the wide fingers) |
 | int1sc | 215.3 x 155.5 | 33,488 (30,904) |
-| trim | 88.2 x 130.0 | 11,459 |
+| trim | 88.2 x 130.4 | 11,499 (11,459 before the trim's shields) |
 | the three cells | | 66,701 (64,477) |
 | int1 (top cell: the cells and their wires) | 467.4 x 164.5 | 76,901 (75,476) |
 
@@ -159,10 +167,10 @@ main nodes, total and the largest couplings (before the wide fingers in brackets
 | sump (int1sc) | 104.1 (102.0) | vss 55.1, x1n 30.5, sumn 9.4 |
 | sumn (int1sc) | 110.1 (108.0) | vss 55.3, x1p 33.0, sump 9.4 |
 | inp / inn (ota1) | 20.7 / 21.6 (23.7 / 22.0) | ncs 15.0 / 14.1, vss 2.5 / 3.1, fa / fb 2.1 / 1.9, vcp - / 1.3, each other 0.6 |
-| sump / sumn (trim) | 10.3 / 7.3 | tp 4.9, tn 4.3 / tn 4.8 |
+| sump / sumn (trim) | 10.1 / 7.8 (10.3 / 7.3) | tp 4.7, tn 4.2 / tn 4.6 |
 | x1p / x1n (int1sc) | 148.2 / 145.2 (154.5 / 150.7) | vss 81.9 / 81.4 |
 | outp / outn (ota1) | 78.8 / 76.9 (82.8 / 82.2) | each other 25.5, vss 17.8 / 14.3 |
-| tp / tn (trim) | 93.9 / 88.6 | each other 15.7 |
+| tp / tn (trim) | 115.6 / 121.5 (93.9 / 88.6) | vss 77.0 / 79.2, each other 15.2 |
 | cmc / cmcg (ota1) | 67.7 / 50.0 (57.9 / 44.1) | vss 15.7 / 31.6 |
 
 Every clock's coupling to a summing node or top-plate node is under 0.1 fF (rstb, static in
@@ -233,21 +241,20 @@ for them, and 7% more on what the cells' own wiring puts on each summing node (1
 int1sc's 104 and 110, ota1's 21 and 22, the trim's 10 and 7). Their coupling to each clock is
 0.12-0.24 fF: inn's to phi2 0.24 fF against inp's 0.12 fF (0.13 fF apart; it was within
 0.03 fF before), which moves charge on each edge and back on the next, none over a cycle; to
-each of the trim's bottom-plate groups 0.04 fF on both sides. cells/int1.spice carries these
-figures as its wire loads (a coupling between two of its nets stays a coupling, one to a level,
-a code bit or a supply goes to vss; vdd and vss are left out; cmc, 0.4 fF before, is written
-now), and benches/pm1.sp the summing nodes' and the outputs' (it builds INT1's network from the
-cells itself, and breaks cmc from cmcg, so it leaves cmc's 5.0 fF out).
+each of the trim's bottom-plate groups 0.04 fF on both sides. cells/int1.spice carried these
+figures as hand-typed wire loads until the top cell was signed off; layout/wireloads.py now
+writes them from the extraction (section "INT1's top cell under sign-off"). benches/pm1.sp
+still types the summing nodes' and the outputs' itself (it builds INT1's network from the
+cells, and breaks cmc from cmcg, so it leaves cmc's 5.0 fF out): 9.4 / 9.3 fF, 12.6 / 12.7 fF,
+4.4 and 3.8 fF against the generated 9.25 / 9.20, 12.56 / 12.71, 4.39 and 3.75 fF.
 
-**Why int1 is not listed.** In the scratch configuration signoff extracts int1 flat, and a bench
-that instantiates int1 then simulates that one flat netlist in place of the three cells' own (a
-probe deck's cells.spice held `.subckt int1` and none of ota1, int1sc, trim); cells/int1.spice
-would also have to lose its wire loads, which LVS refuses as ideal elements. So only the leaf
-cells stay listed, and signoff does not check the top cell ("cells that are not listed" are not
-checked). The smallest own check stands in for its DRC: `make int1-drc`, the kit's KLayout deck
-(ihp-sg13g2.drc, deep mode) on build/gds/int1.gds, the project's own run outside signoff: no
-violation (a scratch copy with a 0.1 um wide Metal4 strip added gave one). The top cell's LVS
-was run only in the scratch configuration above.
+Until the top cell was listed (section "INT1's top cell under sign-off"), `make int1-drc`, the
+kit's KLayout deck (ihp-sg13g2.drc, deep mode) on build/gds/int1.gds, stood in for its DRC (no
+violation; a scratch copy with a 0.1 um wide Metal4 strip added gave one), and its LVS had been
+run once in the scratch configuration above. An earlier reason not to list it, that a bench
+instantiating int1 simulates its one flat netlist in place of the three cells', no longer
+holds: no bench of signoff/int1.toml but trim_dnl instantiates int1, and trim_dnl is meant to
+simulate the whole top cell; signoff/stiloop.toml does not list int1.
 
 ## Figures on the extraction
 
@@ -385,12 +392,125 @@ section.
    reference as drawn; the extraction and the schematic agreed, since both carry the fingers.
    Fix: PMOS fingers of 10u (the pair 12.5u), each mirror in fingers of one width.
 
+## The trim's DNL (design review M3)
+
+A trim bit's step is its bottom plates' whole capacitance to their side's top plate: the MIMs
+and what the extraction adds beside them, where the bottom-plate tracks and plate edges face a
+top plate (the straps of the rows around, the top plate's Metal4 track). On the first cut the
+groups gained 3.0-4.6% from it, unequally, and the carry from -1 to 0, which sets t4's 16 units
+against the 15 of t0-t3, read about -0.12 LSB. Fix (layout/int1.py, TrimArray): under each row a
+vss shield on both sides of the groups' Metal4 tracks, each the row's whole length (rows
+4.75 um apart, 4.7 before), Metal5 on vss over the tracks between the last unit and the ring's
+right-hand band, and, for what is left (t4's units, at the array's outer places, face fewer
+top-plate straps: 0.09 fF a unit less than the others'), the lower shield left out for 3.2 um
+beside t4's track, under the ring's Metal5, so that t4's track and the top plate's face each other
+there 0.9 um apart. In the trim's switch rows vcmi's track now runs between the summing nodes'
+tracks and the next row's gate tracks, where sumn's ran beside t0's (0.29 fF from t0 to sumn, a
+charge on each code edge).
+
+Row trim_dnl (signoff/int1.toml; benches/trim_dnl.sp, extracted: INT1's whole top cell, the
+three cells and the wires between them, from `signoff run signoff/int1.toml` on commit e497aa8,
+SIGNOFF PASS; the same figures as `signoff sim signoff/int1.toml trimdnl --corner C`): each code's
+current is x1's change over four cycles with the code held, no code edge inside a reading.
+Steps in nA of the nominal full scale; DNL in LSB (the mean step):
+
+| corner | t0 | t1 | t2 | t3 | t4 | LSB, nA | carry -1 -> 0, read | carry from the steps | largest |DNL| (row, at most 0.1) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 1.026 | 2.062 | 4.118 | 8.214 | -16.441 | 1.028 | -0.004 | -0.007 | 0.019 |
+| ss_1p08V_85C | 1.022 | 2.050 | 4.094 | 8.161 | -16.336 | 1.021 | -0.006 | -0.011 | 0.025 |
+| ss_1p08V_m40C | 1.020 | 2.051 | 4.097 | 8.178 | -16.365 | 1.023 | -0.003 | -0.004 | 0.013 |
+| ff_1p32V_m40C | 1.032 | 2.077 | 4.147 | 8.277 | -16.565 | 1.035 | -0.003 | -0.003 | 0.014 |
+
+Every step is within 0.015 LSB of its weight's share (err_tk_lsb in the runs); the largest
+|DNL| is the step from 7 to 8 (t3 against t0-t2), -0.013 to -0.025 LSB. The same bench on the
+first cut (layout/int1.py of d56c64c in a scratch build, `signoff sim signoff/int1.toml trimdnl
+--corner C`, extracted top cell): carry -0.128 / -0.118 / -0.141 LSB and largest |DNL| 0.130 /
+0.120 / 0.142 at tt_1p20V_27C / ss_1p08V_85C / ff_1p32V_m40C (ss_1p08V_m40C not run), as the
+model's block runs of CI read it (-0.123 / -0.109 / -0.144).
+
+The model's block run (char_int, inside `signoff sim signoff/stiloop.toml sndr --corner C`,
+INT1's leaf cells extracted, cells/int1.spice's loads) on this layout reads steps 1.013 /
+2.042 / 4.093 / 8.216 / -16.451 nA at tt_1p20V_27C (the same with the hand-typed and with the
+generated wire loads) and 1.021 / 2.057 / 4.123 / 8.276 / -16.580 at ff_1p32V_m40C: the carry
+at +0.059 and +0.067 LSB, and +0.049 / +0.046 at ss_1p08V_85C / ss_1p08V_m40C (hand-typed loads),
+within 0.1 but not the bench's -0.003 to -0.006. trim_dnl on the very netlist that char_int
+simulates (the leaf cells' extraction with cells/int1.spice, a scratch configuration outside the
+repository) reads the carry at -0.004 and the largest |DNL| 0.019 at tt_1p20V_27C, as on the
+top cell: the difference is char_int's reading, not the trim (failure 6 below).
+
+Failures on the way (the carry from a scratch sum of each group's capacitances to the top
+plates in `signoff extract signoff/int1.toml trim`, the MIMs at the kit's 1.5 fF/um^2 and
+0.04 fF/um, outside the repository; it read -0.125 on the first cut, as the runs above):
+
+1. **The second shield alone did little.** A vss track above the groups' (rows 4.75 um apart):
+   -0.106; Metal5 over the tracks beyond the last unit: -0.096. Cause: not where most of the
+   unequal coupling was.
+2. **Metal3 tracks changed nothing.** Taken for Metal4 under a MIM coupling to its top plate,
+   the groups' tracks were drawn in Metal3 under the rows: -0.105. Cause: a wrong guess: a
+   group's Metal4 track lengthened under three more units moved its coupling by 0.014 fF (about
+   0.001 fF/um). The test that had pointed there had lengthened the top plate's track too.
+3. **The cause: the top plate's track beside a group's.** The lower shield began at the strap's
+   via; in rows 4 and 5 the core dummy's Metal4 track to the top plate runs under the row from
+   the fourth column, unshielded, 0.9 um from the first group's track (t1: 0.60 / 0.54 fF a unit
+   against 0.47-0.50 for the others). The shield the row's whole length: -0.050.
+4. **t4 still short by 0.09 fF a unit** (its units at the outer places face fewer top-plate
+   straps within the extraction's 8 um reach). The lower shield left out beside t4's track,
+   1, 2 and 4 um: -0.035, -0.019, +0.012 (0.016 LSB a um); 3.2 um: +0.0003, and the same at the
+   kit's 0.9 and 1.1 capacitor scalings (a coupling in proportion to the units keeps the ratios at
+   every capacitor corner).
+5. **A clock on a summing node.** To part t0's gate track from sumn's, the switch row's tracks
+   were first ordered sump, tp, tn, sumn, vcmi from the row down: phi2 to sump 0.26 fF (0.01 fF
+   to sumn), with sump's track nearest the row. The order tp, sump, tn, sumn, vcmi puts no clock
+   and no code bit over 0.02 fF on either summing node.
+6. **The model's block run reads the trim off by about 0.06 LSB at the carry** (above). Not
+   mended (benches/char_int.sp and model/characterise.py are the model's, outside this change).
+   Likely cause, not proven: its windows are two cycles with x1 at different levels and, for t1
+   and t4, with two of DAC1's packets the same way, so DAC1's packets, read through OTA1's gain at
+   another level of x1, leave a few hundredths of a nA in those steps; a code's edge lands inside
+   its windows too. trim_dnl showed the level effect itself: its first order of codes (0, 1, 2,
+   4, 8, -16, -1, 0, x1 up to 0.10 V apart) read i(-1) 0.030 nA off the sum of the bits' steps
+   and the carry +0.029 from the steps against +0.0002 read directly; the order 0, 8, -16, 4, -1,
+   1, 2, 0 (x1 within about half a packet) brings it to -0.003 nA.
+
+## INT1's top cell under sign-off (design review M6)
+
+- signoff/int1.toml lists int1: build/gds/int1.gds against cells/int1_drawn.spice (the three
+  instances, no wire loads). `signoff run signoff/int1.toml` on commit e497aa8: SIGNOFF PASS;
+  int1 DRC zero violations, LVS match (169 devices as netgen merges them, 31 ports), area
+  76,901 um^2; the three leaf cells as before (trim 11,499 um^2 now).
+- cells/int1.spice is generated: `make wireloads` runs `signoff extract signoff/int1.toml int1
+  ota1 int1sc trim` and layout/wireloads.py, which takes the flat top cell's capacitors less the
+  three cells' own (their ports mapped to int1's nets, their inner nets taken together), keeps a
+  coupling between two nets that move in a cycle when it is at least 0.1 fF, and puts the rest of
+  each net's difference to vss (tests/test_wireloads.py). On this layout: 136.5 fF of wiring beyond
+  the cells' own; inp / inn 9.25 / 9.20 fF, x1p / x1n 12.56 / 12.71 fF, phi1 / phi2 27.2 / 25.8 fF,
+  the figures of section "Wires between the cells". New against the hand-typed loads: the
+  couplings of the summing nodes to the clocks (inn-phi2 0.24 fF, inp-phi1 0.15, inn-phi1 0.13,
+  inp-phi2 0.13), rst to x1p 4.38 fF and the clocks to their delayed copies stay couplings, and
+  the code pins' wires (t0 1.87, t4 2.41 fF) are written; phi1d and phi2d come out 0.96 and
+  0.32 fF under their couplings to phi1 and phi2 and get nothing to vss.
+- The model's block run with the generated loads (`signoff sim signoff/stiloop.toml sndr
+  --corner C`): sndr 82.73 dB at tt_1p20V_27C and 81.96 dB at ff_1p32V_m40C (model on block runs,
+  INT1 extracted; CI of c605469: 82.23 and 81.52), trim steps as above.
+- The whole circuit with the generated loads: `signoff sim signoff/stiloop.toml offset --corner
+  tt_1p20V_27C --samples 0` (extracted INT1 cells) reads 4.985 nA with 5 nA of dark current
+  (4.951 nA before the trim's re-drawing, with the hand-typed loads; row +/-15 nA); 5 pieces, 1
+  restart, 220 s of CPU. The step, cm and power benches were not run on this branch.
+- Planted top-cell fault tests/faults/int1_trim_sum_crossed.patch: the trim's summing-node
+  spines taken onto the other summing node's run (every code would subtract). In the same run
+  int1's LVS refuses it (the trim's capacitors on other nets) while the three leaf cells pass; the
+  trim_dummy_on_t0 fault is caught by the trim's LVS and int1's.
+- Failure on the way: the generator first mapped a leaf's inner net n of instance XNAME to the
+  flat netlist's xname_n; it stopped on ota1's net_73_93_n99_8: Magic names an unnamed net by
+  its position, which the placement moves. Fix: the leaf cells' inner nets are taken together.
+
 ## Not done
 
-- signoff checks the int1 top cell neither for DRC nor for LVS (it is not listed; section "Wires
-  between the cells"): the project's own KLayout DRC run (`make int1-drc`) stands in for DRC; its
-  LVS was run once in a scratch configuration. Its wire loads in cells/int1.spice are fixed
-  figures: redo the extraction after changing the placement or the wires.
+- cells/int1.spice's wire loads are as fresh as the last `make wireloads`: run it after any
+  change to layout/int1.py (OTA1's re-drawing included) and commit the file. benches/pm1.sp
+  still types its own summing-node and output loads (section "Wires between the cells").
+- The model's block run (char_int) reads the trim with a bias of its own (section "The trim's
+  DNL", failure 6); it was not changed here.
 - Density and antenna rules (the command runs density only on finished tiles, antennas not).
 - The offset row's mismatch samples and the other corners on the extraction run only in CI;
   the step, cm and power runs were not run on the wide fingers here.
