@@ -3,8 +3,8 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest gds int1-drc layout-png signoff pending demo sim clean blocks records \
-	restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement
+.PHONY: all setup test pytest gds wireloads int1-drc layout-png signoff pending demo sim clean \
+	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement
 
 all: test
 
@@ -19,14 +19,22 @@ test: setup pytest gds signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# INT1's drawn leaf cells (ota1, int1sc, trim): build/gds/*.gds from layout/int1.py (klayout.db
-# and the kit's PCells); signoff/int1.toml signs them off, and signoff/stiloop.toml simulates
-# their extracted netlists
+# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1): build/gds/*.gds from
+# layout/int1.py (klayout.db and the kit's PCells); signoff/int1.toml signs them off, and
+# signoff/stiloop.toml simulates the leaf cells' extracted netlists
 gds:
 	$(PYTHON) layout/int1.py build/gds
 
-# the project's own DRC run on INT1's top cell (outside CI and outside signoff, which checks
-# only the listed leaf cells): the kit's KLayout deck on build/gds/int1.gds; fails unless its
+# INT1's wire loads for the benches: the top cell's extraction less its three leaf cells'
+# (signoff extract, build/extracted), written into cells/int1.spice (committed) by
+# layout/wireloads.py from the wire-load-free schematic cells/int1_drawn.spice; run it again
+# after any change to layout/int1.py or to the cells' layouts
+wireloads: gds
+	signoff extract signoff/int1.toml int1 ota1 int1sc trim
+	$(PYTHON) layout/wireloads.py
+
+# the project's own DRC run on INT1's top cell, outside CI (signoff/int1.toml now lists int1 and
+# runs the same deck on it): the kit's KLayout deck on build/gds/int1.gds; fails unless its
 # report lists no violation
 int1-drc: gds
 	mkdir -p build/drc
