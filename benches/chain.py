@@ -39,10 +39,13 @@ from model import measure as m  # noqa: E402
 # flipped at the precharge, decisions that no working StrongARM takes (37 of 264 cycles of a step
 # run at tt_1p20V_27C). At trtol 1 with the default charge tolerance (1e-14 C) the same slip came
 # back now and then at ff_1p32V_m40C (32 flagged cycles in the 244 of a step run). With chgtol at
-# 1 fC the local truncation error of those few-fF nodes bounds the step itself; then trtol 3 gave
-# the bits and states of trtol 1 in nine pieces where trtol 1 at the default chgtol flipped five
-# times, for about a quarter less CPU (docs/design-notes/benches.md section 10). The agreement run
-# (loop.py agreement, make agreement) compares MAIN's bits with TIGHT's on seeded random cycles.
+# 1 fC the local truncation error of those few-fF nodes bounds the step itself. The agreement run
+# (loop.py agreement, make agreement: MAIN's bits against TIGHT's on 16 cycles drawn with a fixed
+# seed at tt_1p20V_27C and ff_1p32V_m40C) decided trtol: at trtol 3 two decisions of 48 at
+# typical differed from TIGHT's (inputs of -0.8 and -1.3 mV at the comparator's gates decided 1)
+# and the step's run at fast-cold was flagged once in 116 cycles; at trtol 2 none of 96 differed
+# and none was flagged, for about a fifth more CPU than trtol 3 (docs/design-notes/benches.md
+# section 10).
 # abstol=1e-10 (100 pA, against the default 1 pA) on every setting: the branch currents of the
 # reference and level sources settle at tens of pA with a few pA of step-to-step noise from the
 # PSP evaluations, so at 1 pA their Newton test failed for whole phases (29 iterations a point,
@@ -51,7 +54,7 @@ from model import measure as m  # noqa: E402
 # are tens of uA, far above it (docs/design-notes/benches.md section 6).
 # Backward Euler (gear of order 1) crawled for minutes on two restart states that trapezoidal
 # passed in 4 s, so it is not in the rotation.
-MAIN = ("trap", "method=trap klu trtol=3 abstol=1e-10 chgtol=1e-15", 200e-9)
+MAIN = ("trap", "method=trap klu trtol=2 abstol=1e-10 chgtol=1e-15", 200e-9)
 ROTATION = [
     ("trap_fine", "method=trap klu trtol=1 abstol=1e-10 chgtol=1e-15", 20e-9),
     ("trap_tight", "method=trap klu trtol=1 abstol=1e-10 chgtol=1e-15 reltol=3e-4", 200e-9),
