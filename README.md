@@ -117,24 +117,24 @@ clock non-overlap 20-53 ns (clkgen_char).
     make test    # the measurement code's tests (pytest), INT1's layout (build/gds), then
                  # `signoff run` on every configuration in signoff/ (what .ci/run calls)
 
-`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 16 minutes of one
-core at typical. Every whole-circuit bench (step, offset, cm, power) runs as a chain of ngspice
-pieces, each restarted from the last accepted state of the one before (benches/chain.py): with
-this kit, ngspice cannot finish a long switched-capacitor run in one piece (a failed Newton step
-is retried from its wild iterate, which the compiled PSP model cannot recover from). After each
-piece the chain checks every comparator decision against INT2's output; at a decision that no
-working comparator makes (a latch that the solver flipped), it goes back a cycle and runs that
-stretch again at a tighter setting. The chain prints the cycle it has reached after each piece,
-and the bench prints its piece, restart and retry counts and CPU seconds; a chain that cannot be
-completed, or a window that still holds such a decision, gives no figure.
-docs/design-notes/benches.md has the runs behind these choices. The whole of CI took 42.9 minutes
-on 8 cores and 261 CPU-minutes in its last clean-clone run (commit 8c51f05), 46.5 and 284 in that
-of 96e3ccc, and 55.6 and 347 in that of c605469 (the same code but for docs, plot labels, a test
-and a comment; every figure the same to the last digit in all three): within 45 minutes on 8
-cores in the last run, over the 220 CPU-minutes that 110 minutes on 2 cores allow in all three
-(signoff/pending, ci_budget; benches.md section 9). In the run of 96e3ccc:
-step 105 CPU-minutes (the step at ff_1p32V_m40C 2,575 s of CPU with 32 decision retries, the
-critical path), offset 125 (32 runs of 192-351 s), cal 28 (32 runs), cm 10, sndr 3, power 2.
+`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 15 minutes of one
+core at typical; while it runs it prints each block run and each chain piece with the cycle
+reached, and at the end the plot names the cells that the run took from their extraction. In a
+fresh clone with an empty HOME, on be0c9b1 (the chain's main setting then trtol 3): 25 progress
+lines, 890 s of CPU, step 59.53 nA. Every whole-circuit bench (step, offset, cm, power) runs
+as a chain of ngspice pieces, each restarted from the last accepted state of the one before
+(benches/chain.py): with this kit, ngspice cannot finish a long switched-capacitor run in one
+piece (a failed Newton step is retried from its wild iterate, which the compiled PSP model
+cannot recover from). The pieces run on trap with trtol 2 and a 1 fC charge tolerance, the
+setting that the agreement run chose (`make agreement`: its bits against a tighter setting's on
+cycles drawn with a fixed seed, at typical and fast-cold). After each piece the chain checks
+every decision against INT2's output at the comparator's gates just before the strobe; at one
+that no working comparator makes, it runs that stretch again once, on one fixed tighter setting
+(trtol 1), and keeps what that gives; a window that still holds such a decision is refused and
+the bench gives no figure. Each bench prints its piece, restart and rerun counts, the cycles
+refused and its CPU seconds. docs/design-notes/benches.md has the runs behind these choices
+(section 10 for the rerun and the agreement run). CI's time: see the results below and
+signoff/pending (ci_budget).
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken

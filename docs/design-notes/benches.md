@@ -193,6 +193,8 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   stretch from the same state on gear at reltol 1e-4, and on trap at chgtol 1e-15 or 1e-16,
   kept the latch: again the solver, not the circuit. Going back one cycle covers a latch that
   flips at the phase edge before the strobe.
+- Replaced (section 10, design review M1): that rerun kept the first setting whose bit matched
+  sign(x2), so a setting could be chosen by the answer expected of it.
 
 ## 9. CI over its time once INT1 is simulated from its extraction
 
@@ -244,3 +246,55 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   c605469; every figure and retry count the same), took 46.5 minutes and 284 CPU-minutes: offset
   125, step 105 (the step at ff_1p32V_m40C 2,575 s against 3,088), cal 28. The same work costs
   some 20% more or less CPU from one run to the next on this machine.
+
+## 10. The decision check's rerun and the main setting (design review M1)
+
+- The fault: the chain reran a flagged stretch on chgtol 1 fC, then on gear, and kept the first
+  result whose bit matched sign(x2) (section 8); decisions within 50 mV of zero were never
+  compared, and x2 was INT2's output at the clock edge, not what the comparator sees.
+- Now (benches/chain.py, benches/loop.py): a flagged stretch runs again, three cycles from the
+  cycle before the flagged one, on one fixed setting, TIGHT (trap, trtol 1, chgtol 1 fC), and what
+  TIGHT gives is kept; a decision still wrong there stays in the waveform, and a window that holds
+  it is refused (the bench prints no figure). No other setting is tried. The comparator's input is
+  read at its gates (behind its kickback resistors, cells/comp.spice), 1 ns before its strobe
+  starts (phic's rising crossing of a tenth of vdd, found on the waveform). Each whole-circuit
+  bench prints decision_retries, cycles_checked and cycles_refused.
+- First cut, read at phic's crossing of vdd/2: there the regeneration has begun and kicks the
+  gates back by 10-80 mV, by an amount that depends on the solver's steps through the edge (the
+  same strobe read 61.8 mV on one setting and 76.5 mV on the other, with 54.0 mV at the gates just
+  before). Fixed by reading before the edge: the two settings then agree within 0.01 mV at the
+  first strobe of every rerun.
+- First cut of the agreement run: each rerun started at the requested time from the state of the
+  accepted point before it (up to 0.2 us earlier), which shifted the input's integral and showed
+  a constant 0.3-3.7 mV in x1 that no setting made. Fixed: the rerun starts at that point's own
+  time.
+- The agreement run (`make agreement`, benches/agreement.toml, the circuit that CI simulates:
+  OTA1, int1sc and trim extracted): the step's stimulus through cycle 120 on the chain as CI runs
+  it, then 16 cycles drawn with numpy's default_rng(12) among those that the check did not flag
+  and that the main setting alone made, each rerun on TIGHT from the main setting's state a
+  quarter cycle before the strobe of the cycle before, for three strobes: 48 bits a corner.
+
+| main setting (run) | corner | retries / refused in 116 cycles | bits differing of 48 (within 50 mV of zero) | largest x2 difference at a strobe | CPU, main chain |
+|---|---|---|---|---|---|
+| trtol 3, chgtol 1 fC (be0c9b1) | tt_1p20V_27C | 0 / 0 | 2 (11) | 0.005 mV | 455 s |
+| trtol 3, chgtol 1 fC (be0c9b1) | ff_1p32V_m40C | 1 / 0 | 0 (12) | 0.033 mV | 440 s |
+| trtol 2, chgtol 1 fC (scratch copy of 9c0b8a1) | tt_1p20V_27C | 0 / 0 | 0 (11) | 0.001 mV | 529 s |
+| trtol 2, chgtol 1 fC (scratch copy of 9c0b8a1) | ff_1p32V_m40C | 0 / 0 | 0 (13) | 0.001 mV | 545 s |
+| trtol 2, chgtol 1 fC (ed077b9, committed; recorded run) | tt_1p20V_27C | 0 / 0 | 0 (18) | 0.001 mV | 527 s |
+| trtol 2, chgtol 1 fC (ed077b9, committed; recorded run) | ff_1p32V_m40C | 0 / 0 | 0 (13) | 0.001 mV | 528 s |
+
+- At trtol 3 the two misses were at typical, in the zero-input part: cycles 19 and 31, -0.8 and
+  -1.3 mV at the comparator's gates, decided 1 by the main setting and 0 by TIGHT (cycle 23, also
+  -0.8 mV, decided 0 on both). Listed misses of trtol 3; they are why it is not the main setting.
+  A bit decided wrongly near zero does not bias a window reading (the charge that its packet
+  moved is in mean(y) and in v1), but the decisions would not be the circuit's.
+- So MAIN is trap, trtol 2, chgtol 1 fC (commit ed077b9). The note on whole-circuit transients had
+  measured trtol 3 against TIGHT on nine pieces with no difference; sixteen random cycles a
+  corner found two near-zero decisions that nine pieces had not. Sixteen cycles a corner is a
+  sample, not a proof.
+- The recorded run on the committed main setting is the table's last two rows (`make agreement`
+  on ed077b9, with OTA1's Cp and the trim's shields in, 2026-12-24; with no flagged cycle at
+  either corner the same 16 cycles were drawn at both: 11 18 23 24 25 29 30 42 57 65 66 79 100
+  102 109 116; the 16 reruns took 322-325 s of CPU a corner).
+- The trtol 3 runs ran beside other simulations (two or three cores busy besides), the trtol 2
+  runs with fewer; their CPU times compare roughly with each other, not with CI's.
