@@ -123,14 +123,18 @@ def checked_cycles(t):
     return list(range(FIRST_STROBE, int((t[-1] + 50e-9 - TCLK0) / T_S)))
 
 
+def deck_head(title):
+    """The lines of a whole-circuit deck before the sources: its title, the kit's models and the
+    leaf cells that signoff gives the run, and the parent cells."""
+    head = [title, f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
+    return head + [f".include {os.path.join(ROOT, p)}" for p in PARENTS]
+
+
 def run_loop(params, tstop, probes, label="", **kw):
     """The whole circuit under the harness, chained from 0 to tstop, with the decision check;
     prints the chain's counts, and the cycles whose decision no working comparator makes after
     the tight rerun (refused: a window that holds one reads no figure)."""
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    head = ["* stiloop whole-loop transient (benches/loop.py, benches/chain.py)",
-            f".include {header}", f".include {netlist}"]
-    head += [f".include {os.path.join(ROOT, p)}" for p in PARENTS]
+    head = deck_head("* stiloop whole-loop transient (benches/loop.py, benches/chain.py)")
     names = [n for n, _ in probes]
     need = [p for p in CHECK_PROBES if p[0] not in names]
     t, v, stats = chain.run(head, params, tstop, env("SIGNOFF_DIR"), probes + need, tag=label,
@@ -348,10 +352,7 @@ def agreement(p):
     picks = sorted(int(k) for k in rng.choice(eligible, AGREE_SAMPLES, replace=False))
     print(f"agree_eligible = {len(eligible)}")
     print(f"agree: cycles drawn: {' '.join(str(k) for k in picks)}", file=sys.stderr, flush=True)
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    head = ["* stiloop agreement rerun (benches/loop.py agreement, benches/chain.py TIGHT)",
-            f".include {header}", f".include {netlist}"]
-    head += [f".include {os.path.join(ROOT, q)}" for q in PARENTS]
+    head = deck_head("* stiloop agreement rerun (benches/loop.py agreement, chain.py TIGHT)")
     probes = LOOP_PROBES + [q for q in CHECK_PROBES if q[0] != "bs"]
     compared, differ, worst_x2, near = 0, 0, 0.0, 0
     cpu = 0.0
