@@ -19,8 +19,11 @@ four alone, int1sc's and trim's in arrays with dummy rings) and reach the spines
 tracks. The wiring of each cell is written out below, device by device, with the schematic's
 net names (cells/*.spice). Dimensions in um.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -29,6 +32,12 @@ if not PDK:
     sys.exit("int1.py: PDK_ROOT is not set")
 _KL = os.path.join(PDK, "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [_KL, os.path.join(_KL, "pycell4klayout-api", "source", "python")]
+# the kit's PCell library writes each preprocessed PCell module to a fixed name in the temporary
+# directory, imports it and deletes it; two builds at once (sign-off builds its planted faults
+# side by side) then delete each other's file, and one fails with FileNotFoundError. A private
+# temporary directory for this process keeps the names apart.
+tempfile.tempdir = tempfile.mkdtemp(prefix="int1-gds-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's PCell library SG13_dev)
 
 LIB = "SG13_dev"

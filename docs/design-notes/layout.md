@@ -427,6 +427,17 @@ The layout's picture (`make layout-png`) is redrawn.
    reference as drawn; the extraction and the schematic agreed, since both carry the fingers.
    Fix: PMOS fingers of 10u (the pair 12.5u), each mirror in fingers of one width.
 
+7. **A planted fault's build failed where the clean copy's passed.** Run: the landing CI of
+   20e129a; signoff/int1.toml ended SIGNOFF FAIL with "int1_trim_sum_crossed: the fault's build
+   failed"; `signoff run signoff/int1.toml` in a fresh clone failed the same way on the other
+   fault, trim_dummy_on_t0. Read from its build.log: FileNotFoundError on
+   /tmp/via_stack_code_pre.py inside the kit's PCell library. Cause: the library writes each
+   preprocessed PCell module to a fixed name in the temporary directory and deletes it after
+   import, and sign-off builds the two faults side by side, so one build deleted the other's
+   file. Four builds at once failed in 4 of 5 rounds. Fix: layout/int1.py gives its process a
+   temporary directory of its own before it imports the library (tests/test_layout_build.py:
+   three rounds of four builds at once, all must finish).
+
 ## The trim's DNL (design review M3)
 
 A trim bit's step is its bottom plates' whole capacitance to their side's top plate: the MIMs
