@@ -73,19 +73,31 @@ def write_deck(deck, workdir, swaps=()):
     return path
 
 
+def run_ngspice(path, workdir):
+    """ngspice -b on path in workdir: (its exit status, its standard output, its standard error).
+    The two go to separate files (path's stem + .log and .err): ngspice writes its notes to
+    standard error unbuffered while its echo lines wait in a buffer, so one file took a note in
+    the middle of a figure's line ('ota1_gain_db = 63.1Note: Starting source stepping', the cal
+    bench at ff_1p32V_m40C sample 5), and that figure was lost."""
+    out, err = path[:-3] + ".log", path[:-3] + ".err"
+    with open(out, "w") as fo, open(err, "w") as fe:
+        rc = subprocess.run(["ngspice", "-b", path], stdout=fo, stderr=fe, cwd=workdir).returncode
+    return rc, open(out, errors="replace").read(), open(err, errors="replace").read()
+
+
 def run_deck(deck, names, workdir, swaps=()):
-    """Run one deck; return its log text and the figures named (model/characterise.py figures)."""
+    """Run one deck; return its standard output and the figures named (model/characterise.py
+    figures), which are read from the standard output only. An error in either stream, or a
+    non-zero exit status, raises CharError."""
     path = write_deck(deck, workdir, swaps)
+    rc, text, err = run_ngspice(path, workdir)
     log = path[:-3] + ".log"
-    with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", path], stdout=f, stderr=subprocess.STDOUT,
-                            cwd=workdir).returncode
-    text = open(log, errors="replace").read()
     for bad in ("Error:", "error:", "Timestep too small", "aborted", "simulation(s) aborted"):
-        if bad in text:
-            raise ch.CharError(f"{deck}: ngspice reported '{bad.strip(':')}'; see {log}")
+        if bad in text or bad in err:
+            raise ch.CharError(f"{deck}: ngspice reported '{bad.strip(':')}'; see {log} and "
+                               f"{path[:-3]}.err")
     if rc != 0:
-        raise ch.CharError(f"{deck}: ngspice exit status {rc}; see {log}")
+        raise ch.CharError(f"{deck}: ngspice exit status {rc}; see {log} and {path[:-3]}.err")
     return text, ch.figures(text, names)
 
 

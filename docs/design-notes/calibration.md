@@ -139,6 +139,18 @@ benches/plot_cal.py from a cal run's cal_trace.json (the run it names in its tit
    loop with a level shift (docs/design-notes/model.md, the section on the block runs under
    mismatch); all 32 samples then ran (tables above).
 
+2. **The same sample lost the same figure again, and the cause was the log, not the deck.** Run:
+   the clean-clone CI run of e05b72c (cal at ff_1p32V_m40C, sample 5) ended with
+   "ota1_gain_db: 7 values printed, expected 8". Read from that run's run_char_ota.log: all
+   eight levels had run, and the fourth line read "ota1_gain_db = 63.1Note: Starting source
+   stepping": ngspice wrote its note to standard error, unbuffered, into the middle of an echo
+   line still waiting in standard output's buffer, both going to one file, and the garbled line
+   was (rightly) no figure. The first failure above may have had this cause too; its log was not
+   kept. Fix: benches/blockchar.py run_ngspice writes the two streams to separate files
+   (run_*.log and run_*.err) and reads the figures from standard output only, with errors looked
+   for in both (tests/test_blockchar.py, a deck that writes to standard error between two
+   figures).
+
 ## Planted circuit fault on a model figure
 
 tests/faults/dac2_cap_digit_slip.patch (signoff/stiloop.toml [[fault]] on row sndr) types DAC2's
