@@ -168,9 +168,16 @@ STROBE_LEAD = 1e-9   # the comparator's input is read this long before its strob
 def strobes(t, v, vdd, ks):
     """The start of cycle k's strobe: phic's rising crossing of a tenth of vdd (the tail switch
     still off) near the clock edge that starts cycle k (clkgen raises it after phi2d falls, in
-    the gap before phi1)."""
-    return m.first_rising(t, v["phic"], vdd / 10, [TCLK0 + k * T_S - T_S / 8 for k in ks],
-                          T_S / 4)
+    the gap before phi1). A cycle without one is refused, by its number: clkgen gave no strobe
+    there (a release latch that lost rst's fall delays the first strobe by a cycle)."""
+    out = []
+    for k in ks:
+        try:
+            out += list(m.first_rising(t, v["phic"], vdd / 10, [TCLK0 + k * T_S - T_S / 8],
+                                       T_S / 4))
+        except m.StreamError as e:
+            raise m.StreamError(f"cycle {k}: no strobe from clkgen ({e})") from e
+    return np.array(out)
 
 
 def decisions(t, v, vdd, ks):

@@ -97,7 +97,14 @@ XTM1 rst ma phi1 phi1b vdd vss tgate
 XIM1 ma mab vdd vss inv
 XIM2 mab maf vdd vss inv
 XTM2 maf ma phi1b phi1 vdd vss tgate
-XTS1 mab sa phi2 phi2b vdd vss tgate
+* the slave samples the master through an inverter of its own (mao), outside the master's loop:
+* at phi2's rising edge the slave's two tgates are both half on for a moment, and its input then
+* meets rsb's pull-down. Sampled at mab, inside the loop, that dip (90 mV in a run with 0.05 ns
+* steps) reached the master's feedback; at ff_1p32V_m40C, mismatch sample 5, a 2.5 ns time step
+* over the edge landed the master in its other state and the first strobe came a cycle late
+* (docs/design-notes/comp-clkgen.md). Now the dip stays on mao, which holds no state.
+XIM3 ma mao vdd vss inv
+XTS1 mao sa phi2 phi2b vdd vss tgate
 XIS1 sa sab vdd vss inv
 * rsb = NOR(sab, rst): series PMOS at twice the unit inverter's width each, so that the stack
 * pulls up about as fast as one unit PMOS; parallel NMOS at the unit inverter's 0.5 um
@@ -121,4 +128,5 @@ Cwphic phic vss 1f
 Cwn1 n1 vss 1f
 Cwn2 n2 vss 1f
 Cwrsb rsb vss 1f
+Cwmao mao vss 1f
 .ends clkgen

@@ -232,6 +232,9 @@ def test_decision_check_reads_the_gates_at_the_strobe():
     # no strobe (phic held low, as during rst) fails
     with pytest.raises(loop.m.StreamError):
         loop.strobes(t, v, vdd, [2])
+    # the refusal names the cycle without a strobe, not the first one asked for
+    with pytest.raises(loop.m.StreamError, match="cycle 2: no strobe"):
+        loop.strobes(t, v, vdd, [4, 2])
 
 
 def test_checked_cycles():

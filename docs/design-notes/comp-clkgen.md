@@ -75,6 +75,31 @@ corner).
   the end of the first whole phi2 at ff_1p32V_m40C / tt_1p20V_27C / ss_1p08V_85C /
   ss_1p08V_m40C.
 
+## clkgen: a time step over phi2's edge flipped the release latch's master
+
+- Seen: the clean-clone CI run of e05b72c failed the offset bench at ff_1p32V_m40C, mismatch
+  sample 5: the decision check found no strobe in cycle 4. Read from that run's raw file
+  (schematic, trtol 2, 200 ns largest step): rst fell in cycle 3's phi1 and the master took it
+  (ma 0), but at phi2's rising edge ma went from 0 to 1.38 V in a single 2.5 ns time step; the
+  release waited one more cycle and the first strobe came in cycle 5.
+- Cause: the slave sampled the master at mab, a node inside the master's feedback loop. At phi2's
+  edge the slave's sampling tgate (to mab, high) and its feedback tgate (to rsb, low) are both
+  half on, so mab dips. The same deck rerun with breakpoints every 0.05 ns across the edge
+  (benches' models and seed as in that run, 16.2 us) kept the master at 0 with mab dipping to
+  1.23 V: the circuit holds, but the fight left a bistable loop whose next state a long time step
+  could settle either way.
+- Fix: the slave samples the master through an inverter of its own (XIM3, mao), outside the
+  master's loop, so nothing the slave does reaches the master's state. Rerun of the same deck at
+  the same sample with the fix, on the main setting to 20 us: ma stays 0 through phi2, the slave
+  releases in cycle 3's phi2 and the first strobe comes in cycle 4. The same deck with the extra
+  inverter loading ma but the slave still on mab did not flip either, so that run alone does not
+  tell the load from the fix; the fix stands on taking the fight off the loop.
+- clkgen_char with the fix (`signoff sim benches/blocks.toml clkgen_char`, schematic,
+  ff_1p32V_m40C / tt_1p20V_27C): first strobe 5.81 / 8.17 ns after the end of the first whole
+  phi2, phic during rst 0.43 / 0.34 mV, 0.95 / 0.84 uA, gaps 20.3 / 32.3 ns: as before.
+- Not changed: the decision check (benches/loop.py) still refuses a run with a missing strobe, as
+  it did here; a late strobe is a circuit fault, not a figure.
+
 ## clkgen: clock lines with their wire (design review L5)
 
 - Change: in cells/stiloop.spice each phase runs from clkgen's buffer through 200 Ohm (about
