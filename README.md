@@ -24,63 +24,58 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 
 ## Results
 
-From `.ci/run` in a clean clone of commit c605469 on 2026-12-24 with an empty HOME (green: 133
+From `.ci/run` in a clean clone of commit a621525 on 2026-12-24 with an empty HOME (green: 149
 tests passed, SIGNOFF PASS for signoff/int1.toml and for signoff/stiloop.toml, every row met and
-the three planted faults caught), unless a row names another run; the transistor figures are the
-same to the last digit as in the clean-clone runs of d89df06 and 39fd2e2 (the circuit has not
-changed since d89df06). "extracted" marks a figure simulated with INT1's three drawn cells (ota1,
-int1sc, trim) from their extraction and the other blocks from their schematics, which is how
+the five planted faults caught; 34.8 minutes on 8 cores, 258 CPU-minutes), unless a row names
+another run. "extracted" marks a figure simulated with INT1's three drawn cells (ota1, int1sc,
+trim) from their extraction and the other blocks from their schematics, which is how
 signoff/stiloop.toml simulates every row since INT1 is drawn; "schematic" marks all blocks from
 their schematics; "model" marks model/modulator.py on parameters from block runs (INT1 extracted)
 at the same corner and sample. The whole-circuit benches (step, offset, cm, power) are chained
-transients of the whole modulator (benches/loop.py). The limits are the specification's; what is
-not met stands in `signoff/pending` with its reason (today: the CI time, and a budget of the
-architecture that is not a row of the specification: the tgate's on-resistance; the drawn
-trim's DNL, listed there until commit e497aa8, is now a row of signoff/int1.toml and met).
+transients of the whole modulator (benches/loop.py); in this run none of them reran a decision or
+refused a cycle (design review M1; docs/review.md). The limits are the specification's; what is
+not met stands in `signoff/pending` with its reason (today: CI's CPU time, and a budget of the
+architecture that is not a row of the specification: the tgate's on-resistance).
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
-| step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.55 | 54.16 | 54.21 | 66.08 | extracted, whole circuit |
-| offset.offset_na (5 nA dark current, trim 0), 8 mismatch samples a corner | +/-15 nA | 4.86-5.11 | 4.85-5.12 | 4.85-5.14 | 5.39-5.66 | extracted, whole circuit |
-| offset.offset_actual_na (project row: I_FS and C_int1 at the corner's capacitance) | +/-15 nA | 4.86-5.11 | 4.85-5.12 | 4.85-5.14 | 4.86-5.09 | the same runs |
-| pm1.pm_deg (OTA1 phase margin; also int1.toml's pm_ota1) | >= 55 deg | 85.1 | 85.6 | 87.2 | 84.6 | extracted |
-| pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 61.9 | 68.2 | 76.7 | 57.2 | extracted (schematic: 54.6 at ff_1p32V_m40C, docs/design-notes/layout.md) |
+| step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.53 | 54.16 | 54.21 | 66.08 | extracted, whole circuit |
+| offset.offset_na (5 nA dark current, trim 0), 8 mismatch samples a corner | +/-15 nA | 4.85-5.17 | 4.85-5.18 | 4.86-5.17 | 5.41-5.71 | extracted, whole circuit |
+| offset.offset_actual_na (project row: I_FS and C_int1 at the corner's capacitance) | +/-15 nA | 4.85-5.17 | 4.85-5.18 | 4.86-5.17 | 4.87-5.14 | the same runs |
+| pm1.pm_deg (OTA1 phase margin; also int1.toml's pm_ota1) | >= 55 deg | 85.1 | 85.6 | 87.3 | 84.6 | extracted |
+| pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 74.8 | 81.8 | 85.9 | 67.8 | extracted (schematic: 71.0 / 79.4 / 86.7 / 63.7, docs/design-notes/int1.md section 6) |
 | pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 102.3 | 101.7 | 108.6 | 104.0 | schematic |
 | pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.1 | 79.2 | 85.0 | 79.1 | schematic |
-| noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | schematic estimate |
-| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 3.78 | 6.88 | 5.02 | 2.52 | extracted, whole circuit |
-| cm.int2_cm_err_mv | <= 20 mV | 3.14 | 4.52 | 3.33 | 2.09 | extracted, whole circuit |
-| cm peak, every time point of cycles 16-32, int1 / int2 (design review L4) | 20 mV | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | extracted, whole circuit |
+| noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | estimate, OTA1 extracted (the schematic reads 0.0529 at tt too, docs/design-notes/int1.md section 6) |
+| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 3.73 | 6.86 | 5.00 | 1.77 | extracted, whole circuit |
+| cm.int2_cm_err_mv | <= 20 mV | 3.14 | 4.52 | 3.33 | 2.08 | extracted, whole circuit |
+| cm peak, every time point of cycles 16-32, int1 / int2 (design review L4) | 20 mV | 8.03 / 12.58 | 11.07 / 12.57 | 7.84 / 12.03 | 8.84 / 13.18 | extracted, whole circuit |
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
-| step.agreement_na (model against transistors) | <= 2 nA | 0.009 | 0.035 | 0.022 | 0.010 | model (model/modulator.py, parameters from the run's own block runs) against the step above; model step 59.557 / 54.195 / 54.235 / 66.094 nA |
-| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 82.23 | 80.27 | 82.74 | 81.52 | model on block runs at the corner (INT1 extracted), docs/design-notes/model.md |
-| cal.residual_na (residual after the power-up trim search, 5 nA dark current), 8 mismatch samples a corner | +/-1.5 nA (stretch +/-0.8) | -0.20 ... -0.01 | -0.60 ... +0.62 | +0.42 ... +0.64 | -0.58 ... +0.53 | model with the controller's RTL in Icarus (benches/cal.py), block runs at the corner and sample, docs/design-notes/calibration.md |
+| step.agreement_na (model against transistors) | <= 2 nA | 0.054 | 0.068 | 0.048 | 0.039 | model (model/modulator.py, parameters from the run's own block runs) against the step above; model step 59.59 / 54.23 / 54.26 / 66.12 nA |
+| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 82.87 | 80.77 | 81.38 | 84.44 | model on block runs at the corner (INT1 extracted), docs/design-notes/model.md |
+| cal.residual_na (residual after the power-up trim search, 5 nA dark current), 8 mismatch samples a corner | +/-1.5 nA (stretch +/-0.8) | -0.32 ... -0.10 | +0.33 ... +0.57 | +0.34 ... +0.59 | +0.20 ... +0.43 | model with the controller's RTL in Icarus (benches/cal.py), block runs at the corner and sample, docs/design-notes/calibration.md |
 | cal.ready_cycle, 8 samples | <= 2,560 | 2,324 | 2,324 | 2,324 | 2,324 | the same runs |
-| cal.residual_r7_na (net offset at +12 and -12 nA, the worse; project row residual_r7 at ff) | +/-1.5 nA | +0.48 ... +0.69 | +0.52 ... +0.77 | -0.61 ... +0.78 | +0.29 ... +0.32 | the same runs (design review R7) |
+| cal.residual_r7_na (net offset at +12 and -12 nA, the worse; project row residual_r7 at ff) | +/-1.5 nA | -0.47 ... +0.57 | -0.69 ... +0.63 | -0.68 ... +0.64 | -0.29 ... +0.77 | the same runs (design review R7) |
 | ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners (docs/design-notes/controller.md) |
 | flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.7 / 0.330 | - | - | - | routed block, stock ORFS ihp-sg13g2 flow, OpenSTA with RCX parasitics (docs/design-notes/flow.md) |
 | flow.setup_slack_fast_ns / hold_slack_fast_ns (fast Liberty 1.32 V -40 C) | >= 0 / >= 0 | 1951.4 / 0.080 | - | - | - | the same run |
 | flow.route_violations | 0 | 0 | - | - | - | the same run |
+| int1.toml trim_dnl (largest \|DNL\| over the trim's codes, INT1's top cell extracted) | <= 0.1 LSB | 0.019 | 0.025 | 0.014 | 0.014 | extracted top cell (benches/trim_dnl.sp); the carry from -1 to 0: -0.004 / -0.006 / -0.003 / -0.003 LSB |
 
-The planted faults, caught in the same run (faults: 3 of 3 in signoff/stiloop.toml, 1 of 1 in
+The planted faults, caught in the same run (faults: 3 of 3 in signoff/stiloop.toml, 2 of 2 in
 signoff/int1.toml): OTA2's Miller capacitors a decade short (pm_ota2: -2.9 and -6.1 deg at
 ff_1p32V_m40C and ss_1p08V_m40C), DAC2's capacitors 5.69 um square for 7.69 um (the model's
-SNDR: 56.28 / 55.61 / 56.99 / 57.92 dB at the four corners, docs/design-notes/calibration.md),
-the controller's trim MSB not inverted (ctrl: 131 failures), and the trim's shorted dummy left
-on t0's group (int1's LVS); each from its run folder under build/signoff/*/faults.
+SNDR: 54.98 / 55.32 / 53.21 / 55.09 dB at the four corners), the controller's trim MSB not
+inverted (ctrl: 131 failures), the trim's shorted dummy left on t0's group and the summing nodes'
+wires crossed at the trim (both by int1's LVS); each from its run folder under
+build/signoff/*/faults.
 
 `signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
-match in ota1 (49 devices), int1sc (28) and trim (121); areas 21,754 / 33,488 / 11,459 um^2;
-pm_ota1 84.6 deg at worst; the planted layout fault caught by LVS. Since commit e497aa8 (not yet
-in a CI run; `signoff run signoff/int1.toml` on that commit: SIGNOFF PASS) int1.toml lists INT1's
-top cell too (DRC zero violations, LVS match, 76,901 um^2), with the row trim_dnl: the trim's
-largest |DNL| over its codes on the top cell's extraction, 0.019 / 0.025 / 0.013 / 0.014 LSB at
-the four corners (at most 0.1), the carry from -1 to 0 at -0.003 to -0.006 LSB; and a second
-planted fault, the summing nodes' wires crossed at the trim, caught by int1's LVS; the trim's
-area is 11,499 um^2 (docs/design-notes/layout.md, sections "The trim's DNL" and "INT1's top cell
-under sign-off").
+match in ota1 (49 devices), int1sc (28), trim (121) and INT1's top cell int1; areas 21,754 /
+33,488 / 11,499 / 76,901 um^2; pm_ota1 84.6 deg at worst; the row trim_dnl above
+(docs/design-notes/layout.md, sections "The trim's DNL" and "INT1's top cell under sign-off").
 
-INT1's largest swing a side in the step runs (design review R8): 143-201 mV (x1_peak_mv, the
+INT1's largest swing a side in the step runs (design review R8): 155-159 mV (x1_peak_mv, the
 same run). The step reads 54.2 nA at the slow corners and 66.1 nA at ff_1p32V_m40C because
 I_FS and the trim track the MIM capacitance (1.1x and 0.9x of nominal), as the specification's
 8 nA allows.
@@ -88,14 +83,12 @@ I_FS and the trim track the MIM capacitance (1.1x and 0.9x of nominal), as the s
 Block figures (schematic, the blocks' own benches; docs/design-notes/ has the tables and runs):
 INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
 at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); on the
-extraction (the model's block runs in the CI run of c605469) 1.025-1.049 nA a unit and the carry
-at -0.109 to -0.144 LSB over the four corners, over the architecture's 0.1 LSB (design review M3);
-on the trim as re-drawn (commit bde4d4e) the row trim_dnl reads the carry at -0.003 to -0.006 LSB
-(above), the model's block runs +0.046 to +0.067 LSB (their own reading's bias,
-docs/design-notes/layout.md); OTA1 A0
-58.0-63.1 dB (pm1 above, extracted; the 60 dB budget is missed at ss_1p08V_85C); comparator
-decision of 1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char, docs/design-notes/cm-peak.md);
-clock non-overlap 20-53 ns (clkgen_char).
+extraction (the model's block runs in the CI run of a621525, no mismatch) t0 1.007-1.021 nA,
+t3 8.168-8.276 nA, t4 -16.34 to -16.58 nA (the row trim_dnl above is the trim's DNL; the model's
+block runs read the carry with a bias of their own, docs/design-notes/layout.md);
+OTA1 A0 58.0-63.1 dB (pm1 above, extracted; the 60 dB budget is missed at ss_1p08V_85C);
+comparator decision of 1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char,
+docs/design-notes/cm-peak.md); clock non-overlap 20-53 ns (clkgen_char).
 
 ## What it needs
 
@@ -117,8 +110,8 @@ clock non-overlap 20-53 ns (clkgen_char).
     make test    # the measurement code's tests (pytest), INT1's layout (build/gds), then
                  # `signoff run` on every configuration in signoff/ (what .ci/run calls)
 
-`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 15 minutes of one
-core at typical; while it runs it prints each block run and each chain piece with the cycle
+`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 20 minutes of one
+core at typical (1,158 s of chain and 56 s of block runs in the CI run of a621525); while it runs it prints each block run and each chain piece with the cycle
 reached, and at the end the plot names the cells that the run took from their extraction. In a
 fresh clone with an empty HOME, on be0c9b1 (the chain's main setting then trtol 3): 25 progress
 lines, 890 s of CPU, step 59.53 nA. Every whole-circuit bench (step, offset, cm, power) runs
@@ -133,7 +126,7 @@ that no working comparator makes, it runs that stretch again once, on one fixed 
 (trtol 1), and keeps what that gives; a window that still holds such a decision is refused and
 the bench gives no figure. Each bench prints its piece, restart and rerun counts, the cycles
 refused and its CPU seconds. docs/design-notes/benches.md has the runs behind these choices
-(section 10 for the rerun and the agreement run). CI's time: see the results below and
+(section 10 for the rerun and the agreement run). CI's time: see Results above and
 signoff/pending (ci_budget).
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
 runs each block's own characterisation deck at the four corners, and `make records` the design

@@ -72,34 +72,37 @@ half a step, and raises ready and emit_en.
 
 ## Figures over the corners
 
-From `.ci/run` in a clean clone of commit c605469 with an empty HOME, 2026-12-24 (SIGNOFF PASS for
+From `.ci/run` in a clean clone of commit a621525 with an empty HOME, 2026-12-24 (SIGNOFF PASS for
 signoff/stiloop.toml and signoff/int1.toml; the run folders under build/signoff/stiloop/spec), but
 for the rows that name another run. Sampled rows give the range over their 8 mismatch samples a
 corner. The whole-circuit rows (step, offset, cm, power) are chained transients of the whole
-modulator (benches/loop.py on benches/chain.py).
+modulator (benches/loop.py on benches/chain.py); in this run none of them reran a comparator
+decision or refused a cycle.
 
 | figure | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source, bench |
 |---|---|---|---|---|---|---|
-| 0 -> 60 nA step reading, trim held, nA | 57-63 (tt), 52-68 | 59.55 | 54.16 | 54.21 | 66.08 | extracted, step |
-| the model's step over the same windows, nA | | 59.56 | 54.19 | 54.24 | 66.09 | model, step |
-| model against transistors (agreement_na), nA | <= 2 | 0.009 | 0.035 | 0.022 | 0.010 | model and extracted, step |
-| INT1 largest swing a side in the step run, mV | | 173.7 | 180.9 | 142.8 | 201.3 | extracted, step |
-| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.86 ... 5.11 | 4.85 ... 5.12 | 4.85 ... 5.14 | 5.39 ... 5.66 | extracted, offset |
-| the same at the corner's capacitance (offset_actual_na), nA | +/-15 | 4.86 ... 5.11 | 4.85 ... 5.12 | 4.85 ... 5.14 | 4.86 ... 5.09 | extracted, offset |
-| residual offset after the power-up trim, 5 nA dark current, nA, 8 samples | +/-1.5 (stretch +/-0.8) | -0.20 ... -0.01 | -0.60 ... +0.62 | +0.42 ... +0.64 | -0.58 ... +0.53 | model with the controller's RTL, cal |
+| 0 -> 60 nA step reading, trim held, nA | 57-63 (tt), 52-68 | 59.53 | 54.16 | 54.21 | 66.08 | extracted, step |
+| the model's step over the same windows, nA | | 59.59 | 54.23 | 54.26 | 66.12 | model, step |
+| model against transistors (agreement_na), nA | <= 2 | 0.054 | 0.068 | 0.048 | 0.039 | model and extracted, step |
+| INT1 largest swing a side in the step run, mV | | 156.6 | 155.4 | 155.6 | 158.5 | extracted, step |
+| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.85 ... 5.17 | 4.85 ... 5.18 | 4.86 ... 5.17 | 5.41 ... 5.71 | extracted, offset |
+| the same at the corner's capacitance (offset_actual_na), nA | +/-15 | 4.85 ... 5.17 | 4.85 ... 5.18 | 4.86 ... 5.17 | 4.87 ... 5.14 | extracted, offset |
+| residual offset after the power-up trim, 5 nA dark current, nA, 8 samples | +/-1.5 (stretch +/-0.8) | -0.32 ... -0.10 | +0.33 ... +0.57 | +0.34 ... +0.59 | +0.20 ... +0.43 | model with the controller's RTL, cal |
 | cycle at which ready rises, 8 samples | <= 2,560 | 2,324 | 2,324 | 2,324 | 2,324 | model with the controller's RTL, cal |
-| residual with the net offset at +12 and -12 nA (design review R7), the worse, nA, 8 samples | +/-1.5 at ff (project row) | +0.48 ... +0.69 | +0.52 ... +0.77 | -0.61 ... +0.78 | +0.29 ... +0.32 | model with the controller's RTL, cal |
-| SNDR, -6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points, dB | >= 66 (stretch 72) | 82.23 | 80.27 | 82.74 | 81.52 | model, sndr |
-| OTA1 phase margin in INT1, deg | >= 55 | 85.1 | 85.6 | 87.2 | 84.6 | extracted, pm1 |
-| OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 (project row) | 61.9 | 68.2 | 76.7 | 57.2 | extracted, pm1 |
+| residual with the net offset at +12 and -12 nA (design review R7), the worse, nA, 8 samples | +/-1.5 at ff (project row) | -0.47 ... +0.57 | -0.69 ... +0.63 | -0.68 ... +0.64 | -0.29 ... +0.77 | model with the controller's RTL, cal |
+| SNDR, -6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points, dB | >= 66 (stretch 72) | 82.87 | 80.77 | 81.38 | 84.44 | model, sndr |
+| OTA1 phase margin in INT1, deg | >= 55 | 85.1 | 85.6 | 87.3 | 84.6 | extracted, pm1 |
+| OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 (project row) | 74.8 | 81.8 | 85.9 | 67.8 | extracted, pm1 |
 | OTA2 differential phase margin, deg | >= 55 | 102.3 | 101.7 | 108.6 | 104.0 | schematic, pm2 |
 | OTA2 common-mode phase margin, deg | >= 55 | 79.1 | 79.2 | 85.0 | 79.1 | schematic, pm2 |
-| input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | schematic estimate, noise |
-| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 3.78 | 6.88 | 5.02 | 2.52 | extracted, cm |
-| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.14 | 4.52 | 3.33 | 2.09 | extracted, cm |
-| INT1 / INT2 common-mode peak, every time point of cycles 16-32, mV | (20) | 8.26 / 12.63 | 11.37 / 12.64 | 7.37 / 12.05 | 8.74 / 13.25 | extracted, cm |
+| input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | estimate with OTA1 extracted, noise |
+| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 3.73 | 6.86 | 5.00 | 1.77 | extracted, cm |
+| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.14 | 4.52 | 3.33 | 2.08 | extracted, cm |
+| INT1 / INT2 common-mode peak, every time point of cycles 16-32, mV | (20) | 8.03 / 12.58 | 11.07 / 12.57 | 7.84 / 12.03 | 8.84 / 13.18 | extracted, cm |
 | INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | -106.7 | -106.8 | -107.0 | extracted, cm |
 | power from all inputs, mW | <= 0.4 | 0.127 | | | | extracted, power |
+| trim: largest \|DNL\| over its codes, LSB | <= 0.1 (int1.toml row trim_dnl) | 0.019 | 0.025 | 0.014 | 0.014 | extracted top cell int1, trim_dnl |
+| trim: the carry from code -1 to 0, DNL, LSB | | -0.004 | -0.006 | -0.003 | -0.003 | extracted top cell int1, trim_dnl |
 
 The controller (rtl/stiloop_cal.sv), in the same run: its self-checking bench around the loop
 model and the reset test in Icarus, failures 0, checks 677, unknown outputs 0 (ctrl); through the
@@ -107,7 +110,8 @@ stock OpenROAD flow of ihp-sg13g2, routed with 0 violations, setup slack 1950.7 
 hold slack 0.330 / 0.080 ns at the slow (1.08 V, 125 C) / fast (1.32 V, -40 C) Liberty with a
 5% derate (flow, OpenSTA on the routed block with its parasitics). INT1's drawn cells in
 `signoff run signoff/int1.toml`, the same run: DRC zero, LVS match (ota1 49, int1sc 28, trim 121
-devices), pm_ota1 84.6 deg at worst on the extraction.
+devices, and INT1's top cell int1), pm_ota1 84.6 deg at worst on the extraction, trim_dnl above,
+and two planted layout faults caught by LVS.
 
 The noise figure is an estimate: ngspice's .noise of the phi2 network with the detector, plus the
 switched-capacitor terms computed from the .noise OTA input noise and the measured switched
@@ -139,13 +143,12 @@ The power-up trim search at tt_1p20V_27C, mismatch sample 1 (model on block runs
 extracted, with the controller's RTL in Icarus: the cal bench of the CI run above, plotted by
 benches/plot_cal.py): the trial code of each cycle, the net current it leaves (5 nA of dark
 current plus the trim's measured current at that code), and the bitstream's mean over each
-448-cycle window; ready on cycle 2,324 with code -5 and -0.20 nA left.
+448-cycle window; ready on cycle 2,324 with code -5, the net current there -0.19 nA.
 
 ![start-up](plots/startup_tt.png)
 
-Start-up at tt_1p20V_27C (the cm bench of 2026-12-23 on this circuit, extracted INT1, run folder
-build/a0_cm, plotted by benches/plot_cm.py; the CI run above reads the same cm figures to the last
-digit): the output common modes of both integrators and the summing nodes' common mode from the
+Start-up at tt_1p20V_27C (extracted, whole circuit: the cm bench of the CI run above, plotted by
+benches/plot_cm.py from its run folder): the output common modes of both integrators and the summing nodes' common mode from the
 supply ramp through rst release (dashed) to cycle 32, and INT2's differential output with the
 first strobe after rst (dotted lines: one DAC2 packet). The spikes are the switched-capacitor
 transfers and the comparator's strobe at the clock edges (design review L4, mended:
@@ -173,13 +176,14 @@ row names the extraction:
 | trim | t4 (nominal -16 nA) | -15.83 to -15.99 nA | int1_packet |
 | trim | code 0 | -0.003 to -0.010 nA | int1_packet |
 | trim | DNL at the -16/+15 carry | 0.004 LSB (tt) | int1_packet |
-| trim, extracted | steps t0 / t3 / t4 over the four corners (the model's block runs, no mismatch, CI run above, the trim before commit bde4d4e) | 1.025-1.049 / 8.194-8.312 / -16.281 to -16.502 nA | sndr (char_int) |
-| trim, extracted top cell | largest DNL over the codes / carry -1 to 0, four corners (commit e497aa8, `signoff run signoff/int1.toml`; not yet in a CI run) | 0.013-0.025 / -0.003 to -0.006 LSB | int1.toml trim_dnl (benches/trim_dnl.sp) |
+| trim, extracted | steps t0 / t3 / t4 over the four corners (the model's block runs, no mismatch, CI run above) | 1.007-1.021 / 8.168-8.276 / -16.34 to -16.58 nA | sndr (char_int) |
+| trim, extracted top cell | largest DNL over the codes / carry -1 to 0, four corners (CI run above) | 0.014-0.025 / -0.003 to -0.006 LSB | int1.toml trim_dnl (benches/trim_dnl.sp) |
 | comparator | decision time at 1 mV (budget 10 ns) | 0.56-2.30 ns | comp_char |
 | comparator | offset sigma, 32 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 7.0 mV | comp_char --samples 32 (build/a0_compmc32) |
 | comparator | hysteresis of one instance, 8 samples at tt_1p20V_27C | -0.0625 ... +0.125 mV (offsets -10.4 ... +13.2 mV) | make comp-mc (char_comp) |
 | clkgen | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
 | clkgen | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
+| clkgen | first strobe after the first whole phi2 after rst; phic during rst (release latch's slave on its own inverter, commit a621525) | 5.81 / 8.17 ns; 0.43 / 0.34 mV at ff_1p32V_m40C / tt_1p20V_27C | clkgen_char |
 | tgate | on-resistance, worst over 0.15-1.0 V (budget 5 kOhm, missed: signoff/pending) | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
 | tgate | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
 | summing-node switch (nsw) | injection into a summing node held by OTA1 (budget 1 fC) | -0.48 to -0.93 fC | tgate_char |
@@ -195,6 +199,6 @@ row names the extraction:
 - The unit tgate's on-resistance misses the architecture's 5 kOhm budget near mid-rail at the
   slow corners (signoff/pending, tgate_ron_budget); the switches still settle their capacitors
   within the phase.
-- The whole-circuit transient costs about 1 s of CPU a simulated us; CI took 42.9 minutes on 8
-  cores and 261 CPU-minutes (clean clone of 8c51f05; 46.5 and 284 for 96e3ccc, 55.6 and 347 for
-  c605469), over its 220 CPU-minutes (signoff/pending, ci_budget).
+- The whole-circuit transient costs about 1.2 s of CPU a simulated us; CI took 34.8 minutes on 8
+  cores and 258 CPU-minutes (clean clone of a621525), within its 45 minutes but over its 220
+  CPU-minutes (signoff/pending, ci_budget).

@@ -15,38 +15,46 @@ them.
 | R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of d89df06, INT1 extracted): INT1 3.78 / 6.88 / 5.02 / 2.52 mV and INT2 3.14 / 4.52 / 3.33 / 2.09 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
 | R7 trim step and reach move with the capacitor corners | cal runs with the net offset at both ends of +/-12 nA: the cal bench's r7_pos and r7_neg power-ups at every corner and sample, the project's row residual_r7 (+/-1.5 nA) at ff_1p32V_m40C with 8 samples | done: residual_r7_na +0.29 ... +0.32 nA at ff_1p32V_m40C over 8 samples (codes -13 and +13; code -16 reaches -14.9 ... -15.1 nA of input current there), -0.61 ... +0.78 nA at the other three corners (cal, model with the controller's RTL, block runs with INT1 extracted, the clean-clone CI run of c605469; docs/design-notes/calibration.md) |
 | R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 173.7 / 180.9 / 142.8 / 201.3 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone of d89df06, INT1 extracted), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
-| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of 8c51f05 took 42.9 minutes on 8 cores and 261 CPU-minutes (step 98, offset 114, cal 26; the step at ff_1p32V_m40C 2,379 s of CPU), of 96e3ccc 46.5 minutes and 284 CPU-minutes, and of c605469 (the same code and figures) 55.6 minutes and 347 CPU-minutes: over 220 CPU-minutes (110 minutes on 2 cores) in all three, within 45 minutes on 8 cores only in the last. In the run of 96e3ccc: offset 125 CPU-minutes (32 runs, 192-351 s each), step 105 (1,096-1,309 s at three corners, 2,575 s at ff_1p32V_m40C with 32 decision retries, the critical path), cal 28 (32 runs, 44-57 s of block runs and 2-4 s of loop each), cm 10, sndr 3, power 2; earlier: d89df06 58.8 minutes and 241 CPU-minutes, 39fd2e2 55.8 and 225.1; signoff/pending ci_budget |
+| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of a621525 (the decision check of M1, main setting trtol 2) took 34.8 minutes on 8 cores, within 45, and 258 CPU-minutes, over 220 (110 minutes on 2 cores). Every bench's CPU time in that run (whole-circuit benches and the block runs print cpu_seconds; the deck benches measured afterwards in the same clone with `/usr/bin/time signoff sim signoff/stiloop.toml BENCH -j 1`, four corners each): offset 114.8 CPU-minutes (32 runs, 191-248 s each); step 81.9 (chain 1,158 / 1,143 / 1,226 / 1,142 s and block runs 56 / 55 / 62 / 74 s at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C; the step at ss_1p08V_m40C, 1,297 s of wall time, is the critical path); cal 29.6 (32 runs: block runs 47-61 s, loop with the RTL 2.1-2.8 s); cm 12.0 (170-190 s a corner); sndr 3.6 (47-59 s a corner); flow 3.2 (189 s); power 3.0 (179 s); pm2 0.3 (19 s for four corners), pm1 0.2 (13 s), noise 0.1 (6 s); ctrl 17 s of wall time; signoff/int1.toml's spec rows 34 s and its faults 4 s of wall time, stiloop.toml's three faults 119 s; 149 tests 6 s. Earlier, before M1's change: 8c51f05 42.9 minutes and 261 CPU-minutes, 96e3ccc 46.5 and 284, c605469 55.6 and 347 (the step at ff_1p32V_m40C 2,379-3,088 s of CPU with 32 decision reruns); d89df06 58.8 and 241, 39fd2e2 55.8 and 225.1; signoff/pending ci_budget |
 | R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.08 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone of d89df06, INT1 extracted); the packet there 350.1/350.6 fC against 351.6 (int1_packet, schematic, before the trim change, not rerun at ff) |
 | L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step completes at the four corners and reads 59.55 nA at tt_1p20V_27C (57-63; .ci/run in a clean clone of d89df06, INT1 extracted); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
 | L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9); with INT1 extracted CI misses its time again (R9): fewer, wider fingers in the drawn cells (365 MOSFETs in the whole circuit against 447) are the fourth attempt; open (signoff/pending ci_budget) |
 | L3 OTA1 common-mode loop has no stability run | benches/pm1.sp breaks OTA1's CMFB loop at cmc (two ports of cells/ota1.spice, joined in int1.spice), rst low, CMFB static in phi1 and in phi2, double injection; prints pm_cm_deg (worse phase) and ugb_cm_mhz; project row pm_ota1_cmfb (>= 55 deg) in signoff/stiloop.toml | met at the four corners (pm1, schematic): 60.8 / 68.4 / 74.4 / 55.7 deg at 9.7 / 8.1 / 13.7 / 12.1 MHz at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, phi2 the worse phase everywhere (phi1 65.6 / 73.6 / 80.0 / 60.1 deg); only 0.7 deg of margin at ff_1p32V_m40C, no mend made; XM3c gates 0.78-0.85 pF (cmc_gate_ff), comment corrected from 0.4 pF; pm1 differential and noise figures unchanged (docs/design-notes/int1.md section 5) |
 | L4 cm reads two instants a cycle | the cm bench prints the peak over every time point beside the row's figure; the glitch mended at its three causes: kickback dummies and 120 kOhm input resistors in the comparator (cells/comp.spice), rhigh in series with DAC2's and C_s2's bottom plates (cells/int2.spice), 24 kOhm rhigh in each reference line to both DACs (cells/stiloop.spice) | met at the four corners: peaks INT1 7.36 / 10.14 / 7.19 / 8.13 mV, INT2 12.56 / 12.69 / 12.29 / 13.00 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C, from 16.68 / 38.59 / 40.03 / 8.25 and 29.20 / 24.41 / 34.25 / 35.36 mV on main's cells (cm bench, schematic with INT1's cells extracted, whole circuit, `signoff sim signoff/stiloop.toml cm` on 2026-12-23, build/a0_cm and build/main_cm; in the CI run of d89df06, INT1 extracted: INT1 8.26 / 11.37 / 7.37 / 8.74 mV, INT2 12.63 / 12.64 / 12.05 / 13.25 mV); end-of-phase errors unchanged within 0.3 mV; cost: comparator decision 0.56-2.30 ns (from 0.53-2.09), offset sigma 7.0 mV over 32 samples at ss_1p08V_85C (5.7 before, other draws), pm2 DM 101.7-108.6 deg, step 59.57 nA at tt_1p20V_27C; the CI run of ef595d0 read 10.1-25.7 / 24.7-35.6 mV before (docs/design-notes/cm-peak.md) |
 | L5 clock lines carry no wire load | estimated line loads in stiloop.spice | done: each phase line 200 Ohm and 50 fF (60 fF for the delayed phases) in cells/stiloop.spice; clkgen_char with the same lines at the four corners: gaps 20.3-53.3 ns, phiXd delay 3.89-7.40 ns, edges at most 2.18 ns (docs/design-notes/comp-clkgen.md) |
-| L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | done: a master-slave latch pair in clkgen releases the strobe at the start of a phi2 after a phi1 with rst low, and rst asserts at once through a NOR (phic during rst at most 0.43 mV at four corners); clkgen_char: first strobe 5.8-12.0 ns after the end of the first whole phi2; INT2's output at the first strobe -106.9 / -106.7 / -106.8 / -107.0 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (cm, first_strobe_x2_mv, .ci/run in a clean clone of d89df06, INT1 extracted): within 0.8 mV of one packet (107.6 mV, int2_step), which the review's test asks at least, and some 20 offset sigmas from a balanced decision |
+| L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | done: a master-slave latch pair in clkgen releases the strobe at the start of a phi2 after a phi1 with rst low, and rst asserts at once through a NOR (phic during rst at most 0.43 mV at four corners); clkgen_char: first strobe 5.8-12.0 ns after the end of the first whole phi2; INT2's output at the first strobe -106.9 / -106.7 / -106.8 / -107.0 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (cm, first_strobe_x2_mv, .ci/run in a clean clone of d89df06, INT1 extracted): within 0.8 mV of one packet (107.6 mV, int2_step), which the review's test asks at least, and some 20 offset sigmas from a balanced decision; the same -106.9 / -106.7 / -106.8 / -107.0 mV in the clean-clone CI run of a621525, after the slave came to sample the master through an inverter of its own (a long time step over phi2's edge had flipped the master at ff_1p32V_m40C sample 5, docs/design-notes/comp-clkgen.md) |
 | L7 OTA2 nulling resistor | Rz resized to 54 squares of rppd, about 14 kOhm (cells/ota2.spice); pm2 at the four corners; the planted Miller-cap fault's patch updated to the new context lines | pm2 DM margin 89.9 / 93.5 / 108.6 / 89.9 deg (was 77.0 / 81.6 / 86.4 / 74.9 with 7 kOhm and the comparator load), CM 79.0 / 79.1 / 84.8 / 78.9 deg, at tt / ss_85 / ss_m40 / ff (schematic); cost: INT2's fast CM glitches grow (int2_step cm_err_mv 26.0 -> 36.2 mV at ss_1p08V_m40C, 1-3 mV elsewhere; end-of-phase figures unchanged): mended since with the rest of the common-mode peak (L4); a 10 kOhm trial gave 80.7-95.0 deg and 30.2 mV; the fault still fails pm_ota2 (24.2 / 20.3 / -5.4 / 14.3 deg, pm2 on a patched copy) |
 | L8 comments disagree with switch measurements | correct comments, list the R_on budget miss | done: the comments of cells/int1.spice (output reset about 11 kOhm at ss_1p08V_m40C, one unit 91 kOhm) and cells/int2.spice (2 x 91 kOhm, tau 91 ns, 0.1% in about 0.63 us) now give the tgate_char figures; the 5 kOhm budget miss is listed in signoff/pending (tgate_ron_budget) |
 | L9 test switch in the product | model/ideal.py feedback argument | done: the argument is gone; tests/test_measure.py builds its own swapped-sign loop (swapped_sign_stream), which check_feedback and window_reading still refuse |
 | L10 stand-in loads, unmeasured switch figures | pm2 and int2_step load INT2 with cells/comp.spice (strobe low in pm2's phi2; strobed as clkgen strobes it in int2_step, through 200 Ohm) and its dacdrv; tgate_char measures an open tgate's leakage and its injection into a summing node held by OTA1 in INT1's network | pm2 within 0.1 deg of the stand-in's (7 kOhm); int2_step: gains, steps and settling unchanged, but the comparator's kickback moves x2's common mode by 10.9-30.4 mV (cm_err_strobe_mv), cm_err_mv 22.4-31.6 mV (was 15.7-24.9) at 7 kOhm (docs/design-notes/int2.md failure 6); a unit tgate's leakage at ss_1p08V_85C was 12.2 pA into the summing node against 10 pA; mended by single NMOS switches (cells/nsw.spice) on the summing nodes: 0.001-0.023 pA at the four corners, injection into the held summing node -0.48 to -0.93 fC (budget 1 fC; tgate_char, docs/design-notes/comp-clkgen.md, last section) |
 | Second review, case 1: the offset row read 9% low at the slow corners | benches/loop.py offset prints offset_na as the reading further from zero of two: nominal I_FS and C_int1, and both scaled by the corner's MIM capacitance per area (read from the kit's cap_carea in the run); tests/test_measure.py checks the choice in both orders and signs; the project's row offset_actual_capacitance holds offset_actual_na to the same limit | met in CI: offset_actual_na 4.85-5.14 nA over the 32 samples (.ci/run in a clean clone of d89df06, INT1 extracted) |
-| M1 the decision check keeps a rerun only when it agrees with the expected bit | a rerun on one fixed tight setting whose result is kept, x2 read at the comparator's gates, and a recorded agreement run of the main setting against the tight one on seeded unflagged cycles | open: not built; the chain (benches/chain.py) still retries a flagged stretch on chgtol 1 fC, then on gear, and keeps the first result that matches sign(x2). In the clean-clone CI run of c605469 it made 56 reruns (32 in the step at ff_1p32V_m40C, 5 in the step at ss_1p08V_85C, 1 in cm at ff_1p32V_m40C, 18 over 14 offset samples), and the step at ff_1p32V_m40C is CI's critical path (3,088 s of CPU) |
-| M2 the model's comparator hysteresis came from two comparators | benches/char_comp.sp: both thresholds on one instance (a set-up strobe of +60 mV, then the test; a set-up strobe of -60 mV, then the test, in each run of the search); `make comp-mc` (char_comp with 8 samples at tt_1p20V_27C, benches/blocks.toml); every cal and sndr run takes its sample's comparator from that one instance | done: 8 samples at tt_1p20V_27C read offsets -10.44 ... +13.19 mV and hysteresis -0.0625 ... +0.125 mV against the nominal run's -0.0625 mV (the search's step is 0.125 mV), where the two copies read -5.31 ... +9.56 mV (make comp-mc and the sndr runs of build/sndr_mc_tt, commit f69d03e, schematic comparator; docs/design-notes/model.md); in the CI run of c605469 the cal bench's 32 samples read hysteresis within +/-0.125 mV (calibration note) |
-| M3 the drawn trim breaks its DNL budget at the carry | trim steps and DNL at every code on the extracted INT1 at every corner | mended on branch m3m6 (commit bde4d4e): shields on both sides of each trim row's bottom-plate tracks and a 3.2 um gap in the lower one beside t4's track (docs/design-notes/layout.md, "The trim's DNL"). Row trim_dnl of signoff/int1.toml (benches/trim_dnl.sp, INT1's whole top cell extracted): largest |DNL| 0.019 / 0.025 / 0.013 / 0.014 LSB, carry -0.004 / -0.006 / -0.003 / -0.003 LSB at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (`signoff run signoff/int1.toml` on e497aa8; the first cut read carry -0.128 / -0.118 / - / -0.141 on the same bench). The model's block runs (char_int) read the carry +0.046 ... +0.067 on the new trim, a bias of their reading (not mended); signoff/pending trim_dnl_carry removed |
-| M4 OTA1's common-mode margin at ff rests on extraction parasitics | pm1 at the four corners and the crossings, schematic and extracted, aiming at 60 deg on the schematic | open: not mended; pm_cm_deg 57.2 deg at ff_1p32V_m40C on the extraction (CI run of c605469, row pm_ota1_cmfb >= 55 met) and 54.6 deg on the schematic (docs/design-notes/layout.md) |
-| M5 the step at ff is all capacitor corner | not a fault; its exposure is M1 | 66.08 nA at ff_1p32V_m40C (CI run of c605469), 60 / 0.908 within 0.9% |
-| M6 INT1's top cell is drawn but no check covers it | a configuration of kind analog listing int1's top cell, with a row on it; the wire loads written from the extraction by a committed generator; a planted top-cell fault | built on branch m3m6 (commit e497aa8): signoff/int1.toml lists int1 (cells/int1_drawn.spice, no wire loads): DRC zero, LVS match; cells/int1.spice written by layout/wireloads.py (`make wireloads`, tests/test_wireloads.py); row trim_dnl on the top cell; planted fault int1_trim_sum_crossed caught by int1's LVS alone; `signoff run signoff/int1.toml`: SIGNOFF PASS. Not yet in a CI run |
-| M7 the main job is silent and mislabels its plot | make demo showing the chain's cycle while it runs; the plot naming its source from the run | half done: benches/plot_step.py (and the new spectrum and calibration plots) now name the cells that the run took from their extraction, read from the run's cells.spice (docs/plots/step_tt.png from the CI run of c605469: "ota1, int1sc, trim extracted"; tests/test_cal.py); open: make demo still prints nothing while the chain runs |
+| M1 the decision check keeps a rerun only when it agrees with the expected bit | benches/chain.py and benches/loop.py: a flagged stretch is rerun once, three cycles from the cycle before it, on one fixed setting (TIGHT: trap, trtol 1, chgtol 1 fC) and what TIGHT gives is kept; a decision still against INT2's output there refuses its window; INT2's output is read at the comparator's gates 1 ns before the strobe (phic's rise through vdd/10, found on the waveform); each whole-circuit bench prints decision_retries, cycles_checked and cycles_refused; tests/test_chain.py. The agreement run (`make agreement`, benches/agreement.toml, outside CI): the step's stimulus to cycle 120, 16 unflagged cycles a corner drawn with default_rng(12), each rerun on TIGHT, 3 bits each, at tt_1p20V_27C and ff_1p32V_m40C | done. Agreement run on ed077b9 (extracted INT1, main setting trtol 2, chgtol 1 fC): 0 of 48 bits differ at either corner, largest x2 difference at a strobe 0.001 mV, 0 reruns and 0 refused in 116 cycles; the candidate trtol 3 differed in 2 of 48 at tt_1p20V_27C (cycles 19 and 31, -0.8 and -1.3 mV at the gates; listed misses of trtol 3, be0c9b1), so it is not the main setting (docs/design-notes/benches.md section 10). In the clean-clone CI run of a621525 (extracted INT1), reruns / cycles refused / cycles checked at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C: step 0/0/240 at each corner; offset 0/0/40 in each of the 8 samples of each corner; cm 0/0/28 at each corner; power 0/0/28 (tt). So no figure rests on a rerun; the step at ff_1p32V_m40C took 1,142 s of CPU (3,088 s with 32 reruns in the run of c605469) and is no longer the critical path. A first CI run of e05b72c failed one offset sample: the release latch in clkgen had flipped under a long time step and the first strobe came a cycle late; the check refused the run (mended in clkgen, docs/design-notes/comp-clkgen.md) |
+| M2 the model's comparator hysteresis came from two comparators | benches/char_comp.sp: both thresholds on one instance (a set-up strobe of +60 mV, then the test; a set-up strobe of -60 mV, then the test, in each run of the search); `make comp-mc` (char_comp with 8 samples at tt_1p20V_27C, benches/blocks.toml); every cal and sndr run takes its sample's comparator from that one instance | done: 8 samples at tt_1p20V_27C read offsets -10.44 ... +13.19 mV and hysteresis -0.0625 ... +0.125 mV against the nominal run's -0.0625 mV (the search's step is 0.125 mV), where the two copies read -5.31 ... +9.56 mV (make comp-mc and the sndr runs of build/sndr_mc_tt, commit f69d03e, schematic comparator; docs/design-notes/model.md); in the clean-clone CI run of a621525 the cal bench's 32 samples read offsets -13.12 ... +13.19 mV and hysteresis -0.0625 ... +0.125 mV over the four corners |
+| M3 the drawn trim breaks its DNL budget at the carry | trim steps and DNL at every code on the extracted INT1 at every corner | done: shields on both sides of each trim row's bottom-plate tracks and a 3.2 um gap in the lower one beside t4's track (docs/design-notes/layout.md, "The trim's DNL"). Row trim_dnl of signoff/int1.toml (benches/trim_dnl.sp, INT1's whole top cell extracted), in the clean-clone CI run of a621525: largest |DNL| 0.019 / 0.025 / 0.014 / 0.014 LSB, carry -1 to 0 -0.004 / -0.006 / -0.003 / -0.003 LSB at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (the first cut read carry -0.128 / -0.118 / - / -0.141 on the same bench). The model's block runs (char_int) read the carry +0.046 ... +0.067 on the new trim, a bias of their reading (not mended); signoff/pending trim_dnl_carry removed |
+| M4 OTA1's common-mode margin at ff rests on extraction parasitics | pm1 at the four corners and the crossings, schematic and extracted, aiming at 60 deg on the schematic | done: 4 x 387 fF MIM (Cp) from cmc to vss in cells/ota1.spice and the drawn ota1 (docs/design-notes/int1.md section 6). pm_cm_deg on the schematic 71.0 / 79.4 / 86.7 / 63.7 deg at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C and at the crossings ss_1p32V_m40C / ff_1p08V_85C / ss_1p08V_85C_bcs / ff_1p32V_m40C_wcs 82.7 / 67.6 / 74.8 / 67.3 deg (commit 6e0bb4f, docs/design-notes/int1.md section 6); extracted, in the clean-clone CI run of a621525: 74.8 / 81.8 / 85.9 / 67.8 deg (row pm_ota1_cmfb >= 55); pm_deg 84.6-87.3 deg, noise 0.044-0.062 pA/rtHz unchanged; cost: INT1's common-mode error just after rst grows (int1_packet cm_err 6.55 / 13.03 / 12.03 / 3.90 mV), the cm rows still read 1.77-6.86 mV in CI |
+| M5 the step at ff is all capacitor corner | not a fault; its exposure is M1 | 66.08 nA at ff_1p32V_m40C in the clean-clone CI run of a621525 (cap_scale 0.908; no decision rerun), 60 / 0.908 within 0.9%; the model reads 66.12 nA there |
+| M6 INT1's top cell is drawn but no check covers it | a configuration of kind analog listing int1's top cell, with a row on it; the wire loads written from the extraction by a committed generator; a planted top-cell fault | done: signoff/int1.toml lists int1 (cells/int1_drawn.spice, no wire loads); cells/int1.spice written by layout/wireloads.py (`make wireloads`, tests/test_wireloads.py); row trim_dnl on the top cell; planted fault int1_trim_sum_crossed. In the clean-clone CI run of a621525: SIGNOFF PASS for signoff/int1.toml, DRC 4 of 4 cells with no violation, LVS 4 of 4 match (int1 among them), pex 4 of 4, faults 2 of 2 (int1_trim_sum_crossed and trim_dummy_on_t0 caught by LVS). The landing CI of 20e129a had failed here: the two faults' layout builds, run side by side, deleted each other's file in the kit's PCell library; mended in layout/int1.py (tests/test_layout_build.py; docs/design-notes/layout.md, failure 7) |
+| M7 the main job is silent and mislabels its plot | make demo showing the chain's cycle while it runs; the plot naming its source from the run | done: `make demo` tails the step bench's log and prints the block runs' and the chain's progress lines (piece, time and cycle reached) while the step runs; in a fresh clone with an empty HOME on be0c9b1 it printed 25 progress lines, read 59.53 nA and took 890 s of CPU. benches/plot_step.py (and the spectrum and calibration plots) name the cells that the run took from their extraction, read from the run's cells.spice: docs/plots/step_tt.png from the clean-clone CI run of a621525 reads "ota1, int1sc, trim extracted" |
 
 ## Runs
 
-The clean-clone run behind most figures now: `.ci/run` in a clean clone of commit c605469 with an
-empty HOME, 2026-12-24: 133 tests passed, SIGNOFF PASS for signoff/int1.toml and for
-signoff/stiloop.toml (25 of 25 rows met, faults 3 of 3), 55.6 minutes on 8 cores and 347
-CPU-minutes (R1, R2, R4, R7, M1, M3-M5, M7). The same on commit 96e3ccc (docs, plot labels and a
+The clean-clone run behind the M rows and R9: `.ci/run` in a clean clone of commit
+a621525 with an empty HOME, 2026-12-24: 149 tests passed, SIGNOFF PASS for signoff/int1.toml (DRC,
+LVS and pex 4 of 4 cells, int1's top cell among them; spec 3 of 3 rows; faults 2 of 2) and for
+signoff/stiloop.toml (25 of 25 rows met, faults 3 of 3), 34.8 minutes on 8 cores and 258
+CPU-minutes, the machine otherwise idle (R9, M1-M7). A clean-clone run of e05b72c the same day
+(before the clkgen and block-run mends) failed: at ff_1p32V_m40C sample 5 the offset run found no
+strobe in cycle 4 and the cal run lost one char_ota figure (docs/design-notes/comp-clkgen.md and
+calibration.md); 20 of its 25 rows passed. The landing CI of 20e129a failed in
+signoff/int1.toml's faults (docs/design-notes/layout.md, failure 7). Before these: `.ci/run` in a
+clean clone of commit c605469 with an empty HOME: 133 tests passed, SIGNOFF PASS for both, 55.6
+minutes and 347 CPU-minutes (R1, R2, R4, R7). The same on commit 96e3ccc (docs, plot labels and a
 test after c605469), the same day: green, SIGNOFF PASS for both, every value of its
-spec/values.csv equal to c605469's, 46.5 minutes and 284 CPU-minutes (R9); and on commit 8c51f05 (a
-comment after it): green, SIGNOFF PASS for both, the same values, 42.9 minutes and 261 CPU-minutes. The cal tables of docs/design-notes/calibration.md
-are from `make cal` at each corner on commit 157a3a0 (the same figures as the CI run to the last
-digit where both printed them).
+spec/values.csv equal to c605469's, 46.5 minutes and 284 CPU-minutes; and on commit 8c51f05 (a
+comment after it): green, SIGNOFF PASS for both, the same values, 42.9 minutes and 261
+CPU-minutes. The cal tables of docs/design-notes/calibration.md are from `make cal` at each corner
+on commit 157a3a0 (the same figures as the CI run of c605469 to the last digit where both printed
+them).
 
 Earlier runs:
 

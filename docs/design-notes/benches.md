@@ -298,3 +298,13 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   102 109 116; the 16 reruns took 322-325 s of CPU a corner).
 - The trtol 3 runs ran beside other simulations (two or three cores busy besides), the trtol 2
   runs with fewer; their CPU times compare roughly with each other, not with CI's.
+- CI's time on this setting (the clean-clone `.ci/run` of a621525, empty HOME, 2026-12-24, INT1
+  extracted): 34.8 minutes on 8 cores and 258 CPU-minutes. No whole-circuit run made a decision
+  rerun or refused a cycle: step 240 cycles checked a corner, offset 40 a run over 32 runs, cm 28
+  a corner, power 28. The step's chain took 1,158 / 1,143 / 1,226 / 1,142 s of CPU at
+  tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (3,088 s at ff_1p32V_m40C with 32
+  reruns in the run of c605469), so the step at ff is no longer the critical path; the step at
+  ss_1p08V_m40C is, at 1,297 s of wall time. CI is still over its 220 CPU-minutes (offset 114.8,
+  step 81.9): trtol 3 would have cut the chain's CPU by about 14% (455 against 527 s in the
+  agreement runs) and is refused for the two decisions it changed. Listed in signoff/pending as
+  ci_budget.

@@ -90,13 +90,18 @@ corner).
   could settle either way.
 - Fix: the slave samples the master through an inverter of its own (XIM3, mao), outside the
   master's loop, so nothing the slave does reaches the master's state. Rerun of the same deck at
-  the same sample with the fix, on the main setting to 20 us: ma stays 0 through phi2, the slave
-  releases in cycle 3's phi2 and the first strobe comes in cycle 4. The same deck with the extra
+  the same sample with the fix (the inverter appended at the end of the subcircuit, so that the
+  devices before it keep their mismatch draws), on the main setting to 20 us: ma stays 0 through
+  phi2, the slave releases in cycle 3's phi2 and the first strobe comes in cycle 4. The same deck with the extra
   inverter loading ma but the slave still on mab did not flip either, so that run alone does not
   tell the load from the fix; the fix stands on taking the fight off the loop.
 - clkgen_char with the fix (`signoff sim benches/blocks.toml clkgen_char`, schematic,
   ff_1p32V_m40C / tt_1p20V_27C): first strobe 5.81 / 8.17 ns after the end of the first whole
   phi2, phic during rst 0.43 / 0.34 mV, 0.95 / 0.84 uA, gaps 20.3 / 32.3 ns: as before.
+- With the cell as committed (a621525; the inverter listed before the slave's tgate, so the
+  devices after it draw other mismatch values): `signoff sim signoff/stiloop.toml offset --corner
+  ff_1p32V_m40C` read 5.41-5.71 nA over its 8 samples with every strobe found, 40 cycles checked
+  and none refused in each; the clean-clone CI run of a621525 the same at all 32 samples.
 - Not changed: the decision check (benches/loop.py) still refuses a run with a missing strobe, as
   it did here; a late strobe is a circuit fault, not a figure.
 
