@@ -26,7 +26,8 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 
 From `.ci/run` in a clean clone of commit a621525 on 2026-12-24 with an empty HOME (green: 149
 tests passed, SIGNOFF PASS for signoff/int1.toml and for signoff/stiloop.toml, every row met and
-the five planted faults caught; 34.8 minutes on 8 cores, 258 CPU-minutes), unless a row names
+the five planted faults caught; 34.8 minutes on 8 cores, 258 CPU-minutes; the same values again
+on b99c80d, docs after it, in 41.3 minutes and 302 CPU-minutes), unless a row names
 another run. "extracted" marks a figure simulated with INT1's three drawn cells (ota1, int1sc,
 trim) from their extraction and the other blocks from their schematics, which is how
 signoff/stiloop.toml simulates every row since INT1 is drawn; "schematic" marks all blocks from

@@ -200,5 +200,5 @@ row names the extraction:
   slow corners (signoff/pending, tgate_ron_budget); the switches still settle their capacitors
   within the phase.
 - The whole-circuit transient costs about 1.2 s of CPU a simulated us; CI took 34.8 minutes on 8
-  cores and 258 CPU-minutes (clean clone of a621525), within its 45 minutes but over its 220
-  CPU-minutes (signoff/pending, ci_budget).
+  cores and 258 CPU-minutes (clean clone of a621525; 41.3 and 302 for b99c80d, the same values),
+  within its 45 minutes but over its 220 CPU-minutes (signoff/pending, ci_budget).

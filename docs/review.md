@@ -15,7 +15,7 @@ them.
 | R6 reset shorted C_int1 and released in the cm window | rst holds the summing nodes at vcmi and the outputs at vcmo, lasts 4 cycles (benches/harness.py); cm bench from a supply ramp at every corner | cm at the four corners (.ci/run in a clean clone of d89df06, INT1 extracted): INT1 3.78 / 6.88 / 5.02 / 2.52 mV and INT2 3.14 / 4.52 / 3.33 / 2.09 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C at the end of each phase (limit 20 mV); docs/plots/startup_tt.png from the same run |
 | R7 trim step and reach move with the capacitor corners | cal runs with the net offset at both ends of +/-12 nA: the cal bench's r7_pos and r7_neg power-ups at every corner and sample, the project's row residual_r7 (+/-1.5 nA) at ff_1p32V_m40C with 8 samples | done: residual_r7_na +0.29 ... +0.32 nA at ff_1p32V_m40C over 8 samples (codes -13 and +13; code -16 reaches -14.9 ... -15.1 nA of input current there), -0.61 ... +0.78 nA at the other three corners (cal, model with the controller's RTL, block runs with INT1 extracted, the clean-clone CI run of c605469; docs/design-notes/calibration.md) |
 | R8 INT1 swing headroom at ss_1p08V_m40C | the step bench prints x1_peak_mv (INT1's largest excursion a side from vcmo) at every corner | done: 173.7 / 180.9 / 142.8 / 201.3 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (step, .ci/run in a clean clone of d89df06, INT1 extracted), against the +/-0.25 V a side over which OTA1 keeps its gain (pm1 a0_swing_db) |
-| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of a621525 (the decision check of M1, main setting trtol 2) took 34.8 minutes on 8 cores, within 45, and 258 CPU-minutes, over 220 (110 minutes on 2 cores). Every bench's CPU time in that run (whole-circuit benches and the block runs print cpu_seconds; the deck benches measured afterwards in the same clone with `/usr/bin/time signoff sim signoff/stiloop.toml BENCH -j 1`, four corners each): offset 114.8 CPU-minutes (32 runs, 191-248 s each); step 81.9 (chain 1,158 / 1,143 / 1,226 / 1,142 s and block runs 56 / 55 / 62 / 74 s at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C; the step at ss_1p08V_m40C, 1,297 s of wall time, is the critical path); cal 29.6 (32 runs: block runs 47-61 s, loop with the RTL 2.1-2.8 s); cm 12.0 (170-190 s a corner); sndr 3.6 (47-59 s a corner); flow 3.2 (189 s); power 3.0 (179 s); pm2 0.3 (19 s for four corners), pm1 0.2 (13 s), noise 0.1 (6 s); ctrl 17 s of wall time; signoff/int1.toml's spec rows 34 s and its faults 4 s of wall time, stiloop.toml's three faults 119 s; 149 tests 6 s. Earlier, before M1's change: 8c51f05 42.9 minutes and 261 CPU-minutes, 96e3ccc 46.5 and 284, c605469 55.6 and 347 (the step at ff_1p32V_m40C 2,379-3,088 s of CPU with 32 decision reruns); d89df06 58.8 and 241, 39fd2e2 55.8 and 225.1; signoff/pending ci_budget |
+| R9 CI budget | each whole-loop bench prints cpu_seconds and run_seconds; CI's time recorded here | open: .ci/run in a clean clone of a621525 (the decision check of M1, main setting trtol 2) took 34.8 minutes on 8 cores, within 45, and 258 CPU-minutes, over 220 (110 minutes on 2 cores); the run of b99c80d (docs after a621525), every value the same, 41.3 minutes and 302 CPU-minutes (offset 137.2, step 94.2, cal 35.0): the same work's CPU moves by some 20% from run to run, as before. Every bench's CPU time in that run (whole-circuit benches and the block runs print cpu_seconds; the deck benches measured afterwards in the same clone with `/usr/bin/time signoff sim signoff/stiloop.toml BENCH -j 1`, four corners each): offset 114.8 CPU-minutes (32 runs, 191-248 s each); step 81.9 (chain 1,158 / 1,143 / 1,226 / 1,142 s and block runs 56 / 55 / 62 / 74 s at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C; the step at ss_1p08V_m40C, 1,297 s of wall time, is the critical path); cal 29.6 (32 runs: block runs 47-61 s, loop with the RTL 2.1-2.8 s); cm 12.0 (170-190 s a corner); sndr 3.6 (47-59 s a corner); flow 3.2 (189 s); power 3.0 (179 s); pm2 0.3 (19 s for four corners), pm1 0.2 (13 s), noise 0.1 (6 s); ctrl 17 s of wall time; signoff/int1.toml's spec rows 34 s and its faults 4 s of wall time, stiloop.toml's three faults 119 s; 149 tests 6 s. Earlier, before M1's change: 8c51f05 42.9 minutes and 261 CPU-minutes, 96e3ccc 46.5 and 284, c605469 55.6 and 347 (the step at ff_1p32V_m40C 2,379-3,088 s of CPU with 32 decision reruns); d89df06 58.8 and 241, 39fd2e2 55.8 and 225.1; signoff/pending ci_budget |
 | R10 step margin at the fast corner | step bench at ff_1p32V_m40C; packet measured by int1_packet | met: 66.08 nA at ff_1p32V_m40C against 68 (step, .ci/run in a clean clone of d89df06, INT1 extracted); the packet there 350.1/350.6 fC against 351.6 (int1_packet, schematic, before the trim change, not rerun at ff) |
 | L1 whole-circuit transients stop | benches/chain.py: chained pieces restarted from the last accepted state; piece, restart and decision-retry counts printed; a chain that cannot be completed gives no figure; restart check (make restart-check) | done: the step completes at the four corners and reads 59.55 nA at tt_1p20V_27C (57-63; .ci/run in a clean clone of d89df06, INT1 extracted); the restart check agrees within 0.0065 mV at every phase end of cycles 4-12, with the same bits (on the circuit as committed) (docs/design-notes/benches.md section 5) |
 | L2 benches do not fit CI | fewer devices and time points | done: abstol 1e-10 ends the phi2 crawls that made the slow-hot and fast corners cost 3.9 s a simulated us; one dacdrv for both DACs and one trim selection node a bit (48 devices fewer); about 0.9-1.1 s a simulated us at every corner; CI within its time (R9); with INT1 extracted CI misses its time again (R9): fewer, wider fingers in the drawn cells (365 MOSFETs in the whole circuit against 447) are the fourth attempt; open (signoff/pending ci_budget) |
@@ -42,7 +42,7 @@ The clean-clone run behind the M rows and R9: `.ci/run` in a clean clone of comm
 a621525 with an empty HOME, 2026-12-24: 149 tests passed, SIGNOFF PASS for signoff/int1.toml (DRC,
 LVS and pex 4 of 4 cells, int1's top cell among them; spec 3 of 3 rows; faults 2 of 2) and for
 signoff/stiloop.toml (25 of 25 rows met, faults 3 of 3), 34.8 minutes on 8 cores and 258
-CPU-minutes, the machine otherwise idle (R9, M1-M7). A clean-clone run of e05b72c the same day
+CPU-minutes, the machine otherwise idle (R9, M1-M7). The same on commit b99c80d (docs, plots and the pending text after a621525), the same day: green, SIGNOFF PASS for both, every value of both configurations' spec/values.csv equal to a621525's, 41.3 minutes and 302 CPU-minutes. A clean-clone run of e05b72c the same day
 (before the clkgen and block-run mends) failed: at ff_1p32V_m40C sample 5 the offset run found no
 strobe in cycle 4 and the cal run lost one char_ota figure (docs/design-notes/comp-clkgen.md and
 calibration.md); 20 of its 25 rows passed. The landing CI of 20e129a failed in

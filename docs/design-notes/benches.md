@@ -307,4 +307,5 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   ss_1p08V_m40C is, at 1,297 s of wall time. CI is still over its 220 CPU-minutes (offset 114.8,
   step 81.9): trtol 3 would have cut the chain's CPU by about 14% (455 against 527 s in the
   agreement runs) and is refused for the two decisions it changed. Listed in signoff/pending as
-  ci_budget.
+  ci_budget. A second clean-clone run, of b99c80d (docs after a621525), gave every value the
+  same in 41.3 minutes and 302 CPU-minutes.
