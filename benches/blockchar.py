@@ -91,13 +91,12 @@ def run_deck(deck, names, workdir, swaps=()):
     non-zero exit status, raises CharError."""
     path = write_deck(deck, workdir, swaps)
     rc, text, err = run_ngspice(path, workdir)
-    log = path[:-3] + ".log"
+    see = f"see {path[:-3]}.log and {path[:-3]}.err"
     for bad in ("Error:", "error:", "Timestep too small", "aborted", "simulation(s) aborted"):
         if bad in text or bad in err:
-            raise ch.CharError(f"{deck}: ngspice reported '{bad.strip(':')}'; see {log} and "
-                               f"{path[:-3]}.err")
+            raise ch.CharError(f"{deck}: ngspice reported '{bad.strip(':')}'; {see}")
     if rc != 0:
-        raise ch.CharError(f"{deck}: ngspice exit status {rc}; see {log} and {path[:-3]}.err")
+        raise ch.CharError(f"{deck}: ngspice exit status {rc}; {see}")
     return text, ch.figures(text, names)
 
 
