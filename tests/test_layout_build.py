@@ -1,7 +1,7 @@
 """layout/int1.py: builds that run at the same time (sign-off builds its planted layout faults side
 by side) must each finish. The kit's PCell library writes its preprocessed modules to fixed names
-in the temporary directory; before int1.py gave each process a directory of its own, four builds
-at once failed in 4 of 5 rounds (FileNotFoundError on the kit's file), so three rounds of four
+in the temporary directory; before each process got a directory of its own (layout/draw.py gives it), four
+builds at once failed in 4 of 5 rounds (FileNotFoundError on the kit's file), so three rounds of four
 catch the shared name almost surely."""
 import os
 import subprocess
