@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest gds wireloads int1-drc layout-png signoff pending demo sim clean \
+.PHONY: all setup test pytest gds extracted cost offset-model wireloads int1-drc layout-png signoff pending demo sim clean \
 	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement
 
 all: test
@@ -14,7 +14,7 @@ setup:
 
 # the Python packages, the measurement code's tests, INT1's layout, then the whole sign-off on
 # every configuration
-test: setup pytest gds signoff
+test: setup pytest gds extracted signoff offset-model
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -25,12 +25,24 @@ pytest:
 gds:
 	$(PYTHON) layout/int1.py build/gds
 
+# The drawn cells' netlists for the benches: signoff extract (on layout/extract.toml, which lists
+# them without the extracted key) writes each one as Magic extracts it (build/extracted: every
+# finger a device of its own), and layout/merge_fingers.py
+# writes it again with each transistor's fingers as one device (build/merged), every other line as
+# extracted; the configurations simulate build/merged (their cells' extracted key), which matches
+# the schematic and keeps all of Magic's capacitance at about half the transistors (OTA1: 90
+# extracted, 43 merged; docs/design-notes/benches.md, section 11)
+DRAWN := ota1 int1sc trim int1
+extracted: gds
+	signoff extract layout/extract.toml $(DRAWN)
+	@set -e; for c in $(DRAWN); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
+
 # INT1's wire loads for the benches: the top cell's extraction less its three leaf cells'
 # (signoff extract, build/extracted), written into cells/int1.spice (committed) by
 # layout/wireloads.py from the wire-load-free schematic cells/int1_drawn.spice; run it again
 # after any change to layout/int1.py or to the cells' layouts
-wireloads: gds
-	signoff extract signoff/int1.toml int1 ota1 int1sc trim
+wireloads: extracted
 	$(PYTHON) layout/wireloads.py
 
 # the project's own DRC run on INT1's top cell, outside CI (signoff/int1.toml now lists int1 and
@@ -56,8 +68,15 @@ flow:
 	$(PYTHON) flow/run.py --png docs/plots/stiloop_cal_layout.png
 
 # signoff run, whole, on each configuration; the open list is printed first and after
-signoff: pending gds
+signoff: pending gds extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# design review N2: the model's own offset (the calibration bench's block runs, each corner and
+# sample) against the offset bench's reading of the same part, from the sign-off run of
+# signoff/stiloop.toml that made both (benches share no results); INT1 is expanded first in every
+# deck, so that a sample is the same INT1 in both
+offset-model:
+	$(PYTHON) benches/offset_model.py build/signoff/stiloop/spec
 
 pending:
 	@echo "== signoff/pending (rows not met yet, and parts not built yet)"; cat signoff/pending
@@ -66,7 +85,7 @@ pending:
 # bench runs for about 20-30 minutes on one core; while it runs, the block runs' and the chain's
 # progress lines (the cycle reached) are shown from its log as they are written
 STEP_LOG = build/signoff/stiloop.sim.step/spec/step/$(CORNER)/command.log
-demo: setup gds
+demo: setup gds extracted
 	@rm -f $(STEP_LOG); echo "== step at $(CORNER): progress from $(STEP_LOG)"; \
 	signoff sim signoff/stiloop.toml step --corner $(CORNER) & pid=$$!; \
 	tail --pid=$$pid -F -n +1 $(STEP_LOG) 2>/dev/null | grep --line-buffered -E '^(chain|blockchar):'; \
@@ -74,12 +93,12 @@ demo: setup gds
 	$(PYTHON) benches/plot_step.py build/signoff/stiloop.sim.step/spec/step/$(CORNER) build/step_$(CORNER).png
 
 # one bench at one corner while designing: make sim BENCH=pm1 CORNER=ss_1p08V_85C
-sim: gds
+sim: gds extracted
 	signoff sim signoff/stiloop.toml $(BENCH) --corner $(CORNER)
 
 # the power-up calibration on the model with the controller's RTL at one corner, its 8 mismatch
 # samples (signoff's cal bench; build/cal_CORNER)
-cal: gds
+cal: gds extracted
 	signoff sim signoff/stiloop.toml cal --corner $(CORNER) --out build/cal_$(CORNER)
 
 # the datasheet's spectrum (the sndr bench at SNDR_CORNER, the row's worst corner in the last CI
@@ -93,7 +112,7 @@ plots:
 	$(PYTHON) benches/plot_cal.py $(RUN)/cal/$(CORNER)_sample_1 docs/plots/cal_trace_$(CORNER).png
 
 clean:
-	rm -rf build/signoff build/step_*.png build/gds build/ctrl
+	rm -rf build/signoff build/step_*.png build/gds build/extracted build/merged build/ctrl
 
 # the calibration controller (rtl/stiloop_cal.sv) in Icarus: the self-checking cocotb bench
 # around the loop model (model/loop.py) and the reset test; prints failures, checks and
@@ -145,7 +164,7 @@ comp-mc:
 # design review M1 (outside CI): the chain's main solver setting against its tight one at
 # typical and at fast-cold, on the circuit that CI simulates (benches/agreement.toml; 16 cycles
 # drawn with a fixed seed at each corner); prints each corner's counts and the bits that differ
-agreement: gds
+agreement: gds extracted
 	rm -rf build/agreement
 	signoff sim benches/agreement.toml agreement --corner tt_1p20V_27C,ff_1p32V_m40C -j 2 \
 		--out build/agreement; s=$$?; \

@@ -35,6 +35,11 @@ Vrefp_s vrefp_s 0 {vdd/2+0.3}
 Rrefp vrefp_s vrefp 100
 Vrefn_s vrefn_s 0 {vdd/2-0.3}
 Rrefn vrefn_s vrefn 100
+* INT1 is expanded first in every deck (design review N2): the kit draws each device's mismatch
+* as ngspice expands the subcircuits, in netlist order, so with INT1 first its devices draw the
+* same numbers here as in the whole circuit and the block runs at the same corner and sample
+XI1 inp inn x1p x1n vrefpl vrefnl vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd 0 int1
 XRLP vrefp vrefpl 0 rhigh w=0.5u l=7.35u
 XRLN vrefn vrefnl 0 rhigh w=0.5u l=7.35u
 Cwvrefpl vrefpl 0 10f
@@ -110,8 +115,6 @@ Cwea ea 0 15f
 Cweab eab 0 15f
 Cweb eb 0 15f
 Cwebb ebb 0 15f
-XI1 inp inn x1p x1n vrefpl vrefnl vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd 0 int1
 XI2 x1p x1n x2p x2n vrefpl vrefnl vcmo ib2 ea eab eb ebb
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd 0 int2
 * x1 and x2 wires as at the top level

@@ -77,6 +77,10 @@ Cdet inp inn 10p
 Rdet inp inn 1G
 Idark inp inn 0
 
+* INT1 is expanded first in every deck (design review N2): the kit draws each device's mismatch
+* as ngspice expands the subcircuits, in netlist order, so with INT1 first its devices draw the
+* same numbers here as in the whole circuit and the block runs at the same corner and sample
+XI1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vddi 0 int1
 * DAC1's reference enables from the product's driver, as at the top level (cells/stiloop.spice),
 * with the enable lines' wire (15 fF each)
 XDD bs bsb phi1d phi2d ea eab eb ebb vddi 0 dacdrv
@@ -84,7 +88,6 @@ Cwea ea 0 15f
 Cweab eab 0 15f
 Cweb eb 0 15f
 Cwebb ebb 0 15f
-XI1 inp inn x1p x1n vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vddi 0 int1
 
 * INT2's sampling stand-in: C_s2 = 0.5 pF a side onto x1 in phi1, emptied to vcmo in phi2
 XS2Ap x1p s2p phi1 phi1b vdd 0 tgate

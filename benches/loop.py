@@ -2,8 +2,9 @@
 """Whole-modulator transient benches, run by signoff as command benches (one run a corner and
 sample, in $SIGNOFF_DIR, with the kit's models in $SIGNOFF_HEADER and the leaf cells in
 $SIGNOFF_NETLIST). Each runs the whole circuit from a supply ramp as a chain of pieces restarted
-from the last accepted state (benches/chain.py), and prints its piece and restart counts and its
-run and CPU seconds; a chain that cannot be completed exits non-zero with no figure.
+from the last accepted state (benches/chain.py), and prints its piece and restart counts, its run
+and CPU seconds and its CPU seconds per simulated cycle (cpu_s_per_cycle); a chain that cannot be
+completed exits non-zero with no figure.
 
     loop.py step     0 -> +60 nA with the trim code held at 00000. Window 1, at zero input, is
                      cycles 12-44 (32 cycles, the offset row's window); the step comes at the end
@@ -39,6 +40,10 @@ run and CPU seconds; a chain that cannot be completed exits non-zero with no fig
                      cycle 120 on the chain as CI runs it, then 16 cycles that the decision check
                      did not flag, drawn with a fixed seed, each rerun from the same state on the
                      chain's tight setting; prints the bits that differ (agree_bit_differences).
+    loop.py cost     outside CI (make cost): the first 40 cycles of the offset's stimulus;
+                     prints the chain's CPU seconds per simulated cycle (cpu_s_per_cycle, which
+                     every whole-circuit bench prints too) on the circuit that its configuration
+                     gives, to weigh a drawn block's extraction before it enters CI.
 Every chain prints its decision retries (a flagged stretch run again on the tight setting) and
 the cycles whose decision is still one that no working comparator makes (cycles_refused).
 """
@@ -151,6 +156,9 @@ def run_loop(params, tstop, probes, label="", **kw):
         print(f"loop.py: {label}refused cycles: {' '.join(str(k) for k in refused)}",
               file=sys.stderr)
     print(f"{label}cpu_seconds = {stats['cpu_seconds']:.1f}")
+    # the chain's cost per simulated clock cycle (CI's budget, architecture section 6): its CPU
+    # seconds over the cycles from 0 to tstop, the figure that the review table compares
+    print(f"{label}cpu_s_per_cycle = {stats['cpu_seconds'] / (tstop / harness.T_S):.2f}")
     return t, v, stats
 
 
@@ -253,6 +261,17 @@ def offset(p, idark):
     print(f"ones = {int(bits.sum())}")
     print(f"offset_na = {m.larger_magnitude(i_nom, i_act) * 1e9:.4f}")
     print(f"x1_peak_mv = {peak_swing(t, v) * 1e3:.1f}")
+
+
+COST_CYCLES = 40       # the cost run: one 40-cycle stretch of the offset's stimulus
+
+
+def cost(p):
+    """The chain's CPU seconds per simulated cycle on the circuit that the run's configuration
+    gives (benches/cost.toml, make cost, outside CI): 40 cycles from the supply ramp with 5 nA of
+    dark current and the trim at 00000, as the offset bench runs them."""
+    p.update(idark=5e-9, istep=0.0, tstep=1.0)
+    run_loop(p, t_sample(COST_CYCLES), LOOP_PROBES)
 
 
 def phase_ends(k0, k1):
@@ -391,9 +410,10 @@ def agreement(p):
 
 def main(argv):
     what = argv[1] if len(argv) >= 2 else ""
-    if not (len(argv) == 2 and what in ("step", "offset", "cm", "power", "restart", "agreement")
+    if not (len(argv) == 2 and what in ("step", "offset", "cm", "power", "restart", "agreement",
+                                              "cost")
             or len(argv) == 3 and what == "offset"):
-        sys.exit("usage: loop.py step | offset [IDARK] | cm | power | restart | agreement")
+        sys.exit("usage: loop.py step | offset [IDARK] | cm | power | restart | agreement | cost")
     start = time.time()
     p = dict(vdd=float(env("SIGNOFF_VDD")), code=0)
     if what == "offset":
@@ -401,7 +421,7 @@ def main(argv):
         offset(p, idark)
     else:
         {"step": step, "cm": cm, "power": power, "restart": restart,
-         "agreement": agreement}[what](p)
+         "agreement": agreement, "cost": cost}[what](p)
     print(f"run_seconds = {time.time() - start:.1f}")
 
 

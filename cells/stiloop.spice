@@ -9,6 +9,11 @@
 * comp (StrongARM and SR latch), the gate that holds bs at 0 during rst, and one dacdrv whose
 * reference enables serve both DACs (the same logic function: one copy, not two).
 .subckt stiloop vdd vss inp inn clk rst t4 t3 t2 t1 t0 vrefp vrefn vtrimp vtrimn vcmi vcmo ib1 ib2 bs
+* INT1 is expanded first in every deck (design review N2): the kit draws each device's mismatch
+* as ngspice expands the subcircuits, in netlist order, so with INT1 first its devices draw the
+* same numbers here as in the whole circuit and the block runs at the same corner and sample
+XI1 inp inn x1p x1n vrefpl vrefnl vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int1
 XCLK clk rst phi1o phi1bo phi1do phi1dbo phi2o phi2bo phi2do phi2dbo phic vdd vss clkgen
 * clock lines (design review L5): each phase runs from clkgen's buffers across the core to DAC1,
 * the twenty trim groups, OTA1's CMFB and INT2, about 500 um of Metal2 (phi1, phi2 and
@@ -42,8 +47,6 @@ Clphi2db phi2db vss 60f
 * 13-34 mV without them, 5-10 mV with them)
 XRLP vrefp vrefpl vss rhigh w=0.5u l=7.35u
 XRLN vrefn vrefnl vss rhigh w=0.5u l=7.35u
-XI1 inp inn x1p x1n vrefpl vrefnl vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int1
 XI2 x1p x1n x2p x2n vrefpl vrefnl vcmo ib2 ea eab eb ebb
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd vss int2
 XCMP x2p x2n phic q qb vdd vss comp

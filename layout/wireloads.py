@@ -6,7 +6,7 @@
 
 Reads the flat extraction of the top cell (EXTRACTED/int1.spice) and of each leaf cell that
 the drawn schematic instantiates (EXTRACTED/ota1.spice, int1sc.spice, trim.spice), all from
-`signoff extract signoff/int1.toml int1 ota1 int1sc trim` (make wireloads), and writes OUT: the
+`signoff extract layout/extract.toml` (make extracted, which make wireloads runs first), and writes OUT: the
 drawn schematic's int1 subcircuit with the top cell's wire loads, which the benches include.
 
 A wire load is the top cell's capacitance beyond the leaf cells' own, pair by pair: every
@@ -263,7 +263,7 @@ def main(argv=None):
     diff = wire_caps(drawn, read(top_path), leaf)
     rel = os.path.relpath(a.extracted, ROOT)
     source = (f"{rel}/int1.spice less {', '.join(f'{rel}/{s}.spice' for s in leaf)} "
-              f"(signoff extract signoff/int1.toml int1 {' '.join(leaf)}), on build/gds "
+              f"(signoff extract layout/extract.toml int1 {' '.join(leaf)}), on build/gds "
               f"from layout/int1.py of commit {commit_of('layout/int1.py')}")
     text = render(drawn, diff, source)
     with open(a.out, "w") as f:

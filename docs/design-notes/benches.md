@@ -309,3 +309,31 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   agreement runs) and is refused for the two decisions it changed. Listed in signoff/pending as
   ci_budget. A second clean-clone run, of b99c80d (docs after a621525), gave every value the
   same in 41.3 minutes and 302 CPU-minutes.
+
+## 11. The extracted cells' fingers merged (CI's budget)
+
+- Cause: Magic extracts each finger as a device (section 9), so every drawn cell multiplies the
+  PSP evaluations of every whole-circuit run: OTA1 is 90 extracted transistors against 44 in its
+  schematic, int1sc 20 against 16, INT1's top cell 169. Each new drawn block (INT2, the
+  comparator) would add its fingers to every whole-circuit run in the same way.
+- Fix: `make extracted` extracts the drawn cells (`signoff extract layout/extract.toml`, every
+  finger a device) and layout/merge_fingers.py writes each netlist again with each transistor's
+  parallel fingers as one device of ng fingers (w and the junctions summed, by net), every other
+  line as extracted; the configurations simulate that netlist (the cells' `extracted` key).
+  Signoff's LVS matches it to the schematic and its pex takes all of Magic's capacitance from it
+  (`signoff run build/int1m.toml --only lvs,pex`, 2026-12-24: lvs 4 of 4, pex ota1 1176 fF,
+  int1sc 624.5 fF, trim 1276 fF, int1 3213 fF); the planted layout faults are still caught by
+  LVS on the layout (trim_dummy_on_t0, int1_trim_sum_crossed: `--only faults`, both caught).
+  Transistors: ota1 90 -> 43, int1sc 20 -> 16, trim 59 -> 59, int1 169 -> 118.
+- The same device, modelled once with ng fingers or as separate fingers: `signoff sim
+  signoff/int1.toml pm1 --corner tt_1p20V_27C` (extracted) read pm_deg 85.10 (fingers apart)
+  and 85.23 (merged), ugb 2.458 / 2.467 MHz, the common-mode loop 74.76 / 74.16 deg, and the CMFB
+  gate capacitance 878 / 846 fF (PSP's multi-finger geometry against single fingers).
+- Cost: `signoff sim signoff/stiloop.toml offset --corner tt_1p20V_27C --samples 2 -j 2`
+  (44 cycles, INT1 extracted, the rest schematic; run beside two helpers' simulations):
+  5.63 and 5.83 CPU-s a simulated cycle with the fingers apart (build/n2/offset), 5.25 and 5.45
+  merged (build/n2/offsetm): 7% less. Where the time goes (the raw file of a 40 us piece of the
+  merged run): 463 accepted points a cycle, about 90% of them within 45 ns of a clock edge (the
+  phase edges, the delayed phases and the strobe, at a median step of 52 ps: trtol 2 and
+  chgtol 1 fC of section 10), so the count of devices that switch sets the cost, not the quiet
+  parts of the phases.

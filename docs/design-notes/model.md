@@ -328,3 +328,25 @@ much faster (a scratch deck at tt_1p20V_27C, not committed: 50.5 dB at 0.3 V and
 The modulator's INT1 stays within 0.16 V a side in these runs (x1_peak_k1 2.6-2.8, 142-153 mV),
 where both readings agree within 0.4 dB, so neither the leak nor the sndr depends on the choice; the
 deck keeps pm1's convention.
+
+## The same part in the block runs and the whole circuit (design review N2)
+
+The kit draws each transistor's mismatch (agauss in its instance parameters) as ngspice expands
+the subcircuits, in netlist order. The whole circuit listed clkgen and the reference resistors
+before INT1, char_int two reference resistors and dacdrv, so sample k was one INT1 in the model's
+block runs and another in the whole circuit (the design review read a correlation of 0.12).
+
+- Run (2026-12-24, ngspice alone, no analysis: `show all` after loading, tt mismatch libraries,
+  seed 3, the schematics): the whole circuit against char_int's netlist. INT1's 80 named MOSFETs
+  drew the same delvto in both decks with INT1 first in each, and none of them the same with the
+  order as it was; the capacitors and resistors read alike either way.
+- Fix: INT1 is the first instance in cells/stiloop.spice, benches/char_int.sp,
+  benches/int1_packet.sp and benches/trim_dnl.sp (a comment says why). The harness places
+  nothing with mismatch before the modulator; pm1 and noise instantiate OTA1 first, as INT1 does.
+- Check: `signoff sim signoff/stiloop.toml offset` and `... cal`, both `--corner tt_1p20V_27C
+  --samples 2` (INT1 extracted with its fingers merged, the rest schematic; build/n2/offsetm and
+  build/n2/cal): the transistors' offset (offset_actual_capacitance less the 5 nA) read +0.041 and
+  -0.171 nA, the model's own (cap_scale x trim_code0_na) +0.066 and -0.142 nA: differences
+  -0.025 and -0.029 nA, within 0.05. `make offset-model` makes the same comparison for every
+  corner and sample of the sign-off run (benches/offset_model.py); the figures of the CI run are
+  in the review table.
