@@ -19,11 +19,12 @@ test: setup pytest gds signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1): build/gds/*.gds from
-# layout/int1.py (klayout.db and the kit's PCells); signoff/int1.toml signs them off, and
-# signoff/stiloop.toml simulates the leaf cells' extracted netlists
+# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1), and INT2's (ota2,
+# int2net): build/gds/*.gds from layout/int1.py and layout/int2.py (klayout.db and the kit's
+# PCells); signoff/int1.toml and signoff/int2.toml sign them off, and signoff/stiloop.toml
+# simulates the leaf cells' extracted netlists
 gds:
-	$(PYTHON) layout/int1.py build/gds
+	$(PYTHON) layout/int1.py build/gds && $(PYTHON) layout/int2.py build/gds
 
 # INT1's wire loads for the benches: the top cell's extraction less its three leaf cells'
 # (signoff extract, build/extracted), written into cells/int1.spice (committed) by

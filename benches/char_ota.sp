@@ -63,7 +63,7 @@ Vi2p a2p 0 dc 0 ac 0.5
 Vi2n a2n 0 dc 0 ac 0.5 180
 C2p a2p i2p 1
 C2n a2n i2n 1
-XO2 i2p i2n o2p o2n vcmo ib2 vdd 0 ota2
+XO2 i2p i2n o2p o2n vcmo ib2 cms2 cms2 vdd 0 ota2
 L2p o2p f2n 1e12
 Vf2n f2n i2n 0
 L2n o2n f2p 1e12

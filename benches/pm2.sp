@@ -9,7 +9,7 @@ pm2: OTA2 differential and common-mode loop gains in INT2's phi2 network
 *     1 GH (DC closed), and the OTA inputs are driven through 1 F by +/-0.5 V AC.
 *     T_dm = -(v(sump) - v(sumn)) / (v(ip) - v(in)). The OTA's input gates (about 20 fF) are
 *     left off the network side, 1-2 % of the 1.6 pF on each summing node.
-*  B: ota2_core with its CM loop broken between the output CM sense (cms) and the error
+*  B: ota2 with its CM loop broken between the output CM sense (cms) and the error
 *     amplifier's gate (cmi) the same way; T_cm = -v(cms) / v(cmi). The DM loop is closed.
 * Both: analysis aids give the summing nodes a DC level: 100 MOhm across each C_int2 closes the
 * DC loop, and 10 MOhm to vcmo holds the OTA's input common mode, as rst does in INT2 (without it
@@ -73,7 +73,7 @@ XNA x1pa x1na sumpa sumna x2pa x2na vrefp vrefn vcmo ea eab eb ebb phi1 phi1b ph
 + phi2b phi2d phi2db rst vdd 0 int2net
 Iba vdda iba 5u
 Rba vdda iba 10Meg
-XOA ipa ina x2pa x2na vcmo iba vdda 0 ota2
+XOA ipa ina x2pa x2na vcmo iba cmsa cmsa vdda 0 ota2
 Lbpa sumpa ipa 1G
 Lbna sumna ina 1G
 Cjpa ipa injpa 1
@@ -97,7 +97,7 @@ XNB x1pb x1nb sumpb sumnb x2pb x2nb vrefp vrefn vcmo ea eab eb ebb phi1 phi1b ph
 + phi2b phi2d phi2db rst vdd 0 int2net
 Ibb vddb ibb 5u
 Rbb vddb ibb 10Meg
-XOB sumpb sumnb x2pb x2nb vcmo ibb cmsb cmib vddb 0 ota2_core
+XOB sumpb sumnb x2pb x2nb vcmo ibb cmsb cmib vddb 0 ota2
 Lbcm cmsb cmib 1G
 Cjcm cmib injcm 1
 Vjcm injcm 0 dc 0 ac 1

@@ -13,14 +13,12 @@
 * 6 dB of its peak over +/-0.36 V a side or more (scratch DC sweep, ss corners). Details:
 * docs/design-notes/int2.md.
 *
-* ota2 is ota2_core with its CM-sense node closed onto the error amplifier's input; ota2_core
-* has the two as separate ports only so that the pm2 bench can break the common-mode loop there.
-.subckt ota2 inp inn outp outn vcmo ib vdd vss
-XC inp inn outp outn vcmo ib cms cms vdd vss ota2_core
-.ends ota2
-
-* cms: mid-point of the output CM sense; cmi: gate of the CMFB error amplifier's sense input.
-.subckt ota2_core inp inn outp outn vcmo ib cms cmi vdd vss
+* Drawn (layout/int2.py, build/gds/ota2.gds; signoff/int2.toml): the benches simulate its
+* extraction, so the cell carries no estimated wire loads. cms (mid-point of the output CM
+* sense) and cmi (gate of the CMFB error amplifier's sense input) are two ports that INT2 joins
+* (cells/int2.spice), as INT1 joins OTA1's cmc and cmcg, so that the pm2 bench can break the
+* common-mode loop there in the drawn cell.
+.subckt ota2 inp inn outp outn vcmo ib cms cmi vdd vss
 * ---- bias. Every NMOS mirror device is L = 2u in 2u-wide fingers, as the diode: exact ratios by
 * finger count, and sg13_lv NMOS output resistance (poor: VA about 1 V at L = 1u) as high as the
 * headroom allows
@@ -29,7 +27,9 @@ XMB ib ib vss vss sg13_lv_nmos w=8u l=2u ng=4
 * the pair's Vgs), above its weak-inversion Vdsat
 XMT tail ib vss vss sg13_lv_nmos w=8u l=2u ng=4
 * ---- stage 1: NMOS pair, 2.5 uA a side, W/L = 16/2 in weak inversion (gm about 57 uS at 85 C,
-* low Vgs); L = 2u for output resistance, the first stage's weak point
+* low Vgs); L = 2u for output resistance, the first stage's weak point. Drawn as four single
+* 4u fingers a side, ABBAABBA about a centre tap, a shorted dummy at each end (LVS merges the
+* fingers and drops the dummies)
 XM1 o1n inp tail vss sg13_lv_nmos w=16u l=2u ng=4
 XM2 o1p inn tail vss sg13_lv_nmos w=16u l=2u ng=4
 * PMOS loads, 2.5 uA a side, gates from the CMFB diode XMC3 (two of its 2u fingers each)
@@ -53,7 +53,8 @@ XRZA zca outp vss rppd w=0.5u l=27u
 XCCB o1p zcb cap_cmim w=25.77u l=25.77u
 XRZB zcb outn vss rppd w=0.5u l=27u
 * ---- CMFB sense: 2 x 2 MOhm rhigh (0.5u wide, 676u long at about 1360 Ohm/sq), so that the
-* outputs' DM load stays above ro5 || ro7; 100 fF across each (8.1u square) swamps the resistors'
+* outputs' DM load stays above ro5 || ro7 (each drawn as a meander of 40 bars of 16.9u, which
+* LVS merges in series); 100 fF across each (8.1u square) swamps the resistors'
 * own capacitance, keeping the sense flat to well past the CM crossover
 XRSA outp cms vss rhigh w=0.5u l=676u
 XRSB outn cms vss rhigh w=0.5u l=676u
@@ -70,13 +71,4 @@ XMC2 dc2 vcmo ctail vss sg13_lv_nmos w=2u l=1u ng=1
 * CM down. Small devices keep the g3 node's pole far above the CM crossover.
 XMC3 g3 g3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 XMC4 dc2 dc2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-* ---- estimated wire loads (short Metal1/Metal2 runs inside the cell, about 20-40 um each)
-Cwo1n o1n vss 3f
-Cwo1p o1p vss 3f
-Cwtail tail vss 2f
-Cwg3 g3 vss 3f
-Cwctail ctail vss 1f
-Cwoutp outp vss 5f
-Cwoutn outn vss 5f
-Cwcms cms vss 2f
-.ends ota2_core
+.ends ota2

@@ -463,3 +463,23 @@ def tg_p(a, b, enb):
 def spacer(w):
     """An empty place w wide in a row (between two n-wells)."""
     return lambda c, x: (w, 0.0, [])
+
+
+def stack(kind, w, l, n, a, b, pitch=0.85):
+    """One resistor drawn as n bars (n even) of the kit's resistor PCell, upright side by side
+    at pitch and joined end to end by Metal1 straps into a meander (LVS merges series
+    resistors): a on the first bar's lower pad, b on the last's, both reaching down into the
+    channel; the bars' implant and block layers overlap into one. l: one bar's length."""
+    assert n % 2 == 0
+
+    def f(c, x):
+        y0 = 0.43                               # the bars' bodies from y0 to y0 + l
+        xs = [x + k * pitch for k in range(n)]
+        for xb in xs:
+            c.pcell(kind, xb, y0, w=f"{w}u", l=f"{l}u", b="0")
+        for k in range(n - 1):
+            yp = y0 + l + 0.15 if k % 2 == 0 else y0 - 0.41
+            c.box("M1", xs[k] + 0.02, yp, xs[k + 1] + w - 0.02, yp + 0.26)
+        return (n - 1) * pitch + w, l + 0.86, [(a, xs[0] + w / 2, "down", 0.15),
+                                               (b, xs[-1] + w / 2, "down", 0.15)]
+    return f
