@@ -18,7 +18,15 @@ pm2: OTA2 differential and common-mode loop gains in INT2's phi2 network
 * idd_ua: current of copy A's OTA (its supply pin and the 5 uA bias pin, with
 * the 10 MOhm shunt). a0_db: OTA2 differential gain at 1 Hz in copy A. ugb_mhz: DM loop gain
 * crossover.
-.include cells/int2.spice
+* int2net and ota2 are cells of both configurations that run this deck (signoff/stiloop.toml,
+* signoff/int2.toml), which supply their extractions. The comparator and its next stage, with
+* the unit gates they place: under signoff/stiloop.toml cells of the configuration, which
+* supplies them; signoff/int2.toml, which signs off INT2 alone, takes them from these files
+* (schematics with their estimated wire loads)
+.include cells/comp.spice
+.include cells/dacdrv.spice
+.include cells/inv.spice
+.include cells/nand2.spice
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
