@@ -26,13 +26,16 @@ pytest:
 gds:
 	$(PYTHON) layout/int1.py build/gds && $(PYTHON) layout/int2.py build/gds
 
-# INT1's wire loads for the benches: the top cell's extraction less its three leaf cells'
-# (signoff extract, build/extracted), written into cells/int1.spice (committed) by
-# layout/wireloads.py from the wire-load-free schematic cells/int1_drawn.spice; run it again
-# after any change to layout/int1.py or to the cells' layouts
+# INT1's and INT2's wire loads for the benches: each top cell's extraction less its leaf cells'
+# (signoff extract, build/extracted), written into cells/int1.spice and cells/int2.spice
+# (committed) by layout/wireloads.py from the wire-load-free schematics cells/int1_drawn.spice
+# and cells/int2_drawn.spice; run it again after any change to layout/int1.py, layout/int2.py
+# or to the cells' layouts
 wireloads: gds
 	signoff extract signoff/int1.toml int1 ota1 int1sc trim
-	$(PYTHON) layout/wireloads.py
+	$(PYTHON) layout/wireloads.py --top int1
+	signoff extract signoff/int2.toml int2 ota2 int2net
+	$(PYTHON) layout/wireloads.py --top int2
 
 # the project's own DRC run on INT1's top cell, outside CI (signoff/int1.toml now lists int1 and
 # runs the same deck on it): the kit's KLayout deck on build/gds/int1.gds; fails unless its
@@ -45,9 +48,10 @@ int1-drc: gds
 	@n=$$(grep -c '<item>' build/drc/int1.lyrdb); echo "int1 DRC: $$n violations (build/drc/int1.lyrdb)"; \
 		test "$$n" = 0
 
-# the layout's picture in docs/plots (committed; outside CI)
+# the layouts' pictures in docs/plots (committed; outside CI)
 layout-png: gds
 	$(PYTHON) layout/render.py build/gds/int1.gds docs/plots/int1_layout.png
+	$(PYTHON) layout/render.py build/gds/int2.gds docs/plots/int2_layout.png 1400 640
 
 # the calibration controller (rtl/stiloop_cal.sv) through the kit's stock OpenROAD flow
 # (ORFS, ihp-sg13g2; work in build/flow), timed at the slow and fast Liberty with a 5% derate;

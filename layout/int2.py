@@ -29,7 +29,8 @@ import sys
 
 import klayout.db as db
 
-from draw import Cell, CapArray, alt, dev_mos, dev_tap, spacer, stack, tg_n, tg_p, units, write
+from draw import Cell, CapArray, alt, dev_mos, dev_tap, snap, spacer, stack, tg_n, tg_p, um, \
+    units, write
 
 OTA2_PORTS = ["inp", "inn", "outp", "outn", "vcmo", "ib", "cms", "cmi", "vdd", "vss"]
 
@@ -161,15 +162,94 @@ def build_int2net(ly):
     return c
 
 
+# int2's nets on its leaf cells' ports where the names differ (cells/int2_drawn.spice: XNET,
+# XOTA); cms2 joins OTA2's CM sense to its error amplifier inside INT2 and is no port of int2
+INT2_NETS = {"ota2": {"inp": "sump", "inn": "sumn", "outp": "x2p", "outn": "x2n", "ib": "ib2",
+                      "cms": "cms2", "cmi": "cms2"},
+             "int2net": {}}
+INT2_PORTS = ("x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb phi1 phi1b phi1d phi1db phi2 "
+              "phi2b phi2d phi2db rst vdd vss").split()
+# the runs between the cells, from the top down, in the rows' height of both cells (no Metal4
+# there): the supplies outermost, vcmo between the outputs and the summing nodes, cms2 (inside
+# OTA2 alone) last
+RUNS = ["vdd", "x2n", "x2p", "vcmo", "sump", "sumn", "vss", "cms2"]
+WIDE = {"vdd": 1.0, "vss": 1.0}          # Metal4 width; the others 0.3
+GAPX = 3.0                              # between the cells
+
+
+def build_int2(ly, cells):
+    """int2: int2net, then ota2 mirrored (x to -x) GAPX to its right, so that the two cells'
+    spines face each other. Each net of both cells (and cms2, which joins two of OTA2's spines)
+    is one straight Metal4 run at one height across the spines, with a Via3 onto each spine,
+    the spine lengthened in Metal3 to the run where it does not reach it; the runs lie below
+    both cells' Metal4 (int2net's array, ota2's cap tracks), over their rows. Every port of int2
+    is labelled in the top cell: on its run, or on a Metal3 piece over the one spine that
+    carries it."""
+    n, o = cells
+    top = Cell(ly, "int2")
+    bn, bo = n.c.dbbox(), o.c.dbbox()
+    # ota2 as high as puts its top at int2net's: its rows (below its caps) then stand beside
+    # int2net's (below its array)
+    place = {"int2net": (False, 0.0, 0.0),
+             "ota2": (True, bn.right + GAPX + bo.right, bn.top - bo.top)}
+    pins = {}
+    for c in cells:
+        mir, dx, dy = place[c.name]
+        dx, dy = snap(dx), snap(dy)
+        top.c.insert(db.CellInstArray(c.c.cell_index(),
+                                      db.Trans(2 if mir else 0, mir, um(dx), um(dy))))
+        for port, (x, y0, y1) in c.pins.items():
+            net = INT2_NETS[c.name].get(port, port)
+            pins.setdefault(net, []).append(((-x if mir else x) + dx, y0 + dy, y1 + dy))
+    # the runs: from 2 um below int2net's rows' top (its array's Metal4 above) downwards, over
+    # ota2's rows too (its caps' Metal4 tracks stand higher)
+    y = -2.0
+    runs = {}
+    for net in RUNS:
+        w = WIDE.get(net, 0.3)
+        runs[net] = y - w / 2
+        y -= w + 1.1
+    for net, ps in pins.items():
+        if len(ps) == 1:
+            x, _, y1 = ps[0]
+            top.box("M3", x - 0.15, y1 - 0.3, x + 0.15, y1 + 0.3)
+            top.label(net, "M3", x, y1)
+            continue
+        if net not in runs:
+            sys.exit(f"int2.py: int2: net {net} joins cells but has no run")
+        y, w = runs[net], WIDE.get(net, 0.3)
+        for x, y0, y1 in ps:
+            if not y0 <= y <= y1:
+                top.box("M3", x - 0.15, min(y0, y) - 0.3, x + 0.15, max(y1, y) + 0.3)
+            top.via(x, y, "M3", "M4")
+        xs = [p[0] for p in ps]
+        top.box("M4", min(xs) - 0.3, y - w / 2, max(xs) + 0.3, y + w / 2)
+        if net in INT2_PORTS:
+            top.label(net, "M4", (min(xs) + max(xs)) / 2, y)
+    missing = [p for p in INT2_PORTS if p not in pins]
+    if missing:
+        sys.exit(f"int2.py: int2: ports {missing} are on no cell")
+    return top.c
+
+
 def main():
     outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds")
     os.makedirs(outdir, exist_ok=True)
     ly = db.Layout()
     ly.dbu = 0.001
-    for c in (build_ota2(ly), build_int2net(ly)):
+    cells = [build_int2net(ly), build_ota2(ly)]
+    for c in cells:
         print(write(c, outdir))
         bb = c.c.dbbox()
         print(f"{c.name}: {bb.width():.1f} x {bb.height():.1f} um = {bb.area():.0f} um^2")
+    top = build_int2(ly, cells)
+    path = os.path.join(outdir, "int2.gds")
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    ly.write(path, opt)
+    print(path)
+    bb = top.dbbox()
+    print(f"int2: {bb.width():.1f} x {bb.height():.1f} um = {bb.area():.0f} um^2")
 
 
 if __name__ == "__main__":

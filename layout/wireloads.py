@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
-"""INT1's wire loads from the extraction of its top cell (design review M6).
+"""INT1's and INT2's wire loads from the extraction of their top cells (design review M6).
 
-    python3 layout/wireloads.py [--drawn cells/int1_drawn.spice] [--extracted build/extracted]
-                                [--out cells/int1.spice]
+    python3 layout/wireloads.py [--top int1|int2] [--drawn cells/TOP_drawn.spice]
+                                [--extracted build/extracted] [--out cells/TOP.spice]
 
-Reads the flat extraction of the top cell (EXTRACTED/int1.spice) and of each leaf cell that
-the drawn schematic instantiates (EXTRACTED/ota1.spice, int1sc.spice, trim.spice), all from
-`signoff extract signoff/int1.toml int1 ota1 int1sc trim` (make wireloads), and writes OUT: the
-drawn schematic's int1 subcircuit with the top cell's wire loads, which the benches include.
+Reads the flat extraction of the top cell (EXTRACTED/TOP.spice) and of each leaf cell that
+the drawn schematic instantiates (for int1 EXTRACTED/ota1.spice, int1sc.spice, trim.spice, from
+`signoff extract signoff/int1.toml int1 ota1 int1sc trim`; for int2 ota2.spice and int2net.spice,
+from `signoff extract signoff/int2.toml int2 ota2 int2net`; make wireloads runs both), and writes
+OUT: the drawn schematic's TOP subcircuit with the top cell's wire loads, which the benches
+include.
 
 A wire load is the top cell's capacitance beyond the leaf cells' own, pair by pair: every
 capacitor of the flat top cell between nets a and b, less the leaf cells' capacitors between
 the same nets (a leaf's port taken as the top net that its instance connects there; the leaf
 cells' inner nets taken together, since Magic names some of them by position). Magic's extraction does not
 depend on the corner. Of the differences, a coupling between two nets of int1 that move in a
-cycle (SIGNALS: the summing nodes, the outputs, the clocks, the DAC enables, rst, cmc) stays a
+cycle (SIGNALS[TOP]: the summing nodes, the outputs, the clocks, the DAC enables, rst, and
+int1's cmc or int2's cms2, the CM sense joined onto OTA2's error amplifier) stays a
 coupling when it is at least KEEP_F; the rest of each net's difference (to a level, a code bit,
 a supply, a leaf cell's inner net, or a smaller coupling) goes to vss. vdd and vss get none.
 A net whose remainder is negative (the flat cell counts less between its nets than the cells
@@ -34,8 +37,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 
 TOP = "int1"
-SIGNALS = {"inp", "inn", "x1p", "x1n", "cmc", "phi1", "phi1b", "phi1d", "phi1db", "phi2",
-           "phi2b", "phi2d", "phi2db", "ea", "eab", "eb", "ebb", "rst"}
+_CLOCKS = {"phi1", "phi1b", "phi1d", "phi1db", "phi2", "phi2b", "phi2d", "phi2db", "ea", "eab",
+           "eb", "ebb", "rst"}
+SIGNALS_OF = {"int1": {"inp", "inn", "x1p", "x1n", "cmc"} | _CLOCKS,
+              "int2": {"x1p", "x1n", "sump", "sumn", "x2p", "x2n", "cms2"} | _CLOCKS}
+SIGNALS = SIGNALS_OF[TOP]
 SUPPLIES = {"vdd", "vss"}
 INNER = "(inner)"           # every leaf cell's inner nets, as one
 KEEP_F = 0.1e-15            # smallest coupling written as a coupling
@@ -126,25 +132,26 @@ def instances(text, name):
     return out
 
 
-def top_nets(drawn):
-    """The nets of int1's own level: its ports and the nets between its instances (cmc)."""
-    ports, _ = subckt(drawn, TOP)
+def top_nets(drawn, top=TOP):
+    """The nets of the top cell's own level: its ports and the nets between its instances
+    (int1's cmc; int2's summing nodes and cms2)."""
+    ports, _ = subckt(drawn, top)
     found = {p.lower() for p in ports}
-    for _, conn, _ in instances(drawn, TOP):
+    for _, conn, _ in instances(drawn, top):
         found.update(conn)
     return found
 
 
-def wire_caps(drawn, top_text, leaf_texts):
+def wire_caps(drawn, top_text, leaf_texts, top=TOP):
     """The top cell's capacitance beyond its leaf cells', pair by pair: {frozenset: farads},
     between the nets of int1's own level (top_nets) and INNER, every leaf cell's inner nets
     taken as one (their names in the flat netlist are not the leaf's own for nets that Magic
     names by position). drawn: the wire-load-free schematic's text; top_text: the flat top
     extraction's; leaf_texts: {subcircuit: its extraction's text}."""
-    own = top_nets(drawn)
-    missing = own - nets(top_text, TOP)
+    own = top_nets(drawn, top)
+    missing = own - nets(top_text, top)
     if missing:
-        raise WireLoadError(f"nets of {TOP} not in its flat extraction: {sorted(missing)}")
+        raise WireLoadError(f"nets of {top} not in its flat extraction: {sorted(missing)}")
 
     def add(out, a, b, c):
         a, b = (a if a in own else INNER), (b if b in own else INNER)
@@ -154,9 +161,9 @@ def wire_caps(drawn, top_text, leaf_texts):
         out[k] = out.get(k, 0.0) + c
 
     diff = {}
-    for pair, c in caps(top_text, TOP).items():
+    for pair, c in caps(top_text, top).items():
         add(diff, *sorted(pair), c)
-    for inst, conn, sub in instances(drawn, TOP):
+    for inst, conn, sub in instances(drawn, top):
         if sub not in leaf_texts:
             raise WireLoadError(f"no extraction of {sub} (instance {inst})")
         ports, _ = subckt(leaf_texts[sub], sub)
@@ -169,7 +176,7 @@ def wire_caps(drawn, top_text, leaf_texts):
     return diff
 
 
-def loads(diff, own):
+def loads(diff, own, signals=SIGNALS):
     """(couplings {(a, b): F}, to vss {net: F}, negative {net: F}, totals {net: F}) for the
     nets of int1's own level (own), by the rules of the module's docstring."""
     total = {n: 0.0 for n in own if n not in SUPPLIES}
@@ -180,7 +187,7 @@ def loads(diff, own):
     couple = {}
     for pair, c in diff.items():
         a, b = sorted(pair)
-        if a in SIGNALS and b in SIGNALS and c >= KEEP_F:
+        if a in signals and b in signals and c >= KEEP_F:
             couple[(a, b)] = c
     ground, negative = {}, {}
     for n, t in total.items():
@@ -207,25 +214,26 @@ def commit_of(path):
     return (h or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
-def render(drawn, diff, source):
-    """cells/int1.spice's text: a header, the drawn schematic's int1 with the wire loads."""
-    couple, ground, negative, total = loads(diff, top_nets(drawn))
+def render(drawn, diff, source, top=TOP):
+    """cells/TOP.spice's text: a header, the drawn schematic's TOP with the wire loads."""
+    couple, ground, negative, total = loads(diff, top_nets(drawn, top), SIGNALS_OF[top])
     all_top = sum(c for p, c in diff.items())
+    nleaf = {2: "two", 3: "three"}.get(len(instances(drawn, top)), len(instances(drawn, top)))
     head = [
-        "* GENERATED by layout/wireloads.py (make wireloads); do not edit: edit cells/int1_drawn.spice",
-        "* (the topology) or layout/int1.py (the wires) and run make wireloads again.",
+        f"* GENERATED by layout/wireloads.py (make wireloads); do not edit: edit cells/{top}_drawn.spice",
+        f"* (the topology) or layout/{top}.py (the wires) and run make wireloads again.",
         *textwrap.wrap(f"Source: {source}.", 96, initial_indent="* ", subsequent_indent="* "),
-        "* The wire loads are the top cell's capacitance beyond its three leaf cells' own (Magic,",
+        f"* The wire loads are the top cell's capacitance beyond its {nleaf} leaf cells' own (Magic,",
         "* capacitance only, corner-independent), pair by pair; see layout/wireloads.py for the rules.",
         f"* In all {fF(all_top)} of wiring beyond the cells' own.",
         "*",
     ]
     text = drawn.splitlines()
     # the drawn file's own header names itself the wire-load-free schematic: keep the rest
-    marks = [i for i, ln in enumerate(text) if ln.startswith(f"* {TOP}: ")]
+    marks = [i for i, ln in enumerate(text) if ln.startswith(f"* {top}: ")]
     ends = [i for i, ln in enumerate(text) if ln.lower().startswith(".ends")]
     if not marks or not ends:
-        raise WireLoadError(f"the drawn schematic has no '* {TOP}: ' description or no .ends")
+        raise WireLoadError(f"the drawn schematic has no '* {top}: ' description or no .ends")
     body = "\n".join(text[marks[0]:ends[-1]])
     out = ["* ---- wire loads of the top cell's wires (layout/wireloads.py) ----",
            "* couplings between two nets that move in a cycle, at least "
@@ -240,7 +248,7 @@ def render(drawn, diff, source):
     for n in sorted(negative):
         out.append(f"* {n}: {fF(negative[n])} left after its couplings (less than the cells alone "
                    "count): none written")
-    return "\n".join(head) + "\n" + body.rstrip() + "\n" + "\n".join(out) + "\n.ends int1\n"
+    return "\n".join(head) + "\n" + body.rstrip() + "\n" + "\n".join(out) + f"\n.ends {top}\n"
 
 
 def read(path):
@@ -252,23 +260,26 @@ def read(path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--drawn", default=os.path.join(ROOT, "cells", "int1_drawn.spice"))
+    ap.add_argument("--top", default=TOP, choices=sorted(SIGNALS_OF))
+    ap.add_argument("--drawn")
     ap.add_argument("--extracted", default=os.path.join(ROOT, "build", "extracted"))
-    ap.add_argument("--out", default=os.path.join(ROOT, "cells", "int1.spice"))
+    ap.add_argument("--out")
     a = ap.parse_args(argv)
-    drawn = read(a.drawn)
-    top_path = os.path.join(a.extracted, f"{TOP}.spice")
+    top = a.top
+    drawn = read(a.drawn or os.path.join(ROOT, "cells", f"{top}_drawn.spice"))
+    out = a.out or os.path.join(ROOT, "cells", f"{top}.spice")
+    top_path = os.path.join(a.extracted, f"{top}.spice")
     leaf = {sub: read(os.path.join(a.extracted, f"{sub}.spice"))
-            for _, _, sub in instances(drawn, TOP)}
-    diff = wire_caps(drawn, read(top_path), leaf)
+            for _, _, sub in instances(drawn, top)}
+    diff = wire_caps(drawn, read(top_path), leaf, top)
     rel = os.path.relpath(a.extracted, ROOT)
-    source = (f"{rel}/int1.spice less {', '.join(f'{rel}/{s}.spice' for s in leaf)} "
-              f"(signoff extract signoff/int1.toml int1 {' '.join(leaf)}), on build/gds "
-              f"from layout/int1.py of commit {commit_of('layout/int1.py')}")
-    text = render(drawn, diff, source)
-    with open(a.out, "w") as f:
+    source = (f"{rel}/{top}.spice less {', '.join(f'{rel}/{s}.spice' for s in leaf)} "
+              f"(signoff extract signoff/{top}.toml {top} {' '.join(leaf)}), on build/gds "
+              f"from layout/{top}.py of commit {commit_of(f'layout/{top}.py')}")
+    text = render(drawn, diff, source, top)
+    with open(out, "w") as f:
         f.write(text)
-    print(f"wireloads: wrote {a.out}")
+    print(f"wireloads: wrote {out}")
 
 
 if __name__ == "__main__":
