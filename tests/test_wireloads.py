@@ -100,3 +100,22 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(wl.WireLoadError):
         wl.main(["--drawn", os.path.join(CASES, "drawn.spice"), "--extracted", str(tmp_path),
                  "--out", str(tmp_path / "out.spice")])
+
+
+def test_int2_top_keeps_only_its_own_signals():
+    """The same case read as INT2's top cell (--top int2): inp is no signal of int2, so its 0.3 fF
+    to x1p goes to vss on both nets, and the file closes with int2's .ends."""
+    def as_int2(name):
+        return text(name).replace("int1", "int2")
+    diff = wl.wire_caps(as_int2("drawn.spice"), as_int2("int1.spice"), leaves(), top="int2")
+    own = wl.top_nets(as_int2("drawn.spice"), "int2")
+    couple, ground, negative, _ = wl.loads(diff, own, wl.SIGNALS_OF["int2"])
+    assert couple == {} and not negative
+    assert ground["inp"] == pytest.approx(1.4 * F, abs=1e-19)
+    assert ground["x1p"] == pytest.approx(0.85 * F, abs=1e-19)
+    out = wl.render(as_int2("drawn.spice"), diff, "the test case", top="int2")
+    assert out.splitlines()[1].startswith("* (the topology) or layout/int2.py")
+    assert "beyond its two leaf cells' own" in out
+    assert out.rstrip().endswith(".ends int2") and "Cw_inp_x1p" not in out
+    with pytest.raises(wl.WireLoadError):
+        wl.wire_caps(as_int2("drawn.spice"), as_int2("int1.spice"), leaves(), top="int1")
