@@ -25,6 +25,12 @@ int2_step: INT2 alone, per-cycle step of x2 for x1 = +/-0.1 V and bs alternating
 *                (the comparator's kickback)
 *   x2_peak_mv   largest |x2p - vcmo| or |x2n - vcmo| at the ends of phi2 (a side)
 .include cells/int2.spice
+* the comparator, its next stage and their unit gates: cells of the configurations that list
+* them (benches/blocks.toml), from these files under signoff/int2.toml, which signs off INT2 alone
+.include cells/comp.spice
+.include cells/dacdrv.spice
+.include cells/inv.spice
+.include cells/nand2.spice
 .option method=gear reltol=1e-4
 .param T=3.90625u
 
