@@ -1,7 +1,13 @@
 # INT2 and OTA2: design notes
 
-Files: `cells/ota2.spice` (ota2, and ota2_core with the CM loop open at two ports),
-`cells/int2.spice` (int2 = int2net + ota2), benches `benches/pm2.sp` and `benches/int2_step.sp`,
+The figures of this note are from the schematics, before INT2 was drawn. The drawn cells, their
+sign-off and their figures on the extraction are in the INT2 layout note (docs/design-notes/
+int2-layout.md), which also closes design review L8 (the tgate's on-resistance) by a run.
+
+Files: `cells/ota2.spice` (ota2, its CM loop open at two ports, cms and cmi, that int2 joins;
+until INT2 was drawn these were ota2_core's), `cells/int2net.spice` and `cells/int2.spice`
+(int2 = int2net + ota2; until INT2 was drawn int2net was in cells/int2.spice), benches
+`benches/pm2.sp` and `benches/int2_step.sp`,
 configurations signoff/stiloop.toml (pm2) and benches/blocks.toml (int2_step). Every figure below is from the schematic
 (the cells of those configurations), run from the project root with
 `signoff sim signoff/stiloop.toml BENCH (pm2) or benches/blocks.toml BENCH (int2_step) --corner CORNER`.
