@@ -1,6 +1,6 @@
 pm2: OTA2 differential and common-mode loop gains in INT2's phi2 network
-* Two copies of INT2's network (int2net: C_int2, C_s2, DAC2, their switches, reset switches, wire
-* loads) held statically in phi2 (phi2 = phi2d = vdd, phi1 = phi1d = 0, bs = 0, rst = 0), each
+* Two copies of INT2's network (int2net: C_int2, C_s2, DAC2, their switches, reset switches; drawn,
+* so its own wires come with its extraction) held statically in phi2 (phi2 = phi2d = vdd, phi1 = phi1d = 0, bs = 0, rst = 0), each
 * loaded by the comparator (cells/comp.spice) as it is in phi2: its strobe phic low (clkgen
 * holds it low from the fall of phi1d to the end of phi2d), driven through 200 Ohm as the other
 * clocks, so its pair's drains are precharged to vdd; its outputs q/qb drive the next stage of

@@ -151,6 +151,10 @@ spectrum and calibration trace from the sndr and cal run folders of a sign-off r
   `render.py`, its picture (`make layout-png`, docs/plots/int1_layout.png), and `wireloads.py`,
   which writes cells/int1.spice (cells/int1_drawn.spice with the top cell's wire loads) from the
   top cell's extraction (`make wireloads`; run it after any change to the layout).
+- `layout/int2.py`: INT2's layout on the same primitives (layout/draw.py): ota2, int2net and
+  their top cell int2 (`make gds`), signed off by signoff/int2.toml (docs/design-notes/
+  int2-layout.md); `make wireloads` writes cells/int2.spice from int2's extraction as it writes
+  cells/int1.spice, and `make layout-png` draws docs/plots/int2_layout.png.
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);
   `loop.py`, the whole-circuit benches (step, offset, cm, power) on `chain.py` (the chained
   transient) and `harness.py` (sources, detector and loads, re-timed for each piece); `sndr.py`,
