@@ -19,31 +19,34 @@ test: setup pytest gds extracted signoff offset-model
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1): build/gds/*.gds from
-# layout/int1.py (klayout.db and the kit's PCells); signoff/int1.toml signs them off, and
-# signoff/stiloop.toml simulates the leaf cells' extracted netlists
+# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1), and INT2's (ota2,
+# int2net): build/gds/*.gds from layout/int1.py and layout/int2.py (klayout.db and the kit's
+# PCells); signoff/int1.toml and signoff/int2.toml sign them off, and signoff/stiloop.toml
+# simulates the leaf cells' extracted netlists
 gds:
-	$(PYTHON) layout/int1.py build/gds
+	$(PYTHON) layout/int1.py build/gds && $(PYTHON) layout/int2.py build/gds
 
 # The drawn cells' netlists for the benches: signoff extract (on layout/extract.toml, which lists
 # them without the extracted key) writes each one as Magic extracts it (build/extracted: every
-# finger a device of its own), and layout/merge_fingers.py
-# writes it again with each transistor's fingers as one device (build/merged), every other line as
-# extracted; the configurations simulate build/merged (their cells' extracted key), which matches
-# the schematic and keeps all of Magic's capacitance at about half the transistors (OTA1: 90
-# extracted, 43 merged; docs/design-notes/benches.md, section 11)
-DRAWN := ota1 int1sc trim int1
+# finger a device of its own), and layout/merge_fingers.py writes it again with each
+# transistor's fingers as one device (build/merged), every other line as extracted; the
+# configurations simulate build/merged (their cells' extracted key), which matches the schematic
+# and keeps all of Magic's capacitance at about half the transistors (OTA1: 90 extracted, 43
+# merged; docs/design-notes/benches.md, section 11)
+DRAWN := ota1 int1sc trim int1 ota2 int2net int2
 extracted: gds
 	signoff extract layout/extract.toml $(DRAWN)
 	@set -e; for c in $(DRAWN); do \
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
 
-# INT1's wire loads for the benches: the top cell's extraction less its three leaf cells'
-# (signoff extract, build/extracted), written into cells/int1.spice (committed) by
-# layout/wireloads.py from the wire-load-free schematic cells/int1_drawn.spice; run it again
-# after any change to layout/int1.py or to the cells' layouts
+# INT1's and INT2's wire loads for the benches: each top cell's extraction less its leaf cells'
+# (build/extracted), written into cells/int1.spice and cells/int2.spice (committed) by
+# layout/wireloads.py from the wire-load-free schematics cells/int1_drawn.spice and
+# cells/int2_drawn.spice; run it again after any change to layout/int1.py, layout/int2.py or to
+# the cells' layouts
 wireloads: extracted
-	$(PYTHON) layout/wireloads.py
+	$(PYTHON) layout/wireloads.py --top int1
+	$(PYTHON) layout/wireloads.py --top int2
 
 # the project's own DRC run on INT1's top cell, outside CI (signoff/int1.toml now lists int1 and
 # runs the same deck on it): the kit's KLayout deck on build/gds/int1.gds; fails unless its
@@ -56,9 +59,10 @@ int1-drc: gds
 	@n=$$(grep -c '<item>' build/drc/int1.lyrdb); echo "int1 DRC: $$n violations (build/drc/int1.lyrdb)"; \
 		test "$$n" = 0
 
-# the layout's picture in docs/plots (committed; outside CI)
+# the layouts' pictures in docs/plots (committed; outside CI)
 layout-png: gds
 	$(PYTHON) layout/render.py build/gds/int1.gds docs/plots/int1_layout.png
+	$(PYTHON) layout/render.py build/gds/int2.gds docs/plots/int2_layout.png 1400 640
 
 # the calibration controller (rtl/stiloop_cal.sv) through the kit's stock OpenROAD flow
 # (ORFS, ihp-sg13g2; work in build/flow), timed at the slow and fast Liberty with a 5% derate;
