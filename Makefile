@@ -75,6 +75,19 @@ flow:
 signoff: pending gds extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+# the whole circuit's cost per simulated cycle before a drawn block's extraction enters CI
+# (benches/cost.toml, outside CI): 40 cycles of the offset's stimulus at tt_1p20V_27C, once with
+# every drawn leaf cell extracted and once with INT2's and the comparator's cells from their
+# schematics, side by side (one core each)
+COST_SCH := -D ota2_gds= -D ota2_net= -D int2net_gds= -D int2net_net=
+cost: extracted
+	rm -rf build/cost
+	signoff sim benches/cost.toml cost --corner tt_1p20V_27C --out build/cost/drawn & a=$$!; \
+	signoff sim benches/cost.toml cost --corner tt_1p20V_27C $(COST_SCH) --out build/cost/int1 & b=$$!; \
+	wait $$a; ra=$$?; wait $$b; rb=$$?; test $$ra = 0 && test $$rb = 0
+	@for d in drawn int1; do printf '%s: ' $$d; \
+		grep -h '^cpu_s_per_cycle' build/cost/$$d/spec/cost/tt_1p20V_27C/command.log; done
+
 # design review N2: the model's own offset (the calibration bench's block runs, each corner and
 # sample) against the offset bench's reading of the same part, from the sign-off run of
 # signoff/stiloop.toml that made both (benches share no results); INT1 is expanded first in every
