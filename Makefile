@@ -21,9 +21,11 @@ pytest:
 
 # INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1): build/gds/*.gds from
 # layout/int1.py (klayout.db and the kit's PCells); signoff/int1.toml signs them off, and
-# signoff/stiloop.toml simulates the leaf cells' extracted netlists
+# signoff/stiloop.toml simulates the leaf cells' extracted netlists; the comparator
+# (build/gds/comp.gds from layout/comp.py, signed off by signoff/comp.toml)
 gds:
 	$(PYTHON) layout/int1.py build/gds
+	$(PYTHON) layout/comp.py build/gds
 
 # INT1's wire loads for the benches: the top cell's extraction less its three leaf cells'
 # (signoff extract, build/extracted), written into cells/int1.spice (committed) by

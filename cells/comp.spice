@@ -55,24 +55,35 @@ XM7 on phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM8 op phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM9 dn phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM10 dp phic vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* output buffers: one unit inverter (cells/inv.spice) on each StrongARM output, so that both
-* outputs see the same load whatever the latch holds (the NAND inputs' capacitance depends on
-* the latch state, and loaded directly they gave the comparator a hysteresis of more than 1 mV
-* toward its last decision: docs/design-notes/comp-clkgen.md); the second inverter restores
-* active-low drive
-XBN1 on son vdd vss inv
-XBP1 op sop vdd vss inv
-XBN2 son onb vdd vss inv
-XBP2 sop opb vdd vss inv
+* output buffers: one unit inverter (the devices of cells/inv.spice) on each StrongARM output,
+* so that both outputs see the same load whatever the latch holds (the NAND inputs' capacitance
+* depends on the latch state, and loaded directly they gave the comparator a hysteresis of more
+* than 1 mV toward its last decision: docs/design-notes/comp-clkgen.md); the second inverter
+* restores active-low drive. Written out device by device (as are the NANDs below) since the
+* comparator is drawn (layout/comp.py) and its layout is held to this file by LVS; the unit
+* cells' typed 1 fF wire loads are left out, the extraction gives the drawn wires instead.
+* PMOS twice the NMOS, as in the unit inverter
+XBN1P son on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XBN1N son on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBP1P sop op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XBP1N sop op vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBN2P onb son vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XBN2N onb son vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBP2P opb sop vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XBP2N opb sop vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * NAND SR latch: onb falls when inp > inn and sets q; opb falls otherwise and resets it.
-* Kit-sized nand2 cells: q drives the rst gate of the top level and two dacdrv instances
-* (about 20 fF) in well under 1 ns.
-XNQ onb qb q vdd vss nand2
-XNQB opb q qb vdd vss nand2
-* estimated wire loads: the latch nodes are local (about 5 um of Metal1/Metal2 each)
-Cwon on vss 0.5f
-Cwop op vss 0.5f
-Cwdn dn vss 0.3f
-Cwdp dp vss 0.3f
-Cwtail tail vss 0.3f
+* The devices of the kit-sized nand2 cell (parallel PMOS 1 um, series NMOS 1 um): q drives the
+* rst gate of the top level and two dacdrv instances (about 20 fF) in well under 1 ns.
+* q = NAND(onb, qb)
+XNQPA q onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XNQPB q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XNQNA q onb nq vss sg13_lv_nmos w=1u l=0.13u ng=1
+XNQNB nq qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* qb = NAND(opb, q)
+XNQBPA qb opb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XNQBPB qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XNQBNA qb opb nqb vss sg13_lv_nmos w=1u l=0.13u ng=1
+XNQBNB nqb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* no typed wire loads: the cell is drawn, and every bench that simulates it through signoff
+* takes its extraction (signoff/comp.toml, signoff/stiloop.toml)
 .ends comp

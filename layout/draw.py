@@ -57,7 +57,9 @@ def snap(v):
 class Cell:
     """One drawn cell: rows of devices with their channels, spines, caps and port labels."""
 
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, track=TRACK, spine=SPINE):
+        self.track = track          # this cell's channel track pitch (a small cell: 0.55 fits)
+        self.spine = spine          # and its spine pitch
         self.ly = layout
         self.c = layout.create_cell(name)
         self.name = name
@@ -152,10 +154,11 @@ class Cell:
         self.caps.append((top, bot, w, x, y))
 
     # ---- build ----
-    def build(self, ports, last=()):
+    def build(self, ports, last=(), inner=None):
         """Places the rows from the top down, their channels, spines, caps and labels. last: the
         spines to stand at the right-hand end in this order, None an empty place (a net that
-        must stay apart from its neighbours)."""
+        must stay apart from its neighbours). inner: net -> distance left of the rows' right
+        end at which that net's spine stands instead (a net that enters on a block's axis)."""
         ly = self.ly
         placed = []
         ytop = 0.0
@@ -190,9 +193,9 @@ class Cell:
             named = [n for n in order[1] if n is None or n in unets]
             unets = named + [n for n in unets if n not in named]
             # gate channel on top (tracks from y downwards), then the row, then the SD channel
-            gch = [y - 0.8 - k * TRACK for k in range(len(unets))]
+            gch = [y - 0.8 - k * self.track for k in range(len(unets))]
             ybase = (gch[-1] if gch else y) - 1.0 - hmax
-            dch = [ybase - 1.2 - k * TRACK for k in range(len(dnets))]
+            dch = [ybase - 1.2 - k * self.track for k in range(len(dnets))]
             dtracks = {n: y for n, y in zip(dnets, dch) if n is not None}
             gtracks = {n: y for n, y in zip(unets, gch) if n is not None}
             layout_rows.append((sub, up, dn, gtracks, dtracks,
@@ -214,7 +217,10 @@ class Cell:
             sys.exit(f"{_ME}: {self.name}: ports {missing} are on no device")
         spined = [n for n in spined if n not in last] + [n for n in last if n is None or
                                                           n in spined]
-        sx = {n: xmax + 2.0 + k * SPINE for k, n in enumerate(spined) if n is not None}
+        inner = inner or {}
+        right = [n for n in spined if n not in inner]
+        sx = {n: xmax + 2.0 + k * self.spine for k, n in enumerate(right) if n is not None}
+        sx.update({n: xmax - d for n, d in inner.items() if n in spined})
         spined = [n for n in spined if n is not None]
         span = {n: [] for n in spined}
         for sub, up, dn, gt, dt, ybase, hmax, wdt, well in layout_rows:
@@ -231,7 +237,7 @@ class Cell:
                     xs = [xo + p[1] for p in pins if p[0] == n]
                     x1, x2 = min(xs) - 0.2, max(xs) + 0.2
                     if n in sx:
-                        x2 = sx[n] + 0.2
+                        x1, x2 = min(x1, sx[n] - 0.2), max(x2, sx[n] + 0.2)
                         self.via(sx[n], ty, "M2", "M3")
                         span[n].append(ty)
                     self.box("M2", x1, ty - 0.15, x2, ty + 0.15)
