@@ -1,8 +1,10 @@
 comp_char: StrongARM comparator, decision time, sign, kickback and supply current
 * Inputs stand in for INT2's output: each through 1 kOhm with 1 pF to vss, at vcmo = vdd/2,
 * +1 mV / -1 mV / +1 mV / -1 mV of difference in four strobes (the value changes
-* while phic is low). phic comes through 200 Ohm with 5 ns edges and is high 1.98 us a cycle
-* (the non-overlap gap plus phi1), as from clkgen. Load on q and qb: two dacdrv instances and an
+* while phic is low). phic comes from a unit inverter (clkgen's last stage), whose input is a
+* 5 ns-edged source through 200 Ohm and a second unit inverter; it is high 1.98 us a cycle (the
+* non-overlap gap plus phi1), as from clkgen. Under signoff/comp.toml the comparator is its
+* extraction (the drawn cell); under benches/blocks.toml its schematic. Load on q and qb: two dacdrv instances and an
 * inverter for the top level's rst gate, on their own supply so that idd is the comparator's.
 * The offset is measured first; the four decision strobes then have 1 mV of overdrive either
 * side of it (with the kit's mismatch the offset is several mV).
@@ -29,12 +31,17 @@ Rsp sp1 inp 1k
 Rsn sn inn 1k
 Cinp inp 0 1p
 Cinn inn 0 1p
-* strobe: 200 Ohm, 5 ns edges. First run: four strobes 100 ns apart (40 ns high), each 50 ns
+* strobe: 200 Ohm, 5 ns edges, through the two inverters. First run: four strobes 100 ns apart (40 ns high), each 50 ns
 * after an input change, on a 10 ps time step (a 1 mV decision needs it: on a 1 ns step the
 * solver's error decided the sign). Second run: the same strobe at 256 kHz, high 1.98 us a
 * cycle (the non-overlap gap plus phi1, as from clkgen), for the supply current.
 Vphc phcs 0 PULSE(0 {vdd} 50n 5n 5n 40n 100n)
-Rphc phcs phic 200
+Rphc phcs phcd 200
+* phic's edge is a real gate's: the strobe source drives two unit inverters (cells/inv.spice),
+* the second as clkgen's last stage (XIPC) drives phic, on the loads' supply so that idd stays
+* the comparator's
+XIP1 phcd phcb vddl 0 inv
+XIP2 phcb phic vddl 0 inv
 XC inp inn phic q qb vdd 0 comp
 * load: two dacdrv (bs = q, bsb = qb) and the rst gate's input (an inverter), clocks parked low
 XL1 q qb 0 0 ea1 eab1 eb1 ebb1 vddl 0 dacdrv

@@ -25,8 +25,8 @@ from draw import Cell, dev_mos, dev_res, dev_tap, spacer, write
 
 GAP = 0.45          # between devices in a row (Activ 0.21 apart and more; the channels' stubs
                     # stand 0.5 um apart or more)
-TRACK = 0.55        # channel track pitch (Metal2 0.3 wide, 0.25 apart)
-SPINE = 0.55        # spine pitch (Metal3 0.3 wide, 0.25 apart)
+TRACK = 0.51        # channel track pitch (Metal2 0.3 wide, 0.21 apart: M2.b)
+SPINE = 0.51        # spine pitch (Metal3 0.3 wide, 0.21 apart)
 PORTS = ["inp", "inn", "phic", "q", "qb", "vdd", "vss"]
 
 
@@ -70,17 +70,33 @@ def build_comp(ly):
                n1(["vss", "onb"], "son", 0.5), n1(["vss", "opb"], "sop", 0.5),
                n1(["vss", "nq"], "qb"), n1(["nq", "q"], "onb"),
                n1(["qb", "nqb"], "opb"), n1(["nqb", "vss"], "q"), pt]
-    # the StrongARM's side, mirror-symmetric about the tail switch: XM3 | shorted dummy | XMD1
-    # XMD2 XM1 XM2 | XMT | XM2 XM1 XMD2 XMD1 | shorted dummy | XM4; the pair's sources face the
-    # tail in the middle, the dummies' drains and sources are both on phic
+    # the StrongARM's side, mirror-symmetric about the tail switch: shorted dummy | XMD1 XMD2
+    # XM1 XM2 | XM3 XMT XM4 | XM2 XM1 XMD2 XMD1 | shorted dummy; the pair's sources face the
+    # middle, the kickback dummies' drains and sources are both on phic, and the cross-coupled
+    # NMOS stand either side of the tail switch, so that their gate tracks (op, on) end at the
+    # same distance from the axis
     dum = pair(["vss", "vss"], "vss")
-    sa_n = [ptp, n1(["on", "dn"], "op"), dum,
+    sa_n = [ptp, dum,
             pair(["phic", "phic"], "ginp"), pair(["phic", "phic"], "ginn"),
             pair(["dn", "tail"], "ginp"), pair(["dp", "tail"], "ginn"),
-            dev_mos("n", 2.0, 0.13, 1, ["vss", "tail"], "phic"),
+            n1(["on", "dn"], "op"), dev_mos("n", 2.0, 0.13, 1, ["vss", "tail"], "phic"),
+            n1(["dp", "op"], "on"),
             pair(["tail", "dp"], "ginn"), pair(["tail", "dn"], "ginp"),
             pair(["phic", "phic"], "ginn"), pair(["phic", "phic"], "ginp"),
-            dum, n1(["dp", "op"], "on"), ptp]
+            dum, ptp]
+    # the channels' tracks from the top, in an order that maps onto itself when each net is
+    # exchanged with its mirror image (on/op, dn/dp, son/sop, onb/opb, q/qb, nq/nqb), so that
+    # each net of a pair has its mirror's neighbours; the strobe's track nearest the gate
+    # straps (they are its own or static), the latch's nets around the StrongARM's. Two earlier
+    # orders gave the extraction 26 mV of offset (dn beside phic's track) and then more than
+    # 1 mV of hysteresis (q two tracks from on, nothing as near op): design note on the
+    # comparator's layout
+    n_gate = ["qb", "son", "onb", None, "on", "op", None, "opb", "sop", "q", "ginp", "ginn",
+              "vss", "phic"]
+    n_sd = ["phic", "vss", "nq", "qb", "son", "onb", None, "on", "dn", "tail", "dp", "op", None,
+            "opb", "sop", "q", "nqb"]
+    p_gate = ["qb", "son", "onb", None, "on", "op", None, "opb", "sop", "q", "phic"]
+    p_sd = ["qb", "son", "onb", "on", "dn", "vdd", "dp", "op", "opb", "sop", "q"]
     # PMOS: the latch's side (buffers XBN1P ... XBP2P, the NANDs' parallel pairs), then the
     # StrongARM's, mirrored about a centre tap: XM9 XM7 XM5 | tap | XM6 XM8 XM10
     latch_p = [nt, p1(["vdd", "son"], "on"), p1(["vdd", "sop"], "op"),
@@ -95,8 +111,8 @@ def build_comp(ly):
     nrow, wn, wp = latch_n + sa_n, width(sa_n), width(sa_p)
     axis = GAP + (wn - GAP) / 2             # from the rows' right-hand end
     pad = axis - (wp - GAP) / 2 - 2 * GAP
-    c.row(nrow, gap=GAP)
-    c.row(latch_p + sa_p + [spacer(pad)], well="vdd", gap=GAP)
+    c.row(nrow, gap=GAP, order=n_sd, gorder=n_gate)
+    c.row(latch_p + sa_p + [spacer(pad)], well="vdd", gap=GAP, order=p_sd, gorder=p_gate)
     # spines: the ports at the right-hand end; each inner net's spine stands among its devices,
     # the StrongARM's in mirrored pairs about phic's on the axis (ginp and ginn over their
     # gates, dn and dp, on and op), the latch's over the buffer whose output it is
