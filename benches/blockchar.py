@@ -56,9 +56,10 @@ def cpu_seconds():
 def write_deck(deck, workdir, swaps=()):
     """The deck from benches/ with the run's models and cells: its title, the includes of
     $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the parents of the leaf cells (the deck's own
-    .include lines of cells are dropped), then its body, with the lines of swaps replaced."""
+    .include lines of cells are dropped), then its body, with the lines of swaps replaced and
+    $ROOT read as the project's root (noise.sp calls benches/noisefold.py)."""
     with open(os.path.join(HERE, deck)) as f:
-        text = f.read()
+        text = f.read().replace("$ROOT", ROOT)      # as signoff gives a deck its root
     for old, new in swaps:
         if old not in text:
             raise ch.CharError(f"{deck}: no line '{old}' to replace for the second try")

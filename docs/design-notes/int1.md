@@ -217,6 +217,8 @@ noise (locked row noise.in_pa_rthz <= 0.3; an estimate, see the bench's header):
 
 Terms in pA/rtHz at 1 kHz, differential input current. OTA1's 0.15-0.20 uV/rtHz is well inside
 the 0.5 uV/rtHz budget (input pair 100u/0.5u, sinks 2u long).
+(The noise deck on INT1's drawn cells with OTA1's folded wideband term, design review N3: the
+design note on the noise estimate.)
 
 int1_packet:
 
