@@ -90,7 +90,9 @@ def build_comp(ly):
     # straps (they are its own or static), the latch's nets around the StrongARM's. Two earlier
     # orders gave the extraction 26 mV of offset (dn beside phic's track) and then more than
     # 1 mV of hysteresis (q two tracks from on, nothing as near op): design note on the
-    # comparator's layout
+    # comparator's layout. ginp and ginn stand beside q, which stands still until the
+    # decision: behind 120 kOhm the gates are high-impedance while the comparator decides, and
+    # beside phic's track they read 15-23 mV of offset (the same note)
     n_gate = ["qb", "son", "onb", None, "on", "op", None, "opb", "sop", "q", "ginp", "ginn",
               "vss", "phic"]
     n_sd = ["phic", "vss", "nq", "qb", "son", "onb", None, "on", "dn", "tail", "dp", "op", None,

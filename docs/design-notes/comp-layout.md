@@ -44,8 +44,10 @@ XIPC), driven through a second one from the 5 ns-edged source, not from the sour
 
 ## 2. Sign-off figures (extracted)
 
-`signoff run signoff/comp.toml --only drc,lvs,pex,spec -j 2` on the layout of commit 13d587f:
-DRC zero violations, LVS match, area 1,982.5 um^2, and the row comp_decide (benches/comp_char.sp,
+`signoff run signoff/comp.toml --only drc,lvs,pex,spec -j 2` on the layout of commit 13d587f,
+and the whole `signoff run signoff/comp.toml -j 2` on the same layout afterwards (SIGNOFF PASS,
+the same figures, the planted fault caught): DRC zero violations, LVS match, area 1,982.5 um^2,
+and the row comp_decide (benches/comp_char.sp,
 1 mV either side of the comparator's own threshold, the worst of four strobes, at most 10 ns):
 
 | corner | t_decide_ns | offset_mv (systematic) | kickback_mv / dm | idd_ua |
@@ -103,3 +105,17 @@ layout against 15 in the schematic, ginp and tail unmatched).
 - Fix 2: every channel's order is its own mirror image (section 1), and the track nearest a
   row's gate straps is phic, whose devices they mostly are: the table above, all four strobes
   right at every corner.
+
+## 6. Extraction: the gates' tracks beside the strobe's
+
+- Seen: a try that moved ginp and ginn from beside q to the gate channel's end, between vss and
+  phic's track (nearest the NMOS row's gate straps), to take q's 3.9 fF off ginp (against
+  0.56 fF from qb to ginn): 15.4-23.5 mV of offset and +1 mV decided wrong at three corners
+  (`signoff run signoff/comp.toml --only drc,lvs,pex,spec -j 2`).
+- Cause: behind 120 kOhm the gates are high-impedance nodes through the decision (120 kOhm on
+  about 12 fF of wiring is 1.4 ns, as long as the decision itself), so a fraction of a fF more
+  from phic, on or op to one gate than to the other shifts the input while the comparator
+  decides; beside q the gates see only a net that stands still until the decision is made.
+- Fix: the order of section 1 kept (ginp and ginn beside q); q's coupling to ginp moves x2 only
+  after each decision, through 120 kOhm (kickback_dm_mv 1.28-1.29 mV on the drawn cell against
+  1.27 mV on the schematic, section 2).
