@@ -19,12 +19,15 @@ test: setup pytest gds extracted signoff offset-model
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1), and INT2's (ota2,
-# int2net): build/gds/*.gds from layout/int1.py and layout/int2.py (klayout.db and the kit's
-# PCells); signoff/int1.toml and signoff/int2.toml sign them off, and signoff/stiloop.toml
-# simulates the leaf cells' extracted netlists
+# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1), INT2's (ota2, int2net,
+# top cell int2) and the comparator (comp): build/gds/*.gds from layout/int1.py, layout/int2.py
+# and layout/comp.py (klayout.db and the kit's PCells); signoff/int1.toml, signoff/int2.toml and
+# signoff/comp.toml sign them off, and signoff/stiloop.toml simulates the leaf cells' extracted
+# netlists
 gds:
-	$(PYTHON) layout/int1.py build/gds && $(PYTHON) layout/int2.py build/gds
+	$(PYTHON) layout/int1.py build/gds
+	$(PYTHON) layout/int2.py build/gds
+	$(PYTHON) layout/comp.py build/gds
 
 # The drawn cells' netlists for the benches: signoff extract (on layout/extract.toml, which lists
 # them without the extracted key) writes each one as Magic extracts it (build/extracted: every
@@ -33,7 +36,7 @@ gds:
 # configurations simulate build/merged (their cells' extracted key), which matches the schematic
 # and keeps all of Magic's capacitance at about half the transistors (OTA1: 90 extracted, 43
 # merged; docs/design-notes/benches.md, section 11)
-DRAWN := ota1 int1sc trim int1 ota2 int2net int2
+DRAWN := ota1 int1sc trim int1 ota2 int2net int2 comp
 extracted: gds
 	signoff extract layout/extract.toml $(DRAWN)
 	@set -e; for c in $(DRAWN); do \
@@ -79,7 +82,7 @@ signoff: pending gds extracted
 # (benches/cost.toml, outside CI): 40 cycles of the offset's stimulus at tt_1p20V_27C, once with
 # every drawn leaf cell extracted and once with INT2's and the comparator's cells from their
 # schematics, side by side (one core each)
-COST_SCH := -D ota2_gds= -D ota2_net= -D int2net_gds= -D int2net_net=
+COST_SCH := -D ota2_gds= -D ota2_net= -D int2net_gds= -D int2net_net= -D comp_gds= -D comp_net=
 cost: extracted
 	rm -rf build/cost
 	signoff sim benches/cost.toml cost --corner tt_1p20V_27C --out build/cost/drawn & a=$$!; \
