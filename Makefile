@@ -1,5 +1,14 @@
 # Stiloop: build, benches and tests. `make test` is what CI runs (after .ci/run's installs).
-PYTHON ?= python3
+# Every Python step runs in a virtual environment under build/ (`make setup` makes it with the
+# first python3 on PATH and installs requirements.txt into it), so that pip never installs into
+# a system Python that refuses it (PEP 668, "externally-managed-environment").
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+# The venv's bin first on PATH for every recipe: the bench commands of signoff/*.toml
+# (`python3 benches/loop.py ...`, `python3 tb/run.py`, `python3 flow/run.py`) are run by signoff
+# from this environment, so under `make signoff`, `make test`, `make sim` etc. their python3 is
+# the venv's, with the packages of requirements.txt (klayout.db, cocotb) importable.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -8,8 +17,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-# Python packages that the benches, tests and plots import
-setup:
+# Python packages that the benches, tests and plots import, in build/venv (made only if absent;
+# the venv module is Debian's package python3-venv, which .ci/run installs when it is missing)
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+
+setup: $(VENV)/bin/python
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # the Python packages, the measurement code's tests, INT1's layout, then the whole sign-off on

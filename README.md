@@ -96,8 +96,13 @@ docs/design-notes/cm-peak.md); clock non-overlap 20-53 ns (clkgen_char).
 - `signoff`, the project's sign-off tool, on PATH. Only a run whose last line is
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`, whose KLayout PCells the
-  layout script loads), Python 3 with the packages of `requirements.txt` (klayout's Python module
-  among them), GNU make.
+  layout script loads), Python 3 with its venv module (Debian's python3-venv, which `.ci/run`
+  installs when it is missing), GNU make. `make setup` (which `make demo` and `make test` run
+  first) makes a virtual environment in build/venv with the first python3 on PATH and installs
+  the packages of `requirements.txt` into it (klayout's Python module among them); every Python
+  step of the Makefile runs from it, and the Makefile puts build/venv/bin first on PATH, so that
+  the `python3` of signoff's bench commands is the venv's too. Run `make setup` once before any
+  other target in a fresh clone.
 - Icarus Verilog (iverilog and vvp) on PATH, 11.0 or later as cocotb needs, for the controller's
   bench; it runs on 12.0 (Debian 13's package iverilog, which `.ci/run` installs when none is on
   PATH) as on 13.0.
