@@ -22,11 +22,11 @@ run and CPU seconds; a chain that cannot be completed exits non-zero with no fig
                      offset_na, the reading further from zero of two: one with the nominal I_FS
                      and C_int1, one with both scaled by the corner's MIM capacitance per area.
     loop.py cm       32 cycles from the supply ramp with 5 nA of dark current: each integrator's
-                     output common mode against vcmo at the end of each phase (30 ns before the
-                     clock edge) of cycles 16-32, the largest printed; the largest over every
-                     time point of those cycles is printed beside it, and INT2's output at
-                     the first strobe after rst (review L6). Writes cm.wave for
-                     benches/plot_cm.py.
+                     output common mode against vcmo, the largest error over every time point
+                     of cycles 16-32 (int*_cm_err_mv, the locked rows' figures; design review
+                     N1), with the largest at the end of each phase (30 ns before the clock
+                     edge) printed beside it (int*_cm_phase_end_mv), and INT2's output at the
+                     first strobe after rst (review L6). Writes cm.wave for benches/plot_cm.py.
     loop.py power    the same 32 cycles: the power of the supply (which feeds both bias
                      currents), references, levels, clock, reset and code pins, averaged over
                      cycles 16-32 (the detector's currents are the signal and are left out).
@@ -264,11 +264,13 @@ def cm(p):
     p.update(idark=5e-9, istep=0.0, tstep=1.0)
     t, v, _ = run_loop(p, TCLK0 + 32 * T_S + 0.1e-6, CM_PROBES)
     ends = phase_ends(16, 32)
-    inside = (t >= TCLK0 + 16 * T_S) & (t <= TCLK0 + 32 * T_S)
     for k, (a, b) in enumerate((("x1p", "x1n"), ("x2p", "x2n")), 1):
-        err = (v[a] + v[b]) / 2 - v["vcmo"]
-        print(f"int{k}_cm_err_mv = {np.abs(m.sample(t, err, ends)).max() * 1e3:.2f}")
-        print(f"int{k}_cm_peak_mv = {np.abs(err[inside]).max() * 1e3:.2f}")
+        # design review N1: the locked figure is the largest error over every time point of
+        # cycles 16-32, so that a glitch which settles by each phase end still counts
+        peak, at_ends = m.cm_error(t, v[a], v[b], v["vcmo"], TCLK0 + 16 * T_S,
+                                   TCLK0 + 32 * T_S, ends)
+        print(f"int{k}_cm_err_mv = {peak * 1e3:.2f}")
+        print(f"int{k}_cm_phase_end_mv = {at_ends * 1e3:.2f}")
     print(f"cm_reads = {len(ends)}")
     # design review L6: INT2's differential output at the first strobe after rst, which clkgen
     # releases at the start of the phi2 after rst falls (mid-phi1 of cycle 3): the strobe at the

@@ -110,6 +110,32 @@ def average(t, v, ta, tb):
     return float(np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2.0 / (tb - ta))
 
 
+def peak_abs(t, v, ta, tb):
+    """The largest |v| of the waveform (t, v) over every time point from ta to tb, the two ends
+    interpolated: a glitch between the instants that a bench samples counts. An empty interval,
+    one outside the waveform, or a value that is not finite inside it is refused."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if not tb > ta:
+        raise StreamError(f"empty interval {ta:.4g}..{tb:.4g} s")
+    ends = sample(t, v, [ta, tb])
+    inside = np.concatenate((ends, v[(t > ta) & (t < tb)]))
+    if not np.all(np.isfinite(inside)):
+        raise StreamError(f"a value that is not finite in {ta:.4g}..{tb:.4g} s")
+    return float(np.abs(inside).max())
+
+
+def cm_error(t, vp, vn, vref, ta, tb, ends):
+    """A differential output's common-mode error against its reference, (vp + vn) / 2 - vref:
+    (the largest |error| over every time point from ta to tb, the largest |error| at the
+    instants ends), in V. The first is the cm rows' figure (the largest error from cycle 16 to
+    32); the second, at the phase ends, is printed beside it. ends must lie in ta..tb."""
+    ends = np.asarray(ends, dtype=float)
+    if ends.size == 0 or ends.min() < ta or ends.max() > tb:
+        raise StreamError(f"phase ends outside the interval {ta:.4g}..{tb:.4g} s, or none")
+    err = (np.asarray(vp, dtype=float) + np.asarray(vn, dtype=float)) / 2.0 - np.asarray(vref, dtype=float)
+    return peak_abs(t, err, ta, tb), float(np.abs(sample(t, err, ends)).max())
+
+
 def bits_from_levels(v, vdd):
     """Logic levels to bits (1 above vdd/2); a level stuck between the rails is refused."""
     v = np.asarray(v, dtype=float)

@@ -237,3 +237,53 @@ def test_first_rising_refuses_outside_and_flat():
         m.first_rising(t, np.array([0.0, 0.0]), 0.6, [0.0], 0.5e-6)
     with pytest.raises(m.StreamError):
         m.first_rising(t, np.array([0.0, 1.2]), 0.6, [0.8e-6], 0.5e-6)
+
+
+# The cm rows' reading (design review N1). tests/cases/cm_glitch.txt: x2p, x2n and vcmo (0.6 V);
+# the common-mode error, typed in by hand, is +0.5, +1.0, +25, -1.0, -30, +1.5, 0, -1.0 and 0 mV
+# at 1 .. 9 us, with +100 mV at 0 us and -150 mV at 10 us, outside the window 1 .. 9 us. The
+# phase ends are 2, 4, 6 and 8 us; the -30 mV glitch at 5 us lies between two of them.
+CM_NAMES = ["x2p", "x2n", "vcmo"]
+CM_ENDS = [2e-6, 4e-6, 6e-6, 8e-6]
+
+
+def test_cm_error_glitch_between_phase_ends_wins():
+    t, v = m.read_wrdata(os.path.join(CASES, "cm_glitch.txt"), CM_NAMES)
+    peak, at_ends = m.cm_error(t, v["x2p"], v["x2n"], v["vcmo"], 1e-6, 9e-6, CM_ENDS)
+    assert peak == pytest.approx(30e-3, abs=1e-6)        # the glitch at 5 us, not +/-100 mV
+    assert at_ends == pytest.approx(1.5e-3, abs=1e-6)    # +1.5 mV at 6 us
+
+
+def test_cm_error_window_edges_interpolated():
+    # the window's ends fall between time points: 0.5 us is halfway from +100 to +0.5 mV
+    t, v = m.read_wrdata(os.path.join(CASES, "cm_glitch.txt"), CM_NAMES)
+    peak, _ = m.cm_error(t, v["x2p"], v["x2n"], v["vcmo"], 0.5e-6, 2.5e-6, [2e-6])
+    assert peak == pytest.approx(50.25e-3, abs=1e-6)
+
+
+def test_peak_abs_both_orders_and_signs():
+    t = np.arange(5) * 1e-6
+    for err, want in (([0, 35e-3, 0, -30e-3, 0], 35e-3), ([0, -30e-3, 0, 35e-3, 0], 35e-3),
+                      ([0, 30e-3, 0, -35e-3, 0], 35e-3), ([0, -35e-3, 0, 30e-3, 0], 35e-3)):
+        assert m.peak_abs(t, np.array(err), 0.0, 4e-6) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("ta, tb, ends", [(1e-6, 1e-6, [1e-6]),          # empty interval
+                                          (5e-6, 2e-6, [3e-6]),          # reversed
+                                          (1e-6, 11e-6, [2e-6]),         # past the waveform
+                                          (1e-6, 9e-6, []),              # no phase end
+                                          (1e-6, 9e-6, [0.5e-6, 2e-6])])  # an end outside
+def test_cm_error_refuses_bad_windows(ta, tb, ends):
+    t, v = m.read_wrdata(os.path.join(CASES, "cm_glitch.txt"), CM_NAMES)
+    with pytest.raises(m.StreamError):
+        m.cm_error(t, v["x2p"], v["x2n"], v["vcmo"], ta, tb, ends)
+
+
+def test_cm_error_refuses_garbled_input():
+    with pytest.raises(m.StreamError):                    # a nan in the file
+        m.read_wrdata(os.path.join(CASES, "cm_glitch_nan.txt"), CM_NAMES)
+    with pytest.raises(m.StreamError):                    # a missing file
+        m.read_wrdata(os.path.join(CASES, "cm_missing.txt"), CM_NAMES)
+    t = np.arange(4) * 1e-6
+    with pytest.raises(m.StreamError):                    # a nan handed in directly
+        m.peak_abs(t, np.array([0.0, np.nan, 0.0, 0.0]), 0.0, 3e-6)

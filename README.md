@@ -48,9 +48,9 @@ architecture that is not a row of the specification: the tgate's on-resistance).
 | pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 102.3 | 101.7 | 108.6 | 104.0 | schematic |
 | pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.1 | 79.2 | 85.0 | 79.1 | schematic |
 | noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | estimate, OTA1 extracted (the schematic reads 0.0529 at tt too, docs/design-notes/int1.md section 6) |
-| cm.int1_cm_err_mv (end of each phase, cycles 16-32 from a supply ramp) | <= 20 mV | 3.73 | 6.86 | 5.00 | 1.77 | extracted, whole circuit |
-| cm.int2_cm_err_mv | <= 20 mV | 3.14 | 4.52 | 3.33 | 2.08 | extracted, whole circuit |
-| cm peak, every time point of cycles 16-32, int1 / int2 (design review L4) | 20 mV | 8.03 / 12.58 | 11.07 / 12.57 | 7.84 / 12.03 | 8.84 / 13.18 | extracted, whole circuit |
+| cm.int1_cm_err_mv (largest error over every time point of cycles 16-32 from a supply ramp; design review N1) | <= 20 mV | 8.03 | 11.07 | 7.84 | 8.84 | extracted, whole circuit; in the run of a621525 printed as int1_cm_peak_mv, when the row read the phase ends (the tt value read again by the cm bench of this tree: 8.03) |
+| cm.int2_cm_err_mv | <= 20 mV | 12.58 | 12.57 | 12.03 | 13.18 | the same (int2_cm_peak_mv then; tt again: 12.58) |
+| cm at the end of each phase, int1 / int2 (int*_cm_phase_end_mv, gates nothing) | - | 3.73 / 3.14 | 6.86 / 4.52 | 5.00 / 3.33 | 1.77 / 2.08 | extracted, whole circuit (the rows' figures of a621525's run) |
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
 | step.agreement_na (model against transistors) | <= 2 nA | 0.054 | 0.068 | 0.048 | 0.039 | model (model/modulator.py, parameters from the run's own block runs) against the step above; model step 59.59 / 54.23 / 54.26 / 66.12 nA |
 | sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 82.87 | 80.77 | 81.38 | 84.44 | model on block runs at the corner (INT1 extracted), docs/design-notes/model.md |

@@ -96,9 +96,9 @@ decision or refused a cycle.
 | OTA2 differential phase margin, deg | >= 55 | 102.3 | 101.7 | 108.6 | 104.0 | schematic, pm2 |
 | OTA2 common-mode phase margin, deg | >= 55 | 79.1 | 79.2 | 85.0 | 79.1 | schematic, pm2 |
 | input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | estimate with OTA1 extracted, noise |
-| INT1 output common-mode error, cycles 16-32, mV | <= 20 | 3.73 | 6.86 | 5.00 | 1.77 | extracted, cm |
-| INT2 output common-mode error, cycles 16-32, mV | <= 20 | 3.14 | 4.52 | 3.33 | 2.08 | extracted, cm |
-| INT1 / INT2 common-mode peak, every time point of cycles 16-32, mV | (20) | 8.03 / 12.58 | 11.07 / 12.57 | 7.84 / 12.03 | 8.84 / 13.18 | extracted, cm |
+| INT1 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 8.03 | 11.07 | 7.84 | 8.84 | extracted, cm (printed as int1_cm_peak_mv in that run) |
+| INT2 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 12.58 | 12.57 | 12.03 | 13.18 | extracted, cm (printed as int2_cm_peak_mv in that run) |
+| INT1 / INT2 common-mode error at the end of each phase, cycles 16-32, mV | - | 3.73 / 3.14 | 6.86 / 4.52 | 5.00 / 3.33 | 1.77 / 2.08 | extracted, cm (the rows' figures in that run) |
 | INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | -106.7 | -106.8 | -107.0 | extracted, cm |
 | power from all inputs, mW | <= 0.4 | 0.127 | | | | extracted, power |
 | trim: largest \|DNL\| over its codes, LSB | <= 0.1 (int1.toml row trim_dnl) | 0.019 | 0.025 | 0.014 | 0.014 | extracted top cell int1, trim_dnl |
@@ -152,7 +152,8 @@ benches/plot_cm.py from its run folder): the output common modes of both integra
 supply ramp through rst release (dashed) to cycle 32, and INT2's differential output with the
 first strobe after rst (dotted lines: one DAC2 packet). The spikes are the switched-capacitor
 transfers and the comparator's strobe at the clock edges (design review L4, mended:
-docs/design-notes/cm-peak.md); the cm rows read the settled value at the end of each phase.
+docs/design-notes/cm-peak.md); the cm rows read the largest error over every time point of
+cycles 16-32, spikes included (design review N1), and the value at the end of each phase beside.
 
 ![INT1 layout](plots/int1_layout.png)
 
