@@ -11,12 +11,16 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 # on-chip drivers, within the Liberty tables' 2.5 ns
 set_input_transition 1.0 [all_inputs]
 
-# bs comes from the comparator's SR latch, which changes after phic in the non-overlap gap after
-# phi2 falls (clk rising): 15-100 ns gap over corners plus 10 ns decision; 200 ns bounds it with
-# margin, and 15 ns is its earliest change. rst_n (the chip's power-on reset) and everything
-# else outside are held to the same window.
+# bs comes from the comparator's SR latch, which changes after phic rises at the start of the
+# non-overlap gap after clk rises (not after the gap): 15-100 ns gap over corners plus 10 ns
+# decision, so 200 ns bounds its latest change with margin. Its earliest change, measured in CI's
+# step waves of the whole circuit (extracted INT1; design review N5): 9.5 ns after the clock
+# edge at ff_1p32V_m40C, 12.3 ns at tt_1p20V_27C, 17.0 ns at ss_1p08V_85C; the minimum input
+# delay is the earliest of them less 8 ns of margin (clock-tree skew to the controller,
+# mismatch, the other corners): 1.5 ns. rst_n (the chip's power-on reset) and everything else
+# outside are held to the same window.
 set_input_delay -clock clk -max 200.0 [all_inputs -no_clocks]
-set_input_delay -clock clk -min 15.0 [all_inputs -no_clocks]
+set_input_delay -clock clk -min 1.5 [all_inputs -no_clocks]
 
 # trim, ready, emit_en and mod_rst drive static switch gates and the modulator's reset, which
 # must settle within the first half cycle (phi1, clk high)

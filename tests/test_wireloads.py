@@ -100,3 +100,48 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(wl.WireLoadError):
         wl.main(["--drawn", os.path.join(CASES, "drawn.spice"), "--extracted", str(tmp_path),
                  "--out", str(tmp_path / "out.spice")])
+
+
+# pm1's generated block (design review N5): the same loads on pm1's own nets
+def test_pm1_block_known_answer():
+    diff = wl.wire_caps(text("drawn.spice"), text("int1.spice"), leaves())
+    drawn = text("drawn.spice")
+    couple, ground, _, _ = wl.loads(diff, wl.top_nets(drawn))
+    nets = dict(wl.PM1_NETS, mid="midnet")          # the case's own inner net of the top level
+    old = wl.PM1_NETS
+    wl.PM1_NETS = nets
+    try:
+        block = wl.pm1_block(couple, ground, "the test case")
+    finally:
+        wl.PM1_NETS = old
+    lines = block.splitlines()
+    assert lines[0] == wl.PM1_BEGIN and lines[-1] == wl.PM1_END
+    # inp -> sump, x1p -> np (the network side of the break), vss -> 0; phi1 -> OTA1's c1
+    assert "Cw_inp_x1p sump np 0.30f" in lines
+    assert "Cw_inp sump 0 1.10f" in lines
+    assert "Cw_x1p np 0 0.55f" in lines
+    assert "Cw_phi1 c1 0 1.05f" in lines
+    assert "Cw_mid midnet 0 0.40f" in lines
+
+
+def test_pm1_block_refuses_unmapped_net():
+    with pytest.raises(wl.WireLoadError):
+        wl.pm1_block({("inp", "newnet"): 1e-15}, {}, "the test case")
+    with pytest.raises(wl.WireLoadError):
+        wl.pm1_block({}, {"newnet": 1e-15}, "the test case")
+
+
+def test_splice_replaces_only_the_block():
+    bench = "title\nR1 a b 1k\n" + wl.PM1_BEGIN + "\nCold a 0 9f\n" + wl.PM1_END + "\n.end\n"
+    block = wl.PM1_BEGIN + "\nCnew a 0 3f\n" + wl.PM1_END
+    out = wl.splice(bench, block)
+    assert out == "title\nR1 a b 1k\n" + block + "\n.end\n"
+    assert wl.splice(out, block) == out                 # a second run changes nothing
+
+
+@pytest.mark.parametrize("bench", ["title\n.end\n",                                  # no marks
+                                   "t\n" + wl.PM1_END + "\n" + wl.PM1_BEGIN + "\n",  # reversed
+                                   "t\n" + wl.PM1_BEGIN + "\n" + wl.PM1_BEGIN + "\n" + wl.PM1_END])
+def test_splice_refuses_missing_or_garbled_marks(bench):
+    with pytest.raises(wl.WireLoadError):
+        wl.splice(bench, wl.PM1_BEGIN + "\n" + wl.PM1_END)
