@@ -13,7 +13,8 @@ CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test pytest gds wireloads int1-drc layout-png signoff pending demo sim clean \
-	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement
+	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement \
+	cal-sweep
 
 all: test
 
@@ -94,6 +95,17 @@ sim: gds
 # samples (signoff's cal bench; build/cal_CORNER)
 cal: gds
 	signoff sim signoff/stiloop.toml cal --corner $(CORNER) --out build/cal_$(CORNER)
+
+# design review N6 (outside CI): the power-up search on the model with the dark current swept from
+# -14 to +15 nA in 0.05 nA steps, at the four corners (block runs at each, no mismatch; two at
+# a time; configuration benches/calsweep.toml); prints each corner's worst residual and where,
+# beside the search before N6 on the same parameters
+CAL_CORNERS := tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
+cal-sweep: gds
+	rm -rf build/cal_sweep
+	signoff sim benches/calsweep.toml cal_sweep --corner $(CAL_CORNERS) -j 2 --out build/cal_sweep; \
+	s=$$?; for d in build/cal_sweep/spec/cal_sweep/*; do echo "== $$(basename $$d)"; \
+		grep -E '^(sweep|plain|table_best)_' $$d/command.log; done; exit $$s
 
 # the datasheet's spectrum (the sndr bench at SNDR_CORNER, the row's worst corner in the last CI
 # run) and calibration trace (the cal bench, sample 1 at CORNER) in docs/plots (committed), from

@@ -7,12 +7,15 @@ modulator's model with the controller's RTL.
    carries the sample's mismatch); a block run that fails ends the bench with no figure.
 2. The controller (rtl/stiloop_cal.sv) in Icarus around model/modulator.py's Modulator, cycle by
    cycle (tb/cal_model.py through cocotb), from its reset to ready, then SETTLE + READ cycles at
-   the code it holds with no light on the detector. Three power-ups:
+   the code it holds with no light on the detector. Four power-ups:
      dark5    5 nA of dark current (the bench's detector, as the offset row): the locked rows
      r7_pos   the net offset (dark current plus the modulator's own, the trim's code-0 current)
      r7_neg   placed at +12 and -12 nA, the design target before trim (design review R7)
    The R7 offsets are input currents at the corner's capacitance: the detector current that
    the trim must null.
+     swept    9.65 nA of dark current: the worst point of the dark-current sweep of the
+              search on the model (make cal-sweep, design review N6: +0.588 nA at
+              ss_1p08V_85C, the best that the corner's trim table offers there)
 3. The residual: the charge-balanced window reading of the READ cycles (model/loop.py window_na,
    the offset row's formula: nominal I_FS and C_int1), and the same at the corner's capacitance
    (times c, the input's gain that char_int measures); the figure is the one further from zero,
@@ -20,7 +23,7 @@ modulator's model with the controller's RTL.
    current at the code held, from the block runs' trim table, without the loop.
 
 Prints residual_na and ready_cycle (the locked rows), residual_r7_na (the R7 case further from
-zero), each case's code and readings, the model's parameters and the CPU seconds. Writes
+zero), residual_swept_na (the swept case), each case's code and readings, the model's parameters and the CPU seconds. Writes
 cal_trace.json in $SIGNOFF_DIR (each cycle's trim word and bit of dark5) for the datasheet's plot
 (benches/plot_cal.py).
 """
@@ -44,10 +47,11 @@ from model import modulator as md  # noqa: E402
 
 DARK_NA = 5.0             # the bench's dark current (specification: up to 5 nA)
 R7_NA = 12.0              # design review R7: the design target for the offset before trim
+SWEPT_NA = 9.65           # design review N6: the worst dark current of make cal-sweep
 SETTLE = 16               # cycles after ready before the residual's window
 READ = 4096               # the residual's window: 0.02 nA of noise (0.06 pA/rtHz over 31 Hz)
 LIMIT = 3000              # cycles to wait for ready (the row's limit is 2,560)
-SEEDS = {"dark5": 1, "r7_pos": 2, "r7_neg": 3}
+SEEDS = {"dark5": 1, "r7_pos": 2, "r7_neg": 3, "swept": 4}
 
 
 class CalError(RuntimeError):
@@ -55,9 +59,10 @@ class CalError(RuntimeError):
 
 
 def cases(b):
-    """The three power-ups: (name, dark current nA, noise seed)."""
+    """The four power-ups: (name, dark current nA)."""
     own = b.cap_scale * b.trim_na(0)        # the modulator's own offset, input-referred nA
-    return [("dark5", DARK_NA), ("r7_pos", R7_NA - own), ("r7_neg", -R7_NA - own)]
+    return [("dark5", DARK_NA), ("r7_pos", R7_NA - own), ("r7_neg", -R7_NA - own),
+            ("swept", SWEPT_NA)]
 
 
 def residual(case, b, settle=SETTLE, read=READ):
@@ -118,6 +123,7 @@ def main():
                    "words": d["words"], "bits": d["bits"], "ready_cycle": d["ready_cycle"]}, f)
     print(f"loop_cpu_seconds = {blockchar.cpu_seconds() - cpu0:.1f}")
     print(f"residual_r7_na = {m.larger_magnitude(res['r7_pos'], res['r7_neg']):.4f}")
+    print(f"residual_swept_na = {res['swept']:.4f}")
     print(f"residual_na = {res['dark5']:.4f}")
     print(f"ready_cycle = {max(c['ready_cycle'] for c in runs.values())}")
     print(f"run_seconds = {time.time() - start:.1f}")

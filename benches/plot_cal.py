@@ -18,11 +18,10 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import loop as lp  # noqa: E402
+from model import search as sr  # noqa: E402  (rtl/stiloop_cal.sv's slots and weights)
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from plot_sndr import netlist_source  # noqa: E402
-
-RST, SETTLE, WIN = 4, 16, 448          # rtl/stiloop_cal.sv
 
 
 def main(run, out):
@@ -40,13 +39,15 @@ def main(run, out):
     ax[0].set_ylim(-17, 16)
     ax[1].step(k, net, where="post", lw=1, label="net current at the trial code")
     win_mean = []
-    for s in range(5):
-        a = RST + s * (SETTLE + WIN) + SETTLE
-        ones = bits[a:a + WIN].sum()
-        win_mean.append((a + WIN / 2, (2 * ones / WIN - 1) * lp.I_FS_NA))
-        ax[1].axvspan(a, a + WIN, alpha=0.08, color="C2")
+    wts = np.array([sr.weight(j) for j in range(sr.WIN)], float)
+    for s in range(sr.SLOTS):
+        a = sr.RST_CYC + s * sr.SLOT + sr.SETTLE
+        acc = (bits[a:a + sr.WIN] * wts).sum()
+        win_mean.append((a + sr.WIN / 2, (acc - sr.W_HALF) / sr.W_HALF * lp.I_FS_NA))
+        ax[1].axvspan(a, a + sr.WIN, alpha=0.08, color="C2")
     xs, ys = zip(*win_mean)
-    ax[1].plot(xs, ys, "o", ms=4, color="C2", label="nominal I_FS x mean(y), each window")
+    ax[1].plot(xs, ys, "o", ms=4, color="C2",
+               label="nominal I_FS x weighted reading, each window (the sixth: the +/-1 check)")
     ax[1].axhline(0, color="k", lw=0.4)
     ax[1].axvline(kr, color="C3", lw=0.8)
     ax[1].set_ylabel("nA")

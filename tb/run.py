@@ -19,6 +19,8 @@ import time
 import xml.etree.ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import search as sr  # noqa: E402  (the search's cycle count: ready in cycle READY)
 RTL = os.path.join(ROOT, "rtl", "stiloop_cal.sv")
 RESET_TB = os.path.join(ROOT, "tb", "stiloop_cal_reset_tb.sv")
 
@@ -99,7 +101,7 @@ def reset_test(out):
     figs = dict(re.findall(r"^(\w+) = (\d+)$", r.stdout, re.M))
     if set(figs) != {"samples", "ready_samples", "unknown_outputs"}:
         fail(f"reset test printed no or garbled figures:\n{r.stdout}")
-    if int(figs["samples"]) < 2324 or int(figs["ready_samples"]) < 1:
+    if int(figs["samples"]) < sr.READY or int(figs["ready_samples"]) < 1:
         fail(f"reset test ended early (samples {figs['samples']}, "
              f"ready samples {figs['ready_samples']})")
     return {k: int(v) for k, v in figs.items()}

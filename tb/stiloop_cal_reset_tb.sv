@@ -47,7 +47,7 @@ module stiloop_cal_reset_tb;
     checking = 1'b1;            // from the reset's first edge on
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    repeat (2324 + 300) @(negedge clk);
+    repeat (2500 + 300) @(negedge clk);   // ready rises in cycle 2,500 (model/search.py READY)
     // a reset in the middle of a search
     rst_n = 1'b0;
     repeat (2) @(negedge clk);

@@ -15,8 +15,9 @@ before the first edge. Checks of every case:
   held      code, ready and emit_en unchanged over 400 cycles after ready, detector lit;
   emit      emit_en low through reset and search, equal to ready on every cycle;
   mod_rst   high during rst_n low and in cycles 0-3, low from cycle 4 on;
-  search    every trial code as a reference search of architecture section 4 makes it from
-            the bits the controller was given (threshold N/2 (1 + 0.5/90) on the ones).
+  search    every cycle's trim word as model/search.py's search (architecture section 4:
+            triangular-weighted counts, five bits and the final +/-1 code comparison) makes it
+            from the bits the controller was given.
 The R2 sweep reads each trim table's 32 codes through the model, one check for each step.
 Results go to $CTRL_SUMMARY (JSON) for tb/run.py, which prints the figures.
 """
@@ -32,10 +33,10 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model import loop as lp  # noqa: E402
+from model import search as sr  # noqa: E402
 
 T_CLK_NS = 3906               # 256 kHz
-RST_CYC, SETTLE, WIN = 4, 16, 448
-SLOT = SETTLE + WIN
+RST_CYC = sr.RST_CYC
 READY_LIMIT = 2560            # specification: ready by cycle 2,560
 BUDGET_NA = 1.1               # architecture section 4: 0.5 + 0.5 + 0.1 nA (limit 1.5)
 HOLD_CYC = 400
@@ -99,23 +100,15 @@ def cases():
 
 
 def reference_search(bits):
-    """The search of architecture section 4 from the bits the controller was given.
+    """The search of model/search.py from the bits the controller was given.
 
     bits[k] is the bit driven in cycle k (sampled at edge k + 1). Returns the trim word
-    expected in each cycle up to and including the first held cycle.
-    """
-    thr = WIN / 2 * (1 + 0.5 / 90)           # half an LSB above balance, in ones
-    ob = 0
-    expect = [0x10] * RST_CYC                 # zero trim in reset
-    for s in range(5):
-        bit = 1 << (4 - s)
-        trial = ob | bit
-        first = RST_CYC + s * SLOT            # first cycle at this trial
-        expect += [trial] * SLOT
-        ones = sum(bits[first + SETTLE:first + SLOT])
-        ob = trial if ones <= thr else trial & ~bit
-    expect.append(ob)                         # the code held
-    return [o ^ 0x10 for o in expect]         # {~ob[4], ob[3:0]}
+    expected in each cycle up to and including the first held cycle."""
+    def bit(k, word):
+        if k >= len(bits):
+            raise IndexError(f"no bit given in cycle {k}")
+        return bits[k]
+    return sr.search(bit)[0]
 
 
 class Record:
@@ -151,7 +144,7 @@ async def run_case(dut, rec, name, offset, table_name, noise, seed, reset_midway
     trims, readys, emits, rsts, bits = [], [], [], [], []
     ready_cycle = None
     k = 0
-    total = RST_CYC + 5 * SLOT + HOLD_CYC + 40
+    total = sr.READY + HOLD_CYC + 40
     while k < total:
         if k > 0:
             await RisingEdge(dut.clk)

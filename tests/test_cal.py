@@ -120,3 +120,32 @@ def test_plots_name_what_the_run_simulated(tmp_path):
     assert plot_sndr.netlist_source(str(tmp_path)) == "schematic"
     with pytest.raises(SystemExit):
         plot_sndr.netlist_source(str(tmp_path / "nothing"))
+
+
+# benches/cal_sweep.py (design review N6): the worst point of a sweep and the static residual
+import cal_sweep  # noqa: E402
+
+
+def test_sweep_worst_both_orders_and_signs():
+    assert cal_sweep.worst([1.0, 2.0, 3.0], [0.2, -0.7, 0.5]) == (-0.7, 2.0)
+    assert cal_sweep.worst([3.0, 2.0, 1.0], [0.5, -0.7, 0.2]) == (-0.7, 2.0)
+    assert cal_sweep.worst([1.0, 2.0], [0.7, -0.6]) == (0.7, 1.0)
+    assert cal_sweep.worst([1.0, 2.0], [-0.6, 0.7]) == (0.7, 2.0)
+
+
+@pytest.mark.parametrize("d, r", [([], []), ([1.0, 2.0], [0.1]), ([1.0], [float("nan")]),
+                                  ([float("inf")], [0.1])])
+def test_sweep_worst_refuses_garbled_sweeps(d, r):
+    with pytest.raises(ValueError):
+        cal_sweep.worst(d, r)
+
+
+def test_sweep_residual_known_answer():
+    # word 11011 is code -5: 5.2 nA of dark current plus 0.9 x -5 nA is +0.7 nA
+    assert cal_sweep.residual(md.with_ideal(cap_scale=0.9), 5.2, 0b11011) == pytest.approx(0.7)
+
+
+def test_sweep_power_up_on_the_ideal_model():
+    # the search of model/search.py on the ideal model: 5 nA -> code -5; -12.45 nA -> +12
+    assert cal_sweep.power_up(md.IDEAL, 5.0, 1, cal_sweep.sr.search) == 0b11011
+    assert cal_sweep.power_up(md.IDEAL, -12.45, 1, cal_sweep.sr.search) == 12

@@ -36,7 +36,7 @@ The calibration controller (rtl/stiloop_cal.sv, one clock domain, the modulator'
 | bs | in | the modulator's bitstream |
 | trim[4:0] | out | to t4..t0, two's complement; 00000 in reset |
 | mod_rst | out | to rst: high for the first 4 cycles after rst_n |
-| ready, emit_en | out | high from cycle 2,324 after rst_n on, with the code held; the emitter is off during the search |
+| ready, emit_en | out | high from cycle 2,500 after rst_n on, with the code held; the emitter is off during the search |
 
 ## Operating conditions
 
@@ -65,10 +65,13 @@ current over a window of N cycles:
 I = 90 nA x mean(y) + C_int1 x (v1(end) - v1(start)) / (N x 3.906 us), y = +/-1.
 
 At power-up the controller holds the modulator in reset for 4 cycles, then searches the trim code
-MSB first with the emitter off: five trial codes, each settled for 16 cycles and read by counting
-the ones of bs over 448 cycles against half a step above balance. After 2,324 cycles it holds
-the code that leaves the detector's dark current plus the modulator's own offset within about
-half a step, and raises ready and emit_en.
+MSB first with the emitter off: five trial codes, each settled for 16 cycles and read by a
+triangular-weighted count of the ones of bs over 400 cycles against half a step above balance,
+then a final comparison of the last trial code with its neighbour, read alike, keeping the one
+whose reading lies nearer zero. After 2,500 cycles it holds the code that leaves the detector's
+dark current plus the modulator's own offset within about half a step, and raises ready and
+emit_en (design review N6; until the next CI run the calibration figures and trace below are of
+the earlier search, five plain counts of 448 cycles, ready on cycle 2,324).
 
 ## Figures over the corners
 

@@ -162,3 +162,42 @@ signoff/stiloop.toml --only faults` on commit 5cf06e7, 2026-12-24, read from its
 run was stopped after the patched copy's sndr runs, since its clean copy runs every row, so
 signoff's verdict on the fault is left to CI). A first scratch run on a patched copy of commit
 b6c778a (older block decks) read 58.55 dB at tt_1p20V_27C.
+
+## Dark-current sweep (design review N6)
+
+The cal bench tests three net offsets; the review's replay of the search on the model with CI's
+parameters found the worst residual between them (1.009 nA at tt_1p20V_27C, 1.024 at
+ss_1p08V_85C) and codes that were not the best of the run's own trim table. The controller's
+search changed (docs/design-notes/controller.md: triangular-weighted counts over 400 cycles and
+a final +/-1 code comparison, ready on cycle 2,500), and `make cal-sweep` records the sweep:
+benches/cal_sweep.py (configuration benches/calsweep.toml) makes the cal bench's block runs at a
+corner (INT1's three cells extracted, the rest schematic, no mismatch), then for each dark
+current from -14 to +15 nA in 0.05 nA steps (581 points) powers up model/modulator.py's
+Modulator (seeded noise, seed 1000 + the point's index) under model/search.py's search (the
+RTL's, checked cycle by cycle by the ctrl bench), and reads the static residual: the dark
+current plus c times the trim's current at the code held. Beside it, on the same parameters and
+noise, the search before N6 (five plain counts of 448 cycles, threshold 225), and the best
+residual that the corner's trim table offers.
+
+Run: `signoff sim benches/calsweep.toml cal_sweep --corner tt_1p20V_27C,ss_1p08V_85C,
+ss_1p08V_m40C,ff_1p32V_m40C -j 1 --out build/cal_sweep` (the make target's command, one at a
+time), 2026-12-24, this tree; model on block runs with INT1 extracted; 35-46 s of CPU a corner
+for the 1,162 power-ups, 57-98 s for the block runs.
+
+| corner | worst residual, new search (dark current) | beyond 0.8 nA | not the table's best | worst, search before N6 (dark current) | beyond 0.8 nA | not the table's best | the table's own worst best |
+|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | -0.525 nA (+0.55) | 0 | 0 | +0.975 nA (+2.05) | 4 | 77 | -0.525 |
+| ss_1p08V_85C | +0.588 nA (+9.65) | 0 | 1 | +0.947 nA (-4.70) | 9 | 79 | +0.588 |
+| ss_1p08V_m40C | +0.583 nA (-8.50) | 0 | 1 | +1.034 nA (+4.45) | 12 | 81 | +0.583 |
+| ff_1p32V_m40C | -0.488 nA (+8.00) | 0 | 2 | +0.760 nA (-8.65) | 0 | 81 | -0.488 |
+
+With the new search the worst residual at each corner is the table's own: at that dark current
+no code does better. The 4 points of the 2,324 that miss the table's best code lie where two
+neighbouring codes leave nearly opposite residuals (-0.559 against +0.558 nA at 6.25 nA,
+ss_1p08V_85C; the largest difference 0.0059 nA, at -6.10 nA, ff_1p32V_m40C); the stretch
+(0.8 nA) holds at all 2,324 points. The search before N6 missed the best code at 77-81 points a corner
+and passed 0.8 nA at 25 points.
+
+The cal bench keeps the sweep's worst point, 9.65 nA of dark current (+0.588 nA at
+ss_1p08V_85C), as a fourth power-up (swept; project rows residual_swept, +/-1.5 nA, and its
+stretch, +/-0.8 nA, at the four corners with 8 mismatch samples).

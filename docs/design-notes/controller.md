@@ -4,7 +4,43 @@ The power-up search of the trim code (architecture, section 4; design review R1 
 self-checking bench around the loop model, and the reset test. Figures here are from the RTL in
 Icarus driven by the model (model/loop.py), not from transistors.
 
-## The search
+## The search since design review N6
+
+The search below (five plain counts of 448 cycles) left, in a replay on the model with CI's
+parameters (design review N6), up to 1.0 nA at some dark currents between the cal bench's
+three, and in 18 of CI's 96 searches a code that was not the best of the run's own trim table:
+a window misreads by INT1's change over it, and the search cannot undo a decision. The
+controller now (rtl/stiloop_cal.sv; model/search.py plays the same search in Python, and the
+bench checks the RTL's trim word against it in every cycle):
+
+- counts each window's ones with triangular weights, w_j = min(j + 1, 400 - j) over 400 cycles
+  after 16 of settling: A - 20,100 = 20,100 I / I_FS, where INT1's state enters only through
+  the difference of its averages over the two halves of the window (a plain count misreads by
+  up to 0.46 nA; the weighted reading of a slot at 3.3, -7.7 and 0.45 nA in tests/test_search.py
+  lies within 0.05 nA, ideal loop);
+- decides the five bits as before, "above" for A > 20,211 (half an LSB, 111.7 counts);
+- adds a sixth slot, the final +/-1 code comparison: the LSB's trial code t and its neighbour on
+  the side that t's reading points to (t - 1 when above zero, else t + 1); of the two, the lower
+  when their readings' sum is above zero, the higher when below (the threshold is the two
+  readings' midpoint, whatever the step between them), the search's own result on a tie;
+- raises ready in cycle 4 + 6 x 416 = 2,500 (limit 2,560).
+
+Synthesis grows from 160 cells (2,903 um2) to 832 (10,788 um2) in the flow's Yosys: the 16-bit
+weighted count, its 16-bit copy for the comparison and their adders (docs/design-notes/flow.md).
+The sweep of the dark current on the model: docs/design-notes/calibration.md, "Dark-current
+sweep".
+
+Bench with the new search (`make ctrl`, 2026-12-24, this tree; RTL in Icarus with cocotb, loop
+model): failures = 0, checks = 677, unknown_outputs = 0 in 28.9 s; every case's trim word in
+every cycle as model/search.py plays it; ready on cycle 2,500 in every case. Residuals: R1's
+trial points -0.357 ... +0.346 nA (-0.331 ... +0.703 before), half an LSB -0.500 ... +0.500,
+R7 at the capacitor corners -0.300 ... +0.300, every code reached -0.297 ... +0.297, the DNL
+table -0.400 ... +0.500, 1 nA rms of noise +0.157 / +0.209, the reset in mid-search +0.228 nA.
+The reset test: 4,005 samples, 301 with ready high, no unknown output. The planted fault
+(trim = ob, re-cut on the new line numbers) on a scratch copy: failures = 131, checks = 677.
+`make ctrl-lint`: Yosys's generic synthesis 448 cells, no latch; Verilator -Wall silent.
+
+## The search before design review N6 (commit f188e79)
 
 After rst_n the controller holds mod_rst high and emit_en low for 4 cycles (the modulator's
 reset), then searches an offset-binary register ob[4:0] MSB first and drives

@@ -91,3 +91,33 @@ setting was changed after it. Warnings in the flow's log, each read and left: th
 left corner snapped from (20, 20) to (20.16, 22.68) um to the site grid (IFP-0028); wire-load
 models before placement (EST-0027); LEF58_ENCLOSURE rules without a cut class skipped by the
 router (DRT-0349), a limit of the router with this platform's technology LEF.
+
+## The controller of design review N6 (triangular counts and the final +/-1 code comparison)
+
+`make flow` (2026-12-24, this tree; rtl/stiloop_cal.sv with the new search, flow/constraint.sdc
+with bs's minimum input delay of 1.5 ns, docs/design-notes/pm1-loads-bs-delay.md):
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | row |
+|---|---|---|---|
+| setup slack, ns | 1950.527 | 1951.316 | >= 0: met |
+| hold slack, ns | 0.338 | 0.084 | >= 0: met |
+| route_violations | 0 (the router's 243, 38, then 0) | | 0: met |
+
+Synthesis: 832 cells, 10,788 um2 (3,086 um2 of flip-flops), from 160 cells and 2,903 um2. The
+worst hold path is tc[4] into itself (0.084 ns at fast); rst_n's removal check 1.270 ns at fast.
+
+Two failures on the way, each mended in flow/config.mk:
+
+1. Global placement stopped at once: "Utilization 131.047 % exceeds 100%" (GPL-0301) in the
+   100 um core. Cause: the larger controller (12,364 um2 placed with the flow's buffers). Fix:
+   a 200 um die with a 160 um core (under half filled).
+2. The flow routed clean, then flow/run.py stopped: "1 unannotated drivers: parasitics
+   missing". Cause: clock-tree synthesis had added a dummy load (clkload0) whose output drives
+   no net, so the extraction has nothing to annotate on it (OpenSTA's
+   report_parasitic_annotation -report_unannotated named clkload0/Y). Fix: CTS_ARGS with the
+   platform's two clock-tree arguments and -dont_use_dummy_load, the one departure from the
+   platform's defaults; at 256 kHz the leaves' balance buys nothing.
+
+CPU time: 747 s of CPU (cpu_seconds) and 465 s of wall on 2 cores, from 144-181 s; the detailed
+router took 300 s of it. CI's flow bench grows by about 9.5 CPU-minutes (not yet in the
+ci_budget row of signoff/pending). docs/plots/stiloop_cal_layout.png is the new routed block.
