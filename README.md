@@ -55,7 +55,7 @@ architecture that is not a row of the specification: the tgate's on-resistance).
 | step.agreement_na (model against transistors) | <= 2 nA | 0.054 | 0.068 | 0.048 | 0.039 | model (model/modulator.py, parameters from the run's own block runs) against the step above; model step 59.59 / 54.23 / 54.26 / 66.12 nA |
 | sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 82.87 | 80.77 | 81.38 | 84.44 | model on block runs at the corner (INT1 extracted), docs/design-notes/model.md |
 | cal.residual_na (residual after the power-up trim search, 5 nA dark current), 8 mismatch samples a corner | +/-1.5 nA (stretch +/-0.8) | -0.32 ... -0.10 | +0.33 ... +0.57 | +0.34 ... +0.59 | +0.20 ... +0.43 | model with the controller's RTL in Icarus (benches/cal.py), block runs at the corner and sample, docs/design-notes/calibration.md |
-| cal.ready_cycle, 8 samples | <= 2,560 | 2,324 | 2,324 | 2,324 | 2,324 | the same runs |
+| cal.ready_cycle, 8 samples | <= 2,560 | 2,324 | 2,324 | 2,324 | 2,324 | the same runs (the search before design review N6; the controller now raises ready on cycle 2,500, docs/design-notes/controller.md) |
 | cal.residual_r7_na (net offset at +12 and -12 nA, the worse; project row residual_r7 at ff) | +/-1.5 nA | -0.47 ... +0.57 | -0.69 ... +0.63 | -0.68 ... +0.64 | -0.29 ... +0.77 | the same runs (design review R7) |
 | ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners (docs/design-notes/controller.md) |
 | flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.7 / 0.330 | - | - | - | routed block, stock ORFS ihp-sg13g2 flow, OpenSTA with RCX parasitics (docs/design-notes/flow.md) |
@@ -141,7 +141,9 @@ every 3.3 us, `make comp-mc` the model's comparator block run (char_comp) with 8
 samples (configuration benches/blocks.toml), and `make crossings` the blocks' shortest
 benches at the specification's crossings (benches/crossings.toml); all outside CI. `make ctrl`
 runs the controller's bench and reset test in Icarus (signoff's ctrl bench, in CI too), and
-`make ctrl-lint` its Yosys synthesis and Verilator lint. `make cal CORNER=ff_1p32V_m40C` runs the
+`make ctrl-lint` its Yosys synthesis and Verilator lint. `make cal-sweep` sweeps the dark current from -14 to +15 nA in 0.05 nA steps through the
+power-up search on the model at the four corners (design review N6; outside CI,
+docs/design-notes/calibration.md). `make cal CORNER=ff_1p32V_m40C` runs the
 power-up calibration (signoff's cal bench: the block runs, then the controller's RTL around the
 model) at one corner with its 8 mismatch samples, and `make plots RUN=...` draws the datasheet's
 spectrum and calibration trace from the sndr and cal run folders of a sign-off run.
@@ -167,7 +169,8 @@ spectrum and calibration trace from the sndr and cal run folders of a sign-off r
   (`modulator.py`, parameters fitted from the block runs in `characterise.py`), the measurement
   code (window reading, windowed SNDR), and `loop.py`, the plain loop one cycle at a time for
   the controller's own bench (`modulator.Modulator` is the full model one cycle at a time, for
-  the cal bench).
+  the cal bench), and `search.py`, the controller's power-up search as the RTL makes it, cycle by
+  cycle (the controller's bench checks the RTL against it; `make cal-sweep` runs it on the model).
 - `rtl/`: `stiloop_cal.sv`, the calibration controller (the power-up search of the trim code).
 - `tb/`: the controller's self-checking cocotb bench around the loop model and its reset test
   (`run.py` runs both), and `cal_model.py`, the controller around the full model for the cal
