@@ -1,15 +1,29 @@
 # Stiloop: build, benches and tests. `make test` is what CI runs (after .ci/run's installs).
-PYTHON ?= python3
+# Every Python step runs in a virtual environment under build/ (`make setup` makes it with the
+# first python3 on PATH and installs requirements.txt into it), so that pip never installs into
+# a system Python that refuses it (PEP 668, "externally-managed-environment").
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+# The venv's bin first on PATH for every recipe: the bench commands of signoff/*.toml
+# (`python3 benches/loop.py ...`, `python3 tb/run.py`, `python3 flow/run.py`) are run by signoff
+# from this environment, so under `make signoff`, `make test`, `make sim` etc. their python3 is
+# the venv's, with the packages of requirements.txt (klayout.db, cocotb) importable.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test pytest gds extracted cost offset-model wireloads int1-drc layout-png signoff pending demo sim clean \
-	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement
+	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement \
+	cal-sweep
 
 all: test
 
-# Python packages that the benches, tests and plots import
-setup:
+# Python packages that the benches, tests and plots import, in build/venv (made only if absent;
+# the venv module is Debian's package python3-venv, which .ci/run installs when it is missing)
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+
+setup: $(VENV)/bin/python
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # the Python packages, the measurement code's tests, INT1's layout, then the whole sign-off on
@@ -120,6 +134,17 @@ sim: gds extracted
 # samples (signoff's cal bench; build/cal_CORNER)
 cal: gds extracted
 	signoff sim signoff/stiloop.toml cal --corner $(CORNER) --out build/cal_$(CORNER)
+
+# design review N6 (outside CI): the power-up search on the model with the dark current swept from
+# -14 to +15 nA in 0.05 nA steps, at the four corners (block runs at each, no mismatch; two at
+# a time; configuration benches/calsweep.toml); prints each corner's worst residual and where,
+# beside the search before N6 on the same parameters
+CAL_CORNERS := tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
+cal-sweep: gds
+	rm -rf build/cal_sweep
+	signoff sim benches/calsweep.toml cal_sweep --corner $(CAL_CORNERS) -j 2 --out build/cal_sweep; \
+	s=$$?; for d in build/cal_sweep/spec/cal_sweep/*; do echo "== $$(basename $$d)"; \
+		grep -E '^(sweep|plain|table_best)_' $$d/command.log; done; exit $$s
 
 # the datasheet's spectrum (the sndr bench at SNDR_CORNER, the row's worst corner in the last CI
 # run) and calibration trace (the cal bench, sample 1 at CORNER) in docs/plots (committed), from
