@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest gds extracted cost offset-model wireloads int1-drc layout-png signoff pending demo sim clean \
+.PHONY: all setup test pytest gds extracted cost offset-model offset-extraction wireloads int1-drc layout-png signoff pending demo sim clean \
 	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement \
 	cal-sweep
 
@@ -112,6 +112,18 @@ cost: extracted
 offset-model:
 	$(PYTHON) benches/offset_model.py build/signoff/stiloop/spec
 
+# design review P5 (outside CI): the offset bench's 8 samples at tt_1p20V_27C as CI runs it (INT1
+# extracted, INT2 and the comparator from their schematics) and with every drawn leaf cell
+# extracted (benches/cost.toml's offset), compared sample by sample (within 0.05 nA)
+offset-extraction: extracted
+	rm -rf build/offset_extraction
+	signoff sim signoff/stiloop.toml offset --corner tt_1p20V_27C --samples 8 -j 4 \
+		--out build/offset_extraction/int1
+	signoff sim benches/cost.toml offset --corner tt_1p20V_27C --samples 8 -j 4 \
+		--out build/offset_extraction/drawn
+	$(PYTHON) benches/extraction_offset.py build/offset_extraction/int1/spec/values.csv \
+		build/offset_extraction/drawn/spec/values.csv
+
 pending:
 	@echo "== signoff/pending (rows not met yet, and parts not built yet)"; cat signoff/pending
 
@@ -173,19 +185,21 @@ ctrl-lint:
 	verilator --lint-only -Wall rtl/stiloop_cal.sv
 
 # each block's own characterisation deck at the four corners (outside CI)
-blocks:
-	signoff sim benches/blocks.toml comp_char clkgen_char tgate_char int2_step --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
-	signoff sim benches/blocks.toml int1_packet --corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
+# (drawn cells extracted), four at a time, into build/blocks
+blocks: extracted
+	rm -rf build/blocks
+	signoff sim benches/blocks.toml comp_char clkgen_char tgate_char int2_step int1_packet \
+		--corner tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C -j 4 --out build/blocks
 
 # recorded runs (outside CI): design review R3, 17 nA of dark current must read about 17 nA and
 # fail the offset row
-records:
+records: extracted
 	signoff sim benches/blocks.toml offset17 --corner ss_1p08V_m40C --samples 2
 
 # the longer mismatch run (outside CI): the offset bench with 32 samples at its worst corner of the
 # CI run (ff_1p32V_m40C), two at a time; mean, sigma, worst and any sample outside the row
 MC_CORNER ?= ff_1p32V_m40C
-mc:
+mc: extracted
 	rm -rf build/mc
 	signoff sim signoff/stiloop.toml offset --corner $(MC_CORNER) --samples 32 -j 2 --out build/mc; \
 	s=$$?; $(PYTHON) benches/mc_summary.py build/mc/spec/values.csv offset_before_trim -15 15 \
@@ -196,7 +210,7 @@ mc:
 # prints each run's thresholds after a 1 and after a 0, offset (their mean), hysteresis (half
 # their difference) and pre_wrong, as the deck prints them
 COMP_CORNER ?= tt_1p20V_27C
-comp-mc:
+comp-mc: extracted
 	rm -rf build/comp_mc
 	signoff sim benches/blocks.toml char_comp --corner $(COMP_CORNER) --out build/comp_mc/nominal
 	signoff sim benches/blocks.toml char_comp --corner $(COMP_CORNER) --samples 8 -j 3 --out build/comp_mc/mc

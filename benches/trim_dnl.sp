@@ -41,11 +41,6 @@ Vrefp_s vrefp_s 0 {vdd/2+0.3}
 Rrefp vrefp_s vrefp 100
 Vrefn_s vrefn_s 0 {vdd/2-0.3}
 Rrefn vrefn_s vrefn 100
-* INT1 is expanded first in every deck (design review N2): the kit draws each device's mismatch
-* as ngspice expands the subcircuits, in netlist order, so with INT1 first its devices draw the
-* same numbers here as in the whole circuit and the block runs at the same corner and sample
-XI1 inp inn x1p x1n vrefpl vrefnl vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd 0 int1
 XRLP vrefp vrefpl 0 rhigh w=0.5u l=7.35u
 XRLN vrefn vrefnl 0 rhigh w=0.5u l=7.35u
 Cwvrefpl vrefpl 0 10f
@@ -120,6 +115,12 @@ Rt4 t4s t4 200
 Cdet inp inn 10p
 Rdet inp inn 1G
 
+* INT1 after its sources, unlike the other decks (design review N2 puts INT1 first so that a
+* mismatch sample is the same INT1 everywhere): this row runs without mismatch, and with INT1
+* first ngspice's matrix order stopped the run on the merged extraction at three corners
+* ('Timestep too small', node vcmo; docs/design-notes/benches.md, section 11)
+XI1 inp inn x1p x1n vrefpl vrefnl vtrimp vtrimn vcmi vcmo ib1 ea eab eb ebb t4 t3 t2 t1 t0
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst vdd 0 int1
 * x1's wires as at the top level
 Cwx1p x1p 0 6f
 Cwx1n x1n 0 6f

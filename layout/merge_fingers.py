@@ -10,8 +10,15 @@ and perimeters summed (the kit's model then takes w / ng a finger and the given 
 as for any extracted device), they simulate alike at a fraction of the cost. The mismatch draw
 stays that of the whole device (the kit's sigma scales with 1 / sqrt(w l) of the instance).
 
-Everything else (resistors, MIM capacitors, Magic's wire capacitances, the port order) is
-copied as it is, so the netlist keeps all of Magic's capacitance and matches the schematic.
+A kit resistor drawn as a meander is extracted bar by bar (OTA2's two 27 um and 676 um
+resistors are 84 rhigh/rppd devices, each an OSDI evaluation): bars of one model, width and bulk
+joined in series at a net that nothing else touches (no port, no transistor) are one device of
+their summed length, as the schematic's device and LVS count it (merge_series; the heads of the
+joints, 0.6-1.0% of the resistance, are dropped and written beside it); a joint's wiring capacitance goes to the chain's two ends in proportion
+to where it sat. A bent resistor is refused, not joined.
+
+Everything else (MIM capacitors, Magic's wire capacitances, the port order) is copied as it is,
+so the netlist keeps all of Magic's capacitance and matches the schematic.
 
     merge_fingers.py IN.spice OUT.spice      one cell (signoff extract writes IN)
 
@@ -116,8 +123,12 @@ def merge(lines):
 
 # The kit's resistors (resistors_mod.lib, typical): each device has a head at either end of
 # resistance rzspec / w, and its body rsh L / (w + dw). A bar ends in heads, so a meander of N bars
-# in series is N bodies and 2N heads; written as one device of the summed length it would keep two
-# heads, so each bar joined on adds the length whose body equals the two heads it loses.
+# in series is N bodies and 2N heads; written as one device of the summed length it keeps two. The
+# joined device is given the bars' summed length, as the schematic's one device and LVS's series
+# merge count it (signoff refuses an extraction whose size differs from the schematic's by more
+# than 1%), and the heads it drops are written beside it as a comment: for OTA2 0.27 um of rppd
+# body on 27 um (1.0% of the zero's resistor) and 4.2 um of rhigh on 676 um (0.6%), which the
+# unjoined extraction simulates and the schematic does not.
 RES = {"rhigh": (80e-6, -0.04e-6, 1360.0), "rppd": (35e-6, 0.006e-6, 260.0),
        "rsil": (4.5e-6, 0.01e-6, 7.0)}
 
@@ -150,7 +161,7 @@ def head_length(model, w):
 def merge_series(lines):
     """Bars of a kit resistor in series (the same model, width and bulk, joined at a net that
     nothing else but wiring capacitance touches, not a port) as one device of their summed
-    length (with the heads' length, head_length); a joint's wiring capacitance goes to the two
+    length (the joints' heads dropped: head_length, written beside it); a joint's wiring capacitance goes to the two
     ends of its chain in proportion to the resistance between (the nearer end takes more).
     Returns (lines, resistors in, out)."""
     ports = set()
@@ -208,15 +219,19 @@ def merge_series(lines):
     for seq, nodes in chains:
         model, w, bulk = kind(seq[0])
         lens = [value(res[i][3]["l"]) for i in seq]
-        total = sum(lens) + head_length(model, w) * (len(seq) - 1)
+        total = sum(lens)
+        heads = head_length(model, w) * (len(seq) - 1)
         x = 0.0
         for n, ln in zip(nodes[1:-1], lens[:-1]):
             x += ln
             move[n] = (nodes[0], nodes[-1], x / sum(lens))
         name, _, _, p = res[seq[0]]
         extra = " ".join(f"{k}={v}" for k, v in p.items() if k not in ("l", "w"))
-        new_line[seq[0]] = f"{name} {nodes[0]} {nodes[-1]} {bulk} {model} l={total:.6g} " \
-                           f"w={p['w']}" + (f" {extra}" if extra else "")
+        new_line[seq[0]] = (f"* {name}: {len(seq)} bars joined; the heads of their {len(seq) - 1} "
+                            f"joints, {heads * 1e6:.4g} um of body ({100 * heads / total:.2g}%), "
+                            f"dropped\n"
+                            f"{name} {nodes[0]} {nodes[-1]} {bulk} {model} l={total:.6g} "
+                            f"w={p['w']}" + (f" {extra}" if extra else ""))
         drop |= set(seq[1:])
     out = []
     for i, line in enumerate(lines):

@@ -1,4 +1,5 @@
-"""layout/merge_fingers.py: an extracted cell's parallel fingers as one device.
+"""layout/merge_fingers.py: an extracted cell's parallel fingers as one device, and a kit resistor's
+bars in series as one.
 
 Known answer (tests/cases/merge_fingers/three_fingers.spice): X0, X1 and X3 are one PMOS of three
 4 um fingers between a and b (X1 drawn the other way round), so one device of w = 12 um, ng = 3,
@@ -70,3 +71,53 @@ def test_garbled_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         mf.main(["merge_fingers.py", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+
+
+# Series joining (merge_series), tests/cases/merge_fingers/series_bars.spice: three rhigh bars
+# of 10 um, w = 0.5 um, become one of 30 um (the two joints' heads, each head_length = 2 * (80e-6
+# / 0.5e-6) * (0.5e-6 - 0.04e-6) / 1360 = 0.10824 um of body, dropped and written in a comment);
+# n1 sits 1/3 of the way from a, n2 2/3.
+def resistors(text):
+    out = {}
+    for line in text:
+        f = line.split()
+        if f and f[0].startswith("X") and len(f) > 4 and f[4] in ("rhigh", "rppd", "rsil"):
+            out[f[0]] = (f[1:4], dict(p.split("=") for p in f[5:]))
+    return out
+
+
+def caps(text):
+    return {tuple(sorted(ln.split()[1:3])): mf.value(ln.split()[3])
+            for ln in text if ln[:1] in "cC"}
+
+
+def test_series_known_answer():
+    text, n_in, n_out = mf.merge_series([ln.rstrip("\n") for ln in lines("series_bars.spice")])
+    text = "\n".join(text).splitlines()
+    assert (n_in, n_out) == (8, 6)
+    r = resistors(text)
+    assert sorted(r) == ["X0", "X3", "X4", "X5", "X6", "X7"]
+    nets, p = r["X0"]
+    assert nets == ["a", "b", "vss"]
+    assert mf.value(p["l"]) == pytest.approx(30e-6, rel=1e-6)
+    assert "* X0: 3 bars joined; the heads of their 2 joints, 0.2165 um of body (0.72%), dropped" \
+        in "\n".join(text)
+    assert mf.head_length("rhigh", 0.5e-6) == pytest.approx(0.10824e-6, rel=1e-4)
+    c = caps(text)
+    # C0 (3 fF, n1 to vss): 2 fF at a (the nearer end), 1 fF at b; C1 (3 fF, n2 to c): 1 at a, 2 at b
+    assert c[("a", "vss")] == pytest.approx(2e-15)
+    assert c[("b", "vss")] == pytest.approx(1e-15)
+    assert c[("a", "c")] == pytest.approx(1e-15)
+    assert c[("b", "c")] == pytest.approx(2e-15)
+    assert c[("a", "b")] == pytest.approx(1e-15)       # untouched
+    assert sum(c.values()) == pytest.approx(7e-15)     # no capacitance lost
+    assert not any(ln.startswith("R0") for ln in text)  # the removed net's tie is gone
+    assert not any(" n1 " in f" {ln} " or " n2 " in f" {ln} " for ln in text if ln[:1] != "*")
+
+
+def test_series_refuses_bent_or_garbled():
+    with pytest.raises(mf.MergeError):
+        mf.merge_series([".subckt s a b", "X0 a n vss rhigh l=5u w=0.5u b=1",
+                         "X1 n b vss rhigh l=5u w=0.5u b=0", ".ends s"])
+    with pytest.raises(mf.MergeError):
+        mf.merge_series([".subckt s a b", "X0 a n vss rhigh w=0.5u", ".ends s"])
