@@ -64,16 +64,21 @@ def parse_mos(line):
     f = line.split()
     if len(f) < 6 or not f[0][:1] in "xX" or f[5] not in MOS:
         return None
+    return f[0], f[1:5], f[5], sized(f[0], f[6:])
+
+
+def sized(name, words):
+    """{param: text} of a device's key=value words, which must give w and l."""
     params = {}
-    for p in f[6:]:
+    for p in words:
         if "=" not in p:
-            raise MergeError(f"{f[0]}: parameter without a value: {p!r}")
+            raise MergeError(f"{name}: parameter without a value: {p!r}")
         k, v = p.split("=", 1)
         params[k.lower()] = v
     for k in ("w", "l"):
         if k not in params:
-            raise MergeError(f"{f[0]}: no {k}")
-    return f[0], f[1:5], f[5], params
+            raise MergeError(f"{name}: no {k}")
+    return params
 
 
 def merge(lines):
@@ -138,15 +143,7 @@ def parse_res(line):
     f = line.split()
     if len(f) < 5 or f[0][:1] not in "xX" or f[4] not in RES:
         return None
-    params = {}
-    for p in f[5:]:
-        if "=" not in p:
-            raise MergeError(f"{f[0]}: parameter without a value: {p!r}")
-        k, v = p.split("=", 1)
-        params[k.lower()] = v
-    for k in ("w", "l"):
-        if k not in params:
-            raise MergeError(f"{f[0]}: no {k}")
+    params = sized(f[0], f[5:])
     if value(params.get("b", "0")) != 0:
         raise MergeError(f"{f[0]}: a bent resistor (b={params['b']}) is not joined")
     return f[0], f[1:4], f[4], params

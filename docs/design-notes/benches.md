@@ -337,3 +337,46 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   phase edges, the delayed phases and the strobe, at a median step of 52 ps: trtol 2 and
   chgtol 1 fC of section 10), so the count of devices that switch sets the cost, not the quiet
   parts of the phases.
+- INT2's drawn cells: a first `make cost` (benches/cost.toml, 40 cycles of the offset's stimulus
+  at tt_1p20V_27C, every drawn leaf cell extracted against INT2's and the comparator's cells from
+  their schematics, side by side) read 6.99 against 5.61 CPU-s a cycle, 25% more for 4% more
+  accepted points. Cause: OTA2's two resistors (27 um of rppd, 676 um of rhigh) and int2net's
+  are drawn as meanders of straight bars, and Magic extracts each bar as a device: 84 resistors
+  in ota2 and 24 in int2net, each an OSDI r3_cmc evaluation at every Newton iteration.
+- Fix: layout/merge_fingers.py joins bars of one model, width and bulk that meet at a net which
+  nothing else touches (no port, no transistor) into one device of their summed length (ota2 84
+  -> 4 resistors, int2net 24 -> 4; the comparator's 2 stay), each joint's wiring capacitance
+  split between the chain's ends by where it sat (ota2 505.1 fF in all before, 503.0 after: the
+  couplings between two joints of one chain drop out). The joined device keeps the bars' summed
+  length, as the schematic and LVS count it; the joints' heads, which the bar-by-bar extraction
+  simulates, are dropped and written as a comment beside each joined device: 0.27 um of rppd body
+  on OTA2's 27 um zero resistor (1.0% of its resistance), 4.2 um of rhigh on the 676 um CMFB
+  sense resistors (0.6%), 0.97 um on int2net's 73.5 um (1.3%). A first version that added the
+  heads' length was refused by signoff (the rppd's 27.27 um against the schematic's 27 um, over
+  its 1% size match).
+- Cost with the resistors joined (`make cost` on commit 89d0ae6's tree, this machine, one core
+  each, beside other simulations): 11.07 CPU-s a cycle with every drawn cell extracted (4 pieces,
+  no restart) against 9.94 with INT2's and the comparator's cells from their schematics (5
+  pieces, one restart): at least 11% more. This machine is slower than the one of the figures
+  above (9.94 against 5.61 for the same circuit), so the two runs of one `make cost` are compared
+  only with each other.
+- trim_dnl (signoff/int1.toml) with INT1 expanded first and the merged top cell stopped at three
+  of four corners ('Timestep too small', node vcmo, at 9.27 us at tt_1p20V_27C); with INT1 after
+  its sources, as before, the same merged netlist ran at all four (`signoff sim build/int1o.toml
+  trimdnl`: 0.0189 LSB at tt_1p20V_27C, 0.0135-0.0249 at the other three). The row runs without
+  mismatch samples, so the order that design review N2 asks for does not bear on it, and the
+  deck keeps INT1 after its sources, with the reason beside it.
+
+## 12. The offset on INT1 extracted (design review P5)
+
+- The specification asks the offset before trim on the extracted first integrator; the offset's
+  32 runs are most of CI's time (section 11 above: every drawn cell extracted costs at least 11%
+  more a cycle). signoff/stiloop.toml's offset bench lists INT1's cells and the small cells, and
+  benches/loop.py takes every leaf cell that a bench does not list from its schematic
+  (cells/NAME.spice, named on the run's stderr); INT2's wire loads stay the generated ones of its
+  drawn top cell. The step, cm, power, sndr and cal benches list every cell, extracted where
+  drawn.
+- The recorded equivalence: `make offset-extraction` runs the offset's 8 samples at
+  tt_1p20V_27C as CI runs it and with every drawn cell extracted (benches/cost.toml's offset
+  bench), and benches/extraction_offset.py compares them sample by sample against the
+  architecture's 0.05 nA.
