@@ -112,12 +112,13 @@ cost: extracted
 offset-model:
 	$(PYTHON) benches/offset_model.py build/signoff/stiloop/spec
 
-# design review P5 (outside CI): the offset bench's 8 samples at tt_1p20V_27C as CI runs it (INT1
-# extracted, INT2 and the comparator from their schematics) and with every drawn leaf cell
-# extracted (benches/cost.toml's offset), compared sample by sample (within 0.05 nA)
+# design review P5 (outside CI): the offset bench's 8 samples at tt_1p20V_27C as CI runs it (every
+# drawn leaf cell extracted) and with INT2's and the comparator's cells from their schematics
+# (benches/cost.toml's offset, -D blanking their layout keys), compared sample by sample (within
+# 0.05 nA); INT1 is expanded first, so a sample is the same INT1 in both
 offset-extraction: extracted
 	rm -rf build/offset_extraction
-	signoff sim signoff/stiloop.toml offset --corner tt_1p20V_27C --samples 8 -j 4 \
+	signoff sim benches/cost.toml offset --corner tt_1p20V_27C --samples 8 -j 4 $(COST_SCH) \
 		--out build/offset_extraction/int1
 	signoff sim benches/cost.toml offset --corner tt_1p20V_27C --samples 8 -j 4 \
 		--out build/offset_extraction/drawn

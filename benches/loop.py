@@ -68,14 +68,6 @@ from model import modulator as md  # noqa: E402
 T_S = harness.T_S
 TCLK0 = harness.TCLK0
 PARENTS = ["cells/int1.spice", "cells/int2.spice", "cells/stiloop.spice"]
-# The leaf cells that the parents instantiate. A bench may list fewer in its configuration
-# (signoff writes only those, extracted where drawn, into SIGNOFF_NETLIST): the others come from
-# their schematics, cells/NAME.spice. The offset bench lists INT1's cells and the small cells and
-# takes INT2's and the comparator's from their schematics (design review P5: the specification
-# asks the offset on the extracted first integrator; make offset-extraction records that the
-# extracted INT2 and comparator read the same offset within 0.05 nA).
-LEAVES = ["tgate", "nsw", "psw", "inv", "nand2", "dacdrv", "ota1", "int1sc", "trim", "ota2",
-          "int2net", "comp", "clkgen"]
 CAP_AREA_TYP = 1.5e-15           # the kit's typical cap_cmim capacitance per um^2
 wave_file = chain.wave_file
 
@@ -139,24 +131,8 @@ def checked_cycles(t):
 def deck_head(title):
     """The lines of a whole-circuit deck before the sources: its title, the kit's models and the
     leaf cells that signoff gives the run, and the parent cells."""
-    netlist = env("SIGNOFF_NETLIST")
-    head = [title, f".include {env('SIGNOFF_HEADER')}", f".include {netlist}"]
-    missing = schematic_leaves(netlist)
-    if missing:
-        print(f"loop.py: from their schematics: {' '.join(missing)}", file=sys.stderr, flush=True)
-    head += [f".include {os.path.join(ROOT, 'cells', c + '.spice')}" for c in missing]
+    head = [title, f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
     return head + [f".include {os.path.join(ROOT, p)}" for p in PARENTS]
-
-
-def schematic_leaves(netlist):
-    """The leaf cells (LEAVES) that the netlist signoff wrote defines no subcircuit for."""
-    try:
-        with open(netlist) as f:
-            defined = {ln.split()[1].lower() for ln in f
-                       if ln.lower().startswith(".subckt") and len(ln.split()) > 1}
-    except OSError as e:
-        sys.exit(f"loop.py: {netlist}: cannot read: {e}")
-    return [c for c in LEAVES if c not in defined]
 
 
 def run_loop(params, tstop, probes, label="", **kw):

@@ -132,4 +132,3 @@ def test_least_step_picks_the_smallest_in_either_order():
 def test_least_step_refuses_garbled_sweeps(bad):
     with pytest.raises(ValueError):
         lp.least_step(bad)
-
