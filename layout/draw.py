@@ -7,7 +7,8 @@ channel above it and a source/drain channel below it (Metal2 tracks, Metal1 stub
 leaves its channel runs on a Metal3 spine at the cell's right-hand side, and the ports are
 labelled on their spines. MIM capacitors stand above the rows, one at a time (Cell.cap) or in a
 two-row common-centroid array with a dummy ring (CapArray), and reach the spines through Metal4
-tracks. Helpers: via stacks, labels, single-finger device rows in a given pattern (units), the
+tracks. A block may set a cell's track and spine pitch tighter, and stand its array over its
+spines (array_over_spines) instead of beside them. Helpers: via stacks, labels, single-finger device rows in a given pattern (units), the
 stripe nets of a multi-finger device (alt), and write(). Dimensions in um; the kit's 5 nm grid.
 """
 import atexit
@@ -65,6 +66,10 @@ class Cell:
         self.caps = []
         self.ports = []
         self.array = None
+        self.track = TRACK          # channel track pitch, spine pitch: a block may set them
+        self.spine = SPINE          # tighter (Metal2/Metal3 0.3 wide at 0.6 still keep 0.3 apart)
+        self.array_over_spines = False  # the array's right edge at the last spine, its Metal4
+                                        # and MIMs over the spines' Metal3 (not beside them)
 
     # ---- primitives ----
     def box(self, layer, x1, y1, x2, y2):
@@ -175,7 +180,7 @@ class Cell:
             wells = [(xs[i][0], xs[j][1]) for i, j in spans]
             placed.append((sub, pins, hmax, x, wells, order))
         xmax = max(p[3] for p in placed)
-        if self.array:
+        if self.array and not self.array_over_spines:
             xmax = max(xmax, self.array.width + 1.0)
         # channel nets per row
         layout_rows = []
@@ -190,9 +195,9 @@ class Cell:
             named = [n for n in order[1] if n is None or n in unets]
             unets = named + [n for n in unets if n not in named]
             # gate channel on top (tracks from y downwards), then the row, then the SD channel
-            gch = [y - 0.8 - k * TRACK for k in range(len(unets))]
+            gch = [y - 0.8 - k * self.track for k in range(len(unets))]
             ybase = (gch[-1] if gch else y) - 1.0 - hmax
-            dch = [ybase - 1.2 - k * TRACK for k in range(len(dnets))]
+            dch = [ybase - 1.2 - k * self.track for k in range(len(dnets))]
             dtracks = {n: y for n, y in zip(dnets, dch) if n is not None}
             gtracks = {n: y for n, y in zip(unets, gch) if n is not None}
             layout_rows.append((sub, up, dn, gtracks, dtracks,
@@ -214,7 +219,7 @@ class Cell:
             sys.exit(f"{_ME}: {self.name}: ports {missing} are on no device")
         spined = [n for n in spined if n not in last] + [n for n in last if n is None or
                                                           n in spined]
-        sx = {n: xmax + 2.0 + k * SPINE for k, n in enumerate(spined) if n is not None}
+        sx = {n: xmax + 2.0 + k * self.spine for k, n in enumerate(spined) if n is not None}
         spined = [n for n in spined if n is not None]
         span = {n: [] for n in spined}
         for sub, up, dn, gt, dt, ybase, hmax, wdt, well in layout_rows:
@@ -251,7 +256,8 @@ class Cell:
                 tb = ycap_tracks[bot]
                 self.box("M5", x0 + 0.5, tb - 0.3, x0 + 1.1, y0 - 0.3)
                 self.via(x0 + 0.8, tb, "M4", "M5")
-                self.box("M4", x0 + 0.5, tb - 0.25, sx[bot] + 0.25, tb + 0.25)
+                self.box("M4", min(x0 + 0.5, sx[bot] - 0.25), tb - 0.25,
+                         max(x0 + 1.1, sx[bot] + 0.25), tb + 0.25)
                 # top plate (TopMetal1) tab down to a Metal5 island on its Metal4 track
                 tt = ycap_tracks[top]
                 xt = x0 + w - 1.2
@@ -259,12 +265,23 @@ class Cell:
                 self.box("M5", xt - 0.35, tt - 0.45, xt + 0.35, tt + 0.45)
                 self.box("TV1", xt - 0.21, tt - 0.21, xt + 0.21, tt + 0.21)
                 self.via(xt, tt, "M4", "M5")
-                self.box("M4", x0 + 0.5, tt - 0.25, sx[top] + 0.25, tt + 0.25)
+                self.box("M4", min(x0 + 0.5, sx[top] - 0.25), tt - 0.25,
+                         max(xt + 0.3, sx[top] + 0.25), tt + 0.25)
             for n, ty in ycap_tracks.items():
                 self.via(sx[n], ty, "M3", "M4")
                 span[n].append(ty)
             self.m4_top = max(ycap_tracks.values()) + 0.25      # the caps' Metal4 tracks' top
-        if self.array:
+        if self.array and self.array_over_spines:
+            # drawn in a cell of its own, placed with its right edge at the last spine's
+            ax = snap(max(sx.values()) + 0.15 - self.array.width)
+            sub = ly.create_cell(f"{self.name}_array")
+            host = Cell.__new__(Cell)
+            host.ly, host.c, host.name = ly, sub, sub.name
+            for n, ty in self.array.draw(host, 3.0, {n: x - ax for n, x in sx.items()}):
+                self.via(sx[n], ty, "M3", "M4")
+                span[n].append(ty)
+            self.c.insert(db.CellInstArray(sub.cell_index(), db.Trans(0, False, um(ax), 0)))
+        elif self.array:
             for n, ty in self.array.draw(self, 3.0, sx):
                 self.via(sx[n], ty, "M3", "M4")
                 span[n].append(ty)
@@ -287,6 +304,7 @@ class CapArray:
     G = 2.0            # between MIM edges
     RING = 5.0         # ring dummies' MIM width
     OUT = 3.0          # the ring's Metal5 beyond its dummies, for their top-plate vias
+    PITCH = 1.2        # the channel's Metal4 tracks (0.5 wide)
 
     def __init__(self, columns, ring_net, groups=None):
         self.columns = columns
@@ -360,7 +378,7 @@ class CapArray:
         else:
             tnets = [n for n in self.nets if n != self.ring] + [None]
         t0 = ylo + S + 0.6 + 2.4
-        tys = [t0 + k * 1.2 for k in range(len(tnets))]
+        tys = [t0 + k * self.PITCH for k in range(len(tnets))]
         tracks = {n: y for n, y in zip(tnets, tys) if n is not None}
         shields = [y for n, y in zip(tnets, tys) if n is None]
         yup = tys[-1] + 2.5 + 0.6                           # upper row MIM bottom
@@ -399,10 +417,11 @@ class CapArray:
         for ty in shields:
             c.via(xl + 1.0, ty, "M4", "M5")
             c.via(xr - 1.0, ty, "M4", "M5")
-            c.box("M4", xl + 0.7, ty - 0.25, xmax, ty + 0.25)
+            c.box("M4", xl + 0.7, ty - 0.25, max(xmax, xr - 0.7), ty + 0.25)
         for n, ty in tracks.items():
             xs = [v[1] for v in vias if v[0] == n]
-            c.box("M4", min(xs) - 0.3, ty - 0.25, sx[n] + 0.25, ty + 0.25)
+            c.box("M4", min(min(xs) - 0.3, sx[n] - 0.25), ty - 0.25,
+                  max(max(xs) + 0.3, sx[n] + 0.25), ty + 0.25)
         self.top = yt
         return list(tracks.items()) + [(self.ring, ty) for ty in shields]
 

@@ -19,7 +19,13 @@ Two leaf cells, each one GDS file with its ports labelled on Metal3 in its top c
   250 fF: C_int2 four a side, C_s2 two a side, common-centroid; DAC2's 7.69u unit a side in the
   middle column), bottom plates on the driven side (x2, the sampled x1, the references); below
   it the switches' PMOS and NMOS rows (each side's devices mirrored about the row's centre, the
-  reset inverter on the axis) and the bottom-plate resistors as rhigh meanders.
+  reset inverter on the axis) and the bottom-plate resistors as rhigh meanders. The array
+  stands over the cell's spines (their Metal3 under its ring and last column), so that the cell
+  is as wide as the array.
+
+Both cells draw their channel tracks and spines at 0.6 um and their rows' devices closer than the
+shared module's defaults, and int2 puts them 1.5 um apart: the architecture's area budget for
+INT2 (section 9.1; docs/design-notes/int2-layout.md).
 
 The wiring of each cell is written out below, device by device, with the schematic's net names,
 on the shared primitives of layout/draw.py. Dimensions in um.
@@ -35,9 +41,19 @@ from draw import Cell, CapArray, alt, dev_mos, dev_tap, snap, spacer, stack, tg_
 OTA2_PORTS = ["inp", "inn", "outp", "outn", "vcmo", "ib", "cms", "cmi", "vdd", "vss"]
 
 
+def pad(dev, d):
+    """A device with d of empty place on either side (its width in the row 2 d more)."""
+    def f(c, x):
+        w, h, pins = dev(c, x + d)
+        return w + 2 * d, h, pins
+    return f
+
+
 def build_ota2(ly):
     """ota2 (cells/ota2.spice)."""
     c = Cell(ly, "ota2")
+    # channel tracks and spines at 0.6 um (0.3 wide, 0.3 apart: Metal2 and Metal3 keep 0.21)
+    c.track, c.spine = 0.6, 0.6
     # PMOS in one n-well on vdd, L = 1u, 2u fingers: M5 (6) and M3 (2) on the left, M4 and M6
     # mirrored on the right, the CMFB diodes MC3 (g3) and MC4 (dc2) on the axis with a tap
     nt = dev_tap("n", "vdd", 2.0)
@@ -68,14 +84,15 @@ def build_ota2(ly):
            dev_mos("n", 2.0, 2.0, 2, alt("vss", "ctail", 2), "ib"),
            dev_mos("n", 2.0, 2.0, 4, alt("vss", "ib", 4), "ib"), pt,
            dev_mos("n", 2.0, 2.0, 6, alt("vss", "outn", 6), "ib"), pt],
-          order=["outp", "tail", "ctail", "vss", "ib", "outn"])
+          order=["outp", "tail", "ctail", "vss", "ib", "outn"], gap=0.4)
     # resistors in one row, mirror-symmetric: the nulling resistors (rppd 27u, each two bars of
     # 13.5u) at the ends, the CMFB sense resistors (rhigh 676u, each a meander of 40 bars of
-    # 16.9u: outp-cms and cms-outn) between them
-    c.row([stack("rppd", 0.5, 13.5, 2, "outp", "zca"),
-           stack("rhigh", 0.5, 16.9, 40, "outp", "cms"),
-           stack("rhigh", 0.5, 16.9, 40, "cms", "outn"),
-           stack("rppd", 0.5, 13.5, 2, "zcb", "outn")], gap=2.0)
+    # 16.9u: outp-cms and cms-outn) between them; bars at 0.7 um (poly 0.2 apart, over 0.18;
+    # their Metal1 end pads 0.24 apart): the row no wider than the NMOS row above it
+    c.row([stack("rppd", 0.5, 13.5, 2, "outp", "zca", pitch=0.7),
+           stack("rhigh", 0.5, 16.9, 40, "outp", "cms", pitch=0.7),
+           stack("rhigh", 0.5, 16.9, 40, "cms", "outn", pitch=0.7),
+           stack("rppd", 0.5, 13.5, 2, "zcb", "outn", pitch=0.7)], gap=2.0)
     # caps in one row, mirror-symmetric: sense cap XCSA (outp/cms), Miller XCCA (o1n/zca) |
     # Miller XCCB (o1p/zcb), sense cap XCSB (outn/cms); 2 um between MIM edges
     c.cap("outp", "cms", 8.1, 0.0, 0.0)
@@ -93,6 +110,8 @@ class Array2(CapArray):
     to a cell whose area is budgeted; at 3 um the kit's PCell sets a dummy's TopMetal1 0.24 um
     in from its MIM edge, 0.01 um short of the inner dummies' TopMetal1 tabs: DRC TM1.b)."""
     RING = 4.0
+    OUT = 2.0          # a dummy's TopMetal1 ends 0.37 um inside the ring's Metal5 (3 um: 1.37)
+    PITCH = 0.9        # channel tracks 0.4 um apart (1.2 um: the array 4.5 um higher)
 
 
 INT2NET_PORTS = ("x1p x1n sump sumn x2p x2n vrefp vrefn vcmo ea eab eb ebb phi1 phi1b phi1d "
@@ -102,6 +121,10 @@ INT2NET_PORTS = ("x1p x1n sump sumn x2p x2n vrefp vrefn vcmo ea eab eb ebb phi1 
 def build_int2net(ly):
     """int2net (cells/int2.spice)."""
     c = Cell(ly, "int2net")
+    # channel tracks and spines at 0.6 um, as ota2's; the array over the spines' Metal3 (only
+    # the array's own nets' spines reach up under it, to their channel tracks; the clocks' spines
+    # end in the gate channel below the array)
+    c.track, c.spine, c.array_over_spines = 0.6, 0.6, True
     # the switches in one row: their PMOS in one n-well on vdd (side a, the reset inverter's
     # PMOS between two taps on the PMOS half's axis, side b mirrored), then their NMOS in the
     # same order, then the bottom-plate resistors: C_s2's (18.5u: two bars of 9.25u) and
@@ -124,15 +147,24 @@ def build_int2net(ly):
           tg_n("tsb", "vcmo", "phi1"), tg_n("tsb", "sumn", "phi2"),
           tg_n("trb", "sumn", "phi2"), tg_n("trb", "vcmo", "phi1"),
           tg_n("brbs", "vrefn", "ea"), tg_n("sumn", "vcmo", "rst"), tg_n("sumn", "x2p", "rst")]
-    pmos = [nt] + pa + [nt, dev_mos("p", 1.0, 0.13, 1, ["vdd", "rstb"], "rst"), nt] + pb[::-1] + [nt]
+    # the row 0.3 um between devices; the PMOS 0.1 um more (their pSD 0.34 apart, over pSD.b's
+    # 0.31), the inverter's PMOS 0.3 um more (the taps either side: their nBuLay 1.53 apart, over
+    # NBL.b's 1.5)
+    pa, pb = [pad(d, 0.05) for d in pa], [pad(d, 0.05) for d in pb]
+    pmos = [nt] + pa + [nt, pad(dev_mos("p", 1.0, 0.13, 1, ["vdd", "rstb"], "rst"), 0.15), nt] + \
+        pb[::-1] + [nt]
     nmos = [pt] + na + [pt, dev_mos("n", 0.5, 0.13, 1, ["vss", "rstb"], "rst"), pt] + nb[::-1] + [pt]
-    # (1.2 um between the meanders: their SalBlock 0.8 um apart, over Sal.b's 0.42)
-    res = [stack("rhigh", 0.5, 9.25, 2, "bsas", "bsa"), spacer(0.4),
-           stack("rhigh", 0.5, 7.35, 10, "bras", "bra"), spacer(0.4),
-           stack("rhigh", 0.5, 7.35, 10, "brb", "brbs"), spacer(0.4),
-           stack("rhigh", 0.5, 9.25, 2, "bsb2", "bsbs")]
+    # the resistors' bars at 0.7 um as ota2's; 1.2 um between the meanders (their SalBlock 0.8
+    # um apart, over Sal.b's 0.42); 2.0 um between the n-well's last tap and the first ptap (the
+    # n-well drawn 0.7 um beyond its tap), 1.6 um between the last ptap and the first meander
+    G = 0.3
+    res = [stack("rhigh", 0.5, 9.25, 2, "bsas", "bsa", pitch=0.7), spacer(1.2 - 2 * G),
+           stack("rhigh", 0.5, 7.35, 10, "bras", "bra", pitch=0.7), spacer(1.2 - 2 * G),
+           stack("rhigh", 0.5, 7.35, 10, "brb", "brbs", pitch=0.7), spacer(1.2 - 2 * G),
+           stack("rhigh", 0.5, 9.25, 2, "bsb2", "bsbs", pitch=0.7)]
     n = len(pmos)
-    c.row(pmos + [spacer(2.6)] + nmos + [spacer(1.2)] + res, well=[(0, n - 1)],
+    c.row(pmos + [spacer(2.0 - 2 * G)] + nmos + [spacer(1.6 - 2 * G)] + res, well=[(0, n - 1)],
+          gap=G,
           order=["x1n", "x1p", "bsas", "bsbs", "bsa", "bsb2", "tsa", "tsb", "sump", "sumn",
                  "tra", "trb", "x2n", "x2p", "bras", "brbs", "bra", "brb", "rstb", "vrefp",
                  "vrefn", "vdd", "vss", "vcmo"],
@@ -174,7 +206,7 @@ INT2_PORTS = ("x1p x1n x2p x2n vrefp vrefn vcmo ib2 ea eab eb ebb phi1 phi1b phi
 # OTA2 alone) last
 RUNS = ["vdd", "x2n", "x2p", "vcmo", "sump", "sumn", "vss", "cms2"]
 WIDE = {"vdd": 1.0, "vss": 1.0}          # Metal4 width; the others 0.3
-GAPX = 3.0                              # between the cells
+GAPX = 1.5                              # between the cells
 
 
 def build_int2(ly, cells):
