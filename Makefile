@@ -1,15 +1,29 @@
 # Stiloop: build, benches and tests. `make test` is what CI runs (after .ci/run's installs).
-PYTHON ?= python3
+# Every Python step runs in a virtual environment under build/ (`make setup` makes it with the
+# first python3 on PATH and installs requirements.txt into it), so that pip never installs into
+# a system Python that refuses it (PEP 668, "externally-managed-environment").
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+# The venv's bin first on PATH for every recipe: the bench commands of signoff/*.toml
+# (`python3 benches/loop.py ...`, `python3 tb/run.py`, `python3 flow/run.py`) are run by signoff
+# from this environment, so under `make signoff`, `make test`, `make sim` etc. their python3 is
+# the venv's, with the packages of requirements.txt (klayout.db, cocotb) importable.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt_1p20V_27C
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test pytest gds extracted cost offset-model wireloads int1-drc layout-png signoff pending demo sim clean \
-	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement
+	blocks records restart-check crossings mc comp-mc ctrl ctrl-lint flow cal plots agreement \
+	cal-sweep
 
 all: test
 
-# Python packages that the benches, tests and plots import
-setup:
+# Python packages that the benches, tests and plots import, in build/venv (made only if absent;
+# the venv module is Debian's package python3-venv, which .ci/run installs when it is missing)
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+
+setup: $(VENV)/bin/python
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # the Python packages, the measurement code's tests, INT1's layout, then the whole sign-off on
@@ -19,12 +33,15 @@ test: setup pytest gds extracted signoff offset-model
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1), and INT2's (ota2,
-# int2net): build/gds/*.gds from layout/int1.py and layout/int2.py (klayout.db and the kit's
-# PCells); signoff/int1.toml and signoff/int2.toml sign them off, and signoff/stiloop.toml
-# simulates the leaf cells' extracted netlists
+# INT1's drawn leaf cells (ota1, int1sc, trim) and its top cell (int1), INT2's (ota2, int2net,
+# top cell int2) and the comparator (comp): build/gds/*.gds from layout/int1.py, layout/int2.py
+# and layout/comp.py (klayout.db and the kit's PCells); signoff/int1.toml, signoff/int2.toml and
+# signoff/comp.toml sign them off, and signoff/stiloop.toml simulates the leaf cells' extracted
+# netlists
 gds:
-	$(PYTHON) layout/int1.py build/gds && $(PYTHON) layout/int2.py build/gds
+	$(PYTHON) layout/int1.py build/gds
+	$(PYTHON) layout/int2.py build/gds
+	$(PYTHON) layout/comp.py build/gds
 
 # The drawn cells' netlists for the benches: signoff extract (on layout/extract.toml, which lists
 # them without the extracted key) writes each one as Magic extracts it (build/extracted: every
@@ -33,7 +50,7 @@ gds:
 # configurations simulate build/merged (their cells' extracted key), which matches the schematic
 # and keeps all of Magic's capacitance at about half the transistors (OTA1: 90 extracted, 43
 # merged; docs/design-notes/benches.md, section 11)
-DRAWN := ota1 int1sc trim int1 ota2 int2net int2
+DRAWN := ota1 int1sc trim int1 ota2 int2net int2 comp
 extracted: gds
 	signoff extract layout/extract.toml $(DRAWN)
 	@set -e; for c in $(DRAWN); do \
@@ -75,6 +92,19 @@ flow:
 signoff: pending gds extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+# the whole circuit's cost per simulated cycle before a drawn block's extraction enters CI
+# (benches/cost.toml, outside CI): 40 cycles of the offset's stimulus at tt_1p20V_27C, once with
+# every drawn leaf cell extracted and once with INT2's and the comparator's cells from their
+# schematics, side by side (one core each)
+COST_SCH := -D ota2_gds= -D ota2_net= -D int2net_gds= -D int2net_net= -D comp_gds= -D comp_net=
+cost: extracted
+	rm -rf build/cost
+	signoff sim benches/cost.toml cost --corner tt_1p20V_27C --out build/cost/drawn & a=$$!; \
+	signoff sim benches/cost.toml cost --corner tt_1p20V_27C $(COST_SCH) --out build/cost/int1 & b=$$!; \
+	wait $$a; ra=$$?; wait $$b; rb=$$?; test $$ra = 0 && test $$rb = 0
+	@for d in drawn int1; do printf '%s: ' $$d; \
+		grep -h '^cpu_s_per_cycle' build/cost/$$d/spec/cost/tt_1p20V_27C/command.log; done
+
 # design review N2: the model's own offset (the calibration bench's block runs, each corner and
 # sample) against the offset bench's reading of the same part, from the sign-off run of
 # signoff/stiloop.toml that made both (benches share no results); INT1 is expanded first in every
@@ -104,6 +134,17 @@ sim: gds extracted
 # samples (signoff's cal bench; build/cal_CORNER)
 cal: gds extracted
 	signoff sim signoff/stiloop.toml cal --corner $(CORNER) --out build/cal_$(CORNER)
+
+# design review N6 (outside CI): the power-up search on the model with the dark current swept from
+# -14 to +15 nA in 0.05 nA steps, at the four corners (block runs at each, no mismatch; two at
+# a time; configuration benches/calsweep.toml); prints each corner's worst residual and where,
+# beside the search before N6 on the same parameters
+CAL_CORNERS := tt_1p20V_27C,ss_1p08V_85C,ss_1p08V_m40C,ff_1p32V_m40C
+cal-sweep: gds
+	rm -rf build/cal_sweep
+	signoff sim benches/calsweep.toml cal_sweep --corner $(CAL_CORNERS) -j 2 --out build/cal_sweep; \
+	s=$$?; for d in build/cal_sweep/spec/cal_sweep/*; do echo "== $$(basename $$d)"; \
+		grep -E '^(sweep|plain|table_best)_' $$d/command.log; done; exit $$s
 
 # the datasheet's spectrum (the sndr bench at SNDR_CORNER, the row's worst corner in the last CI
 # run) and calibration trace (the cal bench, sample 1 at CORNER) in docs/plots (committed), from

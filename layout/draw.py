@@ -7,9 +7,11 @@ channel above it and a source/drain channel below it (Metal2 tracks, Metal1 stub
 leaves its channel runs on a Metal3 spine at the cell's right-hand side, and the ports are
 labelled on their spines. MIM capacitors stand above the rows, one at a time (Cell.cap) or in a
 two-row common-centroid array with a dummy ring (CapArray), and reach the spines through Metal4
-tracks. A block may set a cell's track and spine pitch tighter, and stand its array over its
-spines (array_over_spines) instead of beside them. Helpers: via stacks, labels, single-finger device rows in a given pattern (units), the
-stripe nets of a multi-finger device (alt), and write(). Dimensions in um; the kit's 5 nm grid.
+tracks. A block may set a cell's track and spine pitch tighter (Cell's track, spine), stand a
+spine inside the rows (build's inner) and its array over its spines instead of beside them
+(Cell's array_over_spines). Helpers: via stacks, labels, single-finger device rows in a given
+pattern (units), the stripe nets of a multi-finger device (alt), and write(). Dimensions in um;
+the kit's 5 nm grid.
 """
 import atexit
 import os
@@ -58,7 +60,12 @@ def snap(v):
 class Cell:
     """One drawn cell: rows of devices with their channels, spines, caps and port labels."""
 
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, track=TRACK, spine=SPINE, array_over_spines=False):
+        self.track = track          # this cell's channel track pitch (a small cell: 0.55 fits)
+        self.spine = spine          # and its spine pitch
+        # the array's right edge at the last spine, its Metal4 and MIMs over the spines' Metal3
+        # (not beside them)
+        self.array_over_spines = array_over_spines
         self.ly = layout
         self.c = layout.create_cell(name)
         self.name = name
@@ -66,10 +73,6 @@ class Cell:
         self.caps = []
         self.ports = []
         self.array = None
-        self.track = TRACK          # channel track pitch, spine pitch: a block may set them
-        self.spine = SPINE          # tighter (Metal2/Metal3 0.3 wide at 0.6 still keep 0.3 apart)
-        self.array_over_spines = False  # the array's right edge at the last spine, its Metal4
-                                        # and MIMs over the spines' Metal3 (not beside them)
 
     # ---- primitives ----
     def box(self, layer, x1, y1, x2, y2):
@@ -157,10 +160,11 @@ class Cell:
         self.caps.append((top, bot, w, x, y))
 
     # ---- build ----
-    def build(self, ports, last=()):
+    def build(self, ports, last=(), inner=None):
         """Places the rows from the top down, their channels, spines, caps and labels. last: the
         spines to stand at the right-hand end in this order, None an empty place (a net that
-        must stay apart from its neighbours)."""
+        must stay apart from its neighbours). inner: net -> distance left of the rows' right
+        end at which that net's spine stands instead (a net that enters on a block's axis)."""
         ly = self.ly
         placed = []
         ytop = 0.0
@@ -219,7 +223,10 @@ class Cell:
             sys.exit(f"{_ME}: {self.name}: ports {missing} are on no device")
         spined = [n for n in spined if n not in last] + [n for n in last if n is None or
                                                           n in spined]
-        sx = {n: xmax + 2.0 + k * self.spine for k, n in enumerate(spined) if n is not None}
+        inner = inner or {}
+        right = [n for n in spined if n not in inner]
+        sx = {n: xmax + 2.0 + k * self.spine for k, n in enumerate(right) if n is not None}
+        sx.update({n: xmax - d for n, d in inner.items() if n in spined})
         spined = [n for n in spined if n is not None]
         span = {n: [] for n in spined}
         for sub, up, dn, gt, dt, ybase, hmax, wdt, well in layout_rows:
@@ -236,7 +243,7 @@ class Cell:
                     xs = [xo + p[1] for p in pins if p[0] == n]
                     x1, x2 = min(xs) - 0.2, max(xs) + 0.2
                     if n in sx:
-                        x2 = sx[n] + 0.2
+                        x1, x2 = min(x1, sx[n] - 0.2), max(x2, sx[n] + 0.2)
                         self.via(sx[n], ty, "M2", "M3")
                         span[n].append(ty)
                     self.box("M2", x1, ty - 0.15, x2, ty + 0.15)

@@ -51,9 +51,8 @@ def pad(dev, d):
 
 def build_ota2(ly):
     """ota2 (cells/ota2.spice)."""
-    c = Cell(ly, "ota2")
     # channel tracks and spines at 0.6 um (0.3 wide, 0.3 apart: Metal2 and Metal3 keep 0.21)
-    c.track, c.spine = 0.6, 0.6
+    c = Cell(ly, "ota2", track=0.6, spine=0.6)
     # PMOS in one n-well on vdd, L = 1u, 2u fingers: M5 (6) and M3 (2) on the left, M4 and M6
     # mirrored on the right, the CMFB diodes MC3 (g3) and MC4 (dc2) on the axis with a tap
     nt = dev_tap("n", "vdd", 2.0)
@@ -120,11 +119,10 @@ INT2NET_PORTS = ("x1p x1n sump sumn x2p x2n vrefp vrefn vcmo ea eab eb ebb phi1 
 
 def build_int2net(ly):
     """int2net (cells/int2.spice)."""
-    c = Cell(ly, "int2net")
     # channel tracks and spines at 0.6 um, as ota2's; the array over the spines' Metal3 (only
     # the array's own nets' spines reach up under it, to their channel tracks; the clocks' spines
     # end in the gate channel below the array)
-    c.track, c.spine, c.array_over_spines = 0.6, 0.6, True
+    c = Cell(ly, "int2net", track=0.6, spine=0.6, array_over_spines=True)
     # the switches in one row: their PMOS in one n-well on vdd (side a, the reset inverter's
     # PMOS between two taps on the PMOS half's axis, side b mirrored), then their NMOS in the
     # same order, then the bottom-plate resistors: C_s2's (18.5u: two bars of 9.25u) and
