@@ -75,7 +75,7 @@ XR2A vrefn eb bras vss sg13_lv_nmos w=1u l=0.13u ng=1
 XR1B vrefn ea brbs vss sg13_lv_nmos w=1u l=0.13u ng=1
 XR2B vrefp ebb brbs vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * DAC2's bottom-plate resistors: rhigh 0.5u x 73.5u (147 squares, 208-347 kOhm over the corners,
-* 238 kOhm at typical; drawn as six bars of 12.25u in series): 90 fF x 238 kOhm = 21 ns. At phi2d
+* 238 kOhm at typical; drawn as ten bars of 7.3u in series): 90 fF x 238 kOhm = 21 ns. At phi2d
 * one side's plate rises to vrefp through
 * a PMOS switch and the other's falls to vrefn through an NMOS one; at unequal speeds the two put
 * a common-mode charge on the summing nodes that reached x2 as a glitch of up to 37 mV

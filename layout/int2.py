@@ -85,13 +85,16 @@ def build_ota2(ly):
            dev_mos("n", 2.0, 2.0, 6, alt("vss", "outn", 6), "ib"), pt],
           order=["outp", "tail", "ctail", "vss", "ib", "outn"], gap=0.4)
     # resistors in one row, mirror-symmetric: the nulling resistors (rppd 27u, each two bars of
-    # 13.5u) at the ends, the CMFB sense resistors (rhigh 676u, each a meander of 40 bars of
+    # 13.43u) at the ends, the CMFB sense resistors (rhigh 676u, each a meander of 40 bars of
     # 16.9u: outp-cms and cms-outn) between them; bars at 0.7 um (poly 0.2 apart, over 0.18;
-    # their Metal1 end pads 0.24 apart): the row no wider than the NMOS row above it
-    c.row([stack("rppd", 0.5, 13.5, 2, "outp", "zca", pitch=0.7),
+    # their Metal1 end pads 0.24 apart): the row no wider than the NMOS row above it. The
+    # nulling bars 13.43u, not 13.5u: the joint's two extra heads count as 0.27u of rppd body,
+    # so the meander is 27.13u of resistance (+0.5%) on 26.86u of bars (-0.5%); at 13.5u it was
+    # 27.27u (+1.0%), beyond the extraction's 1% of the schematic
+    c.row([stack("rppd", 0.5, 13.43, 2, "outp", "zca", pitch=0.7),
            stack("rhigh", 0.5, 16.9, 40, "outp", "cms", pitch=0.7),
            stack("rhigh", 0.5, 16.9, 40, "cms", "outn", pitch=0.7),
-           stack("rppd", 0.5, 13.5, 2, "zcb", "outn", pitch=0.7)], gap=2.0)
+           stack("rppd", 0.5, 13.43, 2, "zcb", "outn", pitch=0.7)], gap=2.0)
     # caps in one row, mirror-symmetric: sense cap XCSA (outp/cms), Miller XCCA (o1n/zca) |
     # Miller XCCB (o1p/zcb), sense cap XCSB (outn/cms); 2 um between MIM edges
     c.cap("outp", "cms", 8.1, 0.0, 0.0)
@@ -126,7 +129,7 @@ def build_int2net(ly):
     # the switches in one row: their PMOS in one n-well on vdd (side a, the reset inverter's
     # PMOS between two taps on the PMOS half's axis, side b mirrored), then their NMOS in the
     # same order, then the bottom-plate resistors: C_s2's (18.5u: two bars of 9.25u) and
-    # DAC2's (73.5u: ten bars of 7.35u), side a then side b mirrored
+    # DAC2's (73.5u: ten bars of 7.3u), side a then side b mirrored
     nt = dev_tap("n", "vdd", 3.0)
     pa = [tg_p("x1n", "bsas", "phi1db"), tg_p("vcmo", "bsas", "phi2db"),
           tg_p("vcmo", "tsa", "phi1b"), tg_p("sump", "tsa", "phi2b"),
@@ -154,11 +157,14 @@ def build_int2net(ly):
     nmos = [pt] + na + [pt, dev_mos("n", 0.5, 0.13, 1, ["vss", "rstb"], "rst"), pt] + nb[::-1] + [pt]
     # the resistors' bars at 0.7 um as ota2's; 1.2 um between the meanders (their SalBlock 0.8
     # um apart, over Sal.b's 0.42); 2.0 um between the n-well's last tap and the first ptap (the
-    # n-well drawn 0.7 um beyond its tap), 1.6 um between the last ptap and the first meander
+    # n-well drawn 0.7 um beyond its tap), 1.6 um between the last ptap and the first meander.
+    # DAC2's bars 7.3u, not 7.35u: its nine joints' extra heads count as 0.97u of rhigh body, so
+    # the meander is 73.97u of resistance (+0.6%) on 73.0u of bars (-0.7%); at 7.35u it was
+    # 74.47u (+1.3%), beyond the extraction's 1% of the schematic
     G = 0.3
     res = [stack("rhigh", 0.5, 9.25, 2, "bsas", "bsa", pitch=0.7), spacer(1.2 - 2 * G),
-           stack("rhigh", 0.5, 7.35, 10, "bras", "bra", pitch=0.7), spacer(1.2 - 2 * G),
-           stack("rhigh", 0.5, 7.35, 10, "brb", "brbs", pitch=0.7), spacer(1.2 - 2 * G),
+           stack("rhigh", 0.5, 7.3, 10, "bras", "bra", pitch=0.7), spacer(1.2 - 2 * G),
+           stack("rhigh", 0.5, 7.3, 10, "brb", "brbs", pitch=0.7), spacer(1.2 - 2 * G),
            stack("rhigh", 0.5, 9.25, 2, "bsb2", "bsbs", pitch=0.7)]
     n = len(pmos)
     c.row(pmos + [spacer(2.0 - 2 * G)] + nmos + [spacer(1.6 - 2 * G)] + res, well=[(0, n - 1)],
