@@ -120,11 +120,14 @@ Cqeabb qeabb 0 15f
 Cqebb qebb 0 15f
 Cqebbb qebbb 0 15f
 
-* an aid to the operating point: 1 TOhm from every node to ground (at most 1 pA a node). At
-* ss_1p08V_m40C, with the comparators and the 14 kOhm nulling resistors, Newton and its
-* steppings failed and ngspice's transient start left the op command in the all-off state
-* (outputs at 0.33 V; the ac's own operating point was right); with it, Newton converges there
-.option rshunt=1e12
+* an aid to the operating point: 100 GOhm from every node to ground (at most 10 pA a node, a
+* thousandth of the 10 MOhm shunts' current below). At ss_1p08V_m40C, with the comparators and
+* the 14 kOhm nulling resistors, Newton and its steppings failed and ngspice's transient start
+* left the op command in the all-off state (outputs at 0.33 V, the OTA inputs apart from the
+* summing nodes across the 1 GH inductors, which that start does not charge; the ac's own
+* operating point was right); 1 TOhm fixed it on the first drawn INT2, 100 GOhm on the compacted
+* one (docs/design-notes/int2-layout.md, Failures)
+.option rshunt=1e11
 * a start for the operating point: every loop node at the common mode (Newton alone may miss it)
 .nodeset v(sumpa)={vdd/2} v(sumna)={vdd/2} v(ipa)={vdd/2} v(ina)={vdd/2} v(x2pa)={vdd/2} v(x2na)={vdd/2}
 .nodeset v(sumpb)={vdd/2} v(sumnb)={vdd/2} v(x2pb)={vdd/2} v(x2nb)={vdd/2} v(cmsb)={vdd/2} v(cmib)={vdd/2}
