@@ -5,7 +5,8 @@ shared drawing module (layout/draw.py) and the kit's PCells (nmos, pmos, cmim, r
 ptap1, ntap1):
 
     make gds                    # layout/int1.py, then layout/int2.py build/gds: ota2, int2net, int2
-    signoff run signoff/int2.toml
+    make extracted              # the extractions with fingers and meander bars merged (build/merged)
+    signoff run signoff/int2.toml -j 2
     make wireloads              # int1's and int2's wire loads from their extractions
 
 | cell | contents (schematic) |
@@ -27,8 +28,8 @@ sinks M7 and M8 at the ends of their row with the tail, the error amplifier's ta
 diode between them, then the resistors. The input pair is four single 4u x 2u fingers a side in
 ABBAABBA about a centre tap (both centroids on it), with a shorted dummy at each end. The 2 MOhm
 CMFB sense resistors (676u of rhigh each) are meanders of 40 bars of 16.9u, and the Miller
-nulling resistors are two bars of 13.5u (layout/draw.py, `stack`). A 676u resistor drawn as one
-straight bar in a row would be some 680u long.
+nulling resistors are two bars of 13.43u (layout/draw.py, `stack`; 13.43u, not 13.5u: Failures,
+5). A 676u resistor drawn as one straight bar in a row would be some 680u long.
 
 **int2net.** C_int2 and C_s2 are now 250 fF units (12.86u square): C_int2 has four a side and
 C_s2 two. They share one two-row array with DAC2 and a ring of 4 um dummies. Columns from the left,
@@ -52,11 +53,27 @@ nodes and x2 at the far right. The switches are the unit cells' devices written 
 NMOS 1u, PMOS 3u; psw 3u; nsw 1u; inv 1u/0.5u). LVS refuses a drawn cell whose schematic places
 the unit cells, with their estimated wire loads (INT1 layout note, "Failures", 1).
 
-**int2.** int2net stands at the left and ota2, mirrored, 3 um to its right, as high as puts its
-top at int2net's. Each net of both cells is one straight Metal4 run over both cells' rows, below
+**int2.** int2net stands at the left and ota2, mirrored, 1.5 um to its right, as high as puts
+its top at int2net's. Each net of both cells is one straight Metal4 run over both cells' rows, below
 every Metal4 of either cell, with a Via3 onto each spine: vdd, x2n, x2p, vcmo, sump, sumn, vss,
 and cms2 (OTA2's CM sense joined onto its error amplifier). Every port of int2 is labelled in
 the top cell.
+
+**Compaction to the area budget** (architecture section 9.1: INT2 at most 0.02 mm^2; the first
+drawn INT2 was 26,803 um^2, Failures, 4). Both cells draw their channel tracks and spines at
+0.6 um (Metal2 and Metal3 0.3 wide and 0.3 apart, over the 0.21 minimum) against the shared
+module's 0.7 and 0.8 um. int2net's array stands over its spines (`array_over_spines`): its right
+edge at the last spine, its Metal4 and MIMs over the spines' Metal3, so that the cell is as wide
+as the array; only the array's own nets' spines reach up under it. INT2's array (Array2) has
+its channel's Metal4 tracks at 0.9 um (1.2 um in the shared module; 4.5 um less height) and its
+ring's Metal5 2 um beyond its dummies (3 um). The switch row's devices stand 0.3 um apart (the
+PMOS 0.1 um more for pSD.b, the reset inverter's PMOS 0.3 um more for NBL.b), the NMOS sinks'
+row 0.4 um, and every meander's bars are at 0.7 um (poly 0.2 um apart). layout/draw.py's Cell
+takes the track and spine pitch and `array_over_spines` as arguments, with the defaults that
+int1's cells and the comparator use; on the merge with the comparator's branch, the GDS of
+ota1, int1sc, trim, int1 and comp were built from both versions of draw.py and their XOR (every
+layer and every label) is empty. Area (CELL.area_um2): ota2 7,776, int2net 11,373, int2 19,393
+um^2 (Sign-off figures).
 
 **Schematic changes that the layout made** (sizes otherwise as signed off):
 - ota2 takes `cms` and `cmi` as two ports, and int2 joins them (`cms2`), in the way INT1 joins
@@ -160,7 +177,8 @@ and that corner is among the four above.
    which signs off INT2 alone, does not. Fix: pm2 and int2_step include the comparator's,
    dacdrv's and the unit gates' files. Under stiloop.toml, which lists them, the figures are the
    same (pm2 at typical above).
-4. **Area over budget: 26,803 um^2 for 20,000 (not fixed).** Cause: the drawing style spends
+4. **Area over budget: 26,803 um^2 for 20,000 (fixed by the compaction above: 19,393 um^2).**
+   Cause: the drawing style spends
    area beside the devices. int2net has 33 Metal3 spines for its ports and plate nets (0.8 um
    pitch: 26 um across its 109 um height, about 2,900 um^2). ota2 has 18 (about 1,450 um^2). The array's channel takes 15 tracks of 1.2 um, and its ring 9.6 um on each side. The
    1.35 mm of CMFB sense rhigh is a 76 x 18 um meander row. Side by side, the two cells leave
@@ -169,16 +187,48 @@ and that corner is among the four above.
    um^2 (reverted). What would fix it, not done for lack of time: an array of C_int2 and C_s2 in
    three rows with DAC2 units in the ring's corners, ports labelled on their channel tracks
    instead of spines (a draw.py change every block would share), and OTA2's sense resistors
-   under its Miller caps.
+   under its Miller caps. Fix, as drawn: "Compaction to the area budget" above; none of those
+   three was needed. `signoff run signoff/int2.toml -j 2`: area_int2 met at 19,393 um^2, its
+   pending row removed.
+5. **The extraction was not the schematic's: the meanders 1.0-1.3% long** (pex, on the first
+   run of the compacted cells after the merge of main: "XRRA is rhigh W=0.5 L=73.5 in the
+   schematic and W=0.5 L=74.474 in the layout", the same for XRRB, and XRZA/XRZB rppd 27.273u
+   for 27u). Cause: layout/merge_fingers.py (from main, after INT2's first sign-off) now joins
+   a meander's bars into one device, and adds for each joint the body length whose resistance
+   equals the two heads that the joint keeps (the kit's resistor model: rhigh 0.108u, rppd
+   0.273u a joint). DAC2's ten bars of 7.35u were 74.47u of resistance (+1.3%), the nulling
+   resistors' two bars of 13.5u 27.27u (+1.0%), beyond the 1% that the extraction is allowed;
+   the sense resistors (+0.6%) and C_s2's (+0.6%) were within it. LVS, which sums the bars
+   without their heads, matched. Fix: DAC2's bars 7.3u (73.0u of bars, -0.7% for LVS; 73.97u of
+   resistance, +0.6%) and the nulling bars 13.43u (26.86u, -0.5%; 27.13u, +0.5%), halfway
+   between the two readings. Neither cell grew. `signoff run signoff/int2.toml --only
+   drc,lvs,pex,spec -j 2`: DRC zero, LVS and pex match.
+6. **pm2's operating point at ss_1p08V_m40C in ngspice's transient start** (the same run: "an
+   operating point converged only by ngspice's transient fallback"; idd_ua 22.0 and x2 at
+   0.33 V against 28.5 uA and 0.54 V at the other extraction). Cause: on the compacted cells
+   Newton and its gmin and source steppings failed again at that corner, as they did on the
+   schematic before pm2's 1 TOhm aid (the deck's comment). The transient start does not charge
+   the 1 GH inductors that break the DM loop, so it left the OTA inputs at 0.07 V with the
+   summing nodes at 0.48 V, no DC solution. The ac's own operating point, which starts from it,
+   was right, so the phase margins were the same (101.28 / 81.53 deg then, 101.29 / 81.53 now).
+   Fix (benches/pm2.sp): the aid at 100 GOhm a node (10 pA at most, a thousandth of the 10
+   MOhm shunts' current); Newton converges at all four corners, every figure within 0.01 deg
+   and 0.01 uA of the run before. The same deck under signoff/stiloop.toml (`signoff sim
+   signoff/stiloop.toml pm2`, its own cells) converges at all four corners too: pm_ota2 92.67
+   deg and pm_ota2_cmfb 75.02 deg at worst (ff_1p32V_m40C).
 
 ## Not done
 
 - The runs of x1 to INT1 and of x2 to the comparator across the modulator's top cell are not
   drawn (architecture section 9.2). Their loads are gone with the estimates, as said above.
 - No whole-circuit bench has run on the drawn INT2, and no planted layout fault of
-  signoff/int2.toml has been written. The two planted faults of signoff/stiloop.toml that touch INT2
-  (the Miller caps a decade short and DAC2's digit slip) now patch both the schematic and
-  layout/int2.py, with `build = "make gds"`. Applied to a copy, the first gave pm_ota2 6.29 and
-  5.96 deg at ss_1p08V_m40C and ff_1p32V_m40C (`signoff sim signoff/stiloop.toml pm2`, OTA2
-  extracted). The second was only checked to apply and build: it is caught by the sndr row, a
-  whole-circuit bench.
+  signoff/int2.toml has been written: `signoff run signoff/int2.toml --only lvs,faults -j 2`
+  reads "no [[fault]] is listed for this run". The two planted faults of signoff/stiloop.toml
+  that touch INT2 (the Miller caps a decade short and DAC2's digit slip) patch both the
+  schematic and layout/int2.py, with `build = "make gds"`; both are re-cut on the compacted
+  layout/int2.py's lines and apply without offset. Applied to a scratch copy of the compacted
+  cells (make gds, make extracted), the first gave pm_ota2 7.13 and 6.61 deg at ss_1p08V_m40C
+  and ff_1p32V_m40C (`signoff sim signoff/stiloop.toml pm2 --corner ...`, OTA2 and int2net
+  extracted, pm2's 1 TOhm aid), below its 55. The second was only checked to apply and build
+  (int2net 11,174 um^2 with its 5.69u DAC2 units): it is caught by the sndr row, a
+  whole-circuit bench, which was not run.
