@@ -235,7 +235,8 @@ restart-check:
 	signoff sim benches/blocks.toml restart --corner tt_1p20V_27C
 
 # the specification's crossing runs, once, outside CI: each block's shortest bench at slow and
-# cold (high supply), fast and hot (low supply), and passives against transistors
+# cold (high supply), fast and hot (low supply), and passives against transistors (INT2's cells
+# extracted)
 CROSSINGS := ss_1p32V_m40C,ff_1p08V_85C,ss_1p08V_85C_bcs,ff_1p32V_m40C_wcs
-crossings:
-	signoff sim benches/crossings.toml tgate_char comp_char clkgen_char pm1 noise int1_packet pm2 int2_step --corner $(CROSSINGS) -j 2
+crossings: extracted
+	signoff sim benches/crossings.toml tgate_char comp_char clkgen_char pm1 noise int1_packet pm2 int2_step int2_settle --corner $(CROSSINGS) -j 2

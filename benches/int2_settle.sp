@@ -1,11 +1,12 @@
 int2_settle: settling of INT2's bottom-plate switches (design review L8, the tgate's on-resistance)
 * INT2 (cells/int2.spice: int2net and ota2, extracted under signoff/int2.toml) clocked as in
 * benches/int2_step.sp (clocks and bs from PULSE sources through 200 Ohm with 5 ns edges; x1 from
-* sources through 1 kOhm standing in for OTA1; references through 100 Ohm; ib2 5 uA with
-* 10 MOhm; x2 loaded by the comparator and its next stage), 2 cycles of rst, then 8 cycles with
-* bs alternating and x1 = +/-0.32 V (0.16 V a side about vcmo), its sign changed every second
-* cycle. The switches of each bottom plate run at or near mid-rail (vcmo, x1 within 0.16 V of
-* it), the unit tgate's dead zone at ss_1p08V_m40C.
+* a stand-in for OTA1's output, below; references through 100 Ohm; ib2 5 uA with 10 MOhm; x2
+* loaded by the comparator and its next stage), 2 cycles of rst, then 8 cycles with bs
+* alternating and x1 = +/-0.32 V (0.16 V a side about vcmo), its sign changed at phi2d's rise
+* of every second cycle, where DAC1's packet moves it in the whole circuit. The switches of each
+* bottom plate run at or near mid-rail (vcmo, x1 within 0.16 V of it), the unit tgate's dead
+* zone at ss_1p08V_m40C.
 * Each bottom plate's error to the level its phase drives it to, in each of the 16 phases of
 * cycles 3-10: C_s2's (bsa, bsb2: x1n or x1p in phi1d, vcmo in phi2d; its charge passes the
 * top-plate switch too, so the error closes only when both switches and the bottom-plate
@@ -65,11 +66,36 @@ Rbs bss bs 200
 Vbsb bsbs 0 PULSE({vdd} 0 {3*T-8n} 5n 5n {T-5n} {2*T})
 Rbsb bsbs bsb 200
 * x1 = +/-0.32 V (0.16 V a side about vcmo, INT1's largest swing in the step runs), its sign
-* changed in mid phi2 of every second cycle from cycle 4
-Vx1p x1ps 0 PULSE({vdd/2+0.16} {vdd/2-0.16} {3.75*T} 5n 5n {2*T-5n} {4*T})
-Rx1p x1ps x1p 1k
-Vx1n x1ns 0 PULSE({vdd/2-0.16} {vdd/2+0.16} {3.75*T} 5n 5n {2*T-5n} {4*T})
-Rx1n x1ns x1n 1k
+* changed at phi2d's rise of every second cycle from cycle 4, as OTA1 moves it. Evidence: the
+* whole circuit (benches/cost.toml's cost, 40 cycles at tt_1p20V_27C, every drawn leaf cell
+* extracted; x1p/x1n and the phases read from its transient):
+* - x1 moves once a cycle, at phi2d's rise: DAC1's bottom plates (and the trim's) swap
+*   reference on ea/eb in phi2d while their top plates sit on the summing nodes (phi2). At
+*   phi1d's rise the same plates swap with their top plates on vcmi, so nothing reaches x1.
+*   The jump is 108 mV differential (54 mV a side) a packet; C_s2 then holds vcmo with its x1
+*   switch open, and samples x1 a phase later, in phi1d.
+* - its shape a side, averaged over 16 edges (ramp removed): flat for 25 ns after phi2d's rise,
+*   then 24 / 51 / 69 / 81 / 93 / 98.6% at 60 / 90 / 120 / 150 / 210 / 300 ns; within 1% at
+*   315 ns and 0.1% at 445 ns. A 30 ns edge 25 ns after phi2d's rise into a 66 ns RC fits it
+*   (1.2% rms). OTA1's slowest unity gain (2.13 MHz at ss_1p08V_85C against 2.57 at typical,
+*   pm1) makes that 80 ns: the stand-in's RC below.
+* - at phi1d's rise C_s2's plates (at vcmo) join x1 and pull each side 4-8% of its level
+*   towards vcmo within 5-60 ns; OTA1 restores it in 0.1-0.2 us. The stand-in's 6.5 pF takes
+*   the same charge share (0.5 pF into 7 pF), and its RC restores it: that move lies inside
+*   C_s2's sampling phase and counts in its settling time, as OTA1's does in the product.
+* - between the edges x1 ramps with the input current, 1.5 mV/us differential at the offset's
+*   5 nA (9 mV/us a side at the 60 nA full input). The plate follows a ramp a time constant
+*   late (at most 0.14 us): it samples x1 as it was that much before phi1d falls, a shift of
+*   the sampling instant on a continuous-time integrator's output, not a settling error. The
+*   stand-in holds x1 flat between the edges so that the 0.1% reads the settling alone.
+* Source impedance: 12 kOhm into 6.5 pF (78 ns), from PULSE sources with 30 ns edges starting
+* 25 ns after phi2d's rise (phi2d from T/2 + 25n).
+Vx1p x1ps 0 PULSE({vdd/2+0.16} {vdd/2-0.16} {3.5*T+50n} 30n 30n {2*T-30n} {4*T})
+Rx1p x1ps x1p 12k
+Cx1p x1p 0 6.5p
+Vx1n x1ns 0 PULSE({vdd/2-0.16} {vdd/2+0.16} {3.5*T+50n} 30n 30n {2*T-30n} {4*T})
+Rx1n x1ns x1n 12k
+Cx1n x1n 0 6.5p
 
 * DAC2's reference enables from the product's driver, as at the top level (cells/stiloop.spice),
 * with the enable lines' wire (15 fF each)
