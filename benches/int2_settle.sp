@@ -130,6 +130,10 @@ Cqebb qebb 0 15f
 
 .control
 save v(x1p) v(x1n) v(vcmo) v(vrefp) v(vrefn) v(xi2.xnet.bsa) v(xi2.xnet.bsb2) v(xi2.xnet.bra) v(xi2.xnet.brb)
+* the transient's own start (its first step at tran's 2 ns) failed at tt_1p20V_27C with "timestep
+* too small" on vcmo; optran reaches the point through a transient of its own with a 1 ns step
+* over 10 us, all sources held at their t = 0 values
+optran 0 0 0 1n 10u 0
 tran 2n 39.0625u 0 10n
 * uniform 2 ns samples, so that a time is an index
 linearize v(x1p) v(x1n) v(vcmo) v(vrefp) v(vrefn) v(xi2.xnet.bsa) v(xi2.xnet.bsb2) v(xi2.xnet.bra) v(xi2.xnet.brb)

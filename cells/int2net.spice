@@ -3,7 +3,8 @@
 * ota2). A leaf cell of its own, drawn (layout/int2.py, build/gds/int2net.gds; signoff/int2.toml):
 * the benches simulate its extraction, so it carries no estimated wire loads, and it writes its
 * switches and inverter out as the kit's devices with the unit cells' sizes (tgate: NMOS 1u,
-* PMOS 3u; psw 3u; nsw 1u; inv 1u/0.5u). The summing nodes are ports so that the pm2 bench can
+* PMOS 3u; psw 3u; nsw 1u; inv 1u/0.5u), but for C_s2's phi2 switches (S2, S4: three times the
+* unit tgate, below). The summing nodes are ports so that the pm2 bench can
 * break OTA2's loop in this very network.
 * Ports: x1p x1n sump sumn x2p x2n vrefp vrefn vcmo ea eab eb ebb phi1 phi1b phi1d phi1db phi2
 *        phi2b phi2d phi2db rst vdd vss (see cells/int2.spice for the phases and the figures)
@@ -28,16 +29,20 @@ XCSB1 tsb bsb2 cap_cmim w=12.86u l=12.86u
 XCSB2 tsb bsb2 cap_cmim w=12.86u l=12.86u
 * bottom plates: x1 in phi1d (0.5 pF through two unit tgates in series, 2 x 91 kOhm at worst in
 * the mid-rail dead zone at ss_1p08V_m40C (tgate_char), and the bottom-plate resistor below),
-* vcmo in phi2d; unit tgates (cells/tgate.spice: NMOS 1u, PMOS 3u), though above the 5 kOhm R_on
-* budget
+* vcmo in phi2d. S1 a unit tgate (cells/tgate.spice: NMOS 1u, PMOS 3u), above the 5 kOhm R_on
+* budget; S2 (and S4 at the top plate) three units, NMOS 3u and PMOS 3 x 3u: phi2d's path has
+* two switches in the dead zone in series, phi1d's one (S1 at x1, 0.16 V off mid-rail, and S3).
+* With unit tgates phi2d's plates settled to 0.1% in 1.264 us at ss_1p08V_m40C, past half a
+* phase (0.977 us), phi1d's in 0.76 us; with S2 and S4 three units, 0.86 us (a scratch copy of
+* int2_settle on the extraction; docs/design-notes/int2-layout.md)
 XS1An x1n phi1d bsas vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS1Ap x1n phi1db bsas vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XS1Bn x1p phi1d bsbs vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS1Bp x1p phi1db bsbs vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XS2An vcmo phi2d bsas vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS2Ap vcmo phi2db bsas vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XS2Bn vcmo phi2d bsbs vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS2Bp vcmo phi2db bsbs vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XS2An vcmo phi2d bsas vss sg13_lv_nmos w=3u l=0.13u ng=1
+XS2Ap vcmo phi2db bsas vdd sg13_lv_pmos w=9u l=0.13u ng=3
+XS2Bn vcmo phi2d bsbs vss sg13_lv_nmos w=3u l=0.13u ng=1
+XS2Bp vcmo phi2db bsbs vdd sg13_lv_pmos w=9u l=0.13u ng=3
 * bottom-plate resistors (rhigh 0.5u x 18.5u, 37 squares: 53-88 kOhm over the corners, 60 kOhm
 * at typical; drawn as two bars of 9.25u in series): the switches meet at bsas/bsbs and reach
 * the plate through them, so that C_s2
@@ -46,8 +51,9 @@ XS2Bp vcmo phi2db bsbs vdd sg13_lv_pmos w=3u l=0.13u ng=1
 * the summing nodes moved by up to 0.12 V a side from vcmo (14 mV with both; a scratch copy of
 * int2_step at ss_1p08V_m40C); beside DAC2's resistors these take INT2's common-mode glitch from
 * 6.5-9.4 to 6.5-8.3 mV (int2_step, docs/design-notes/cm-peak.md). Settling at worst
-* (ss_1p08V_m40C, both switches in the tgate's dead zone): tau = 0.5 pF x (88k + 2 x 91k) =
-* 0.14 us, 0.1% in about 0.95 us of the 1.95 us phase (0.63 us without the resistor);
+* (ss_1p08V_m40C, phi2d: S2 and S4 in the tgate's dead zone): tau = 0.5 pF x (88k + 2 x 30k) =
+* 74 ns with three-unit S2 and S4 (0.14 us with unit ones), 0.1% within half a phase at every
+* corner (int2_settle; a scratch run with this resistor halved and unit switches read 1.074 us);
 * int2_step's gain_s2 and settle_err_mv do not move with them
 XRSA bsas bsa vss rhigh w=0.5u l=18.5u
 XRSB bsbs bsb2 vss rhigh w=0.5u l=18.5u
@@ -56,10 +62,11 @@ XS3An vcmo phi1 tsa vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS3Ap vcmo phi1b tsa vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XS3Bn vcmo phi1 tsb vss sg13_lv_nmos w=1u l=0.13u ng=1
 XS3Bp vcmo phi1b tsb vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XS4An tsa phi2 sump vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS4Ap tsa phi2b sump vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XS4Bn tsb phi2 sumn vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS4Bp tsb phi2b sumn vdd sg13_lv_pmos w=3u l=0.13u ng=1
+* S4 three units as S2 (phi2d's path); S3 a unit (phi1d's path settles in 0.76 us with it)
+XS4An tsa phi2 sump vss sg13_lv_nmos w=3u l=0.13u ng=1
+XS4Ap tsa phi2b sump vdd sg13_lv_pmos w=9u l=0.13u ng=3
+XS4Bn tsb phi2 sumn vss sg13_lv_nmos w=3u l=0.13u ng=1
+XS4Bp tsb phi2b sumn vdd sg13_lv_pmos w=9u l=0.13u ng=3
 * ---- DAC2: C_r2 = 90 fF a side (7.69u square: 88.7 + 1.2 fF), one unit a side in the middle
 * column of the array; double swap on the top level's enables
 * a side (into sump): vrefp on ea, vrefn on eb -> bs = 1 (ea in phi1d, eb in phi2d) drops its

@@ -41,6 +41,18 @@ from draw import Cell, CapArray, alt, dev_mos, dev_tap, snap, spacer, stack, tg_
 OTA2_PORTS = ["inp", "inn", "outp", "outn", "vcmo", "ib", "cms", "cmi", "vdd", "vss"]
 
 
+def tg3_n(a, b, en):
+    """A three-unit tgate's NMOS (C_s2's phi2 switches): one 3u finger, as high as the row's
+    PMOS, so no wider than the unit's."""
+    return dev_mos("n", 3.0, 0.13, 1, [a, b], en)
+
+
+def tg3_p(a, b, enb):
+    """A three-unit tgate's PMOS: three 3u fingers, a on the first and third stripes, b on the
+    second and fourth."""
+    return dev_mos("p", 3.0, 0.13, 3, [a, b, a, b], enb)
+
+
 def pad(dev, d):
     """A device with d of empty place on either side (its width in the row 2 d more)."""
     def f(c, x):
@@ -131,21 +143,22 @@ def build_int2net(ly):
     # same order, then the bottom-plate resistors: C_s2's (18.5u: two bars of 9.25u) and
     # DAC2's (73.5u: ten bars of 7.3u), side a then side b mirrored
     nt = dev_tap("n", "vdd", 3.0)
-    pa = [tg_p("x1n", "bsas", "phi1db"), tg_p("vcmo", "bsas", "phi2db"),
-          tg_p("vcmo", "tsa", "phi1b"), tg_p("sump", "tsa", "phi2b"),
+    # C_s2's phi2 switches (S2: vcmo-bsas, S4: tsa-sump) three units (cells/int2net.spice)
+    pa = [tg_p("x1n", "bsas", "phi1db"), tg3_p("vcmo", "bsas", "phi2db"),
+          tg_p("vcmo", "tsa", "phi1b"), tg3_p("sump", "tsa", "phi2b"),
           tg_p("sump", "tra", "phi2b"), tg_p("vcmo", "tra", "phi1b"),
           tg_p("vrefp", "bras", "eab"), tg_p("vcmo", "sump", "rstb"), tg_p("x2n", "sump", "rstb")]
-    pb = [tg_p("bsbs", "x1p", "phi1db"), tg_p("bsbs", "vcmo", "phi2db"),
-          tg_p("tsb", "vcmo", "phi1b"), tg_p("tsb", "sumn", "phi2b"),
+    pb = [tg_p("bsbs", "x1p", "phi1db"), tg3_p("bsbs", "vcmo", "phi2db"),
+          tg_p("tsb", "vcmo", "phi1b"), tg3_p("tsb", "sumn", "phi2b"),
           tg_p("trb", "sumn", "phi2b"), tg_p("trb", "vcmo", "phi1b"),
           tg_p("brbs", "vrefp", "ebb"), tg_p("sumn", "vcmo", "rstb"), tg_p("sumn", "x2p", "rstb")]
     pt = dev_tap("p", "vss", 3.0)
-    na = [tg_n("x1n", "bsas", "phi1d"), tg_n("vcmo", "bsas", "phi2d"),
-          tg_n("vcmo", "tsa", "phi1"), tg_n("sump", "tsa", "phi2"),
+    na = [tg_n("x1n", "bsas", "phi1d"), tg3_n("vcmo", "bsas", "phi2d"),
+          tg_n("vcmo", "tsa", "phi1"), tg3_n("sump", "tsa", "phi2"),
           tg_n("sump", "tra", "phi2"), tg_n("vcmo", "tra", "phi1"),
           tg_n("vrefn", "bras", "eb"), tg_n("vcmo", "sump", "rst"), tg_n("x2n", "sump", "rst")]
-    nb = [tg_n("bsbs", "x1p", "phi1d"), tg_n("bsbs", "vcmo", "phi2d"),
-          tg_n("tsb", "vcmo", "phi1"), tg_n("tsb", "sumn", "phi2"),
+    nb = [tg_n("bsbs", "x1p", "phi1d"), tg3_n("bsbs", "vcmo", "phi2d"),
+          tg_n("tsb", "vcmo", "phi1"), tg3_n("tsb", "sumn", "phi2"),
           tg_n("trb", "sumn", "phi2"), tg_n("trb", "vcmo", "phi1"),
           tg_n("brbs", "vrefn", "ea"), tg_n("sumn", "vcmo", "rst"), tg_n("sumn", "x2p", "rst")]
     # the row 0.3 um between devices; the PMOS 0.1 um more (their pSD 0.34 apart, over pSD.b's
