@@ -160,8 +160,9 @@ spectrum and calibration trace from the sndr and cal run folders of a sign-off r
   top cell's extraction (`make wireloads`; run it after any change to the layout).
 - `layout/int2.py`: INT2's layout on the same primitives (layout/draw.py): ota2, int2net and
   their top cell int2 (`make gds`), signed off by signoff/int2.toml (docs/design-notes/
-  int2-layout.md; `signoff run signoff/int2.toml -j 2`: SIGNOFF PASS, int2 19,393 um^2 against
-  the architecture's 20,000, pm_ota2 92.9 and pm_ota2_cmfb 75.1 deg at worst, extracted);
+  int2-layout.md; `signoff run signoff/int2.toml -j 3` on b118def: SIGNOFF PASS, int2 19,558
+  um^2 against the architecture's 20,000, pm_ota2 92.36 and pm_ota2_cmfb 74.87 deg at worst,
+  extracted);
   `make wireloads` writes cells/int2.spice from int2's extraction as it writes cells/int1.spice,
   and `make layout-png` draws docs/plots/int2_layout.png.
 - `benches/`: plain ngspice decks (pm1, pm2, noise, and each block's own characterisation deck);

@@ -188,7 +188,7 @@ row names the extraction:
 | clkgen | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
 | clkgen | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
 | clkgen | first strobe after the first whole phi2 after rst; phic during rst (release latch's slave on its own inverter, commit a621525) | 5.81 / 8.17 ns; 0.43 / 0.34 mV at ff_1p32V_m40C / tt_1p20V_27C | clkgen_char |
-| tgate | on-resistance, worst over 0.15-1.0 V (budget 5 kOhm, missed: signoff/pending) | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
+| tgate | on-resistance, worst over 0.15-1.0 V (budget 5 kOhm, exceeded near mid-rail; closed by INT2's settling, Known limits) | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
 | tgate | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
 | summing-node switch (nsw) | injection into a summing node held by OTA1 (budget 1 fC) | -0.48 to -0.93 fC | tgate_char |
 | summing-node switch (nsw) | leakage into a summing node, open (budget 10 pA at 85 C) | 0.001-0.023 pA | tgate_char |
@@ -200,9 +200,11 @@ row names the extraction:
   the SNDR (docs/design-notes/model.md).
 - The step at ff_1p32V_m40C reads 66.08 nA, 1.9 nA inside its limit, because I_FS follows the MIM
   capacitance (0.908 of typical there; design review R10, M5).
-- The unit tgate's on-resistance misses the architecture's 5 kOhm budget near mid-rail at the
-  slow corners (signoff/pending, tgate_ron_budget); the switches still settle their capacitors
-  within the phase.
+- The unit tgate's on-resistance exceeds the architecture's 5 kOhm budget near mid-rail at the
+  slow corners (91 kOhm at 0.55 V at ss_1p08V_m40C, tgate_char, schematic). The budget is closed
+  by settling instead: with C_s2's phi2 switches three units, every INT2 bottom plate settles to
+  0.1% within half a phase at every corner and crossing, 0.792 us of 0.977 at worst (int2_settle,
+  extracted INT2, commit b118def; docs/design-notes/int2-layout.md).
 - The whole-circuit transient costs about 1.2 s of CPU a simulated us; CI took 34.8 minutes on 8
   cores and 258 CPU-minutes (clean clone of a621525; 41.3 and 302 for b99c80d, the same values),
   within its 45 minutes but over its 220 CPU-minutes (signoff/pending, ci_budget).

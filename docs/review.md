@@ -24,7 +24,7 @@ them.
 | L5 clock lines carry no wire load | estimated line loads in stiloop.spice | done: each phase line 200 Ohm and 50 fF (60 fF for the delayed phases) in cells/stiloop.spice; clkgen_char with the same lines at the four corners: gaps 20.3-53.3 ns, phiXd delay 3.89-7.40 ns, edges at most 2.18 ns (docs/design-notes/comp-clkgen.md) |
 | L6 rst releases the strobe asynchronously | release rst inside clkgen on a phase edge | done: a master-slave latch pair in clkgen releases the strobe at the start of a phi2 after a phi1 with rst low, and rst asserts at once through a NOR (phic during rst at most 0.43 mV at four corners); clkgen_char: first strobe 5.8-12.0 ns after the end of the first whole phi2; INT2's output at the first strobe -106.9 / -106.7 / -106.8 / -107.0 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (cm, first_strobe_x2_mv, .ci/run in a clean clone of d89df06, INT1 extracted): within 0.8 mV of one packet (107.6 mV, int2_step), which the review's test asks at least, and some 20 offset sigmas from a balanced decision; the same -106.9 / -106.7 / -106.8 / -107.0 mV in the clean-clone CI run of a621525, after the slave came to sample the master through an inverter of its own (a long time step over phi2's edge had flipped the master at ff_1p32V_m40C sample 5, docs/design-notes/comp-clkgen.md) |
 | L7 OTA2 nulling resistor | Rz resized to 54 squares of rppd, about 14 kOhm (cells/ota2.spice); pm2 at the four corners; the planted Miller-cap fault's patch updated to the new context lines | pm2 DM margin 89.9 / 93.5 / 108.6 / 89.9 deg (was 77.0 / 81.6 / 86.4 / 74.9 with 7 kOhm and the comparator load), CM 79.0 / 79.1 / 84.8 / 78.9 deg, at tt / ss_85 / ss_m40 / ff (schematic); cost: INT2's fast CM glitches grow (int2_step cm_err_mv 26.0 -> 36.2 mV at ss_1p08V_m40C, 1-3 mV elsewhere; end-of-phase figures unchanged): mended since with the rest of the common-mode peak (L4); a 10 kOhm trial gave 80.7-95.0 deg and 30.2 mV; the fault still fails pm_ota2 (24.2 / 20.3 / -5.4 / 14.3 deg, pm2 on a patched copy) |
-| L8 comments disagree with switch measurements | correct comments, list the R_on budget miss | done: the comments of cells/int1.spice (output reset about 11 kOhm at ss_1p08V_m40C, one unit 91 kOhm) and cells/int2.spice (2 x 91 kOhm, tau 91 ns, 0.1% in about 0.63 us) now give the tgate_char figures; the 5 kOhm budget miss is listed in signoff/pending (tgate_ron_budget) |
+| L8 comments disagree with switch measurements | correct comments, list the R_on budget miss | done: the comments of cells/int1.spice (output reset about 11 kOhm at ss_1p08V_m40C, one unit 91 kOhm) and cells/int2.spice (2 x 91 kOhm, tau 91 ns, 0.1% in about 0.63 us) now give the tgate_char figures; the 5 kOhm budget miss is listed in signoff/pending (tgate_ron_budget); closed on the drawn INT2 by settling: C_s2's phi2 switches S2 and S4 made three units, and int2_settle (extracted INT2, b118def) reads every bottom plate within 0.1% in half a phase at the rows' four corners and the four crossings, 0.792 us of 0.977 at worst (ss_1p08V_m40C; 1.264 us with unit switches), the pending row removed (INT2 layout note) |
 | L9 test switch in the product | model/ideal.py feedback argument | done: the argument is gone; tests/test_measure.py builds its own swapped-sign loop (swapped_sign_stream), which check_feedback and window_reading still refuse |
 | L10 stand-in loads, unmeasured switch figures | pm2 and int2_step load INT2 with cells/comp.spice (strobe low in pm2's phi2; strobed as clkgen strobes it in int2_step, through 200 Ohm) and its dacdrv; tgate_char measures an open tgate's leakage and its injection into a summing node held by OTA1 in INT1's network | pm2 within 0.1 deg of the stand-in's (7 kOhm); int2_step: gains, steps and settling unchanged, but the comparator's kickback moves x2's common mode by 10.9-30.4 mV (cm_err_strobe_mv), cm_err_mv 22.4-31.6 mV (was 15.7-24.9) at 7 kOhm (docs/design-notes/int2.md failure 6); a unit tgate's leakage at ss_1p08V_85C was 12.2 pA into the summing node against 10 pA; mended by single NMOS switches (cells/nsw.spice) on the summing nodes: 0.001-0.023 pA at the four corners, injection into the held summing node -0.48 to -0.93 fC (budget 1 fC; tgate_char, docs/design-notes/comp-clkgen.md, last section) |
 | Second review, case 1: the offset row read 9% low at the slow corners | benches/loop.py offset prints offset_na as the reading further from zero of two: nominal I_FS and C_int1, and both scaled by the corner's MIM capacitance per area (read from the kit's cap_carea in the run); tests/test_measure.py checks the choice in both orders and signs; the project's row offset_actual_capacitance holds offset_actual_na to the same limit | met in CI: offset_actual_na 4.85-5.14 nA over the 32 samples (.ci/run in a clean clone of d89df06, INT1 extracted) |

@@ -127,8 +127,10 @@ worst 4.1 kOhm (tt_1p20V_27C, at 0.55 V), 12.6 kOhm (ss_1p08V_85C, 0.5 V), 91 kO
 (ff_1p32V_m40C). At 0.3 V (vcmi) R_on is 0.9-3.1 kOhm. Only the switches at vcmo meet the
 dead zone (0.54 V at 1.08 V): C_s2 at 0.5 pF through its two switches in series gives 91 ns,
 settled to 0.1% in 0.63 us of a 1.9 us phase. The architecture's budget of R_on <= 5 kOhm
-over swing and corners is missed there (91 kOhm at 0.55 V, 12.6 kOhm at ss_1p08V_85C), listed
-in signoff/pending as tgate_ron_budget; the settling above still holds. The DAC and trim switches work at 0.24/0.84 V and 0.15/0.45 V. Opening onto 1 pF
+over swing and corners is missed there (91 kOhm at 0.55 V, 12.6 kOhm at ss_1p08V_85C), first
+listed in signoff/pending as tgate_ron_budget, and closed on the drawn INT2 by settling (C_s2's
+phi2 switches three units, every plate within 0.1% in half a phase at every corner and crossing:
+INT2 layout note, "The tgate's on-resistance"). The DAC and trim switches work at 0.24/0.84 V and 0.15/0.45 V. Opening onto 1 pF
 at 0.3 V, a tgate injects +0.75 to +0.85 fC (the PMOS part dominates; budget 1 fC). dacdrv's
 ea/eb, driven by clkgen, never overlap: the highest min(ea, eb) is 0.45 mV.
 

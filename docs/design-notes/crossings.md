@@ -80,8 +80,9 @@ tgate_char (budgets of architecture section 3: leakage 10 pA, injection 1 fC, R_
 | ff_1p32V_m40C_wcs | 0.023 | -0.76 | 0.85 | 0.89 | 1.03 | 0.79 | 1.90 | 1.42 |
 
 The unit tgate's R_on over 0.15-1.0 V misses 5 kOhm at ss_1p32V_m40C (6.8 kOhm at 0.65 V) and
-ss_1p08V_85C_bcs (12.6 kOhm at 0.5 V), as at the rows' slow corners (signoff/pending,
-tgate_ron_budget); every other figure holds.
+ss_1p08V_85C_bcs (12.6 kOhm at 0.5 V), as at the rows' slow corners (design review L8, closed by
+settling: INT2 layout note, "The tgate's on-resistance", which runs int2_settle at these
+crossings too); every other figure holds.
 
 pm1 (locked row pm_ota1 at least 55 deg; project row pm_ota1_cmfb at least 55 deg):
 
@@ -130,5 +131,6 @@ build/a0_cross`, 2026-12-23, schematic):
 | ff_1p32V_m40C_wcs | 114.8 | 86.4 | 0.4987 | 0.000 | 6.7 | 1.9 | 5.0 | 0.52 | 0.96 |
 
 Every block above works at every crossing; no locked or project row that a block bench carries
-misses there. Listed with its figures: the unit tgate's R_on (tgate_ron_budget), also missed at
-the rows' corners.
+misses there. The unit tgate's R_on exceeds 5 kOhm here as at the rows' corners; INT2's
+plates still settle to 0.1% within half a phase at each crossing (int2_settle, extracted INT2,
+INT2 layout note).

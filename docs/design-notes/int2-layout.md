@@ -50,7 +50,8 @@ channels, x1p/x1n and the summing nodes' tracks are nearest the row. vcmo, the r
 the supplies lie between them and the clocks' tracks. On the spines, the clocks and enables are
 at the far left, then vdd, the references and vss, then x1, the plates' nodes, vcmo, the summing
 nodes and x2 at the far right. The switches are the unit cells' devices written out (tgate:
-NMOS 1u, PMOS 3u; psw 3u; nsw 1u; inv 1u/0.5u). LVS refuses a drawn cell whose schematic places
+NMOS 1u, PMOS 3u; psw 3u; nsw 1u; inv 1u/0.5u), but for C_s2's phi2 switches S2 and S4, three
+units each (NMOS 3u, PMOS 3 x 3u; the tgate's on-resistance, below). LVS refuses a drawn cell whose schematic places
 the unit cells, with their estimated wire loads (INT1 layout note, "Failures", 1).
 
 **int2.** int2net stands at the left and ota2, mirrored, 1.5 um to its right, as high as puts
@@ -73,7 +74,8 @@ takes the track and spine pitch and `array_over_spines` as arguments, with the d
 int1's cells and the comparator use; on the merge with the comparator's branch, the GDS of
 ota1, int1sc, trim, int1 and comp were built from both versions of draw.py and their XOR (every
 layer and every label) is empty. Area (CELL.area_um2): ota2 7,776, int2net 11,373, int2 19,393
-um^2 (Sign-off figures).
+um^2 (Sign-off figures); with S2 and S4 three units (the tgate's on-resistance, below), int2net
+11,538 and int2 19,558 um^2 (run build/int2run of commit b118def).
 
 **Schematic changes that the layout made** (sizes otherwise as signed off):
 - ota2 takes `cms` and `cmi` as two ports, and int2 joins them (`cms2`), in the way INT1 joins
@@ -132,34 +134,66 @@ capacitance only). The comparator and its dacdrv load come from their schematics
   limit is 20 mV). None of the whole-circuit benches (cm, step, sndr) has run on the drawn INT2:
   the lead measures their cost first.
 
-## The tgate's on-resistance (design review L8; pending tgate_ron_budget)
+## The tgate's on-resistance (design review L8, tgate_ron_budget: closed by settling)
 
-Closed by analysis and run, not by meeting 5 kOhm: the unit tgate stays (91 kOhm at 0.55 V at
-ss_1p08V_m40C, tgate_char). The switches matter only by whether they settle their loads within
-the phase. The worst path is C_s2's in phi1d: x1 through a tgate near mid-rail, the 37-square
-bottom-plate resistor, the plate, and the top plate through a tgate at vcmo (mid-rail). Its
-estimate is tau = 0.5 pF x (88 + 2 x 91) kOhm = 0.14 us, so 0.1% takes 7 tau = 0.95 us of the
-1.91 us between the switch's rise and the opening of the top plate's switch. The run,
+Closed by analysis and run, not by meeting 5 kOhm. The unit tgate (NMOS 1u, PMOS 3u) reads 91
+kOhm at 0.55 V at ss_1p08V_m40C (tgate_char, schematic): the dead zone, where Vth_n + Vth_p
+nears vdd. Only the switches at vcmo (0.54 V at 1.08 V) and at x1 (within 0.16 V of vcmo) work
+there; INT1's and DAC2's switches carry vcmi (0.3 V, 0.9-3.1 kOhm) and the references, and
+INT1's output reset acts only in rst. What a switch's resistance costs is whether its load
+settles within the phase, so the figure judged is settling to 0.1% within half a phase (0.977
+us, from the bottom-plate switch's rise; the bench judges up to 1.909 us, where the top plate's
+switch starts to open).
+
+Two paths charge C_s2 (0.5 pF) through its 37-square bottom-plate resistor (rhigh, 53-88 kOhm;
+the common-mode glitch's repair, cm-peak.md): in phi1d, S1 (x1 to the plate, 0.16 V off
+mid-rail) and S3 (the top plate to vcmo); in phi2d, S2 (vcmo to the plate) and S4 (the top plate
+to the summing node, held at vcmo by OTA2). phi2d's path has both switches in the dead zone.
+
 benches/int2_settle.sp on the extracted int2 (`signoff sim signoff/int2.toml int2_settle --corner
-C`), uses x1 = +/-0.16 V a side about vcmo (INT1's largest swing), so every switch carries a
-level within 0.16 V of mid-rail. It reads each bottom plate's error to its target in the 16
-phases of 8 cycles, against 0.1% of the phase's step:
+C`) drives x1 to +/-0.16 V a side about vcmo (INT1's largest swing) through a stand-in for OTA1's
+output and reads each bottom plate's error to its target in the 16 phases of 8 cycles, against
+0.1% of the phase's step. All 32 of C_s2's plate-phases are judged (steps of 131 mV and up),
+and the 18 DAC2 plate-phases that take a reference step (536 mV and up).
+
+Attempt 1, unit tgates everywhere (commit 13cd304's int2net, extracted, run build/settle4 and,
+for tt_1p20V_27C, a scratch copy with the optran line below): s2_settle 0.488 / 0.638 / 1.264 /
+0.384 us at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C. It misses at
+ss_1p08V_m40C, and a print of each phase showed why: phi2d's plates took 1.15-1.26 us, phi1d's
+0.76 us. With tau = 0.5 pF x (88 + 2 x 91) kOhm = 0.135 us, 0.1% needs 6.9 tau = 0.93 us, plus
+the stand-in's and OTA2's own settling (about 0.35 us).
+
+Attempts 2-6, scratch copies of that run's extracted netlist at ss_1p08V_m40C (the switch
+devices repeated in parallel): S2, S3 and S4 doubled, 0.952 us; S1-S4 doubled, 0.960 us; the
+bottom-plate resistor halved with unit switches, 1.074 us (it would undo part of the glitch's
+repair); S2 and S4 tripled, 0.860 us; S2, S3 and S4 tripled, 0.846 us. The variable part
+scales with 88 + 2 R_switch, so only phi2d's two switches count.
+
+The fix: S2 and S4 three units (NMOS one 3u finger, as high as the row's PMOS, so no wider;
+PMOS three 3u fingers), S1 and S3 unit tgates. int2net's row grew by 4.1 um, int2 from 19,393 to
+19,558 um^2 (the limit 20,000). Its runs, extracted (int2_settle at the rows' corners, run
+build/settle_b; at the crossings of benches/crossings.toml, run build/settle_x, dacdrv and comp
+from their schematics there):
 
 | corner | s2_settle_us | s2_end_err_ppm | dac2_settle_us | dac2_end_err_ppm |
 |---|---|---|---|---|
-| tt_1p20V_27C | 0.980 | 4.9 | 0.278 | 12.5 |
-| ss_1p08V_85C | 0.998 | 8.1 | 0.338 | 12.6 |
-| ss_1p08V_m40C | 1.248 | 92.3 | 0.960 | 11.6 |
-| ff_1p32V_m40C | 0.974 | 3.7 | 0.222 | 5.9 |
+| tt_1p20V_27C | 0.476 | 3.7 | 0.288 | 1.3 |
+| ss_1p08V_85C | 0.586 | 16.6 | 0.346 | 2.7 |
+| ss_1p08V_m40C | 0.792 | 39.1 | 0.468 | 6.2 |
+| ff_1p32V_m40C | 0.378 | 4.7 | 0.230 | 1.5 |
+| ss_1p32V_m40C | 0.634 | 28.5 | 0.416 | 6.1 |
+| ff_1p08V_85C | 0.358 | 5.0 | 0.200 | 0.9 |
+| ss_1p08V_85C_bcs | 0.386 | 7.8 | 0.212 | 1.2 |
+| ff_1p32V_m40C_wcs | 0.614 | 33.0 | 0.410 | 6.9 |
 
-Each run judges all 32 of C_s2's plate-phases (steps of 143-145 mV or more) and the 18 DAC2
-plate-phases that take a reference step (539-552 mV). The 0.97-1.0 us outside ss_1p08V_m40C is
-not the RC settling. It is x1's change in mid phi2 (the source's edge, as OTA1's output moves),
-which reaches the plate through the open x1 switch's capacitance, about 0.2 mV, and is then
-settled out. Every plate settles to 0.1% within 1.25 us of the 1.91 us, and the largest error
-left at the phase's end is 92 ppm. The crossings are not run (crossings.toml lists int2net from
-its schematic). The worst on-resistance is ss_1p08V_m40C at mid-rail, where the switches sit,
-and that corner is among the four above.
+Every plate settles to 0.1% within half a phase at every corner and crossing; the worst is 0.792
+us of 0.977 at ss_1p08V_m40C. signoff run signoff/int2.toml on this layout: DRC zero, LVS match,
+pm_ota2 92.36 deg and pm_ota2_cmfb 74.87 deg at the worst corner (run build/int2run), SIGNOFF PASS.
+The larger S2 and S4 add about 20 fF of gate to each of phi2/phi2b and phi2d/phi2db.
+
+The bench's transient start failed at tt_1p20V_27C ("timestep too small" on vcmo, the op's
+steppings failing first); an `optran 0 0 0 1n 10u 0` line before the transient reaches the point
+through a transient of its own, sources held.
 
 ## Failures met, cause and fix
 
