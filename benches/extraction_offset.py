@@ -2,17 +2,20 @@
 """The offset row with INT1 alone extracted against the same row with every drawn block extracted,
 sample by sample (design review P5; make offset-extraction, outside CI).
 
-The specification asks the offset before trim on the extracted first integrator; CI's offset
-bench takes INT1's cells from their extraction and INT2's and the comparator's from their
-schematics, with INT2's wire loads generated from its drawn top cell. This compares its reading
-with the one that the same bench gives with INT2's and the comparator's cells extracted too, at
-the same corner and mismatch samples (INT1 is expanded first in every deck, so a sample is the
-same INT1 in both runs). The architecture's budget for the difference is 0.05 nA.
+The specification asks the offset before trim on the extracted first integrator, and the
+architecture allows the offset's runs to take INT2 and the comparator from their schematics
+(INT2's wire loads still the generated ones of its drawn top cell) once a recorded run reads the
+same offset with them extracted. This compares the offset bench's reading with INT1 alone
+extracted (benches/cost.toml with the other drawn cells' layouts taken away) against its reading
+with every drawn cell extracted, as CI runs it, at the same corner and mismatch samples (INT1 is
+expanded first in every deck, so a sample is the same INT1 in both runs). The architecture's
+budget for the difference is 0.05 nA.
 
     extraction_offset.py INT1_ALONE/values.csv ALL_DRAWN/values.csv
 
-Reads the row offset_actual_capacitance (the reading with the corner's MIM capacitance) of both
-signoff values tables; prints one line a corner and sample, the largest difference and the count
+Reads the specification's row offset_before_trim (the reading further from zero of the nominal
+one and the one at the corner's MIM capacitance, benches/loop.py offset) of both signoff values
+tables; prints one line a corner and sample, the largest difference and the count
 within 0.05 nA. A sample on one side with no partner, a missing or unreadable table or a value
 that is not a finite number ends the run with an error and no comparison.
 """
@@ -27,7 +30,7 @@ from model import measure as m  # noqa: E402
 import offset_model as om  # noqa: E402
 
 WITHIN_NA = 0.05       # design review P5: the same offset within 0.05 nA
-ROW = "offset_actual_capacitance"
+ROW = "offset_before_trim"
 
 
 class ExtractionOffsetError(RuntimeError):

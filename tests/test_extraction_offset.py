@@ -3,7 +3,7 @@
 Test inputs written for this test (tests/cases/extraction_offset): two values tables. Known
 answers (all drawn less INT1 alone): sample 1 5.26 - 5.30 = -0.04, sample 2 4.56 - 4.50 = +0.06
 (the worst), sample 3 5.08 - 5.10 = -0.02; two of three within 0.05 nA. The other row
-(offset_before_trim, 9.9 against 1.0) is not read."""
+(offset_actual_capacitance, 9.9 against 1.0) is not read."""
 import os
 import shutil
 

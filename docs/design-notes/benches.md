@@ -369,14 +369,29 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
 
 ## 12. The offset on INT1 extracted (design review P5)
 
-- The specification asks the offset before trim on the extracted first integrator; the offset's
-  32 runs are most of CI's time (section 11 above: every drawn cell extracted costs at least 11%
-  more a cycle). signoff/stiloop.toml's offset bench lists INT1's cells and the small cells, and
-  benches/loop.py takes every leaf cell that a bench does not list from its schematic
-  (cells/NAME.spice, named on the run's stderr); INT2's wire loads stay the generated ones of its
-  drawn top cell. The step, cm, power, sndr and cal benches list every cell, extracted where
-  drawn.
-- The recorded equivalence: `make offset-extraction` runs the offset's 8 samples at
-  tt_1p20V_27C as CI runs it and with every drawn cell extracted (benches/cost.toml's offset
-  bench), and benches/extraction_offset.py compares them sample by sample against the
+- The specification asks the offset before trim on the extracted first integrator, and the
+  architecture lets the offset's 32 runs (most of CI's time) take INT2 and the comparator from
+  their schematics, with INT2's generated wire loads, once a recorded run reads the same offset
+  with them extracted. That arrangement was built (commit 89d0ae6: the offset bench listing only
+  INT1's and the small cells, benches/loop.py taking the others from cells/NAME.spice) and
+  withdrawn (commit 6ff4a59): signoff holds a row to the extracted netlists of the cells it
+  simulates ("A row must hold at every corner, on the extracted netlists", `signoff help spec`),
+  and counts a drawn cell taken from its schematic as a schematic run. CI's offset bench lists
+  every cell, extracted where drawn, as the step, cm, power, sndr and cal benches do.
+- The recorded equivalence stands beside it, so that the cheaper arrangement's reading is known:
+  `make offset-extraction` runs the offset bench's 8 samples at tt_1p20V_27C with every drawn
+  cell extracted, as CI runs it, and with INT2's and the comparator's cells from their
+  schematics (benches/cost.toml, their layout keys blanked), and benches/extraction_offset.py
+  compares the specification's row offset_before_trim sample by sample against the
   architecture's 0.05 nA.
+- Run (2026-12-25, commit c021bb3's circuits: INT2 with three-unit phi2 switches; the two halves
+  of the target side by side, two runs each at a time, beside four block runs; both halves are
+  printed "met on the schematic" by signoff, since benches/cost.toml lists the small cells with
+  schematics only): every difference within 0.05 nA, the worst 0.0130 nA (sample 8: 5.1702 nA
+  with INT1 alone extracted, 5.1572 all drawn), then 0.0106 (sample 1), the other six at most
+  0.0011 nA; the readings 4.7686-5.1702 nA. The runs cost 215-241 CPU-s (4.80-5.39 a cycle) with
+  INT1 alone extracted and 230-273 CPU-s (5.14-6.08) with every drawn cell: 6-13% more.
+- Before this run the script read the project's row offset_actual_capacitance, which
+  benches/cost.toml does not hold (its rows are the locked file's), and stopped with "no value of
+  row offset_actual_capacitance". Fix: it reads offset_before_trim, the row that CI's 32 runs
+  gate (at tt_1p20V_27C the two readings are equal: cap_scale 1.0000).
