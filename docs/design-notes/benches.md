@@ -391,7 +391,7 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   with INT1 alone extracted, 5.1572 all drawn), then 0.0106 (sample 1), the other six at most
   0.0011 nA; the readings 4.7686-5.1702 nA. The runs cost 215-241 CPU-s (4.80-5.39 a cycle) with
   INT1 alone extracted and 230-273 CPU-s (5.14-6.08) with every drawn cell: 6-13% more.
-- Before this run the script read the project's row offset_actual_capacitance, which
+- Failure met in this run: the script read the project's row offset_actual_capacitance, which
   benches/cost.toml does not hold (its rows are the locked file's), and stopped with "no value of
-  row offset_actual_capacitance". Fix: it reads offset_before_trim, the row that CI's 32 runs
+  row offset_actual_capacitance" after the 16 runs. Fix: it reads offset_before_trim, the row that CI's 32 runs
   gate (at tt_1p20V_27C the two readings are equal: cap_scale 1.0000).
