@@ -188,10 +188,11 @@ XCN bpn 0 cap_cmim w=19.7u l=19.7u
 .option method=gear reltol=1e-4
 .control
 * an aid to the operating points: at ss_1p08V_m40C the first op failed in Newton, in both gmin
-* steppings, in source stepping and in ngspice's own transient start ("timestep too small");
-* after those, a transient of its own with a 1 ns step over 10 us, sources held, reaches the
-* point (the other corners reach it in Newton and never get here)
-optran 1 1 1 1n 10u 0
+* steppings, in source stepping and in ngspice's own transient start ("timestep too small"),
+* and again with optran's 1 ns step tried after them; every op goes straight to a transient of
+* its own with a 1 ns step over 10 us, sources held, which reaches the point (about 9 minutes
+* of run at that corner, outside CI)
+optran 0 0 0 1n 10u 0
 * vectors made before the first analysis live in the const plot, which every later plot sees
 let vsup = 0
 let lkw = 0

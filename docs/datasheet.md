@@ -170,28 +170,36 @@ docs/design-notes/flow.md).
 
 ## Block figures
 
-Schematic, the blocks' own benches (docs/design-notes/ has the tables and runs), except where a
-row names the extraction:
+From the blocks' own benches on commit 94141de's circuits (the landed circuits; the commits after
+it change docs only), run on 2026-12-25: `make blocks` (benches/blocks.toml at the four corners,
+run folder build/blocks; tgate_char again after its operating-point aid, build/blocks_tg),
+`signoff sim benches/blocks.toml comp_char --corner ss_1p08V_85C --samples 32 -j 4` (build/comp32)
+and `make comp-mc` (build/comp_mc). The drawn cells (ota1, int1sc, trim, ota2, int2net, comp) are
+simulated from their extraction there, the small cells, dacdrv and clkgen from their schematics;
+each row says which.
 
 | block | figure | result | run |
 |---|---|---|---|
-| INT1 | packet per side (nominal 351.6 fC) | 349.5-350.6 fC | int1_packet, four corners |
-| trim | steps t0..t3 (nominal 1, 2, 4, 8 nA) | 0.990-0.999 nA a unit | int1_packet |
-| trim | t4 (nominal -16 nA) | -15.83 to -15.99 nA | int1_packet |
-| trim | code 0 | -0.003 to -0.010 nA | int1_packet |
-| trim | DNL at the -16/+15 carry | 0.004 LSB (tt) | int1_packet |
-| trim, extracted | steps t0 / t3 / t4 over the four corners (the model's block runs, no mismatch, CI run above) | 1.007-1.021 / 8.168-8.276 / -16.34 to -16.58 nA | sndr (char_int) |
-| trim, extracted top cell | largest DNL over the codes / carry -1 to 0, four corners (CI run above) | 0.014-0.025 / -0.003 to -0.006 LSB | int1.toml trim_dnl (benches/trim_dnl.sp) |
-| comparator | decision time at 1 mV (budget 10 ns) | 0.56-2.30 ns | comp_char |
-| comparator | offset sigma, 32 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | 7.0 mV | comp_char --samples 32 (build/a0_compmc32) |
-| comparator | hysteresis of one instance, 8 samples at tt_1p20V_27C | -0.0625 ... +0.125 mV (offsets -10.4 ... +13.2 mV) | make comp-mc (char_comp) |
-| clkgen | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
-| clkgen | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
-| clkgen | first strobe after the first whole phi2 after rst; phic during rst (release latch's slave on its own inverter, commit a621525) | 5.81 / 8.17 ns; 0.43 / 0.34 mV at ff_1p32V_m40C / tt_1p20V_27C | clkgen_char |
-| tgate | on-resistance, worst over 0.15-1.0 V (budget 5 kOhm, exceeded near mid-rail; closed by INT2's settling, Known limits) | 1.9 kOhm (ff) to 91 kOhm (ss_1p08V_m40C at 0.55 V) | tgate_char |
-| tgate | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
-| summing-node switch (nsw) | injection into a summing node held by OTA1 (budget 1 fC) | -0.48 to -0.93 fC | tgate_char |
-| summing-node switch (nsw) | leakage into a summing node, open (budget 10 pA at 85 C) | 0.001-0.023 pA | tgate_char |
+| INT1 (extracted) | packet per side (nominal 351.6 fC) | 349.8-352.7 fC | int1_packet, four corners |
+| trim (extracted) | steps t0 / t1 / t2 / t3 (nominal 1, 2, 4, 8 nA) | 1.013-1.028 / 2.041-2.073 / 4.077-4.138 / 8.150-8.272 nA | int1_packet |
+| trim (extracted) | t4 (nominal -16 nA) | -16.30 to -16.54 nA | int1_packet |
+| trim (extracted) | code 0 | +0.015 to +0.029 nA | int1_packet |
+| trim (extracted top cell) | largest DNL over the codes, and the carry from -1 to 0 | the sign-off run's trim_dnl (Figures over the corners) | int1.toml trim_dnl |
+| INT2 (extracted) | C_s2/C_int2 (nominal 0.5) / DAC2 step at x2 | 0.5017-0.5032 / 53.03-53.10 mV | int2_step |
+| INT2 (extracted) | settling error at the phase end / largest output common-mode error | 0.054-0.080 mV / 6.99-8.97 mV | int2_step |
+| INT2 (extracted) | bottom plates settled to 0.1%, C_s2 / DAC2 (within half a phase, 0.977 us) | 0.378-0.792 / 0.230-0.468 us | int2_settle, four corners (commit b118def, signoff/int2.toml; docs/design-notes/int2-layout.md) |
+| comparator (extracted) | decision time at 1 mV (budget 10 ns) | 0.98-4.56 ns | comp_char |
+| comparator (extracted) | offset, 32 samples at ss_1p08V_85C (budget 3 sigma 30 mV) | sigma 8.89 mV (3 sigma 26.7), mean +1.9 mV, -19.2 ... +28.6 mV; decision 2.96-3.42 ns | comp_char --samples 32 |
+| comparator (extracted) | hysteresis of one instance, 8 samples at tt_1p20V_27C | -0.0625 ... 0 mV (offsets -12.7 ... +14.7 mV) | make comp-mc (char_comp) |
+| comparator (extracted) | kickback onto a 1 pF input, common / differential | 0.74-1.07 / 1.28-1.29 mV | comp_char |
+| clkgen (schematic) | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
+| clkgen (schematic) | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
+| clkgen (schematic) | first strobe after the first whole phi2 after rst; phic during rst | 5.81-12.0 ns; 0.24-0.43 mV | clkgen_char |
+| tgate (schematic) | on-resistance, worst over 0.15-1.0 V (budget 5 kOhm, exceeded near mid-rail; closed by INT2's settling, Known limits) | 1.90 kOhm (ff_1p32V_m40C) to TGSS | tgate_char |
+| tgate (schematic) | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
+| summing-node switch (nsw, schematic) | injection into a summing node held by OTA1 (budget 1 fC) | -0.47 to -0.94 fC | tgate_char |
+| summing-node switch (nsw, schematic) | leakage into a summing node, open (budget 10 pA at 85 C) | 0.011-0.023 pA | tgate_char |
+| dacdrv (schematic) | overlap of ea and eb, the higher of the two at any time | 0.59-1.49 mV | tgate_char |
 
 ## Known limits
 
