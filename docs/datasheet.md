@@ -163,6 +163,19 @@ cycles 16-32, spikes included (design review N1), and the value at the end of ea
 INT1 as drawn by layout/int1.py (klayout.db on the kit's PCells): ota1, int1sc (C_int1, DAC1 and
 the resets) and trim, with the wires between them in int1's top cell (docs/design-notes/layout.md).
 
+![INT2 layout](plots/int2_layout.png)
+
+INT2 as drawn by layout/int2.py on the shared drawing module (layout/draw.py): int2net (C_int2,
+C_s2 and DAC2 in one common-centroid array with a dummy ring, above the switches' row and the
+bottom-plate resistors' meanders) and ota2 mirrored beside it, joined by Metal4 runs; 196.3 x
+99.6 um, 19,558 um^2 (docs/design-notes/int2-layout.md).
+
+![comparator layout](plots/comp_layout.png)
+
+The comparator as drawn by layout/comp.py: the StrongARM's input pair common-centroid with
+dummies, its cross-coupled pairs mirror-symmetric about the axis that carries phic, the SR latch
+beside them; 44.54 x 44.51 um, 1,982.5 um^2 (docs/design-notes/comp-layout.md).
+
 ![controller layout](plots/stiloop_cal_layout.png)
 
 The calibration controller routed by the stock OpenROAD flow of ihp-sg13g2 (flow/run.py,
@@ -170,9 +183,10 @@ docs/design-notes/flow.md).
 
 ## Block figures
 
-From the blocks' own benches on commit 94141de's circuits (the landed circuits; the commits after
-it change docs only), run on 2026-12-25: `make blocks` (benches/blocks.toml at the four corners,
-run folder build/blocks; tgate_char again after its operating-point aid, build/blocks_tg),
+From the blocks' own benches on the circuits as landed (those of commit b118def; the commits
+after it change benches, tests and docs and no device or wire of a cell), run on 2026-12-25: `make blocks`
+(benches/blocks.toml at the four corners, run folder build/blocks; tgate_char again on its deck
+of commit 57581e5, whose operating-point aid reaches ss_1p08V_m40C, build/blocks_tg),
 `signoff sim benches/blocks.toml comp_char --corner ss_1p08V_85C --samples 32 -j 4` (build/comp32)
 and `make comp-mc` (build/comp_mc). The drawn cells (ota1, int1sc, trim, ota2, int2net, comp) are
 simulated from their extraction there, the small cells, dacdrv and clkgen from their schematics;
@@ -195,10 +209,10 @@ each row says which.
 | clkgen (schematic) | non-overlap gap (15-100 ns), at the clock lines' far end | 20.3-53.3 ns | clkgen_char |
 | clkgen (schematic) | phiXd delay (3-10 ns) | 3.89-7.40 ns | clkgen_char |
 | clkgen (schematic) | first strobe after the first whole phi2 after rst; phic during rst | 5.81-12.0 ns; 0.24-0.43 mV | clkgen_char |
-| tgate (schematic) | on-resistance, worst over 0.15-1.0 V (budget 5 kOhm, exceeded near mid-rail; closed by INT2's settling, Known limits) | 1.90 kOhm (ff_1p32V_m40C) to TGSS | tgate_char |
+| tgate (schematic) | on-resistance, worst over 0.15-1.0 V (budget 5 kOhm, exceeded near mid-rail; closed by INT2's settling, Known limits) | 1.90 kOhm (ff_1p32V_m40C) to 91.1 kOhm (ss_1p08V_m40C, at 0.55 V); 0.89-3.12 kOhm at 0.3 V | tgate_char |
 | tgate (schematic) | charge injection onto 1 pF at 0.3 V (budget 1 fC) | 0.75-0.85 fC | tgate_char |
-| summing-node switch (nsw, schematic) | injection into a summing node held by OTA1 (budget 1 fC) | -0.47 to -0.94 fC | tgate_char |
-| summing-node switch (nsw, schematic) | leakage into a summing node, open (budget 10 pA at 85 C) | 0.011-0.023 pA | tgate_char |
+| summing-node switch (nsw, schematic) | injection into a summing node held by OTA1 (budget 1 fC) | -0.48 to -0.94 fC | tgate_char |
+| summing-node switch (nsw, schematic) | leakage into a summing node, open (budget 10 pA at 85 C) | 0.001-0.023 pA | tgate_char |
 | dacdrv (schematic) | overlap of ea and eb, the higher of the two at any time | 0.59-1.49 mV | tgate_char |
 
 ## Known limits
