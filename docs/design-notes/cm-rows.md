@@ -56,3 +56,21 @@ the evidence is the three runs without these resistors in cm-peak.md (main, main
 ss_1p08V_m40C / ff_1p32V_m40C, extracted INT1, so that the row should fail at the two slow
 corners and pass at the other two. The fault reruns cm at the four corners (about 12 CPU-minutes
 by the cm bench's 12.0 CPU-minutes in the run of a621525).
+
+## The planted fault run (2026-12-25)
+
+Failure met: the patch no longer applied ("Hunk #1 FAILED" in `patch --dry-run`, `git apply
+--check` refused it). Cause: it was cut before INT1 moved to the first place in
+cells/stiloop.spice (design review N2), and its context held the old XI1 lines. The controller's
+planted fault (cal_trim_msb_not_inverted) had drifted the same way behind the final comparison's
+lines of design review N6 (it applied only with fuzz). Fix: both patches re-cut on the landed
+files (commit eacd521), both checked with `git apply --check`, with the five other planted
+patches.
+
+Run, on the working tree of commit eacd521 with the two patches applied by hand and reverted
+after (not signoff's faults check, whose clean pass reruns every row first):
+`signoff sim signoff/stiloop.toml cm --corner ss_1p08V_85C,ss_1p08V_m40C -j 2` (INT1, INT2 and
+the comparator extracted): int1_cm_err_mv 35.06 and 38.30 mV against the row's 20 (phase ends
+6.80 and 4.99 mV), int2_cm_err_mv 11.86 and 11.14 mV; cm_settle_int1 missed at both corners, so
+the fault is caught. The other two corners were not run here. `signoff sim signoff/stiloop.toml
+ctrl` with the controller's patch: 131 failures in 677 checks, ctrl_bench missed.
