@@ -55,8 +55,8 @@ def main(run, out):
     ax[1].legend(loc="upper right", fontsize=8)
     seed = f", mismatch sample {tr['seed']}" if tr.get("seed") not in ("", "0", None) else ""
     ax[1].set_xlim(0, min(len(k), kr + 600))
-    fig.suptitle(f"Stiloop power-up trim search, model (block runs: {netlist_source(run)}) with "
-                 f"the controller's RTL\n{tr['corner']}"
+    fig.suptitle(f"Stiloop power-up trim search, model with the controller's RTL\n"
+                 f"(block runs: {netlist_source(run)}), {tr['corner']}"
                  f"{seed}, {tr['dark_na']:g} nA dark current: {net[kr]:+.2f} nA left", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

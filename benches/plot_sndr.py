@@ -22,12 +22,13 @@ from model import measure as m  # noqa: E402
 
 def netlist_source(run):
     """What the run simulated, from its cells.spice: 'CELL, CELL extracted' for the cells that
-    signoff took from their extraction, else 'schematic'; refuses a run folder without it."""
+    signoff took from an extraction (its own, "extracted by Magic", or the project's merged
+    netlist, "extracted by the project"), else 'schematic'; refuses a run folder without it."""
     path = os.path.join(run, "cells.spice")
     if not os.path.exists(path):
         sys.exit(f"{run}: no cells.spice: not a run folder of signoff")
     with open(path) as f:
-        ext = re.findall(r"^\* (\w+), extracted by Magic", f.read(), flags=re.M)
+        ext = re.findall(r"^\* (\w+), extracted by (?:Magic|the project)$", f.read(), flags=re.M)
     return f"{', '.join(ext)} extracted" if ext else "schematic"
 
 

@@ -48,7 +48,7 @@ def main(run, out):
     ax[1].set_ylabel("I_FS x mean(y), nA")
     ax[1].set_xlabel("time, ms")
     ax[1].set_ylim(-100, 100)
-    fig.suptitle(f"Stiloop 0 -> 60 nA step, whole circuit ({netlist_source(run)}), "
+    fig.suptitle(f"Stiloop 0 -> 60 nA step, whole circuit,\n{netlist_source(run)}, "
                  f"{os.path.basename(run.rstrip('/'))}: step {(i1 - i0) * 1e9:.2f} nA", fontsize=9)
     fig.tight_layout()
     fig.savefig(out, dpi=90)

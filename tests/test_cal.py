@@ -116,6 +116,11 @@ def test_plots_name_what_the_run_simulated(tmp_path):
     (tmp_path / "cells.spice").write_text("* The cells\n* ota1, extracted by Magic\n.subckt ota1\n"
                                           "* trim, extracted by Magic\n* tgate\n")
     assert plot_sndr.netlist_source(str(tmp_path)) == "ota1, trim extracted"
+    # the merged extraction (signoff's "extracted = path") is named "by the project"
+    (tmp_path / "cells.spice").write_text("* ota1, extracted by the project\n.subckt ota1\n"
+                                          "* comp, extracted by the project\n* tgate\n"
+                                          "* inv, extracted by nobody\n")
+    assert plot_sndr.netlist_source(str(tmp_path)) == "ota1, comp extracted"
     (tmp_path / "cells.spice").write_text("* tgate\n.subckt tgate a b\n")
     assert plot_sndr.netlist_source(str(tmp_path)) == "schematic"
     with pytest.raises(SystemExit):

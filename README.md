@@ -19,77 +19,82 @@ nodes nulls the modulator's own offset and the detector's dark current; a contro
  clk > CLKGEN > phi1 phi1d phi2 phi2d (+ complements), phic    bs > DACDRV > ea, eb to DAC1 and DAC2
 ```
 
+Drawn and simulated from their extraction: INT1 (ota1, int1sc with C_int1, DAC1 and the
+resets, trim; layout/int1.py), INT2 (ota2, int2net with C_s2, C_int2 and DAC2; layout/int2.py)
+and the comparator with its SR latch (layout/comp.py), each a short script on one drawing
+module (layout/draw.py). CLKGEN, DACDRV and the small cells between the blocks are simulated
+from their schematics, and the wires between the blocks at the top level carry estimated loads,
+until the whole core is drawn.
+
 Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x2[n] +
 0.5 (x1[n] - 2 y[n]); y = sgn(x2); NTF = (1 - z^-1)^2.
 
 ## Results
 
-From `.ci/run` in a clean clone of commit a621525 on 2026-12-24 with an empty HOME (green: 149
-tests passed, SIGNOFF PASS for signoff/int1.toml and for signoff/stiloop.toml, every row met and
-the five planted faults caught; 34.8 minutes on 8 cores, 258 CPU-minutes; the same values again
-on b99c80d, docs after it, in 41.3 minutes and 302 CPU-minutes), unless a row names
-another run. "extracted" marks a figure simulated with INT1's three drawn cells (ota1, int1sc,
-trim) from their extraction and the other blocks from their schematics, which is how
-signoff/stiloop.toml simulates every row since INT1 is drawn; "schematic" marks all blocks from
-their schematics; "model" marks model/modulator.py on parameters from block runs (INT1 extracted)
-at the same corner and sample. The whole-circuit benches (step, offset, cm, power) are chained
-transients of the whole modulator (benches/loop.py); in this run none of them reran a decision or
-refused a cycle (design review M1; docs/review.md). The limits are the specification's; what is
-not met stands in `signoff/pending` with its reason (today: CI's CPU time, and a budget of the
-architecture that is not a row of the specification: the tgate's on-resistance).
+From `.ci/run` in a clean clone of commit bc0d893 on 2026-12-25 with an empty HOME and the
+system's python3 first on PATH (green: 201 tests passed; SIGNOFF PASS for signoff/comp.toml,
+int1.toml, int2.toml and stiloop.toml, every row met and every planted fault caught; 50.1
+minutes on 8 cores and 326.7 CPU-minutes, over CI's budget: signoff/pending, ci_budget), unless a
+row names another run. "extracted" marks a figure simulated with the drawn cells (INT1's ota1,
+int1sc and trim; INT2's ota2 and int2net; the comparator) from their extraction, each
+transistor's fingers merged into one device (layout/merge_fingers.py), and the other cells
+(clkgen, dacdrv and the small cells) from their schematics, which is how every configuration
+simulates every row; "model" marks model/modulator.py on parameters from block runs (drawn cells
+extracted) at the same corner and sample. The whole-circuit benches (step, offset, cm, power) are
+chained transients of the whole modulator (benches/loop.py); in this run none of them reran a
+decision or refused a cycle (design review M1; docs/review.md). The limits are the
+specification's; what is not met stands in `signoff/pending` with its reason (today: CI's CPU
+time and wall time).
 
 | row | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source |
 |---|---|---|---|---|---|---|
-| step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.53 | 54.16 | 54.21 | 66.08 | extracted, whole circuit |
-| offset.offset_na (5 nA dark current, trim 0), 8 mismatch samples a corner | +/-15 nA | 4.85-5.17 | 4.85-5.18 | 4.86-5.17 | 5.41-5.71 | extracted, whole circuit |
-| offset.offset_actual_na (project row: I_FS and C_int1 at the corner's capacitance) | +/-15 nA | 4.85-5.17 | 4.85-5.18 | 4.86-5.17 | 4.87-5.14 | the same runs |
-| pm1.pm_deg (OTA1 phase margin; also int1.toml's pm_ota1) | >= 55 deg | 85.1 | 85.6 | 87.3 | 84.6 | extracted |
-| pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 74.8 | 81.8 | 85.9 | 67.8 | extracted (schematic: 71.0 / 79.4 / 86.7 / 63.7, docs/design-notes/int1.md section 6) |
-| pm2.pm_dm_deg (OTA2, differential) | >= 55 deg | 102.3 | 101.7 | 108.6 | 104.0 | schematic |
-| pm2.pm_cm_deg (OTA2, common mode) | >= 55 deg | 79.1 | 79.2 | 85.0 | 79.1 | schematic |
-| noise.in_pa_rthz (estimate: .noise plus sampled terms) | <= 0.3 pA/rtHz | 0.053 | 0.062 | 0.049 | 0.044 | estimate, OTA1 extracted (the schematic reads 0.0529 at tt too, docs/design-notes/int1.md section 6) |
-| cm.int1_cm_err_mv (largest error over every time point of cycles 16-32 from a supply ramp; design review N1) | <= 20 mV | 8.03 | 11.07 | 7.84 | 8.84 | extracted, whole circuit; in the run of a621525 printed as int1_cm_peak_mv, when the row read the phase ends (the tt value read again by the cm bench of this tree: 8.03) |
-| cm.int2_cm_err_mv | <= 20 mV | 12.58 | 12.57 | 12.03 | 13.18 | the same (int2_cm_peak_mv then; tt again: 12.58) |
-| cm at the end of each phase, int1 / int2 (int*_cm_phase_end_mv, gates nothing) | - | 3.73 / 3.14 | 6.86 / 4.52 | 5.00 / 3.33 | 1.77 / 2.08 | extracted, whole circuit (the rows' figures of a621525's run) |
+| step.step_na (0 -> 60 nA, trim held, 200-cycle window) | 60 +/- 3 nA at tt; 60 +/- 8 nA | 59.52 | 54.14 | 54.20 | 66.08 | extracted, whole circuit |
+| offset.offset_na (5 nA dark current, trim 0), 8 mismatch samples a corner | +/-15 nA | 4.77-5.16 | 4.74-5.16 | 4.77-5.19 | 5.34-5.73 | extracted, whole circuit |
+| offset.offset_actual_na (project row: I_FS and C_int1 at the corner's capacitance) | +/-15 nA | 4.77-5.16 | 4.74-5.16 | 4.77-5.19 | 4.80-5.16 | the same runs |
+| pm1.pm_deg (OTA1 phase margin; also int1.toml's pm_ota1) | >= 55 deg | 85.2 | 85.8 | 87.4 | 84.7 | extracted |
+| pm1.pm_cm_deg (OTA1 common mode, project row pm_ota1_cmfb) | >= 55 deg | 74.2 | 81.5 | 85.8 | 66.9 | extracted |
+| pm2.pm_dm_deg (OTA2, differential; also int2.toml's pm_ota2) | >= 55 deg | 92.6 | 93.5 | 101.4 | 92.1 | extracted |
+| pm2.pm_cm_deg (OTA2, common mode; int2.toml's pm_ota2_cmfb) | >= 55 deg | 75.4 | 75.8 | 80.8 | 74.8 | extracted |
+| noise.in_pa_rthz (estimate: .noise of INT1's drawn cells plus sampled terms, OTA1's folded wideband noise among them; design review N3) | <= 0.3 pA/rtHz | 0.054 | 0.063 | 0.050 | 0.044 | estimate, INT1 extracted |
+| cm.int1_cm_err_mv (largest error over every time point of cycles 16-32 from a supply ramp; design review N1) | <= 20 mV | 7.68 | 10.95 | 7.75 | 6.33 | extracted, whole circuit |
+| cm.int2_cm_err_mv | <= 20 mV | 11.75 | 11.82 | 11.11 | 12.19 | the same |
+| cm at the end of each phase, int1 / int2 (int*_cm_phase_end_mv, gates nothing) | - | 3.61 / 3.09 | 6.80 / 4.49 | 4.98 / 3.31 | 1.46 / 2.02 | the same runs |
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
-| step.agreement_na (model against transistors) | <= 2 nA | 0.054 | 0.068 | 0.048 | 0.039 | model (model/modulator.py, parameters from the run's own block runs) against the step above; model step 59.59 / 54.23 / 54.26 / 66.12 nA |
-| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 82.87 | 80.77 | 81.38 | 84.44 | model on block runs at the corner (INT1 extracted), docs/design-notes/model.md |
-| cal.residual_na (residual after the power-up trim search, 5 nA dark current), 8 mismatch samples a corner | +/-1.5 nA (stretch +/-0.8) | -0.32 ... -0.10 | +0.33 ... +0.57 | +0.34 ... +0.59 | +0.20 ... +0.43 | model with the controller's RTL in Icarus (benches/cal.py), block runs at the corner and sample, docs/design-notes/calibration.md |
-| cal.ready_cycle, 8 samples | <= 2,560 | 2,324 | 2,324 | 2,324 | 2,324 | the same runs (the search before design review N6; the controller now raises ready on cycle 2,500, docs/design-notes/controller.md) |
-| cal.residual_r7_na (net offset at +12 and -12 nA, the worse; project row residual_r7 at ff) | +/-1.5 nA | -0.47 ... +0.57 | -0.69 ... +0.63 | -0.68 ... +0.64 | -0.29 ... +0.77 | the same runs (design review R7) |
+| step.agreement_na (model against transistors) | <= 2 nA | 0.066 | 0.089 | 0.062 | 0.041 | model (parameters from the run's own block runs) against the step above; model step 59.59 / 54.23 / 54.26 / 66.12 nA |
+| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 82.72 | 80.62 | 81.04 | 81.79 | model on block runs at the corner, docs/design-notes/model.md |
+| cal.residual_na (residual after the power-up trim search, 5 nA dark current), 8 mismatch samples a corner | +/-1.5 nA (stretch +/-0.8) | -0.43 ... -0.02 | -0.50 ... +0.54 | -0.48 ... +0.56 | +0.09 ... +0.51 | model with the controller's RTL in Icarus (benches/cal.py), block runs at the corner and sample, docs/design-notes/calibration.md |
+| cal.ready_cycle, 8 samples | <= 2,560 | 2,500 | 2,500 | 2,500 | 2,500 | the same runs (the search of design review N6, docs/design-notes/controller.md) |
+| cal.residual_swept_na (the dark-current sweep's worst point, 9.65 nA; project row residual_swept) | +/-1.5 nA (stretch +/-0.8) | +0.06 ... +0.48 | -0.53 ... +0.57 | -0.53 ... +0.59 | +0.04 ... +0.45 | the same runs (design review N6) |
+| cal.residual_r7_na (net offset at +12 and -12 nA, the worse; project row residual_r7 at ff) | +/-1.5 nA | -0.48 ... -0.45 | -0.52 ... -0.49 | -0.51 ... -0.48 | -0.30 ... -0.27 | the same runs (design review R7) |
 | ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners (docs/design-notes/controller.md) |
-| flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.7 / 0.330 | - | - | - | routed block, stock ORFS ihp-sg13g2 flow, OpenSTA with RCX parasitics (docs/design-notes/flow.md) |
-| flow.setup_slack_fast_ns / hold_slack_fast_ns (fast Liberty 1.32 V -40 C) | >= 0 / >= 0 | 1951.4 / 0.080 | - | - | - | the same run |
+| flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.5 / 0.338 | - | - | - | routed block, stock ORFS ihp-sg13g2 flow, OpenSTA with RCX parasitics (docs/design-notes/flow.md) |
+| flow.setup_slack_fast_ns / hold_slack_fast_ns (fast Liberty 1.32 V -40 C) | >= 0 / >= 0 | 1951.3 / 0.084 | - | - | - | the same run |
 | flow.route_violations | 0 | 0 | - | - | - | the same run |
-| int1.toml trim_dnl (largest \|DNL\| over the trim's codes, INT1's top cell extracted) | <= 0.1 LSB | 0.019 | 0.025 | 0.014 | 0.014 | extracted top cell (benches/trim_dnl.sp); the carry from -1 to 0: -0.004 / -0.006 / -0.003 / -0.003 LSB |
+| int1.toml trim_dnl (largest \|DNL\| over the trim's codes, INT1's top cell extracted) | <= 0.1 LSB | 0.019 | 0.025 | 0.014 | 0.014 | extracted top cell (benches/trim_dnl.sp) |
+| comp.toml comp_decide (decision of 1 mV either side of the threshold, the worst of four strobes) | <= 10 ns | 1.65 | 3.10 | 4.65 | 0.98 | extracted comparator (benches/comp_char.sp) |
+| areas: int2.toml area_int2 / comp.toml comp_area | <= 20,000 / 2,000 um^2 | 19,558 / 1,982.5 | - | - | - | drawn layouts (bounding boxes) |
 
-The planted faults, caught in the same run (faults: 3 of 3 in signoff/stiloop.toml, 2 of 2 in
-signoff/int1.toml): OTA2's Miller capacitors a decade short (pm_ota2: -2.9 and -6.1 deg at
-ff_1p32V_m40C and ss_1p08V_m40C), DAC2's capacitors 5.69 um square for 7.69 um (the model's
-SNDR: 54.98 / 55.32 / 53.21 / 55.09 dB at the four corners), the controller's trim MSB not
-inverted (ctrl: 131 failures), the trim's shorted dummy left on t0's group and the summing nodes'
-wires crossed at the trim (both by int1's LVS); each from its run folder under
+The planted faults, caught in the same run: in signoff/stiloop.toml (faults 4 of 4) OTA2's Miller capacitors a decade short in the schematic and the layout (pm_ota2 6.39-13.15 deg), the top level's reference-line resistors typed as rsil (cm_settle_int1 35.06 / 38.20 mV at ss_1p08V_85C / ss_1p08V_m40C; design review N1), DAC2's capacitors 5.69 um square for 7.69 um in the schematic and the layout (the model's SNDR 51.09-53.73 dB), the controller's trim MSB not inverted (ctrl: 131 failures); in signoff/int1.toml the trim's shorted dummy left on t0's group and the summing nodes' wires crossed at the trim, and in signoff/comp.toml the StrongARM's input pair crossed, all three by LVS. Each from its run folder under
 build/signoff/*/faults.
 
-`signoff run signoff/int1.toml` in the same CI run: SIGNOFF PASS; DRC zero violations and LVS
-match in ota1 (49 devices), int1sc (28), trim (121) and INT1's top cell int1; areas 21,754 /
-33,488 / 11,499 / 76,901 um^2; pm_ota1 84.6 deg at worst; the row trim_dnl above
-(docs/design-notes/layout.md, sections "The trim's DNL" and "INT1's top cell under sign-off").
+The drawn blocks in the same run: signoff/int1.toml (DRC zero violations and LVS match in ota1,
+int1sc, trim and INT1's top cell int1; areas 21,754 / 33,488 / 11,499 / 76,901 um^2; pm_ota1
+84.7 deg at worst; trim_dnl above; docs/design-notes/layout.md), signoff/int2.toml (ota2,
+int2net and INT2's top cell int2: DRC zero, LVS match, 7,776 / 11,538 / 19,558 um^2, pm_ota2 and
+pm_ota2_cmfb as above; docs/design-notes/int2-layout.md) and signoff/comp.toml (DRC zero, LVS
+match, 1,982.5 um^2, comp_decide above; docs/design-notes/comp-layout.md).
 
-INT1's largest swing a side in the step runs (design review R8): 155-159 mV (x1_peak_mv, the
-same run). The step reads 54.2 nA at the slow corners and 66.1 nA at ff_1p32V_m40C because
+INT1's largest swing a side in the step runs (design review R8): 154.6-171.0 mV (x1_peak_mv, the
+same run). The step reads 54.1-54.2 nA at the slow corners and 66.1 nA at ff_1p32V_m40C because
 I_FS and the trim track the MIM capacitance (1.1x and 0.9x of nominal), as the specification's
-8 nA allows.
+8 nA allows. The model's own offset (block runs) against the offset row, sample by sample: 32
+of 32 within 0.05 nA, the worst 0.046 nA (make offset-model on this run's folders; design review
+N2). The offset with INT2 and the comparator from their schematics against all drawn: within
+0.013 nA over 8 samples at typical (make offset-extraction, docs/design-notes/benches.md section
+12; design review P5).
 
-Block figures (schematic, the blocks' own benches; docs/design-notes/ has the tables and runs):
-INT1 packet 349.5-350.6 fC against 351.6 fC nominal; trim steps 0.990-0.999 nA a unit, code 0
-at -0.003 to -0.010 nA, DNL at the -16/+15 carry 0.004 LSB at typical (int1_packet); on the
-extraction (the model's block runs in the CI run of a621525, no mismatch) t0 1.007-1.021 nA,
-t3 8.168-8.276 nA, t4 -16.34 to -16.58 nA (the row trim_dnl above is the trim's DNL; the model's
-block runs read the carry with a bias of their own, docs/design-notes/layout.md);
-OTA1 A0 58.0-63.1 dB (pm1 above, extracted; the 60 dB budget is missed at ss_1p08V_85C);
-comparator decision of 1 mV in 0.56-2.30 ns against a 10 ns budget (comp_char,
-docs/design-notes/cm-peak.md); clock non-overlap 20-53 ns (clkgen_char).
+Block figures (each block's own bench, drawn cells extracted): docs/datasheet.md, "Block
+figures", with the runs that made them.
 
 ## What it needs
 
@@ -113,11 +118,12 @@ docs/design-notes/cm-peak.md); clock non-overlap 20-53 ns (clkgen_char).
 
     make demo    # installs the Python packages, runs the modulator at typical on a 0 -> 60 nA step,
                  # prints the two window readings and the step, and writes build/step_tt_1p20V_27C.png
-    make test    # the measurement code's tests (pytest), INT1's layout (build/gds), then
-                 # `signoff run` on every configuration in signoff/ (what .ci/run calls)
+    make test    # the measurement code's tests (pytest), the drawn blocks' layouts (build/gds)
+                 # and their extraction, then `signoff run` on every configuration in signoff/
+                 # (what .ci/run calls)
 
-`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 20 minutes of one
-core at typical (1,158 s of chain and 56 s of block runs in the CI run of a621525); while it runs it prints each block run and each chain piece with the cycle
+`make demo` is a transistor-level transient of 244 cycles (about 1 ms), some 25 minutes of one
+core at typical (1,273 s of chain and 64 s of block runs in the CI run of bc0d893); while it runs it prints each block run and each chain piece with the cycle
 reached, and at the end the plot names the cells that the run took from their extraction. In a
 fresh clone with an empty HOME, on be0c9b1 (the chain's main setting then trtol 3): 25 progress
 lines, 890 s of CPU, step 59.53 nA. Every whole-circuit bench (step, offset, cm, power) runs
@@ -135,7 +141,10 @@ refused and its CPU seconds. docs/design-notes/benches.md has the runs behind th
 (section 10 for the rerun and the agreement run). CI's time: see Results above and
 signoff/pending (ci_budget).
 `make sim BENCH=pm1 CORNER=ss_1p08V_85C` runs one bench at one corner while designing; `make blocks`
-runs each block's own characterisation deck at the four corners, and `make records` the design
+runs each block's own characterisation deck at the four corners, `make offset-extraction` the
+offset's 8 samples at typical with INT2 and the comparator from their schematics and all drawn
+(design review P5), `make offset-model` the model's own offset against the offset row of a
+sign-off run (design review N2; `make test` runs it last), and `make records` the design
 review's recorded runs, `make restart-check` the comparison of a chain against itself broken
 every 3.3 us, `make comp-mc` the model's comparator block run (char_comp) with 8 mismatch
 samples (configuration benches/blocks.toml), and `make crossings` the blocks' shortest

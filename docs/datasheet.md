@@ -70,55 +70,62 @@ triangular-weighted count of the ones of bs over 400 cycles against half a step 
 then a final comparison of the last trial code with its neighbour, read alike, keeping the one
 whose reading lies nearer zero. After 2,500 cycles it holds the code that leaves the detector's
 dark current plus the modulator's own offset within about half a step, and raises ready and
-emit_en (design review N6; until the next CI run the calibration figures and trace below are of
-the earlier search, five plain counts of 448 cycles, ready on cycle 2,324).
+emit_en (design review N6; docs/design-notes/controller.md).
 
 ## Figures over the corners
 
-From `.ci/run` in a clean clone of commit a621525 with an empty HOME, 2026-12-24 (SIGNOFF PASS for
-signoff/stiloop.toml and signoff/int1.toml; the run folders under build/signoff/stiloop/spec), but
-for the rows that name another run. Sampled rows give the range over their 8 mismatch samples a
-corner. The whole-circuit rows (step, offset, cm, power) are chained transients of the whole
-modulator (benches/loop.py on benches/chain.py); in this run none of them reran a comparator
-decision or refused a cycle.
+From `.ci/run` in a clean clone of commit bc0d893 with an empty HOME, 2026-12-25 (SIGNOFF PASS for
+signoff/stiloop.toml, int1.toml, int2.toml and comp.toml; the run folders under
+build/signoff/stiloop/spec), but for the rows that name another run. "extracted": the drawn
+cells (INT1's ota1, int1sc and trim, INT2's ota2 and int2net, the comparator) from their
+extraction, clkgen, dacdrv and the small cells from their schematics. Sampled rows give the
+range over their 8 mismatch samples a corner. The whole-circuit rows (step, offset, cm, power)
+are chained transients of the whole modulator (benches/loop.py on benches/chain.py); in this
+run none of them reran a comparator decision or refused a cycle.
 
 | figure | limit | tt_1p20V_27C | ss_1p08V_85C | ss_1p08V_m40C | ff_1p32V_m40C | source, bench |
 |---|---|---|---|---|---|---|
-| 0 -> 60 nA step reading, trim held, nA | 57-63 (tt), 52-68 | 59.53 | 54.16 | 54.21 | 66.08 | extracted, step |
+| 0 -> 60 nA step reading, trim held, nA | 57-63 (tt), 52-68 | 59.52 | 54.14 | 54.20 | 66.08 | extracted, step |
 | the model's step over the same windows, nA | | 59.59 | 54.23 | 54.26 | 66.12 | model, step |
-| model against transistors (agreement_na), nA | <= 2 | 0.054 | 0.068 | 0.048 | 0.039 | model and extracted, step |
-| INT1 largest swing a side in the step run, mV | | 156.6 | 155.4 | 155.6 | 158.5 | extracted, step |
-| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.85 ... 5.17 | 4.85 ... 5.18 | 4.86 ... 5.17 | 5.41 ... 5.71 | extracted, offset |
-| the same at the corner's capacitance (offset_actual_na), nA | +/-15 | 4.85 ... 5.17 | 4.85 ... 5.18 | 4.86 ... 5.17 | 4.87 ... 5.14 | extracted, offset |
-| residual offset after the power-up trim, 5 nA dark current, nA, 8 samples | +/-1.5 (stretch +/-0.8) | -0.32 ... -0.10 | +0.33 ... +0.57 | +0.34 ... +0.59 | +0.20 ... +0.43 | model with the controller's RTL, cal |
-| cycle at which ready rises, 8 samples | <= 2,560 | 2,324 | 2,324 | 2,324 | 2,324 | model with the controller's RTL, cal |
-| residual with the net offset at +12 and -12 nA (design review R7), the worse, nA, 8 samples | +/-1.5 at ff (project row) | -0.47 ... +0.57 | -0.69 ... +0.63 | -0.68 ... +0.64 | -0.29 ... +0.77 | model with the controller's RTL, cal |
-| SNDR, -6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points, dB | >= 66 (stretch 72) | 82.87 | 80.77 | 81.38 | 84.44 | model, sndr |
-| OTA1 phase margin in INT1, deg | >= 55 | 85.1 | 85.6 | 87.3 | 84.6 | extracted, pm1 |
-| OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 (project row) | 74.8 | 81.8 | 85.9 | 67.8 | extracted, pm1 |
-| OTA2 differential phase margin, deg | >= 55 | 102.3 | 101.7 | 108.6 | 104.0 | schematic, pm2 |
-| OTA2 common-mode phase margin, deg | >= 55 | 79.1 | 79.2 | 85.0 | 79.1 | schematic, pm2 |
-| input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.053 | 0.062 | 0.049 | 0.044 | estimate with OTA1 extracted, noise |
-| INT1 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 8.03 | 11.07 | 7.84 | 8.84 | extracted, cm (printed as int1_cm_peak_mv in that run) |
-| INT2 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 12.58 | 12.57 | 12.03 | 13.18 | extracted, cm (printed as int2_cm_peak_mv in that run) |
-| INT1 / INT2 common-mode error at the end of each phase, cycles 16-32, mV | - | 3.73 / 3.14 | 6.86 / 4.52 | 5.00 / 3.33 | 1.77 / 2.08 | extracted, cm (the rows' figures in that run) |
-| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | -106.9 | -106.7 | -106.8 | -107.0 | extracted, cm |
+| model against transistors (agreement_na), nA | <= 2 | 0.066 | 0.089 | 0.062 | 0.041 | model and extracted, step |
+| INT1 largest swing a side in the step run, mV | | 156.7 | 154.6 | 165.9 | 171.0 | extracted, step |
+| offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.77 ... 5.16 | 4.74 ... 5.16 | 4.77 ... 5.19 | 5.34 ... 5.73 | extracted, offset |
+| the same at the corner's capacitance (offset_actual_na), nA | +/-15 | 4.77 ... 5.16 | 4.74 ... 5.16 | 4.77 ... 5.19 | 4.80 ... 5.16 | extracted, offset |
+| residual offset after the power-up trim, 5 nA dark current, nA, 8 samples | +/-1.5 (stretch +/-0.8) | -0.43 ... -0.02 | -0.50 ... +0.54 | -0.48 ... +0.56 | +0.09 ... +0.51 | model with the controller's RTL, cal |
+| cycle at which ready rises, 8 samples | <= 2,560 | 2,500 | 2,500 | 2,500 | 2,500 | model with the controller's RTL, cal |
+| residual at the dark-current sweep's worst point (9.65 nA), nA, 8 samples | +/-1.5 (stretch +/-0.8), project row | +0.06 ... +0.48 | -0.53 ... +0.57 | -0.53 ... +0.59 | +0.04 ... +0.45 | model with the controller's RTL, cal |
+| residual with the net offset at +12 and -12 nA (design review R7), the worse, nA, 8 samples | +/-1.5 at ff (project row) | -0.48 ... -0.45 | -0.52 ... -0.49 | -0.51 ... -0.48 | -0.30 ... -0.27 | model with the controller's RTL, cal |
+| SNDR, -6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points, dB | >= 66 (stretch 72) | 82.72 | 80.62 | 81.04 | 81.79 | model, sndr |
+| OTA1 phase margin in INT1, deg | >= 55 | 85.2 | 85.8 | 87.4 | 84.7 | extracted, pm1 |
+| OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 (project row) | 74.2 | 81.5 | 85.8 | 66.9 | extracted, pm1 |
+| OTA2 differential phase margin, deg | >= 55 | 92.6 | 93.5 | 101.4 | 92.1 | extracted, pm2 |
+| OTA2 common-mode phase margin, deg | >= 55 | 75.4 | 75.8 | 80.8 | 74.8 | extracted, pm2 |
+| input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.054 | 0.063 | 0.050 | 0.044 | estimate on INT1's drawn cells, noise |
+| of which OTA1's wideband noise folded by the switched capacitors, pA/rtHz | | 0.0093 | 0.0111 | 0.0091 | 0.0074 | the same (design review N3) |
+| INT1 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 7.68 | 10.95 | 7.75 | 6.33 | extracted, cm |
+| INT2 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 11.75 | 11.82 | 11.11 | 12.19 | extracted, cm |
+| INT1 / INT2 common-mode error at the end of each phase, cycles 16-32, mV | - | 3.61 / 3.09 | 6.80 / 4.49 | 4.98 / 3.31 | 1.46 / 2.02 | extracted, cm |
+| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | 106.8 | 106.8 | -105.4 | 106.8 | extracted, cm |
 | power from all inputs, mW | <= 0.4 | 0.127 | | | | extracted, power |
 | trim: largest \|DNL\| over its codes, LSB | <= 0.1 (int1.toml row trim_dnl) | 0.019 | 0.025 | 0.014 | 0.014 | extracted top cell int1, trim_dnl |
-| trim: the carry from code -1 to 0, DNL, LSB | | -0.004 | -0.006 | -0.003 | -0.003 | extracted top cell int1, trim_dnl |
+| comparator: decision of 1 mV either side of its threshold, ns | <= 10 (comp.toml row comp_decide) | 1.65 | 3.10 | 4.65 | 0.98 | extracted comp, comp_char |
 
 The controller (rtl/stiloop_cal.sv), in the same run: its self-checking bench around the loop
 model and the reset test in Icarus, failures 0, checks 677, unknown outputs 0 (ctrl); through the
-stock OpenROAD flow of ihp-sg13g2, routed with 0 violations, setup slack 1950.7 / 1951.4 ns and
-hold slack 0.330 / 0.080 ns at the slow (1.08 V, 125 C) / fast (1.32 V, -40 C) Liberty with a
-5% derate (flow, OpenSTA on the routed block with its parasitics). INT1's drawn cells in
-`signoff run signoff/int1.toml`, the same run: DRC zero, LVS match (ota1 49, int1sc 28, trim 121
-devices, and INT1's top cell int1), pm_ota1 84.6 deg at worst on the extraction, trim_dnl above,
-and two planted layout faults caught by LVS.
+stock OpenROAD flow of ihp-sg13g2, routed with 0 violations, setup slack 1950.5 / 1951.3 ns and
+hold slack 0.338 / 0.084 ns at the slow (1.08 V, 125 C) / fast (1.32 V, -40 C) Liberty with a
+5% derate (flow, OpenSTA on the routed block with its parasitics). The drawn blocks, the same
+run: signoff/int1.toml (DRC zero, LVS match in ota1, int1sc, trim and INT1's top cell int1,
+pm_ota1 84.7 deg at worst on the extraction, trim_dnl above, two planted layout faults caught by
+LVS), signoff/int2.toml (DRC zero, LVS match in ota2, int2net and INT2's top cell int2, pm_ota2
+and pm_ota2_cmfb as above, area 19,558 um^2 against 20,000) and signoff/comp.toml (DRC zero, LVS
+match, comp_decide above, area 1,982.5 um^2 against 2,000, its planted fault, the input pair
+crossed, caught by LVS).
 
-The noise figure is an estimate: ngspice's .noise of the phi2 network with the detector, plus the
-switched-capacitor terms computed from the .noise OTA input noise and the measured switched
-capacitance at the corner's temperature (architecture, section 3); ngspice has no periodic noise
+The noise figure is an estimate: ngspice's .noise of INT1's drawn cells (extracted) held in phi2
+with the detector, plus the switched-capacitor terms computed from the .noise OTA input noise,
+OTA1's wideband noise folded by the sampling, and the measured switched capacitance at the
+corner's temperature (architecture, section 3; docs/design-notes/noise.md); ngspice has no periodic noise
 analysis. The model's parameters come from block runs (benches/blockchar.py: INT1 into INT2 for
 18.5 cycles, each OTA's gain over its swing, one comparator's thresholds after each decision, the
 noise bench's terms) that each sndr, step and cal run makes at its own corner and sample
@@ -136,17 +143,18 @@ the bitstream's 16-cycle centred mean in amps of input with the two windows; the
 ![spectrum](plots/spectrum_ss_1p08V_85C.png)
 
 Spectrum of the model's bitstream at ss_1p08V_85C, the SNDR row's worst corner (model on block
-runs with INT1 extracted: the sndr bench of the CI run above, plotted by benches/plot_sndr.py):
+runs with the drawn cells extracted: the sndr bench of the CI run above, plotted by benches/plot_sndr.py):
 -6 dBFS at 984.375 Hz, Hann window, 16,384 points after 1,024 of settling; the shaped noise rises
 at 40 dB a decade above the band.
 
 ![calibration](plots/cal_trace_tt_1p20V_27C.png)
 
-The power-up trim search at tt_1p20V_27C, mismatch sample 1 (model on block runs with INT1
-extracted, with the controller's RTL in Icarus: the cal bench of the CI run above, plotted by
-benches/plot_cal.py): the trial code of each cycle, the net current it leaves (5 nA of dark
-current plus the trim's measured current at that code), and the bitstream's mean over each
-448-cycle window; ready on cycle 2,324 with code -5, the net current there -0.19 nA.
+The power-up trim search at tt_1p20V_27C, mismatch sample 1 (model on block runs with the drawn
+cells extracted, with the controller's RTL in Icarus: the cal bench of the CI run above, plotted
+by benches/plot_cal.py): the trial code of each cycle, the net current it leaves (5 nA of dark
+current plus the trim's measured current at that code), and each window's triangular-weighted
+reading in amps (the sixth window: the final +/-1 code comparison); ready on cycle 2,500 with
+code -5, the residual there -0.156 nA.
 
 ![start-up](plots/startup_tt.png)
 
@@ -217,7 +225,8 @@ each row says which.
 
 ## Known limits
 
-- OTA1's DC gain misses its 60 dB budget at ss_1p08V_85C (58.2 dB extracted, model block run);
+- OTA1's DC gain misses its 60 dB budget at ss_1p08V_85C (58.2 dB extracted, the model's block
+  run in the sndr bench of the CI run above);
   the leak it leaves, 1.9e-4 a cycle, is far below the loop's 0.0245 at 1 kHz and does not move
   the SNDR (docs/design-notes/model.md).
 - The step at ff_1p32V_m40C reads 66.08 nA, 1.9 nA inside its limit, because I_FS follows the MIM
@@ -227,6 +236,7 @@ each row says which.
   by settling instead: with C_s2's phi2 switches three units, every INT2 bottom plate settles to
   0.1% within half a phase at every corner and crossing, 0.792 us of 0.977 at worst (int2_settle,
   extracted INT2, commit b118def; docs/design-notes/int2-layout.md).
-- The whole-circuit transient costs about 1.2 s of CPU a simulated us; CI took 34.8 minutes on 8
-  cores and 258 CPU-minutes (clean clone of a621525; 41.3 and 302 for b99c80d, the same values),
-  within its 45 minutes but over its 220 CPU-minutes (signoff/pending, ci_budget).
+- The whole-circuit transient costs about 1.2-1.7 s of CPU a simulated us with the drawn cells
+  extracted (4.7-6.5 CPU-s a 3.9 us cycle); CI took 50.1 minutes on 8 cores and 326.7
+  CPU-minutes (clean clone of bc0d893), over its 30 minutes and 200 CPU-minutes
+  (signoff/pending, ci_budget).

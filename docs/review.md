@@ -1,7 +1,8 @@
 # Review table
 
-Each finding of the design review of the plan (R1-R10), and each case of the second review of
-the plan, with the test or run that covers it and its result, or "open" with the reason. Figures
+Each finding of the design review of the plan (R1-R10), each case of the second review of the
+plan, the reviews of the landings (L, M), of the specification built (N1-N7) and of the plan
+past it (P5), with the test or run that covers it and its result, or "open" with the reason. Figures
 are from the schematic unless a row says otherwise; the section Runs names the commands that made
 them.
 
@@ -35,8 +36,26 @@ them.
 | M5 the step at ff is all capacitor corner | not a fault; its exposure is M1 | 66.08 nA at ff_1p32V_m40C in the clean-clone CI run of a621525 (cap_scale 0.908; no decision rerun), 60 / 0.908 within 0.9%; the model reads 66.12 nA there |
 | M6 INT1's top cell is drawn but no check covers it | a configuration of kind analog listing int1's top cell, with a row on it; the wire loads written from the extraction by a committed generator; a planted top-cell fault | done: signoff/int1.toml lists int1 (cells/int1_drawn.spice, no wire loads); cells/int1.spice written by layout/wireloads.py (`make wireloads`, tests/test_wireloads.py); row trim_dnl on the top cell; planted fault int1_trim_sum_crossed. In the clean-clone CI run of a621525: SIGNOFF PASS for signoff/int1.toml, DRC 4 of 4 cells with no violation, LVS 4 of 4 match (int1 among them), pex 4 of 4, faults 2 of 2 (int1_trim_sum_crossed and trim_dummy_on_t0 caught by LVS). The landing CI of 20e129a had failed here: the two faults' layout builds, run side by side, deleted each other's file in the kit's PCell library; mended in layout/int1.py (tests/test_layout_build.py; docs/design-notes/layout.md, failure 7) |
 | M7 the main job is silent and mislabels its plot | make demo showing the chain's cycle while it runs; the plot naming its source from the run | done: `make demo` tails the step bench's log and prints the block runs' and the chain's progress lines (piece, time and cycle reached) while the step runs; in a fresh clone with an empty HOME on be0c9b1 it printed 25 progress lines, read 59.53 nA and took 890 s of CPU. benches/plot_step.py (and the spectrum and calibration plots) name the cells that the run took from their extraction, read from the run's cells.spice: docs/plots/step_tt.png from the clean-clone CI run of a621525 reads "ota1, int1sc, trim extracted" |
+| N1 the cm rows gate on the phase ends | benches/loop.py cm: the locked names int1_cm_err_mv and int2_cm_err_mv carry the largest error over every time point of cycles 16-32, the phase-end value printed beside (int*_cm_phase_end_mv); model/measure.py's peak_abs and cm_error with tests (tests/cases/cm_glitch.txt); the planted fault ref_line_r_removed (the top level's two reference-line resistors typed as rsil), which reruns cm at the four corners; DAC2's bottom-plate resistors removed was tried first and not caught (docs/design-notes/cm-rows.md) | met, in the CI run of bc0d893 (extracted, INT1, INT2 and the comparator drawn): INT1 7.68 / 10.95 / 7.75 / 6.33 mV and INT2 11.75 / 11.82 / 11.11 / 12.19 mV at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (phase ends 3.61 / 6.80 / 4.98 / 1.46 and 3.09 / 4.49 / 3.31 / 2.02 mV); the planted fault caught in that run (cm_settle_int1 at 15.21 / 35.06 / 38.20 / 11.87 mV, missed at the two slow corners); by hand at the two slow corners on the same tree, INT1 35.06 and 38.30 mV |
+| N2 the model's sample k is not the transistors' sample k | INT1 first in cells/stiloop.spice and in every block deck (char_int, int1_packet; trim_dnl keeps its own order, no mismatch), so that its devices draw the same numbers (docs/design-notes/model.md); `make offset-model` (benches/offset_model.py, with tests; the last step of `make test`) compares the model's own offset (cap_scale x trim_code0_na) with the offset row less 5 nA, sample by sample at every corner | met: 32 of 32 corner-samples within 0.05 nA in the CI run of bc0d893, the worst 0.046 nA (tt_1p20V_27C sample 7) and 0.031-0.043 at the other corners; the model reads 0.01-0.05 nA above the transistors throughout |
+| N3 the noise row runs on a hand-copied INT1 network | benches/noise.sp instantiates the drawn ota1, int1sc and trim (extracted) held in phi2, and adds OTA1's wideband thermal noise folded by the switched capacitors (ota_folded_pa_rthz, benches/noisefold.py); each term printed at the four corners (docs/design-notes/noise.md) | met: in_pa_rthz 0.0537 / 0.0627 / 0.0499 / 0.0444 pA/rtHz against 0.3 (CI run of bc0d893), the folded term 0.0093 / 0.0111 / 0.0091 / 0.0074, 1.5-2% of the total |
+| N4 the datasheet's block table quotes a superseded trim | every block figure of the datasheet regenerated from runs on the landed circuits, each naming its run: `make blocks` (four corners), tgate_char again on its operating-point aid, comp_char with 32 samples at ss_1p08V_85C, `make comp-mc` | done (2026-12-25; docs/datasheet.md, "Block figures"): on the extracted trim t0 1.013-1.028 nA, t4 -16.30 to -16.54 nA, code 0 +0.015 to +0.029 nA; INT1's packet 349.8-352.7 fC; the comparator's offset sigma 8.89 mV (3 sigma 26.7 against 30); tgate_char had failed its first operating point at ss_1p08V_m40C and now reaches it through optran |
+| N5 hand-typed loads in pm1 and an untrue bs delay | layout/wireloads.py writes pm1.sp's loads in the run that writes cells/int1.spice (`make wireloads`, tests in tests/test_wireloads.py); flow/constraint.sdc's minimum input delay on bs and rst_n 1.5 ns (the earliest bs edge read in the step's waves, 9.5 ns, less 8 ns) with the flow rerun (docs/design-notes/pm1-loads-bs-delay.md) | done: pm1 at tt_1p20V_27C within 0.1 deg of the hand-typed loads (85.10 / 85.10 deg, cm 74.76 / 74.79); the flow routed with 0 violations, hold slack 0.338 / 0.084 ns slow / fast in the CI run of bc0d893; the 9.5 ns edge was read on the waves of a621525's run (INT1 alone extracted); on the step waves of the run of bc0d893 (INT2 and the comparator extracted too; read by a throwaway script, bs through vdd/2 against the clk source's edge midpoints) the earliest bs edge is 7.3 ns after the clock edge at ff_1p32V_m40C (10.3 at tt_1p20V_27C, 15.5 and 15.6 at the slow corners), so the 1.5 ns stays true with 5.8 ns of margin instead of 8 (docs/design-notes/pm1-loads-bs-delay.md) |
+| N6 the search's worst residual lies between the tested offsets | the controller's search: triangular-weighted counts over 400 cycles and a final +/-1 code comparison, ready on cycle 2,500 (rtl/stiloop_cal.sv, model/search.py; docs/design-notes/controller.md); `make cal-sweep` (-14 to +15 nA in 0.05 nA steps at the four corners, recorded); the sweep's worst point (9.65 nA) kept in the cal bench as the project rows residual_swept and its stretch | met: the sweep's worst residual is the trim table's own best at every corner (-0.525 / +0.588 / +0.583 / -0.488 nA), within the 0.8 nA stretch at all 2,324 points (docs/design-notes/calibration.md); in the CI run of bc0d893 residual_swept -0.53 ... +0.59 nA, residual -0.50 ... +0.56 nA over the 32 samples, ready on cycle 2,500 |
+| N7 make setup needs a Python that lets pip install into it | the Makefile makes build/venv with python3 -m venv and runs every Python step from it; .ci/run installs python3-venv when ensurepip is missing | met: the CI run of bc0d893 with /usr/bin first on PATH (the system's python3) and an empty HOME, green |
+| P5 section 9 adds CI cost to a CI over its budget | each whole-circuit bench prints its CPU seconds per simulated cycle; `make cost` (40 cycles, before the new extraction entered CI); `make offset-extraction`, the recorded equivalence (docs/design-notes/benches.md sections 11 and 12) | measured, still over the budget (signoff/pending, ci_budget): CPU-s a simulated cycle before and after the new extraction: make cost 9.94 and 11.07 (INT2 and the comparator from schematics, then drawn; one machine, beside other runs); offset 4.3-5.6 in the run of a621525 (191-248 s for 44 cycles, INT1 alone extracted) and 4.71-6.33 in the run of bc0d893, step 4.7-5.0 (1,142-1,226 s for 244 cycles) and 5.20-5.57, cm 6.08-6.53 and power 6.28 in the run of bc0d893 (the cycle counts of a621525's are derived from its CPU seconds; it printed no figure a cycle); the equivalence holds (0.013 nA at worst over 8 samples at typical), but the offset's runs keep every drawn cell extracted (signoff holds a row to the extracted netlists); CI 326.7 CPU-minutes and 50.1 minutes on 8 cores |
 
 ## Runs
+
+The clean-clone run behind the N rows, P5 and the README's results: `.ci/run` in a clean clone of
+commit bc0d893 with an empty HOME and /usr/bin first on PATH, 2026-12-25: 201 tests passed, SIGNOFF PASS for signoff/comp.toml, int1.toml, int2.toml and stiloop.toml (26 of 26 rows met, faults 4 of 4; int1's 2 of 2 and comp's 1 of 1), 50.1 minutes on 8 cores and 326.7 CPU-minutes, the machine otherwise idle; make offset-model after it: 32 of 32 within 0.05 nA. Before it,
+the same on commit 598d280 (the circuits the same) ran every row and failed only in
+signoff/stiloop.toml's faults: the two planted faults on INT2's drawn cells rebuilt the GDS but
+not the merged extraction that the benches simulate, and signoff refused the stale netlist as no
+extraction of the patched cell (26 of 26 rows met, 51.4 minutes, 329.5 CPU-minutes; its figures
+equal to bc0d893's  to the last digit). Fix: those faults build with `make extracted`; each was run by
+hand on the patched tree first (pm_ota2 6.4-13.2 deg, sndr 50.9-53.3 dB: both caught). The runs
+of a621525 and before, below, had INT1 alone drawn.
 
 The clean-clone run behind the M rows and R9: `.ci/run` in a clean clone of commit
 a621525 with an empty HOME, 2026-12-24: 149 tests passed, SIGNOFF PASS for signoff/int1.toml (DRC,

@@ -395,3 +395,24 @@ around benches/harness.spice) were brought up on the schematic, each with cause 
   benches/cost.toml does not hold (its rows are the locked file's), and stopped with "no value of
   row offset_actual_capacitance" after the 16 runs. Fix: it reads offset_before_trim, the row that CI's 32 runs
   gate (at tt_1p20V_27C the two readings are equal: cap_scale 1.0000).
+
+## 13. CI with INT2 and the comparator extracted
+
+- Failure met: the first clean-clone run on these circuits (commit 598d280) met all 26 rows of
+  signoff/stiloop.toml but failed its faults: ota2_miller_decade_short and dac2_cap_digit_slip
+  patch layout/int2.py and rebuilt the GDS (`build = "make gds"`), while the benches simulate
+  build/merged/*.spice, the merged extraction that `make extracted` writes; signoff refused the
+  unpatched netlist as "not an extraction of this cell". Cause: the faults were written when the
+  benches took INT2 from its schematic. Fix: both build with `make extracted` (which makes the
+  GDS first); run by hand on the patched tree beforehand: pm_ota2 6.39-13.15 deg against 55,
+  sndr 50.92-53.26 dB against 66, both caught. The two other planted patches of that
+  configuration no longer applied and were re-cut (docs/design-notes/cm-rows.md).
+- Cost (the run of 598d280, whose benches are those of the green run): 329.5 CPU-minutes and
+  51.4 minutes on 8 cores; offset 138.3 CPU-minutes (32 runs of 221-295 s, 4.92-6.57 CPU-s a
+  simulated cycle), step 101.5 (1,407-1,499 s of chain, 5.75-6.12 a cycle, 61-69 s of block runs
+  a corner), cal 32.6, cm 12.7 (5.69-6.22 a cycle), power 3.0 (5.46 a cycle), sndr 4.2, the
+  faults 5.9 minutes of wall time. Against the run of a621525 (INT1 alone extracted: 258
+  CPU-minutes, offset 114.8, step 81.9) the offset's runs cost 20% more and the step's 19%. The
+  critical path stays the step at the slow corners (about 26 minutes with its block runs) after
+  the three block configurations (about 7 minutes); ci_budget stays pending.
+

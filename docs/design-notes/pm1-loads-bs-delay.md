@@ -42,3 +42,14 @@ routed with 0 violations; setup slack 1950.75 / 1951.40 ns and hold slack 0.330 
 the slow / fast Liberty, the same as before (the worst hold path is ob[4] into itself); the
 input paths now: rst_n's removal check 1.393 / 1.345 ns of slack (the asynchronous group's
 worst). The block's picture did not change (docs/plots/stiloop_cal_layout.png not rewritten).
+
+## bs's edge read again with INT2 and the comparator extracted (2026-12-25)
+
+On the step waves of the clean-clone CI run of bc0d893 (loop.wave of each corner's step run; bs
+through vdd/2, against the midpoints of the clk source's edges; read by a throwaway script, not
+kept as a project measurement): bs moves 7.3-7.8 ns after the clock edge at ff_1p32V_m40C,
+10.3 ns at tt_1p20V_27C, 15.5 ns at ss_1p08V_85C and 15.6 ns at ss_1p08V_m40C (the earliest of
+72-100 edges a corner after 20 us). That is 2.2 ns earlier at ff than the 9.5 ns read on
+a621525's waves, where INT2 and the comparator were simulated from their schematics; the cause
+was not looked into. The constraint's 1.5 ns stays below the earliest edge,
+with 5.8 ns of margin instead of 8; it was not changed, and the flow was not rerun for this.
