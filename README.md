@@ -35,7 +35,9 @@ From `.ci/run` in a clean clone of commit bc0d893 on 2026-12-25 with an empty HO
 system's python3 first on PATH (green: 201 tests passed; SIGNOFF PASS for signoff/comp.toml,
 int1.toml, int2.toml and stiloop.toml, every row met and every planted fault caught; 50.1
 minutes on 8 cores and 326.7 CPU-minutes, over CI's budget: signoff/pending, ci_budget), unless a
-row names another run. "extracted" marks a figure simulated with the drawn cells (INT1's ota1,
+row names another run. The same on commit 19a49e2 (these docs, the plots and their scripts after
+it): green, every value of signoff/stiloop.toml's values.csv the same, 43.0 minutes and 271.5
+CPU-minutes. "extracted" marks a figure simulated with the drawn cells (INT1's ota1,
 int1sc and trim; INT2's ota2 and int2net; the comparator) from their extraction, each
 transistor's fingers merged into one device (layout/merge_fingers.py), and the other cells
 (clkgen, dacdrv and the small cells) from their schematics, which is how every configuration

@@ -48,7 +48,11 @@ them.
 ## Runs
 
 The clean-clone run behind the N rows, P5 and the README's results: `.ci/run` in a clean clone of
-commit bc0d893 with an empty HOME and /usr/bin first on PATH, 2026-12-25: 201 tests passed, SIGNOFF PASS for signoff/comp.toml, int1.toml, int2.toml and stiloop.toml (26 of 26 rows met, faults 4 of 4; int1's 2 of 2 and comp's 1 of 1), 50.1 minutes on 8 cores and 326.7 CPU-minutes, the machine otherwise idle; make offset-model after it: 32 of 32 within 0.05 nA. Before it,
+commit bc0d893 with an empty HOME and /usr/bin first on PATH, 2026-12-25: 201 tests passed, SIGNOFF PASS for signoff/comp.toml, int1.toml, int2.toml and stiloop.toml (26 of 26 rows met, faults 4 of 4; int1's 2 of 2 and comp's 1 of 1), 50.1 minutes on 8 cores and 326.7 CPU-minutes, the machine otherwise idle; make offset-model after it: 32 of 32 within 0.05 nA. The same on commit 19a49e2 (docs, plots
+and the plot scripts after bc0d893): green, every value of signoff/stiloop.toml's values.csv
+equal to bc0d893's, 43.0 minutes and 271.5 CPU-minutes (offset 110.9, step's chains 74.1); the
+two runs' CPU time differs by 17% on the same benches and values, with the machine otherwise idle
+in both. Before it,
 the same on commit 598d280 (the circuits the same) ran every row and failed only in
 signoff/stiloop.toml's faults: the two planted faults on INT2's drawn cells rebuilt the GDS but
 not the merged extraction that the benches simulate, and signoff refused the stale netlist as no
