@@ -28,7 +28,7 @@ def netlist_source(run):
     if not os.path.exists(path):
         sys.exit(f"{run}: no cells.spice: not a run folder of signoff")
     with open(path) as f:
-        ext = re.findall(r"^\* (\w+), extracted by (?:Magic|the project)$", f.read(), flags=re.M)
+        ext = re.findall(r"^\* (\w+), extracted by (?:Magic|the project)", f.read(), flags=re.M)
     return f"{', '.join(ext)} extracted" if ext else "schematic"
 
 
