@@ -121,16 +121,23 @@ class TrimArray:
                 n = n or top                             # the core dummy: both plates on top
                 c.via(x + U / 2, tr[n], "M4", "M5")
                 xs[n].append(x + U / 2)
-            # the row's top-plate strap, its via to a Metal5 island beyond the last unit
+            # the row's top-plate strap; beyond the last unit a TopMetal1 tab (1.64 um wide,
+            # TM1.a) 0.17 um below it, 1.645 um from the strap of the row below (TM1.b), holds
+            # the strap's TopVia1 0.42 um inside its edges (TV1.d); the via's Metal5 island
+            # reaches down to a Via4 on the top plate's track and ends at the first group's
+            # track's edge
             c.box("TM1", self.cx0 - 0.02, yr - 0.02, self.xend + 1.79, yr + U + 0.02)
-            xv, yc = self.xend + 1.16, tr[top]
-            c.box("M5", xv - 0.31, yc - 0.45, xv + 0.31, yc + 0.45)
-            c.box("TV1", xv - 0.21, yc - 0.21, xv + 0.21, yc + 0.21)
+            c.box("TM1", self.xend + 0.15, yr - 0.19, self.xend + 1.79, yr)
+            xv, yc, yv = self.xend + 1.16, tr[top], yr + 0.44
+            c.box("M5", xv - 0.31, yc - 0.45, xv + 0.31, yv + 0.31)
+            c.box("TV1", xv - 0.21, yv - 0.21, xv + 0.21, yv + 0.21)
             c.via(xv, yc, "M4", "M5")
             xs[top].append(xv)
             # Metal5 on the ring's net over the groups' tracks between the last unit and the
-            # ring's right-hand band, where the strap would see them
-            c.box("M5", self.xend + 0.85, yr + 0.4, xr - 0.5, yr + U + 0.6)
+            # ring's right-hand band, where the strap would see them, 0.21 um (Mn.b) clear of
+            # the via's island
+            c.box("M5", self.xend + 0.85, yr + 0.96, xr - 0.5, yr + U + 0.6)
+            c.box("M5", xv + 0.52, yr + 0.4, xr - 0.5, yr + 0.96)
             # the row's Metal4 tracks, out to the spines; both shields the row's length and
             # past the last spine, with a Via4 to the ring at both ends of the array (the lower
             # one in two pieces about its gap)

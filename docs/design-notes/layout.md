@@ -123,6 +123,10 @@ ota1's 90: 15 tail, 14 PMOS sources, cascodes and bias, 16 input pair and 2 dumm
   Groups of 2 to 16 units have their centroid at the centre exactly; t0 (one unit a side) sits
   half a pitch from it. Each row's top plates are one TopMetal1 strap (tp or tn); each unit's
   bottom plate is its own Metal5 plate with a Via4 onto its group's Metal4 track under the row.
+  Beyond the last unit a strap reaches the top plate's Metal4 track through a TopMetal1 tab
+  (1.64 um wide, 0.17 um below the strap, 1.645 um from the strap of the row below), a TopVia1
+  0.42 um inside the tab and the strap, and a Metal5 island with a Via4 onto the track; the vss
+  Metal5 over the groups' tracks there keeps 0.21 um from the island.
   A ring of dummy units (both plates on vss) surrounds the array. Under each row, from the
   bottom: the top plate's track, a vss shield, the groups' tracks (largest group first), a
   second vss shield; both shields run the row's length and past the spines, tied to the ring at
@@ -154,8 +158,16 @@ violations in each cell, LVS match: ota1 49 devices and 15 ports (53 with the lo
 section "Load caps on cmc"), int1sc 28 devices and 17
 ports, trim 121 devices and 18 ports (netgen joins the fingers). The planted layout fault
 (tests/faults/trim_dummy_on_t0.patch: the trim's shorted dummy left on t0's group) is still
-caught by LVS (XCP0_0 and XCN0_0 area 16.762 against 8.381 um^2); the trim's part of
-layout/int1.py did not change, and the patch applies as it stands.
+caught by LVS (XCP0_0 and XCN0_0 area 16.762 against 8.381 um^2); the patch applies to
+layout/int1.py as it stands.
+
+Neither the kit's deck nor Magic catches a via cut that lies beside the metal it should reach:
+the deck's enclosure rule TV1.d (TopMetal1 around TopVia1) measures only where the cut's and the
+metal's edges face each other, and the kit's Magic tech file grows each TopVia1 cut by 0.1 um as
+it reads the layout, so the extraction joins a cut to a metal up to 0.1 um away.
+tests/test_layout_vias.py (in `make test`) builds the eight drawn cells and holds every
+Via1-Via4, TopVia1 and Vmim cut wholly inside both layers it joins; the cells as drawn now have
+none outside.
 
 ## Wiring capacitance (extracted)
 
