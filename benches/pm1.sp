@@ -112,7 +112,7 @@ XCS2n s2n vcmo cap_cmim w=18.2u l=18.2u
 * (PM1_NETS in layout/wireloads.py); each capacitor is named after int1's nets.
 * Source: build/extracted/int1.spice less build/extracted/ota1.spice,
 * build/extracted/int1sc.spice, build/extracted/trim.spice (signoff extract layout/extract.toml
-* int1 ota1 int1sc trim), on build/gds from layout/int1.py of commit f188e79.
+* int1 ota1 int1sc trim), on build/gds from layout/int1.py of commit c34e887.
 Cw_phi1_phi2 c1 c2 8.79f
 Cw_x1n_x1p nn np 4.41f
 Cw_inn_inp sumn sump 4.39f
