@@ -164,7 +164,7 @@ cal-sweep: gds
 # the run folders of a sign-off run: by default this tree's own `make test`; for a clean clone
 # beside the project, RUN=../ci-clone/build/signoff/stiloop/spec
 RUN ?= build/signoff/stiloop/spec
-SNDR_CORNER ?= ss_1p08V_85C
+SNDR_CORNER ?= ff_1p32V_m40C
 plots:
 	$(PYTHON) benches/plot_sndr.py $(RUN)/sndr/$(SNDR_CORNER) docs/plots/spectrum_$(SNDR_CORNER).png
 	$(PYTHON) benches/plot_cal.py $(RUN)/cal/$(CORNER)_sample_1 docs/plots/cal_trace_$(CORNER).png

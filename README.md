@@ -31,13 +31,11 @@ Loop (states in full-scale packets): x1[n+1] = x1[n] + u + t - y[n]; x2[n+1] = x
 
 ## Results
 
-From `.ci/run` in a clean clone of commit bc0d893 on 2026-12-25 with an empty HOME and the
-system's python3 first on PATH (green: 201 tests passed; SIGNOFF PASS for signoff/comp.toml,
-int1.toml, int2.toml and stiloop.toml, every row met and every planted fault caught; 50.1
-minutes on 8 cores and 326.7 CPU-minutes, over CI's budget: signoff/pending, ci_budget), unless a
-row names another run. The same on commit 19a49e2 (these docs, the plots and their scripts after
-it): green, every value of signoff/stiloop.toml's values.csv the same, 43.0 minutes and 271.5
-CPU-minutes. "extracted" marks a figure simulated with the drawn cells (INT1's ota1,
+From `.ci/run` in a clean clone of commit 9e0b393 on 2026-12-26 with an empty HOME and the
+system's python3 first on PATH (green: 204 tests passed; SIGNOFF PASS for signoff/comp.toml,
+int1.toml, int2.toml and stiloop.toml, every row met and every planted fault caught; 38.8
+minutes on 8 cores and 245.8 CPU-minutes, over CI's budget: signoff/pending, ci_budget), unless a
+row names another run. "extracted" marks a figure simulated with the drawn cells (INT1's ota1,
 int1sc and trim; INT2's ota2 and int2net; the comparator) from their extraction, each
 transistor's fingers merged into one device (layout/merge_fingers.py), and the other cells
 (clkgen, dacdrv and the small cells) from their schematics, which is how every configuration
@@ -58,25 +56,25 @@ time and wall time).
 | pm2.pm_dm_deg (OTA2, differential; also int2.toml's pm_ota2) | >= 55 deg | 92.6 | 93.5 | 101.4 | 92.1 | extracted |
 | pm2.pm_cm_deg (OTA2, common mode; int2.toml's pm_ota2_cmfb) | >= 55 deg | 75.4 | 75.8 | 80.8 | 74.8 | extracted |
 | noise.in_pa_rthz (estimate: .noise of INT1's drawn cells plus sampled terms, OTA1's folded wideband noise among them; design review N3) | <= 0.3 pA/rtHz | 0.054 | 0.063 | 0.050 | 0.044 | estimate, INT1 extracted |
-| cm.int1_cm_err_mv (largest error over every time point of cycles 16-32 from a supply ramp; design review N1) | <= 20 mV | 7.68 | 10.95 | 7.75 | 6.33 | extracted, whole circuit |
-| cm.int2_cm_err_mv | <= 20 mV | 11.75 | 11.82 | 11.11 | 12.19 | the same |
-| cm at the end of each phase, int1 / int2 (int*_cm_phase_end_mv, gates nothing) | - | 3.61 / 3.09 | 6.80 / 4.49 | 4.98 / 3.31 | 1.46 / 2.02 | the same runs |
+| cm.int1_cm_err_mv (largest error over every time point of cycles 16-32 from a supply ramp; design review N1) | <= 20 mV | 7.67 | 10.93 | 7.70 | 6.33 | extracted, whole circuit |
+| cm.int2_cm_err_mv | <= 20 mV | 11.74 | 11.82 | 11.11 | 12.19 | the same |
+| cm at the end of each phase, int1 / int2 (int*_cm_phase_end_mv, gates nothing) | - | 3.61 / 3.09 | 6.80 / 4.49 | 4.99 / 3.31 | 1.46 / 2.02 | the same runs |
 | power.power_mw | <= 0.4 mW | 0.127 | - | - | - | extracted, whole circuit |
-| step.agreement_na (model against transistors) | <= 2 nA | 0.066 | 0.089 | 0.062 | 0.041 | model (parameters from the run's own block runs) against the step above; model step 59.59 / 54.23 / 54.26 / 66.12 nA |
-| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 82.72 | 80.62 | 81.04 | 81.79 | model on block runs at the corner, docs/design-notes/model.md |
-| cal.residual_na (residual after the power-up trim search, 5 nA dark current), 8 mismatch samples a corner | +/-1.5 nA (stretch +/-0.8) | -0.43 ... -0.02 | -0.50 ... +0.54 | -0.48 ... +0.56 | +0.09 ... +0.51 | model with the controller's RTL in Icarus (benches/cal.py), block runs at the corner and sample, docs/design-notes/calibration.md |
+| step.agreement_na (model against transistors) | <= 2 nA | 0.067 | 0.089 | 0.061 | 0.042 | model (parameters from the run's own block runs) against the step above; model step 59.59 / 54.23 / 54.26 / 66.12 nA |
+| sndr.sndr_db (-6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points) | >= 66 dB (72 stretch) | 81.16 | 81.29 | 81.89 | 80.41 | model on block runs at the corner, docs/design-notes/model.md |
+| cal.residual_na (residual after the power-up trim search, 5 nA dark current), 8 mismatch samples a corner | +/-1.5 nA (stretch +/-0.8) | -0.44 ... -0.03 | -0.50 ... +0.53 | -0.49 ... +0.55 | +0.08 ... +0.50 | model with the controller's RTL in Icarus (benches/cal.py), block runs at the corner and sample, docs/design-notes/calibration.md |
 | cal.ready_cycle, 8 samples | <= 2,560 | 2,500 | 2,500 | 2,500 | 2,500 | the same runs (the search of design review N6, docs/design-notes/controller.md) |
-| cal.residual_swept_na (the dark-current sweep's worst point, 9.65 nA; project row residual_swept) | +/-1.5 nA (stretch +/-0.8) | +0.06 ... +0.48 | -0.53 ... +0.57 | -0.53 ... +0.59 | +0.04 ... +0.45 | the same runs (design review N6) |
-| cal.residual_r7_na (net offset at +12 and -12 nA, the worse; project row residual_r7 at ff) | +/-1.5 nA | -0.48 ... -0.45 | -0.52 ... -0.49 | -0.51 ... -0.48 | -0.30 ... -0.27 | the same runs (design review R7) |
+| cal.residual_swept_na (the dark-current sweep's worst point, 9.65 nA; project row residual_swept) | +/-1.5 nA (stretch +/-0.8) | +0.05 ... +0.46 | -0.54 ... +0.55 | -0.54 ... +0.57 | +0.03 ... +0.44 | the same runs (design review N6) |
+| cal.residual_r7_na (net offset at +12 and -12 nA, the worse; project row residual_r7 at ff) | +/-1.5 nA | -0.50 ... -0.47 | -0.54 ... -0.50 | -0.53 ... -0.50 | -0.32 ... -0.28 | the same runs (design review R7) |
 | ctrl.failures / ctrl.checks / ctrl.unknown_outputs (controller bench and reset test) | 0 / >= 20 / 0 | 0 / 677 / 0 | - | - | - | RTL in Icarus around the loop model (model/loop.py), no corners (docs/design-notes/controller.md) |
 | flow.setup_slack_slow_ns / hold_slack_slow_ns (controller routed, slow Liberty 1.08 V 125 C, 5% derate) | >= 0 / >= 0 | 1950.5 / 0.338 | - | - | - | routed block, stock ORFS ihp-sg13g2 flow, OpenSTA with RCX parasitics (docs/design-notes/flow.md) |
 | flow.setup_slack_fast_ns / hold_slack_fast_ns (fast Liberty 1.32 V -40 C) | >= 0 / >= 0 | 1951.3 / 0.084 | - | - | - | the same run |
 | flow.route_violations | 0 | 0 | - | - | - | the same run |
-| int1.toml trim_dnl (largest \|DNL\| over the trim's codes, INT1's top cell extracted) | <= 0.1 LSB | 0.019 | 0.025 | 0.014 | 0.014 | extracted top cell (benches/trim_dnl.sp) |
+| int1.toml trim_dnl (largest \|DNL\| over the trim's codes, INT1's top cell extracted) | <= 0.1 LSB | 0.020 | 0.026 | 0.014 | 0.015 | extracted top cell (benches/trim_dnl.sp) |
 | comp.toml comp_decide (decision of 1 mV either side of the threshold, the worst of four strobes) | <= 10 ns | 1.65 | 3.10 | 4.65 | 0.98 | extracted comparator (benches/comp_char.sp) |
 | areas: int2.toml area_int2 / comp.toml comp_area | <= 20,000 / 2,000 um^2 | 19,558 / 1,982.5 | - | - | - | drawn layouts (bounding boxes) |
 
-The planted faults, caught in the same run: in signoff/stiloop.toml (faults 4 of 4) OTA2's Miller capacitors a decade short in the schematic and the layout (pm_ota2 6.39-13.15 deg), the top level's reference-line resistors typed as rsil (cm_settle_int1 35.06 / 38.20 mV at ss_1p08V_85C / ss_1p08V_m40C; design review N1), DAC2's capacitors 5.69 um square for 7.69 um in the schematic and the layout (the model's SNDR 51.09-53.73 dB), the controller's trim MSB not inverted (ctrl: 131 failures); in signoff/int1.toml the trim's shorted dummy left on t0's group and the summing nodes' wires crossed at the trim, and in signoff/comp.toml the StrongARM's input pair crossed, all three by LVS. Each from its run folder under
+The planted faults, caught in the same run: in signoff/stiloop.toml (faults 4 of 4) OTA2's Miller capacitors a decade short in the schematic and the layout (pm_ota2 6.39-13.15 deg), the top level's reference-line resistors typed as rsil (cm_settle_int1 35.05 / 38.35 mV at ss_1p08V_85C / ss_1p08V_m40C; design review N1), DAC2's capacitors 5.69 um square for 7.69 um in the schematic and the layout (the model's SNDR 52.09-54.58 dB), the controller's trim MSB not inverted (ctrl: 131 failures); in signoff/int1.toml the trim's shorted dummy left on t0's group and the summing nodes' wires crossed at the trim, and in signoff/comp.toml the StrongARM's input pair crossed, all three by LVS. Each from its run folder under
 build/signoff/*/faults.
 
 The drawn blocks in the same run: signoff/int1.toml (DRC zero violations and LVS match in ota1,
@@ -86,7 +84,7 @@ int2net and INT2's top cell int2: DRC zero, LVS match, 7,776 / 11,538 / 19,558 u
 pm_ota2_cmfb as above; docs/design-notes/int2-layout.md) and signoff/comp.toml (DRC zero, LVS
 match, 1,982.5 um^2, comp_decide above; docs/design-notes/comp-layout.md).
 
-INT1's largest swing a side in the step runs (design review R8): 154.6-171.0 mV (x1_peak_mv, the
+INT1's largest swing a side in the step runs (design review R8): 154.6-170.9 mV (x1_peak_mv, the
 same run). The step reads 54.1-54.2 nA at the slow corners and 66.1 nA at ff_1p32V_m40C because
 I_FS and the trim track the MIM capacitance (1.1x and 0.9x of nominal), as the specification's
 8 nA allows. The model's own offset (block runs) against the offset row, sample by sample: 32

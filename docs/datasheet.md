@@ -74,7 +74,7 @@ emit_en (design review N6; docs/design-notes/controller.md).
 
 ## Figures over the corners
 
-From `.ci/run` in a clean clone of commit bc0d893 with an empty HOME, 2026-12-25 (SIGNOFF PASS for
+From `.ci/run` in a clean clone of commit 9e0b393 with an empty HOME, 2026-12-26 (SIGNOFF PASS for
 signoff/stiloop.toml, int1.toml, int2.toml and comp.toml; the run folders under
 build/signoff/stiloop/spec), but for the rows that name another run. "extracted": the drawn
 cells (INT1's ota1, int1sc and trim, INT2's ota2 and int2net, the comparator) from their
@@ -87,27 +87,27 @@ run none of them reran a comparator decision or refused a cycle.
 |---|---|---|---|---|---|---|
 | 0 -> 60 nA step reading, trim held, nA | 57-63 (tt), 52-68 | 59.52 | 54.14 | 54.20 | 66.08 | extracted, step |
 | the model's step over the same windows, nA | | 59.59 | 54.23 | 54.26 | 66.12 | model, step |
-| model against transistors (agreement_na), nA | <= 2 | 0.066 | 0.089 | 0.062 | 0.041 | model and extracted, step |
-| INT1 largest swing a side in the step run, mV | | 156.7 | 154.6 | 165.9 | 171.0 | extracted, step |
+| model against transistors (agreement_na), nA | <= 2 | 0.067 | 0.089 | 0.061 | 0.042 | model and extracted, step |
+| INT1 largest swing a side in the step run, mV | | 156.7 | 154.6 | 165.9 | 170.9 | extracted, step |
 | offset before trim with 5 nA dark current, nA, 8 samples | +/-15 | 4.77 ... 5.16 | 4.74 ... 5.16 | 4.77 ... 5.19 | 5.34 ... 5.73 | extracted, offset |
 | the same at the corner's capacitance (offset_actual_na), nA | +/-15 | 4.77 ... 5.16 | 4.74 ... 5.16 | 4.77 ... 5.19 | 4.80 ... 5.16 | extracted, offset |
-| residual offset after the power-up trim, 5 nA dark current, nA, 8 samples | +/-1.5 (stretch +/-0.8) | -0.43 ... -0.02 | -0.50 ... +0.54 | -0.48 ... +0.56 | +0.09 ... +0.51 | model with the controller's RTL, cal |
+| residual offset after the power-up trim, 5 nA dark current, nA, 8 samples | +/-1.5 (stretch +/-0.8) | -0.44 ... -0.03 | -0.50 ... +0.53 | -0.49 ... +0.55 | +0.08 ... +0.50 | model with the controller's RTL, cal |
 | cycle at which ready rises, 8 samples | <= 2,560 | 2,500 | 2,500 | 2,500 | 2,500 | model with the controller's RTL, cal |
-| residual at the dark-current sweep's worst point (9.65 nA), nA, 8 samples | +/-1.5 (stretch +/-0.8), project row | +0.06 ... +0.48 | -0.53 ... +0.57 | -0.53 ... +0.59 | +0.04 ... +0.45 | model with the controller's RTL, cal |
-| residual with the net offset at +12 and -12 nA (design review R7), the worse, nA, 8 samples | +/-1.5 at ff (project row) | -0.48 ... -0.45 | -0.52 ... -0.49 | -0.51 ... -0.48 | -0.30 ... -0.27 | model with the controller's RTL, cal |
-| SNDR, -6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points, dB | >= 66 (stretch 72) | 82.72 | 80.62 | 81.04 | 81.79 | model, sndr |
+| residual at the dark-current sweep's worst point (9.65 nA), nA, 8 samples | +/-1.5 (stretch +/-0.8), project row | +0.05 ... +0.46 | -0.54 ... +0.55 | -0.54 ... +0.57 | +0.03 ... +0.44 | model with the controller's RTL, cal |
+| residual with the net offset at +12 and -12 nA (design review R7), the worse, nA, 8 samples | +/-1.5 at ff (project row) | -0.50 ... -0.47 | -0.54 ... -0.50 | -0.53 ... -0.50 | -0.32 ... -0.28 | model with the controller's RTL, cal |
+| SNDR, -6 dBFS at 984.375 Hz, 0.8-1.2 kHz, 16,384 points, dB | >= 66 (stretch 72) | 81.16 | 81.29 | 81.89 | 80.41 | model, sndr |
 | OTA1 phase margin in INT1, deg | >= 55 | 85.2 | 85.8 | 87.4 | 84.7 | extracted, pm1 |
 | OTA1 common-mode phase margin in INT1 (worse of phi1, phi2), deg | >= 55 (project row) | 74.2 | 81.5 | 85.8 | 66.9 | extracted, pm1 |
 | OTA2 differential phase margin, deg | >= 55 | 92.6 | 93.5 | 101.4 | 92.1 | extracted, pm2 |
 | OTA2 common-mode phase margin, deg | >= 55 | 75.4 | 75.8 | 80.8 | 74.8 | extracted, pm2 |
 | input noise at 1 kHz, pA/rtHz (estimate) | <= 0.3 | 0.054 | 0.063 | 0.050 | 0.044 | estimate on INT1's drawn cells, noise |
 | of which OTA1's wideband noise folded by the switched capacitors, pA/rtHz | | 0.0093 | 0.0111 | 0.0091 | 0.0074 | the same (design review N3) |
-| INT1 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 7.68 | 10.95 | 7.75 | 6.33 | extracted, cm |
-| INT2 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 11.75 | 11.82 | 11.11 | 12.19 | extracted, cm |
-| INT1 / INT2 common-mode error at the end of each phase, cycles 16-32, mV | - | 3.61 / 3.09 | 6.80 / 4.49 | 4.98 / 3.31 | 1.46 / 2.02 | extracted, cm |
-| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | 106.8 | 106.8 | -105.4 | 106.8 | extracted, cm |
+| INT1 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 7.67 | 10.93 | 7.70 | 6.33 | extracted, cm |
+| INT2 output common-mode error, largest over every time point of cycles 16-32, mV | <= 20 | 11.74 | 11.82 | 11.11 | 12.19 | extracted, cm |
+| INT1 / INT2 common-mode error at the end of each phase, cycles 16-32, mV | - | 3.61 / 3.09 | 6.80 / 4.49 | 4.99 / 3.31 | 1.46 / 2.02 | extracted, cm |
+| INT2 output at the first strobe after rst, mV (one packet: 107.6) | | 106.8 | 106.8 | 107.0 | 106.8 | extracted, cm |
 | power from all inputs, mW | <= 0.4 | 0.127 | | | | extracted, power |
-| trim: largest \|DNL\| over its codes, LSB | <= 0.1 (int1.toml row trim_dnl) | 0.019 | 0.025 | 0.014 | 0.014 | extracted top cell int1, trim_dnl |
+| trim: largest \|DNL\| over its codes, LSB | <= 0.1 (int1.toml row trim_dnl) | 0.020 | 0.026 | 0.014 | 0.015 | extracted top cell int1, trim_dnl |
 | comparator: decision of 1 mV either side of its threshold, ns | <= 10 (comp.toml row comp_decide) | 1.65 | 3.10 | 4.65 | 0.98 | extracted comp, comp_char |
 
 The controller (rtl/stiloop_cal.sv), in the same run: its self-checking bench around the loop
@@ -140,9 +140,9 @@ plotted by benches/plot_step.py from its run folder): INT1's and INT2's differen
 the bitstream's 16-cycle centred mean in amps of input with the two windows; the row reads window
 2 less window 1, each corrected by C_int1's charge at its ends.
 
-![spectrum](plots/spectrum_ss_1p08V_85C.png)
+![spectrum](plots/spectrum_ff_1p32V_m40C.png)
 
-Spectrum of the model's bitstream at ss_1p08V_85C, the SNDR row's worst corner (model on block
+Spectrum of the model's bitstream at ff_1p32V_m40C, the SNDR row's worst corner (model on block
 runs with the drawn cells extracted: the sndr bench of the CI run above, plotted by benches/plot_sndr.py):
 -6 dBFS at 984.375 Hz, Hann window, 16,384 points after 1,024 of settling; the shaped noise rises
 at 40 dB a decade above the band.
@@ -154,7 +154,7 @@ cells extracted, with the controller's RTL in Icarus: the cal bench of the CI ru
 by benches/plot_cal.py): the trial code of each cycle, the net current it leaves (5 nA of dark
 current plus the trim's measured current at that code), and each window's triangular-weighted
 reading in amps (the sixth window: the final +/-1 code comparison); ready on cycle 2,500 with
-code -5, the residual there -0.156 nA.
+code -5, the residual there -0.165 nA.
 
 ![start-up](plots/startup_tt.png)
 
@@ -236,7 +236,7 @@ each row says which.
   by settling instead: with C_s2's phi2 switches three units, every INT2 bottom plate settles to
   0.1% within half a phase at every corner and crossing, 0.792 us of 0.977 at worst (int2_settle,
   extracted INT2, commit b118def; docs/design-notes/int2-layout.md).
-- The whole-circuit transient costs about 1.2-1.7 s of CPU a simulated us with the drawn cells
-  extracted (4.7-6.5 CPU-s a 3.9 us cycle); CI took 50.1 minutes on 8 cores and 326.7
-  CPU-minutes (clean clone of bc0d893), over its 30 minutes and 200 CPU-minutes
+- The whole-circuit transient costs about 0.9-1.2 s of CPU a simulated us with the drawn cells
+  extracted (3.7-4.8 CPU-s a 3.9 us cycle); CI took 38.8 minutes on 8 cores and 245.8
+  CPU-minutes (clean clone of 9e0b393), over its 30 minutes and 200 CPU-minutes
   (signoff/pending, ci_budget).

@@ -31,7 +31,7 @@ them.
 | Second review, case 1: the offset row read 9% low at the slow corners | benches/loop.py offset prints offset_na as the reading further from zero of two: nominal I_FS and C_int1, and both scaled by the corner's MIM capacitance per area (read from the kit's cap_carea in the run); tests/test_measure.py checks the choice in both orders and signs; the project's row offset_actual_capacitance holds offset_actual_na to the same limit | met in CI: offset_actual_na 4.85-5.14 nA over the 32 samples (.ci/run in a clean clone of d89df06, INT1 extracted) |
 | M1 the decision check keeps a rerun only when it agrees with the expected bit | benches/chain.py and benches/loop.py: a flagged stretch is rerun once, three cycles from the cycle before it, on one fixed setting (TIGHT: trap, trtol 1, chgtol 1 fC) and what TIGHT gives is kept; a decision still against INT2's output there refuses its window; INT2's output is read at the comparator's gates 1 ns before the strobe (phic's rise through vdd/10, found on the waveform); each whole-circuit bench prints decision_retries, cycles_checked and cycles_refused; tests/test_chain.py. The agreement run (`make agreement`, benches/agreement.toml, outside CI): the step's stimulus to cycle 120, 16 unflagged cycles a corner drawn with default_rng(12), each rerun on TIGHT, 3 bits each, at tt_1p20V_27C and ff_1p32V_m40C | done. Agreement run on ed077b9 (extracted INT1, main setting trtol 2, chgtol 1 fC): 0 of 48 bits differ at either corner, largest x2 difference at a strobe 0.001 mV, 0 reruns and 0 refused in 116 cycles; the candidate trtol 3 differed in 2 of 48 at tt_1p20V_27C (cycles 19 and 31, -0.8 and -1.3 mV at the gates; listed misses of trtol 3, be0c9b1), so it is not the main setting (docs/design-notes/benches.md section 10). In the clean-clone CI run of a621525 (extracted INT1), reruns / cycles refused / cycles checked at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C: step 0/0/240 at each corner; offset 0/0/40 in each of the 8 samples of each corner; cm 0/0/28 at each corner; power 0/0/28 (tt). So no figure rests on a rerun; the step at ff_1p32V_m40C took 1,142 s of CPU (3,088 s with 32 reruns in the run of c605469) and is no longer the critical path. A first CI run of e05b72c failed one offset sample: the release latch in clkgen had flipped under a long time step and the first strobe came a cycle late; the check refused the run (mended in clkgen, docs/design-notes/comp-clkgen.md) |
 | M2 the model's comparator hysteresis came from two comparators | benches/char_comp.sp: both thresholds on one instance (a set-up strobe of +60 mV, then the test; a set-up strobe of -60 mV, then the test, in each run of the search); `make comp-mc` (char_comp with 8 samples at tt_1p20V_27C, benches/blocks.toml); every cal and sndr run takes its sample's comparator from that one instance | done: 8 samples at tt_1p20V_27C read offsets -10.44 ... +13.19 mV and hysteresis -0.0625 ... +0.125 mV against the nominal run's -0.0625 mV (the search's step is 0.125 mV), where the two copies read -5.31 ... +9.56 mV (make comp-mc and the sndr runs of build/sndr_mc_tt, commit f69d03e, schematic comparator; docs/design-notes/model.md); in the clean-clone CI run of a621525 the cal bench's 32 samples read offsets -13.12 ... +13.19 mV and hysteresis -0.0625 ... +0.125 mV over the four corners |
-| M3 the drawn trim breaks its DNL budget at the carry | trim steps and DNL at every code on the extracted INT1 at every corner | done: shields on both sides of each trim row's bottom-plate tracks and a 3.2 um gap in the lower one beside t4's track (docs/design-notes/layout.md, "The trim's DNL"). Row trim_dnl of signoff/int1.toml (benches/trim_dnl.sp, INT1's whole top cell extracted), in the clean-clone CI run of a621525: largest |DNL| 0.019 / 0.025 / 0.014 / 0.014 LSB, carry -1 to 0 -0.004 / -0.006 / -0.003 / -0.003 LSB at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (the first cut read carry -0.128 / -0.118 / - / -0.141 on the same bench). The model's block runs (char_int) read the carry +0.046 ... +0.067 on the new trim, a bias of their reading (not mended); signoff/pending trim_dnl_carry removed |
+| M3 the drawn trim breaks its DNL budget at the carry | trim steps and DNL at every code on the extracted INT1 at every corner | done: shields on both sides of each trim row's bottom-plate tracks and a 3.2 um gap in the lower one beside t4's track (docs/design-notes/layout.md, "The trim's DNL"). Row trim_dnl of signoff/int1.toml (benches/trim_dnl.sp, INT1's whole top cell extracted), in the clean-clone CI run of 9e0b393 (each row's TopVia1 wholly inside TopMetal1): largest |DNL| 0.020 / 0.026 / 0.014 / 0.015 LSB, carry -1 to 0 -0.001 / -0.003 / +0.000 / +0.001 LSB at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C (the first cut read carry -0.128 / -0.118 / - / -0.141 on the same bench). The model's block runs (char_int) read the carry +0.049 ... +0.070 on the trim as drawn, a bias of their reading (not mended); signoff/pending trim_dnl_carry removed |
 | M4 OTA1's common-mode margin at ff rests on extraction parasitics | pm1 at the four corners and the crossings, schematic and extracted, aiming at 60 deg on the schematic | done: 4 x 387 fF MIM (Cp) from cmc to vss in cells/ota1.spice and the drawn ota1 (docs/design-notes/int1.md section 6). pm_cm_deg on the schematic 71.0 / 79.4 / 86.7 / 63.7 deg at tt_1p20V_27C / ss_1p08V_85C / ss_1p08V_m40C / ff_1p32V_m40C and at the crossings ss_1p32V_m40C / ff_1p08V_85C / ss_1p08V_85C_bcs / ff_1p32V_m40C_wcs 82.7 / 67.6 / 74.8 / 67.3 deg (commit 6e0bb4f, docs/design-notes/int1.md section 6); extracted, in the clean-clone CI run of a621525: 74.8 / 81.8 / 85.9 / 67.8 deg (row pm_ota1_cmfb >= 55); pm_deg 84.6-87.3 deg, noise 0.044-0.062 pA/rtHz unchanged; cost: INT1's common-mode error just after rst grows (int1_packet cm_err 6.55 / 13.03 / 12.03 / 3.90 mV), the cm rows still read 1.77-6.86 mV in CI |
 | M5 the step at ff is all capacitor corner | not a fault; its exposure is M1 | 66.08 nA at ff_1p32V_m40C in the clean-clone CI run of a621525 (cap_scale 0.908; no decision rerun), 60 / 0.908 within 0.9%; the model reads 66.12 nA there |
 | M6 INT1's top cell is drawn but no check covers it | a configuration of kind analog listing int1's top cell, with a row on it; the wire loads written from the extraction by a committed generator; a planted top-cell fault | done: signoff/int1.toml lists int1 (cells/int1_drawn.spice, no wire loads); cells/int1.spice written by layout/wireloads.py (`make wireloads`, tests/test_wireloads.py); row trim_dnl on the top cell; planted fault int1_trim_sum_crossed. In the clean-clone CI run of a621525: SIGNOFF PASS for signoff/int1.toml, DRC 4 of 4 cells with no violation, LVS 4 of 4 match (int1 among them), pex 4 of 4, faults 2 of 2 (int1_trim_sum_crossed and trim_dummy_on_t0 caught by LVS). The landing CI of 20e129a had failed here: the two faults' layout builds, run side by side, deleted each other's file in the kit's PCell library; mended in layout/int1.py (tests/test_layout_build.py; docs/design-notes/layout.md, failure 7) |
@@ -43,11 +43,21 @@ them.
 | N5 hand-typed loads in pm1 and an untrue bs delay | layout/wireloads.py writes pm1.sp's loads in the run that writes cells/int1.spice (`make wireloads`, tests in tests/test_wireloads.py); flow/constraint.sdc's minimum input delay on bs and rst_n 1.5 ns (the earliest bs edge read in the step's waves, 9.5 ns, less 8 ns) with the flow rerun (docs/design-notes/pm1-loads-bs-delay.md) | done: pm1 at tt_1p20V_27C within 0.1 deg of the hand-typed loads (85.10 / 85.10 deg, cm 74.76 / 74.79); the flow routed with 0 violations, hold slack 0.338 / 0.084 ns slow / fast in the CI run of bc0d893; the 9.5 ns edge was read on the waves of a621525's run (INT1 alone extracted); on the step waves of the run of bc0d893 (INT2 and the comparator extracted too; read by a throwaway script, bs through vdd/2 against the clk source's edge midpoints) the earliest bs edge is 7.3 ns after the clock edge at ff_1p32V_m40C (10.3 at tt_1p20V_27C, 15.5 and 15.6 at the slow corners), so the 1.5 ns stays true with 5.8 ns of margin instead of 8 (docs/design-notes/pm1-loads-bs-delay.md) |
 | N6 the search's worst residual lies between the tested offsets | the controller's search: triangular-weighted counts over 400 cycles and a final +/-1 code comparison, ready on cycle 2,500 (rtl/stiloop_cal.sv, model/search.py; docs/design-notes/controller.md); `make cal-sweep` (-14 to +15 nA in 0.05 nA steps at the four corners, recorded); the sweep's worst point (9.65 nA) kept in the cal bench as the project rows residual_swept and its stretch | met: the sweep's worst residual is the trim table's own best at every corner (-0.525 / +0.588 / +0.583 / -0.488 nA), within the 0.8 nA stretch at all 2,324 points (docs/design-notes/calibration.md); in the CI run of bc0d893 residual_swept -0.53 ... +0.59 nA, residual -0.50 ... +0.56 nA over the 32 samples, ready on cycle 2,500 |
 | N7 make setup needs a Python that lets pip install into it | the Makefile makes build/venv with python3 -m venv and runs every Python step from it; .ci/run installs python3-venv when ensurepip is missing | met: the CI run of bc0d893 with /usr/bin first on PATH (the system's python3) and an empty HOME, green |
-| P5 section 9 adds CI cost to a CI over its budget | each whole-circuit bench prints its CPU seconds per simulated cycle; `make cost` (40 cycles, before the new extraction entered CI); `make offset-extraction`, the recorded equivalence (docs/design-notes/benches.md sections 11 and 12) | measured, still over the budget (signoff/pending, ci_budget): CPU-s a simulated cycle before and after the new extraction: make cost 9.94 and 11.07 (INT2 and the comparator from schematics, then drawn; one machine, beside other runs); offset 4.3-5.6 in the run of a621525 (191-248 s for 44 cycles, INT1 alone extracted) and 4.71-6.33 in the run of bc0d893, step 4.7-5.0 (1,142-1,226 s for 244 cycles) and 5.20-5.57, cm 6.08-6.53 and power 6.28 in the run of bc0d893 (the cycle counts of a621525's are derived from its CPU seconds; it printed no figure a cycle); the equivalence holds (0.013 nA at worst over 8 samples at typical), but the offset's runs keep every drawn cell extracted (signoff holds a row to the extracted netlists); CI 326.7 CPU-minutes and 50.1 minutes on 8 cores |
+| P5 section 9 adds CI cost to a CI over its budget | each whole-circuit bench prints its CPU seconds per simulated cycle; `make cost` (40 cycles, before the new extraction entered CI); `make offset-extraction`, the recorded equivalence (docs/design-notes/benches.md sections 11 and 12) | measured, still over the budget (signoff/pending, ci_budget): CPU-s a simulated cycle before and after the new extraction: make cost 9.94 and 11.07 (INT2 and the comparator from schematics, then drawn; one machine, beside other runs); offset 4.3-5.6 in the run of a621525 (191-248 s for 44 cycles, INT1 alone extracted) and 4.71-6.33 in the run of bc0d893, step 4.7-5.0 (1,142-1,226 s for 244 cycles) and 5.20-5.57, cm 6.08-6.53 and power 6.28 in the run of bc0d893 (the cycle counts of a621525's are derived from its CPU seconds; it printed no figure a cycle); the equivalence holds (0.013 nA at worst over 8 samples at typical), but the offset's runs keep every drawn cell extracted (signoff holds a row to the extracted netlists); CI 326.7 CPU-minutes and 50.1 minutes on 8 cores (bc0d893), 245.8 and 38.8 (9e0b393; offset 3.69-4.72 CPU-s a cycle, step 4.01-4.32, cm 4.60-4.84, power 4.29) |
 
 ## Runs
 
-The clean-clone run behind the N rows, P5 and the README's results: `.ci/run` in a clean clone of
+The clean-clone run behind the README's results and the datasheet's figures: `.ci/run` in a
+clean clone of commit 9e0b393 with an empty HOME and /usr/bin first on PATH, 2026-12-26: 204
+tests passed, SIGNOFF PASS for signoff/comp.toml, int1.toml, int2.toml and stiloop.toml (26 of 26
+rows met, faults 4 of 4; int1's 2 of 2 and comp's 1 of 1), 38.8 minutes on 8 cores and 245.8
+CPU-minutes (offset 98.3, step 71.2); make offset-model after it: 32 of 32 within 0.05 nA, the
+worst 0.046 nA. Its trim has each row's TopVia1 wholly inside TopMetal1 (tests/test_layout_vias.py);
+against the run of bc0d893, below, the step and offset rows read the same to the digits printed,
+the cm rows within 0.05 mV, the cal residuals within 0.02 nA, the trim's largest |DNL| within
+0.001 LSB, and the model's SNDR moved by up to 1.6 dB (80.41-81.89 dB against 80.62-82.72).
+
+The clean-clone run behind the N rows and P5: `.ci/run` in a clean clone of
 commit bc0d893 with an empty HOME and /usr/bin first on PATH, 2026-12-25: 201 tests passed, SIGNOFF PASS for signoff/comp.toml, int1.toml, int2.toml and stiloop.toml (26 of 26 rows met, faults 4 of 4; int1's 2 of 2 and comp's 1 of 1), 50.1 minutes on 8 cores and 326.7 CPU-minutes, the machine otherwise idle; make offset-model after it: 32 of 32 within 0.05 nA. The same on commit 19a49e2 (docs, plots
 and the plot scripts after bc0d893): green, every value of signoff/stiloop.toml's values.csv
 equal to bc0d893's, 43.0 minutes and 271.5 CPU-minutes (offset 110.9, step's chains 74.1); the

@@ -240,10 +240,10 @@ the ratios to C_int1 that the loop sees; in absolute charge they move with the c
 (0.9x / 1.1x) as I_FS does. The packet is 0.4% under 351.6 fC and the steps 0.6% under their
 weights (finite A0 and the summing nodes' parasitics); the -1 code (11111) reads -0.996 nA at
 tt_1p20V_27C, so the DNL at the -16/+15 carry is 0.004 LSB (schematic). On the extraction the
-drawn trim first read that carry at -0.12 to -0.14 LSB; as re-drawn it reads -0.003 to -0.006 LSB
-and its largest |DNL| over the codes 0.013-0.025 LSB at the four corners (row trim_dnl of
-signoff/int1.toml on INT1's extracted top cell; design note on INT1's layout, section "The
-trim's DNL"). cm_err_mv is the largest error over
+drawn trim first read that carry at -0.12 to -0.14 LSB; as drawn now it reads -0.003 to +0.001 LSB
+and its largest |DNL| over the codes 0.014-0.026 LSB at the four corners (row trim_dnl of
+signoff/int1.toml on INT1's extracted top cell, clean-clone CI run of 9e0b393; design note on
+INT1's layout, section "The trim's DNL"). cm_err_mv is the largest error over
 cycles 5-22, the first just after rst release; at ss_1p08V_m40C the output common mode is
 -7.3 mV during rst, -14.0 mV at the first phi1 after release (the reset switches' charge), and
 -4.9 mV from cycle 16 on (cycle 16 from the first edge in the whole-circuit cm row).

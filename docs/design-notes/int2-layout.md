@@ -132,8 +132,8 @@ capacitance only). The comparator and its dacdrv load come from their schematics
   The extraction raises C_s2/C_int2 by 0.6% and lowers DAC2's packet by 0.5%. It also raises
   INT2's largest common-mode error over the waveform from 7.1-8.1 to 9.1-11.3 mV (the cm rows'
   limit is 20 mV). The whole-circuit benches have since run on the drawn INT2 in CI (clean clone of
-  bc0d893, INT2 with three-unit phi2 switches): INT2's cm row 11.11-12.19 mV over the four
-  corners, the step 59.52 / 54.14 / 54.20 / 66.08 nA, the model's SNDR 80.62-82.72 dB (README,
+  9e0b393, INT2 with three-unit phi2 switches): INT2's cm row 11.11-12.19 mV over the four
+  corners, the step 59.52 / 54.14 / 54.20 / 66.08 nA, the model's SNDR 80.41-81.89 dB (README,
   Results).
 
 ## The tgate's on-resistance (design review L8, tgate_ron_budget: closed by settling)

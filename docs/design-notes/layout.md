@@ -467,34 +467,35 @@ tracks and the next row's gate tracks, where sumn's ran beside t0's (0.29 fF fro
 charge on each code edge).
 
 Row trim_dnl (signoff/int1.toml; benches/trim_dnl.sp, extracted: INT1's whole top cell, the
-three cells and the wires between them, from `signoff run signoff/int1.toml` on commit e497aa8,
-SIGNOFF PASS; the same figures as `signoff sim signoff/int1.toml trimdnl --corner C`): each code's
+three cells and the wires between them, from the clean-clone `.ci/run` of commit 9e0b393,
+signoff/int1.toml SIGNOFF PASS; the same figures as `signoff sim signoff/int1.toml trimdnl
+--corner C`): each code's
 current is x1's change over four cycles with the code held, no code edge inside a reading.
 Steps in nA of the nominal full scale; DNL in LSB (the mean step):
 
 | corner | t0 | t1 | t2 | t3 | t4 | LSB, nA | carry -1 -> 0, read | carry from the steps | largest |DNL| (row, at most 0.1) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | 1.026 | 2.062 | 4.118 | 8.214 | -16.441 | 1.028 | -0.004 | -0.007 | 0.019 |
-| ss_1p08V_85C | 1.022 | 2.050 | 4.094 | 8.161 | -16.336 | 1.021 | -0.006 | -0.011 | 0.025 |
-| ss_1p08V_m40C | 1.020 | 2.051 | 4.097 | 8.178 | -16.365 | 1.023 | -0.003 | -0.004 | 0.013 |
-| ff_1p32V_m40C | 1.032 | 2.077 | 4.147 | 8.277 | -16.565 | 1.035 | -0.003 | -0.003 | 0.014 |
+| tt_1p20V_27C | 1.026 | 2.066 | 4.122 | 8.222 | -16.461 | 1.029 | -0.001 | -0.005 | 0.020 |
+| ss_1p08V_85C | 1.022 | 2.054 | 4.097 | 8.169 | -16.354 | 1.022 | -0.003 | -0.010 | 0.026 |
+| ss_1p08V_m40C | 1.021 | 2.055 | 4.101 | 8.186 | -16.384 | 1.024 | 0.000 | -0.002 | 0.014 |
+| ff_1p32V_m40C | 1.032 | 2.081 | 4.152 | 8.286 | -16.588 | 1.037 | 0.001 | 0.001 | 0.015 |
 
-Every step is within 0.015 LSB of its weight's share (err_tk_lsb in the runs); the largest
-|DNL| is the step from 7 to 8 (t3 against t0-t2), -0.013 to -0.025 LSB. The same bench on the
+Every step is within 0.011 LSB of its weight's share (err_tk_lsb in the runs); the largest
+|DNL| is the step from 7 to 8 (t3 against t0-t2), -0.014 to -0.026 LSB. The same bench on the
 first cut (layout/int1.py of d56c64c in a scratch build, `signoff sim signoff/int1.toml trimdnl
 --corner C`, extracted top cell): carry -0.128 / -0.118 / -0.141 LSB and largest |DNL| 0.130 /
 0.120 / 0.142 at tt_1p20V_27C / ss_1p08V_85C / ff_1p32V_m40C (ss_1p08V_m40C not run), as the
 model's block runs of CI read it (-0.123 / -0.109 / -0.144).
 
-The model's block run (char_int, inside `signoff sim signoff/stiloop.toml sndr --corner C`,
-INT1's leaf cells extracted, cells/int1.spice's loads) on this layout reads steps 1.013 /
-2.042 / 4.093 / 8.216 / -16.451 nA at tt_1p20V_27C (the same with the hand-typed and with the
-generated wire loads) and 1.021 / 2.057 / 4.123 / 8.276 / -16.580 at ff_1p32V_m40C: the carry
-at +0.059 and +0.067 LSB, and +0.049 / +0.046 at ss_1p08V_85C / ss_1p08V_m40C (hand-typed loads),
-within 0.1 but not the bench's -0.003 to -0.006. trim_dnl on the very netlist that char_int
-simulates (the leaf cells' extraction with cells/int1.spice, a scratch configuration outside the
-repository) reads the carry at -0.004 and the largest |DNL| 0.019 at tt_1p20V_27C, as on the
-top cell: the difference is char_int's reading, not the trim (failure 6 below).
+The model's block run (char_int, in the sndr bench of the same CI run, INT1's leaf cells
+extracted, cells/int1.spice's generated loads) on this layout reads steps 1.013 / 2.046 / 4.097 /
+8.224 / -16.471 nA at tt_1p20V_27C and 1.021 / 2.062 / 4.127 / 8.284 / -16.602 at
+ff_1p32V_m40C: the carry at +0.062 and +0.070 LSB, and +0.052 / +0.049 at ss_1p08V_85C /
+ss_1p08V_m40C, within 0.1 but not the bench's -0.003 to +0.001. On the layout of commit e497aa8,
+trim_dnl on the very netlist that char_int simulates (the leaf cells' extraction with
+cells/int1.spice, a scratch configuration outside the repository) read the carry at -0.004 and
+the largest |DNL| 0.019 at tt_1p20V_27C, as on the top cell then: the difference is char_int's
+reading, not the trim (failure 6 below).
 
 Failures on the way (the carry from a scratch sum of each group's capacitances to the top
 plates in `signoff extract signoff/int1.toml trim`, the MIMs at the kit's 1.5 fF/um^2 and
